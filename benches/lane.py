@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""lane: PRBS-7 at 16 Gb/s through the whole erdwin-scan lane on transistors, one corner.
+
+Under signoff (command bench `lane`) it reads $SIGNOFF_CORNER, $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and works in $SIGNOFF_DIR. By hand: `benches/lane.py --corner tt` (the
+header comes from benches/header.py, the cells from cells/*.sp, the run folder is
+build/run/lane/<corner>).
+
+What the deck holds (levels/lane.sp and the bench around it):
+- the bench's 8 GHz I/Q clocks, pulse sources with 15 ps edges through 100 ohm;
+- PRBS-7 as 8 bits at 2 GHz, PWL sources through kit buffers, each word launched 30 ps
+  after ck2g_tx rises, as the RTL's flops would launch it;
+- the 25 uA bias from a current source with 200 kohm output resistance;
+- seven neighbours: txdrv copies fed through kit buffers by one common PRBS-7 of another
+  seed, edges in phase with the victim's bit boundaries at the TX pads; N1..N4 share the
+  data and clock lines, N5..N7 drive single lines; all share the one VDDQ/VSSQ bump pair;
+- codes set by hand in the table below (they do not come from the logic yet: see
+  signoff/pending); the monitor sits 16 delay codes and 12 reference codes off the data
+  codes, scanning nothing but slicing live traffic.
+It compares the demultiplexed words with the bits sent at the known latency of the table
+(no search), after settling, with tools/prbs_check, measures the eye at the RX pad against
+the received clock at its pad with tools/eye, and the energy of the lane's own rails:
+the data and clock drivers' VDDQ branch behind the bump, the TX core rail and the RX rail
+(R11); neighbours excluded. It prints each figure as `name = value` and exits non-zero
+when a simulation or a tool fails.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UI = 62.5e-12
+PERIOD = 2 * UI            # 8 GHz clock period
+WORD = 8 * UI              # 2 GHz word period
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_NETLIST = f"{PDK}/asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_BUF = "BUFx2_ASAP7_75t_R"
+
+# Codes set by hand for each corner (issue 2: they do not come from the trained logic yet).
+# ddly: data delay-line code (thermometer count); dref: data reference code (2 mV + 3.5 mV
+# per code); trim: slicer trims (offset-binary, 31/32 straddle zero offset with no
+# mismatch); latency: bits from the serializer's word input to the demux word output, as
+# the bench compares them (found from the lane's timing at that corner, not searched).
+CODES = {
+    "tt": dict(ddly=20, dref=28, trim=32, latency=0),
+}
+
+# Timing of the bench's sources.
+T_I0 = 200e-12        # first rising edge of cki
+T_EDGE = 15e-12       # 10-90 edges of the bench's clock and data sources
+T_LAUNCH = 30e-12     # RTL flop clock-to-out after ck2g_tx rises
+T_SETTLE = 3.0e-9     # words captured before this are not compared
+N_WORDS = 76          # words sent: 8 settling + latency + 64 compared (512 bits)
+T_C2_FIRST = None     # first rising edge of ck2g_tx after the .ic start: set from the tx level
+
+
+def prbs7(seed, n):
+    """PRBS-7, x^7 + x^6 + 1, Fibonacci form, first bit out first."""
+    s = seed & 0x7F
+    out = []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        out.append((s >> 6) & 1)
+        s = ((s << 1) | b) & 0x7F
+    return out
+
+
+def pwl(bits, t0, period, vhi, name, node):
+    """A PWL source holding each bit for one period from t0, with T_EDGE edges."""
+    pts = [(0.0, vhi * bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = t0 + k * period
+            pts.append((t, vhi * bits[k - 1]))
+            pts.append((t + T_EDGE, vhi * bits[k]))
+    body = " ".join(f"{t:.4e} {v:.4g}" for t, v in pts)
+    return f"V{name} {node} 0 PWL({body})"
+
+
+def seq(p, n):
+    return " ".join(f"{p}{i}" for i in range(n))
+
+
+def wrap(text, first):
+    lines, cur = [], first
+    for w in text.split():
+        if len(cur) + len(w) + 1 > 100:
+            lines.append(cur)
+            cur = "+ " + w
+        else:
+            cur += " " + w
+    lines.append(cur)
+    return "\n".join(lines)
+
+
+def kit_buffer(path):
+    """Copy the kit buffer (with its parasitic subcircuits) into the run folder, with its
+    devices renamed for the OSDI model (N prefix) and the W the model does not take."""
+    subs, cur = {}, None
+    with open(KIT_NETLIST) as f:
+        for line in f:
+            line = line.rstrip("\n")
+            if line.lower().startswith(".subckt"):
+                cur = line.split()[1]
+                subs[cur] = [line]
+            elif cur:
+                subs[cur].append(line)
+                if line.lower().startswith(".ends"):
+                    cur = None
+    out, done = [], set()
+
+    def add(name):
+        for ref in sorted(set(re.findall(r"(PM_\S+)", "\n".join(subs[name])))):
+            if ref in subs and ref != name and ref not in done:
+                done.add(ref)
+                add(ref)
+        out.extend(subs[name])
+
+    if KIT_BUF not in subs:
+        sys.exit(f"lane: {KIT_BUF} not found in {KIT_NETLIST}")
+    add(KIT_BUF)
+    text = "\n".join(out)
+    text = re.sub(r"(?m)^M(\S+)", r"NM\1", text)
+    text = re.sub(r" W=\S+", "", text)
+    with open(path, "w") as f:
+        f.write("* run-time copy of the kit's " + KIT_BUF + " (not committed)\n" + text + "\n")
+
+
+def code_nodes(value, nbits, thermo=False):
+    """Tie code pins to the code rail (1) or ground (0)."""
+    if thermo:
+        return ["vcode" if k < value else "0" for k in range(nbits)]
+    return ["vcode" if (value >> k) & 1 else "0" for k in range(nbits)]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--plot", help="draw the eye into this PNG")
+    args = ap.parse_args()
+    corner = args.corner
+    under_signoff = "SIGNOFF_DIR" in os.environ
+    run = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", "lane", corner)
+    os.makedirs(run, exist_ok=True)
+    bindir = os.path.join(ROOT, "build", "bin")
+    for tool in ("eye", "prbs_check"):
+        if not os.access(os.path.join(bindir, tool), os.X_OK):
+            sys.exit(f"lane: build/bin/{tool} is missing: run make first")
+
+    # header and cells
+    if under_signoff:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    else:
+        header, netlist = os.path.join(run, "header.spice"), os.path.join(run, "cells.spice")
+        with open(header, "w") as f:
+            f.write(subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
+                                   check=True, capture_output=True, text=True).stdout)
+        with open(netlist, "w") as f:
+            for c in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+                if c.endswith(".sp"):
+                    f.write(open(os.path.join(ROOT, "cells", c)).read())
+    params = {}
+    for line in open(header):
+        m = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line)
+        if m:
+            params[m.group(1)] = float(m.group(2))
+    vdd, vddq = params["vdd"], params["vddq"]
+    with open(os.path.join(run, ".spiceinit"), "w") as f:
+        f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    kit_buffer(os.path.join(run, "kitbuf.spice"))
+
+    codes = dict(CODES["tt"])
+    codes.update(CODES.get(corner, {}))
+    ddly, dref, trim = codes["ddly"], codes["dref"], codes["trim"]
+    mdly, mref = min(ddly + 16, 63), min(dref + 12, 63)
+
+    # the bits
+    nbits = 8 * N_WORDS
+    sent = prbs7(0x7F, nbits)
+    neigh = prbs7(0x2A, nbits + 16)
+    with open(os.path.join(run, "sent.txt"), "w") as f:
+        f.write("\n".join(str(b) for b in sent) + "\n")
+    t_c2 = T_C2_FIRST
+    t_stop = t_c2 + (N_WORDS + 2) * WORD
+
+    d = [f"erdwin-scan lane: PRBS-7 at 16 Gb/s, corner {corner}",
+         f".include {header}", f".include {netlist}"]
+    for sub in ("levels", "channel"):
+        for fn in sorted(os.listdir(os.path.join(ROOT, sub))):
+            if fn.endswith(".sp"):
+                d.append(f".include {os.path.join(ROOT, sub, fn)}")
+    d.append(f".include {os.path.join(run, 'kitbuf.spice')}")
+    d.append("""* supplies: TX core (lane), the bench's own logic and the neighbours' pre-drivers,
+* VDDQ and the RX supply outside their bumps, the code rail
+Vdd_tx vdd_tx 0 {vdd}
+Vdd_nb vdd_nb 0 {vdd}
+Vddq vddq_ext 0 {vddq}
+Vdd_rx vdd_rx_ext 0 {vdd}
+Vcode vcode 0 {vdd}
+* the lane's VDDQ branch behind the bump: the bench's meter for R11 (0 V)
+Vmeter_q vddq_die vdd_txq 0""")
+    # clocks: I at T_I0, Q a quarter period later
+    for name, node, t in (("cki", "cki", T_I0), ("ckib", "ckib", T_I0 + UI),
+                          ("ckq", "ckq", T_I0 + UI / 2), ("ckqb", "ckqb", T_I0 + 1.5 * UI)):
+        d.append(f"V{name} {node}_s 0 PULSE(0 {{vdd}} {t:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
+                 f"{UI - T_EDGE:.4e} {PERIOD:.4e})")
+        d.append(f"R{name} {node}_s {node} 100")
+    d.append("* bias: 25 uA from a current source with 200 kohm output resistance\n"
+             "Ibias vdd_nb ibias 25u\nRbias vdd_nb ibias 200k")
+    # data words through kit buffers
+    d.append("* PRBS-7 words, txd0 first on the wire, launched after ck2g_tx rises")
+    for j in range(8):
+        bits = [sent[8 * w + j] for w in range(N_WORDS)]
+        d.append(pwl(bits, t_c2 + T_LAUNCH, WORD, vdd, f"txd{j}", f"txs{j}"))
+        d.append(f"Xbtxd{j} 0 vdd_nb txs{j} txd{j} {KIT_BUF}")
+    # neighbours: 16 Gb/s, edges on the victim's bit boundaries at the TX pads
+    d.append("* neighbours: one PRBS-7 of another seed, edges in phase with the victim's")
+    d.append(pwl(neigh, T_I0 + T_NB, UI, vdd, "nb", "nbs"))
+    names = ["n1t", "n2t", "n3t", "n4t", "n5t", "n6t", "n7t"]
+    for k, pad in enumerate(names):
+        d.append(f"Xbnb{k} 0 vdd_nb nbs nbi{k} {KIT_BUF}")
+        d.append(f"Xdnb{k} nbi{k} {pad} vdd_nb 0 vddq_die vssq_die txdrv")
+        if k >= 4:
+            d.append(f"Xpnb{k} {pad} vssq_die pad")
+    for k in (5, 6, 7):
+        d.append(f"Xln{k} n{k}t n{k}r 0 chan1")
+    for k in range(1, 8):
+        d.append(f"Xpr{k} n{k}r 0 pad\nXtr{k} n{k}r 0 term")
+    for k in range(1, 5):
+        d.append(f"Xpt{k} n{k}t vssq_die pad")
+    # the lane
+    conns = ([f"txd{j}" for j in range(8)] + ["cki", "ckib", "ckq", "ckqb", "ibias"]
+             + code_nodes(ddly, 63, True) + code_nodes(mdly, 63, True)
+             + code_nodes(dref, 6) + code_nodes(mref, 6)
+             + code_nodes(trim, 6) * 3 + ["0", "0", "0"]
+             + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
+             + ["ck2g_tx", "ck2g_rx", "ck2g_mon",
+                "n1t", "n2t", "n3t", "n4t", "n1r", "n2r", "n3r", "n4r", "dqt", "dqr", "ckt", "ckr",
+                "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"])
+    d.append(wrap(" ".join(conns) + " lane", "Xlane"))
+    # the RTL's capture loads on the outputs
+    for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
+        d.append(f"Cl_{n} {n} 0 0.5f")
+    d.extend(IC_LINES(corner, vddq))
+    t0m = T_SETTLE
+    d.append(f"""* energy over the compared window, from each of the lane's own rails
+.meas tran q_tx integ i(Vdd_tx) from={t0m:.4e} to={t_stop:.4e}
+.meas tran q_q integ i(Vmeter_q) from={t0m:.4e} to={t_stop:.4e}
+.meas tran q_rx integ i(Vdd_rx) from={t0m:.4e} to={t_stop:.4e}
+.tran 2p {t_stop:.4e}
+.control
+run
+wrdata eye.dat v(dqr) v(ckr)
+wrdata words.dat {' '.join(f'v(rxd{j})' for j in range(8))} v(ck2g_rx)
+echo LANE-RUN-COMPLETE
+.endc
+.end""")
+    with open(os.path.join(run, "lane.sp"), "w") as f:
+        f.write("\n".join(d) + "\n")
+
+    # simulate
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time()
+    with open(os.path.join(run, "lane.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+    logtext = open(os.path.join(run, "lane.log")).read()
+    bad = [l for l in logtext.splitlines()
+           if re.search(r"^(error|fatal)|simulation interrupted|timestep too small|aborted|singular matrix",
+                        l, re.I)]
+    if rc != 0 or bad or "LANE-RUN-COMPLETE" not in logtext:
+        sys.exit(f"lane: ngspice failed at {corner} (exit {rc}): {bad[:3]}; see {run}/lane.log")
+
+    def meas(name):
+        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logtext, re.M)
+        if not m:
+            sys.exit(f"lane: measure {name} missing in {run}/lane.log")
+        return float(m.group(1))
+
+    # compare and eye
+    lat = codes["latency"]
+    chk = subprocess.run([os.path.join(bindir, "prbs_check"), "words.dat", "sent.txt", "--latency", str(lat),
+                          "--from", f"{T_SETTLE:.4e}", "--vdd", str(vdd)], cwd=run, capture_output=True, text=True)
+    sys.stderr.write(chk.stderr)
+    if chk.returncode != 0:
+        sys.exit("lane: prbs_check failed")
+    eye_cmd = [os.path.join(bindir, "eye"), "eye.dat", "--ui", str(UI), "--from", f"{T_SETTLE:.4e}",
+               "--dump", "eye_dump.dat"]
+    eye = subprocess.run(eye_cmd, cwd=run, capture_output=True, text=True)
+    sys.stderr.write(eye.stderr)
+
+    window = t_stop - T_SETTLE
+    bits_window = window / UI
+    e_tx = -meas("q_tx") * vdd / bits_window
+    e_q = -meas("q_q") * vddq / bits_window
+    e_rx = -meas("q_rx") * vdd / bits_window
+    print(chk.stdout.strip())
+    print(eye.stdout.strip())
+    print(f"energy_tx_core_pj_bit = {e_tx * 1e12:.4f}")
+    print(f"energy_vddq_lane_pj_bit = {e_q * 1e12:.4f}")
+    print(f"energy_rx_pj_bit = {e_rx * 1e12:.4f}")
+    print(f"energy_pj_bit = {(e_tx + e_q + e_rx) * 1e12:.4f}")
+    print(f"bits_simulated = {t_stop / UI:.0f}")
+    print(f"cpu_s_per_bit = {cpu / (t_stop / UI):.3f}")
+    print(f"codes = ddly {ddly} dref {dref} mdly {mdly} mref {mref} trim {trim} latency {lat}",
+          file=sys.stderr)
+    if eye.returncode != 0:
+        sys.exit("lane: eye failed")
+    if args.plot:
+        subprocess.run([sys.executable, os.path.join(ROOT, "tools", "plot_eye.py"), os.path.join(run, "eye_dump.dat"),
+                        args.plot, "--title", f"lane, {corner}, schematic"], check=True)
+
+
+if __name__ == "__main__":
+    main()

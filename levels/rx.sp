@@ -1,0 +1,65 @@
+* rx: the receive side of one erdwin-scan data bit (level above the leaf cells).
+* DQ and CK pads with their 50 ohm terminations; ckamp turns the forwarded clock into
+* CMOS phases; two matched delay lines give the data slicers' clock (ddly, thermometer
+* dlyd*) and the monitor's (mdly, dlym*); two identical unbuffered ladders give dref and
+* mref; three StrongARM slicers on the DQ pad (even on dck, odd on dckb, monitor on mck);
+* three TSPC demultiplexers bring the data to 8 bits and the monitor to 4 bits at 2 GHz.
+* Ports and timing: doc/interfaces.md. rxd = {even q0, odd q0, even q1, odd q1, ...}.
+* Review case 5 (issue 4): one data divider serves both demuxes, so it toggles on dckb
+* (c4's edges fall half a period after each even decision) and the odd demux's input
+* latch is transparent while dck is high, holding the odd decision across those edges.
+.subckt rx dq ck ibias dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10
++ dlyd11 dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23
++ dlyd24 dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36
++ dlyd37 dlyd38 dlyd39 dlyd40 dlyd41 dlyd42 dlyd43 dlyd44 dlyd45 dlyd46 dlyd47 dlyd48 dlyd49
++ dlyd50 dlyd51 dlyd52 dlyd53 dlyd54 dlyd55 dlyd56 dlyd57 dlyd58 dlyd59 dlyd60 dlyd61 dlyd62
++ dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym10 dlym11 dlym12 dlym13
++ dlym14 dlym15 dlym16 dlym17 dlym18 dlym19 dlym20 dlym21 dlym22 dlym23 dlym24 dlym25 dlym26
++ dlym27 dlym28 dlym29 dlym30 dlym31 dlym32 dlym33 dlym34 dlym35 dlym36 dlym37 dlym38 dlym39
++ dlym40 dlym41 dlym42 dlym43 dlym44 dlym45 dlym46 dlym47 dlym48 dlym49 dlym50 dlym51 dlym52
++ dlym53 dlym54 dlym55 dlym56 dlym57 dlym58 dlym59 dlym60 dlym61 dlym62 dref0 dref1 dref2
++ dref3 dref4 dref5 mref0 mref1 mref2 mref3 mref4 mref5 trime0 trime1 trime2 trime3 trime4
++ trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimm0 trimm1 trimm2 trimm3 trimm4 trimm5
++ cale calo calm rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxm0 rxm1 rxm2 rxm3 ck2g_rx
++ ck2g_mon vdd vss
+* pads: pad and ESD capacitance, and the 50 ohm termination, on the RX ground
+Xpad_dq dq vss pad
+Xterm_dq dq vss term
+Xpad_ck ck vss pad
+Xterm_ck ck vss term
+* forwarded clock: bias mirror, then the CT amplifier with its own RC-mean reference
+Xbias ibias nbias pbias vdd vss bias
+Xckamp ck nbias pbias cka ckab vdd vss ckamp
+Cw_cka cka vss {2f*wscale*cscale}
+Cw_ckab ckab vss {2f*wscale*cscale}
+Xddly cka ckab dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
++ dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23 dlyd24
++ dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36 dlyd37
++ dlyd38 dlyd39 dlyd40 dlyd41 dlyd42 dlyd43 dlyd44 dlyd45 dlyd46 dlyd47 dlyd48 dlyd49 dlyd50
++ dlyd51 dlyd52 dlyd53 dlyd54 dlyd55 dlyd56 dlyd57 dlyd58 dlyd59 dlyd60 dlyd61 dlyd62 dck
++ dckb vdd vss dline
+Xmdly cka ckab dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym10 dlym11
++ dlym12 dlym13 dlym14 dlym15 dlym16 dlym17 dlym18 dlym19 dlym20 dlym21 dlym22 dlym23 dlym24
++ dlym25 dlym26 dlym27 dlym28 dlym29 dlym30 dlym31 dlym32 dlym33 dlym34 dlym35 dlym36 dlym37
++ dlym38 dlym39 dlym40 dlym41 dlym42 dlym43 dlym44 dlym45 dlym46 dlym47 dlym48 dlym49 dlym50
++ dlym51 dlym52 dlym53 dlym54 dlym55 dlym56 dlym57 dlym58 dlym59 dlym60 dlym61 dlym62 mck
++ mckb vdd vss dline
+Cw_dck dck vss {2f*wscale*cscale}
+Cw_dckb dckb vss {2f*wscale*cscale}
+Cw_mck mck vss {2f*wscale*cscale}
+Cw_mckb mckb vss {2f*wscale*cscale}
+* references: two identical ladders that share nothing (R2)
+Xdref dref0 dref1 dref2 dref3 dref4 dref5 vref_d vdd vss refdac
+Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac
+* slicers: even and odd on the data reference, the monitor on its own
+Xse dq vref_d dck trime0 trime1 trime2 trime3 trime4 trime5 cale qe qeb vdd vss slicer
+Xso dq vref_d dckb trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 calo qo qob vdd vss slicer
+Xsm dq vref_m mck trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 calm qm qmb vdd vss slicer
+* data demux: one divider toggled by dckb; odd input latched while dck is high
+Xdivd dckb dck c4d c4db ck2g_rx c2db vdd vss rxclkdiv
+Xdme qe vdd c4d c4db ck2g_rx c2db rxd0 rxd2 rxd4 rxd6 vdd vss demux4
+Xdmo qo dck c4d c4db ck2g_rx c2db rxd1 rxd3 rxd5 rxd7 vdd vss demux4
+* monitor demux: its own divider toggled by mckb
+Xdivm mckb mck c4m c4mb ck2g_mon c2mb vdd vss rxclkdiv
+Xdmm qm vdd c4m c4mb ck2g_mon c2mb rxm0 rxm1 rxm2 rxm3 vdd vss demux4
+.ends rx
