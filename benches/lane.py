@@ -55,7 +55,8 @@ T_EDGE = 15e-12       # 10-90 edges of the bench's clock and data sources
 T_LAUNCH = 30e-12     # RTL flop clock-to-out after ck2g_tx rises
 T_SETTLE = 3.0e-9     # words captured before this are not compared
 N_WORDS = 76          # words sent: 8 settling + latency + 64 compared (512 bits)
-T_C2_FIRST = None     # first rising edge of ck2g_tx after the .ic start: set from the tx level
+T_C2_FIRST = 300e-12  # first rising edge of ck2g_tx after the .ic start: set from the tx level
+T_NB = 20e-12         # neighbour data edges after the I edges, to meet the victim's at the TX pads
 
 
 def prbs7(seed, n):
@@ -128,6 +129,12 @@ def kit_buffer(path):
     text = re.sub(r" W=\S+", "", text)
     with open(path, "w") as f:
         f.write("* run-time copy of the kit's " + KIT_BUF + " (not committed)\n" + text + "\n")
+
+
+def ic_lines(vddq):
+    """Start states: the dividers in a known phase, ckamp's RC-mean reference at the pad
+    clock's mean (vddq/4: 0 to vddq/2 swing, half duty) to save 5 time constants."""
+    return [f".ic v(xlane.xrx.xckamp.vref)={vddq / 4:.4f}"]
 
 
 def code_nodes(value, nbits, thermo=False):
@@ -245,7 +252,7 @@ Vmeter_q vddq_die vdd_txq 0""")
     # the RTL's capture loads on the outputs
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
-    d.extend(IC_LINES(corner, vddq))
+    d.extend(ic_lines(vddq))
     t0m = T_SETTLE
     d.append(f"""* energy over the compared window, from each of the lane's own rails
 .meas tran q_tx integ i(Vdd_tx) from={t0m:.4e} to={t_stop:.4e}

@@ -12,7 +12,7 @@ deck=$1; corner=$2; shift 2
 name=$(basename "$deck" .sp)
 out=${1:-}
 if [[ -n "$out" && "$out" != *=* ]]; then shift; else out=$root/build/run/$name/$corner; fi
-mkdir -p "$out"
+mkdir -p "$out"; out=$(cd "$out" && pwd)
 pdk=${PDK_ROOT:-/opt/pdk}
 printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "$pdk" > "$out/.spiceinit"
 python3 "$root/benches/header.py" "$corner" "$@" > "$out/header.spice"

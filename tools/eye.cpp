@@ -8,7 +8,8 @@
 // middle of one bit. The equations are in eye.hpp. --bits names the bit each folded UI
 // carries (one 0/1 a line, from the first UI folded); without it each UI is labelled by its
 // value at the eye centre, in two passes. --dump writes the folded traces for plot_eye.py.
-// Prints eye_height_mv, eye_width_ui, eye_centre_ps, eye_uis as "name = value".
+// Prints eye_height_mv, eye_width_ui, eye_centre_ps, eye_uis as "name = value";
+// eye_centre_ps > 0 when the eye's centre comes after the clock's crossing.
 // Exits 1 on input it cannot use, 2 on a closed eye (after printing eye_height_mv = 0).
 #include "eye.hpp"
 
@@ -22,6 +23,12 @@
 [[noreturn]] static void fail(const std::string& msg) {
     std::fprintf(stderr, "eye: %s\n", msg.c_str());
     std::exit(1);
+}
+
+static std::string str(double x) {
+    char buf[32];
+    std::snprintf(buf, sizeof buf, "%.4g", x);
+    return buf;
 }
 
 static bool number(const std::string& s, double& x) {
@@ -69,7 +76,8 @@ static std::vector<int> read_bits(const std::string& path, size_t need) {
         bits.push_back(tok == "1");
     }
     if (bits.size() < need)
-        fail(path + ": " + std::to_string(bits.size()) + " bits for " + std::to_string(need) + " UIs");
+        fail(path + ": " + std::to_string(bits.size()) + " bits for " + std::to_string(need) +
+             " folded UIs");
     bits.resize(need);
     return bits;
 }
@@ -78,20 +86,23 @@ static void dump(const std::string& path, const std::string& source, const eye::
                  const eye::Eye& e, const std::vector<int>& bits) {
     std::ofstream out(path);
     if (!out) fail("cannot write " + path);
+    auto key = [&](const char* name, double x) { out << "# " << name << " = " << x << "\n"; };
     size_t b = e.best;
+    double ps = 1e12, mv = 1e3;
     out << "# eye dump: one folded UI a line, its bit, then v(dq) in mV at each phase"
-           " (nan: nearer another clock crossing)\n"
-        << "# source = " << source << "\n# ui_ps = " << f.ui * 1e12 << "\n# step_ps = " << f.dt * 1e12
-        << "\n# phase0_ps = " << f.phase[0] * 1e12 << "\n# height_mv = " << std::max(0.0, e.height) * 1e3
-        << "\n# width_ui = " << e.width / f.ui << "\n# centre_ps = " << e.centre * 1e12
-        << "\n# best_ps = " << f.phase[b] * 1e12 << "\n# lo1_mv = " << e.lo1[b] * 1e3
-        << "\n# hi0_mv = " << e.hi0[b] * 1e3 << "\n# threshold_mv = " << e.threshold * 1e3
-        << "\n# left_ps = " << (e.open() ? f.phase[e.left] * 1e12 : eye::NaN)
-        << "\n# right_ps = " << (e.open() ? f.phase[e.right] * 1e12 : eye::NaN) << "\n";
+           " (nan: nearer another clock crossing)\n# source = " << source << "\n";
+    key("ui_ps", f.ui * ps), key("step_ps", f.dt * ps), key("phase0_ps", f.phase[0] * ps);
+    key("first_crossing_ps", f.centre[0] * ps);
+    key("height_mv", std::max(0.0, e.height) * mv), key("width_ui", e.width / f.ui);
+    key("centre_ps", e.centre * ps), key("best_ps", f.phase[b] * ps);
+    key("lo1_mv", e.lo1[b] * mv), key("hi0_mv", e.hi0[b] * mv);
+    key("threshold_mv", e.threshold * mv);
+    key("left_ps", e.open() ? f.phase[e.left] * ps : eye::NaN);
+    key("right_ps", e.open() ? f.phase[e.right] * ps : eye::NaN);
     char buf[32];
     for (size_t i = 0; i < f.v.size(); ++i) {
         out << bits[i];
-        for (double x : f.v[i]) std::snprintf(buf, sizeof buf, " %.3f", x * 1e3), out << buf;
+        for (double x : f.v[i]) std::snprintf(buf, sizeof buf, " %.3f", x * mv), out << buf;
         out << "\n";
     }
 }
@@ -134,9 +145,10 @@ int main(int argc, char** argv) {
     for (double x : c)
         if (x >= t0 && x <= t1) inside.push_back(x);
     if (inside.size() < 2) fail("the clock does not cross its mean twice in the window");
-    double spacing = (inside.back() - inside.front()) / (inside.size() - 1);
-    if (std::fabs(spacing / ui - 1) > 0.1)
-        fail("clock crossings every " + std::to_string(spacing * 1e12) + " ps, not one UI (--ui)");
+    for (size_t k = 1; k < inside.size(); ++k)  // one crossing a UI: a wrong --ui or a glitch
+        if (std::fabs((inside[k] - inside[k - 1]) / ui - 1) > 0.25)
+            fail("clock crossings " + str((inside[k] - inside[k - 1]) * 1e12) + " ps apart at " +
+                 str(inside[k] * 1e9) + " ns, but --ui is " + str(ui * 1e12) + " ps");
 
     eye::Fold f = eye::fold(dq, c, ui, t0, t1);
     if (f.v.empty()) fail("empty window: no whole UI to fold");
@@ -150,8 +162,9 @@ int main(int argc, char** argv) {
 
     if (!e.open()) {
         std::printf("eye_height_mv = 0\neye_width_ui = 0\neye_uis = %zu\n", f.v.size());
-        std::fprintf(stderr, "eye: closed eye: lowest 1 - highest 0 = %.2f mV at best\n",
-                     e.height * 1e3);
+        const char* hint = bits_file.empty() ? "" : " (does --bits start at the first UI folded?)";
+        std::fprintf(stderr, "eye: closed eye: lowest 1 - highest 0 = %.2f mV at best%s\n",
+                     e.height * 1e3, hint);
         return 2;
     }
     if (e.cut(f.phase.size()))
