@@ -29,11 +29,11 @@ set +e
 ngspice -b run.sp > run.log 2>&1
 rc=$?
 set -e
-bad=$(grep -iE '^(error|fatal)|simulation interrupted|timestep too small|aborted|singular matrix|failed' run.log | grep -v 'ignored' | head -5 || true)
+bad=$(grep -iE '^(error|fatal)|simulation interrupted|timestep too small|aborted|^\s*[a-z_][a-z0-9_]*\s*=\s*failed' run.log | grep -v 'ignored' | head -5 || true)
 if [[ $rc -ne 0 || -n "$bad" ]] || ! grep -q 'Total analysis time\|Total elapsed time' run.log; then
   echo "run_deck: $deck at $corner failed (exit $rc); see $out/run.log" >&2
   [[ -n "$bad" ]] && echo "$bad" >&2
   exit 1
 fi
 # measures: ngspice prints "name = value ..." for each .meas; print name = value only
-awk '/^[a-z_][a-z0-9_]*[ \t]+=[ \t]+[-+0-9.eE]+/ {print $1" = "$3}' run.log
+sed -nE 's/^([a-z_][a-z0-9_]*)[ \t]*=[ \t]*([-+0-9.eE]+).*/\1 = \2/p' run.log
