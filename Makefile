@@ -9,7 +9,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BIN      := build/bin
 TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 
-.PHONY: all lane check channel margins clean
+.PHONY: all lane check channel margins cells clean
 all: $(TOOLS)
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -21,6 +21,30 @@ lane: all
 
 check: all
 	signoff run signoff/erdwin.toml
+
+# channel: loss and Z0 (.ac), pulse against the FFT of S21, in-phase crosstalk, loss plot
+channel: all
+	benches/run_deck.sh benches/chan_ac.sp tt $(CURDIR)/build/run/chan/ac_tt
+	benches/run_deck.sh benches/chan_pulse.sp tt $(CURDIR)/build/run/chan/pulse_tt
+	$(BIN)/pulse_check build/run/chan/ac_tt/chan_ac_s.txt build/run/chan/pulse_tt/chan_pulse_t.txt
+	benches/run_deck.sh benches/chan_xtalk.sp tt $(CURDIR)/build/run/chan/xt_tt
+	python3 tools/plot_channel.py build/run/chan/ac_tt/chan_ac_s.txt
+
+# R4 margins at the two corners where they are tightest; recorded in doc/margins_tx.md
+# and doc/margins_rx.md
+MARGIN_CORNERS := ff_cold ss_hot
+margins:
+	@set -e; for c in $(MARGIN_CORNERS); do \
+	  echo "== margin_tx $$c"; benches/run_deck.sh benches/margin_tx.sp $$c $(CURDIR)/build/run/margins/tx_$$c; \
+	  echo "== margin_rx $$c"; benches/run_deck.sh benches/margin_rx.sp $$c $(CURDIR)/build/run/margins/rx_$$c; \
+	done
+
+# every cell's own deck at tt
+CELL_DECKS := $(wildcard benches/tb_*.sp) benches/cal_slicer.sp
+cells:
+	@set -e; for d in $(CELL_DECKS); do \
+	  echo "== $$d"; benches/run_deck.sh $$d tt $(CURDIR)/build/run/cells/$$(basename $$d .sp); \
+	done
 
 clean:
 	rm -rf build

@@ -42,11 +42,12 @@ KIT_BUF = "BUFx2_ASAP7_75t_R"
 
 # Codes set by hand for each corner (issue 2: they do not come from the trained logic yet).
 # ddly: data delay-line code (thermometer count); dref: data reference code (2 mV + 3.5 mV
-# per code); trim: slicer trims (offset-binary, 31/32 straddle zero offset with no
-# mismatch); latency: bits from the serializer's word input to the demux word output, as
-# the bench compares them (found from the lane's timing at that corner, not searched).
+# per code; 28 is 100 mV, mid-swing); trim: slicer trims (offset-binary; 30 is the
+# zero-offset code of cells/slicer.sp with no mismatch); latency: bits from the
+# serializer's word input to the demux word output, as the bench compares them (found
+# from the lane's timing at that corner, not searched).
 CODES = {
-    "tt": dict(ddly=20, dref=28, trim=32, latency=0),
+    "tt": dict(ddly=20, dref=28, trim=30, latency=19),
 }
 
 # Timing of the bench's sources.
@@ -55,8 +56,8 @@ T_EDGE = 15e-12       # 10-90 edges of the bench's clock and data sources
 T_LAUNCH = 30e-12     # RTL flop clock-to-out after ck2g_tx rises
 T_SETTLE = 3.0e-9     # words captured before this are not compared
 N_WORDS = 76          # words sent: 8 settling + latency + 64 compared (512 bits)
-T_C2_FIRST = 300e-12  # first rising edge of ck2g_tx after the .ic start: set from the tx level
-T_NB = 20e-12         # neighbour data edges after the I edges, to meet the victim's at the TX pads
+T_C2_FIRST = T_I0 + 142.9e-12  # first rising edge of ck2g_tx from the .ic start (levels/tx.sp, tt)
+T_NB = 5.9e-12        # neighbour data edges after the I edges, to meet the victim's at the TX pads
 
 
 def prbs7(seed, n):
@@ -131,10 +132,19 @@ def kit_buffer(path):
         f.write("* run-time copy of the kit's " + KIT_BUF + " (not committed)\n" + text + "\n")
 
 
-def ic_lines(vddq):
-    """Start states: the dividers in a known phase, ckamp's RC-mean reference at the pad
-    clock's mean (vddq/4: 0 to vddq/2 swing, half duty) to save 5 time constants."""
-    return [f".ic v(xlane.xrx.xckamp.vref)={vddq / 4:.4f}"]
+def ic_lines(vdd, vddq, dref, mref):
+    """Start state. No operating point is solved (the TSPC stages and the switched loads'
+    off nodes give Newton no unique DC answer), so the run starts from `uic` with the
+    supplies behind their bumps at their rails, the two reference ladders' 2 pF outputs at
+    their codes' voltages, ckamp's RC-mean reference at the pad clock's mean (vddq/4:
+    0 to vddq/2, half duty; it would take five 10 ns time constants to get there) and
+    txclkdiv in the state that levels/tx.sp names (cki low at t = 0). Every other node
+    starts at 0 V and settles within the first nanosecond, before anything is compared."""
+    tx = "xlane.xtx.xdiv"
+    return [f".ic v(vddq_die)={vddq} v(vssq_die)=0 v(xlane.vdd_rx)={vdd} v(xlane.vss_rx)=0",
+            f".ic v(xlane.xrx.vref_d)={0.002 + 0.0035 * dref:.4f} v(xlane.xrx.vref_m)={0.002 + 0.0035 * mref:.4f}",
+            f".ic v({tx}.o1)=0 v({tx}.x1)=0 v({tx}.y1)={vdd} v({tx}.o2)=0 v({tx}.x2)=0 v({tx}.y2)={vdd}",
+            f".ic v(xlane.xrx.xckamp.vref)={vddq / 4:.4f}"]
 
 
 def code_nodes(value, nbits, thermo=False):
@@ -148,6 +158,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--plot", help="draw the eye into this PNG")
+    ap.add_argument("--words", type=int, default=N_WORDS, help="words sent (fewer only while designing)")
     args = ap.parse_args()
     corner = args.corner
     under_signoff = "SIGNOFF_DIR" in os.environ
@@ -186,13 +197,14 @@ def main():
     mdly, mref = min(ddly + 16, 63), min(dref + 12, 63)
 
     # the bits
-    nbits = 8 * N_WORDS
+    n_words = args.words
+    nbits = 8 * n_words
     sent = prbs7(0x7F, nbits)
     neigh = prbs7(0x2A, nbits + 16)
     with open(os.path.join(run, "sent.txt"), "w") as f:
         f.write("\n".join(str(b) for b in sent) + "\n")
     t_c2 = T_C2_FIRST
-    t_stop = t_c2 + (N_WORDS + 2) * WORD
+    t_stop = t_c2 + (n_words + 2) * WORD
 
     d = [f"erdwin-scan lane: PRBS-7 at 16 Gb/s, corner {corner}",
          f".include {header}", f".include {netlist}"]
@@ -210,18 +222,19 @@ Vdd_rx vdd_rx_ext 0 {vdd}
 Vcode vcode 0 {vdd}
 * the lane's VDDQ branch behind the bump: the bench's meter for R11 (0 V)
 Vmeter_q vddq_die vdd_txq 0""")
-    # clocks: I at T_I0, Q a quarter period later
-    for name, node, t in (("cki", "cki", T_I0), ("ckib", "ckib", T_I0 + UI),
-                          ("ckq", "ckq", T_I0 + UI / 2), ("ckqb", "ckqb", T_I0 + 1.5 * UI)):
-        d.append(f"V{name} {node}_s 0 PULSE(0 {{vdd}} {t:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
-                 f"{UI - T_EDGE:.4e} {PERIOD:.4e})")
-        d.append(f"R{name} {node}_s {node} 100")
+    # clocks: I rises at T_I0 (low before it), Q a quarter period later; IB and QB are
+    # their complements (high before the first edge)
+    for name, lo, hi, t in (("cki", 0, 1, T_I0), ("ckib", 1, 0, T_I0),
+                            ("ckq", 0, 1, T_I0 + UI / 2), ("ckqb", 1, 0, T_I0 + UI / 2)):
+        d.append(f"V{name} {name}_s 0 PULSE({lo * vdd:.4g} {hi * vdd:.4g} {t:.4e} {T_EDGE:.3e} "
+                 f"{T_EDGE:.3e} {UI - T_EDGE:.4e} {PERIOD:.4e})")
+        d.append(f"R{name} {name}_s {name} 100")
     d.append("* bias: 25 uA from a current source with 200 kohm output resistance\n"
              "Ibias vdd_nb ibias 25u\nRbias vdd_nb ibias 200k")
     # data words through kit buffers
     d.append("* PRBS-7 words, txd0 first on the wire, launched after ck2g_tx rises")
     for j in range(8):
-        bits = [sent[8 * w + j] for w in range(N_WORDS)]
+        bits = [sent[8 * w + j] for w in range(n_words)]
         d.append(pwl(bits, t_c2 + T_LAUNCH, WORD, vdd, f"txd{j}", f"txs{j}"))
         d.append(f"Xbtxd{j} 0 vdd_nb txs{j} txd{j} {KIT_BUF}")
     # neighbours: 16 Gb/s, edges on the victim's bit boundaries at the TX pads
@@ -252,18 +265,29 @@ Vmeter_q vddq_die vdd_txq 0""")
     # the RTL's capture loads on the outputs
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
-    d.extend(ic_lines(vddq))
+    d.extend(ic_lines(vdd, vddq, dref, mref))
     t0m = T_SETTLE
-    d.append(f"""* energy over the compared window, from each of the lane's own rails
+    d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
+.meas tran t_dqt_edge when v(dqt)={vddq / 4:.4f} cross=30
+.meas tran t_n1t_edge when v(n1t)={vddq / 4:.4f} cross=30
+* where the even slicer's clock edge falls against the received clock at its pad
+.meas tran t_ckr_edge when v(ckr)={vddq / 4:.4f} rise=40
+.meas tran t_dck_edge when v(xlane.xrx.dck)={vdd / 2:.4f} rise=40
+* energy over the compared window, from each of the lane's own rails
 .meas tran q_tx integ i(Vdd_tx) from={t0m:.4e} to={t_stop:.4e}
 .meas tran q_q integ i(Vmeter_q) from={t0m:.4e} to={t_stop:.4e}
 .meas tran q_rx integ i(Vdd_rx) from={t0m:.4e} to={t_stop:.4e}
-.tran 2p {t_stop:.4e}
+* Gear integration (trapezoidal rings on the lines and aborts at start-up); absolute
+* tolerances of 100 pA and 10 uV, against mA supplies and mV eye figures, cut Newton
+* iterations threefold (doc/notes/lane-simulation-speed.md)
+.option klu method=gear abstol=1e-10 vntol=1e-5
+.tran 2p {t_stop:.4e} uic
 .control
 run
 wrdata eye.dat v(dqr) v(ckr)
 wrdata words.dat {' '.join(f'v(rxd{j})' for j in range(8))} v(ck2g_rx)
 echo LANE-RUN-COMPLETE
+quit
 .endc
 .end""")
     with open(os.path.join(run, "lane.sp"), "w") as f:
@@ -289,6 +313,23 @@ echo LANE-RUN-COMPLETE
             sys.exit(f"lane: measure {name} missing in {run}/lane.log")
         return float(m.group(1))
 
+    # the run must reach its end: ngspice can stop early and still run the control block
+    last = None
+    if not os.path.exists(os.path.join(run, "words.dat")):
+        sys.exit(f"lane: no waveform was written; see {run}/lane.log")
+    with open(os.path.join(run, "words.dat")) as f:
+        for line in f:
+            if line.strip():
+                last = line
+    if last is None or float(last.split()[0]) < 0.999 * t_stop:
+        sys.exit(f"lane: the transient stopped before {t_stop:.3e} s; see {run}/lane.log")
+    skew = (meas("t_n1t_edge") - meas("t_dqt_edge")) % UI
+    skew = skew - UI if skew > UI / 2 else skew
+
+    # even slicer's clock edge against the pad clock's rising crossing, modulo one UI
+    samp = (meas("t_dck_edge") - meas("t_ckr_edge")) % UI
+    samp = samp - UI if samp > UI / 2 else samp
+
     # compare and eye
     lat = codes["latency"]
     chk = subprocess.run([os.path.join(bindir, "prbs_check"), "words.dat", "sent.txt", "--latency", str(lat),
@@ -304,7 +345,7 @@ echo LANE-RUN-COMPLETE
     window = t_stop - T_SETTLE
     bits_window = window / UI
     e_tx = -meas("q_tx") * vdd / bits_window
-    e_q = -meas("q_q") * vddq / bits_window
+    e_q = meas("q_q") * vddq / bits_window     # the meter's current flows into the lane
     e_rx = -meas("q_rx") * vdd / bits_window
     print(chk.stdout.strip())
     print(eye.stdout.strip())
@@ -312,12 +353,20 @@ echo LANE-RUN-COMPLETE
     print(f"energy_vddq_lane_pj_bit = {e_q * 1e12:.4f}")
     print(f"energy_rx_pj_bit = {e_rx * 1e12:.4f}")
     print(f"energy_pj_bit = {(e_tx + e_q + e_rx) * 1e12:.4f}")
+    print(f"neighbour_edge_skew_ps = {skew * 1e12:.2f}")
+    print(f"dck_vs_pad_clock_ps = {samp * 1e12:.2f}")
     print(f"bits_simulated = {t_stop / UI:.0f}")
     print(f"cpu_s_per_bit = {cpu / (t_stop / UI):.3f}")
     print(f"codes = ddly {ddly} dref {dref} mdly {mdly} mref {mref} trim {trim} latency {lat}",
           file=sys.stderr)
     if eye.returncode != 0:
         sys.exit("lane: eye failed")
+    # the eye tool labels each folded UI by its own level; those labels must be a run of the
+    # bits sent, or the eye figures describe a wrongly sorted (closed) eye
+    labels = "".join(l.split()[0] for l in open(os.path.join(run, "eye_dump.dat")) if l[0] in "01")
+    stream = "".join(str(b) for b in sent)
+    if len(labels) < 100 or labels[5:-5] not in stream:
+        sys.exit("lane: the eye's traces do not follow the bits sent: the eye is not open")
     if args.plot:
         subprocess.run([sys.executable, os.path.join(ROOT, "tools", "plot_eye.py"), os.path.join(run, "eye_dump.dat"),
                         args.plot, "--title", f"lane, {corner}, schematic"], check=True)

@@ -4,7 +4,10 @@
 * dlyd*) and the monitor's (mdly, dlym*); two identical unbuffered ladders give dref and
 * mref; three StrongARM slicers on the DQ pad (even on dck, odd on dckb, monitor on mck);
 * three TSPC demultiplexers bring the data to 8 bits and the monitor to 4 bits at 2 GHz.
-* Ports and timing: doc/interfaces.md. rxd = {even q0, odd q0, even q1, odd q1, ...}.
+* Ports and timing: doc/interfaces.md. rxd[0..7] are the word's bits in time order:
+* rxd = {odd q0, even q0, odd q1, even q1, ...}. The odd decision held by the odd demux's
+* input latch reaches the same first-stage edge as the even decision made half a clock
+* period after it, so within a word each odd bit comes before its even partner.
 * Review case 5 (issue 4): one data divider serves both demuxes, so it toggles on dckb
 * (c4's edges fall half a period after each even decision) and the odd demux's input
 * latch is transparent while dck is high, holding the odd decision across those edges.
@@ -55,10 +58,15 @@ Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac
 Xse dq vref_d dck trime0 trime1 trime2 trime3 trime4 trime5 cale qe qeb vdd vss slicer
 Xso dq vref_d dckb trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 calo qo qob vdd vss slicer
 Xsm dq vref_m mck trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 calm qm qmb vdd vss slicer
+* qb loads: the demux's d pin (4 fins of gate, about 0.25 fF) on the unused side, so the
+* slicers' SR latches see equal loads on q and qb (cells/slicer.sp)
+Cqeb qeb vss {0.25f*cscale}
+Cqob qob vss {0.25f*cscale}
+Cqmb qmb vss {0.25f*cscale}
 * data demux: one divider toggled by dckb; odd input latched while dck is high
 Xdivd dckb dck c4d c4db ck2g_rx c2db vdd vss rxclkdiv
-Xdme qe vdd c4d c4db ck2g_rx c2db rxd0 rxd2 rxd4 rxd6 vdd vss demux4
-Xdmo qo dck c4d c4db ck2g_rx c2db rxd1 rxd3 rxd5 rxd7 vdd vss demux4
+Xdme qe vdd c4d c4db ck2g_rx c2db rxd1 rxd3 rxd5 rxd7 vdd vss demux4
+Xdmo qo dck c4d c4db ck2g_rx c2db rxd0 rxd2 rxd4 rxd6 vdd vss demux4
 * monitor demux: its own divider toggled by mckb
 Xdivm mckb mck c4m c4mb ck2g_mon c2mb vdd vss rxclkdiv
 Xdmm qm vdd c4m c4mb ck2g_mon c2mb rxm0 rxm1 rxm2 rxm3 vdd vss demux4

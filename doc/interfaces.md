@@ -54,7 +54,9 @@ even bit while i is high and the odd bit while i is low.
 - Data rxclkdiv: ck = dckb, ckb = dck, so c4's edges come half a clock period after each
   even decision (review case 5). Even demux4: le = vdd (always transparent). Odd demux4:
   le = dck, so the odd decision, made on dckb, is held across the divider's edges (review
-  case 5). rxd = {even q0, odd q0, even q1, odd q1, ...}.
+  case 5). rxd[0..7] are in time order, {odd q0, even q0, odd q1, even q1, ...}: the odd
+  decision held by the latch reaches the same first-stage edge as the even decision made
+  half a clock period after it (found in the first lane run at tt; benches/lane.py).
 - Monitor rxclkdiv: ck = mckb, ckb = mck; monitor demux4 le = vdd.
 - Loads: dck and dckb, and mck and mckb, carry equal loads (a dummy where the real loads
   differ), so the even/odd skew stays in budget.
