@@ -337,8 +337,9 @@ quit
     sys.stderr.write(chk.stderr)
     if chk.returncode != 0:
         sys.exit("lane: prbs_check failed")
+    # the eye's window ends with the last word sent (the pad holds its last bit after it)
     eye_cmd = [os.path.join(bindir, "eye"), "eye.dat", "--ui", str(UI), "--from", f"{T_SETTLE:.4e}",
-               "--dump", "eye_dump.dat"]
+               "--to", f"{t_c2 + n_words * WORD:.4e}", "--dump", "eye_dump.dat"]
     eye = subprocess.run(eye_cmd, cwd=run, capture_output=True, text=True)
     sys.stderr.write(eye.stderr)
 
