@@ -47,14 +47,18 @@ KIT_BUF = "BUFx2_ASAP7_75t_R"
 # serializer's word input to the demux word output, as the bench compares them (found
 # from the lane's timing at that corner, not searched).
 CODES = {
-    "tt": dict(ddly=20, dref=28, trim=30, latency=19),
+    "tt": dict(ddly=20, dref=28, trim=30, latency=0),
+    "ss_hot": dict(ddly=33, latency=0),
+    "ss_cold": dict(ddly=20, latency=0),
+    "ff_hot": dict(ddly=38, latency=0),
+    "ff_cold": dict(ddly=13, latency=0),
 }
 
 # Timing of the bench's sources.
 T_I0 = 200e-12        # first rising edge of cki
 T_EDGE = 15e-12       # 10-90 edges of the bench's clock and data sources
 T_LAUNCH = 30e-12     # RTL flop clock-to-out after ck2g_tx rises
-T_SETTLE = 3.0e-9     # words captured before this are not compared
+T_SETTLE = 4.0e-9     # words captured before this are not compared
 N_WORDS = 76          # words sent: 8 settling + latency + 64 compared (512 bits)
 T_C2_FIRST = T_I0 + 142.9e-12  # first rising edge of ck2g_tx from the .ic start (levels/tx.sp, tt)
 T_NB = 5.9e-12        # neighbour data edges after the I edges, to meet the victim's at the TX pads
@@ -132,19 +136,30 @@ def kit_buffer(path):
         f.write("* run-time copy of the kit's " + KIT_BUF + " (not committed)\n" + text + "\n")
 
 
-def ic_lines(vdd, vddq, dref, mref):
+def ic_lines(vdd, vddq, rscale, dref, mref):
     """Start state. No operating point is solved (the TSPC stages and the switched loads'
     off nodes give Newton no unique DC answer), so the run starts from `uic` with the
     supplies behind their bumps at their rails, the two reference ladders' 2 pF outputs at
-    their codes' voltages, ckamp's RC-mean reference at the pad clock's mean (vddq/4:
-    0 to vddq/2, half duty; it would take five 10 ns time constants to get there) and
-    txclkdiv in the state that levels/tx.sp names (cki low at t = 0). Every other node
-    starts at 0 V and settles within the first nanosecond, before anything is compared."""
+    their codes' voltages, ckamp's RC-mean reference at the pad clock's mean (it would
+    take five 10 ns time constants to get there): half the high level of a 50 ohm SST
+    driver into 50 ohm through the line's 16.4 ohm (x rscale) of DC resistance; txclkdiv
+    in the state that levels/tx.sp names (cki low at t = 0) and both receive dividers in
+    the state that cells/rxclkdiv.sp names (their clocks start low). Every other node
+    starts at 0 V and settles within the first nanoseconds, before anything is compared."""
     tx = "xlane.xtx.xdiv"
-    return [f".ic v(vddq_die)={vddq} v(vssq_die)=0 v(xlane.vdd_rx)={vdd} v(xlane.vss_rx)=0",
-            f".ic v(xlane.xrx.vref_d)={0.002 + 0.0035 * dref:.4f} v(xlane.xrx.vref_m)={0.002 + 0.0035 * mref:.4f}",
-            f".ic v({tx}.o1)=0 v({tx}.x1)=0 v({tx}.y1)={vdd} v({tx}.o2)=0 v({tx}.x2)=0 v({tx}.y2)={vdd}",
-            f".ic v(xlane.xrx.xckamp.vref)={vddq / 4:.4f}"]
+    mean = 0.5 * vddq * 50.0 / (100.0 + 16.4 * rscale)
+    lines = [f".ic v(vddq_die)={vddq} v(vssq_die)=0 v(xlane.vdd_rx)={vdd} v(xlane.vss_rx)=0",
+             f".ic v(xlane.xrx.vref_d)={0.002 + 0.0035 * dref:.4f} v(xlane.xrx.vref_m)={0.002 + 0.0035 * mref:.4f}",
+             f".ic v({tx}.o1)=0 v({tx}.x1)=0 v({tx}.y1)={vdd} v({tx}.o2)=0 v({tx}.x2)=0 v({tx}.y2)={vdd}",
+             f".ic v(xlane.xrx.xckamp.vref)={mean:.4f}"]
+    for div, c4, c4b, c2, c2b in (("xdivd", "c4d", "c4db", "ck2g_rx", "c2db"),
+                                  ("xdivm", "c4m", "c4mb", "ck2g_mon", "c2mb")):
+        x = f"xlane.xrx.{div}"
+        lines.append(f".ic v({x}.q4)=0 v({x}.x4)={vdd} v({x}.y4)={vdd} v({x}.c4n)={vdd} "
+                     f"v({x}.q2)=0 v({x}.x2)={vdd} v({x}.y2)={vdd}")
+        lines.append(f".ic v(xlane.xrx.{c4})=0 v(xlane.xrx.{c4b})={vdd} "
+                     f"v({c2})=0 v(xlane.xrx.{c2b})={vdd}")   # c2 is a port: the top net
+    return lines
 
 
 def code_nodes(value, nbits, thermo=False):
@@ -265,7 +280,7 @@ Vmeter_q vddq_die vdd_txq 0""")
     # the RTL's capture loads on the outputs
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
-    d.extend(ic_lines(vdd, vddq, dref, mref))
+    d.extend(ic_lines(vdd, vddq, params["rscale"], dref, mref))
     t0m = T_SETTLE
     d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
 .meas tran t_dqt_edge when v(dqt)={vddq / 4:.4f} cross=30
