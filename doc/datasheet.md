@@ -47,7 +47,19 @@ timing: doc/interfaces.md.
 | R4: slicer + demux4 first stage, worst | setup 50.6 ps, hold 53.0 ps (ss_hot); 51.1 / 60.8 ps (ff_cold) | margin_rx (doc/margins_rx.md) |
 | demux4 outputs | updated 4 to 13 ps after c2b rises, steady 245 ps before c2 rises | tb_demux4, tt |
 
-RXCLK_TABLE
+| figure | value | deck, corner |
+|---|---|---|
+| dline span, code 0 to 63 (row: ≥ 75 ps at ff; design target ≥ 105 ps) | 107.5 ps (ff_cold), 113.5 (ff_hot), 109.3 (tt), 111.6 (ss_cold), 119.3 (ss_hot) | tb_dline, five corners (doc/rxclk.md) |
+| dline largest step (row: ≤ 4 ps; target ≤ 3.5 ps at ss) | 3.01 ps (ss_hot), 2.77 (ss_cold), 2.67 (tt); no reversal at any corner | tb_dline |
+| dline chains, a→y against ab→yb at equal code | ≤ 0.0023 ps | tb_dline |
+| a unit switched while an edge passes | the edge moves by at most 3.08 ps (ss_hot, against a 2.81 ps step), no edge added or lost at 8 phases, any corner | tb_dline |
+| dline delay at code 0 / 63 | 175.7 / 285.0 ps (tt); 135.3 ps (ff_cold, code 0) to 361.6 ps (ss_hot, code 63) | tb_dline |
+| ckamp duty-cycle error on ck (target ≤ 1 ps; the R5 loop is not built yet) | 0.44 ps (tt), 1.11 ps (ss_hot) | tb_ckamp, five corners |
+| ckamp pad-to-ck delay, current | 29.3 ps, 360 uA (tt) | tb_ckamp |
+| pad clock to dck, code 0 / 63 | 197.8 / 307.4 ps (tt) | tb_rxclk, tt |
+| dck/dckb skew | 0.85 ps (code 0), 1.14 ps (code 63) (tt) | tb_rxclk, tt |
+| rxclkdiv ck to c4 | 29.4 ps (tt), 42.5 ps (ss_hot) | tb_rxclkdiv |
+| devices | ckamp 22, bias 3, dline 222 a line, rxclkdiv 30 | cells/ |
 
 ## Temperature
 
