@@ -44,14 +44,17 @@ KIT_BUF = "BUFx2_ASAP7_75t_R"
 # ddly: data delay-line code (thermometer count); dref: data reference code (2 mV + 3.5 mV
 # per code; 28 is 100 mV, mid-swing); trim: slicer trims (offset-binary; 30 is the
 # zero-offset code of cells/slicer.sp with no mismatch); latency: bits from the
-# serializer's word input to the demux word output, as the bench compares them (found
-# from the lane's timing at that corner, not searched).
+# serializer's word input to the demux word output, as the bench compares them. Each
+# corner's ddly puts the even slicer's clock within 3 ps of the eye's centre (the lane
+# prints dck_vs_pad_clock_ps and eye_centre_ps); each latency was read once from that
+# corner's run at its codes (the offset at which the demux words equal the words sent)
+# and is fixed here, so a later slip shows as errors.
 CODES = {
-    "tt": dict(ddly=20, dref=28, trim=30, latency=0),
-    "ss_hot": dict(ddly=33, latency=0),
-    "ss_cold": dict(ddly=20, latency=0),
-    "ff_hot": dict(ddly=38, latency=0),
-    "ff_cold": dict(ddly=13, latency=0),
+    "tt": dict(ddly=20, dref=28, trim=30, latency=19),
+    "ss_hot": dict(ddly=33, latency=11),
+    "ss_cold": dict(ddly=20, latency=14),
+    "ff_hot": dict(ddly=38, latency=19),
+    "ff_cold": dict(ddly=13, latency=18),
 }
 
 # Timing of the bench's sources.
