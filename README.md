@@ -23,7 +23,29 @@ Every figure below comes from a transistor run of the schematic (ASAP7 BSIM-CMG 
 ngspice 45, estimated wire loads, no mismatch), named by its bench, corner and bit count.
 Nothing here comes from the link model, which is not built yet.
 
-RESULTS_TABLE
+Lane (benches/lane.py through `signoff run`, schematic, no mismatch; 629 bits simulated a
+corner, of which the bits compared; neighbours switching in phase; monitor 16 delay codes
+and 12 reference codes off the data codes):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
+|---|---|---|---|---|---|---|
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 0 / 568 | 0 errors, ≥ 508 bits |
+| eye height at the RX pad, mV | 157.8 | 130.4 | 135.9 | 168.5 | 172.9 | ≥ 90 at ss |
+| eye width at the RX pad against the received clock, UI | 0.928 | 0.872 | 0.904 | 0.928 | 0.928 | ≥ 0.55 at ss |
+| energy, pJ/bit (lane's own rails) | 0.179 | 0.147 | 0.144 | 0.231 | 0.222 | ≤ 0.9 at tt |
+| of it: TX core / lane VDDQ branch / RX, fJ/bit | 17 / 97 / 65 | 15 / 75 / 57 | 14 / 75 / 54 | 22 / 124 / 86 | 21 / 125 / 75 | (R11) |
+| even slicer's clock against the pad clock's crossing, ps (eye centre) | 3.0 (0.4) | 2.7 (1.9) | 4.2 (1.4) | 2.2 (−0.1) | −0.9 (−0.4) | |
+| data delay code ddly, latency in bits | 20, 19 | 33, 11 | 20, 14 | 38, 19 | 13, 18 | set by hand |
+| CPU seconds a simulated bit | 2.86 | 2.59 | 2.75 | 3.03 | 3.27 | (R14) |
+
+Data reference code 28 (100 mV), trims 30 (zero offset with no mismatch), at every corner.
+The eye at tt (same run):
+
+![eye at tt](doc/eye_tt.png)
+
+Rows not met or not built yet are listed in signoff/pending: the model's agreement rows
+(no model yet), the sso, blocks, logic and flow benches, the logic and the model, and the
+four faults. Block figures (cells at their own decks) are in doc/datasheet.md.
 
 The lane compares the 8-bit words out of the demultiplexers with the words sent, at a
 fixed latency per corner (benches/lane.py), after 3 ns of settling; a short run proves no
@@ -46,7 +68,11 @@ ngspice 45, the ASAP7 kit under `$PDK_ROOT`, g++ and Python 3.11. Only a sign-of
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every item that failed is
 listed, with its reason, in signoff/pending, and the project is not signed off.
 
-MAKE_CHECK_TIME
+`bash .ci/run` on a clean clone of this tree, with an empty HOME and a read-only copy of
+shared/ beside it, took 34.5 minutes of wall time (152 CPU minutes; the five lane corners
+run in parallel on eight cores) and ended `SIGNOFF OPEN` with every failing item listed
+in signoff/pending (R14). On a two-core machine expect about two and a half times as
+long.
 
 ## What is where
 
