@@ -79,4 +79,7 @@ period after each even decision, and ``demux4`` has an input latch: the odd demu
 transparent while dck is high, so the odd decision, made on dckb, is held steady across
 the divider's edges (the even and monitor demuxes hold theirs transparent). *Guard:* the
 slicer + demux4 margin deck at ff_cold and ss_hot (``make margins``, results in
-``doc/margins_rx.md``) and the lane's PRBS rows, which count odd bits as well as even ones.
+``doc/margins_rx.md``), which covers the even path only, and the lane's PRBS rows, which
+count odd bits as well as even ones: 0 errors in 560 to 568 bits at each of the five
+corners (lane, schematic, the CI run of issue 2). A margin deck for the odd path through
+the latch is not built yet.
