@@ -60,6 +60,42 @@ for i in range(4):
 L.append('* start: divider state from cells/rxclkdiv.sp; the TSPC nodes float, so uic (no operating point)')
 L.append('.ic v(xdiv.q4)=0 v(xdiv.x4)={vdd} v(xdiv.y4)={vdd} v(xdiv.q2)=0 v(xdiv.x2)={vdd} v(xdiv.y2)={vdd} v(c4)=0 v(c4b)={vdd} v(c2)=0 v(c2b)={vdd} v(ref)=0.1 v(in)=0.1')
 tn=tck0+16*T
+# one run a slicer overdrive (mV): setup and hold of the demux's first stage
+OD_RUN = '''alterparam od = {od}
+reset
+tran 0.5p 2.6n uic
+meas tran tck1 when v(dck)=0.35 rise=1 td=2101.2p
+meas tran tq1 when v(q)=0.35 cross=1 td=2101.2p
+meas tran tq2 when v(q)=0.35 cross=1 td=2226.2p
+meas tran tq3 when v(q)=0.35 cross=1 td=2351.2p
+meas tran ta1 when v(c4)=0.35 rise=1 td=2136.2p
+meas tran tb1 when v(c4b)=0.35 rise=1 td=2136.2p
+meas tran ta2 when v(c4)=0.35 rise=1 td=2261.2p
+meas tran tb2 when v(c4b)=0.35 rise=1 td=2261.2p
+let e1 = ta1
+if tb1 < ta1
+  let e1 = tb1
+end
+let e2 = ta2
+if tb2 < ta2
+  let e2 = tb2
+end
+let tq = (tq1-tck1)*1e12
+let su = (e1-tq1)*1e12
+if (e2-tq2)*1e12 < su
+  let su = (e2-tq2)*1e12
+end
+let ho = (tq2-e1)*1e12
+if (tq3-e2)*1e12 < ho
+  let ho = (tq3-e2)*1e12
+end
+echo "tq_{od}mv_ps = $&tq"
+echo "setup_{od}mv_ps = $&su"
+echo "hold_{od}mv_ps = $&ho"
+set su{od} = "$&su"
+set ho{od} = "$&ho"
+'''
+
 L.append('''.control
 alterparam mode = 0
 reset
@@ -71,106 +107,7 @@ let cm = c*1e3
 echo "offset_mv = $&cm"
 alterparam ctr = $&c
 alterparam mode = 1
-alterparam od = 2
-reset
-tran 0.5p 2.6n uic
-meas tran tck1 when v(dck)=0.35 rise=1 td=2101.2p
-meas tran tq1 when v(q)=0.35 cross=1 td=2101.2p
-meas tran tq2 when v(q)=0.35 cross=1 td=2226.2p
-meas tran tq3 when v(q)=0.35 cross=1 td=2351.2p
-meas tran ta1 when v(c4)=0.35 rise=1 td=2136.2p
-meas tran tb1 when v(c4b)=0.35 rise=1 td=2136.2p
-meas tran ta2 when v(c4)=0.35 rise=1 td=2261.2p
-meas tran tb2 when v(c4b)=0.35 rise=1 td=2261.2p
-let e1 = ta1
-if tb1 < ta1
-  let e1 = tb1
-end
-let e2 = ta2
-if tb2 < ta2
-  let e2 = tb2
-end
-let tq = (tq1-tck1)*1e12
-let su = (e1-tq1)*1e12
-if (e2-tq2)*1e12 < su
-  let su = (e2-tq2)*1e12
-end
-let ho = (tq2-e1)*1e12
-if (tq3-e2)*1e12 < ho
-  let ho = (tq3-e2)*1e12
-end
-echo "tq_2mv_ps = $&tq"
-echo "setup_2mv_ps = $&su"
-echo "hold_2mv_ps = $&ho"
-set su2 = "$&su"
-set ho2 = "$&ho"
-alterparam od = 10
-reset
-tran 0.5p 2.6n uic
-meas tran tck1 when v(dck)=0.35 rise=1 td=2101.2p
-meas tran tq1 when v(q)=0.35 cross=1 td=2101.2p
-meas tran tq2 when v(q)=0.35 cross=1 td=2226.2p
-meas tran tq3 when v(q)=0.35 cross=1 td=2351.2p
-meas tran ta1 when v(c4)=0.35 rise=1 td=2136.2p
-meas tran tb1 when v(c4b)=0.35 rise=1 td=2136.2p
-meas tran ta2 when v(c4)=0.35 rise=1 td=2261.2p
-meas tran tb2 when v(c4b)=0.35 rise=1 td=2261.2p
-let e1 = ta1
-if tb1 < ta1
-  let e1 = tb1
-end
-let e2 = ta2
-if tb2 < ta2
-  let e2 = tb2
-end
-let tq = (tq1-tck1)*1e12
-let su = (e1-tq1)*1e12
-if (e2-tq2)*1e12 < su
-  let su = (e2-tq2)*1e12
-end
-let ho = (tq2-e1)*1e12
-if (tq3-e2)*1e12 < ho
-  let ho = (tq3-e2)*1e12
-end
-echo "tq_10mv_ps = $&tq"
-echo "setup_10mv_ps = $&su"
-echo "hold_10mv_ps = $&ho"
-set su10 = "$&su"
-set ho10 = "$&ho"
-alterparam od = 100
-reset
-tran 0.5p 2.6n uic
-meas tran tck1 when v(dck)=0.35 rise=1 td=2101.2p
-meas tran tq1 when v(q)=0.35 cross=1 td=2101.2p
-meas tran tq2 when v(q)=0.35 cross=1 td=2226.2p
-meas tran tq3 when v(q)=0.35 cross=1 td=2351.2p
-meas tran ta1 when v(c4)=0.35 rise=1 td=2136.2p
-meas tran tb1 when v(c4b)=0.35 rise=1 td=2136.2p
-meas tran ta2 when v(c4)=0.35 rise=1 td=2261.2p
-meas tran tb2 when v(c4b)=0.35 rise=1 td=2261.2p
-let e1 = ta1
-if tb1 < ta1
-  let e1 = tb1
-end
-let e2 = ta2
-if tb2 < ta2
-  let e2 = tb2
-end
-let tq = (tq1-tck1)*1e12
-let su = (e1-tq1)*1e12
-if (e2-tq2)*1e12 < su
-  let su = (e2-tq2)*1e12
-end
-let ho = (tq2-e1)*1e12
-if (tq3-e2)*1e12 < ho
-  let ho = (tq3-e2)*1e12
-end
-echo "tq_100mv_ps = $&tq"
-echo "setup_100mv_ps = $&su"
-echo "hold_100mv_ps = $&ho"
-set su100 = "$&su"
-set ho100 = "$&ho"
-let s2 = $su2
+''' + ''.join(OD_RUN.format(od=od) for od in (2, 10, 100)) + '''let s2 = $su2
 let s10 = $su10
 let s100 = $su100
 let h2 = $ho2
