@@ -60,3 +60,83 @@ even bit while i is high and the odd bit while i is low.
 - Monitor rxclkdiv: ck = mckb, ckb = mck; monitor demux4 le = vdd.
 - Loads: dck and dckb, and mck and mckb, carry equal loads (a dummy where the real loads
   differ), so the even/odd skew stays in budget.
+
+## Logic (rtl/, top `erdwin_logic`)
+
+SystemVerilog, one module a file. All code outputs come from flops clocked by `clk500_i`.
+
+| port | dir | domain | meaning |
+|---|---|---|---|
+| `clk500_i` | in | | bench word clock, 500 MHz: registers, sequencer, codes, scan control |
+| `rst_ni` | in | async | reset, active low; released through a two-flop synchroniser in each domain |
+| `ck2g_tx_i` | in | | txclkdiv c2 (2 GHz); `txd_o` launches on its rising edge |
+| `ck2g_rx_i` | in | | data rxclkdiv c2; `rxd_i` is captured on its rising edge |
+| `ck2g_mon_i` | in | | monitor rxclkdiv c2; `rxm_i` is captured on its rising edge |
+| `tx_word_i[31:0]` | in | clk500 | the bench's word; bit 0 first on the wire |
+| `rx_word_o[31:0]` | out | clk500 | the received word after bit slip; bit 0 earliest |
+| `txd_o[7:0]` | out | ck2g_tx | to the two ser4: txd[0] first on the wire |
+| `rxd_i[7:0]` | in | ck2g_rx | from the two data demux4, time order, rxd[0] earliest: rxd[0], rxd[2], rxd[4], rxd[6] are odd-slicer decisions (dckb), rxd[1], rxd[3], rxd[5], rxd[7] even-slicer decisions (dck); each odd bit comes before its even partner |
+| `rxm_i[3:0]` | in | ck2g_mon | monitor decisions (mck, even phase), time order, rxm[0] earliest |
+| `ddly_en_o[62:0]` | out | clk500 | data delay line, thermometer: code c = en[0..c-1] high; each bit from its own flop; one bit changes per update |
+| `mdly_en_o[62:0]` | out | clk500 | monitor delay line, the same rules |
+| `dref_o[5:0]`, `mref_o[5:0]` | out | clk500 | reference ladder codes (2 mV + 3.5 mV per code; 28 = 100 mV, mid-swing) |
+| `trim_e_o[5:0]`, `trim_o_o[5:0]`, `trim_m_o[5:0]` | out | clk500 | slicer trims, offset-binary, mid-scale 32; `trim_m_o` is the trim of the band that `mref_o` lies in |
+| `cal_e_o`, `cal_o_o`, `cal_m_o` | out | clk500 | calibration: slicer input shorted to its reference while high |
+| `reg_addr_i[7:0]`, `reg_wdata_i[31:0]`, `reg_we_i`, `reg_re_i` | in | clk500 | register bus, byte addresses, one access a cycle |
+| `reg_rdata_o[31:0]`, `reg_rvalid_o` | out | clk500 | read data, valid the cycle after `reg_re_i` |
+
+Monitor bands (R8): mref codes 0..15, 16..31, 32..47, 48..63; each band is calibrated at
+its middle code (8, 24, 40, 56) and the scan applies that band's trim.
+
+Registers (SystemRDL in rtl/erdwin.rdl; the generated table is doc/registers.md):
+
+| offset | name | fields (bits, access, reset) |
+|---|---|---|
+| 0x00 | CTRL | start [0] w1 pulse; track_en [1] rw 1; live_en [2] rw 1; tx_mode [5:4] rw 2 (live TX source: 0 bench word, 1 PRBS-7, 2 PRBS-31, 3 training word); chk_mode [6] rw 1 (checkers: 0 PRBS-7, 1 PRBS-31); override [7] rw 0 (codes from CODES/TRIMS while the sequencer is idle); clear_counts [8] w1 pulse |
+| 0x04 | STATUS | state [3:0]; done [4]; cal_fail_e [5]; cal_fail_o [6]; cal_fail_m [10:7] (one a band); place_fail [11]; scan_fail [12]; centre_fail [13]; align_fail [14]; drift [15]; code_end [16]; mon_realign [17] (sticky); mon_align_fail [18]; all ro |
+| 0x08 | CODES | ddly [5:0]; dref [13:8]; mdly [21:16]; mref [29:24] (rw; writes act only with override set and the sequencer idle; reads give the codes driven) |
+| 0x0C | TRIMS | trim_e [5:0]; trim_o [13:8] (rw as CODES) |
+| 0x10 | TRIMS_M | band0 [5:0]; band1 [13:8]; band2 [21:16]; band3 [29:24] (rw as CODES) |
+| 0x14 | SLIP | slip [4:0] ro |
+| 0x18 | ERR_EVEN | 32-bit ro, saturating: checker errors on even-slicer bits |
+| 0x1C | ERR_ODD | 32-bit ro, saturating: on odd-slicer bits |
+| 0x20 | BITS | 32-bit ro, saturating: bits checked (even and odd) |
+| 0x24 | SCAN_CFG | scan_words [15:0] rw; open_max [23:16] rw |
+| 0x28 | MAP_SEL | phase [5:0] rw |
+| 0x2C | MAP_DATA | lo [5:0]; hi [13:8]; open [16]; valid [17]; all ro, for the phase in MAP_SEL |
+| 0x30 | SCANS | completed scans [15:0] ro |
+| 0x34 | CENTRE | phase [5:0]; threshold [13:8]; ro: the last mapped centre |
+
+## Model parameters (the blocks decks write them, model/ reads them)
+
+One folder a corner and seed, written by the block decks of one bench run and read by the
+model in the same run (benches share nothing). `params.txt` holds `name = value` lines
+(a table is 64 values on one line, code 0 first; `#` starts a comment); each `.dat` file is
+two columns, time in seconds on the lane's time axis and volts. Times are on the lane's
+axis (benches/lane.py): the bench's I clock first rises at T_I0 = 200 ps.
+
+| name | unit | meaning |
+|---|---|---|
+| corner, seed | | the corner's name; the mismatch seed (0: none) |
+| vdd, vddq, ui | V, V, s | supplies; 62.5e-12 |
+| t_word0 | s | launch of txd word 0 at the ser4 inputs (the lane's t_c2 + T_LAUNCH); word w launches at t_word0 + 8·ui·w |
+| dq_base | V | v(dqr) with every bit 0 and the neighbours quiet |
+| n_pulse_even, n_pulse_odd | | wire index (8·word + j) of the lone 1 behind pulse_even.dat and pulse_odd.dat |
+| pulse_even.dat, pulse_odd.dat | s, V | v(dqr) − dq_base for that lone 1; a bit n of the same parity adds the same response (n − n0)·ui later |
+| pulse_even_ck.dat, pulse_odd_ck.dat | s, V | the same lone 1's effect on v(ckr) (bounce), against the quiet clock |
+| t_nb0, m_aggr | s, | the neighbours' source edge of bit m is at t_nb0 + m·ui; the index of their lone 1 |
+| aggr_dq.dat, aggr_ck.dat | s, V | change of v(dqr) and v(ckr) for a lone 1 on all seven neighbours together, victim at 0 |
+| t_ck0, ck_level | s, V | a rising crossing of v(ckr) through ck_level (vddq/4) in steady state; the pad clock's rising edge e is at t_ck0 + e·2·ui |
+| ck_period.dat | s, V | one quiet period of v(ckr) from t_ck0 |
+| ins_dck, ins_dckb, ins_mck, ins_mckb | s (64 each) | pad clock rising crossing → dck, dckb, mck, mckb rising through vdd/2, at each code of its line, the whole rx clock path with the lane's loads |
+| ck_start.dat | s, V | v(ckr) from t = 0 to the end of the pulse deck, for decks that replay the lane's start |
+| rx_first_edge, mon_first_edge | integer | the pad edge e whose ck2g_rx (ck2g_mon) rise is the first rising crossing of a run that starts as the lane does (the lane's .ic, clocks from t = 0); prbs_check's word k is the one captured at the rise from pad edge rx_first_edge + 4k |
+| t_c2_rx, t_c2_mon | s | dckb (mckb) rising edge → ck2g_rx (ck2g_mon) rising through vdd/2 |
+| rx_phase, mon_phase | 0..3 | ck2g_rx rises after the dckb edge that descends from pad edge e with e ≡ rx_phase (mod 4); ck2g_mon likewise on mckb (start states of the lane's .ic) |
+| a_even, a_odd, a_mon | integer | the word captured at the ck2g_rx rise from pad edge e holds rxd[2k+1] = E(e + a_even + k), rxd[2k] = O(e + a_odd + k); the monitor word rxm[k] = M(e + a_mon + k); E(e), O(e), M(e) are the decisions on the dck, dckb, mck edges that descend from pad edge e |
+| dref_v, mref_v | V (64 each) | the two ladders' outputs per code |
+| toggle_e, toggle_o | V (64 each) | even and odd slicer: in − ref at which q flips, per trim code, ref at dref code 28 |
+| toggle_m0 .. toggle_m3 | V (64 each) | the monitor slicer per trim code, ref at its band's middle code |
+| cal_shift_e, cal_shift_o, cal_shift_m0 .. cal_shift_m3 | V | with cal high the slicer decides as if its toggle point were toggle + cal_shift |
+| t_aperture_e, t_aperture_o, t_aperture_m | s | sampling instant after the slicer's clock rises through vdd/2 |
+| w_aperture | s | aperture width (10 to 90 % of the decision against the input edge's arrival) |
