@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """lane: PRBS-7 at 16 Gb/s through the whole erdwin-scan lane on transistors, one corner.
 
-Under signoff (command bench `lane`) it reads $SIGNOFF_CORNER, $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and works in $SIGNOFF_DIR. By hand: `benches/lane.py --corner tt` (the
-header comes from benches/header.py, the cells from cells/*.sp, the run folder is
-build/run/lane/<corner>).
+benches/bench.py runs it under signoff (command bench `lane`) on the codes that the logic
+trained on the model at the same corner and seed, with the netlist copy that carries that
+seed's mismatch; by hand, `benches/lane.py --corner tt --ddly 20 --latency 19 ...` runs it
+on codes given on the command line (the header comes from benches/header.py, the cells
+from cells/*.sp, the run folder is build/run/lane/<corner>).
 
 What the deck holds (levels/lane.sp and the bench around it):
 - the bench's 8 GHz I/Q clocks, pulse sources with 15 ps edges through 100 ohm;
@@ -14,15 +15,14 @@ What the deck holds (levels/lane.sp and the bench around it):
 - seven neighbours: txdrv copies fed through kit buffers by one common PRBS-7 of another
   seed, edges in phase with the victim's bit boundaries at the TX pads; N1..N4 share the
   data and clock lines, N5..N7 drive single lines; all share the one VDDQ/VSSQ bump pair;
-- codes set by hand in the table below (they do not come from the logic yet: see
-  signoff/pending); the monitor sits 16 delay codes and 12 reference codes off the data
-  codes, scanning nothing but slicing live traffic.
-It compares the demultiplexed words with the bits sent at the known latency of the table
-(no search), after settling, with tools/prbs_check, measures the eye at the RX pad against
-the received clock at its pad with tools/eye, and the energy of the lane's own rails:
-the data and clock drivers' VDDQ branch behind the bump, the TX core rail and the RX rail
-(R11); neighbours excluded. It prints each figure as `name = value` and exits non-zero
-when a simulation or a tool fails.
+- the codes given: delay lines, references, trims; the monitor off the data codes,
+  slicing live traffic.
+It compares the demultiplexed words with the bits sent at the latency given (no search),
+after settling, with tools/prbs_check, measures the eye at the RX pad against the received
+clock at its pad with tools/eye, and the energy of the lane's own rails: the data and clock
+drivers' VDDQ branch behind the bump, the TX core rail and the RX rail (R11); neighbours
+excluded. It prints each figure as `name = value` and raises LaneError when a simulation
+or a tool fails.
 """
 import argparse
 import os
@@ -39,23 +39,6 @@ WORD = 8 * UI              # 2 GHz word period
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_NETLIST = f"{PDK}/asap7/netlist/asap7sc7p5t_28_R.sp"
 KIT_BUF = "BUFx2_ASAP7_75t_R"
-
-# Codes set by hand for each corner (issue 2: they do not come from the trained logic yet).
-# ddly: data delay-line code (thermometer count); dref: data reference code (2 mV + 3.5 mV
-# per code; 28 is 100 mV, mid-swing); trim: slicer trims (offset-binary; 30 is the
-# zero-offset code of cells/slicer.sp with no mismatch); latency: bits from the
-# serializer's word input to the demux word output, as the bench compares them. Each
-# corner's ddly puts the even slicer's clock within 3 ps of the eye's centre (the lane
-# prints dck_vs_pad_clock_ps and eye_centre_ps); each latency was read once from that
-# corner's run at its codes (the offset at which the demux words equal the words sent)
-# and is fixed here, so a later slip shows as errors.
-CODES = {
-    "tt": dict(ddly=20, dref=28, trim=30, latency=19),
-    "ss_hot": dict(ddly=33, latency=11),
-    "ss_cold": dict(ddly=20, latency=14),
-    "ff_hot": dict(ddly=38, latency=19),
-    "ff_cold": dict(ddly=13, latency=18),
-}
 
 # Timing of the bench's sources.
 T_I0 = 200e-12        # first rising edge of cki
@@ -172,50 +155,55 @@ def code_nodes(value, nbits, thermo=False):
     return ["vcode" if (value >> k) & 1 else "0" for k in range(nbits)]
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--plot", help="draw the eye into this PNG")
-    ap.add_argument("--words", type=int, default=N_WORDS, help="words sent (fewer only while designing)")
-    args = ap.parse_args()
-    corner = args.corner
-    under_signoff = "SIGNOFF_DIR" in os.environ
-    run = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", "lane", corner)
-    os.makedirs(run, exist_ok=True)
-    bindir = os.path.join(ROOT, "build", "bin")
-    for tool in ("eye", "prbs_check"):
-        if not os.access(os.path.join(bindir, tool), os.X_OK):
-            sys.exit(f"lane: build/bin/{tool} is missing: run make first")
+class LaneError(Exception):
+    """A simulation or a measurement of the lane failed."""
 
-    # header and cells
-    if under_signoff:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    else:
-        header, netlist = os.path.join(run, "header.spice"), os.path.join(run, "cells.spice")
-        with open(header, "w") as f:
-            f.write(subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
-                                   check=True, capture_output=True, text=True).stdout)
-        with open(netlist, "w") as f:
-            for c in sorted(os.listdir(os.path.join(ROOT, "cells"))):
-                if c.endswith(".sp"):
-                    f.write(open(os.path.join(ROOT, "cells", c)).read())
+
+def corner_files(corner, run):
+    """The corner's header and the cells netlist: signoff's, or written into run here."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = os.path.join(run, "header.spice"), os.path.join(run, "cells.spice")
+    with open(header, "w") as f:
+        f.write(subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
+                               check=True, capture_output=True, text=True).stdout)
+    with open(netlist, "w") as f:
+        for c in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+            if c.endswith(".sp"):
+                f.write(open(os.path.join(ROOT, "cells", c)).read())
+    return header, netlist
+
+
+def header_params(header):
     params = {}
     for line in open(header):
         m = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line)
         if m:
             params[m.group(1)] = float(m.group(2))
+    return params
+
+
+def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
+    """Simulate the lane in run on the given codes (ddly dref mdly mref trim_e trim_o trim_m)
+    and compare at the given latency. levels: the level files to include (tx, rx, lane).
+    Prints the figures and returns them as a dict."""
+    os.makedirs(run, exist_ok=True)
+    bindir = os.path.join(ROOT, "build", "bin")
+    for tool in ("eye", "prbs_check"):
+        if not os.access(os.path.join(bindir, tool), os.X_OK):
+            raise LaneError(f"build/bin/{tool} is missing: run make first")
+    params = header_params(header)
     vdd, vddq = params["vdd"], params["vddq"]
     with open(os.path.join(run, ".spiceinit"), "w") as f:
         f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
     kit_buffer(os.path.join(run, "kitbuf.spice"))
-
-    codes = dict(CODES["tt"])
-    codes.update(CODES.get(corner, {}))
-    ddly, dref, trim = codes["ddly"], codes["dref"], codes["trim"]
-    mdly, mref = min(ddly + 16, 63), min(dref + 12, 63)
+    ddly, dref, mdly, mref = codes["ddly"], codes["dref"], codes["mdly"], codes["mref"]
+    for k, v in codes.items():
+        if not 0 <= v <= 63:
+            raise LaneError(f"code {k} = {v} outside 0..63")
 
     # the bits
-    n_words = args.words
+    n_words = words
     nbits = 8 * n_words
     sent = prbs7(0x7F, nbits)
     neigh = prbs7(0x2A, nbits + 16)
@@ -226,10 +214,11 @@ def main():
 
     d = [f"erdwin-scan lane: PRBS-7 at 16 Gb/s, corner {corner}",
          f".include {header}", f".include {netlist}"]
-    for sub in ("levels", "channel"):
-        for fn in sorted(os.listdir(os.path.join(ROOT, sub))):
-            if fn.endswith(".sp"):
-                d.append(f".include {os.path.join(ROOT, sub, fn)}")
+    for fn in levels:
+        d.append(f".include {fn}")
+    for fn in sorted(os.listdir(os.path.join(ROOT, "channel"))):
+        if fn.endswith(".sp"):
+            d.append(f".include {os.path.join(ROOT, 'channel', fn)}")
     d.append(f".include {os.path.join(run, 'kitbuf.spice')}")
     d.append("""* supplies: TX core (lane), the bench's own logic and the neighbours' pre-drivers,
 * VDDQ and the RX supply outside their bumps, the code rail
@@ -274,7 +263,8 @@ Vmeter_q vddq_die vdd_txq 0""")
     conns = ([f"txd{j}" for j in range(8)] + ["cki", "ckib", "ckq", "ckqb", "ibias"]
              + code_nodes(ddly, 63, True) + code_nodes(mdly, 63, True)
              + code_nodes(dref, 6) + code_nodes(mref, 6)
-             + code_nodes(trim, 6) * 3 + ["0", "0", "0"]
+             + code_nodes(codes["trim_e"], 6) + code_nodes(codes["trim_o"], 6)
+             + code_nodes(codes["trim_m"], 6) + ["0", "0", "0"]
              + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
              + ["ck2g_tx", "ck2g_rx", "ck2g_mon",
                 "n1t", "n2t", "n3t", "n4t", "n1r", "n2r", "n3r", "n4r", "dqt", "dqr", "ckt", "ckr",
@@ -323,24 +313,24 @@ quit
            if re.search(r"^(error|fatal)|simulation interrupted|timestep too small|aborted|singular matrix",
                         l, re.I)]
     if rc != 0 or bad or "LANE-RUN-COMPLETE" not in logtext:
-        sys.exit(f"lane: ngspice failed at {corner} (exit {rc}): {bad[:3]}; see {run}/lane.log")
+        raise LaneError(f"ngspice failed at {corner} (exit {rc}): {bad[:3]}; see {run}/lane.log")
 
     def meas(name):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logtext, re.M)
         if not m:
-            sys.exit(f"lane: measure {name} missing in {run}/lane.log")
+            raise LaneError(f"measure {name} missing in {run}/lane.log")
         return float(m.group(1))
 
     # the run must reach its end: ngspice can stop early and still run the control block
     last = None
     if not os.path.exists(os.path.join(run, "words.dat")):
-        sys.exit(f"lane: no waveform was written; see {run}/lane.log")
+        raise LaneError(f"no waveform was written; see {run}/lane.log")
     with open(os.path.join(run, "words.dat")) as f:
         for line in f:
             if line.strip():
                 last = line
     if last is None or float(last.split()[0]) < 0.999 * t_stop:
-        sys.exit(f"lane: the transient stopped before {t_stop:.3e} s; see {run}/lane.log")
+        raise LaneError(f"the transient stopped before {t_stop:.3e} s; see {run}/lane.log")
     skew = (meas("t_n1t_edge") - meas("t_dqt_edge")) % UI
     skew = skew - UI if skew > UI / 2 else skew
 
@@ -349,12 +339,12 @@ quit
     samp = samp - UI if samp > UI / 2 else samp
 
     # compare and eye
-    lat = codes["latency"]
+    lat = latency
     chk = subprocess.run([os.path.join(bindir, "prbs_check"), "words.dat", "sent.txt", "--latency", str(lat),
                           "--from", f"{T_SETTLE:.4e}", "--vdd", str(vdd)], cwd=run, capture_output=True, text=True)
     sys.stderr.write(chk.stderr)
     if chk.returncode != 0:
-        sys.exit("lane: prbs_check failed")
+        raise LaneError("prbs_check failed")
     # the eye's window ends with the last word sent (the pad holds its last bit after it)
     eye_cmd = [os.path.join(bindir, "eye"), "eye.dat", "--ui", str(UI), "--from", f"{T_SETTLE:.4e}",
                "--to", f"{t_c2 + n_words * WORD:.4e}", "--dump", "eye_dump.dat"]
@@ -366,29 +356,62 @@ quit
     e_tx = -meas("q_tx") * vdd / bits_window
     e_q = meas("q_q") * vddq / bits_window     # the meter's current flows into the lane
     e_rx = -meas("q_rx") * vdd / bits_window
+    figures = {}
+    for text in (chk.stdout, eye.stdout):
+        for line in text.splitlines():
+            m = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                figures[m.group(1)] = float(m.group(2))
+    figures.update(energy_tx_core_pj_bit=e_tx * 1e12, energy_vddq_lane_pj_bit=e_q * 1e12,
+                   energy_rx_pj_bit=e_rx * 1e12, energy_pj_bit=(e_tx + e_q + e_rx) * 1e12,
+                   neighbour_edge_skew_ps=skew * 1e12, dck_vs_pad_clock_ps=samp * 1e12,
+                   bits_simulated=round(t_stop / UI), cpu_s_per_bit=cpu / (t_stop / UI),
+                   lane_cpu_min=cpu / 60)
     print(chk.stdout.strip())
     print(eye.stdout.strip())
-    print(f"energy_tx_core_pj_bit = {e_tx * 1e12:.4f}")
-    print(f"energy_vddq_lane_pj_bit = {e_q * 1e12:.4f}")
-    print(f"energy_rx_pj_bit = {e_rx * 1e12:.4f}")
-    print(f"energy_pj_bit = {(e_tx + e_q + e_rx) * 1e12:.4f}")
-    print(f"neighbour_edge_skew_ps = {skew * 1e12:.2f}")
-    print(f"dck_vs_pad_clock_ps = {samp * 1e12:.2f}")
-    print(f"bits_simulated = {t_stop / UI:.0f}")
-    print(f"cpu_s_per_bit = {cpu / (t_stop / UI):.3f}")
-    print(f"codes = ddly {ddly} dref {dref} mdly {mdly} mref {mref} trim {trim} latency {lat}",
+    for k in ("energy_tx_core_pj_bit", "energy_vddq_lane_pj_bit", "energy_rx_pj_bit", "energy_pj_bit"):
+        print(f"{k} = {figures[k]:.4f}")
+    print(f"neighbour_edge_skew_ps = {figures['neighbour_edge_skew_ps']:.2f}")
+    print(f"dck_vs_pad_clock_ps = {figures['dck_vs_pad_clock_ps']:.2f}")
+    print(f"bits_simulated = {figures['bits_simulated']}")
+    print(f"cpu_s_per_bit = {figures['cpu_s_per_bit']:.3f}")
+    print(f"lane_cpu_min = {figures['lane_cpu_min']:.2f}")
+    print("lane codes: " + " ".join(f"{k} {v}" for k, v in codes.items()) + f" latency {lat}",
           file=sys.stderr)
     if eye.returncode != 0:
-        sys.exit("lane: eye failed")
+        raise LaneError("eye failed")
     # the eye tool labels each folded UI by its own level; those labels must be a run of the
     # bits sent, or the eye figures describe a wrongly sorted (closed) eye
     labels = "".join(l.split()[0] for l in open(os.path.join(run, "eye_dump.dat")) if l[0] in "01")
     stream = "".join(str(b) for b in sent)
     if len(labels) < 100 or labels[5:-5] not in stream:
-        sys.exit("lane: the eye's traces do not follow the bits sent: the eye is not open")
-    if args.plot:
+        raise LaneError("the eye's traces do not follow the bits sent: the eye is not open")
+    if plot:
         subprocess.run([sys.executable, os.path.join(ROOT, "tools", "plot_eye.py"), os.path.join(run, "eye_dump.dat"),
-                        args.plot, "--title", f"lane, {corner}, schematic"], check=True)
+                        plot, "--title", f"lane, {corner}, schematic"], check=True)
+    return figures
+
+
+def main():
+    ap = argparse.ArgumentParser(description="the transistor lane at one corner on codes given by hand")
+    ap.add_argument("--corner", default="tt")
+    for k in ("ddly", "dref", "mdly", "mref", "trim-e", "trim-o", "trim-m", "latency"):
+        ap.add_argument("--" + k, type=int, required=True)
+    ap.add_argument("--words", type=int, default=N_WORDS, help="words sent (fewer only while designing)")
+    ap.add_argument("--plot", help="draw the eye into this PNG")
+    args = ap.parse_args()
+    run = os.path.join(ROOT, "build", "run", "lane", args.corner)
+    os.makedirs(run, exist_ok=True)
+    header, netlist = corner_files(args.corner, run)
+    levels = [os.path.join(ROOT, "levels", f) for f in ("tx.sp", "rx.sp", "lane.sp")]
+    codes = dict(ddly=args.ddly, dref=args.dref, mdly=args.mdly, mref=args.mref,
+                 trim_e=args.trim_e, trim_o=args.trim_o, trim_m=args.trim_m)
+    try:
+        run_lane(run, args.corner, header, netlist, levels, codes, args.latency, args.words, args.plot)
+    except LaneError as e:
+        sys.exit(f"lane: {e}")
+
+
 
 
 if __name__ == "__main__":

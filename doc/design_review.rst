@@ -1,85 +1,195 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Five cases came from a second reading of the plan and the specification (no simulation
-behind them). Each one below held against the plan as it stood. For each we give the fault
-in our own words, what the project does about it now, and the run or pending row that
-guards it. Cases whose part is not built yet carry their rule into that part's
-description and stand on the pending list (``signoff/pending``).
+The project's one review table. It holds the findings of the plan's design review (R1 to
+R15), the second review of the plan (cases 1 to 5), and the review of the first lane (L1 to
+L6) with the repairs that followed, each with the run that guards it here. "Built" means the
+guarding run exists in this repository and was run as stated; "pending" names the key of
+``signoff/pending`` under which it waits. Findings are summarised in our own words; the
+reviews themselves are in the design review of the plan (its tables of findings).
 
-1. A binary delay code sampled half-changed
--------------------------------------------
+Plan review (R1 to R15)
+-----------------------
 
-The plan fed each delay line a 6-bit binary code from the 500 MHz logic and retimed the
-decoded enables in the line's own clock. Retiming stops runts but not wrong codes: a step
-from 31 to 32 changes all six bits, and with tens of picoseconds of skew a retiming flop
-can catch code 0, which removes 31 unit cells at once. At the slow corner that pulls the
-next clock edge about 100 ps earlier, a pulse is lost and the divider behind the line
-slips, costing word alignment (or the monitor's alignment on every sweep).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 44 30
 
-*Now:* ``dline`` has no code decoder. It takes 63 thermometer enables, ``en0`` to
-``en62``, one per unit cell (``doc/interfaces.md``), and the logic is to drive each enable
-from its own flop and change exactly one per update, for every ddly and mdly move:
-placement, centring, tracking, the scan and register overrides. A step that lands on a
-passing edge then moves that edge by at most one unit cell.
+   * - #
+     - finding, in short
+     - what guards it in this project
+     - state
+   * - R1
+     - the first scan is judged against an unplaced data slicer
+     - ``centre`` places the data slicer before the first scan (dref at code 28, ddly in
+       four-code strides until the even-bit checker is clean); logic-bench case
+       ``insertion_step`` (the model's clock insertion stepped over one UI in eight steps at
+       ss_hot and ff_cold); ``model_trained`` at every corner (blocks)
+     - STATE_R1
+   * - R2
+     - reference buffers eat the DAC range
+     - ``refdac`` is an unbuffered ladder with at least 2 pF at its output, two identical
+       instances sharing nothing (cells/refdac.sp, levels/rx.sp); benches/tb_refdac.sp at
+       tt; the model reads both ladders per code from the blocks bench's DAC deck; the
+       ``mdac_*`` rows over corners and seeds
+     - cell built, tt deck run (doc/datasheet.md); rows pending: ``bench_blocks_rows``
+   * - R3
+     - calibration shorts a live, terminated pad to the reference
+     - ``slicer`` has a series gate from the pad and the shunt to ref behind it;
+       benches/cal_slicer.sp calibrates one slicer while the pad carries PRBS through
+       25 ohm with all three slicers attached; ``offcal`` calibrates one reference group at
+       a time
+     - built and run at tt (doc/datasheet.md: the walk finds code 30, +0.99 mV left); the
+       ``slicer_offset`` row over seeds pending: ``bench_blocks_rows``
+   * - R4
+     - neither half-rate boundary staggers even and odd
+     - TX: ``mux2`` retimes ``do`` in a latch (benches/margin_tx.sp). RX: each demux4
+       samples half a period after its slicer (data divider on dckb, odd input latch on
+       dck: case 5); benches/margin_rx.sp. Both at ff_cold and ss_hot by ``make margins``
+       (doc/margins_tx.md, doc/margins_rx.md, failures included)
+     - built and run
+   * - R5
+     - even/odd skew unbudgeted and unscanned
+     - ckamp's reference is the RC mean of its own input; separate even and odd error
+       counts in ``rx_path`` and even and odd bathtubs in the model; the duty-cycle
+       correction loop and the ``even_odd_skew`` row over 20 seeds
+     - counts and bathtubs built; pending: ``ckamp_dcc``, ``erdwin:spec:even_odd_skew``
+   * - R6
+     - code changes on running clocks make runts
+     - ``dline`` takes 63 thermometer enables; the logic drives each from its own flop and
+       changes one per update (case 1), asserted in the RTL and checked by the logic bench
+       on every clk500 cycle of every case; logic-bench case ``monitor_slip`` (a forced
+       slip of the monitor's word); the ``monitor_slips`` row
+     - STATE_R6
+   * - R7
+     - bit slip searched with a checker that locks at every slip
+     - a 32-bit training word unequal to its rotations, 16 matching words; logic-bench case
+       ``latency_sweep`` (lane latency 0 to 31 UI, both start states of the dividers); the
+       lane compares at the latency that the model's dividers give for the trained codes,
+       with no search
+     - STATE_R7
+   * - R8
+     - trim set at one common mode, used at another
+     - data slicers calibrated at dref's code 28, the monitor in four mref bands, a trim
+       each, applied by band (``offcal``, ``eyescan``); the model reads each band's toggle
+       curve; the ``slicer_offset`` row
+     - logic and model built; row pending: ``bench_blocks_rows``
+   * - R9
+     - in-phase crosstalk moves the data edge and not the clock edge
+     - chan3's stated cross-section with a ground shield after every second line
+       (doc/channel.md); benches/chan_xtalk.sp; TX decap sized for bounce; the model finds
+       each pad clock crossing on the superposed waveform, with the neighbours' response;
+       the ``sso`` bench with split runs
+     - cross-section built and run (0.24 ps at tt, 0.05 ps at ss_hot, limit 1.5 ps); sso
+       pending: ``bench_sso``
+   * - R10
+     - nothing shows the scan leaves the data slicers alone
+     - RX bumps with decap shared by every RX block; no bias or ladder shared between
+       monitor and data paths (levels/rx.sp); ``scan_disturb_*`` rows
+     - structure built; rows pending: ``bench_blocks_rows``
+   * - R11
+     - energy metered on shared rails counts the neighbours
+     - the lane meters the lane's own VDDQ branch behind the bump, its TX core rail and
+       its RX rail, and prints energy by rail (benches/lane.py)
+     - built; ``energy`` row (lane, tt)
+   * - R12
+     - trained codes never follow drift
+     - track mode on after reset, drift bit; logic-bench cases ``ramp_ss`` (trained at
+       ss_cold, parameters ramped to ss_hot and back during PRBS-31) and ``supply_step``
+     - STATE_R12
+   * - R13
+     - delay span, step and scan window cannot all hold
+     - ``dline_span`` and ``dline_step`` rows; benches/tb_dline.sp at every corner;
+       logic-bench case ``eye_at_code_63``
+     - STATE_R13
+   * - R14
+     - the CI budget did not add up
+     - every bench prints its CPU minutes and the lane its ``cpu_s_per_bit``; the time of
+       ``.ci/run`` is in the README
+     - built
+   * - R15
+     - 2 GHz ports between RTL and TSPC trees timed by nothing
+     - flow input and output delays from the ser4 and demux4 benches
+     - pending: ``bench_flow``
 
-*Guard:* the cell's interface is built (issue 2). The logic's one-bit-per-update rule and
-the ``monitor_slips`` row (the monitor line stepped 0 to 63 and back at many clock phases,
-with per-bit skew between the enables) are pending: ``rtl``, ``bench_blocks``,
-``review2_case1_logic``.
-
-2. Idle traffic reads as a wide-open eye
+Second review of the plan (cases 1 to 5)
 ----------------------------------------
 
-Live traffic may be all zeros for long stretches. The monitor then agrees with the even
-slicer at every phase, the map reads open from code 0 to 63 and its centre lands near 31;
-the drift bit rises and track mode walks ddly towards 31, which can be more than half an
-eye away from the real centre. Every PRBS row passes, because the benches always send
-PRBS.
+1. *A binary delay code sampled half-changed.* A step from 31 to 32 changes all six bits
+   of a binary code; a retiming flop can catch code 0 and the divider behind the line
+   slips. **Now:** ``dline`` takes 63 thermometer enables, one per unit cell, and the logic
+   drives each from its own flop and changes exactly one per update, for every ddly and
+   mdly move (placement, centring, tracking, the scan, register overrides): ``dly_therm``
+   in rtl/. **Guard:** the RTL's assertion, and the logic bench, which checks the enables
+   after every clk500 edge of every case (``therm_checks``); the ``monitor_slips`` row is
+   pending (``bench_blocks_rows``). STATE_C1
+2. *Idle traffic reads as a wide-open eye.* All-zero traffic makes every phase agree, the
+   map reads open everywhere and tracking walks ddly towards the middle. **Now:** a phase
+   column counts only when enough even bits in its window differed from the bit before
+   and from the bit after; otherwise the column keeps its old entry and drift and tracking
+   are frozen (``eyescan``, ``seq``). **Guard:** logic-bench case ``idle_traffic``.
+   STATE_C2
+3. *Both eyes in the window touch a code end.* A healthy lane can cycle through four scans
+   and fail. **Now:** when the runs at both UI positions touch an end, ``centre`` takes the
+   wider one. **Guard:** logic-bench cases ``insertion_step`` (a full UI of clock arrival
+   phases at ss_hot and ff_cold) and ``eye_at_code_63``. STATE_C3
+4. *One UI of delay is not a known number of codes.* **Now:** ``centre`` steps ddly inward
+   four codes at a time until the even-bit checker fails and reads clean again; first
+   placement uses the same stride. **Guard:** logic-bench cases ``insertion_step`` and
+   ``eye_at_code_63``. STATE_C4
+5. *One divider cannot sit half a period after both slicers.* **Now (built):** the data
+   ``rxclkdiv`` toggles on dckb, and the odd demux's input latch is transparent while dck
+   is high, so the odd decision is held across the divider's edges. **Guard:** the slicer
+   + demux4 margin deck at ff_cold and ss_hot (``make margins``, doc/margins_rx.md), which
+   covers the even path only, and the lane's PRBS rows, which count odd bits as well. A
+   margin deck for the odd path through the latch is not built.
 
-*Rule for the logic:* a phase column counts only when enough of the even bits in its window
-differed from the bit before and enough from the bit after; otherwise the column keeps
-its old entry and drift and tracking are frozen. The logic bench gets an idle-traffic
-case. Pending: ``review2_case2``.
+Review of the first lane (L1 to L6) and this issue's repairs
+-------------------------------------------------------------
 
-3. Both eyes in the window touch a code end
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
 
-Centring rejects an open run that touches code 0 or 63 and moves ddly by one UI. The usable
-eyes are one UI (62.5 ps) apart; with a line span near 105 ps and a wide eye at the fast
-corner, both candidate runs can touch an end for some clock arrival phases, so a healthy
-lane cycles and fails after four scans. A model trained at one clock arrival per corner
-never shows it.
-
-*Rule for the logic:* when the eyes at both UI positions touch an end, take the wider run
-and use its centre (clipping costs a picosecond or two). The model trains over a full UI
-of clock arrival phases. Pending: ``review2_case3``.
-
-4. "One UI" of delay is not a known number of codes
----------------------------------------------------
-
-A code is about 1.7 ps at ff and 3.3 ps at ss, so a UI is 37 codes at one corner and 19 at
-the other; nothing measures it, and any fixed jump misses by about 20 ps, which is half an
-eye.
-
-*Rule for the logic:* step ddly inward four codes at a time (under a quarter UI at every
-corner) until the even-bit checker fails and then reads clean again; first placement uses
-the same stride. Pending: ``review2_case4``.
-
-5. One divider cannot sit half a period after both slicers
-----------------------------------------------------------
-
-The even slicer decides on dck, the odd one half a clock period later on dckb, each every
-125 ps. A single divider's c4 edges, 125 ps apart, can sit half a period after one of
-them only: placed for the even slicer, they coincide with the odd decision and race the
-odd SR latch, whose delay moves with overdrive, corner and mismatch.
-
-*Now (built in issue 2):* the data ``rxclkdiv`` toggles on dckb, so c4's edges fall half a
-period after each even decision, and ``demux4`` has an input latch: the odd demux's is
-transparent while dck is high, so the odd decision, made on dckb, is held steady across
-the divider's edges (the even and monitor demuxes hold theirs transparent). *Guard:* the
-slicer + demux4 margin deck at ff_cold and ss_hot (``make margins``, results in
-``doc/margins_rx.md``), which covers the even path only, and the lane's PRBS rows, which
-count odd bits as well as even ones: 0 errors in 560 to 568 bits at each of the five
-corners (lane, schematic, the CI run of issue 2). A margin deck for the odd path through
-the latch is not built yet.
+   * - #
+     - finding, in short
+     - repair and guard
+     - state
+   * - L1
+     - the delay lines' minimum devices cannot match (3.9 ps sigma line to line)
+     - redesign for about 1 ps sigma at ss_hot with a shorter fixed insertion;
+       ``dline_match`` and ``even_odd_skew`` over 20 seeds
+     - pending: ``dline_match_redesign``, ``bench_blocks_rows``
+   * - L2
+     - the clock path drifts 30 to 38 ps over temperature
+     - track mode on by default in live scanning, the trained centre is the candidate
+       nearest mid-code, a centre at a code end raises ``code_end``; logic-bench case
+       ``ramp_ss``
+     - STATE_L2
+   * - L3
+     - model codes would miss the lane's sample
+     - levels/rx.sp: the doubled 2 fF wires on cka, ckab, dck, dckb, mck, mckb removed,
+       dummies added on dckb (the odd demux's latch enable) and mckb (a slicer clock
+       input); the model's clock insertion per code comes from the whole rx level with the
+       lane's loads and the lane's start, replayed from the pulse deck's pad clock; the
+       model reproduces the dividers' start states; the project's row
+       ``model_sampling_phase`` (≤ 3 ps) and the lane's comparison at the model's latency
+     - STATE_L3
+   * - L4
+     - dq_ck_bounce at the pads flatters
+     - the sso bench prints the slicer-referred shift as well
+     - pending: ``bench_sso``
+   * - L5
+     - the planned duty-cycle loop has no headroom where it was to act
+     - sense behind the data line, act through a differential current into ckamp's vref
+     - pending: ``ckamp_dcc``
+   * - L6
+     - the clock path follows the RX supply (0.32 ps/mV)
+     - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
+       0.3 ps/mV, during PRBS-31); crossed rails in the corners issue
+     - STATE_L6
+   * - I7.1
+     - ``make lane`` needed matplotlib, which nothing installed
+     - Python packages pinned in tools/requirements.txt and installed into build/venv by
+       the Makefile (``make setup``, a prerequisite of ``make lane`` and ``make check``)
+     - built

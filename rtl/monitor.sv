@@ -1,0 +1,261 @@
+// Monitor path. At 2 GHz it packs four monitor decisions a cycle into 16-bit words for a
+// Gray-pointer FIFO. At 500 MHz it compares each monitor word, delayed two words, with 16
+// even-slicer bits taken at a rotation offset from the last five data words, and counts
+// the disagreements and the even bits that differ from the bit before and after them.
+// The rotation search, run at equal codes, steps the offset from its last value until
+// AlignWords words agree within AlignMaxErrors.
+module monitor import erdwin_pkg::*; #(
+  parameter int unsigned FifoDepth      = 8,
+  parameter int unsigned StartLevel     = 2,
+  parameter int unsigned AlignWords     = 4,
+  parameter int unsigned AlignMaxErrors = 2
+) (
+  input  logic        clk500_i,
+  input  logic        rst500_ni,
+  input  logic        ck2g_i,
+  input  logic        rst2g_ni,
+  input  logic [3:0]  rxm_i,
+
+  input  logic [31:0] raw_i,
+  input  logic        raw_valid_i,
+
+  input  logic        align_run_i,
+  input  logic        settled_i,
+  output logic        align_done_o,
+  output logic        align_ok_o,
+
+  output logic [15:0] mon_o,
+  output logic        mon_valid_o,
+
+  output logic        cmp_valid_o,
+  output logic [4:0]  disagree_o,
+  output logic [4:0]  trans_before_o,
+  output logic [4:0]  trans_after_o
+);
+
+  localparam int unsigned LevelW    = $clog2(FifoDepth) + 1;
+  localparam int unsigned HistWords = 5;
+  localparam int unsigned OffsetMax = 16 * (HistWords - 1) - 1;  // 63
+  localparam int unsigned SkipWords = 2;
+
+  // ---- 2 GHz: capture and pack
+  logic [3:0]  rxm_q;
+  logic [11:0] pack_q;
+  logic [1:0]  nib_q;
+  logic        push_q;
+  logic [15:0] push_word_q;
+
+  always_ff @(posedge ck2g_i or negedge rst2g_ni) begin
+    if (!rst2g_ni) begin
+      rxm_q       <= '0;
+      pack_q      <= '0;
+      nib_q       <= '0;
+      push_q      <= 1'b0;
+      push_word_q <= '0;
+    end else begin
+      rxm_q  <= rxm_i;
+      nib_q  <= nib_q + 1'b1;
+      push_q <= (nib_q == 2'd3);
+      if (nib_q == 2'd3) push_word_q <= {rxm_q, pack_q};
+      else               pack_q[4*nib_q +: 4] <= rxm_q;
+    end
+  end
+
+  // ---- crossing
+  logic              fifo_full, fifo_empty, fifo_rd;
+  logic [15:0]       fifo_rdata;
+  logic [LevelW-1:0] fifo_level;
+
+  gray_fifo #(.Width(16), .Depth(FifoDepth)) u_fifo (
+    .wclk_i  (ck2g_i),
+    .wrst_ni (rst2g_ni),
+    .wr_i    (push_q),
+    .wdata_i (push_word_q),
+    .full_o  (fifo_full),
+    .rclk_i  (clk500_i),
+    .rrst_ni (rst500_ni),
+    .rd_i    (fifo_rd),
+    .rdata_o (fifo_rdata),
+    .empty_o (fifo_empty),
+    .rlevel_o(fifo_level)
+  );
+
+  logic primed_q, primed_d;
+
+  always_comb begin
+    primed_d = primed_q;
+    fifo_rd  = 1'b0;
+    if (primed_q) begin
+      if (fifo_empty) primed_d = 1'b0;
+      else            fifo_rd  = 1'b1;
+    end else if (fifo_level >= LevelW'(StartLevel)) begin
+      primed_d = 1'b1;
+      fifo_rd  = 1'b1;
+    end
+  end
+
+  // ---- histories
+  logic [15:0]             mon_q, mon_del1_q, mon_del2_q;
+  logic                    mon_valid_q;
+  logic [16*HistWords-1:0] even_hist_q;
+  logic [31:0]             raw_cur_q, raw_prev_q;
+  logic                    both_q;
+
+  logic [15:0] even_now;
+  always_comb begin
+    for (int i = 0; i < 16; i++) even_now[i] = raw_i[2*i+1];
+  end
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      primed_q    <= 1'b0;
+      mon_q       <= '0;
+      mon_valid_q <= 1'b0;
+      mon_del1_q  <= '0;
+      mon_del2_q  <= '0;
+      even_hist_q <= '0;
+      raw_cur_q   <= '0;
+      raw_prev_q  <= '0;
+      both_q      <= 1'b0;
+    end else begin
+      primed_q    <= primed_d;
+      mon_valid_q <= fifo_rd;
+      if (fifo_rd) mon_q <= fifo_rdata;
+      if (mon_valid_q) begin
+        mon_del1_q <= mon_q;
+        mon_del2_q <= mon_del1_q;
+      end
+      if (raw_valid_i) begin
+        even_hist_q <= {even_now, even_hist_q[16*HistWords-1:16]};
+        raw_cur_q   <= raw_i;
+        raw_prev_q  <= raw_cur_q;
+      end
+      both_q <= mon_valid_q && raw_valid_i;
+    end
+  end
+
+  assign mon_o       = mon_q;
+  assign mon_valid_o = mon_valid_q;
+
+  // ---- comparison
+  logic [5:0]  offset_q, offset_d;
+  logic [15:0] diff, even_prev, prev_bit, next_bit;
+
+  always_comb begin
+    diff = mon_del2_q ^ even_hist_q[{1'b0, offset_q} +: 16];
+    for (int i = 0; i < 16; i++) begin
+      even_prev[i] = raw_prev_q[2*i+1];
+      prev_bit[i]    = raw_prev_q[2*i];
+      next_bit[i]     = (i < 15) ? raw_prev_q[2*i+2] : raw_cur_q[0];
+    end
+  end
+
+  logic       cmp_valid_q;
+  logic [4:0] disagree_q, trans_before_q, trans_after_q;
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      cmp_valid_q    <= 1'b0;
+      disagree_q     <= '0;
+      trans_before_q <= '0;
+      trans_after_q  <= '0;
+    end else begin
+      cmp_valid_q <= both_q;
+      if (both_q) begin
+        disagree_q     <= 5'($countones(diff));
+        trans_before_q <= 5'($countones(even_prev ^ prev_bit));
+        trans_after_q  <= 5'($countones(even_prev ^ next_bit));
+      end
+    end
+  end
+
+  assign cmp_valid_o    = cmp_valid_q;
+  assign disagree_o     = disagree_q;
+  assign trans_before_o = trans_before_q;
+  assign trans_after_o  = trans_after_q;
+
+  // ---- rotation search
+  typedef enum logic [2:0] {
+    AlIdle, AlWait, AlSkip, AlCount, AlOk, AlFail
+  } align_state_e;
+
+  align_state_e al_q, al_d;
+  logic [1:0]   skip_q, skip_d;
+  logic [2:0]   words_q, words_d;
+  logic [6:0]   errors_q, errors_d;
+  logic [6:0]   tried_q, tried_d;
+
+  always_comb begin
+    al_d     = al_q;
+    skip_d   = skip_q;
+    words_d  = words_q;
+    errors_d = errors_q;
+    tried_d  = tried_q;
+    offset_d = offset_q;
+    unique case (al_q)
+      AlIdle: if (align_run_i) begin
+        tried_d = '0;
+        al_d    = AlWait;
+      end
+      AlWait: if (settled_i) begin
+        skip_d = 2'(SkipWords);
+        al_d   = AlSkip;
+      end
+      // the offset feeds a registered comparison: drop the words in flight
+      AlSkip: if (cmp_valid_q) begin
+        skip_d = skip_q - 1'b1;
+        if (skip_q == 2'd1) begin
+          words_d  = '0;
+          errors_d = '0;
+          al_d     = AlCount;
+        end
+      end
+      AlCount: if (cmp_valid_q) begin
+        errors_d = errors_q + 7'(disagree_q);
+        words_d  = words_q + 1'b1;
+        if (words_q == 3'(AlignWords - 1)) begin
+          if (errors_d <= 7'(AlignMaxErrors)) begin
+            al_d = AlOk;
+          end else if (tried_q == 7'(OffsetMax)) begin
+            al_d = AlFail;
+          end else begin
+            tried_d  = tried_q + 1'b1;
+            offset_d = (offset_q == 6'(OffsetMax)) ? '0 : offset_q + 1'b1;
+            skip_d   = 2'(SkipWords);
+            al_d     = AlSkip;
+          end
+        end
+      end
+      AlOk, AlFail: ;
+      default: al_d = AlIdle;
+    endcase
+    if (!align_run_i) al_d = AlIdle;
+  end
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      al_q     <= AlIdle;
+      skip_q   <= '0;
+      words_q  <= '0;
+      errors_q <= '0;
+      tried_q  <= '0;
+      offset_q <= '0;
+    end else begin
+      al_q     <= al_d;
+      skip_q   <= skip_d;
+      words_q  <= words_d;
+      errors_q <= errors_d;
+      tried_q  <= tried_d;
+      offset_q <= offset_d;
+    end
+  end
+
+  assign align_done_o = (al_q == AlOk) || (al_q == AlFail);
+  assign align_ok_o   = (al_q == AlOk);
+
+`include "erdwin_assert.svh"
+  `ASSERT(MonFifoNeverFull, !fifo_full, ck2g_i, rst2g_ni)
+  `ASSERT(OffsetInHistory, int'(offset_q) + 16 <= 16 * int'(HistWords), clk500_i, rst500_ni)
+  `ASSERT(AlignWordsFit, AlignWords >= 1 && AlignWords <= 8 && AlignWords * 16 < 128, clk500_i, rst500_ni)
+
+endmodule

@@ -1,0 +1,197 @@
+// Receive path. At 2 GHz it captures rxd (time order; odd indices are even-slicer bits)
+// and packs four bytes into a word for a Gray-pointer FIFO. At 500 MHz it reads one word a
+// cycle, applies the bit slip 0..31 across two words, and checks the even-slicer and the
+// odd-slicer bits with separate self-synchronising checkers, whose flags and the bits
+// checked add into saturating counters while counting is enabled.
+module rx_path import erdwin_pkg::*; #(
+  parameter int unsigned FifoDepth  = 8,
+  parameter int unsigned StartLevel = 2
+) (
+  input  logic        clk500_i,
+  input  logic        rst500_ni,
+  input  logic        ck2g_i,
+  input  logic        rst2g_ni,
+  input  logic [7:0]  rxd_i,
+
+  input  logic        prbs31_i,
+  input  logic [4:0]  slip_i,
+  input  logic        count_en_i,
+  input  logic        clear_i,
+
+  output logic [31:0] raw_o,          // word before the slip, bit 0 earliest
+  output logic        raw_valid_o,
+  output logic [31:0] word_o,         // word after the slip
+  output logic        word_valid_o,
+  output logic        chk_valid_o,    // even checker counts of the last word are valid
+  output logic [4:0]  even_errors_o,
+  output logic [4:0]  even_ones_o,
+  output logic [31:0] err_even_o,
+  output logic [31:0] err_odd_o,
+  output logic [31:0] bits_o
+);
+
+  localparam int unsigned LevelW = $clog2(FifoDepth) + 1;
+
+  // ---- 2 GHz: capture and pack
+  logic [7:0]  rxd_q;
+  logic [23:0] pack_q;
+  logic [1:0]  byte_q;
+  logic        push_q;
+  logic [31:0] push_word_q;
+
+  always_ff @(posedge ck2g_i or negedge rst2g_ni) begin
+    if (!rst2g_ni) begin
+      rxd_q       <= '0;
+      pack_q      <= '0;
+      byte_q      <= '0;
+      push_q      <= 1'b0;
+      push_word_q <= '0;
+    end else begin
+      rxd_q  <= rxd_i;
+      byte_q <= byte_q + 1'b1;
+      push_q <= (byte_q == 2'd3);
+      if (byte_q == 2'd3) push_word_q <= {rxd_q, pack_q};
+      else                pack_q[8*byte_q +: 8] <= rxd_q;
+    end
+  end
+
+  // ---- crossing
+  logic              fifo_full, fifo_empty, fifo_rd;
+  logic [31:0]       fifo_rdata;
+  logic [LevelW-1:0] fifo_level;
+
+  gray_fifo #(.Width(32), .Depth(FifoDepth)) u_fifo (
+    .wclk_i  (ck2g_i),
+    .wrst_ni (rst2g_ni),
+    .wr_i    (push_q),
+    .wdata_i (push_word_q),
+    .full_o  (fifo_full),
+    .rclk_i  (clk500_i),
+    .rrst_ni (rst500_ni),
+    .rd_i    (fifo_rd),
+    .rdata_o (fifo_rdata),
+    .empty_o (fifo_empty),
+    .rlevel_o(fifo_level)
+  );
+
+  // ---- 500 MHz: one word a cycle once primed
+  logic primed_q, primed_d;
+
+  always_comb begin
+    primed_d = primed_q;
+    fifo_rd  = 1'b0;
+    if (primed_q) begin
+      if (fifo_empty) primed_d = 1'b0;
+      else            fifo_rd  = 1'b1;
+    end else if (fifo_level >= LevelW'(StartLevel)) begin
+      primed_d = 1'b1;
+      fifo_rd  = 1'b1;
+    end
+  end
+
+  logic [31:0] raw_q, prev_q, word_q;
+  logic        raw_valid_q, word_valid_q;
+  logic [63:0] pair;
+
+  assign pair = {raw_q, prev_q};
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      primed_q     <= 1'b0;
+      raw_q        <= '0;
+      prev_q       <= '0;
+      raw_valid_q  <= 1'b0;
+      word_q       <= '0;
+      word_valid_q <= 1'b0;
+    end else begin
+      primed_q     <= primed_d;
+      raw_valid_q  <= fifo_rd;
+      word_valid_q <= raw_valid_q;
+      if (fifo_rd) begin
+        raw_q  <= fifo_rdata;
+        prev_q <= raw_q;
+      end
+      if (raw_valid_q) word_q <= pair[{1'b0, slip_i} +: 32];
+    end
+  end
+
+  assign raw_o        = raw_q;
+  assign raw_valid_o  = raw_valid_q;
+  assign word_o       = word_q;
+  assign word_valid_o = word_valid_q;
+
+  // ---- checkers: even slicer on odd indices, odd slicer on even indices
+  logic [15:0] even_bits, odd_bits;
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      even_bits[i] = raw_q[2*i+1];
+      odd_bits[i]  = raw_q[2*i];
+    end
+  end
+
+  logic       even_valid, odd_valid;
+  logic [4:0] even_errors, odd_errors, even_ones, odd_ones;
+
+  prbs_check #(.Width(16)) u_check_even (
+    .clk_i   (clk500_i),
+    .rst_ni  (rst500_ni),
+    .valid_i (raw_valid_q),
+    .bits_i  (even_bits),
+    .prbs31_i(prbs31_i),
+    .valid_o (even_valid),
+    .errors_o(even_errors),
+    .ones_o  (even_ones)
+  );
+
+  prbs_check #(.Width(16)) u_check_odd (
+    .clk_i   (clk500_i),
+    .rst_ni  (rst500_ni),
+    .valid_i (raw_valid_q),
+    .bits_i  (odd_bits),
+    .prbs31_i(prbs31_i),
+    .valid_o (odd_valid),
+    .errors_o(odd_errors),
+    .ones_o  (odd_ones)
+  );
+
+  assign chk_valid_o   = even_valid;
+  assign even_errors_o = even_errors;
+  assign even_ones_o   = even_ones;
+
+  // ---- saturating counters
+  function automatic logic [31:0] sat_add(logic [31:0] a, logic [31:0] b);
+    logic [32:0] s;
+    s = {1'b0, a} + {1'b0, b};
+    return s[32] ? '1 : s[31:0];
+  endfunction
+
+  logic [31:0] err_even_q, err_odd_q, bits_q;
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      err_even_q <= '0;
+      err_odd_q  <= '0;
+      bits_q     <= '0;
+    end else if (clear_i) begin
+      err_even_q <= '0;
+      err_odd_q  <= '0;
+      bits_q     <= '0;
+    end else if (count_en_i && even_valid && odd_valid) begin
+      err_even_q <= sat_add(err_even_q, 32'(even_errors));
+      err_odd_q  <= sat_add(err_odd_q, 32'(odd_errors));
+      bits_q     <= sat_add(bits_q, 32'd32);
+    end
+  end
+
+  assign err_even_o = err_even_q;
+  assign err_odd_o  = err_odd_q;
+  assign bits_o     = bits_q;
+
+  logic unused_ones;
+  assign unused_ones = ^odd_ones;
+
+`include "erdwin_assert.svh"
+  `ASSERT(RxFifoNeverFull, !fifo_full, ck2g_i, rst2g_ni)
+  `ASSERT(CheckersInStep, even_valid == odd_valid, clk500_i, rst500_ni)
+
+endmodule
