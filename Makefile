@@ -31,7 +31,7 @@ $(VENV)/.installed: tools/requirements.txt
 
 include rtl/rtl.mk
 include model/model.mk
--include tests/logic_bench/logic.mk
+include tests/logic_bench/logic.mk
 
 lane: all setup
 	$(PY) benches/bench.py lane --corner tt --plot doc/eye_tt.png

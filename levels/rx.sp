@@ -32,9 +32,9 @@ Xpad_ck ck vss pad
 Xterm_ck ck vss term
 * forwarded clock: bias mirror, then the CT amplifier with its own RC-mean reference
 Xbias ibias nbias pbias vdd vss bias
+* cka/ckab and dck/dckb/mck/mckb carry no wire capacitor here: ckamp and dline already
+* hold their own 2 fF clock wires on these nets
 Xckamp ck nbias pbias cka ckab vdd vss ckamp
-Cw_cka cka vss {2f*wscale*cscale}
-Cw_ckab ckab vss {2f*wscale*cscale}
 Xddly cka ckab dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
 + dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23 dlyd24
 + dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36 dlyd37
@@ -47,10 +47,17 @@ Xmdly cka ckab dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym1
 + dlym38 dlym39 dlym40 dlym41 dlym42 dlym43 dlym44 dlym45 dlym46 dlym47 dlym48 dlym49 dlym50
 + dlym51 dlym52 dlym53 dlym54 dlym55 dlym56 dlym57 dlym58 dlym59 dlym60 dlym61 dlym62 mck
 + mckb vdd vss dline
-Cw_dck dck vss {2f*wscale*cscale}
-Cw_dckb dckb vss {2f*wscale*cscale}
-Cw_mck mck vss {2f*wscale*cscale}
-Cw_mckb mckb vss {2f*wscale*cscale}
+* dummies so dck/dckb and mck/mckb carry equal loads (even/odd skew)
+* dckb: the odd demux's le load on dck (two 2-fin NMOS gates in its input latch)
+Ndle1 vss dckb vss vss nmos_lvt l=20n nfin=2
+Ndle2 vss dckb vss vss nmos_lvt l=20n nfin=2
+* mckb: the monitor slicer's clock inverter (6 + 6 fins) with its ckn load (10 P + 10 N
+* fins of tail and reset gates), as the slicer's Miller share depends on that output
+Ndckp mckd mckb vdd vdd pmos_lvt l=20n nfin=6
+Ndckn mckd mckb vss vss nmos_lvt l=20n nfin=6
+Ndcklp vdd mckd vdd vdd pmos_lvt l=20n nfin=10
+Ndckln vss mckd vss vss nmos_lvt l=20n nfin=10
+Cw_mckd mckd vss {0.15f*wscale*cscale}
 * references: two identical ladders that share nothing (R2)
 Xdref dref0 dref1 dref2 dref3 dref4 dref5 vref_d vdd vss refdac
 Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac

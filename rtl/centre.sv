@@ -1,5 +1,6 @@
 // Data slicer placement and eye centring. Placement walks ddly from 0 in four-code
-// strides until the even-bit checker is clean over a window (R1, second review case 4);
+// strides until the even-bit checker is clean over two windows in a row, one stride apart,
+// so the slicer starts a stride inside the eye's wall (R1, second review case 4);
 // a move of one UI strides the same way until the checker fails and then reads clean
 // again. The run finder goes once over the map's open columns and keeps the best run:
 // in training the nearest to mid-code among runs that touch no code end, else any run;
@@ -50,6 +51,7 @@ module centre import erdwin_pkg::*; #(
   walk_state_e      wk_q, wk_d;
   logic [CodeW-1:0] target_q, target_d;
   logic             failed_once_q, failed_once_d;  // a move has left its eye
+  logic             clean_once_q, clean_once_d;    // placement: the last stride was clean
   logic [4:0]       words_q, words_d;
   logic [8:0]       errors_q, errors_d, ones_q, ones_d;
 
@@ -76,6 +78,7 @@ module centre import erdwin_pkg::*; #(
     wk_d          = wk_q;
     target_d      = target_q;
     failed_once_d = failed_once_q;
+    clean_once_d  = clean_once_q;
     words_d       = words_q;
     errors_d      = errors_q;
     ones_d        = ones_q;
@@ -83,6 +86,7 @@ module centre import erdwin_pkg::*; #(
     unique case (wk_q)
       WkIdle: if (running) begin
         failed_once_d = 1'b0;
+        clean_once_d  = 1'b0;
         if (place_run_i) begin
           target_d = '0;
           wk_d     = WkGo;
@@ -106,10 +110,12 @@ module centre import erdwin_pkg::*; #(
         words_d  = words_q + 1'b1;
         if (words_q == 5'(PlaceWords - 1)) begin
           clean = (errors_d == '0) && (ones_d >= 9'(PlaceWords * 4));
-          if (clean && (place_run_i || failed_once_q)) begin
+          // placement takes the second clean stride in a row, or a clean one at the code end
+          if (clean && (place_run_i ? (clean_once_q || at_end) : failed_once_q)) begin
             wk_d = WkOk;
           end else begin
             if (!clean) failed_once_d = 1'b1;
+            clean_once_d = clean;
             if (at_end) wk_d = WkFail;
             else begin
               target_d = stride_next[CodeW-1:0];
@@ -129,6 +135,7 @@ module centre import erdwin_pkg::*; #(
       wk_q          <= WkIdle;
       target_q      <= '0;
       failed_once_q <= 1'b0;
+      clean_once_q  <= 1'b0;
       words_q       <= '0;
       errors_q      <= '0;
       ones_q        <= '0;
@@ -136,6 +143,7 @@ module centre import erdwin_pkg::*; #(
       wk_q          <= wk_d;
       target_q      <= (wk_q == WkIdle && !running) ? ddly_i : target_d;
       failed_once_q <= failed_once_d;
+      clean_once_q  <= clean_once_d;
       words_q       <= words_d;
       errors_q      <= errors_d;
       ones_q        <= ones_d;

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Draw the link model's bathtubs and training trace as two small PNGs.
+
+    plot_model.py RUN_DIR OUT_PREFIX [--run "model, tt, seed 0"]
+
+RUN_DIR is an `erdwin_model train --out` folder (bathtub.csv, training.csv). Writes
+OUT_PREFIX_bathtub.png (log10 BER against phase from each data slicer's instant, the
+1e-12 line) and OUT_PREFIX_training.png (the codes the logic drove against time).
+"""
+import argparse
+import csv
+import math
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def rows(path):
+    with open(path) as f:
+        return list(csv.DictReader(line for line in f if not line.startswith("#")))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("run_dir")
+    ap.add_argument("out_prefix")
+    ap.add_argument("--run", default="model")
+    a = ap.parse_args()
+
+    tub = rows(f"{a.run_dir}/bathtub.csv")
+    if not tub:
+        raise SystemExit("plot_model: bathtub.csv is empty")
+    ph = [float(r["phase_ps"]) for r in tub]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for key, label in (("ber_even", "even slicer"), ("ber_odd", "odd slicer")):
+        ax.plot(ph, [max(-30.0, math.log10(float(r[key]))) for r in tub], label=label)
+    ax.axhline(-12, color="grey", lw=0.8, ls="--")
+    ax.set_xlabel("phase from the trained instant, ps")
+    ax.set_ylabel("log10 BER")
+    ax.set_ylim(-30, 0)
+    ax.set_title(f"bathtub, {a.run} (estimate)", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(f"{a.out_prefix}_bathtub.png")
+
+    tr = rows(f"{a.run_dir}/training.csv")
+    if not tr:
+        raise SystemExit("plot_model: training.csv is empty")
+    t = [float(r["time_us"]) for r in tr]
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for key in ("ddly", "dref", "mdly", "mref"):
+        ax.step(t, [int(r[key]) for r in tr], where="post", label=key, lw=0.8)
+    ax.set_xlabel("time, us")
+    ax.set_ylabel("code")
+    ax.set_ylim(-2, 65)
+    ax.set_title(f"training trace, {a.run}", fontsize=9)
+    ax.legend(fontsize=7, ncol=4, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(f"{a.out_prefix}_training.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,117 @@
+#!/usr/bin/env bash
+# model_params_test: tools/model_params on inputs whose answer is known by construction.
+#   tests/cases/model_params_test.sh [WORKDIR]      (default build/run/tools/model_params_test)
+# toggle: in each code's window three decisions sample in - ref at toggle + 0.3, - 0.1 and
+# + 0.1 mV (q = 1, 0, 1), toggle = (code - 31.5) x 1.5 mV + offset, for two slicers written
+# in both orders; the table and the zero code must come back. quiet: a pulse run whose
+# quiet part repeats every word, with a bump after t_quiet; t_ck0 and ck_start.dat must be
+# the quiet clock's. dac: 64 operating points. Refusals: a garbled number, a short line, a
+# missing windows file, a quiet part that does not repeat, an op that reused a plot.
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=${1:-$root/build/run/tools/model_params_test}
+mkdir -p "$work"
+g++ -O2 -std=c++17 -Wall -Wextra -o "$work/model_params" "$root/tools/model_params.cpp" || exit 1
+mp=$work/model_params
+pass=0; fail=0
+ok()  { echo "ok   $1"; pass=$((pass + 1)); }
+bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
+refuses() {  # NAME COMMAND...
+    local name=$1; shift
+    "$@" > "$work/$name.out" 2> "$work/$name.err"
+    local rc=$?
+    if [[ $rc -eq 0 ]]; then bad "$name" "exit 0 on a bad input"; else ok "$name (exit $rc: $(head -1 "$work/$name.err"))"; fi
+}
+
+# ---- toggle: toggle.dat columns t in t q t ck for slicers A and B, 1 ns a code, decisions
+# at 100, 350 and 600 ps into each window
+mk() {
+    local d=$1 oa=$2 ob=$3; mkdir -p "$d"
+    awk -v oa="$oa" -v ob="$ob" -v dir="$d" 'BEGIN {
+        for (c = 0; c < 64; c++) printf "%d %.6e %.6e\n", c, c * 1e-9, (c + 1) * 1e-9 > dir "/windows.txt"
+        printf "0.1\n0.1\n" > dir "/refs.txt"
+        offs[0] = 0.3e-3; offs[1] = -0.1e-3; offs[2] = 0.1e-3
+        for (n = 0; n <= 64000; n++) {
+            t = n * 1e-12; c = int(n / 1000); if (c > 63) c = 63; u = n - 1000 * c
+            i = int((u - 100 + 125) / 250); if (i < 0) i = 0; if (i > 2) i = 2
+            ck = 0; qi = -1
+            for (j = 0; j < 3; j++) { r = 100 + 250 * j; if (u >= r && u < r + 60) ck = 0.7; if (u >= r + 50) qi = j }
+            q = (qi < 0 || offs[qi] > 0) ? 0.7 : 0
+            tg = (c - 31.5) * 1.5e-3
+            printf "%.6e %.6e %.6e %g %.6e %g %.6e %.6e %.6e %g %.6e %g\n",
+                t, 0.1 + tg + oa + offs[i], t, q, t, ck, t, 0.1 + tg + ob + offs[i], t, q, t, ck
+        } }' > "$d/toggle.dat"
+}
+mk "$work/ab" 2e-3 -3e-3
+mk "$work/ba" -3e-3 2e-3
+check() {   # NAME DIR TAG1 TAG2 OFFSET_OF_TAG1 OFFSET_OF_TAG2
+    local out; out=$("$mp" toggle "$2" "$3" "$4" 2> "$work/$1.err")
+    local rc=$? why=""
+    [[ $rc -eq 0 ]] || why="exit $rc: $(cat "$work/$1.err")"
+    for k in 1 2; do
+        local tag off; [[ $k == 1 ]] && { tag=$3; off=$5; } || { tag=$4; off=$6; }
+        local v32; v32=$(awk -v n="toggle_$tag" '$1 == n {print $35}' <<< "$out")
+        awk -v a="$v32" -v b="$off" 'BEGIN {exit !(a != "" && (a - (0.75e-3 + b))^2 < 1e-12)}' ||
+            why="$why toggle_$tag at code 32 = ${v32:-none}, expected $(awk -v b="$off" 'BEGIN {print 0.75e-3 + b}');"
+    done
+    local za; za=$(awk -v n="zero_code_$3" '$1 == n {print $3}' <<< "$out")
+    local want=$([[ $5 == 2e-3 ]] && echo 31 || echo 34)
+    [[ "$za" == "$want" ]] || why="$why zero_code_$3 = ${za:-none}, expected $want;"
+    local os; os=$(awk -v n="one_sided_$3" '$1 == n {print $3}' <<< "$out")
+    [[ "$os" == 0 ]] || why="$why one_sided_$3 = ${os:-none}, expected 0;"
+    if [[ -z $why ]]; then ok "$1"; else bad "$1" "$why"; fi
+}
+check toggle_known_ab "$work/ab" a b 2e-3 -3e-3
+check toggle_known_ba "$work/ba" b a -3e-3 2e-3
+mkdir -p "$work/garbled" "$work/short" "$work/nowin"
+cp "$work/ab/windows.txt" "$work/ab/refs.txt" "$work/garbled/"
+sed '500s/^\([^ ]*\) [^ ]*/\1 0.1x/' "$work/ab/toggle.dat" > "$work/garbled/toggle.dat"
+refuses toggle_garbled "$mp" toggle "$work/garbled" a b
+cp "$work/ab/windows.txt" "$work/ab/refs.txt" "$work/short/"
+sed '700s/ [^ ]*$//' "$work/ab/toggle.dat" > "$work/short/toggle.dat"
+refuses toggle_short_line "$mp" toggle "$work/short" a b
+cp "$work/ab/toggle.dat" "$work/ab/refs.txt" "$work/nowin/"
+refuses toggle_no_windows "$mp" toggle "$work/nowin" a b
+
+# ---- quiet: dq a 500 ps ripple, ck 0.1 + 0.1 sin rising through 0.1 V at 0.3 ns + k 125 ps;
+# after 3 ns a 40 mV bump on both, which the quiet lane must not hold
+mkq() {   # DIR DRIFT(V/s before t_quiet)
+    mkdir -p "$1"
+    awk -v drift="$2" 'BEGIN { pi = 3.14159265358979
+        for (n = 0; n <= 6000; n++) { t = n * 1e-12
+            b = (t > 3e-9) ? 0.04 * exp(-((t - 3.1e-9) / 50e-12)^2) : 0
+            dq = 0.01 * sin(2 * pi * t / 500e-12) + b + drift * t
+            ck = 0.1 + 0.1 * sin(2 * pi * (t - 0.3e-9) / 125e-12) + b
+            printf "%.6e %.6e %.6e %.6e\n", t, dq, t, ck } }' > "$1/pulse.dat"
+}
+mkq "$work/quiet" 0
+out=$("$mp" quiet "$work/quiet" --vddq 0.4 --t-quiet 2.35e-9 --t-steady 2.0e-9 2> "$work/quiet.err")
+rc=$?
+t0=$(awk '$1 == "t_ck0" {print $3}' <<< "$out")
+v31=$(awk '$1 + 0 > 3.0995e-9 && $1 + 0 < 3.1005e-9 {print $2}' "$work/quiet/ck_start.dat" 2> /dev/null)
+want31=$(awk 'BEGIN {print 0.1 + 0.1 * sin(2 * 3.14159265358979 * (3.1e-9 - 0.3e-9) / 125e-12)}')
+if [[ $rc -eq 0 ]] && awk -v a="$t0" 'BEGIN {exit !(a != "" && (a - 2.05e-9)^2 < (0.05e-12)^2)}' &&
+   awk -v a="$v31" -v b="$want31" 'BEGIN {exit !(a != "" && (a - b)^2 < 1e-8)}'; then
+    ok "quiet_known (t_ck0 $t0, ck at 3.1 ns $v31)"
+else
+    bad quiet_known "exit $rc, t_ck0 = ${t0:-none} (2.05e-9), ck at 3.1 ns = ${v31:-none} ($want31): $(head -1 "$work/quiet.err")"
+fi
+mkq "$work/quiet_drift" 1e7
+refuses quiet_not_repeating "$mp" quiet "$work/quiet_drift" --vddq 0.4 --t-quiet 2.35e-9 --t-steady 2.0e-9
+mkdir -p "$work/quiet_garbled"
+sed '1200s/^\([^ ]*\) [^ ]*/\1 nan5/' "$work/quiet/pulse.dat" > "$work/quiet_garbled/pulse.dat"
+refuses quiet_garbled "$mp" quiet "$work/quiet_garbled" --vddq 0.4 --t-quiet 2.35e-9 --t-steady 2.0e-9
+
+# ---- dac: 2 mV + 3.5 mV x code on both ladders, each op its own plot
+awk 'BEGIN { print "dac_begin"; for (c = 0; c < 64; c++) printf "dac %d %.6g %.6g op%d\n", c, 0.002 + 0.0035 * c, 0.002 + 0.0035 * c, c + 1 }' > "$work/dac.txt"
+out=$("$mp" dac "$work/dac.txt" 2> "$work/dac.err")
+v32=$(awk '$1 == "dref_v" {print $35}' <<< "$out")
+if awk -v a="$v32" 'BEGIN {exit !(a != "" && (a - 0.114)^2 < 1e-12)}'; then ok "dac_known"; else bad dac_known "dref_v at 32 = ${v32:-none}, expected 0.114"; fi
+sed 's/ op40$/ op39/' "$work/dac.txt" > "$work/dac_reused.txt"
+refuses dac_reused_plot "$mp" dac "$work/dac_reused.txt"
+sed 's/^dac 12 0.044 /dac 12 0.0x44 /' "$work/dac.txt" > "$work/dac_garbled.txt"
+refuses dac_garbled "$mp" dac "$work/dac_garbled.txt"
+
+refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
+echo "$pass passed, $fail failed"
+[[ $fail -eq 0 ]]

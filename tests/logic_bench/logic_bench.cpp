@@ -1,0 +1,570 @@
+// logic_bench: erdwin_logic closed around the link model, a list of named self-checking cases.
+//   logic_bench --params DIR [--only NAME,NAME]
+// DIR holds one parameter set a corner (DIR/tt ...), or one set from which the corners are
+// made in memory. Prints one line a case, `case NAME: pass` or `case NAME: FAIL (why)`,
+// then failures, cases and the bench's CPU minutes. Exits 1 when a case could not run (an
+// exception), DIR is missing or an argument is bad; a failed case is counted, not an exit
+// status.
+#include <algorithm>
+#include <cstdarg>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <sys/stat.h>
+
+#include "Verdwin_logic.h"
+#include "corners.hpp"
+#include "harness.hpp"
+#include "verilated.h"
+
+using bench::Harness;
+using model::Params;
+namespace reg = model::reg;
+
+namespace {
+
+const long kPrbsBits = 200000;     // PRBS-31 bits after each bring-up
+const long kStepBits = 100000;     // after each insertion step
+const int kWords = 200;            // bench words compared
+const double kOffset = 80e-3;      // beyond the trim's reach (+-47 mV)
+const int kWordAlignTimeout = 4096;  // seq WordAlignTimeout
+const double kDriftRate = 0.1e-12 / 1e-6;  // drift_limit: 0.1 ps a microsecond
+const double kDriftNeed = 48.5e-12;        // L2 (38 ps over temperature) plus L6 (10.5 ps supply step)
+
+const char* kCorners[] = {"tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"};
+
+bench::Corners* g_corners = nullptr;
+
+void info(const std::string& name, const char* fmt, ...) __attribute__((format(printf, 2, 3)));
+void info(const std::string& name, const char* fmt, ...) {
+    char s[600];
+    va_list a;
+    va_start(a, fmt);
+    std::vsnprintf(s, sizeof s, fmt, a);
+    va_end(a);
+    std::printf("  %s: %s\n", name.c_str(), s);
+    std::fflush(stdout);
+}
+
+std::string fmt(const char* f, ...) __attribute__((format(printf, 1, 2)));
+std::string fmt(const char* f, ...) {
+    char s[600];
+    va_list a;
+    va_start(a, f);
+    std::vsnprintf(s, sizeof s, f, a);
+    va_end(a);
+    return s;
+}
+
+std::string fail_names(const bench::Status& s) {
+    static const std::pair<uint32_t, const char*> names[] = {
+        {bench::kCalFailE, "cal_fail_e"},   {bench::kCalFailO, "cal_fail_o"},   {bench::kCalFailM, "cal_fail_m"},
+        {bench::kPlaceFail, "place_fail"},  {bench::kScanFail, "scan_fail"},    {bench::kCentreFail, "centre_fail"},
+        {bench::kAlignFail, "align_fail"},  {bench::kMonAlignFail, "mon_align_fail"}};
+    std::string r;
+    for (auto& n : names)
+        if (s.has(n.first)) r += (r.empty() ? "" : " ") + std::string(n.second);
+    return r.empty() ? "none" : r;
+}
+
+std::string bring_up_failure(const Harness::BringUp& b) {
+    if (b.timed_out) return fmt("no done or fail bit within %ld cycles (state %d)", bench::kTimeoutCycles, b.status.state());
+    return fmt("bring-up: status 0x%05x, fail bits %s", b.status.word, fail_names(b.status).c_str());
+}
+
+bool corner(const std::string& c, Params& p, std::string& why) { return g_corners->get(c, p, why); }
+
+int field(uint32_t w, int shift) { return (int)((w >> shift) & 63); }
+
+// ---- 1. bring-up at each corner
+std::string bringup(const std::string& name, const std::string& c, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner(c, p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    info(name, "seed %llu, train %.1f us, status 0x%05x, %s, slip %u", (unsigned long long)seed, b.cycles * 2e-3,
+         b.status.word, h.codes_text().c_str(), h.read(reg::SLIP) & 31);
+    if (!b.ok()) return bring_up_failure(b);
+    auto n = h.prbs31(kPrbsBits);
+    info(name, "PRBS-31: %s", n.text().c_str());
+    if (!n.clean(kPrbsBits)) return "PRBS-31 not clean: " + n.text();
+    int latency;
+    if (!h.bench_words(kWords, seed, latency, why)) return "bench words: " + why;
+    info(name, "%d bench words equal at a latency of %d cycles", kWords, latency);
+    return "";
+}
+
+// ---- 2. offset beyond the trim's reach, each slicer in turn
+std::string offset_beyond_trim(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    const char* slicer_name[] = {"even", "odd", "monitor"};
+    const uint32_t cal_bits[] = {bench::kCalFailE, bench::kCalFailO, bench::kCalFailM};
+    const uint32_t all_cal = bench::kCalFailE | bench::kCalFailO | bench::kCalFailM;
+    std::string failures;
+    for (int s = 0; s < 3; ++s) {
+        Harness h(p, seed + s);
+        h.link.lane.set_slicer_offset(s, kOffset);
+        long seen = -1;
+        bool silent = false;
+        auto b = h.bring_up((bench::kFail & ~all_cal) | bench::kDone, 16, [&](const bench::Status& st, long cyc) {
+            if (seen < 0 && (st.word & cal_bits[s]) == cal_bits[s]) seen = cyc;
+            if (seen < 0 && st.state() != bench::StCal && st.state() != bench::StIdle) silent = true;
+            return silent;
+        });
+        uint32_t trims = h.read(reg::TRIMS), trims_m = h.read(reg::TRIMS_M);
+        std::string codes = h.codes_text();
+        std::string err;
+        bool in_range = h.codes_in_range(err);
+        info(name, "%s slicer +%.0f mV, seed %llu: cal fail bit at cycle %ld; bring-up ends at %ld cycles, status "
+                   "0x%05x (fail bits %s), %s", slicer_name[s], kOffset * 1e3, (unsigned long long)(seed + s), seen,
+             b.cycles, b.status.word, fail_names(b.status).c_str(), codes.c_str());
+        std::string f;
+        if (silent) f = "calibration ended with no fail bit";
+        else if ((b.status.word & cal_bits[s]) != cal_bits[s]) f = "its fail bit is not set";
+        else if (b.status.word & all_cal & ~cal_bits[s]) f = "another slicer's fail bit is set";
+        else if (s == 0 && field(trims, 0) != 32) f = fmt("trim_e %d, not 32", field(trims, 0));
+        else if (s == 1 && field(trims, 8) != 32) f = fmt("trim_o %d, not 32", field(trims, 8));
+        else if (s == 2 && trims_m != 0x20202020u) f = fmt("band trims 0x%08x, not 32 each", trims_m);
+        else if (b.timed_out) f = "the sequencer reached neither done nor a fail bit";
+        else if (!in_range) f = err;
+        if (!f.empty()) failures += (failures.empty() ? "" : "; ") + std::string(slicer_name[s]) + ": " + f;
+    }
+    return failures;
+}
+
+// ---- 3. no training word during word alignment
+std::string no_training_word(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    long idle_from = -1;
+    auto b = h.bring_up(bench::kDone | bench::kFail, 4, [&](const bench::Status& st, long cyc) {
+        if (idle_from < 0 && st.state() == bench::StWordAlign) {
+            h.link.lane.set_force_idle(true);
+            idle_from = cyc;
+        }
+        return false;
+    });
+    std::string err;
+    bool in_range = h.codes_in_range(err);
+    info(name, "seed %llu, far end idle from cycle %ld (word alignment), status 0x%05x (fail bits %s) at cycle %ld, %s",
+         (unsigned long long)seed, idle_from, b.status.word, fail_names(b.status).c_str(), b.cycles,
+         h.codes_text().c_str());
+    if (idle_from < 0) return bring_up_failure(b) + ", word alignment never reached";
+    if (b.timed_out) return bring_up_failure(b);
+    if (b.status.has(bench::kDone)) return "done with no training word";
+    if (!b.status.has(bench::kAlignFail)) return "fail bits " + fail_names(b.status) + ", not align_fail";
+    if (b.cycles - idle_from < kWordAlignTimeout - 16)
+        return fmt("align_fail %ld cycles after alignment began, before the %d-cycle time-out", b.cycles - idle_from,
+                   kWordAlignTimeout);
+    if (!in_range) return err;
+    return "";
+}
+
+// ---- 4. lane latency 0..31 UI, both start states of the data divider
+std::string latency_sweep(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    std::string failures;
+    int failed = 0;
+    for (int start = 0; start < 2; ++start) {
+        std::string slips, lats;
+        for (int k = 0; k < 32; ++k) {
+            uint64_t s = seed + 2 * k + start;
+            Harness h(bench::with_divider_start(bench::with_latency(p, k), start), s);
+            auto b = h.bring_up();
+            uint32_t slip = h.read(reg::SLIP) & 31;
+            std::string f;
+            int latency = -1;
+            if (!b.ok()) f = bring_up_failure(b);
+            else if (!h.bench_words(kWords, s, latency, why)) f = why;
+            slips += fmt(" %2u", slip);
+            lats += fmt(" %2d", latency);
+            if (!f.empty()) {
+                ++failed;
+                if (failures.size() < 400) failures += fmt("%slatency %d UI, start +%d: ", failures.empty() ? "" : "; ", k, start) + f;
+            }
+        }
+        info(name, "divider start rx_first_edge+%d, latency 0..31 UI: slip%s", start, slips.c_str());
+        info(name, "divider start rx_first_edge+%d, word latency (cycles):%s", start, lats.c_str());
+    }
+    info(name, "seeds %llu..%llu, %d of 64 runs failed", (unsigned long long)seed, (unsigned long long)seed + 63, failed);
+    return failures;
+}
+
+// ---- 5. clock insertion stepped over one UI
+std::string insertion_step(const std::string& name, const std::string& c, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner(c, p, why)) return why;
+    std::string failures;
+    for (int j = 0; j < 8; ++j) {
+        double shift = j * p.ui / 8;
+        Harness h(p, seed + j);
+        h.link.lane.set_clock_shift(shift);
+        auto b = h.bring_up();
+        uint32_t scans = h.read(reg::SCANS) & 0xFFFF;
+        std::string f;
+        bench::Counts31 n;
+        if (!b.ok()) f = bring_up_failure(b);
+        else {
+            n = h.prbs31(kStepBits);
+            if (!n.clean(kStepBits)) f = "PRBS-31 not clean: " + n.text();
+        }
+        info(name, "shift %d/8 UI (%.1f ps), seed %llu: train %.1f us, %u scans, %s; %s", j, shift * 1e12,
+             (unsigned long long)(seed + j), b.cycles * 2e-3, scans, h.codes_text().c_str(),
+             b.ok() ? n.text().c_str() : "no PRBS run");
+        if (!f.empty()) failures += fmt("%sstep %d/8: ", failures.empty() ? "" : "; ", j) + f;
+    }
+    return failures;
+}
+
+// ---- 6. eye centre across code 63 at the start
+std::string eye_at_code_63(const std::string& name, uint64_t seed) {
+    const std::string c = "ff_cold";
+    Params p;
+    std::string why;
+    if (!corner(c, p, why)) return why;
+    // where the eye's centre is: the trained code with no shift
+    int c0;
+    {
+        Harness h(p, seed);
+        auto b = h.bring_up();
+        if (!b.ok()) return "reference bring-up with no shift: " + bring_up_failure(b);
+        c0 = field(h.read(reg::CODES), 0);
+    }
+    double s = p.ins_dck[c0] - p.ins_dck[63];
+    s -= std::round(s / p.ui) * p.ui;  // the centre one whole number of UI away, nearest to no shift
+    Harness h(p, seed + 1);
+    h.link.lane.set_clock_shift(s);
+    auto b = h.bring_up();
+    uint32_t scans = h.read(reg::SCANS) & 0xFFFF;
+    int d1 = field(h.read(reg::CODES), 0);
+    double inward = (p.ins_dck[63] - p.ins_dck[d1]) / p.ui;
+    info(name, "%s, seeds %llu and %llu: trained at code %d with no shift; shift %.2f ps puts that eye's centre "
+               "at code 63", c.c_str(), (unsigned long long)seed, (unsigned long long)seed + 1, c0, s * 1e12);
+    info(name, "train %.1f us, %u scans in training, status 0x%05x, %s; trained code %.2f UI inward of code 63",
+         b.cycles * 2e-3, scans, b.status.word, h.codes_text().c_str(), inward);
+    if (!b.ok()) return bring_up_failure(b);
+    if (std::fabs(inward - 1) > 0.25) return fmt("trained code %d is %.2f UI inward of code 63, not one UI", d1, inward);
+    auto n = h.prbs31(kStepBits);
+    info(name, "PRBS-31: %s", n.text().c_str());
+    if (!n.clean(kStepBits)) return "PRBS-31 not clean: " + n.text();
+    // code_end rises only when a live centre touches a code end (seq): here it stays low
+    if (!h.wait_scans(2, 40000)) return "fewer than two live scans in 40000 cycles";
+    auto st = h.status();
+    info(name, "after two live scans: status 0x%05x, code_end %d, drift %d, %s", st.word, st.has(bench::kCodeEnd),
+         st.has(bench::kDrift), h.codes_text().c_str());
+    if (st.has(bench::kCodeEnd)) return "code_end set with the centre one UI inside the range";
+    if (st.has(bench::kFail)) return "fail bits " + fail_names(st) + " in live scanning";
+    return "";
+}
+
+// ---- 7. idle traffic during live scanning
+std::string idle_traffic(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    h.link.tx_word = 0;
+    h.write(reg::CTRL, bench::kRunBench);
+    if (!h.wait_scans(1, 40000)) return "the scan under way did not end within 40000 cycles of idle";
+    uint32_t codes_a = h.read(reg::CODES);
+    auto st_a = h.status();
+    auto map_a = h.read_map();
+    const model::Codes start = h.link.driven_codes();
+    long moved = 0;
+    bool scanned = h.wait_scans(3, 120000, [&](long) {
+        const model::Codes& c = h.link.driven_codes();
+        moved += c.ddly != start.ddly || c.dref != start.dref;
+    });
+    uint32_t codes_b = h.read(reg::CODES);
+    auto st_b = h.status();
+    auto map_b = h.read_map();
+    int changed = 0;
+    for (int k = 0; k < 64; ++k) changed += map_a[k] != map_b[k];
+    info(name, "seed %llu, bench word 0: codes before 0x%08x after 0x%08x, %ld cycles with ddly or dref moved, "
+               "%d map entries changed, drift %d -> %d", (unsigned long long)seed, codes_a, codes_b, moved, changed,
+         st_a.has(bench::kDrift), st_b.has(bench::kDrift));
+    if (!scanned) return "fewer than three scans in 120000 cycles of idle traffic";
+    std::string f;
+    if (moved || (codes_a & 0x3F3F) != (codes_b & 0x3F3F)) f = "ddly or dref moved";
+    else if (changed) f = fmt("%d map entries changed", changed);
+    else if (st_a.has(bench::kDrift) != st_b.has(bench::kDrift)) f = "drift changed";
+    else if (st_b.has(bench::kFail)) f = "fail bits " + fail_names(st_b);
+    if (!f.empty()) return f;
+    auto n = h.prbs31(kPrbsBits);
+    info(name, "PRBS-31 after idle: %s", n.text().c_str());
+    if (!n.clean(kPrbsBits)) return "PRBS-31 not clean after idle: " + n.text();
+    return "";
+}
+
+// open columns of a map and their count
+int open_columns(const std::vector<uint32_t>& m) {
+    int n = 0;
+    for (uint32_t e : m) n += (e >> 16) & (e >> 17) & 1;
+    return n;
+}
+
+// ---- 8. forced slip of the monitor's word
+std::string monitor_slip(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    h.start_prbs31();
+    if (!h.wait_scans(2, 40000)) return "fewer than two live scans before the slip";
+    auto map_a = h.read_map();
+    int centre_a = field(h.read(reg::CENTRE), 0);
+    h.link.set_params(bench::with_monitor_slip(p, 1));
+    long waited = 0;
+    bench::Status st;
+    while (waited < 60000) {
+        h.cycles(254);
+        waited += 256;
+        st = h.status();
+        if (st.has(bench::kMonRealign | bench::kMonAlignFail)) break;
+    }
+    bool rescanned = h.wait_scans(2, 40000);
+    auto map_b = h.read_map();
+    int centre_b = field(h.read(reg::CENTRE), 0);
+    auto n = h.read_counts31();
+    auto st_end = h.status();
+    info(name, "seed %llu, a_mon + 1: mon_realign after %ld cycles, status 0x%05x; open columns %d before, %d after "
+               "two more scans, centre %d -> %d; %s", (unsigned long long)seed, waited, st_end.word,
+         open_columns(map_a), open_columns(map_b), centre_a, centre_b, n.text().c_str());
+    if (!st.has(bench::kMonRealign)) return "no mon_realign within 60000 cycles";
+    if (st_end.has(bench::kMonAlignFail)) return "mon_align_fail";
+    if (!rescanned) return "fewer than two scans after the re-alignment";
+    if (std::abs(open_columns(map_a) - open_columns(map_b)) > 2 || std::abs(centre_a - centre_b) > 2)
+        return "the map did not recover";
+    if (n.err_even || n.err_odd || n.direct_errors) return "data errors: " + n.text();
+    return "";
+}
+
+// ---- 9. ss_cold to ss_hot and back during PRBS-31
+std::string ramp_ss(const std::string& name, uint64_t seed) {
+    Params cold, hot;
+    std::string why;
+    if (!corner("ss_cold", cold, why) || !corner("ss_hot", hot, why)) return why;
+    const int steps = 100;
+    const long per_step = 5000;  // 10 us a step, 0.4 ps of clock path: 1 ms each way
+    Harness h(cold, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    int d0 = h.link.driven_codes().ddly, dmin = d0, dmax = d0, d_hot = d0;
+    auto watch = [&](long) {
+        int d = h.link.driven_codes().ddly;
+        dmin = std::min(dmin, d), dmax = std::max(dmax, d);
+    };
+    h.start_prbs31();
+    for (int i = 1; i <= steps; ++i) {
+        h.link.set_params(model::blend(cold, hot, (double)i / steps));
+        h.cycles(per_step, watch);
+    }
+    d_hot = h.link.driven_codes().ddly;
+    auto st_hot = h.status();
+    for (int i = steps - 1; i >= 0; --i) {
+        h.link.set_params(model::blend(cold, hot, (double)i / steps));
+        h.cycles(per_step, watch);
+    }
+    int d_end = h.link.driven_codes().ddly;
+    auto n = h.read_counts31();
+    auto st = h.status();
+    double moved = hot.ins_dck[d0] - cold.ins_dck[d0];
+    double step_cold = (cold.ins_dck[63] - cold.ins_dck[0]) / 63;
+    info(name, "seed %llu, %d steps of %ld cycles each way (%.2f ms of lane time each way)", (unsigned long long)seed,
+         steps, per_step, steps * per_step * 2e-6);
+    info(name, "clock path at the trained code %d moves %.1f ps cold to hot (%.1f cold codes); ddly %d -> %d at "
+               "ss_hot -> %d back at ss_cold, range %d..%d; drift %d at hot, %d at the end",
+         d0, moved * 1e12, moved / step_cold, d0, d_hot, d_end, dmin, dmax, st_hot.has(bench::kDrift),
+         st.has(bench::kDrift));
+    info(name, "%s", n.text().c_str());
+    if (st.has(bench::kFail)) return "fail bits " + fail_names(st);
+    if (n.err_even || n.err_odd || n.direct_errors || n.direct_bits == 0) return "errors: " + n.text();
+    return "";
+}
+
+// ---- 10. slow RX supply step, -35 mV as +10.5 ps on the clock path
+std::string supply_step(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    const double total = 35 * 0.3e-12;
+    const long before = 5000, ramp = 20000, after = 30000;  // 10 us, 40 us, 60 us
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    int d0 = h.link.driven_codes().ddly;
+    h.start_prbs31();
+    h.cycles(before);
+    h.cycles(ramp, [&](long k) { h.link.lane.set_clock_shift(total * (double)(k + 1) / ramp); });
+    h.cycles(after);
+    int d1 = h.link.driven_codes().ddly;
+    auto n = h.read_counts31();
+    auto st = h.status();
+    double step = (p.ins_dck[63] - p.ins_dck[0]) / 63;
+    info(name, "seed %llu, +%.1f ps over %.0f us: ddly %d -> %d (the shift is %.1f codes), drift %d; %s",
+         (unsigned long long)seed, total * 1e12, ramp * 2e-3, d0, d1, total / step, st.has(bench::kDrift),
+         n.text().c_str());
+    if (st.has(bench::kFail)) return "fail bits " + fail_names(st);
+    if (n.err_even || n.err_odd || n.direct_errors || n.direct_bits == 0) return "errors: " + n.text();
+    return "";
+}
+
+// ---- 11. steady drift until the first error or 2 UI
+std::string drift_limit(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    int d0 = h.link.driven_codes().ddly, dmin = d0;
+    h.start_prbs31();
+    const double per_cycle = kDriftRate * bench::kCycle, limit = 2 * p.ui;
+    double shift = 0, survived = -1;
+    long k = 0;
+    while (survived < 0) {
+        double next = shift + per_cycle;
+        h.link.lane.set_clock_shift(next);
+        h.cycles(1);
+        dmin = std::min(dmin, h.link.driven_codes().ddly);
+        bool error = h.link.direct[0].errors + h.link.direct[1].errors > 0;
+        if (++k % 1024 == 0) error = error || h.read(reg::ERR_EVEN) || h.read(reg::ERR_ODD);
+        if (error) survived = shift;
+        else if (next >= limit) survived = limit;
+        shift = next;
+    }
+    auto n = h.read_counts31();
+    auto st = h.status();
+    std::printf("drift_survived_ps = %.1f\n", survived * 1e12);
+    std::printf("drift_rate_ps_per_us = %.3f\n", kDriftRate * 1e6);
+    info(name, "seed %llu, clock path later by %.3f ps a microsecond; ddly %d -> %d (lowest %d), status 0x%05x "
+               "(code_end %d); %s", (unsigned long long)seed, kDriftRate * 1e6, d0, h.link.driven_codes().ddly, dmin,
+         st.word, st.has(bench::kCodeEnd), n.text().c_str());
+    if (survived < kDriftNeed)
+        return fmt("first error after %.1f ps of drift, less than %.1f ps (L2 plus L6)", survived * 1e12,
+                   kDriftNeed * 1e12);
+    return "";
+}
+
+struct Case {
+    std::string name;
+    uint64_t seed;
+    std::function<std::string(const std::string&, uint64_t)> run;
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string dir;
+    std::set<std::string> only;
+    for (int k = 1; k < argc; ++k) {
+        std::string a = argv[k];
+        if (a == "--params" && k + 1 < argc) dir = argv[++k];
+        else if (a == "--only" && k + 1 < argc) {
+            std::stringstream s(argv[++k]);
+            std::string n;
+            while (std::getline(s, n, ',')) only.insert(n);
+        } else {
+            std::fprintf(stderr, "usage: logic_bench --params DIR [--only NAME,NAME]\n");
+            return 1;
+        }
+    }
+    if (dir.empty()) {
+        std::fprintf(stderr, "logic_bench: --params DIR is required\n");
+        return 1;
+    }
+    // RTL assertions ($error) are counted, not fatal, so every case runs to its end
+    Verilated::defaultContextp()->errorLimit(1 << 30);
+    struct stat st;
+    if (stat(dir.c_str(), &st) != 0 || !S_ISDIR(st.st_mode)) {
+        std::fprintf(stderr, "logic_bench: no parameter folder %s\n", dir.c_str());
+        return 1;
+    }
+    bench::Corners corners(dir);
+    g_corners = &corners;
+    std::printf("params = %s (%s)\n", dir.c_str(),
+                corners.synthetic() ? "one set: five corners made from it in memory, synthetic, not measured"
+                                    : "one folder a corner");
+
+    std::vector<Case> cases;
+    uint64_t seed = 101;
+    for (const char* c : kCorners)
+        cases.push_back({std::string("bringup_") + c, seed++,
+                         [c](const std::string& n, uint64_t s) { return bringup(n, c, s); }});
+    cases.push_back({"offset_beyond_trim", 201, offset_beyond_trim});
+    cases.push_back({"no_training_word", 301, no_training_word});
+    cases.push_back({"latency_sweep", 401, latency_sweep});
+    cases.push_back({"insertion_step_ss", 501,
+                     [](const std::string& n, uint64_t s) { return insertion_step(n, "ss_hot", s); }});
+    cases.push_back({"insertion_step_ff", 511,
+                     [](const std::string& n, uint64_t s) { return insertion_step(n, "ff_cold", s); }});
+    cases.push_back({"eye_at_code_63", 601, eye_at_code_63});
+    cases.push_back({"idle_traffic", 701, idle_traffic});
+    cases.push_back({"monitor_slip", 801, monitor_slip});
+    cases.push_back({"ramp_ss", 901, ramp_ss});
+    cases.push_back({"supply_step", 1001, supply_step});
+    cases.push_back({"drift_limit", 1101, drift_limit});
+
+    int failures = 0, ran = 0, crashed = 0;
+    std::clock_t cpu0 = std::clock();
+    auto report = [&](const std::string& name, const std::string& why) {
+        ++ran;
+        if (why.empty()) std::printf("case %s: pass\n", name.c_str());
+        else {
+            ++failures;
+            std::printf("case %s: FAIL (%s)\n", name.c_str(), why.c_str());
+        }
+        std::fflush(stdout);
+    };
+    for (const Case& c : cases) {
+        if (!only.empty() && !only.count(c.name)) continue;
+        std::clock_t t0 = std::clock();
+        std::string why;
+        try {
+            why = c.run(c.name, c.seed);
+        } catch (const std::exception& e) {
+            ++crashed;
+            why = std::string("could not run: ") + e.what();
+        }
+        info(c.name, "cpu %.1f s", (double)(std::clock() - t0) / CLOCKS_PER_SEC);
+        report(c.name, why);
+    }
+
+    // ---- 12. every code change of every case
+    const auto& g = bench::g_checks;
+    std::printf("therm_checks = %ld\n", g.changes);
+    std::printf("therm_violations = %ld\n", g.violations);
+    info("therm_and_range", "%ld code changes checked over %ld clk500 cycles", g.changes, g.cycles);
+    if (g.violations) report("therm_and_range", fmt("%ld violations, first: %s", g.violations, g.first.c_str()));
+    else if (g.changes == 0) report("therm_and_range", "no code change was checked");
+    else report("therm_and_range", "");
+    // the RTL's own assertions, compiled in with --assert
+    int asserts = Verilated::defaultContextp()->errorCount();
+    std::printf("rtl_assertion_errors = %d\n", asserts);
+    report("rtl_assertions", asserts ? fmt("%d assertion errors", asserts) : g.cycles == 0 ? "no cycle ran" : "");
+
+    double cpu = (double)(std::clock() - cpu0) / CLOCKS_PER_SEC;
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", ran);
+    std::printf("cpu_min_bench = %.2f\n", cpu / 60);
+    if (crashed) std::fprintf(stderr, "logic_bench: %d case(s) could not run\n", crashed);
+    return crashed ? 1 : 0;
+}

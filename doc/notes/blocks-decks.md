@@ -1,0 +1,97 @@
+# Blocks: model decks, cost and failures
+
+The block decks of benches/model_decks.py give the model its parameters at one corner and
+seed. Each entry says what failed, why, the fix, and the run that showed it (run folders
+under build/run/blocks/).
+
+**1. A corner cost well over its budget.** The first tt run spent 170 CPU s on each of two
+pulse runs (1 ps step), 140 s on each toggle deck, and the clock deck ran at about 100 CPU
+s per simulated ns (34 ns planned). *Why:* the step, not the device count, set the cost in
+the pulse and slicer decks; the clock deck had a second cause (entry 2). *Fix:* one pulse
+run at 2 ps (the lane's step), quiet until T_QUIET and with the lone 1s after it: the quiet
+lane is that run's last word period before T_QUIET, repeated; the toggle search takes 3
+decisions a code (entry 5); the clock path is two decks of 31 code steps at 168 ps (entry
+7). Run tt_s0 (first helper), new_tt_s0.
+
+**2. The clock deck's replay set a breakpoint every 2 ps.** *Why:* a PWL source makes each
+corner a breakpoint, and after a breakpoint ngspice cuts the step to a tenth of the
+distance to the next one. *Fix:* the replay, the dq pattern and the code enables are B
+sources with `pwl(time, ...)`, which set no breakpoints: 1 ns of the clock deck took 35
+CPU s against about 100 (build/run/blocks/speed2, runs A and B). The rest of the clock
+deck's cost is its ~1,100 BSIM-CMG devices at about 540 steps a ns: 28 to 31 CPU s a ns
+with the ladders as ideal sources or a 4 ps maximum step (runs C and D), so neither was
+worth its change to the circuit or the lane's step.
+
+**3. A 4 ps maximum step aborts the slicer decks.** "Timestep too small" at 3 ns on the
+slicer's clock input (speed2, run E). *Fix:* 2 ps in every deck, as in the lane.
+
+**4. ngspice extends a B source's pwl past its last point.** The toggle decks aborted at
+16.8 ns: trim bit 5, whose list ended on its rising ramp, had run away to 30 V and the
+slicer's clock stopped (new_tt_s0, build/run/blocks/dbg_tg). *Fix:* every pwl list ends
+with a flat point 1 us after its last one.
+
+**5. The first decision after a trim change is off by up to 2 mV.** With 3 decisions a code
+and the trim changing 45 ps before the first, the monitor slicer's band 3 gave one-sided
+brackets at codes 16 and 56 and differed from the first run by up to 2.7 mV (new_tt_s0).
+*Why:* a trim branch settles through its resistor (349 kohm on bit 0, ~100 ps). *Fix:* each
+code's first decision moves nothing and is left out; 3 decisions follow. The search
+brackets the toggle between the highest input that gave 0 and the lowest that gave 1, read
+at the input sources (the model's pad voltage and ladder value, without the slicer's own
+kickback); this reads 0.35 mV lower than the first run's average of the disturbed input.
+
+**6. The DAC deck's log check failed a deck that had solved.** "Warning: singular matrix"
+at the first operating point (floating tree nodes) is followed by gmin stepping that
+completes. *Fix:* for the DAC deck that warning is accepted when every gmin stepping that
+starts completes, and dac.txt names each op's plot, so a failed op (which leaves the
+previous plot current) shows as a repeated name and model_params refuses it. `.option
+rshunt=1e12` did not remove the warning.
+
+**7. The clock path's codes.** One edge a code is enough, so the codes step every 168 ps
+instead of every 4 clock periods: consecutive units sit on consecutive nodes, so each chain
+has a window of 168 - 25 - ~10 ps in which its edge passes the new unit's node after the
+unit settled and the next unit's node before it switches, longer than the 125 ps between
+its edges. model_params counts an edge for code c only when every unit was settled (on or
+off) as the edge passed its node. clock_lo (codes 0..31) holds the whole rx level with the
+ladders as ideal sources (they load no clock); clock_hi (32..63) also has the demuxes
+replaced by their loads on the clock and data nets; each starts as the lane does, so the
+two give the first divider edges at codes 0 and 32.
+
+**8. The quiet lane repeats within 0.3 mV on dq and 1.1 mV on ck at 2 ps.** The clock's
+rising crossing repeats within 0.01 ps, but samples on its 13 mV/ps edge differ by up to
+1.1 mV between periods. *Fix:* model_params interpolates the pulse run with cubics and
+accepts 0.5 mV on dq and 2 mV on ck (0.15 ps on the edge).
+
+**9. The dividers rise once before the pad clock arrives.** model_params stopped on "ck2g_rx
+rise 0 at 0.119 ns does not follow a traced clock edge" (new_tt_s0). *Why:* from `uic` the
+delay lines' nodes settle through a few edges on dck and dckb (0.02 to 0.2 ns) before the
+pad clock's first edge (0.43 ns), and the dividers count one of them; the lane starts the
+same way and prbs_check counts that rise too. *Fix:* rises before the first traced one
+are start rises; rx_first_edge is the first traced rise's pad edge less 4 a start rise.
+At tt, seeds 0 and 1, both clock decks (codes 0 and 32) show one start rise and first
+edge -15 for both dividers.
+
+**10. The word mapping found too few clean decisions.** "a_even: no offset makes the demux
+words equal the dq decisions" (new_tt_s0). *Why:* during the code sweep the sampling
+instant moves across the eye, so with a 15 ps guard around each dq edge about half of the
+decisions were left out and 16 remained, against 20 required. *Fix:* a 10 ps guard, and an
+offset is taken when it has no error on at least 12 decisions and every other offset with
+12 or more is wrong on a fifth of them (27 to 29 compared at tt).
+
+**11. The aperture loop started off its first plateau.** The first arrival time's toggle
+read -5.0 mV against a plateau of -9.3 mV (the loop, starting at 0, had not converged), so
+the 10 and 90 % points were misplaced (new_tt_s0). *Fix:* the loop starts at -10 mV, the
+arrival times run from -28 to +44 ps, and model_params refuses a curve whose two end points
+on either side differ by more than a tenth of its swing.
+
+**12. At ss_hot the word mapping still failed.** 3 of 34 even decisions disagreed with the
+dq bit that model_params assigned them (ss_hot_s1). *Why:* it placed the slicer's sampling
+instant 5 ps after its clock crossed vdd/2, but the aperture deck measures 11 to 15 ps at
+tt and more at ss_hot, so decisions 5 ps before a dq edge were given the bit before it; and
+the start's stray dck edges entered the first word. *Fix:* the sampling instant is each
+slicer's t_aperture from the same run, and edges before 1.1 ns are not compared.
+
+**13. Code 32 had no clean dckb edge at ss_hot.** *Why:* with the first step at 1.4 ns and
+edges counted from 1.1 ns, a falling pad edge had ~60 ps to reach node 11 of chain b
+(~230 ps at ss_hot) before the step, and none of the 125 ps grid fell there; the enable
+times were also written 20 ps late, so "off" allowed a passage 15 ps into the ramp. *Fix:*
+the first step at 1.6 ns, and steps.txt holds the start of each ramp.
