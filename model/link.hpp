@@ -9,12 +9,14 @@
 //   clk500           2 ns from a fixed phase; the codes act from the edge that sets them
 // The ck2g clocks fall 250 ps after they rise.
 #pragma once
+#include <cstddef>
 #include <cstdint>
 #include <deque>
 #include <functional>
 #include <memory>
 #include <vector>
 
+#include "erdwin_regs.h"
 #include "lane.hpp"
 #include "measure.hpp"
 #include "params.hpp"
@@ -23,11 +25,15 @@ class Verdwin_logic;
 
 namespace model {
 
-// register offsets (cell ports and timing contract, Logic)
+// register offsets, from the header that PeakRDL generates from rtl/erdwin.rdl
 namespace reg {
-const uint32_t CTRL = 0x00, STATUS = 0x04, CODES = 0x08, TRIMS = 0x0C, TRIMS_M = 0x10, SLIP = 0x14,
-               ERR_EVEN = 0x18, ERR_ODD = 0x1C, BITS = 0x20, SCAN_CFG = 0x24, MAP_SEL = 0x28,
-               MAP_DATA = 0x2C, SCANS = 0x30, CENTRE = 0x34;
+const uint32_t CTRL = offsetof(erdwin_regs_t, CTRL), STATUS = offsetof(erdwin_regs_t, STATUS),
+               CODES = offsetof(erdwin_regs_t, CODES), TRIMS = offsetof(erdwin_regs_t, TRIMS),
+               TRIMS_M = offsetof(erdwin_regs_t, TRIMS_M), SLIP = offsetof(erdwin_regs_t, SLIP),
+               ERR_EVEN = offsetof(erdwin_regs_t, ERR_EVEN), ERR_ODD = offsetof(erdwin_regs_t, ERR_ODD),
+               BITS = offsetof(erdwin_regs_t, BITS), SCAN_CFG = offsetof(erdwin_regs_t, SCAN_CFG),
+               MAP_SEL = offsetof(erdwin_regs_t, MAP_SEL), MAP_DATA = offsetof(erdwin_regs_t, MAP_DATA),
+               SCANS = offsetof(erdwin_regs_t, SCANS), CENTRE = offsetof(erdwin_regs_t, CENTRE);
 }
 
 struct LinkOptions {

@@ -18,11 +18,15 @@ namespace model {
 
 namespace {
 
-// CTRL fields
-const uint32_t kStart = 1u << 0, kTrack = 1u << 1, kLive = 1u << 2, kTxPrbs31 = 2u << 4, kChkPrbs31 = 1u << 6,
-               kClear = 1u << 8;
-// STATUS fields
-const uint32_t kDone = 1u << 4, kFail = (0x3FFu << 5) | (1u << 18);  // cal, place, scan, centre, align, mon align
+// CTRL and STATUS fields, from the generated register header
+const uint32_t kStart = ERDWIN_REGS__CTRL__START_bm, kTrack = ERDWIN_REGS__CTRL__TRACK_EN_bm,
+               kLive = ERDWIN_REGS__CTRL__LIVE_EN_bm, kTxPrbs31 = 2u << ERDWIN_REGS__CTRL__TX_MODE_bp,
+               kChkPrbs31 = ERDWIN_REGS__CTRL__CHK_MODE_bm, kClear = ERDWIN_REGS__CTRL__CLEAR_COUNTS_bm;
+const uint32_t kDone = ERDWIN_REGS__STATUS__DONE_bm,
+               kFail = ERDWIN_REGS__STATUS__CAL_FAIL_E_bm | ERDWIN_REGS__STATUS__CAL_FAIL_O_bm |
+                       ERDWIN_REGS__STATUS__CAL_FAIL_M_bm | ERDWIN_REGS__STATUS__PLACE_FAIL_bm |
+                       ERDWIN_REGS__STATUS__SCAN_FAIL_bm | ERDWIN_REGS__STATUS__CENTRE_FAIL_bm |
+                       ERDWIN_REGS__STATUS__ALIGN_FAIL_bm | ERDWIN_REGS__STATUS__MON_ALIGN_FAIL_bm;
 
 FILE* open_out(const std::string& dir, const std::string& name) {
     std::string path = dir + "/" + name;

@@ -2,7 +2,7 @@
 // strides until the even-bit checker is clean over two windows in a row, one stride apart,
 // so the slicer starts a stride inside the eye's wall (R1, second review case 4);
 // a move of one UI strides the same way until the checker fails and then reads clean
-// again. The run finder goes once over the map's open columns and keeps the best run:
+// twice. The run finder goes once over the map's open columns and keeps the best run:
 // in training the nearest to mid-code among runs that touch no code end, else any run;
 // in live mode the nearest to the data code. Its centre threshold is the middle of the
 // open range at the centre column.
@@ -110,8 +110,9 @@ module centre import erdwin_pkg::*; #(
         words_d  = words_q + 1'b1;
         if (words_q == 5'(PlaceWords - 1)) begin
           clean = (errors_d == '0) && (ones_d >= 9'(PlaceWords * 4));
-          // placement takes the second clean stride in a row, or a clean one at the code end
-          if (clean && (place_run_i ? (clean_once_q || at_end) : failed_once_q)) begin
+          // placement and moves take the second clean stride in a row (a move only after it
+          // has left its eye), or a clean one at the code end
+          if (clean && (place_run_i || failed_once_q) && (clean_once_q || at_end)) begin
             wk_d = WkOk;
           end else begin
             if (!clean) failed_once_d = 1'b1;
