@@ -17,8 +17,9 @@ ngspice processes at once:
               run before T_QUIET, repeated (model_params)
   dac         both ladders per code, one operating point a code
   toggle_*    toggle point per trim code: a search loop on the input, 20 decisions at code
-              0 and 1 + 3 a code after it (the first lets the trim settle), each code
-              starting from the last code's point plus the step the trim's weights predict
+              0 and 1 + 3 a code after it (the first lets the trim settle; 1 + 4 at codes
+              that carry into bit 2 or above), each code starting from the last code's
+              point plus the step the trim's weights predict
   cal         cal high, trim walked over the zero code +-6, two decisions a code
   aperture    toggle shift against the arrival of a 20 mV input step, 10 arrival times
   clock_lo    the rx level (ladders as ideal sources) from the lane's .ic, its ck pad
@@ -27,7 +28,9 @@ ngspice processes at once:
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
-any failure.
+any failure. Cost at tt, seed 0, 3 processes: 669 CPU s and 252 s of wall time (pulse 89,
+toggles 76 + 69 + 70, dac 18, cal 24, aperture 42, clock_lo 160, clock_hi 122 CPU s); ff_cold
+833 CPU s, 332 s (doc/notes/blocks-decks.md).
 """
 import argparse
 import concurrent.futures
@@ -349,11 +352,12 @@ quit
         # a trim change settles through the trim resistors (349 kohm on bit 0, ~100 ps): the
         # first decision after it moved the toggle by up to 2 mV, so it moves nothing here
         # and model_params leaves it out
-        # and a carry into bit 3 or above (code % 8 == 0) is predicted worst (band 3 at tt:
-        # -1 mV against +0.9 mV at code 16), so those codes search 2.8 mV wide
+        # and a carry into bit 2 or above (code % 4 == 0) is predicted worst (band 3 at tt:
+        # -1 mV against +0.9 mV at code 16; band 1 at ss_hot: 4.1 against 2.9 mV at code 4),
+        # so those codes search 2.8 mV wide
         later = [0.0, 0.8e-3, 0.4e-3, 0.2e-3]
         carry = [0.0, 1.6e-3, 0.8e-3, 0.4e-3, 0.2e-3]
-        sched = [first] + [carry if c % 8 == 0 else later for c in range(1, 64)]
+        sched = [first] + [carry if c % 4 == 0 else later for c in range(1, 64)]
         ks, k = [], k0                        # first clock rise of each code's window
         for c in range(64):
             ks.append(k)
@@ -366,8 +370,10 @@ quit
                 if s == 0:
                     continue
                 t = self.ck_rise(ks[c] + i)
-                cur = s * 1e-12 / 53e-12          # charge s x 1 pF in 53 ps
-                g_pts += [(t + 65e-12, 0.0), (t + 67e-12, cur), (t + 118e-12, cur), (t + 120e-12, 0.0)]
+                # charge s x 1 pF in 48 ps, after q has settled (85 ps after the source's rise
+                # at ss_hot) and before the next sampling instant (~150 ps)
+                cur = s * 1e-12 / 48e-12
+                g_pts += [(t + 85e-12, 0.0), (t + 87e-12, cur), (t + 133e-12, cur), (t + 135e-12, 0.0)]
         d = [f"model_decks {name}: toggle per trim code, corner {self.corner}, seed {self.seed}"]
         d += self.includes(channel=False)
         d.append("Vdd vdd 0 {vdd}")

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Draw the link model's bathtubs and training trace as two small PNGs.
+"""Draw the link model's bathtubs, training trace and scanned eye map as small PNGs.
 
     plot_model.py RUN_DIR OUT_PREFIX [--run "model, tt, seed 0"]
 
-RUN_DIR is an `erdwin_model train --out` folder (bathtub.csv, training.csv). Writes
-OUT_PREFIX_bathtub.png (log10 BER against phase from each data slicer's instant, the
-1e-12 line) and OUT_PREFIX_training.png (the codes the logic drove against time).
+RUN_DIR is an `erdwin_model train --out` folder (bathtub.csv, training.csv, scan.csv).
+Writes OUT_PREFIX_bathtub.png (log10 BER against phase from each data slicer's instant,
+the 1e-12 line), OUT_PREFIX_training.png (the codes the logic drove against time) and
+OUT_PREFIX_scan.png (the monitor's map: the open threshold range of each phase code).
 """
 import argparse
 import csv
@@ -59,6 +60,21 @@ def main():
     ax.legend(fontsize=7, ncol=4, loc="upper right")
     fig.tight_layout()
     fig.savefig(f"{a.out_prefix}_training.png")
+
+    scan = rows(f"{a.run_dir}/scan.csv")
+    if not scan:
+        raise SystemExit("plot_model: scan.csv is empty")
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for r in scan:
+        if int(r["open"]):
+            ax.plot([int(r["phase"])] * 2, [int(r["lo"]), int(r["hi"])], color="tab:blue", lw=3)
+    ax.set_xlabel("monitor delay code (mdly)")
+    ax.set_ylabel("monitor reference code (mref)")
+    ax.set_xlim(-1, 64)
+    ax.set_ylim(-1, 64)
+    ax.set_title(f"scanned eye: open thresholds by phase, {a.run}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(f"{a.out_prefix}_scan.png")
 
 
 if __name__ == "__main__":

@@ -5,8 +5,9 @@
 # + 0.1 mV (q = 1, 0, 1), toggle = (code - 31.5) x 1.5 mV + offset, for two slicers written
 # in both orders; the table and the zero code must come back. quiet: a pulse run whose
 # quiet part repeats every word, with a bump after t_quiet; t_ck0 and ck_start.dat must be
-# the quiet clock's. dac: 64 operating points. Refusals: a garbled number, a short line, a
-# missing windows file, a quiet part that does not repeat, an op that reused a plot.
+# the quiet clock's. dac: 64 operating points. aperture: three slicers in two orders, the
+# widest taken. Refusals: a garbled number, a short line, a missing windows file, a quiet
+# part that does not repeat, an op that reused a plot.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -81,7 +82,7 @@ mkq() {   # DIR DRIFT(V/s before t_quiet)
         for (n = 0; n <= 6000; n++) { t = n * 1e-12
             b = (t > 3e-9) ? 0.04 * exp(-((t - 3.1e-9) / 50e-12)^2) : 0
             dq = 0.01 * sin(2 * pi * t / 500e-12) + b + drift * t
-            ck = 0.1 + 0.1 * sin(2 * pi * (t - 0.3e-9) / 125e-12) + b
+            ck = 0.1 + 0.1 * sin(2 * pi * (t - 0.3e-9) / 125e-12) + b + drift * t
             printf "%.6e %.6e %.6e %.6e\n", t, dq, t, ck } }' > "$1/pulse.dat"
 }
 mkq "$work/quiet" 0
@@ -111,6 +112,49 @@ sed 's/ op40$/ op39/' "$work/dac.txt" > "$work/dac_reused.txt"
 refuses dac_reused_plot "$mp" dac "$work/dac_reused.txt"
 sed 's/^dac 12 0.044 /dac 12 0.0x44 /' "$work/dac.txt" > "$work/dac_garbled.txt"
 refuses dac_garbled "$mp" dac "$work/dac_garbled.txt"
+
+# ---- aperture: 10 windows of 10 clock periods; in the last period the input step's middle
+# arrives d = -28 + 8 w ps after the clock's rise; the loop's level x moves linearly from
+# -10 to +10 mV between d1 and d2: t_aperture = (d1 + d2) / 2 + 0.5 ps (the 1 ps samples put
+# the clock's crossing half a sample early), width 0.8 (d2 - d1).
+# Slicers A (d1 -4, d2 20: 8 ps, 19.2), B (4, 20: 12 ps, 12.8), C (-12, 28: 8 ps, 32);
+# w_aperture, the widest, must be C's in the orders A B C and C A B.
+mka() {   # DIR then three "d1 d2" pairs
+    mkdir -p "$1"
+    awk -v p="$2 $3 $4 $5 $6 $7" -v dir="$1" 'BEGIN { split(p, q, " ")
+        for (w = 0; w < 10; w++) printf "%d %.6e %.6e %.6e 0 0.02\n", w, (-28 + 8 * w) * 1e-12, 0.1e-9 + w * 1.25e-9, 0.1e-9 + (w + 1) * 1.25e-9 > dir "/taus.txt"
+        for (n = 0; n <= 12700; n++) { t = n * 1e-12; w = int((n - 100) / 1250); if (w < 0) w = 0; if (w > 9) w = 9
+            u = n - 100 - 1250 * w; k = (u < 50) ? -1 : int((u - 50) / 125); r = 50 + 125 * k
+            ck = (k >= 0 && u - r < 60) ? 0.7 : 0
+            d = -28 + 8 * w; v = 0
+            for (kk = k; kk <= k + 1; kk++) {   # the step of this period and of the next (d < 0)
+                if (kk < 0 || kk > 9) continue
+                rr = 50 + 125 * kk; a = u - (rr + d); b = u - (rr + 80)
+                up = (a < -5) ? 0 : (a > 5 ? 1 : (a + 5) / 10); dn = (b < 0) ? 0 : (b > 10 ? 1 : b / 10)
+                if (up * (1 - dn) > v) v = up * (1 - dn) }
+            ts = sprintf("%.6e", t); line = ""
+            for (s = 0; s < 3; s++) { d1 = q[2 * s + 1]; d2 = q[2 * s + 2]
+                f = (d - d1) / (d2 - d1); if (f < 0) f = 0; if (f > 1) f = 1
+                line = line sprintf("%s %.6e %s %g %s %.6e %s 0.1 ", ts, -0.01 + 0.02 * f, ts, ck, ts, 0.09 + 0.02 * v, ts) }
+            print line } }' > "$1/aperture.dat"
+}
+ap_check() {   # NAME DIR WANT_T_O WANT_W
+    local out; out=$("$mp" aperture "$2" --vdd 0.7 2> "$work/$1.err"); local rc=$?
+    local to w; to=$(awk '$1 == "t_aperture_o" {print $3}' <<< "$out"); w=$(awk '$1 == "w_aperture" {print $3}' <<< "$out")
+    if [[ $rc -eq 0 ]] && awk -v a="$to" -v b="$3" -v c="$w" -v e="$4" 'BEGIN {exit !(a != "" && c != "" && (a - b)^2 < (0.3e-12)^2 && (c - e)^2 < (0.3e-12)^2)}'; then
+        ok "$1 (t_aperture_o $to, w_aperture $w)"
+    else
+        bad "$1" "exit $rc, t_aperture_o = ${to:-none} ($3), w_aperture = ${w:-none} ($4): $(head -1 "$work/$1.err")"
+    fi
+}
+mka "$work/ap_abc" -4 20 4 20 -12 28
+ap_check aperture_known_abc "$work/ap_abc" 12.5e-12 32e-12
+mka "$work/ap_cab" -12 28 -4 20 4 20
+ap_check aperture_known_cab "$work/ap_cab" 8.5e-12 32e-12
+mkdir -p "$work/ap_garbled"
+cp "$work/ap_abc/taus.txt" "$work/ap_garbled/"
+sed '3000s/^\([^ ]*\) [^ ]*/\1 -0.0o1/' "$work/ap_abc/aperture.dat" > "$work/ap_garbled/aperture.dat"
+refuses aperture_garbled "$mp" aperture "$work/ap_garbled" --vdd 0.7
 
 refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
 echo "$pass passed, $fail failed"

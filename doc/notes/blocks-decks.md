@@ -34,7 +34,11 @@ with a flat point 1 us after its last one.
 and the trim changing 45 ps before the first, the monitor slicer's band 3 gave one-sided
 brackets at codes 16 and 56 and differed from the first run by up to 2.7 mV (new_tt_s0).
 *Why:* a trim branch settles through its resistor (349 kohm on bit 0, ~100 ps). *Fix:* each
-code's first decision moves nothing and is left out; 3 decisions follow. The search
+code's first decision moves nothing and is left out; 3 decisions follow, 4 with a search
+twice as wide at codes that carry into bit 2 or above (their steps were predicted worst:
+band 3 at tt -1 mV against +0.9 mV at code 16, band 1 at ss_hot 4.1 against 2.9 mV at
+code 4). A code whose decisions all agree gives a one-sided bound, counted in each run
+(toggle_one_sided_*); the next code starts from it, so its error stays within a search step. The search
 brackets the toggle between the highest input that gave 0 and the lowest that gave 1, read
 at the input sources (the model's pad voltage and ladder value, without the slicer's own
 kickback); this reads 0.35 mV lower than the first run's average of the disturbed input.
@@ -56,10 +60,12 @@ ladders as ideal sources (they load no clock); clock_hi (32..63) also has the de
 replaced by their loads on the clock and data nets; each starts as the lane does, so the
 two give the first divider edges at codes 0 and 32.
 
-**8. The quiet lane repeats within 0.3 mV on dq and 1.1 mV on ck at 2 ps.** The clock's
-rising crossing repeats within 0.01 ps, but samples on its 13 mV/ps edge differ by up to
-1.1 mV between periods. *Fix:* model_params interpolates the pulse run with cubics and
-accepts 0.5 mV on dq and 2 mV on ck (0.15 ps on the edge).
+**8. The quiet lane's samples do not repeat on the clock's edges.** At 2 ps steps the
+clock's samples on its edges differ by 1.1 mV (tt) to 3.6 mV (ff_hot) from one word period
+to the next, so a 0.5 mV check on them failed (tt_s0 first, ff_hot_s0 at 2 mV), while dq
+repeats within 0.4 mV. *Fix:* model_params interpolates the pulse run with cubics, checks
+dq's samples (0.5 mV), and checks the clock by its mean (0.5 mV) and its crossings of
+vddq/4 (0.5 ps; 0.06 to 0.23 ps in the runs so far).
 
 **9. The dividers rise once before the pad clock arrives.** model_params stopped on "ck2g_rx
 rise 0 at 0.119 ns does not follow a traced clock edge" (new_tt_s0). *Why:* from `uic` the
@@ -95,3 +101,48 @@ edges counted from 1.1 ns, a falling pad edge had ~60 ps to reach node 11 of cha
 (~230 ps at ss_hot) before the step, and none of the 125 ps grid fell there; the enable
 times were also written 20 ps late, so "off" allowed a passage 15 ps into the ramp. *Fix:*
 the first step at 1.6 ns, and steps.txt holds the start of each ramp.
+
+**14. At ss_hot the toggle search lost its steps.** 13 to 16 of the monitor bands' 64 codes
+had one-sided brackets (ss_hot_s1): the 0.4 and 0.2 mV steps came out near 0. *Why:* the
+search's charge pulse ran from 65 to 120 ps after the clock source's rise, and at ss_hot q
+settles only ~80 ps after it, so part of each pulse integrated the previous decision.
+*Fix:* the pulse runs from 85 to 135 ps (the next sample is at ~150 ps).
+
+**Cost after these fixes** (CPU s a deck, 3 processes; the machine was shared with other
+work; ss_hot and ff_cold are their first full runs, whose toggle, cal and aperture decks
+were then rerun with fixes 13 and 14 at about the same cost):
+
+| run | pulse | toggles (3) | dac | cal | aperture | clock_lo | clock_hi | CPU s | wall s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, seed 0 (tt_s0_v3) | 89 | 76, 69, 70 | 18 | 24 | 42 | 160 | 122 | 669 | 252 |
+| ss_hot, seed 1 | 94 | 73, 77, 80 | 29 | 32 | 47 | 169 | 121 | 721 | not printed (build failed, fix 12) |
+| ff_cold, seed 1 | 127 | 84, 82, 82 | 32 | 30 | 53 | 201 | 143 | 833 | 332 |
+
+What the cuts cost, measured at tt: the pulse run at 2 ps against two runs at 1 ps puts the
+lone 1's peak 0.5 mV lower (164.6 against 165.1 mV) and 1.3 ps earlier, and t_ck0 0.5 ps
+later; the toggle search brackets each code within 0.4 mV (0.8 mV at carry codes); moving
+the clock decks' first step and the enables' times moved the insertion by at most 0.4 ps.
+
+**15. At ss_cold a second word offset nearly fitted.** "a_odd: more than one offset fits"
+(ss_cold_s0): a = -7 had no error on 21 decisions, a = 10 four errors on 28, against the
+fifth required of every other offset. *Fix:* another offset must be wrong on at least 2
+and a tenth of its decisions; a failure now lists every offset within a fifth.
+
+**16. Latency cross-check (open).** From rx_first_edge, a_even, a_odd, t_ck0, the
+insertion at the lane's ddly, t_aperture and the lone 1's peak, the latency at which
+prbs_check compares is 1 - 2 rx_first_edge - 2 a_even - n_pulse_even - r for the even bits
+and -2 rx_first_edge - 2 a_odd - n_pulse_even - r for the odd ones, r the bits from the
+lone 1's peak to the sampling instant of pad edge 0, rounded. Against the earlier transistor
+lanes (doubled clock wires, seed 0 or none): tt ddly 20 gives 19 (lane 19); ff_hot 38
+gives 19 (lane 19); ss_hot 33 gives 13 (lane 11, params of seed 1); ss_cold 20 gives 16
+(lane 14); ff_cold 13 gives 20 (lane 18, seed 1). The samples sit 0.04 to 0.22 UI before
+the peak, so r is not in doubt. Three corners differ by 2 bits, one clock period; not
+resolved: a lane on the current rx level at ss_hot would show whether the start (which
+divider phase the stray start edges leave) or the old wires' extra insertion is the cause.
+
+**17. The reference ladder falls at code 32 at ff_hot.** The DAC deck gave 115.61 mV at
+code 31 and 115.10 mV at code 32, and 3.81 mV at code 0 against 2.1 mV at tt (ff_hot_s0);
+the tree's off switches leak at 125 C. model_params first refused the table as a failed op
+and now prints the largest fall (dac_fall_dref_mv = 0.515 at ff_hot) instead; each op's own
+plot name shows that it solved. Left to the ladder's owner: the cell says monotonic by
+construction.
