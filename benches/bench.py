@@ -78,6 +78,7 @@ def blocks(run, corner, header, netlist):
                    "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params],
          run, os.path.join(run, "decks.log"))
     out = os.path.join(run, "model")
+    os.makedirs(out, exist_ok=True)
     fig = step("model", [os.path.join(BIN, "erdwin_model"), "train", "--params", params,
                          "--out", out], run, os.path.join(run, "model.log"))
     for k, v in fig.items():

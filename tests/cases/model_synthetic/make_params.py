@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
-"""make_params: a synthetic params folder for the link model, until the block decks write real ones.
+"""make_params: a params folder for the link model with synthetic pad waveforms.
+
+    make_params.py OUTDIR [--table CORNER_TABLE]
 
 Physically plausible figures, not measured: a 190 mV pulse at vddq = 0.4 V with a few
 percent of ISI from a slow tail, far-end crosstalk and bounce of a few mV, insertion 200
 to 307 ps at 1.7 ps a code, trims (code - 31.5) x 1.5 mV plus a fixed offset per slicer,
-ladders 2 mV + 3.5 mV x code. Writes into the folder given (default: beside this script).
+ladders 2 mV + 3.5 mV x code. With --table (a corner's params.txt from the block decks,
+tests/cases/model_corners/), the clock path, dividers, demux mapping, ladders, slicers and
+supplies are that corner's measured tables, and the synthetic pulses scale with its vddq;
+the pad waveforms stay synthetic. The model's tests and the logic bench write their folders
+into build/ with it; none is committed.
 """
 import math
 import os
@@ -45,6 +51,29 @@ def fext(t, t_on, amp):
     return amp * d / (A_STEP / (SIGMA * math.sqrt(2 * math.pi)))
 
 
+# names taken from a corner's measured table; the rest belong to the synthetic waveforms
+MEASURED = {"corner", "seed", "vdd", "vddq", "ins_dck", "ins_dckb", "ins_mck", "ins_mckb",
+            "t_c2_rx", "t_c2_mon", "rx_phase", "mon_phase", "rx_first_edge", "mon_first_edge",
+            "a_even", "a_odd", "a_mon",
+            "dref_v", "mref_v", "toggle_e", "toggle_o", "toggle_m0", "toggle_m1", "toggle_m2",
+            "toggle_m3", "cal_shift_e", "cal_shift_o", "cal_shift_m0", "cal_shift_m1",
+            "cal_shift_m2", "cal_shift_m3", "t_aperture_e", "t_aperture_o", "t_aperture_m",
+            "w_aperture"}
+
+
+def read_table(path):
+    values = {}
+    for line in open(path):
+        line = line.split("#")[0].strip()
+        if line:
+            k, v = line.split("=", 1)
+            values[k.strip()] = v.strip()
+    missing = MEASURED - values.keys()
+    if missing:
+        sys.exit(f"make_params: {path} lacks {sorted(missing)}")
+    return values
+
+
 def write_dat(path, f, t0, t1):
     with open(path, "w") as out:
         out.write(HEAD)
@@ -59,8 +88,20 @@ def table(f):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    args = sys.argv[1:]
+    table_file = None
+    if "--table" in args:
+        i = args.index("--table")
+        table_file = args[i + 1]
+        del args[i:i + 2]
+    if len(args) != 1:
+        sys.exit(__doc__)
+    out = args[0]
     os.makedirs(out, exist_ok=True)
+    measured = read_table(table_file) if table_file else {}
+    global A_STEP
+    if measured:
+        A_STEP *= float(measured["vddq"]) / 0.4
     t_even = T_ON + N_EVEN * UI
     t_odd = T_ON + N_ODD * UI + 1.0e-12          # odd bits 1 ps late (serializer DCD)
     t_nb = T_NB0 + M_AGGR * UI + 307e-12          # neighbours' edges on the victim's boundaries
@@ -103,6 +144,11 @@ def main():
     lines += ["cal_shift_e = 0.3e-3", "cal_shift_o = -0.2e-3"]
     lines += [f"cal_shift_m{b} = {s}" for b, s in enumerate((0.2e-3, 0.1e-3, -0.1e-3, 0.3e-3))]
     lines += ["t_aperture_e = 8e-12", "t_aperture_o = 8e-12", "t_aperture_m = 8e-12", "w_aperture = 10e-12"]
+    if measured:
+        keep = {l.split("=")[0].strip() for l in lines[1:]} - MEASURED
+        lines = [HEAD.strip() + f"; measured tables from {table_file}"] + \
+            [l for l in lines[1:] if l.split("=")[0].strip() in keep] + \
+            [f"{k} = {v}" for k, v in measured.items() if k in MEASURED]
     with open(f"{out}/params.txt", "w") as f:
         f.write("\n".join(lines) + "\n")
 

@@ -18,7 +18,10 @@ pass=0; fail=0
 ok()  { echo "ok   $1"; pass=$((pass + 1)); }
 bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
 
-"$work/model_units" "$root/tests/cases/model_synthetic" > "$work/units.out"
+# the synthetic folder, written by its generator (not committed)
+syn=$work/synthetic
+python3 "$root/tests/cases/model_synthetic/make_params.py" "$syn" || { echo "FAIL make_params"; echo "0 passed, 1 failed"; exit 1; }
+"$work/model_units" "$syn" > "$work/units.out"
 rc=$?
 cat "$work/units.out" | grep -v "passed,"
 read -r up _ uf _ < <(tail -1 "$work/units.out")
@@ -26,7 +29,6 @@ pass=$((pass + ${up:-0})); fail=$((fail + ${uf:-1}))
 [[ $rc -eq 0 || ${uf:-1} -gt 0 ]] || bad model_units "exit $rc"
 
 # garbled params: each copy of the synthetic folder with one fault must be refused
-syn=$root/tests/cases/model_synthetic
 refuse() {
     local name=$1 edit=$2 d=$work/garbled_$1
     rm -rf "$d"; cp -r "$syn" "$d"; (cd "$d" && eval "$edit")
