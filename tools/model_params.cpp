@@ -8,6 +8,9 @@
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T
+//   model_params start DIR CK_START --vdd V --vddq V --t-ck0 T
+//       first divider edges of one start deck (both lines held at one code each); CK_START
+//       is the replayed pad clock, against which the run's pad crossings are checked
 //
 // The pulse deck is one run: the bits are all 0 until t_quiet, so up to there v(dqr) and
 // v(ckr) are the quiet lane's, and after it the quiet waveforms are the last word period
@@ -536,6 +539,48 @@ int cmd_dac(int argc, char** argv) {
     return 0;
 }
 
+// The rx level starts from uic: its clock nets settle through a few edges before the pad
+// clock arrives, and a divider can rise on them (at tt, ck2g_rx and ck2g_mon rise once at
+// ~0.1 ns). Such rises lead the run; from the first traced rise on, each must be traced and
+// 4 pad edges after the one before, and at least min_traced of them. prbs_check counts
+// every rise, so the first edge is the first traced rise's pad edge less 4 a rise before it.
+void first_edges(const std::vector<Word>& ws, const char* name, const std::string& dir, size_t min_traced, int* first,
+                 int* lead, double* t_c2) {
+    size_t k0 = 0;
+    while (k0 < ws.size() && ws[k0].e == INT_MIN) ++k0;
+    if (k0 + min_traced > ws.size()) fail(dir + ": too few traced " + name + " rises");
+    double s = 0;
+    for (size_t k = k0; k < ws.size(); ++k) {
+        if (ws[k].e == INT_MIN) {
+            char b[160];
+            std::snprintf(b, sizeof b, "%s: %s rise %zu at %.4e s does not follow a traced clock edge", dir.c_str(),
+                          name, k, ws[k].t);
+            fail(b);
+        }
+        if (k > k0 && ws[k].e - ws[k - 1].e != 4) fail(dir + ": " + name + " skipped or added an edge");
+        s += ws[k].t - ws[k].t_src;
+    }
+    *first = ws[k0].e - 4 * int(k0);
+    *lead = int(k0);
+    *t_c2 = s / (ws.size() - k0);
+}
+
+// edges of dck, dckb, mck, mckb traced to their pad edges. clock.dat: ckr cka ckab dck dckb
+// mck mckb c4d c4m ck2g_rx ck2g_mon; chains.dat: n1..n22 of xddly a, b, xmdly a, b
+std::vector<std::vector<Edge>> trace_all(const std::vector<Trace>& ck, const std::vector<Trace>& chains, double vdd,
+                                         double vddq, double t_ck0) {
+    auto mk = [&](int line, int side, int amp, int outp) {
+        Chain c;
+        for (int k = 0; k < 22; ++k) c.nodes.push_back(&chains[(2 * line + side) * 22 + k]);
+        c.amp = &ck[amp];
+        c.out = &ck[outp];
+        c.pad_falling = side == 1;
+        return c;
+    };
+    return {trace_edges(mk(0, 0, 1, 3), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(0, 1, 2, 4), ck[0], vdd, vddq / 4, t_ck0),
+            trace_edges(mk(1, 0, 1, 5), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(1, 1, 2, 6), ck[0], vdd, vddq / 4, t_ck0)};
+}
+
 // one clock deck: the rx level from the lane's start, its delay codes stepped
 struct ClockRun {
     std::vector<double> ins[4];  // dck, dckb, mck, mckb
@@ -560,18 +605,7 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
         unit_on[k] = s[1];
     }
     const Trace& pad = ck[0];
-    auto mk = [&](int line, int side, int amp, int outp) {
-        Chain c;
-        for (int k = 0; k < 22; ++k) c.nodes.push_back(&chains[(2 * line + side) * 22 + k]);
-        c.amp = &ck[amp];
-        c.out = &ck[outp];
-        c.pad_falling = side == 1;
-        return c;
-    };
-    std::vector<Edge> e[4] = {trace_edges(mk(0, 0, 1, 3), pad, vdd, vddq / 4, t_ck0),
-                              trace_edges(mk(0, 1, 2, 4), pad, vdd, vddq / 4, t_ck0),
-                              trace_edges(mk(1, 0, 1, 5), pad, vdd, vddq / 4, t_ck0),
-                              trace_edges(mk(1, 1, 2, 6), pad, vdd, vddq / 4, t_ck0)};
+    auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
     const double t_from = 1.1e-9;
     for (int i = 0; i < 4; ++i) r.ins[i] = insertion(e[i], unit_on, t_from);
     // replay check: the pad's rising crossings on the lane's grid after t_ck0
@@ -584,34 +618,10 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
     auto wr = words(ck[9], ck[7], e[1], vdd);
     auto wm = words(ck[10], ck[8], e[3], vdd);
     if (wr.size() < 8 || wm.size() < 8) fail(dir + ": too few ck2g_rx / ck2g_mon edges");
-    // The rx level starts from uic: its clock nets settle through a few edges before the
-    // pad clock arrives, and a divider can rise on them (at tt, ck2g_rx and ck2g_mon rise
-    // once at ~0.1 ns). Such rises lead the run; from the first traced rise on, each must be
-    // traced and 4 pad edges after the one before. prbs_check counts every rise, so the
-    // first edge is the first traced rise's pad edge less 4 a rise before it.
     int first[2], lead[2];
     double t_c2[2];
-    for (int i = 0; i < 2; ++i) {
-        auto& ws = i == 0 ? wr : wm;
-        const char* name = i == 0 ? "ck2g_rx" : "ck2g_mon";
-        size_t k0 = 0;
-        while (k0 < ws.size() && ws[k0].e == INT_MIN) ++k0;
-        if (k0 + 8 > ws.size()) fail(dir + ": too few traced " + name + " rises");
-        double s = 0;
-        for (size_t k = k0; k < ws.size(); ++k) {
-            if (ws[k].e == INT_MIN) {
-                char b[160];
-                std::snprintf(b, sizeof b, "%s: %s rise %zu at %.4e s does not follow a traced clock edge", dir.c_str(),
-                              name, k, ws[k].t);
-                fail(b);
-            }
-            if (k > k0 && ws[k].e - ws[k - 1].e != 4) fail(dir + ": " + name + " skipped or added an edge");
-            s += ws[k].t - ws[k].t_src;
-        }
-        first[i] = ws[k0].e - 4 * int(k0);
-        lead[i] = int(k0);
-        t_c2[i] = s / (ws.size() - k0);
-    }
+    first_edges(wr, "ck2g_rx", dir, 8, &first[0], &lead[0], &t_c2[0]);
+    first_edges(wm, "ck2g_mon", dir, 8, &first[1], &lead[1], &t_c2[1]);
     r.first_rx = first[0];
     r.first_mon = first[1];
     r.lead_rx = lead[0];
@@ -708,6 +718,47 @@ int cmd_aperture(int argc, char** argv) {
     const char* tags[] = {"e", "o", "m"};
     for (int i = 0; i < 3; ++i) std::printf("t_aperture_%s = %.6e\nwidth_%s = %.6e\n", tags[i], A.t[i], tags[i], A.w[i]);
     std::printf("w_aperture = %.6e\n", A.w_max);
+    return 0;
+}
+
+// start deck (model_decks.py --start): the clock_lo deck's circuit and start with both
+// lines held at one code each from t = 0, run until a few divider rises after the pad
+// clock's arrival; the first edges at those codes, found as in the clock decks
+int cmd_start(int argc, char** argv) {
+    if (argc < 4) fail("usage: model_params start DIR CK_START --vdd V --vddq V --t-ck0 T");
+    std::string dir = argv[2];
+    Opts o = parse_opts(argc, argv, 4);
+    double vdd = o.num("vdd"), vddq = o.num("vddq"), t_ck0 = o.num("t-ck0");
+    auto ck = read_wrdata(dir + "/clock.dat", 11);
+    auto chains = read_wrdata(dir + "/chains.dat", 88);
+    Trace src;
+    for (auto& r : read_table(argv[3], 2)) {
+        if (!src.t.empty() && r[0] <= src.t.back()) fail(std::string(argv[3]) + ": time does not increase");
+        src.t.push_back(r[0]);
+        src.v.push_back(r[1]);
+    }
+    // replay check: every rising crossing of the pad against the replayed clock's
+    const Trace& pad = ck[0];
+    double t_end = pad.t.back() - PERIOD, err = 0;
+    std::vector<double> a, b;
+    for (double t : pad.cross(vddq / 4, 1))
+        if (t < t_end) a.push_back(t);
+    for (double t : src.cross(vddq / 4, 1))
+        if (t < t_end) b.push_back(t);
+    if (a.size() != b.size() || a.empty()) fail(dir + ": the pad's rising crossings differ in number from the replayed clock's");
+    for (size_t k = 0; k < a.size(); ++k) err = std::max(err, std::fabs(a[k] - b[k]));
+    if (err > 1e-12) fail(dir + ": the pad misses the replayed clock's crossings by more than 1 ps");
+    auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
+    auto wr = words(ck[9], ck[7], e[1], vdd);
+    auto wm = words(ck[10], ck[8], e[3], vdd);
+    int first_rx, first_mon, lead_rx, lead_mon;
+    double t_c2_rx, t_c2_mon;
+    first_edges(wr, "ck2g_rx", dir, 2, &first_rx, &lead_rx, &t_c2_rx);
+    first_edges(wm, "ck2g_mon", dir, 2, &first_mon, &lead_mon, &t_c2_mon);
+    std::printf("replay_crossing_err_ps = %.3f\n", err * 1e12);
+    std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", lead_rx, lead_mon);
+    std::printf("traced_rises_rx = %zu\ntraced_rises_mon = %zu\n", wr.size() - lead_rx, wm.size() - lead_mon);
+    std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", first_rx, first_mon);
     return 0;
 }
 
@@ -858,8 +909,12 @@ int cmd_build(int argc, char** argv) {
                     lo.first_rx, hi.first_rx, lo.first_mon, hi.first_mon);
         std::printf("start_rises_rx_lo = %d\nstart_rises_rx_hi = %d\nstart_rises_mon_lo = %d\nstart_rises_mon_hi = %d\n",
                     lo.lead_rx, hi.lead_rx, lo.lead_mon, hi.lead_mon);
-        if (lo.first_rx != hi.first_rx || lo.first_mon != hi.first_mon)
-            fail("the first divider edges differ between delay codes 0 and 32: rx_first_edge depends on the code");
+        // The stray start rises can depend on the delay codes (ss_cold, seed 1: -14 at code 0,
+        // -13 at 32). The first edges set only the word boundary's phase, which the logic's
+        // bit slip absorbs in training, so code 0's are kept; model_decks.py --start measures
+        // them at the lane's codes.
+        int dependent = lo.first_rx != hi.first_rx || lo.first_mon != hi.first_mon;
+        std::printf("first_edge_code_dependent = %d\n", dependent);
         putd("t_c2_rx", lo.t_c2_rx);
         putd("t_c2_mon", lo.t_c2_mon);
         put("rx_phase", std::to_string(((lo.first_rx % 4) + 4) % 4));
@@ -884,12 +939,13 @@ int cmd_build(int argc, char** argv) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 2) fail("usage: model_params quiet|toggle|dac|aperture|build ...");
+    if (argc < 2) fail("usage: model_params quiet|toggle|dac|aperture|build|start ...");
     std::string cmd = argv[1];
     if (cmd == "quiet") return cmd_quiet(argc, argv);
     if (cmd == "toggle") return cmd_toggle(argc, argv);
     if (cmd == "dac") return cmd_dac(argc, argv);
     if (cmd == "aperture") return cmd_aperture(argc, argv);
     if (cmd == "build") return cmd_build(argc, argv);
+    if (cmd == "start") return cmd_start(argc, argv);
     fail("unknown command " + cmd);
 }
