@@ -12,9 +12,10 @@ blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), 
 decks that give the model its parameters at this corner and seed (benches/model_decks.py:
 pulse responses, the rx clock path per code, both ladders, the slicers' toggle points),
 then the logic (Verilated) trained on the model and run on PRBS-31 under live scanning
-(build/bin/erdwin_model train). lane: the same, then the model's prediction of the lane's
-stimulus on the trained codes (build/bin/erdwin_model lane: eye at the pad, latency,
-sampling phase), then the transistor lane (benches/lane.py) on those codes with the same
+(build/bin/erdwin_model train). lane: the same, then a short start deck at the trained
+codes (the dividers' first edges from the lane's start, which can depend on the codes),
+the model's prediction of the lane's stimulus on the trained codes (build/bin/erdwin_model
+lane: eye at the pad, latency, sampling phase), then the transistor lane (benches/lane.py) on those codes with the same
 mismatch, compared at the latency that the model's dividers and the logic's bit slip give,
 and the model against the transistors. Prints `name = value`; exits non-zero when a step
 fails.
@@ -96,10 +97,18 @@ def lane(run, corner, header, netlist, plot=None):
     band = mref // 16
     codes = dict(ddly=ddly, dref=dref, mdly=mdly, mref=mref, trim_e=int(fig["model_trim_e"]),
                  trim_o=int(fig["model_trim_o"]), trim_m=int(fig[f"model_trim_m{band}"]))
+    # the dividers' start state at the lane's own codes (stray start-up rises can depend on
+    # the delay codes): a short start deck from the lane's .ic gives the first edges
+    start = os.path.join(run, "params_start")
+    sfig = step("start", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
+                          "--start", str(ddly), str(mdly), "--params-in", params, "--params", start,
+                          "--run", os.path.join(run, "start"), "--header", header,
+                          "--netlist", os.path.join(mm, "netlist.sp")], run, os.path.join(run, "start.log"))
+    print(f"start_rx_first_edge = {sfig['rx_first_edge']}")
     # the model on the lane's own stimulus: eye at the pad, latency, sampling phase
     mrun = os.path.join(run, "model_lane")
     os.makedirs(mrun, exist_ok=True)
-    mfig = step("model_lane", [os.path.join(BIN, "erdwin_model"), "lane", "--params", params,
+    mfig = step("model_lane", [os.path.join(BIN, "erdwin_model"), "lane", "--params", start,
                                "--ddly", str(ddly), "--dref", str(dref), "--mdly", str(mdly),
                                "--mref", str(mref), "--trim-e", str(codes["trim_e"]),
                                "--trim-o", str(codes["trim_o"]), "--trim-m", str(codes["trim_m"]),

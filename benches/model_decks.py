@@ -3,6 +3,8 @@
 
     benches/model_decks.py [--corner C] [--seed S] [--run DIR] [--params DIR] [--header F]
                            [--netlist F] [--jobs N] [--reuse] [--copy-to DIR]
+    benches/model_decks.py --start DDLY MDLY --params-in DIR --params OUT [--run RUN]
+                           [--header F] [--netlist F]
 
 --header is the corner header (default: $SIGNOFF_HEADER, else benches/header.py's output);
 --netlist the cells and levels with this seed's mismatch, as benches/mismatch.py writes them
@@ -26,6 +28,11 @@ ngspice processes at once:
               replaying the pulse deck's quiet v(ckr) from t = 0, its dq pad a PRBS-7 through
               50 ohm, both delay lines at code 0 to T_HOLD, then one code more every STEP
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
+  start       (--start only) clock_lo's circuit, start, pad replay (DIR/ck_start.dat) and dq
+              pattern, both lines held at DDLY and MDLY from t = 0, stopped after a few
+              divider rises past the pad clock's arrival; writes OUT, a copy of DIR with
+              rx_first_edge and mon_first_edge (and rx_phase, mon_phase, which follow them)
+              at those codes. Corner and seed are DIR's; 2.4 to 2.7 ns, 45 to 55 CPU s.
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
 any failure. Cost at tt, seed 0, 3 processes: 669 CPU s and 252 s of wall time (pulse 89,
@@ -57,6 +64,7 @@ STEP = 168e-12                           # then one unit more every STEP (see cl
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
 TRIM = 30
+START_EDGES = 14                         # start deck: pad edges past the arrival (start_mode)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 # trim bit weights of the even slicer (tt, seed 0, first run of these decks), mV; a search
@@ -680,10 +688,118 @@ def tool_run(args, what):
     return r.stdout
 
 
+def read_params(folder):
+    """params.txt of a parameter folder as name -> list of words."""
+    path = os.path.join(folder, "params.txt")
+    if not os.path.isfile(path):
+        raise DeckError(f"no {path}")
+    p = {}
+    for n, line in enumerate(open(path), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        m = re.match(r"(\w+)\s*=\s*(\S.*)$", line)
+        if not m:
+            raise DeckError(f"{path}:{n}: not a name = value line")
+        p[m.group(1)] = m.group(2).split()
+    return p
+
+
+def start_mode(args, tool):
+    """The start deck at DDLY, MDLY; OUT = DIR with the first edges at those codes."""
+    t_cpu = 0.0
+    ddly, mdly = args.start
+    if not (0 <= ddly <= 63 and 0 <= mdly <= 63):
+        raise DeckError("--start codes are 0..63")
+    src, out = os.path.abspath(args.params_in), os.path.abspath(args.params)
+    if src == out:
+        raise DeckError("--params must differ from --params-in")
+    pin = read_params(src)
+    try:
+        num = lambda k: float(pin[k][0])
+        corner, seed = pin["corner"][0], int(pin["seed"][0])
+        t_ck0, level = num("t_ck0"), num("ck_level")
+        lo = {k: int(pin[k][0]) for k in ("rx_first_edge", "mon_first_edge")}
+        late = max(float(pin["ins_dckb"][ddly]) + num("t_c2_rx"), float(pin["ins_mckb"][mdly]) + num("t_c2_mon"))
+    except (KeyError, IndexError, ValueError) as e:
+        raise DeckError(f"{src}/params.txt: missing or garbled value ({e})")
+    if args.corner not in (None, corner) or args.seed not in (None, seed):
+        raise DeckError(f"--corner/--seed differ from {src}/params.txt ({corner}, seed {seed})")
+    replay = os.path.join(src, "ck_start.dat")
+    ts, vs = [], []
+    try:
+        for line in open(replay):
+            a = line.split()
+            ts.append(float(a[0]))
+            vs.append(float(a[1]))
+    except (OSError, ValueError, IndexError) as e:
+        raise DeckError(f"{replay}: {e}")
+    # the pad clock's arrival: the first rising crossing from which every one sits on the
+    # lane's grid t_ck0 + e PERIOD (within 10 ps; the start's glitch at ~35 ps does not)
+    rises = [ts[i - 1] + (ts[i] - ts[i - 1]) * (level - vs[i - 1]) / (vs[i] - vs[i - 1])
+             for i in range(1, len(ts)) if vs[i - 1] < level <= vs[i] and ts[i] <= t_ck0 + 1e-12]
+    e_arrive = None
+    for t in reversed(rises):
+        e = round((t - t_ck0) / PERIOD)
+        if abs(t - t_ck0 - e * PERIOD) > 10e-12:
+            break
+        e_arrive = e
+    if e_arrive is None:
+        raise DeckError(f"{replay}: no pad clock on the grid of t_ck0")
+    # a divider's first traced rise came 2 to 5 pad edges after the arrival (tt, ss_cold,
+    # ss_hot at code 63); START_EDGES leaves two or more traced rises a divider after that,
+    # which model_params needs
+    t_stop = t_ck0 + (e_arrive + START_EDGES) * PERIOD + late + 50e-12
+    args.corner, args.seed = corner, seed
+    dk = Decks(args)
+    dk.params_dir = out
+    dk.prepare()
+    name = f"start_{ddly}_{mdly}"
+    deck = dk.clock_deck(name, 0, False, replay, t_ck0, hold=(ddly, mdly, t_stop))
+    folder = dk.simulate(name, deck, ["clock.dat", "chains.dat"])
+    t_cpu = dk.cpu.get(name, 0.0)
+    r = subprocess.run([tool, "start", folder, replay, "--vdd", str(dk.p["vdd"]), "--vddq", str(dk.p["vddq"]),
+                        "--t-ck0", f"{t_ck0:.6e}"], capture_output=True, text=True)
+    sys.stdout.write(r.stdout)
+    if r.returncode != 0:
+        raise DeckError(f"model_params start: {r.stderr.strip()}")
+    got = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(rx_first_edge|mon_first_edge) = (-?\d+)$",
+                                                              r.stdout, re.M)}
+    if len(got) != 2:
+        raise DeckError("model_params start printed no first edges")
+    got["rx_phase"], got["mon_phase"] = got["rx_first_edge"] % 4, got["mon_first_edge"] % 4
+    # OUT: DIR's files, params.txt with the four start values replaced
+    tmp = out + ".tmp"
+    if os.path.isdir(tmp):
+        shutil.rmtree(tmp)
+    shutil.copytree(src, tmp)
+    lines, seen = [], set()
+    for line in open(os.path.join(src, "params.txt")):
+        m = re.match(r"(\w+)\s*=", line)
+        if m and m.group(1) in got:
+            line = f"{m.group(1)} = {got[m.group(1)]}\n"
+            seen.add(m.group(1))
+        lines.append(line)
+    if len(seen) != 4:
+        raise DeckError(f"{src}/params.txt lacks {sorted(set(got) - seen)}")
+    lines.insert(1, f"# rx_first_edge, mon_first_edge, rx_phase, mon_phase: model_decks.py --start at ddly {ddly}, "
+                    f"mdly {mdly} (were {lo['rx_first_edge']}, {lo['mon_first_edge']} from clock_lo)\n")
+    with open(os.path.join(tmp, "params.txt"), "w") as f:
+        f.writelines(lines)
+    if os.path.isdir(out):
+        shutil.rmtree(out)
+    os.rename(tmp, out)
+    print(f"clock_lo_rx_first_edge = {lo['rx_first_edge']}\nclock_lo_mon_first_edge = {lo['mon_first_edge']}")
+    print(f"cpu_s_start = {t_cpu:.1f}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--seed", type=int, default=0)
+    ap.add_argument("--corner", default=None, help="default $SIGNOFF_CORNER or tt; --start: DIR's")
+    ap.add_argument("--seed", type=int, default=None, help="default 0; --start: DIR's")
+    ap.add_argument("--start", type=int, nargs=2, metavar=("DDLY", "MDLY"),
+                    help="only the start deck at these delay codes (needs --params-in and --params)")
+    ap.add_argument("--params-in", help="--start: the parameter folder to start from")
     ap.add_argument("--run")
     ap.add_argument("--params", help="the finished parameter folder (default RUN/params)")
     ap.add_argument("--header", help="corner header (default $SIGNOFF_HEADER or benches/header.py)")
@@ -697,6 +813,18 @@ def main():
     tool = os.path.join(ROOT, "build", "bin", "model_params")
     if not os.access(tool, os.X_OK):
         sys.exit("model_decks: build/bin/model_params is missing: run make first")
+    if args.start or args.params_in:
+        if not (args.start and args.params_in and args.params):
+            sys.exit("model_decks: --start needs --params-in and --params")
+        try:
+            start_mode(args, tool)
+        except (DeckError, OSError, subprocess.CalledProcessError) as e:
+            sys.exit(f"model_decks: start: {e}")
+        return
+    if args.corner is None:
+        args.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if args.seed is None:
+        args.seed = 0
     wall0 = time.time()
     dk = Decks(args)
     try:

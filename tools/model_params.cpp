@@ -11,6 +11,8 @@
 //   model_params start DIR CK_START --vdd V --vddq V --t-ck0 T
 //       first divider edges of one start deck (both lines held at one code each); CK_START
 //       is the replayed pad clock, against which the run's pad crossings are checked
+//   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
+//       two such runs through the build's merge of the clock decks' first edges (tests)
 //
 // The pulse deck is one run: the bits are all 0 until t_quiet, so up to there v(dqr) and
 // v(ckr) are the quiet lane's, and after it the quiet waveforms are the last word period
@@ -581,6 +583,14 @@ std::vector<std::vector<Edge>> trace_all(const std::vector<Trace>& ck, const std
             trace_edges(mk(1, 0, 1, 5), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(1, 1, 2, 6), ck[0], vdd, vddq / 4, t_ck0)};
 }
 
+// The stray start rises can depend on the delay codes (ss_cold, seed 1: first edge -14 at
+// code 0, -13 at code 32). The first edges set only the word boundary's phase, which the
+// logic's bit slip absorbs in training, so code 0's are kept and the disagreement printed;
+// model_decks.py --start measures them at the lane's codes.
+void first_edge_merge(int lo_rx, int lo_mon, int hi_rx, int hi_mon) {
+    std::printf("first_edge_code_dependent = %d\n", lo_rx != hi_rx || lo_mon != hi_mon);
+}
+
 // one clock deck: the rx level from the lane's start, its delay codes stepped
 struct ClockRun {
     std::vector<double> ins[4];  // dck, dckb, mck, mckb
@@ -721,6 +731,25 @@ int cmd_aperture(int argc, char** argv) {
     return 0;
 }
 
+struct StartEdges {
+    int first_rx, first_mon, lead_rx, lead_mon, traced_rx, traced_mon;
+};
+
+// first edges of a run without a code sweep: at least two traced rises a divider
+StartEdges start_edges(const std::string& dir, const std::vector<Trace>& ck, const std::vector<Trace>& chains, double vdd,
+                       double vddq, double t_ck0) {
+    auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
+    auto wr = words(ck[9], ck[7], e[1], vdd);
+    auto wm = words(ck[10], ck[8], e[3], vdd);
+    StartEdges r;
+    double t_c2;
+    first_edges(wr, "ck2g_rx", dir, 2, &r.first_rx, &r.lead_rx, &t_c2);
+    first_edges(wm, "ck2g_mon", dir, 2, &r.first_mon, &r.lead_mon, &t_c2);
+    r.traced_rx = int(wr.size()) - r.lead_rx;
+    r.traced_mon = int(wm.size()) - r.lead_mon;
+    return r;
+}
+
 // start deck (model_decks.py --start): the clock_lo deck's circuit and start with both
 // lines held at one code each from t = 0, run until a few divider rises after the pad
 // clock's arrival; the first edges at those codes, found as in the clock decks
@@ -748,17 +777,30 @@ int cmd_start(int argc, char** argv) {
     if (a.size() != b.size() || a.empty()) fail(dir + ": the pad's rising crossings differ in number from the replayed clock's");
     for (size_t k = 0; k < a.size(); ++k) err = std::max(err, std::fabs(a[k] - b[k]));
     if (err > 1e-12) fail(dir + ": the pad misses the replayed clock's crossings by more than 1 ps");
-    auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
-    auto wr = words(ck[9], ck[7], e[1], vdd);
-    auto wm = words(ck[10], ck[8], e[3], vdd);
-    int first_rx, first_mon, lead_rx, lead_mon;
-    double t_c2_rx, t_c2_mon;
-    first_edges(wr, "ck2g_rx", dir, 2, &first_rx, &lead_rx, &t_c2_rx);
-    first_edges(wm, "ck2g_mon", dir, 2, &first_mon, &lead_mon, &t_c2_mon);
+    auto se = start_edges(dir, ck, chains, vdd, vddq, t_ck0);
     std::printf("replay_crossing_err_ps = %.3f\n", err * 1e12);
-    std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", lead_rx, lead_mon);
-    std::printf("traced_rises_rx = %zu\ntraced_rises_mon = %zu\n", wr.size() - lead_rx, wm.size() - lead_mon);
-    std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", first_rx, first_mon);
+    std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", se.lead_rx, se.lead_mon);
+    std::printf("traced_rises_rx = %d\ntraced_rises_mon = %d\n", se.traced_rx, se.traced_mon);
+    std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", se.first_rx, se.first_mon);
+    return 0;
+}
+
+// two start runs (LO, HI: clock.dat and chains.dat each) through the build's merge of the
+// clock decks' first edges; for the tests
+int cmd_edges(int argc, char** argv) {
+    if (argc < 4) fail("usage: model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T");
+    Opts o = parse_opts(argc, argv, 4);
+    double vdd = o.num("vdd"), vddq = o.num("vddq"), t_ck0 = o.num("t-ck0");
+    StartEdges r[2];
+    for (int i = 0; i < 2; ++i) {
+        std::string dir = argv[2 + i];
+        r[i] = start_edges(dir, read_wrdata(dir + "/clock.dat", 11), read_wrdata(dir + "/chains.dat", 88), vdd, vddq,
+                           t_ck0);
+    }
+    std::printf("first_edge_rx_lo = %d\nfirst_edge_rx_hi = %d\nfirst_edge_mon_lo = %d\nfirst_edge_mon_hi = %d\n",
+                r[0].first_rx, r[1].first_rx, r[0].first_mon, r[1].first_mon);
+    first_edge_merge(r[0].first_rx, r[0].first_mon, r[1].first_rx, r[1].first_mon);
+    std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", r[0].first_rx, r[0].first_mon);
     return 0;
 }
 
@@ -909,12 +951,7 @@ int cmd_build(int argc, char** argv) {
                     lo.first_rx, hi.first_rx, lo.first_mon, hi.first_mon);
         std::printf("start_rises_rx_lo = %d\nstart_rises_rx_hi = %d\nstart_rises_mon_lo = %d\nstart_rises_mon_hi = %d\n",
                     lo.lead_rx, hi.lead_rx, lo.lead_mon, hi.lead_mon);
-        // The stray start rises can depend on the delay codes (ss_cold, seed 1: -14 at code 0,
-        // -13 at 32). The first edges set only the word boundary's phase, which the logic's
-        // bit slip absorbs in training, so code 0's are kept; model_decks.py --start measures
-        // them at the lane's codes.
-        int dependent = lo.first_rx != hi.first_rx || lo.first_mon != hi.first_mon;
-        std::printf("first_edge_code_dependent = %d\n", dependent);
+        first_edge_merge(lo.first_rx, lo.first_mon, hi.first_rx, hi.first_mon);
         putd("t_c2_rx", lo.t_c2_rx);
         putd("t_c2_mon", lo.t_c2_mon);
         put("rx_phase", std::to_string(((lo.first_rx % 4) + 4) % 4));
@@ -939,7 +976,7 @@ int cmd_build(int argc, char** argv) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 2) fail("usage: model_params quiet|toggle|dac|aperture|build|start ...");
+    if (argc < 2) fail("usage: model_params quiet|toggle|dac|aperture|build|start|edges ...");
     std::string cmd = argv[1];
     if (cmd == "quiet") return cmd_quiet(argc, argv);
     if (cmd == "toggle") return cmd_toggle(argc, argv);
@@ -947,5 +984,6 @@ int main(int argc, char** argv) {
     if (cmd == "aperture") return cmd_aperture(argc, argv);
     if (cmd == "build") return cmd_build(argc, argv);
     if (cmd == "start") return cmd_start(argc, argv);
+    if (cmd == "edges") return cmd_edges(argc, argv);
     fail("unknown command " + cmd);
 }

@@ -6,8 +6,10 @@
 # in both orders; the table and the zero code must come back. quiet: a pulse run whose
 # quiet part repeats every word, with a bump after t_quiet; t_ck0 and ck_start.dat must be
 # the quiet clock's. dac: 64 operating points. aperture: three slicers in two orders, the
-# widest taken. Refusals: a garbled number, a short line, a missing windows file, a quiet
-# part that does not repeat, an op that reused a plot.
+# widest taken. first edges: two ideal clock paths whose dividers start on different pad
+# edges (the build's merge keeps lo's and prints first_edge_code_dependent = 1), and a
+# start run. Refusals: a garbled number, a short line, a missing windows file, a quiet
+# part that does not repeat, an op that reused a plot, a replayed clock 3 ps off.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -155,6 +157,56 @@ mkdir -p "$work/ap_garbled"
 cp "$work/ap_abc/taus.txt" "$work/ap_garbled/"
 sed '3000s/^\([^ ]*\) [^ ]*/\1 -0.0o1/' "$work/ap_abc/aperture.dat" > "$work/ap_garbled/aperture.dat"
 refuses aperture_garbled "$mp" aperture "$work/ap_garbled" --vdd 0.7
+
+# ---- first divider edges: ideal clock paths, pad clock from 0.5 ns (edge -4 of t_ck0 = 1 ns),
+# every node a 125 ps square wave (the chains' 22 nodes 5 ps apart, odd ones inverted), c4
+# 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
+# the dckb edge of pad edge -4 + phase, and one stray ck2g rise at 0.1 ns: the first edge
+# is phase - 8. lo: rx phase 0, mon 1; hi: both 1; the build's merge keeps lo's.
+mkc() {   # DIR RX_PHASE MON_PHASE
+    mkdir -p "$1"
+    awk -v pr="$2" -v pm="$3" -v dir="$1" 'function sq(n, r, per, w) { return (n >= r && n - r - per * int((n - r) / per) < w) }
+        BEGIN { for (n = 0; n <= 2500; n++) { t = sprintf("%.6e", n * 1e-12)
+            c4d = sq(n, 722 + (pr % 2) * 125, 250, 125); c4m = sq(n, 722 + (pm % 2) * 125, 250, 125)
+            c2r = sq(n, 762 + pr * 125, 500, 250) || (n >= 100 && n < 150)
+            c2m = sq(n, 762 + pm * 125, 500, 250) || (n >= 100 && n < 150)
+            v[1] = 0.4 * sq(n, 500, 125, 62); v[2] = 0.7 * sq(n, 520, 125, 62); v[3] = 0.7 * sq(n, 582, 125, 62)
+            v[4] = v[6] = 0.7 * sq(n, 640, 125, 62); v[5] = v[7] = 0.7 * sq(n, 702, 125, 62)
+            v[8] = 0.7 * c4d; v[9] = 0.7 * c4m; v[10] = 0.7 * c2r; v[11] = 0.7 * c2m
+            line = ""; for (i = 1; i <= 11; i++) line = line t " " v[i] " "
+            print line > dir "/clock.dat"
+            print t, v[1] > dir "/ck_start.dat"
+            line = ""
+            for (c = 0; c < 4; c++) for (k = 1; k <= 22; k++) {
+                s = sq(n, (c % 2 ? 582 : 520) + 5 * k, 125, 62); if (k % 2) s = 1 - s
+                line = line t " " 0.7 * s " " }
+            print line > dir "/chains.dat" } }'
+}
+mkc "$work/edges_lo" 0 1
+mkc "$work/edges_hi" 1 1
+edges_check() {   # NAME LO HI WANT_DEPENDENT WANT_RX WANT_MON
+    local out; out=$("$mp" edges "$2" "$3" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/$1.err"); local rc=$?
+    local dep rx mon
+    dep=$(awk '$1 == "first_edge_code_dependent" {print $3}' <<< "$out")
+    rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out"); mon=$(awk '$1 == "mon_first_edge" {print $3}' <<< "$out")
+    if [[ $rc -eq 0 && "$dep" == "$4" && "$rx" == "$5" && "$mon" == "$6" ]]; then
+        ok "$1 (dependent $dep, rx $rx, mon $mon)"
+    else
+        bad "$1" "exit $rc, dependent ${dep:-none} ($4), rx ${rx:-none} ($5), mon ${mon:-none} ($6): $(head -1 "$work/$1.err")"
+    fi
+}
+edges_check first_edge_lo_hi_differ "$work/edges_lo" "$work/edges_hi" 1 -8 -7
+edges_check first_edge_lo_hi_agree "$work/edges_hi" "$work/edges_hi" 0 -7 -7
+out=$("$mp" start "$work/edges_lo" "$work/edges_lo/ck_start.dat" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/start.err"); rc=$?
+rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out"); lead=$(awk '$1 == "start_rises_rx" {print $3}' <<< "$out")
+if [[ $rc -eq 0 && "$rx" == -8 && "$lead" == 1 ]]; then ok "start_known (rx_first_edge $rx, $lead start rise)"
+else bad start_known "exit $rc, rx_first_edge ${rx:-none} (-8), start rises ${lead:-none} (1): $(head -1 "$work/start.err")"; fi
+awk '{printf "%.6e %s\n", $1 + 3e-12, $2}' "$work/edges_lo/ck_start.dat" > "$work/ck_late.dat"
+refuses start_replay_off "$mp" start "$work/edges_lo" "$work/ck_late.dat" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
+mkdir -p "$work/edges_garbled"
+cp "$work/edges_lo/clock.dat" "$work/edges_garbled/"
+sed '900s/^\([^ ]*\) [^ ]*/\1 0.7q/' "$work/edges_lo/chains.dat" > "$work/edges_garbled/chains.dat"
+refuses edges_garbled "$mp" edges "$work/edges_garbled" "$work/edges_hi" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
 
 refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
 echo "$pass passed, $fail failed"

@@ -146,3 +146,28 @@ the tree's off switches leak at 125 C. model_params first refused the table as a
 and now prints the largest fall (dac_fall_dref_mv = 0.515 at ff_hot) instead; each op's own
 plot name shows that it solved. Left to the ladder's owner: the cell says monotonic by
 construction.
+
+**18. At ss_cold the two clock decks gave different first edges.** model_params refused the
+folder: "the first divider edges differ between delay codes 0 and 32" (ss_cold, seed 1,
+build/run/corners/ss_cold): clock_lo gave -14 for both dividers, clock_hi -13, each after
+one start rise. *Why:* the stray rises from `uic` (entry 9) and the divider phase they leave
+depend on the delay codes, and the lane starts at its trained codes, not at 0 or 32.
+*Fix:* model_params keeps clock_lo's first edges and prints `first_edge_code_dependent`
+(1 here); the first edges set only the word boundary's phase, which the logic's bit slip
+absorbs in training. `model_decks.py --start DDLY MDLY --params-in DIR --params OUT` runs
+clock_lo's circuit and start with both lines held at the lane's codes until a few divider
+rises past the pad clock's arrival, and writes OUT with the first edges at those codes
+(rx_phase and mon_phase follow them: the model refuses a folder where they disagree mod 4).
+Runs (START_EDGES = 14 pad edges past the arrival, 12 in the first row), each with one start
+rise a divider:
+
+| corner, seed | codes ddly, mdly | rx_first_edge | mon_first_edge | clock_lo (0) | clock_hi (32) | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold, 1 | 0, 0 | -14 | -14 | -14, -14 | -13, -13 | 46 (12 edges) |
+| ss_cold, 1 | 20, 36 (trained) | -13 | -14 | | | 55 |
+| tt, 1 (params_tt_seed1) | 18, 34 | -15 | -15 | -15, -15 | not rerun | 51 |
+| ss_hot, 1 (params_ss_hot_seed1) | 63, 47 | -12 | -13 | -13, -13 | not rerun | 55 |
+
+The full decks at ss_cold, seed 1 then finished (645 CPU s, 245 s wall). The start deck at
+codes 0, 0 gives clock_lo's values, as it must. Not run: the lane at ss_cold on the start
+deck's folder.
