@@ -25,7 +25,7 @@ Plan review (R1 to R15)
        four-code strides until the even-bit checker is clean); logic-bench case
        ``insertion_step`` (the model's clock insertion stepped over one UI in eight steps at
        ss_hot and ff_cold); ``model_trained`` at every corner (blocks)
-     - STATE_R1
+     - built: logic bench ``insertion_step_ss`` and ``insertion_step_ff`` pass (corner tables of the block decks, synthetic pad waveforms); ``model_trained`` in the blocks bench at every corner
    * - R2
      - reference buffers eat the DAC range
      - ``refdac`` is an unbuffered ladder with at least 2 pF at its output, two identical
@@ -60,14 +60,14 @@ Plan review (R1 to R15)
        changes one per update (case 1), asserted in the RTL and checked by the logic bench
        on every clk500 cycle of every case; logic-bench case ``monitor_slip`` (a forced
        slip of the monitor's word); the ``monitor_slips`` row
-     - STATE_R6
+     - logic built and checked (``therm_and_range``: 0 violations; ``monitor_slip`` passes); row pending: ``bench_blocks_rows``
    * - R7
      - bit slip searched with a checker that locks at every slip
      - a 32-bit training word unequal to its rotations, 16 matching words; logic-bench case
        ``latency_sweep`` (lane latency 0 to 31 UI, both start states of the dividers); the
        lane compares at the latency that the model's dividers give for the trained codes,
        with no search
-     - STATE_R7
+     - built: ``latency_sweep`` passes (64 of 64 bring-ups aligned); the lane's comparison at the model's latency (lane bench, every corner)
    * - R8
      - trim set at one common mode, used at another
      - data slicers calibrated at dref's code 28, the monitor in four mref bands, a trim
@@ -96,12 +96,12 @@ Plan review (R1 to R15)
      - trained codes never follow drift
      - track mode on after reset, drift bit; logic-bench cases ``ramp_ss`` (trained at
        ss_cold, parameters ramped to ss_hot and back during PRBS-31) and ``supply_step``
-     - STATE_R12
+     - built: ``ramp_ss`` (0 errors in 32 M bits) and ``supply_step`` pass
    * - R13
      - delay span, step and scan window cannot all hold
      - ``dline_span`` and ``dline_step`` rows; benches/tb_dline.sp at every corner;
        logic-bench case ``eye_at_code_63``
-     - STATE_R13
+     - logic case built and passing; rows pending: ``bench_blocks_rows``
    * - R14
      - the CI budget did not add up
      - every bench prints its CPU minutes and the lane its ``cpu_s_per_bit``; the time of
@@ -122,21 +122,21 @@ Second review of the plan (cases 1 to 5)
    mdly move (placement, centring, tracking, the scan, register overrides): ``dly_therm``
    in rtl/. **Guard:** the RTL's assertion, and the logic bench, which checks the enables
    after every clk500 edge of every case (``therm_checks``); the ``monitor_slips`` row is
-   pending (``bench_blocks_rows``). STATE_C1
+   pending (``bench_blocks_rows``). Built and passing.
 2. *Idle traffic reads as a wide-open eye.* All-zero traffic makes every phase agree, the
    map reads open everywhere and tracking walks ddly towards the middle. **Now:** a phase
    column counts only when enough even bits in its window differed from the bit before
    and from the bit after; otherwise the column keeps its old entry and drift and tracking
    are frozen (``eyescan``, ``seq``). **Guard:** logic-bench case ``idle_traffic``.
-   STATE_C2
+   Built and passing.
 3. *Both eyes in the window touch a code end.* A healthy lane can cycle through four scans
    and fail. **Now:** when the runs at both UI positions touch an end, ``centre`` takes the
    wider one. **Guard:** logic-bench cases ``insertion_step`` (a full UI of clock arrival
-   phases at ss_hot and ff_cold) and ``eye_at_code_63``. STATE_C3
+   phases at ss_hot and ff_cold) and ``eye_at_code_63``. Built and passing.
 4. *One UI of delay is not a known number of codes.* **Now:** ``centre`` steps ddly inward
    four codes at a time until the even-bit checker fails and reads clean again; first
    placement uses the same stride. **Guard:** logic-bench cases ``insertion_step`` and
-   ``eye_at_code_63``. STATE_C4
+   ``eye_at_code_63``. Built and passing. The first version placed the slicer at the first clean stride, a few picoseconds inside the eye's wall, and monitor alignment then failed at tt with seed 1; placement and moves now take the second clean stride in a row (doc/notes/logic-bench-placement-at-code-0.md).
 5. *One divider cannot sit half a period after both slicers.* **Now (built):** the data
    ``rxclkdiv`` toggles on dckb, and the odd demux's input latch is transparent while dck
    is high, so the odd decision is held across the divider's edges. **Guard:** the slicer
@@ -165,7 +165,7 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - track mode on by default in live scanning, the trained centre is the candidate
        nearest mid-code, a centre at a code end raises ``code_end``; logic-bench case
        ``ramp_ss``
-     - STATE_L2
+     - built: ``ramp_ss`` passes; the rule survives 53.6 ps of one-way drift at 0.1 ps/us (``drift_limit``)
    * - L3
      - model codes would miss the lane's sample
      - levels/rx.sp: the doubled 2 fF wires on cka, ckab, dck, dckb, mck, mckb removed,
@@ -174,7 +174,7 @@ Review of the first lane (L1 to L6) and this issue's repairs
        lane's loads and the lane's start, replayed from the pulse deck's pad clock; the
        model reproduces the dividers' start states; the project's row
        ``model_sampling_phase`` (≤ 3 ps) and the lane's comparison at the model's latency
-     - STATE_L3
+     - built: by hand at tt (no mismatch) the model put dck 1.35 ps from the transistors, at ss_hot (seed 1, trained codes) 1.82 ps; the row is judged in the lane bench at every corner
    * - L4
      - dq_ck_bounce at the pads flatters
      - the sso bench prints the slicer-referred shift as well
@@ -187,7 +187,7 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - the clock path follows the RX supply (0.32 ps/mV)
      - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
        0.3 ps/mV, during PRBS-31); crossed rails in the corners issue
-     - STATE_L6
+     - logic-bench case built and passing; crossed-rail runs pending: ``crossed_corners``
    * - I7.1
      - ``make lane`` needed matplotlib, which nothing installed
      - Python packages pinned in tools/requirements.txt and installed into build/venv by

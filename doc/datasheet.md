@@ -67,3 +67,52 @@ Hot is slower than cold at both process corners, by about 10 %: inverter stage 4
 (ss_cold) against 5.02 ps (ss_hot), 2.77 against 3.03 ps (ff); StrongARM decision 23.4
 against 25.7 ps (ss), 13.9 against 15.5 ps (ff) (benches/temp_speed.sp;
 doc/notes/temperature-speed.md).
+
+## Logic (rtl/, top `erdwin_logic`)
+
+Ports and registers: doc/interfaces.md (Logic) and doc/registers.md (generated from
+rtl/erdwin.rdl by PeakRDL; the register block rtl/regs.sv is written by hand from the same
+description, since PeakRDL's SystemVerilog did not pass Verilator's lint: doc/notes/rtl-regs.md).
+Clock domains clk500, ck2g_tx, ck2g_rx and ck2g_mon; words cross in Gray-pointer FIFOs,
+every count is made at 500 MHz after them. Every code output comes from its own clk500
+flop; each delay line's 63 enables change one bit per update (asserted in the RTL, checked
+on every clk500 edge of every logic-bench case).
+
+| step | what it does | time at the reset settings (loopback smoke test) |
+|---|---|---|
+| cal | each slicer's trim walked from 32 until its decision toggles, input shorted to its reference; data slicers at dref code 28, the monitor in four mref bands (codes 8, 24, 40, 56); no toggle in range or in 2,048 cycles: that slicer's fail bit, trim 32 | 610 cycles |
+| place | dref 28, ddly from 0 in four-code strides until the even-bit PRBS checker reads clean over 16 words twice in a row (R1, case 4) | 20 to 58 |
+| monitor align | rotation search of the monitor's bits against the even bits at equal codes | 254 to 336 |
+| scan | for each mdly 0..63 (one code per update, never jumping), the lowest and highest open mref (count ≤ open_max over scan_words words), 20 ns blank after each mref change; a column counts only with enough transitions (case 2) | 2,972 to 4,884 |
+| centre | the open run nearest mid-code; dref at the middle of its open range; a run at a code end moves ddly one UI inward by four-code strides and rescans, at most four scans; both ends touched: the wider run (case 3) | 66 |
+| word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
+| live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the mapped centre, `drift` when it is two or more codes away, `code_end` at an end | |
+
+Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,675 cells, no latch;
+Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
+
+Drift that the tracking rule survives: 53.6 ps of clock-path shift in one direction at
+0.1 ps/us with no error (logic bench, case drift_limit, tt corner table, model with
+σ_v 1 mV, σ_t 0.5 ps), against 30 to 38 ps over 0 to 105 °C at ss (design review L2) and
+about 10.5 ps for a 35 mV RX supply step (L6; case supply_step passes). Beyond it ddly
+reaches code 1 and `code_end` rises.
+
+## Link model (model/)
+
+Equations, commands and assumptions: doc/notes/model-link.md. Parameters per corner and
+seed come from the block decks of the same bench run (benches/model_decks.py: one pulse
+run of the TX level, bumps, lines and neighbours; two clock decks of the whole rx level
+with the lane's loads and start, the pad clock replayed from the pulse run, the delay
+lines stepped one unit every 168 ps; both ladders per code; each slicer's toggle point per
+trim code and its calibration shift; the aperture), 630 to 830 CPU s a corner, and a start
+deck at the trained codes for the lane's divider start (about 55 CPU s). Stated noise
+σ_v = 1 mV and random jitter σ_t = 0.5 ps; rates are estimates. Speed 0.6 to 0.9 million
+bits a CPU second (aim 1 million: not met, doc/notes/model-speed.md).
+
+Model against transistors, by hand before the CI run (benches/lane.py on the current
+levels; model from the block decks at the same corner):
+
+| run | eye height, mV (model / transistors) | eye width, UI | sampling phase, ps | latency, bits | errors / bits compared |
+|---|---|---|---|---|---|
+| tt, seed 0 (no mismatch), ddly 20, dref 28, trims 30 | 159.2 / 157.9 | 0.924 / 0.928 | −6.83 / −8.18 | 19 / 19 | 0 / 568 |
+| ss_hot, seed 1, trained codes (ddly 31, dref 21) | 132.9 / 130.1 | 0.908 / 0.892 | 1.82 apart | model's, no search | 0 / 568 |

@@ -17,3 +17,12 @@ code end, move one UI inward as for a run that touches an end (rtl/seq.sv, StCen
 Another way: placement that finds code 0 clean
 strides on until the checker fails, so that it never starts at an eye's right edge. The window is about two codes of each UI, so it is wider at ss (21 codes a
 UI) than at ff (37 codes a UI), where none of the eight steps hit it.
+
+**Fix made.** Placement and one-UI moves take the second clean stride in a row (a clean
+stride at the code end still counts), so the data slicer starts at least a stride inside
+the eye's wall (rtl/centre.sv). The same failure showed on the block decks' parameters at
+tt with seed 1: placement at code 0, about 3 ps inside the eye's left wall, and monitor
+alignment failed (mon_align_fail); at tt with seed 0 a one-UI move stopped at the first
+clean stride and the centre was taken from a map measured against a data slicer on the
+eye's edge (ddly 42, margin 0.16 UI). After the fix both train (ddly 15 and 18, margin
+0.74 and 0.59 UI) and every logic-bench case passes.
