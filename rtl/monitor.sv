@@ -33,66 +33,24 @@ module monitor import erdwin_pkg::*; #(
   output logic [4:0]  trans_after_o
 );
 
-  localparam int unsigned LevelW    = $clog2(FifoDepth) + 1;
   localparam int unsigned HistWords = 5;
   localparam int unsigned OffsetMax = 16 * (HistWords - 1) - 1;  // 63
   localparam int unsigned SkipWords = 2;
 
-  // ---- 2 GHz: capture and pack
-  logic [3:0]  rxm_q;
-  logic [11:0] pack_q;
-  logic [1:0]  nib_q;
-  logic        push_q;
-  logic [15:0] push_word_q;
+  // ---- 2 GHz words to 500 MHz
+  logic        fifo_full, fifo_rd;
+  logic [15:0] fifo_rdata;
 
-  always_ff @(posedge ck2g_i or negedge rst2g_ni) begin
-    if (!rst2g_ni) begin
-      rxm_q       <= '0;
-      pack_q      <= '0;
-      nib_q       <= '0;
-      push_q      <= 1'b0;
-      push_word_q <= '0;
-    end else begin
-      rxm_q  <= rxm_i;
-      nib_q  <= nib_q + 1'b1;
-      push_q <= (nib_q == 2'd3);
-      if (nib_q == 2'd3) push_word_q <= {rxm_q, pack_q};
-      else               pack_q[4*nib_q +: 4] <= rxm_q;
-    end
-  end
-
-  // ---- crossing
-  logic              fifo_full, fifo_empty, fifo_rd;
-  logic [15:0]       fifo_rdata;
-  logic [LevelW-1:0] fifo_level;
-
-  gray_fifo #(.Width(16), .Depth(FifoDepth)) u_fifo (
-    .wclk_i  (ck2g_i),
-    .wrst_ni (rst2g_ni),
-    .wr_i    (push_q),
-    .wdata_i (push_word_q),
-    .full_o  (fifo_full),
-    .rclk_i  (clk500_i),
-    .rrst_ni (rst500_ni),
-    .rd_i    (fifo_rd),
-    .rdata_o (fifo_rdata),
-    .empty_o (fifo_empty),
-    .rlevel_o(fifo_level)
+  pack_cdc #(.Width(4), .FifoDepth(FifoDepth), .StartLevel(StartLevel)) u_cdc (
+    .ck2g_i   (ck2g_i),
+    .rst2g_ni (rst2g_ni),
+    .d_i      (rxm_i),
+    .clk500_i (clk500_i),
+    .rst500_ni(rst500_ni),
+    .rd_o     (fifo_rd),
+    .rdata_o  (fifo_rdata),
+    .full_o   (fifo_full)
   );
-
-  logic primed_q, primed_d;
-
-  always_comb begin
-    primed_d = primed_q;
-    fifo_rd  = 1'b0;
-    if (primed_q) begin
-      if (fifo_empty) primed_d = 1'b0;
-      else            fifo_rd  = 1'b1;
-    end else if (fifo_level >= LevelW'(StartLevel)) begin
-      primed_d = 1'b1;
-      fifo_rd  = 1'b1;
-    end
-  end
 
   // ---- histories
   logic [15:0]             mon_q, mon_del1_q, mon_del2_q;
@@ -108,7 +66,6 @@ module monitor import erdwin_pkg::*; #(
 
   always_ff @(posedge clk500_i or negedge rst500_ni) begin
     if (!rst500_ni) begin
-      primed_q    <= 1'b0;
       mon_q       <= '0;
       mon_valid_q <= 1'b0;
       mon_del1_q  <= '0;
@@ -118,7 +75,6 @@ module monitor import erdwin_pkg::*; #(
       raw_prev_q  <= '0;
       both_q      <= 1'b0;
     end else begin
-      primed_q    <= primed_d;
       mon_valid_q <= fifo_rd;
       if (fifo_rd) mon_q <= fifo_rdata;
       if (mon_valid_q) begin

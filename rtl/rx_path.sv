@@ -30,64 +30,21 @@ module rx_path import erdwin_pkg::*; #(
   output logic [31:0] bits_o
 );
 
-  localparam int unsigned LevelW = $clog2(FifoDepth) + 1;
 
-  // ---- 2 GHz: capture and pack
-  logic [7:0]  rxd_q;
-  logic [23:0] pack_q;
-  logic [1:0]  byte_q;
-  logic        push_q;
-  logic [31:0] push_word_q;
+  // ---- 2 GHz words to 500 MHz
+  logic        fifo_full, fifo_rd;
+  logic [31:0] fifo_rdata;
 
-  always_ff @(posedge ck2g_i or negedge rst2g_ni) begin
-    if (!rst2g_ni) begin
-      rxd_q       <= '0;
-      pack_q      <= '0;
-      byte_q      <= '0;
-      push_q      <= 1'b0;
-      push_word_q <= '0;
-    end else begin
-      rxd_q  <= rxd_i;
-      byte_q <= byte_q + 1'b1;
-      push_q <= (byte_q == 2'd3);
-      if (byte_q == 2'd3) push_word_q <= {rxd_q, pack_q};
-      else                pack_q[8*byte_q +: 8] <= rxd_q;
-    end
-  end
-
-  // ---- crossing
-  logic              fifo_full, fifo_empty, fifo_rd;
-  logic [31:0]       fifo_rdata;
-  logic [LevelW-1:0] fifo_level;
-
-  gray_fifo #(.Width(32), .Depth(FifoDepth)) u_fifo (
-    .wclk_i  (ck2g_i),
-    .wrst_ni (rst2g_ni),
-    .wr_i    (push_q),
-    .wdata_i (push_word_q),
-    .full_o  (fifo_full),
-    .rclk_i  (clk500_i),
-    .rrst_ni (rst500_ni),
-    .rd_i    (fifo_rd),
-    .rdata_o (fifo_rdata),
-    .empty_o (fifo_empty),
-    .rlevel_o(fifo_level)
+  pack_cdc #(.Width(8), .FifoDepth(FifoDepth), .StartLevel(StartLevel)) u_cdc (
+    .ck2g_i   (ck2g_i),
+    .rst2g_ni (rst2g_ni),
+    .d_i      (rxd_i),
+    .clk500_i (clk500_i),
+    .rst500_ni(rst500_ni),
+    .rd_o     (fifo_rd),
+    .rdata_o  (fifo_rdata),
+    .full_o   (fifo_full)
   );
-
-  // ---- 500 MHz: one word a cycle once primed
-  logic primed_q, primed_d;
-
-  always_comb begin
-    primed_d = primed_q;
-    fifo_rd  = 1'b0;
-    if (primed_q) begin
-      if (fifo_empty) primed_d = 1'b0;
-      else            fifo_rd  = 1'b1;
-    end else if (fifo_level >= LevelW'(StartLevel)) begin
-      primed_d = 1'b1;
-      fifo_rd  = 1'b1;
-    end
-  end
 
   logic [31:0] raw_q, prev_q, word_q;
   logic        raw_valid_q, word_valid_q;
@@ -97,14 +54,12 @@ module rx_path import erdwin_pkg::*; #(
 
   always_ff @(posedge clk500_i or negedge rst500_ni) begin
     if (!rst500_ni) begin
-      primed_q     <= 1'b0;
       raw_q        <= '0;
       prev_q       <= '0;
       raw_valid_q  <= 1'b0;
       word_q       <= '0;
       word_valid_q <= 1'b0;
     end else begin
-      primed_q     <= primed_d;
       raw_valid_q  <= fifo_rd;
       word_valid_q <= raw_valid_q;
       if (fifo_rd) begin

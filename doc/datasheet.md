@@ -88,7 +88,7 @@ on every clk500 edge of every logic-bench case).
 | word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
 | live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the mapped centre, `drift` when it is two or more codes away, `code_end` at an end | |
 
-Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,675 cells, no latch;
+Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,712 cells, no latch;
 Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
 
 Drift that the tracking rule survives: 53.6 ps of clock-path shift in one direction at
