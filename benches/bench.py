@@ -67,8 +67,10 @@ def step(name, cmd, cwd, log):
     return figures
 
 
-def blocks(run, corner, header, netlist):
-    """Mismatch copy, block decks, model training. Returns (figures, params folder, mismatch folder)."""
+def blocks(run, corner, header, netlist, jobs=1):
+    """Mismatch copy, block decks, model training. Returns (figures, params folder, mismatch folder).
+    jobs: ngspice processes for the decks (the lane's decks are on CI's critical path and
+    take three; the blocks bench takes one, so that it leaves the cores to the lanes)."""
     print(f"model_seed = {MODEL_SEED}")
     mm = os.path.join(run, "mismatch")
     step("mismatch", [sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
@@ -76,7 +78,8 @@ def blocks(run, corner, header, netlist):
     params = os.path.join(run, "params")
     step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                    "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
-                   "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params],
+                   "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params,
+                   "--jobs", str(jobs)],
          run, os.path.join(run, "decks.log"))
     out = os.path.join(run, "model")
     os.makedirs(out, exist_ok=True)
@@ -88,7 +91,7 @@ def blocks(run, corner, header, netlist):
 
 
 def lane(run, corner, header, netlist, plot=None):
-    fig, params, mm = blocks(run, corner, header, netlist)
+    fig, params, mm = blocks(run, corner, header, netlist, jobs=3)
     if fig.get("model_train_ok") != "1":
         raise BenchError("the logic did not train on the model, so the lane has no codes")
     ddly, dref = int(fig["model_ddly"]), int(fig["model_dref"])
