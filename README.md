@@ -32,7 +32,59 @@ the dividers and demultiplexers, a stated noise of 1 mV and random jitter of 0.5
 parameter comes from block decks run in the same bench run at that corner and mismatch seed
 (benches/model_decks.py). The transistor lane then runs on the codes the logic found.
 
-RESULTS
+## Results
+
+Every figure below names its run. Transistor figures are from the schematic (ASAP7
+BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
+tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
+jitter of 0.5 ps. All come from the CI run of this issue (`bash .ci/run` on a clean clone,
+`signoff run`), at each corner.
+
+Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
+same corner and seed; 629 bits simulated, the bits compared after 4 ns at the model's
+latency; neighbours switching in phase; monitor 16 delay codes and 12 reference codes off
+the data codes):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
+|---|---|---|---|---|---|---|
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 284 / 560 (words one clock period off the model's latency; 0 at 21) | 0 errors, ≥ 508 bits |
+| eye height at the RX pad, mV: transistors (model) | 158.0 (159.0) | 130.1 (132.9) | 136.0 (137.6) | 168.2 (169.1) | 173.0 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.904 (0.880) | 0.916 (0.932) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 0.64 / 0.87 | 2.13 / 1.79 | 1.20 / 2.65 | 0.54 / 1.75 | 0.38 / 1.32 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −9.97 (−8.96) | −18.47 (−16.65) | −9.93 (−8.71) | −8.49 (−7.46) | −11.49 (−10.91) | model within 3 ps (own row) |
+| energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.226 | 0.226 | ≤ 0.9 at tt |
+| trained codes: ddly, dref, trim e / o, bit slip | 18, 23, 36 / 38, 3 | 31, 21, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
+| latency compared (model), bits | 19 | 13 | 14 | 19 | 19 | no search |
+| CPU seconds a simulated bit (CI, eight benches sharing 8 cores) | 4.03 | 3.68 | 3.84 | 4.27 | 4.54 | (R14) |
+
+Blocks bench (block decks at seed 1, then the logic trained on the model and PRBS-31 under
+live scanning; model estimates):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
+|---|---|---|---|---|---|---|
+| trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
+| PRBS-31 errors / bits (logic's counters) | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
+| scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.907 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.698 | 0.681 | stretch ≥ 0.3 |
+| CPU minutes (decks and model) | 13.1 | 12.6 | 12.9 | 12.8 | 13.1 | |
+
+Logic bench (Verilated logic around the model, the five corners' measured tables with
+synthetic pad waveforms, 18 cases): 0 failures; Icarus reset test: 0 unknown output bits.
+At wscale = 2 the blocks bench's decks do not give a params folder yet (signoff/pending).
+
+The eye at tt (transistor lane of the CI run, seed 1, trained codes), the training trace,
+the scanned map and the bathtub at tt (model, seed 1, `benches/bench.py blocks --corner
+tt` run by hand):
+
+![eye at tt](doc/eye_tt.png)
+![training trace at tt](doc/training_tt.png)
+![scan map at tt](doc/scan_tt.png)
+![bathtub at tt](doc/bathtub_tt.png)
+
+A short transistor run proves no low error rate, and ngspice's devices are silent in
+transient; the model's rates are estimates under its stated noise and jitter. What is not
+met or not built yet is listed in signoff/pending; block figures (cells at their own decks)
+are in doc/datasheet.md.
 
 ## Commands
 
