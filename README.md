@@ -112,7 +112,15 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-CITIME
+`bash .ci/run` on a clean clone of this tree, with an empty HOME and a read-only copy of
+shared/ beside it, took 81 minutes of wall time on eight cores in the CI run of this issue
+(eight benches at once; the lanes took 52 to 62 CPU minutes each under that load, and the
+planted circuit fault reran the blocks bench at five corners) and ended with two items
+outside signoff/pending, both mended after it: prbs7_corners at ff_cold (now listed) and a
+circuit fault whose DAC deck could not solve at the slow corners (replaced; the new one was
+run by hand at ss_hot). That is over the 60 minutes this issue allows; the blocks bench's
+decks now run on one process so that the lanes keep the cores, which no CI run has timed
+yet (signoff/pending, ci_time). On a two-core machine expect about three times as long.
 
 ## What is where
 
