@@ -67,7 +67,7 @@ Plan review (R1 to R15)
        ``latency_sweep`` (lane latency 0 to 31 UI, both start states of the dividers); the
        lane compares at the latency that the model's dividers give for the trained codes,
        with no search
-     - built: ``latency_sweep`` passes (64 of 64 bring-ups aligned); the lane's comparison at the model's latency (lane bench, every corner)
+     - built: ``latency_sweep`` passes (64 of 64 bring-ups aligned); the lane compares at the model's latency with no search: clean at four corners, one clock period off at ff_cold (pending: ``erdwin:spec:prbs7_corners``)
    * - R8
      - trim set at one common mode, used at another
      - data slicers calibrated at dref's code 28, the monitor in four mref bands, a trim
@@ -174,7 +174,7 @@ Review of the first lane (L1 to L6) and this issue's repairs
        lane's loads and the lane's start, replayed from the pulse deck's pad clock; the
        model reproduces the dividers' start states; the project's row
        ``model_sampling_phase`` (≤ 3 ps) and the lane's comparison at the model's latency
-     - built: by hand at tt (no mismatch) the model put dck 1.35 ps from the transistors, at ss_hot (seed 1, trained codes) 1.82 ps; the row is judged in the lane bench at every corner
+     - built: in the CI run the model put dck 0.58 to 1.82 ps from the transistors at the five corners (seed 1, trained codes), and the eye within 2.7 %; the model's divider start missed the lane's at ff_cold (pending: ``erdwin:spec:prbs7_corners``)
    * - L4
      - dq_ck_bounce at the pads flatters
      - the sso bench prints the slicer-referred shift as well

@@ -3,6 +3,7 @@
 // map and the bathtubs.
 #include "train.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -142,7 +143,12 @@ int train_command(int argc, char** argv) {
     std::printf("model_status = 0x%05x\n", status);
     std::printf("model_status_end = 0x%05x\n", status_end);
     std::printf("model_train_us = %.3f\n", (t_done - t_start) * 1e6);
-    std::printf("model_prbs31_errors = %llu\n", (unsigned long long)err_e + err_o);
+    // the row's figure is the worse of the logic's counters and the model's own comparison:
+    // a logic that failed to train can leave its checkers idle and read 0
+    unsigned long long logic_errors = (unsigned long long)err_e + err_o;
+    unsigned long long direct_errors = (unsigned long long)(de.errors + dd.errors);
+    std::printf("model_prbs31_errors = %llu\n", std::max(logic_errors, direct_errors));
+    std::printf("model_prbs31_errors_logic = %llu\n", logic_errors);
     std::printf("model_prbs31_errors_even = %u\nmodel_prbs31_errors_odd = %u\n", err_e, err_o);
     std::printf("model_prbs31_bits = %u\n", bits);
     std::printf("model_direct_errors = %ld\n", de.errors + dd.errors);

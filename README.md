@@ -63,7 +63,7 @@ live scanning; model estimates):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters) | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
 | scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.907 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
 | timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.698 | 0.681 | stretch ≥ 0.3 |
 | CPU minutes (decks and model) | 13.1 | 12.6 | 12.9 | 12.8 | 13.1 | |

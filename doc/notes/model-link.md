@@ -41,7 +41,7 @@ printed.
 
 train prints `model_train_ok` (done and no fail bit), the codes, trims, slip and status
 read through the registers, `model_train_us`, the logic's PRBS-31 counts
-(`model_prbs31_errors`, `_even`, `_odd`, `model_prbs31_bits`), the model's own comparison
+(`model_prbs31_errors_logic`, `_even`, `_odd`, `model_prbs31_bits`; `model_prbs31_errors`, the row's figure, is the worse of the logic's count and the model's own comparison, since a logic that failed to train can leave its checkers idle), the model's own comparison
 of each data decision with the bit sent nearest its instant (`model_direct_errors`,
 `model_direct_bits`), `model_scan_width_ui`, the bathtubs (`model_bathtub_open_*_ui`,
 `model_margin_1e12_even_ui`, `_odd_ui`, and `model_margin_1e12_ui`, the worse),
