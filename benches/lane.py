@@ -148,6 +148,37 @@ def ic_lines(vdd, vddq, rscale, dref, mref):
     return lines
 
 
+def clock_sources(vdd):
+    """The bench's 8 GHz clocks: I rises at T_I0 (low before it), Q a quarter period later;
+    IB and QB are their complements; pulse sources with T_EDGE edges through 100 ohm."""
+    lines = []
+    for name, lo, hi, t in (("cki", 0, 1, T_I0), ("ckib", 1, 0, T_I0),
+                            ("ckq", 0, 1, T_I0 + UI / 2), ("ckqb", 1, 0, T_I0 + UI / 2)):
+        lines.append(f"V{name} {name}_s 0 PULSE({lo * vdd:.4g} {hi * vdd:.4g} {t:.4e} {T_EDGE:.3e} "
+                     f"{T_EDGE:.3e} {UI - T_EDGE:.4e} {PERIOD:.4e})")
+        lines.append(f"R{name} {name}_s {name} 100")
+    return lines
+
+
+def neighbour_lines():
+    """The seven neighbours from the common source nbs: kit buffers, txdrv copies on the
+    shared VDDQ/VSSQ, N1..N4 on the lane's two chan3 lines, N5..N7 on single lines, pads
+    and terminations."""
+    lines = []
+    for k, pad in enumerate(["n1t", "n2t", "n3t", "n4t", "n5t", "n6t", "n7t"]):
+        lines.append(f"Xbnb{k} 0 vdd_nb nbs nbi{k} {KIT_BUF}")
+        lines.append(f"Xdnb{k} nbi{k} {pad} vdd_nb 0 vddq_die vssq_die txdrv")
+        if k >= 4:
+            lines.append(f"Xpnb{k} {pad} vssq_die pad")
+    for k in (5, 6, 7):
+        lines.append(f"Xln{k} n{k}t n{k}r 0 chan1")
+    for k in range(1, 8):
+        lines.append(f"Xpr{k} n{k}r 0 pad\nXtr{k} n{k}r 0 term")
+    for k in range(1, 5):
+        lines.append(f"Xpt{k} n{k}t vssq_die pad")
+    return lines
+
+
 def code_nodes(value, nbits, thermo=False):
     """Tie code pins to the code rail (1) or ground (0)."""
     if thermo:
@@ -231,11 +262,7 @@ Vcode vcode 0 {vdd}
 Vmeter_q vddq_die vdd_txq 0""")
     # clocks: I rises at T_I0 (low before it), Q a quarter period later; IB and QB are
     # their complements (high before the first edge)
-    for name, lo, hi, t in (("cki", 0, 1, T_I0), ("ckib", 1, 0, T_I0),
-                            ("ckq", 0, 1, T_I0 + UI / 2), ("ckqb", 1, 0, T_I0 + UI / 2)):
-        d.append(f"V{name} {name}_s 0 PULSE({lo * vdd:.4g} {hi * vdd:.4g} {t:.4e} {T_EDGE:.3e} "
-                 f"{T_EDGE:.3e} {UI - T_EDGE:.4e} {PERIOD:.4e})")
-        d.append(f"R{name} {name}_s {name} 100")
+    d.extend(clock_sources(vdd))
     d.append("* bias: 25 uA from a current source with 200 kohm output resistance\n"
              "Ibias vdd_nb ibias 25u\nRbias vdd_nb ibias 200k")
     # data words through kit buffers
@@ -247,18 +274,7 @@ Vmeter_q vddq_die vdd_txq 0""")
     # neighbours: 16 Gb/s, edges on the victim's bit boundaries at the TX pads
     d.append("* neighbours: one PRBS-7 of another seed, edges in phase with the victim's")
     d.append(pwl(neigh, T_I0 + T_NB, UI, vdd, "nb", "nbs"))
-    names = ["n1t", "n2t", "n3t", "n4t", "n5t", "n6t", "n7t"]
-    for k, pad in enumerate(names):
-        d.append(f"Xbnb{k} 0 vdd_nb nbs nbi{k} {KIT_BUF}")
-        d.append(f"Xdnb{k} nbi{k} {pad} vdd_nb 0 vddq_die vssq_die txdrv")
-        if k >= 4:
-            d.append(f"Xpnb{k} {pad} vssq_die pad")
-    for k in (5, 6, 7):
-        d.append(f"Xln{k} n{k}t n{k}r 0 chan1")
-    for k in range(1, 8):
-        d.append(f"Xpr{k} n{k}r 0 pad\nXtr{k} n{k}r 0 term")
-    for k in range(1, 5):
-        d.append(f"Xpt{k} n{k}t vssq_die pad")
+    d.extend(neighbour_lines())
     # the lane
     conns = ([f"txd{j}" for j in range(8)] + ["cki", "ckib", "ckq", "ckqb", "ibias"]
              + code_nodes(ddly, 63, True) + code_nodes(mdly, 63, True)

@@ -222,27 +222,13 @@ class Decks:
         d = [f"model_decks pulse: quiet lane, then lone 1s, corner {self.corner}, seed {self.seed}"]
         d += self.includes(kit=True)
         d.append("Vdd_tx vdd_tx 0 {vdd}\nVdd_nb vdd_nb 0 {vdd}\nVddq vddq_ext 0 {vddq}")
-        for name, lo, hi, t in (("cki", 0, 1, lane.T_I0), ("ckib", 1, 0, lane.T_I0),
-                                ("ckq", 0, 1, lane.T_I0 + UI / 2), ("ckqb", 1, 0, lane.T_I0 + UI / 2)):
-            d.append(f"V{name} {name}_s 0 PULSE({lo * vdd:.4g} {hi * vdd:.4g} {t:.4e} {lane.T_EDGE:.3e} "
-                     f"{lane.T_EDGE:.3e} {UI - lane.T_EDGE:.4e} {PERIOD:.4e})")
-            d.append(f"R{name} {name}_s {name} 100")
+        d.extend(lane.clock_sources(vdd))
         for j in range(8):
             bits = [victim[8 * w + j] for w in range(n_words)]
             d.append(lane.pwl(bits, T_WORD0, WORD, vdd, f"txd{j}", f"txs{j}"))
             d.append(f"Xbtxd{j} 0 vdd_nb txs{j} txd{j} {lane.KIT_BUF}")
         d.append(lane.pwl(nb, T_NB0, UI, vdd, "nb", "nbs"))
-        for k, pad in enumerate(["n1t", "n2t", "n3t", "n4t", "n5t", "n6t", "n7t"]):
-            d.append(f"Xbnb{k} 0 vdd_nb nbs nbi{k} {lane.KIT_BUF}")
-            d.append(f"Xdnb{k} nbi{k} {pad} vdd_nb 0 vddq_die vssq_die txdrv")
-            if k >= 4:
-                d.append(f"Xpnb{k} {pad} vssq_die pad")
-        for k in (5, 6, 7):
-            d.append(f"Xln{k} n{k}t n{k}r 0 chan1")
-        for k in range(1, 8):
-            d.append(f"Xpr{k} n{k}r 0 pad\nXtr{k} n{k}r 0 term")
-        for k in range(1, 5):
-            d.append(f"Xpt{k} n{k}t vssq_die pad")
+        d.extend(lane.neighbour_lines())
         mean = 0.5 * vddq * 50.0 / (100.0 + 16.4 * self.p["rscale"])
         d.append(f"""* the victim's TX and lines as in levels/lane.sp
 Xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 cki ckib ckq ckqb dqt ckt ck2g_tx vdd_tx 0
