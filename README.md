@@ -118,7 +118,7 @@ shared/ beside it, took 81 minutes of wall time on eight cores in the CI run of 
 planted circuit fault reran the blocks bench at five corners) and ended with two items
 outside signoff/pending, both mended after it: prbs7_corners at ff_cold (now listed) and a
 circuit fault whose DAC deck could not solve at the slow corners (replaced; the new one was
-run by hand at ss_hot). That is over the 60 minutes this issue allows; the blocks bench's
+run by hand at all five corners: training fails at each, as it must). That is over the 60 minutes this issue allows; the blocks bench's
 decks now run on one process so that the lanes keep the cores, which no CI run has timed
 yet (signoff/pending, ci_time). On a two-core machine expect about three times as long.
 
