@@ -113,8 +113,9 @@ is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with 
 reason, in signoff/pending, and the project is not signed off.
 
 `bash .ci/run` on a clean clone of this tree, with an empty HOME and a read-only copy of
-shared/ beside it, took 81 minutes of wall time on eight cores in the CI run of this issue
-(eight benches at once; the lanes took 52 to 62 CPU minutes each under that load, and the
+shared/ beside it, took 81 minutes of wall time on eight cores in the CI run of this issue, about
+410 CPU minutes (the benches' printed CPU minutes add to 388: lanes 284, blocks 65, planted
+faults 36, logic 2; the two wide-wire runs and the build come on top) (eight benches at once; the lanes took 52 to 62 CPU minutes each under that load, and the
 planted circuit fault reran the blocks bench at five corners) and ended with two items
 outside signoff/pending, both mended after it: prbs7_corners at ff_cold (now listed) and a
 circuit fault whose DAC deck could not solve at the slow corners (replaced; the new one was
