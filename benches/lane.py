@@ -214,15 +214,19 @@ def header_params(header):
     return params
 
 
-def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
-    """Simulate the lane in run on the given codes (ddly dref mdly mref trim_e trim_o trim_m)
-    and compare at the given latency. levels: the level files to include (tx, rx, lane).
-    Prints the figures and returns them as a dict."""
+# the rx clock path as model_params start reads it: clock.dat, then chains.dat (n1..n22 of
+# the data line's a and b chains, then the monitor line's)
+START_CLOCK = ["v(ckr)"] + [f"v(xlane.xrx.{n})" for n in ("cka", "ckab", "dck", "dckb", "mck", "mckb", "c4d", "c4m")] \
+    + ["v(ck2g_rx)", "v(ck2g_mon)"]
+START_CHAINS = [f"v(xlane.xrx.{line}.n{side}{k})" for line in ("xddly", "xmdly") for side in "ab" for k in range(1, 23)]
+
+
+def lane_deck(run, corner, header, netlist, levels, codes, words=N_WORDS, start_stop=None):
+    """The lane deck on the given codes (ddly dref mdly mref trim_e trim_o trim_m), written
+    into run as lane.sp; returns (t_stop, bits sent). start_stop: the same deck stopped at
+    start_stop, writing the rx clock path (START_CLOCK, START_CHAINS) instead of the eye and
+    the words, for the dividers' start state: up to start_stop it is the lane's own run."""
     os.makedirs(run, exist_ok=True)
-    bindir = os.path.join(ROOT, "build", "bin")
-    for tool in ("eye", "prbs_check"):
-        if not os.access(os.path.join(bindir, tool), os.X_OK):
-            raise LaneError(f"build/bin/{tool} is missing: run make first")
     params = header_params(header)
     vdd, vddq = params["vdd"], params["vddq"]
     with open(os.path.join(run, ".spiceinit"), "w") as f:
@@ -241,7 +245,7 @@ def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS
     with open(os.path.join(run, "sent.txt"), "w") as f:
         f.write("\n".join(str(b) for b in sent) + "\n")
     t_c2 = T_C2_FIRST
-    t_stop = t_c2 + (n_words + 2) * WORD
+    t_stop = start_stop or t_c2 + (n_words + 2) * WORD
 
     d = [f"erdwin-scan lane: PRBS-7 at 16 Gb/s, corner {corner}",
          f".include {header}", f".include {netlist}"]
@@ -290,8 +294,21 @@ Vmeter_q vddq_die vdd_txq 0""")
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
     d.extend(ic_lines(vdd, vddq, params["rscale"], dref, mref))
-    t0m = T_SETTLE
-    d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
+    if start_stop:
+        d.append(f"""* the lane's own start, stopped after the dividers' first traced rises
+.option klu method=gear abstol=1e-10 vntol=1e-5
+.tran 2p {t_stop:.4e} uic
+.control
+run
+{wrap(' '.join(START_CLOCK), 'wrdata clock.dat')}
+{wrap(' '.join(START_CHAINS), 'wrdata chains.dat')}
+echo LANE-RUN-COMPLETE
+quit
+.endc
+.end""")
+    else:
+        t0m = T_SETTLE
+        d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
 .meas tran t_dqt_edge when v(dqt)={vddq / 4:.4f} cross=30
 .meas tran t_n1t_edge when v(n1t)={vddq / 4:.4f} cross=30
 * where the even slicer's clock edge falls against the received clock at its pad
@@ -316,10 +333,13 @@ quit
 .end""")
     with open(os.path.join(run, "lane.sp"), "w") as f:
         f.write("\n".join(d) + "\n")
+    return t_stop, sent
 
-    # simulate
+
+def simulate(run, corner, t_stop, last_file):
+    """ngspice on run/lane.sp; the run must reach t_stop (last_file's last time: ngspice
+    can stop early and still run the control block). Returns the log's text and CPU s."""
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.time()
     with open(os.path.join(run, "lane.log"), "w") as log:
         rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
     t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -330,6 +350,38 @@ quit
                         l, re.I)]
     if rc != 0 or bad or "LANE-RUN-COMPLETE" not in logtext:
         raise LaneError(f"ngspice failed at {corner} (exit {rc}): {bad[:3]}; see {run}/lane.log")
+    last = None
+    if not os.path.exists(os.path.join(run, last_file)):
+        raise LaneError(f"no waveform was written; see {run}/lane.log")
+    with open(os.path.join(run, last_file)) as f:
+        for line in f:
+            if line.strip():
+                last = line
+    if last is None or float(last.split()[0]) < 0.999 * t_stop:
+        raise LaneError(f"the transient stopped before {t_stop:.3e} s; see {run}/lane.log")
+    return logtext, cpu
+
+
+def run_start(run, corner, header, netlist, levels, codes, t_stop, words=N_WORDS):
+    """The lane's own deck up to t_stop (its dividers' start); returns the CPU seconds.
+    run/clock.dat and run/chains.dat hold the rx clock path for model_params start."""
+    lane_deck(run, corner, header, netlist, levels, codes, words, start_stop=t_stop)
+    return simulate(run, corner, t_stop, "clock.dat")[1]
+
+
+def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
+    """Simulate the lane in run on the given codes (ddly dref mdly mref trim_e trim_o trim_m)
+    and compare at the given latency. levels: the level files to include (tx, rx, lane).
+    Prints the figures and returns them as a dict."""
+    bindir = os.path.join(ROOT, "build", "bin")
+    for tool in ("eye", "prbs_check"):
+        if not os.access(os.path.join(bindir, tool), os.X_OK):
+            raise LaneError(f"build/bin/{tool} is missing: run make first")
+    t_stop, sent = lane_deck(run, corner, header, netlist, levels, codes, words)
+    params = header_params(header)
+    vdd, vddq = params["vdd"], params["vddq"]
+    t_c2, n_words = T_C2_FIRST, words
+    logtext, cpu = simulate(run, corner, t_stop, "words.dat")
 
     def meas(name):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logtext, re.M)
@@ -337,16 +389,6 @@ quit
             raise LaneError(f"measure {name} missing in {run}/lane.log")
         return float(m.group(1))
 
-    # the run must reach its end: ngspice can stop early and still run the control block
-    last = None
-    if not os.path.exists(os.path.join(run, "words.dat")):
-        raise LaneError(f"no waveform was written; see {run}/lane.log")
-    with open(os.path.join(run, "words.dat")) as f:
-        for line in f:
-            if line.strip():
-                last = line
-    if last is None or float(last.split()[0]) < 0.999 * t_stop:
-        raise LaneError(f"the transient stopped before {t_stop:.3e} s; see {run}/lane.log")
     skew = (meas("t_n1t_edge") - meas("t_dqt_edge")) % UI
     skew = skew - UI if skew > UI / 2 else skew
 

@@ -8,9 +8,10 @@
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T
-//   model_params start DIR CK_START --vdd V --vddq V --t-ck0 T
-//       first divider edges of one start deck (both lines held at one code each); CK_START
-//       is the replayed pad clock, against which the run's pad crossings are checked
+//   model_params start DIR CK_START|lane --vdd V --vddq V --t-ck0 T
+//       first divider edges of one start deck (both lines at one code each); CK_START is
+//       the replayed pad clock, against which the run's pad crossings are checked, or
+//       `lane` for the lane's own deck
 //   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
 //       two such runs through the build's merge of the clock decks' first edges (tests)
 //
@@ -750,35 +751,42 @@ StartEdges start_edges(const std::string& dir, const std::vector<Trace>& ck, con
     return r;
 }
 
-// start deck (model_decks.py --start): the clock_lo deck's circuit and start with both
-// lines held at one code each from t = 0, run until a few divider rises after the pad
-// clock's arrival; the first edges at those codes, found as in the clock decks
+// start deck (model_decks.py --start): a run from the lane's start with both lines at one
+// code each, stopped a few divider rises after the pad clock's arrival; the first edges at
+// those codes, found as in the clock decks. CK_START: the replayed pad clock, whose
+// crossings the pad must meet within 1 ps, or `lane` for the lane's own deck (its pad
+// clock is its own, no replay to check)
 int cmd_start(int argc, char** argv) {
-    if (argc < 4) fail("usage: model_params start DIR CK_START --vdd V --vddq V --t-ck0 T");
+    if (argc < 4) fail("usage: model_params start DIR CK_START|lane --vdd V --vddq V --t-ck0 T");
     std::string dir = argv[2];
     Opts o = parse_opts(argc, argv, 4);
     double vdd = o.num("vdd"), vddq = o.num("vddq"), t_ck0 = o.num("t-ck0");
     auto ck = read_wrdata(dir + "/clock.dat", 11);
     auto chains = read_wrdata(dir + "/chains.dat", 88);
-    Trace src;
-    for (auto& r : read_table(argv[3], 2)) {
-        if (!src.t.empty() && r[0] <= src.t.back()) fail(std::string(argv[3]) + ": time does not increase");
-        src.t.push_back(r[0]);
-        src.v.push_back(r[1]);
+    double err = 0;
+    bool replayed = std::string(argv[3]) != "lane";
+    if (replayed) {
+        Trace src;
+        for (auto& r : read_table(argv[3], 2)) {
+            if (!src.t.empty() && r[0] <= src.t.back()) fail(std::string(argv[3]) + ": time does not increase");
+            src.t.push_back(r[0]);
+            src.v.push_back(r[1]);
+        }
+        // replay check: every rising crossing of the pad against the replayed clock's
+        const Trace& pad = ck[0];
+        double t_end = pad.t.back() - PERIOD;
+        std::vector<double> a, b;
+        for (double t : pad.cross(vddq / 4, 1))
+            if (t < t_end) a.push_back(t);
+        for (double t : src.cross(vddq / 4, 1))
+            if (t < t_end) b.push_back(t);
+        if (a.size() != b.size() || a.empty())
+            fail(dir + ": the pad's rising crossings differ in number from the replayed clock's");
+        for (size_t k = 0; k < a.size(); ++k) err = std::max(err, std::fabs(a[k] - b[k]));
+        if (err > 1e-12) fail(dir + ": the pad misses the replayed clock's crossings by more than 1 ps");
     }
-    // replay check: every rising crossing of the pad against the replayed clock's
-    const Trace& pad = ck[0];
-    double t_end = pad.t.back() - PERIOD, err = 0;
-    std::vector<double> a, b;
-    for (double t : pad.cross(vddq / 4, 1))
-        if (t < t_end) a.push_back(t);
-    for (double t : src.cross(vddq / 4, 1))
-        if (t < t_end) b.push_back(t);
-    if (a.size() != b.size() || a.empty()) fail(dir + ": the pad's rising crossings differ in number from the replayed clock's");
-    for (size_t k = 0; k < a.size(); ++k) err = std::max(err, std::fabs(a[k] - b[k]));
-    if (err > 1e-12) fail(dir + ": the pad misses the replayed clock's crossings by more than 1 ps");
     auto se = start_edges(dir, ck, chains, vdd, vddq, t_ck0);
-    std::printf("replay_crossing_err_ps = %.3f\n", err * 1e12);
+    if (replayed) std::printf("replay_crossing_err_ps = %.3f\n", err * 1e12);
     std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", se.lead_rx, se.lead_mon);
     std::printf("traced_rises_rx = %d\ntraced_rises_mon = %d\n", se.traced_rx, se.traced_mon);
     std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", se.first_rx, se.first_mon);

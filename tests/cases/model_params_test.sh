@@ -8,7 +8,7 @@
 # the quiet clock's. dac: 64 operating points. aperture: three slicers in two orders, the
 # widest taken. first edges: two ideal clock paths whose dividers start on different pad
 # edges (the build's merge keeps lo's and prints first_edge_code_dependent = 1), and a
-# start run. Refusals: a garbled number, a short line, a missing windows file, a quiet
+# start run, replayed and the lane's own. Refusals: a garbled number, a short line, a missing windows file, a quiet
 # part that does not repeat, an op that reused a plot, a replayed clock 3 ps off.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -201,6 +201,10 @@ out=$("$mp" start "$work/edges_lo" "$work/edges_lo/ck_start.dat" --vdd 0.7 --vdd
 rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out"); lead=$(awk '$1 == "start_rises_rx" {print $3}' <<< "$out")
 if [[ $rc -eq 0 && "$rx" == -8 && "$lead" == 1 ]]; then ok "start_known (rx_first_edge $rx, $lead start rise)"
 else bad start_known "exit $rc, rx_first_edge ${rx:-none} (-8), start rises ${lead:-none} (1): $(head -1 "$work/start.err")"; fi
+out=$("$mp" start "$work/edges_lo" lane --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/start_lane.err"); rc=$?
+rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out")
+if [[ $rc -eq 0 && "$rx" == -8 ]] && ! grep -q replay_crossing <<< "$out"; then ok "start_lane_own_clock (rx_first_edge $rx, no replay check)"
+else bad start_lane_own_clock "exit $rc, rx_first_edge ${rx:-none} (-8): $(head -1 "$work/start_lane.err")"; fi
 awk '{printf "%.6e %s\n", $1 + 3e-12, $2}' "$work/edges_lo/ck_start.dat" > "$work/ck_late.dat"
 refuses start_replay_off "$mp" start "$work/edges_lo" "$work/ck_late.dat" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
 mkdir -p "$work/edges_garbled"

@@ -130,7 +130,7 @@ axis (benches/lane.py): the bench's I clock first rises at T_I0 = 200 ps.
 | ck_period.dat | s, V | one quiet period of v(ckr) from t_ck0 |
 | ins_dck, ins_dckb, ins_mck, ins_mckb | s (64 each) | pad clock rising crossing → dck, dckb, mck, mckb rising through vdd/2, at each code of its line, the whole rx clock path with the lane's loads |
 | ck_start.dat | s, V | v(ckr) from t = 0 to the end of the pulse deck, for decks that replay the lane's start |
-| rx_first_edge, mon_first_edge | integer | the pad edge e whose ck2g_rx (ck2g_mon) rise is the first rising crossing of a run that starts as the lane does (the lane's .ic, clocks from t = 0), stray start-up rises counted; the clock decks give it from code 0, and the lane bench takes it from a start deck at the lane's own codes (the stray rises can depend on the codes); prbs_check's word k is the one captured at the rise from pad edge rx_first_edge + 4k |
+| rx_first_edge, mon_first_edge | integer | the pad edge e whose ck2g_rx (ck2g_mon) rise is the first rising crossing of a run that starts as the lane does (the lane's .ic, clocks from t = 0), stray start-up rises counted; the clock decks give it from code 0, and the lane bench takes it from the lane's own deck on its codes, run up to a few divider rises past the pad clock's arrival (the stray rises depend on the codes and on the whole lane's start); prbs_check's word k is the one captured at the rise from pad edge rx_first_edge + 4k |
 | t_c2_rx, t_c2_mon | s | dckb (mckb) rising edge → ck2g_rx (ck2g_mon) rising through vdd/2 |
 | rx_phase, mon_phase | 0..3 | ck2g_rx rises after the dckb edge that descends from pad edge e with e ≡ rx_phase (mod 4); ck2g_mon likewise on mckb (start states of the lane's .ic) |
 | a_even, a_odd, a_mon | integer | the word captured at the ck2g_rx rise from pad edge e holds rxd[2k+1] = E(e + a_even + k), rxd[2k] = O(e + a_odd + k); the monitor word rxm[k] = M(e + a_mon + k); E(e), O(e), M(e) are the decisions on the dck, dckb, mck edges that descend from pad edge e |
