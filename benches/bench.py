@@ -12,13 +12,14 @@ blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), 
 decks that give the model its parameters at this corner and seed (benches/model_decks.py:
 pulse responses, the rx clock path per code, both ladders, the slicers' toggle points),
 then the logic (Verilated) trained on the model and run on PRBS-31 under live scanning
-(build/bin/erdwin_model train). lane: the same, then the lane's own deck on the trained
-codes up to the dividers' first rises (their start state, which depends on the codes and
-on the lane's start), the model's prediction of the lane's stimulus on the trained codes (build/bin/erdwin_model
-lane: eye at the pad, latency, sampling phase), then the transistor lane (benches/lane.py) on those codes with the same
-mismatch, compared at the latency that the model's dividers and the logic's bit slip give
-(its ck2g_rx rises must be the start run's), and the model against the transistors. Prints `name = value`; exits non-zero when a step
-fails.
+(build/bin/erdwin_model train). lane: the same, then the transistor lane (benches/lane.py)
+on the trained codes with the same mismatch, which also writes its rx clock path; the
+dividers' start state is read from its first nanoseconds (stray start-up rises depend on
+the codes and on the whole lane), the model predicts the lane's stimulus from it
+(build/bin/erdwin_model lane: eye at the pad, latency, sampling phase), the lane's words
+are compared at the latency that the model's dividers and the logic's bit slip give (no
+search), and the model is set against the transistors. Prints `name = value`; exits
+non-zero when a step fails.
 """
 import argparse
 import os
@@ -28,6 +29,7 @@ import subprocess
 import sys
 
 import lane as lanebench
+import model_decks
 
 ROOT = lanebench.ROOT
 BIN = os.path.join(ROOT, "build", "bin")
@@ -40,30 +42,8 @@ MON_DLY_OFFSET = 16
 MON_REF_OFFSET = 12
 
 
-START_CODES = ("ddly", "dref", "mdly", "mref", "trim_e", "trim_o", "trim_m")
-
-
 class BenchError(Exception):
     pass
-
-
-def rises(path, column, columns, vdd):
-    """Rising vdd/2 crossings of one vector in an ngspice wrdata file (time, value pairs)."""
-    out, prev = [], None
-    try:
-        for line in open(path):
-            w = line.split()
-            if not w:
-                continue
-            if len(w) != 2 * columns:
-                raise BenchError(f"{path}: a line with {len(w)} words, not {2 * columns}")
-            t, v = float(w[2 * column]), float(w[2 * column + 1])
-            if prev and prev[1] < vdd / 2 <= v:
-                out.append(prev[0] + (t - prev[0]) * (vdd / 2 - prev[1]) / (v - prev[1]))
-            prev = (t, v)
-    except (OSError, ValueError) as e:
-        raise BenchError(f"{path}: {e}")
-    return out
 
 
 def cpu_children():
@@ -92,8 +72,8 @@ def step(name, cmd, cwd, log):
 def blocks(run, corner, header, netlist, lane=False):
     """Mismatch copy, block decks, model training. Returns (figures, params folder, mismatch folder).
     The lane's decks are on CI's critical path and take three ngspice processes; the blocks
-    bench's take a second and third only while the machine has an idle core, so that they
-    leave the cores to the lanes."""
+    bench's start each deck only onto an idle core, so that they leave the cores to the
+    lanes."""
     print(f"model_seed = {MODEL_SEED}")
     mm = os.path.join(run, "mismatch")
     step("mismatch", [sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
@@ -123,15 +103,24 @@ def lane(run, corner, header, netlist, plot=None):
     band = mref // 16
     codes = dict(ddly=ddly, dref=dref, mdly=mdly, mref=mref, trim_e=int(fig["model_trim_e"]),
                  trim_o=int(fig["model_trim_o"]), trim_m=int(fig[f"model_trim_m{band}"]))
-    # the dividers' start state: the lane's own deck on its codes up to a few divider rises
-    # after the pad clock arrives (stray start-up rises depend on the codes and the lane)
-    start = os.path.join(run, "params_start")
-    sfig = step("start", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
-                          "--start"] + [str(codes[k]) for k in START_CODES]
-                + ["--params-in", params, "--params", start, "--run", os.path.join(run, "start"),
-                   "--header", header, "--netlist", os.path.join(mm, "netlist.sp")],
-                run, os.path.join(run, "start.log"))
-    print(f"start_rx_first_edge = {sfig['rx_first_edge']}")
+    # the transistor lane, same seed, trained codes (mismatch.py's netlist holds the cells and
+    # the levels, rx and tx uniquified per instance); it also writes its rx clock path
+    lane_run = os.path.join(run, "lane")
+    try:
+        t_start = model_decks.start_end(params, ddly, mdly)
+        state = lanebench.simulate_lane(lane_run, corner, header, os.path.join(mm, "netlist.sp"), [], codes,
+                                        start=True)
+        start_dir = lanebench.start_window(lane_run, t_start)
+        vdd, vddq = (lanebench.header_params(header)[k] for k in ("vdd", "vddq"))
+        # the dividers' start state from the lane's own first nanoseconds (stray start-up
+        # rises depend on the codes and on the whole lane's start)
+        start = os.path.join(run, "params_start")
+        edges = model_decks.start_params(params, start, start_dir, vdd, vddq,
+                                         os.path.join(BIN, "model_params"))
+    except (lanebench.LaneError, model_decks.DeckError) as e:
+        raise BenchError(f"lane: {e}")
+    print(f"start_window_ns = {t_start * 1e9:.3f}")
+    print(f"start_rx_first_edge = {edges['rx_first_edge']}")
     # the model on the lane's own stimulus: eye at the pad, latency, sampling phase
     mrun = os.path.join(run, "model_lane")
     os.makedirs(mrun, exist_ok=True)
@@ -151,23 +140,11 @@ def lane(run, corner, header, netlist, plot=None):
         raise BenchError(f"eye on the model's waveform failed: {meye.stderr.strip()}")
     model_eye = {m.group(1): float(m.group(2)) for m in
                  re.finditer(r"(\w+)\s*=\s*([-+0-9.eE]+)", meye.stdout)}
-    # the transistor lane, same seed, trained codes
-    # mismatch.py's netlist holds the cells and the levels, rx and tx uniquified per instance
+    # the lane's words at the model's latency (no search), its eye and energy
     try:
-        tr = lanebench.run_lane(os.path.join(run, "lane"), corner, header, os.path.join(mm, "netlist.sp"),
-                                [], codes, latency, plot=plot)
+        tr = lanebench.measure_lane(lane_run, state, latency, plot=plot)
     except lanebench.LaneError as e:
         raise BenchError(f"lane: {e}")
-    # the start run must be the lane's own start: the same ck2g_rx rises up to its end
-    start_dir = os.path.join(run, "start", f"start_{ddly}_{mdly}")
-    a = rises(os.path.join(start_dir, "clock.dat"), 9, 11, lanebench.header_params(header)["vdd"])
-    b = rises(os.path.join(run, "lane", "words.dat"), 8, 9, lanebench.header_params(header)["vdd"])
-    b = [t for t in b if t < a[-1] + 1e-12] if a else b
-    diff = max((abs(x - y) for x, y in zip(a, b)), default=0.0)
-    if len(a) != len(b) or len(a) < 2 or diff > 1e-12:
-        raise BenchError(f"the lane's ck2g_rx rises ({len(b)}) differ from its start run's ({len(a)}) "
-                         f"by up to {diff * 1e12:.2f} ps: the model's divider start is not the lane's")
-    print(f"start_vs_lane_ck2g_rx_ps = {diff * 1e12:.3f}")
     for name, key in (("eye_height", "eye_height_mv"), ("eye_width", "eye_width_ui")):
         print(f"model_{key} = {model_eye[key]:.4f}")
         err = abs(model_eye[key] - tr[key]) / tr[key] * 100 if tr[key] > 0 else 100.0

@@ -221,11 +221,11 @@ START_CLOCK = ["v(ckr)"] + [f"v(xlane.xrx.{n})" for n in ("cka", "ckab", "dck", 
 START_CHAINS = [f"v(xlane.xrx.{line}.n{side}{k})" for line in ("xddly", "xmdly") for side in "ab" for k in range(1, 23)]
 
 
-def lane_deck(run, corner, header, netlist, levels, codes, words=N_WORDS, start_stop=None):
+def lane_deck(run, corner, header, netlist, levels, codes, words=N_WORDS, start=False):
     """The lane deck on the given codes (ddly dref mdly mref trim_e trim_o trim_m), written
-    into run as lane.sp; returns (t_stop, bits sent). start_stop: the same deck stopped at
-    start_stop, writing the rx clock path (START_CLOCK, START_CHAINS) instead of the eye and
-    the words, for the dividers' start state: up to start_stop it is the lane's own run."""
+    into run as lane.sp; returns (t_stop, bits sent). start: also write the rx clock path
+    (START_CLOCK, START_CHAINS) into start_clock.dat and start_chains.dat, for the
+    dividers' start state."""
     os.makedirs(run, exist_ok=True)
     params = header_params(header)
     vdd, vddq = params["vdd"], params["vddq"]
@@ -245,7 +245,7 @@ def lane_deck(run, corner, header, netlist, levels, codes, words=N_WORDS, start_
     with open(os.path.join(run, "sent.txt"), "w") as f:
         f.write("\n".join(str(b) for b in sent) + "\n")
     t_c2 = T_C2_FIRST
-    t_stop = start_stop or t_c2 + (n_words + 2) * WORD
+    t_stop = t_c2 + (n_words + 2) * WORD
 
     d = [f"erdwin-scan lane: PRBS-7 at 16 Gb/s, corner {corner}",
          f".include {header}", f".include {netlist}"]
@@ -294,21 +294,16 @@ Vmeter_q vddq_die vdd_txq 0""")
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
     d.extend(ic_lines(vdd, vddq, params["rscale"], dref, mref))
-    if start_stop:
-        d.append(f"""* the lane's own start, stopped after the dividers' first traced rises
-.option klu method=gear abstol=1e-10 vntol=1e-5
-.tran 2p {t_stop:.4e} uic
-.control
-run
-{wrap(' '.join(START_CLOCK), 'wrdata clock.dat')}
-{wrap(' '.join(START_CHAINS), 'wrdata chains.dat')}
-echo LANE-RUN-COMPLETE
-quit
-.endc
-.end""")
-    else:
-        t0m = T_SETTLE
-        d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
+    t0m = T_SETTLE
+    # what the control block writes and the .meas lines read
+    saves = (["v(dqr)", "v(ckr)"] + [f"v(rxd{j})" for j in range(8)]
+             + ["v(ck2g_rx)", "v(dqt)", "v(n1t)", "v(xlane.xrx.dck)", "i(Vdd_tx)", "i(Vmeter_q)", "i(Vdd_rx)"])
+    start_out = ""
+    if start:
+        saves += [v for v in START_CLOCK + START_CHAINS if v not in saves]
+        start_out = (wrap(" ".join(START_CLOCK), "wrdata start_clock.dat") + "\n"
+                     + wrap(" ".join(START_CHAINS), "wrdata start_chains.dat") + "\n")
+    d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
 .meas tran t_dqt_edge when v(dqt)={vddq / 4:.4f} cross=30
 .meas tran t_n1t_edge when v(n1t)={vddq / 4:.4f} cross=30
 * where the even slicer's clock edge falls against the received clock at its pad
@@ -322,12 +317,14 @@ quit
 * tolerances of 100 pA and 10 uV, against mA supplies and mV eye figures, cut Newton
 * iterations threefold (doc/notes/lane-simulation-speed.md)
 .option klu method=gear abstol=1e-10 vntol=1e-5
+* only what the bench reads: every vector took 0.6 GB in a 24-word run
+{wrap(' '.join(saves), '.save')}
 .tran 2p {t_stop:.4e} uic
 .control
 run
 wrdata eye.dat v(dqr) v(ckr)
 wrdata words.dat {' '.join(f'v(rxd{j})' for j in range(8))} v(ck2g_rx)
-echo LANE-RUN-COMPLETE
+{start_out}echo LANE-RUN-COMPLETE
 quit
 .endc
 .end""")
@@ -362,26 +359,54 @@ def simulate(run, corner, t_stop, last_file):
     return logtext, cpu
 
 
-def run_start(run, corner, header, netlist, levels, codes, t_stop, words=N_WORDS):
-    """The lane's own deck up to t_stop (its dividers' start); returns the CPU seconds.
-    run/clock.dat and run/chains.dat hold the rx clock path for model_params start."""
-    lane_deck(run, corner, header, netlist, levels, codes, words, start_stop=t_stop)
-    return simulate(run, corner, t_stop, "clock.dat")[1]
+def start_window(run, t_end):
+    """run/start/clock.dat and chains.dat: the start vectors' lines up to t_end (the first
+    divider rises); the whole-run files are removed."""
+    out = os.path.join(run, "start")
+    os.makedirs(out, exist_ok=True)
+    for name in ("clock", "chains"):
+        src = os.path.join(run, f"start_{name}.dat")
+        if not os.path.exists(src):
+            raise LaneError(f"{src} was not written; see {run}/lane.log")
+        with open(src) as f, open(os.path.join(out, f"{name}.dat"), "w") as g:
+            for line in f:
+                w = line.split(None, 1)
+                if w and float(w[0]) > t_end:
+                    break
+                g.write(line)
+            else:
+                raise LaneError(f"{src} ends before {t_end:.3e} s")
+        os.remove(src)
+    return out
 
 
-def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
-    """Simulate the lane in run on the given codes (ddly dref mdly mref trim_e trim_o trim_m)
-    and compare at the given latency. levels: the level files to include (tx, rx, lane).
-    Prints the figures and returns them as a dict."""
+def simulate_lane(run, corner, header, netlist, levels, codes, words=N_WORDS, start=False):
+    """Simulate the lane in run on the given codes (ddly dref mdly mref trim_e trim_o trim_m).
+    levels: the level files to include (tx, rx, lane). Returns what measure_lane needs."""
     bindir = os.path.join(ROOT, "build", "bin")
     for tool in ("eye", "prbs_check"):
         if not os.access(os.path.join(bindir, tool), os.X_OK):
             raise LaneError(f"build/bin/{tool} is missing: run make first")
-    t_stop, sent = lane_deck(run, corner, header, netlist, levels, codes, words)
-    params = header_params(header)
-    vdd, vddq = params["vdd"], params["vddq"]
-    t_c2, n_words = T_C2_FIRST, words
+    t_stop, sent = lane_deck(run, corner, header, netlist, levels, codes, words, start)
     logtext, cpu = simulate(run, corner, t_stop, "words.dat")
+    return dict(corner=corner, header=header, codes=codes, words=words, t_stop=t_stop, sent=sent,
+                logtext=logtext, cpu=cpu)
+
+
+def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
+    """simulate_lane, then measure_lane at the given latency."""
+    return measure_lane(run, simulate_lane(run, corner, header, netlist, levels, codes, words), latency, plot)
+
+
+def measure_lane(run, state, latency, plot=None):
+    """Compare the lane's words at the given latency, measure its eye and energy. Prints
+    the figures and returns them as a dict."""
+    bindir = os.path.join(ROOT, "build", "bin")
+    corner, codes, sent, t_stop, logtext, cpu = (state[k] for k in ("corner", "codes", "sent", "t_stop",
+                                                                    "logtext", "cpu"))
+    params = header_params(state["header"])
+    vdd, vddq = params["vdd"], params["vddq"]
+    t_c2, n_words = T_C2_FIRST, state["words"]
 
     def meas(name):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logtext, re.M)

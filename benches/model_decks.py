@@ -3,16 +3,14 @@
 
     benches/model_decks.py [--corner C] [--seed S] [--run DIR] [--params DIR] [--header F]
                            [--netlist F] [--jobs N] [--idle-cores] [--reuse] [--copy-to DIR]
-    benches/model_decks.py --start DDLY DREF MDLY MREF TRIM_E TRIM_O TRIM_M --params-in DIR
-                           --params OUT [--run RUN] [--header F] [--netlist F]
 
 --header is the corner header (default: $SIGNOFF_HEADER, else benches/header.py's output);
 --netlist the cells and levels with this seed's mismatch, as benches/mismatch.py writes them
 (default: mismatch.py run here on $SIGNOFF_NETLIST, else on cells/*.sp); --run the folder
 for the decks (default: $SIGNOFF_DIR, else build/run/blocks/<corner>_s<seed>); --params
 where the finished parameter folder goes (default RUN/params). Decks, at most --jobs = 3
-ngspice processes at once (with --idle-cores, a second or third only while the machine has
-an idle core):
+ngspice processes at once (with --idle-cores, each only onto an idle core: the machine
+runs fewer ngspice processes than it has cores):
   pulse       TX level, bumps, chan3 for data and clock, the seven neighbours as in the lane,
               RX pads and terminations with the slicers' and ckamp's input loads; all bits 0
               up to T_QUIET, then lone 1s: the victim at wire index N_EVEN and N_ODD, the
@@ -29,16 +27,14 @@ an idle core):
               replaying the pulse deck's quiet v(ckr) from t = 0, its dq pad a PRBS-7 through
               50 ohm, both delay lines at code 0 to T_HOLD, then one code more every STEP
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
-  start       (--start only) the lane's own deck (benches/lane.py) on the given codes,
-              stopped a few divider rises after the pad clock's arrival: up to there it is
-              the lane's run, stray start-up edges and all; writes OUT, a copy of DIR with
-              rx_first_edge and mon_first_edge (and rx_phase, mon_phase, which follow them)
-              from that start. Corner and seed are DIR's.
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
 any failure. Cost at tt, seed 0, 3 processes: 669 CPU s and 252 s of wall time (pulse 89,
 toggles 76 + 69 + 70, dac 18, cal 24, aperture 42, clock_lo 160, clock_hi 122 CPU s); ff_cold
-833 CPU s, 332 s (doc/notes/blocks-decks.md).
+833 CPU s, 332 s (doc/notes/blocks-decks.md). start_end and start_params (for
+benches/bench.py) take the dividers' start state from the lane's own run: the lane writes
+its rx clock path, and model_params reads the first divider edges from its first
+nanoseconds.
 """
 import argparse
 import concurrent.futures
@@ -65,7 +61,7 @@ STEP = 168e-12                           # then one unit more every STEP (see cl
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
 TRIM = 30
-START_EDGES = 14                         # start deck: pad edges past the arrival (start_mode)
+START_EDGES = 14                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 # trim bit weights of the even slicer (tt, seed 0, first run of these decks), mV; a search
@@ -695,28 +691,17 @@ def read_params(folder):
     return p
 
 
-def start_mode(args, tool):
-    """The start deck at DDLY, MDLY; OUT = DIR with the first edges at those codes."""
-    names = ("ddly", "dref", "mdly", "mref", "trim_e", "trim_o", "trim_m")
-    codes = dict(zip(names, args.start))
-    if not all(0 <= v <= 63 for v in args.start):
-        raise DeckError("--start codes are 0..63")
-    ddly, mdly = codes["ddly"], codes["mdly"]
-    src, out = os.path.abspath(args.params_in), os.path.abspath(args.params)
-    if src == out:
-        raise DeckError("--params must differ from --params-in")
-    pin = read_params(src)
+def start_end(params_dir, ddly, mdly):
+    """Where the lane's start window ends at these delay codes: a few divider rises after
+    the pad clock's arrival (from the parameter folder's ck_start.dat, t_ck0 and insertion)."""
+    pin = read_params(params_dir)
     try:
         num = lambda k: float(pin[k][0])
-        corner, seed = pin["corner"][0], int(pin["seed"][0])
         t_ck0, level = num("t_ck0"), num("ck_level")
-        lo = {k: int(pin[k][0]) for k in ("rx_first_edge", "mon_first_edge")}
         late = max(float(pin["ins_dckb"][ddly]) + num("t_c2_rx"), float(pin["ins_mckb"][mdly]) + num("t_c2_mon"))
     except (KeyError, IndexError, ValueError) as e:
-        raise DeckError(f"{src}/params.txt: missing or garbled value ({e})")
-    if args.corner not in (None, corner) or args.seed not in (None, seed):
-        raise DeckError(f"--corner/--seed differ from {src}/params.txt ({corner}, seed {seed})")
-    replay = os.path.join(src, "ck_start.dat")
+        raise DeckError(f"{params_dir}/params.txt: missing or garbled value ({e})")
+    replay = os.path.join(params_dir, "ck_start.dat")
     ts, vs = [], []
     try:
         for line in open(replay):
@@ -740,18 +725,23 @@ def start_mode(args, tool):
     # a divider's first traced rise came 2 to 5 pad edges after the arrival (tt, ss_cold,
     # ss_hot at code 63); START_EDGES leaves two or more traced rises a divider after that,
     # which model_params needs
-    t_stop = t_ck0 + (e_arrive + START_EDGES) * PERIOD + late + 50e-12
-    args.corner, args.seed = corner, seed
-    dk = Decks(args)
-    dk.params_dir = out
-    dk.prepare()
-    # the lane's own deck on its codes, stopped at t_stop: up to there it is the lane's run
-    folder = os.path.join(dk.run, f"start_{ddly}_{mdly}")
+    return t_ck0 + (e_arrive + START_EDGES) * PERIOD + late + 50e-12
+
+
+def start_params(src, out, start_dir, vdd, vddq, tool):
+    """OUT = the parameter folder SRC with the dividers' first edges (rx_first_edge,
+    mon_first_edge, rx_phase, mon_phase) read from the lane's own start window in
+    start_dir (clock.dat, chains.dat); returns them."""
+    src, out = os.path.abspath(src), os.path.abspath(out)
+    if src == out:
+        raise DeckError("the start folder must differ from the parameter folder")
+    pin = read_params(src)
     try:
-        t_cpu = lane.run_start(folder, corner, dk.header, dk.netlist, [], codes, t_stop)
-    except lane.LaneError as e:
-        raise DeckError(f"start deck: {e}")
-    r = subprocess.run([tool, "start", folder, "lane", "--vdd", str(dk.p["vdd"]), "--vddq", str(dk.p["vddq"]),
+        t_ck0 = float(pin["t_ck0"][0])
+        lo = {k: int(pin[k][0]) for k in ("rx_first_edge", "mon_first_edge")}
+    except (KeyError, IndexError, ValueError) as e:
+        raise DeckError(f"{src}/params.txt: missing or garbled value ({e})")
+    r = subprocess.run([tool, "start", start_dir, "lane", "--vdd", str(vdd), "--vddq", str(vddq),
                         "--t-ck0", f"{t_ck0:.6e}"], capture_output=True, text=True)
     sys.stdout.write(r.stdout)
     if r.returncode != 0:
@@ -761,7 +751,6 @@ def start_mode(args, tool):
     if len(got) != 2:
         raise DeckError("model_params start printed no first edges")
     got["rx_phase"], got["mon_phase"] = got["rx_first_edge"] % 4, got["mon_first_edge"] % 4
-    # OUT: DIR's files, params.txt with the four start values replaced
     tmp = out + ".tmp"
     if os.path.isdir(tmp):
         shutil.rmtree(tmp)
@@ -775,33 +764,29 @@ def start_mode(args, tool):
         lines.append(line)
     if len(seen) != 4:
         raise DeckError(f"{src}/params.txt lacks {sorted(set(got) - seen)}")
-    lines.insert(1, f"# rx_first_edge, mon_first_edge, rx_phase, mon_phase: model_decks.py --start at ddly {ddly}, "
-                    f"mdly {mdly} (were {lo['rx_first_edge']}, {lo['mon_first_edge']} from clock_lo)\n")
+    lines.insert(1, f"# rx_first_edge, mon_first_edge, rx_phase, mon_phase: the lane's own start ({start_dir}); "
+                    f"were {lo['rx_first_edge']}, {lo['mon_first_edge']} from clock_lo\n")
     with open(os.path.join(tmp, "params.txt"), "w") as f:
         f.writelines(lines)
     if os.path.isdir(out):
         shutil.rmtree(out)
     os.rename(tmp, out)
     print(f"clock_lo_rx_first_edge = {lo['rx_first_edge']}\nclock_lo_mon_first_edge = {lo['mon_first_edge']}")
-    print(f"cpu_s_start = {t_cpu:.1f}")
+    return got
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default=None, help="default $SIGNOFF_CORNER or tt; --start: DIR's")
-    ap.add_argument("--seed", type=int, default=None, help="default 0; --start: DIR's")
-    ap.add_argument("--start", type=int, nargs=7, metavar=("DDLY", "DREF", "MDLY", "MREF", "TRIM_E", "TRIM_O", "TRIM_M"),
-                    help="only the start deck: the lane's own deck on these codes up to the dividers' first "
-                         "edges (needs --params-in and --params)")
-    ap.add_argument("--params-in", help="--start: the parameter folder to start from")
+    ap.add_argument("--corner", default=None, help="default $SIGNOFF_CORNER or tt")
+    ap.add_argument("--seed", type=int, default=None, help="default 0")
     ap.add_argument("--run")
     ap.add_argument("--params", help="the finished parameter folder (default RUN/params)")
     ap.add_argument("--header", help="corner header (default $SIGNOFF_HEADER or benches/header.py)")
     ap.add_argument("--netlist", help="cells and levels with this seed's mismatch (default: mismatch.py here)")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--idle-cores", action="store_true",
-                    help="start a deck beyond the first only while the machine has an idle core (fewer "
-                         "ngspice processes than cores), so that a bench beside others takes what is free")
+                    help="start each deck only while the machine has an idle core (fewer ngspice processes "
+                         "than cores), so that a bench beside others takes only what is free")
     ap.add_argument("--reuse", action="store_true", help="keep decks that completed (while designing)")
     ap.add_argument("--copy-to", help="copy the parameter folder here when done")
     args = ap.parse_args()
@@ -810,14 +795,6 @@ def main():
     tool = os.path.join(ROOT, "build", "bin", "model_params")
     if not os.access(tool, os.X_OK):
         sys.exit("model_decks: build/bin/model_params is missing: run make first")
-    if args.start or args.params_in:
-        if not (args.start and args.params_in and args.params):
-            sys.exit("model_decks: --start needs --params-in and --params")
-        try:
-            start_mode(args, tool)
-        except (DeckError, OSError, subprocess.CalledProcessError) as e:
-            sys.exit(f"model_decks: start: {e}")
-        return
     if args.corner is None:
         args.corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if args.seed is None:
@@ -876,16 +853,26 @@ def main():
                 after_toggles()
                 done.add("toggles")
                 decks["toggles"] = ([], None, [], None)
+            waiting = False
             for name, (needs, build, outputs, _) in decks.items():
-                if len(running) >= args.jobs or (running and args.idle_cores and not idle_core()):
+                if len(running) >= args.jobs:
                     break
                 if name in done or name in running or build is None or not all(n in done for n in needs):
                     continue
+                # with --idle-cores, one deck a pass and only onto an idle core
+                if args.idle_cores and not idle_core():
+                    waiting = True
+                    break
                 running[name] = pool.submit(dk.simulate, name, build(), outputs)
-            if not running:
+                if args.idle_cores:
+                    waiting = True
+                    break
+            if not running and not waiting:
                 raise DeckError("no deck can start: a dependency is missing")
-            # with --idle-cores, look again for an idle core every 10 s
-            finished, _ = concurrent.futures.wait(running.values(), timeout=10 if args.idle_cores else None,
+            if not running:
+                time.sleep(10)
+                continue
+            finished, _ = concurrent.futures.wait(running.values(), timeout=10 if waiting else None,
                                                   return_when=concurrent.futures.FIRST_COMPLETED)
             for name in [n for n, f in running.items() if f in finished]:
                 running.pop(name).result()

@@ -170,4 +170,6 @@ rise a divider:
 
 The full decks at ss_cold, seed 1 then finished (645 CPU s, 245 s wall). The start deck at
 codes 0, 0 gives clock_lo's values, as it must. Not run: the lane at ss_cold on the start
-deck's folder.
+deck's folder. Later replaced: at ff_cold this start deck missed a stray edge of the lane's
+own start, so the lane bench now reads the first edges from the lane's own run and
+`--start` is gone (doc/notes/lane-divider-start-ff-cold.md).

@@ -15,16 +15,18 @@ first real ck2g_rx rise came at 1.044 ns, the lane's at 0.920 ns, one dckb edge 
 the lane's own start had one stray dckb edge more than the start deck's. The stray edges
 depend on small differences (the ladders, the dq pattern, the supply bumps' load) between
 the start deck and the lane.
-**Fix.** The start state now comes from the lane's own deck: `model_decks.py --start`
-writes the lane deck (benches/lane.py, same codes, sources, neighbours and `.ic`) and stops
-it a few divider rises after the pad clock's arrival; up to there it is the lane's run, so
-its stray start-up edges are the lane's. model_params reads the first edges from it
-(`start DIR lane`: no replay to check, the pad clock is the lane's own). After the lane,
-the bench checks that the lane's ck2g_rx rises up to that point are the start run's, to
-1 ps, and fails otherwise. By hand at ff_cold, seed 1 (`benches/bench.py lane --corner
-ff_cold`, same trained codes): the start run gave rx_first_edge -16 (the old start deck
--15, clock_lo -15) and the model's latency became 21 bits. The lane then compared 560
-bits at 21 with 0 errors, its ck2g_rx rises equal to the start run's (0.000 ps), eye
-173.02 mV and 0.912 UI, model errors 0.38 % and 1.32 %, sampling phase 0.58 ps (schematic,
-seed 1, 629 bits simulated). The start run costs 165 CPU s at ff_cold (2.61 ns of lane)
-against 55 s for the old start deck.
+**Fix.** The start state now comes from the lane's own run. First form: `model_decks.py
+--start` wrote the lane deck (benches/lane.py, same codes, sources, neighbours and `.ic`)
+and stopped it a few divider rises after the pad clock's arrival; up to there it was the
+lane's run, so its stray start-up edges were the lane's, and model_params read the first
+edges from it (`start DIR lane`: no replay to check, the pad clock is the lane's own). By
+hand at ff_cold, seed 1 (`benches/bench.py lane --corner ff_cold`, same trained codes):
+the start run gave rx_first_edge -16 (the old start deck -15, clock_lo -15), the model's
+latency became 21 bits, and the lane compared 560 bits at 21 with 0 errors, its ck2g_rx
+rises equal to the start run's to 0.000 ps; eye 173.02 mV and 0.912 UI, model errors
+0.38 % and 1.32 %, sampling phase 0.58 ps (schematic, seed 1, 629 bits simulated). That
+start run cost 165 CPU s (2.61 ns of lane) on CI's critical path, so in the form kept the
+lane itself also writes its rx clock path, the bench cuts the first nanoseconds
+(model_decks.start_end: START_EDGES pad edges past the arrival) and reads the first edges
+from them, then runs the model and compares the lane's words at its latency. The bits
+simulated are the same; the model still predicts the latency from the start alone.

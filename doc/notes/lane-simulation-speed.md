@@ -33,3 +33,42 @@ vntol = 10 uV (reltol stays at 1e-3). Trial runs of the first 0.5 ns on the same
 A 16-ohm RC stand-in for the lines did not speed the run up, so the lines' ladders and
 ideal T lines are not what limits the step. The whole lane's cpu_s_per_bit is printed by
 every lane run (README).
+
+**Later trials.** 24 words at tt on the codes CI found (ddly 18, dref 23, mdly 34, mref 35,
+trims 36, 38, 32, latency 19), one option added at a time to the deck above. Every variant
+delivered the same sampled words; the changes are against the deck as it is:
+
+| option added | points | iterations | eye height | eye width | dck vs pad clock |
+|---|---|---|---|---|---|
+| none | 11,289 | 41,618 | 157.98 mV | 0.928 UI | -11.83 ps |
+| .save of the bench's vectors | 11,289 | 41,618 | same | same | same |
+| itl4 = 20 | 11,289 | 41,618 | same | same | same |
+| trtol = 10 | 11,129 | 41,158 | -0.69 mV | 0 | -0.03 ps |
+| trtol = 14 | 11,150 | 41,205 | -0.50 mV | -0.004 UI | -0.33 ps |
+| chgtol = 1e-13 | 11,257 | 41,509 | -0.72 mV | -0.004 UI | +0.20 ps |
+| reltol = 1.5e-3 | 11,145 | 40,705 | -0.72 mV | 0 | -0.17 ps |
+| reltol = 2e-3 | 11,182 | 40,537 | -1.39 mV | -0.004 UI | -0.23 ps |
+| trtol 10, chgtol 1e-13, reltol 1.5e-3 | 11,301 | 41,231 | -2.41 mV | -0.020 UI | +0.03 ps |
+| reltol = 5e-4 | 12,898 | 47,340 | +0.22 mV | 0 | -0.10 ps |
+| tmax = 4 ps | stopped at 2.69 ns, timestep too small at vddq_die | | | | |
+
+Truncation error sets few of the steps: trtol = 10 removes 1.4 % of the points. Half the
+simulated time is stepped at the 2 ps maximum (3,320 of 10,712 accepted points), which SPICE
+takes from tstep when no tmax is given, and every source breakpoint (clock corners, PWL edges)
+restarts the step at a tenth of its size; 15 % of the points are shorter than 0.3 ps. So the
+looser tolerances save at most 2.6 % of the iterations but move the eye height by 0.7 to 2.4
+mV, more than three times what reltol = 5e-4 moves it, and the deck keeps them. Device
+evaluation is 87 % of ngspice's transient time (679 s of 783 s). Saving only the bench's
+vectors leaves eye.dat and words.dat byte-identical and cuts ngspice's memory from 0.6 GB to
+0.04 GB; run side by side, its CPU fell by 0.5 % in one pair and 4 % in another, within the
+spread between runs on the shared machine.
+
+Source breakpoints were tried next: the four clock sources (PULSE, eight corners a period
+each) and then the data and neighbour PWL sources as B sources holding the same
+piecewise-linear waveforms, which set no breakpoints (24 words at tt, the same codes, both
+with `.save`). Points fell from 11,289 to 9,884 (clocks) and 9,323 (all sources) and
+iterations by 8 and 11 %, but ngspice's load time rose (747 and 706 s against 627 s: each
+B source searches its thousands of points at every load), so the CPU per bit rose by 18
+and 11 %, and the eye moved 0.22 and 0.91 mV. The deck keeps its PULSE and PWL sources;
+what it does keep is `.save`.
+
