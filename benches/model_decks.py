@@ -654,8 +654,8 @@ quit
         return d
 
 
-def idle_core():
-    """True while the machine runs fewer ngspice processes than it has cores."""
+def idle_cores():
+    """Cores the machine's ngspice processes leave idle."""
     count = 0
     for pid in os.listdir("/proc"):
         if pid.isdigit():
@@ -664,7 +664,7 @@ def idle_core():
                     count += f.read().strip() == "ngspice"
             except OSError:
                 pass
-    return count < (os.cpu_count() or 1)
+    return max((os.cpu_count() or 1) - count, 0)
 
 
 def tool_run(args, what):
@@ -854,19 +854,19 @@ def main():
                 done.add("toggles")
                 decks["toggles"] = ([], None, [], None)
             waiting = False
+            # with --idle-cores, only onto the cores idle at this pass
+            free = idle_cores() if args.idle_cores else args.jobs
             for name, (needs, build, outputs, _) in decks.items():
                 if len(running) >= args.jobs:
                     break
                 if name in done or name in running or build is None or not all(n in done for n in needs):
                     continue
-                # with --idle-cores, one deck a pass and only onto an idle core
-                if args.idle_cores and not idle_core():
+                if free <= 0:
                     waiting = True
                     break
                 running[name] = pool.submit(dk.simulate, name, build(), outputs)
-                if args.idle_cores:
-                    waiting = True
-                    break
+                free -= 1
+                waiting = waiting or args.idle_cores
             if not running and not waiting:
                 raise DeckError("no deck can start: a dependency is missing")
             if not running:

@@ -104,8 +104,9 @@ seed come from the block decks of the same bench run (benches/model_decks.py: on
 run of the TX level, bumps, lines and neighbours; two clock decks of the whole rx level
 with the lane's loads and start, the pad clock replayed from the pulse run, the delay
 lines stepped one unit every 168 ps; both ladders per code; each slicer's toggle point per
-trim code and its calibration shift; the aperture), 630 to 830 CPU s a corner, and a start
-deck at the trained codes for the lane's divider start (about 55 CPU s). Stated noise
+trim code and its calibration shift; the aperture), 630 to 830 CPU s a corner; for the
+lane, the dividers' start state comes from the transistor lane's own first nanoseconds
+(doc/notes/lane-divider-start-ff-cold.md). Stated noise
 σ_v = 1 mV and random jitter σ_t = 0.5 ps; rates are estimates. Speed 0.6 to 0.9 million
 bits a CPU second (aim 1 million: not met, doc/notes/model-speed.md).
 
