@@ -37,7 +37,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
 Every figure below names its run. Transistor figures are from the schematic (ASAP7
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
-jitter of 0.5 ps. All come from the CI run of this issue (`bash .ci/run` on a clean clone,
+jitter of 0.5 ps. All come from the CI run of commit b8ba2e7 (`bash .ci/run` on a clean clone,
 `signoff run`), at each corner.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
@@ -47,15 +47,15 @@ the data codes):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
-| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 284 / 560 (words one clock period off the model's latency; 0 at 21) | 0 errors, ≥ 508 bits |
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 0 / 560 | 0 errors, ≥ 508 bits |
 | eye height at the RX pad, mV: transistors (model) | 158.0 (159.0) | 130.1 (132.9) | 136.0 (137.6) | 168.2 (169.1) | 173.0 (173.7) | ≥ 90 at ss; model within 20 % |
 | eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.904 (0.880) | 0.916 (0.932) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
 | model error, height / width, % | 0.64 / 0.87 | 2.13 / 1.79 | 1.20 / 2.65 | 0.54 / 1.75 | 0.38 / 1.32 | ≤ 20 |
 | even slicer's clock against the pad clock, ps: transistors (model) | −9.97 (−8.96) | −18.47 (−16.65) | −9.93 (−8.71) | −8.49 (−7.46) | −11.49 (−10.91) | model within 3 ps (own row) |
 | energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.226 | 0.226 | ≤ 0.9 at tt |
 | trained codes: ddly, dref, trim e / o, bit slip | 18, 23, 36 / 38, 3 | 31, 21, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
-| latency compared (model), bits | 19 | 13 | 14 | 19 | 19 | no search |
-| CPU seconds a simulated bit (CI, eight benches sharing 8 cores) | 4.03 | 3.68 | 3.84 | 4.27 | 4.54 | (R14) |
+| latency compared (model), bits | 19 | 13 | 14 | 19 | 21 | no search |
+| CPU seconds a simulated bit (CI, benches sharing 8 cores) | 3.38 | 2.98 | 3.20 | 3.67 | 3.96 | (R14) |
 
 Blocks bench (block decks at seed 1, then the logic trained on the model and PRBS-31 under
 live scanning; model estimates):
@@ -66,7 +66,7 @@ live scanning; model estimates):
 | PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
 | scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.907 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
 | timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.698 | 0.681 | stretch ≥ 0.3 |
-| CPU minutes (decks and model) | 13.1 | 12.6 | 12.9 | 12.8 | 13.1 | |
+| CPU minutes (decks and model) | 10.5 | 10.3 | 10.3 | 9.9 | 10.2 | |
 
 Logic bench (Verilated logic around the model, the five corners' measured tables with
 synthetic pad waveforms, 18 cases): 0 failures; Icarus reset test: 0 unknown output bits.
@@ -112,16 +112,15 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of this tree, with an empty HOME and a read-only copy of
-shared/ beside it, took 81 minutes of wall time on eight cores in the CI run of this issue, about
-410 CPU minutes (the benches' printed CPU minutes add to 388: lanes 284, blocks 65, planted
-faults 36, logic 2; the two wide-wire runs and the build come on top) (eight benches at once; the lanes took 52 to 62 CPU minutes each under that load, and the
-planted circuit fault reran the blocks bench at five corners) and ended with two items
-outside signoff/pending, both mended after it: prbs7_corners at ff_cold (now listed) and a
-circuit fault whose DAC deck could not solve at the slow corners (replaced; the new one was
-run by hand at all five corners: training fails at each, as it must). That is over the 60 minutes this issue allows; the blocks bench's
-decks now run on one process so that the lanes keep the cores, which no CI run has timed
-yet (signoff/pending, ci_time). On a two-core machine expect about three times as long.
+`bash .ci/run` on a clean clone of this tree (commit b8ba2e7), with an empty HOME and a
+read-only copy of shared/ beside it, took 62.4 minutes of wall time on eight cores (3,742
+s: build and tests 1.7 minutes, benches 50.5, planted faults 10.2) and ended SIGNOFF OPEN
+with every failing item on signoff/pending. The benches' printed CPU minutes: lanes 233
+(41 to 53 each), blocks 51, logic 2; the two wide-wire blocks runs, the faults' reruns
+(blocks at five corners, the logic bench) and the build come on top. That is over the 60
+minutes that the logic-and-model issue allows: three attempts are recorded in
+doc/notes/ci-time.md (73, 61.1 and 62.4 minutes) and the item stays on signoff/pending
+(ci_time). On a two-core machine expect about three times as long.
 
 ## What is where
 

@@ -110,7 +110,7 @@ lane, the dividers' start state comes from the transistor lane's own first nanos
 σ_v = 1 mV and random jitter σ_t = 0.5 ps; rates are estimates. Speed 0.6 to 0.9 million
 bits a CPU second (aim 1 million: not met, doc/notes/model-speed.md).
 
-Model against transistors (lane bench of the CI run of this issue, seed 1, trained codes;
+Model against transistors (lane bench of the CI run of commit b8ba2e7, seed 1, trained codes;
 transistors: benches/lane.py, 560 or 568 bits compared; model: the same stimulus, no noise):
 
 | corner | eye height, mV (model / transistors) | eye width, UI | dck against the pad clock, ps | latency, bits (model) | errors / bits compared |
@@ -119,8 +119,8 @@ transistors: benches/lane.py, 560 or 568 bits compared; model: the same stimulus
 | ss_hot | 132.9 / 130.1 | 0.908 / 0.892 | −16.65 / −18.47 | 13 | 0 / 568 |
 | ss_cold | 137.6 / 136.0 | 0.880 / 0.904 | −8.71 / −9.93 | 14 | 0 / 560 |
 | ff_hot | 169.1 / 168.2 | 0.932 / 0.916 | −7.46 / −8.49 | 19 | 0 / 568 |
-| ff_cold | 173.7 / 173.0 | 0.924 / 0.912 | −10.91 / −11.49 | 19 (the lane's words sat at 21) | 284 / 560 |
+| ff_cold | 173.7 / 173.0 | 0.924 / 0.912 | −10.91 / −11.49 | 21 | 0 / 560 |
 
-At ff_cold the model's divider start missed one stray start-up edge of the lane's own start,
-so the lane compared one clock period off (doc/notes/lane-divider-start-ff-cold.md); its
-eye and sampling phase agree like the other corners'.
+The dividers' start state comes from the lane's own first nanoseconds; before that, at
+ff_cold, a separate start deck missed one stray start-up edge of the lane and the words
+were compared one clock period off (doc/notes/lane-divider-start-ff-cold.md).

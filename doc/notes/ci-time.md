@@ -1,0 +1,37 @@
+# CI time: over the 60 minutes on 8 cores
+
+**What failed.** `bash .ci/run` on a clean clone took 81 minutes on eight cores in the
+first CI run of the logic-and-model issue, against its 60. The lanes set the time: each
+recomputes the block decks at its seed (about 12 CPU minutes on three processes), then
+simulates 629 bits of the whole lane on one process, 2.9 CPU s a bit alone and 3.7 to 4.5
+s a bit with seven other benches on the machine; after them the planted faults rerun the
+blocks bench at five corners.
+
+**Why.** signoff runs up to eight bench runs at once and starts them in the order of the
+rows, lanes first; the blocks bench's decks, three processes each, ran beside the lanes'
+and slowed them, and the faults come only after every bench has ended. The lane's own cost
+is device evaluation (87 % of ngspice's transient time, doc/notes/lane-simulation-speed.md).
+
+**Attempts.**
+
+| # | change | CI run | wall time |
+|---|---|---|---|
+| 1 | the blocks bench's decks on one process | the landed run of commit 149a81c | 73 min (4,375 s) |
+| 2 | the lane's divider start read from its own run, so no separate 165 CPU s start run on the lane's path; `.save` of the bench's vectors; the blocks bench starts a deck only onto an idle core (fewer ngspice processes than cores) | clean clone of 8208bce, by hand | 61.1 min (3,663 s): build and tests 2.2, benches 48.1, faults 10.7 |
+| 3 | the blocks bench fills every core idle at a pass (the faults' lone fifth run gets three); the tools, model and packages built side by side | clean clone of b8ba2e7, by hand | 62.4 min (3,742 s): build and tests 1.7, benches 50.5, faults 10.2 |
+
+Tried on the lane deck and dropped (doc/notes/lane-simulation-speed.md): looser trtol,
+chgtol and reltol (at most 2.6 % fewer iterations, the eye moved 0.7 to 2.4 mV), a 4 ps
+maximum step (stopped: timestep too small), B sources without breakpoints (fewer points,
+but 11 to 18 % more CPU).
+
+The third attempt cut the build by half a minute and the faults by half a minute, but the
+blocks runs that now took every idle core at once slowed the lanes beside them: the
+benches took 2.3 minutes longer. Between attempts 2 and 3 the spread is within what one
+run to the next can move.
+
+**What is left.** The faults' rerun of the blocks bench comes in two waves (signoff gives
+each fault four slots, and there are five corners), the second one a lone run whose
+pulse-then-clock decks take about 4.5 minutes. The lane's cost per bit follows its device
+count; the delay lines alone hold 444 devices, and their redesign with a shorter fixed
+insertion (next issue) is the next cut.
