@@ -111,7 +111,8 @@ def lane(run, corner, header, netlist, plot=None):
         state = lanebench.simulate_lane(lane_run, corner, header, os.path.join(mm, "netlist.sp"), [], codes,
                                         start=True)
         start_dir = lanebench.start_window(lane_run, t_start)
-        vdd, vddq = (lanebench.header_params(header)[k] for k in ("vdd", "vddq"))
+        hp = lanebench.header_params(header)
+        vdd, vddq = hp["vdd"], hp["vddq"]
         # the dividers' start state from the lane's own first nanoseconds (stray start-up
         # rises depend on the codes and on the whole lane's start)
         start = os.path.join(run, "params_start")

@@ -214,18 +214,22 @@ def header_params(header):
     return params
 
 
-# the rx clock path as model_params start reads it: clock.dat, then chains.dat (n1..n22 of
-# the data line's a and b chains, then the monitor line's)
-START_CLOCK = ["v(ckr)"] + [f"v(xlane.xrx.{n})" for n in ("cka", "ckab", "dck", "dckb", "mck", "mckb", "c4d", "c4m")] \
-    + ["v(ck2g_rx)", "v(ck2g_mon)"]
-START_CHAINS = [f"v(xlane.xrx.{line}.n{side}{k})" for line in ("xddly", "xmdly") for side in "ab" for k in range(1, 23)]
+def rx_clock_vectors(rx):
+    """The rx clock path as model_params reads it, for the rx instance path `rx` (xlane.xrx
+    in the lane, xrx in the clock decks): clock.dat (pad clock, ckamp's and the lines'
+    outputs, the dividers' c4, ck2g) and chains.dat (n1..n22 of the data line's a and b
+    chains, then the monitor line's)."""
+    clock = ["v(ckr)"] + [f"v({rx}.{n})" for n in ("cka", "ckab", "dck", "dckb", "mck", "mckb", "c4d", "c4m")] \
+        + ["v(ck2g_rx)", "v(ck2g_mon)"]
+    chains = [f"v({rx}.{line}.n{side}{k})" for line in ("xddly", "xmdly") for side in "ab" for k in range(1, 23)]
+    return clock, chains
 
 
 def lane_deck(run, corner, header, netlist, levels, codes, words=N_WORDS, start=False):
     """The lane deck on the given codes (ddly dref mdly mref trim_e trim_o trim_m), written
     into run as lane.sp; returns (t_stop, bits sent). start: also write the rx clock path
-    (START_CLOCK, START_CHAINS) into start_clock.dat and start_chains.dat, for the
-    dividers' start state."""
+    (rx_clock_vectors) into start_clock.dat and start_chains.dat, for the dividers' start
+    state."""
     os.makedirs(run, exist_ok=True)
     params = header_params(header)
     vdd, vddq = params["vdd"], params["vddq"]
@@ -300,9 +304,10 @@ Vmeter_q vddq_die vdd_txq 0""")
              + ["v(ck2g_rx)", "v(dqt)", "v(n1t)", "v(xlane.xrx.dck)", "i(Vdd_tx)", "i(Vmeter_q)", "i(Vdd_rx)"])
     start_out = ""
     if start:
-        saves += [v for v in START_CLOCK + START_CHAINS if v not in saves]
-        start_out = (wrap(" ".join(START_CLOCK), "wrdata start_clock.dat") + "\n"
-                     + wrap(" ".join(START_CHAINS), "wrdata start_chains.dat") + "\n")
+        clock, chains = rx_clock_vectors("xlane.xrx")
+        saves += [v for v in clock + chains if v not in saves]
+        start_out = (wrap(" ".join(clock), "wrdata start_clock.dat") + "\n"
+                     + wrap(" ".join(chains), "wrdata start_chains.dat") + "\n")
     d.append(f"""* neighbours in phase: one data edge of the victim and of N1 at their TX pads
 .meas tran t_dqt_edge when v(dqt)={vddq / 4:.4f} cross=30
 .meas tran t_n1t_edge when v(n1t)={vddq / 4:.4f} cross=30

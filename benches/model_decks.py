@@ -631,12 +631,7 @@ Xrxb vdd_rx_ext 0 vdd_rx vss_rx rxbumps""")
                     keep.append(item.replace("xlane.", ""))
             if keep:
                 d.append(".ic " + " ".join(keep))
-        chains = []
-        for line_name in ("xddly", "xmdly"):
-            for side in "ab":
-                chains += [f"v(xrx.{line_name}.n{side}{k})" for k in range(1, 23)]
-        clock = ["v(ckr)", "v(xrx.cka)", "v(xrx.ckab)", "v(xrx.dck)", "v(xrx.dckb)", "v(xrx.mck)", "v(xrx.mckb)",
-                 "v(xrx.c4d)", "v(xrx.c4m)", "v(ck2g_rx)", "v(ck2g_mon)"]
+        clock, chains = lane.rx_clock_vectors("xrx")
         words = [f"v(rxd{j})" for j in range(8)] + [f"v(rxm{j})" for j in range(4)] if with_words else []
         d.append(wrap(" ".join(clock + words + chains), ".save"))
         d.append(f""".option klu method=gear abstol=1e-10 vntol=1e-5
@@ -741,7 +736,7 @@ def start_params(src, out, start_dir, vdd, vddq, tool):
         lo = {k: int(pin[k][0]) for k in ("rx_first_edge", "mon_first_edge")}
     except (KeyError, IndexError, ValueError) as e:
         raise DeckError(f"{src}/params.txt: missing or garbled value ({e})")
-    r = subprocess.run([tool, "start", start_dir, "lane", "--vdd", str(vdd), "--vddq", str(vddq),
+    r = subprocess.run([tool, "start", start_dir, "--vdd", str(vdd), "--vddq", str(vddq),
                         "--t-ck0", f"{t_ck0:.6e}"], capture_output=True, text=True)
     sys.stdout.write(r.stdout)
     if r.returncode != 0:

@@ -8,10 +8,8 @@
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T
-//   model_params start DIR CK_START|lane --vdd V --vddq V --t-ck0 T
-//       first divider edges of one start deck (both lines at one code each); CK_START is
-//       the replayed pad clock, against which the run's pad crossings are checked, or
-//       `lane` for the lane's own deck
+//   model_params start DIR --vdd V --vddq V --t-ck0 T
+//       first divider edges of the lane's start window (both lines at one code each)
 //   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
 //       two such runs through the build's merge of the clock decks' first edges (tests)
 //
@@ -587,7 +585,7 @@ std::vector<std::vector<Edge>> trace_all(const std::vector<Trace>& ck, const std
 // The stray start rises can depend on the delay codes (ss_cold, seed 1: first edge -14 at
 // code 0, -13 at code 32). The first edges set only the word boundary's phase, which the
 // logic's bit slip absorbs in training, so code 0's are kept and the disagreement printed;
-// model_decks.py --start measures them at the lane's codes.
+// the bench reads them again from the lane's own start window (`start`).
 void first_edge_merge(int lo_rx, int lo_mon, int hi_rx, int hi_mon) {
     std::printf("first_edge_code_dependent = %d\n", lo_rx != hi_rx || lo_mon != hi_mon);
 }
@@ -751,42 +749,17 @@ StartEdges start_edges(const std::string& dir, const std::vector<Trace>& ck, con
     return r;
 }
 
-// start deck (model_decks.py --start): a run from the lane's start with both lines at one
-// code each, stopped a few divider rises after the pad clock's arrival; the first edges at
-// those codes, found as in the clock decks. CK_START: the replayed pad clock, whose
-// crossings the pad must meet within 1 ps, or `lane` for the lane's own deck (its pad
-// clock is its own, no replay to check)
+// the lane's start window (model_decks.start_window): the rx clock path from the lane's
+// start with both lines at one code each, cut a few divider rises after the pad clock's
+// arrival; the first edges at those codes, found as in the clock decks
 int cmd_start(int argc, char** argv) {
-    if (argc < 4) fail("usage: model_params start DIR CK_START|lane --vdd V --vddq V --t-ck0 T");
+    if (argc < 3) fail("usage: model_params start DIR --vdd V --vddq V --t-ck0 T");
     std::string dir = argv[2];
-    Opts o = parse_opts(argc, argv, 4);
+    Opts o = parse_opts(argc, argv, 3);
     double vdd = o.num("vdd"), vddq = o.num("vddq"), t_ck0 = o.num("t-ck0");
     auto ck = read_wrdata(dir + "/clock.dat", 11);
     auto chains = read_wrdata(dir + "/chains.dat", 88);
-    double err = 0;
-    bool replayed = std::string(argv[3]) != "lane";
-    if (replayed) {
-        Trace src;
-        for (auto& r : read_table(argv[3], 2)) {
-            if (!src.t.empty() && r[0] <= src.t.back()) fail(std::string(argv[3]) + ": time does not increase");
-            src.t.push_back(r[0]);
-            src.v.push_back(r[1]);
-        }
-        // replay check: every rising crossing of the pad against the replayed clock's
-        const Trace& pad = ck[0];
-        double t_end = pad.t.back() - PERIOD;
-        std::vector<double> a, b;
-        for (double t : pad.cross(vddq / 4, 1))
-            if (t < t_end) a.push_back(t);
-        for (double t : src.cross(vddq / 4, 1))
-            if (t < t_end) b.push_back(t);
-        if (a.size() != b.size() || a.empty())
-            fail(dir + ": the pad's rising crossings differ in number from the replayed clock's");
-        for (size_t k = 0; k < a.size(); ++k) err = std::max(err, std::fabs(a[k] - b[k]));
-        if (err > 1e-12) fail(dir + ": the pad misses the replayed clock's crossings by more than 1 ps");
-    }
     auto se = start_edges(dir, ck, chains, vdd, vddq, t_ck0);
-    if (replayed) std::printf("replay_crossing_err_ps = %.3f\n", err * 1e12);
     std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", se.lead_rx, se.lead_mon);
     std::printf("traced_rises_rx = %d\ntraced_rises_mon = %d\n", se.traced_rx, se.traced_mon);
     std::printf("rx_first_edge = %d\nmon_first_edge = %d\n", se.first_rx, se.first_mon);

@@ -8,8 +8,8 @@
 # the quiet clock's. dac: 64 operating points. aperture: three slicers in two orders, the
 # widest taken. first edges: two ideal clock paths whose dividers start on different pad
 # edges (the build's merge keeps lo's and prints first_edge_code_dependent = 1), and a
-# start run, replayed and the lane's own. Refusals: a garbled number, a short line, a missing windows file, a quiet
-# part that does not repeat, an op that reused a plot, a replayed clock 3 ps off.
+# start window. Refusals: a garbled number (also in a start window), a short line, a
+# missing windows file, a quiet part that does not repeat, an op that reused a plot.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -175,7 +175,6 @@ mkc() {   # DIR RX_PHASE MON_PHASE
             v[8] = 0.7 * c4d; v[9] = 0.7 * c4m; v[10] = 0.7 * c2r; v[11] = 0.7 * c2m
             line = ""; for (i = 1; i <= 11; i++) line = line t " " v[i] " "
             print line > dir "/clock.dat"
-            print t, v[1] > dir "/ck_start.dat"
             line = ""
             for (c = 0; c < 4; c++) for (k = 1; k <= 22; k++) {
                 s = sq(n, (c % 2 ? 582 : 520) + 5 * k, 125, 62); if (k % 2) s = 1 - s
@@ -197,20 +196,15 @@ edges_check() {   # NAME LO HI WANT_DEPENDENT WANT_RX WANT_MON
 }
 edges_check first_edge_lo_hi_differ "$work/edges_lo" "$work/edges_hi" 1 -8 -7
 edges_check first_edge_lo_hi_agree "$work/edges_hi" "$work/edges_hi" 0 -7 -7
-out=$("$mp" start "$work/edges_lo" "$work/edges_lo/ck_start.dat" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/start.err"); rc=$?
+out=$("$mp" start "$work/edges_lo" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/start.err"); rc=$?
 rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out"); lead=$(awk '$1 == "start_rises_rx" {print $3}' <<< "$out")
 if [[ $rc -eq 0 && "$rx" == -8 && "$lead" == 1 ]]; then ok "start_known (rx_first_edge $rx, $lead start rise)"
 else bad start_known "exit $rc, rx_first_edge ${rx:-none} (-8), start rises ${lead:-none} (1): $(head -1 "$work/start.err")"; fi
-out=$("$mp" start "$work/edges_lo" lane --vdd 0.7 --vddq 0.4 --t-ck0 1e-9 2> "$work/start_lane.err"); rc=$?
-rx=$(awk '$1 == "rx_first_edge" {print $3}' <<< "$out")
-if [[ $rc -eq 0 && "$rx" == -8 ]] && ! grep -q replay_crossing <<< "$out"; then ok "start_lane_own_clock (rx_first_edge $rx, no replay check)"
-else bad start_lane_own_clock "exit $rc, rx_first_edge ${rx:-none} (-8): $(head -1 "$work/start_lane.err")"; fi
-awk '{printf "%.6e %s\n", $1 + 3e-12, $2}' "$work/edges_lo/ck_start.dat" > "$work/ck_late.dat"
-refuses start_replay_off "$mp" start "$work/edges_lo" "$work/ck_late.dat" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
 mkdir -p "$work/edges_garbled"
 cp "$work/edges_lo/clock.dat" "$work/edges_garbled/"
 sed '900s/^\([^ ]*\) [^ ]*/\1 0.7q/' "$work/edges_lo/chains.dat" > "$work/edges_garbled/chains.dat"
 refuses edges_garbled "$mp" edges "$work/edges_garbled" "$work/edges_hi" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
+refuses start_garbled "$mp" start "$work/edges_garbled" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
 
 refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
 echo "$pass passed, $fail failed"

@@ -19,7 +19,7 @@ the start deck and the lane.
 --start` wrote the lane deck (benches/lane.py, same codes, sources, neighbours and `.ic`)
 and stopped it a few divider rises after the pad clock's arrival; up to there it was the
 lane's run, so its stray start-up edges were the lane's, and model_params read the first
-edges from it (`start DIR lane`: no replay to check, the pad clock is the lane's own). By
+edges from it (`start DIR`, then with a `lane` argument: no replay to check, the pad clock is the lane's own). By
 hand at ff_cold, seed 1 (`benches/bench.py lane --corner ff_cold`, same trained codes):
 the start run gave rx_first_edge -16 (the old start deck -15, clock_lo -15), the model's
 latency became 21 bits, and the lane compared 560 bits at 21 with 0 errors, its ck2g_rx
