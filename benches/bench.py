@@ -11,6 +11,7 @@ Every step recomputes what it uses: nothing is kept between runs.
 blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), the block
 decks that give the model its parameters at this corner and seed (benches/model_decks.py:
 pulse responses, the rx clock path per code, both ladders, the slicers' toggle points),
+the ladders' rows from the DAC deck (mdac_*, dref_*, dac_match_max_mv, at MODEL_SEED),
 then the logic (Verilated) trained on the model and run on PRBS-31 under live scanning
 (build/bin/erdwin_model train). lane: the same, then the transistor lane (benches/lane.py)
 on the trained codes with the same mismatch, which also writes its rx clock path; the
@@ -37,6 +38,9 @@ BIN = os.path.join(ROOT, "build", "bin")
 # training and the lane use MODEL_SEED, one of them.
 BLOCK_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
+# the ladders' rows (monitor: the locked mdac rows; data: the datasheet's), from the DAC deck
+DAC_ROWS = [f"{p}_{k}" for p in ("mdac", "dref") for k in ("low_mv", "high_mv", "step_max_mv", "reversals")] \
+    + ["dac_match_max_mv"]
 # the monitor during the lane: off the data codes, slicing live traffic
 MON_DLY_OFFSET = 16
 MON_REF_OFFSET = 12
@@ -79,11 +83,17 @@ def blocks(run, corner, header, netlist, lane=False):
     step("mismatch", [sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
                       os.path.join(ROOT, "levels"), str(MODEL_SEED), mm], run, os.path.join(run, "mismatch.log"))
     params = os.path.join(run, "params")
-    step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
+    dfig = step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                    "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
                    "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params,
                    "--jobs", "3"] + ([] if lane else ["--idle-cores"]),
          run, os.path.join(run, "decks.log"))
+    if not lane:
+        # both reference ladders' rows from the DAC deck, at the model's seed
+        for k in DAC_ROWS:
+            if k not in dfig:
+                raise BenchError(f"the decks printed no {k}; see {os.path.join(run, 'decks.log')}")
+            print(f"{k} = {dfig[k]}")
     out = os.path.join(run, "model")
     os.makedirs(out, exist_ok=True)
     fig = step("model", [os.path.join(BIN, "erdwin_model"), "train", "--params", params,

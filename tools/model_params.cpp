@@ -4,7 +4,7 @@
 //   model_params quiet PULSE_DIR --vddq V --t-quiet T --t-steady T
 //       the pulse run's v(ckr) with the lone 1s taken out -> PULSE_DIR/ck_start.dat; prints t_ck0
 //   model_params toggle DIR TAG...      toggle curve of each slicer TAG in DIR/toggle.dat
-//   model_params dac FILE               both ladders' tables from the dac deck's dac.txt
+//   model_params dac FILE               both ladders' tables and rows from the dac deck's dac.txt
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T
@@ -532,11 +532,34 @@ double dac_worst_fall(const std::vector<double>& v) {
     return w;
 }
 
+// the ladder rows: code 0 and 63, the largest |step| between adjacent codes, the steps that
+// fall; PREFIX mdac (monitor) or dref (data)
+void print_ladder_rows(const char* prefix, const std::vector<double>& v) {
+    double step_max = 0;
+    int reversals = 0;
+    for (size_t c = 1; c < v.size(); ++c) {
+        step_max = std::max(step_max, std::fabs(v[c] - v[c - 1]));
+        reversals += v[c] < v[c - 1];
+    }
+    std::printf("%s_low_mv = %.3f\n%s_high_mv = %.3f\n%s_step_max_mv = %.3f\n%s_reversals = %d\n", prefix,
+                v.front() * 1e3, prefix, v.back() * 1e3, prefix, step_max * 1e3, prefix, reversals);
+}
+
+// both ladders' rows and |dref - mref| at equal code (two instances of one cell, R2)
+void print_dac_rows(const std::vector<double>& dref, const std::vector<double>& mref) {
+    print_ladder_rows("mdac", mref);
+    print_ladder_rows("dref", dref);
+    double match = 0;
+    for (size_t c = 0; c < dref.size(); ++c) match = std::max(match, std::fabs(dref[c] - mref[c]));
+    std::printf("dac_match_max_mv = %.4f\n", match * 1e3);
+}
+
 int cmd_dac(int argc, char** argv) {
     if (argc != 3) fail("usage: model_params dac FILE");
     std::vector<double> dref, mref;
     read_dac(argv[2], &dref, &mref);
     std::printf("dref_v = %s\nmref_v = %s\n", table(dref).c_str(), table(mref).c_str());
+    print_dac_rows(dref, mref);
     return 0;
 }
 
@@ -855,6 +878,7 @@ int cmd_build(int argc, char** argv) {
     read_dac(run + "/dac/dac.txt", &dref, &mref);
     std::printf("dac_fall_dref_mv = %.4f\ndac_fall_mref_mv = %.4f\n", dac_worst_fall(dref) * 1e3,
                 dac_worst_fall(mref) * 1e3);
+    print_dac_rows(dref, mref);
     put("dref_v", table(dref));
     put("mref_v", table(mref));
 

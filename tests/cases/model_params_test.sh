@@ -5,7 +5,8 @@
 # + 0.1 mV (q = 1, 0, 1), toggle = (code - 31.5) x 1.5 mV + offset, for two slicers written
 # in both orders; the table and the zero code must come back. quiet: a pulse run whose
 # quiet part repeats every word, with a bump after t_quiet; t_ck0 and ck_start.dat must be
-# the quiet clock's. dac: 64 operating points. aperture: three slicers in two orders, the
+# the quiet clock's. dac: 64 operating points, the ladder rows (a fall, the worst of two
+# differences). aperture: three slicers in two orders, the
 # widest taken. first edges: two ideal clock paths whose dividers start on different pad
 # edges (the build's merge keeps lo's and prints first_edge_code_dependent = 1), and a
 # start window. Refusals: a garbled number (also in a start window), a short line, a
@@ -110,6 +111,22 @@ awk 'BEGIN { print "dac_begin"; for (c = 0; c < 64; c++) printf "dac %d %.6g %.6
 out=$("$mp" dac "$work/dac.txt" 2> "$work/dac.err")
 v32=$(awk '$1 == "dref_v" {print $35}' <<< "$out")
 if awk -v a="$v32" 'BEGIN {exit !(a != "" && (a - 0.114)^2 < 1e-12)}'; then ok "dac_known"; else bad dac_known "dref_v at 32 = ${v32:-none}, expected 0.114"; fi
+rows=$(awk '$1 ~ /^(mdac_|dac_match)/ {printf "%s=%s ", $1, $3}' <<< "$out")
+if [[ "$rows" == "mdac_low_mv=2.000 mdac_high_mv=222.500 mdac_step_max_mv=3.500 mdac_reversals=0 dac_match_max_mv=0.0000 " ]]
+then ok "dac_rows_known ($rows)"; else bad dac_rows_known "got '$rows'"; fi
+# the monitor ladder's code 32 2 mV below code 31 (a fall, then a 9 mV step); apart,
+# dref - mref of +1 mV at code 5 and -2 mV at code 60 (the larger magnitude is taken)
+awk '$1 == "dac" && $2 == 32 {$4 = 0.1085} {print}' "$work/dac.txt" > "$work/dac_fall.txt"
+out=$("$mp" dac "$work/dac_fall.txt" 2> "$work/dac_fall.err")
+rows=$(awk '$1 ~ /^(mdac_step|mdac_rev|dref_rev)/ {printf "%s=%s ", $1, $3}' <<< "$out")
+if [[ "$rows" == "mdac_step_max_mv=9.000 mdac_reversals=1 dref_reversals=0 " ]]
+then ok "dac_rows_fall ($rows)"; else bad dac_rows_fall "got '$rows'"; fi
+awk '$1 == "dac" && $2 == 5 {$3 = $3 + 0.001} $1 == "dac" && $2 == 60 {$3 = $3 - 0.002} {print}' \
+    "$work/dac.txt" > "$work/dac_match.txt"
+out=$("$mp" dac "$work/dac_match.txt" 2> "$work/dac_match.err")
+rows=$(awk '$1 ~ /^(dac_match|mdac_rev)/ {printf "%s=%s ", $1, $3}' <<< "$out")
+if [[ "$rows" == "mdac_reversals=0 dac_match_max_mv=2.0000 " ]]
+then ok "dac_match_worst ($rows)"; else bad dac_match_worst "got '$rows'"; fi
 sed 's/ op40$/ op39/' "$work/dac.txt" > "$work/dac_reused.txt"
 refuses dac_reused_plot "$mp" dac "$work/dac_reused.txt"
 sed 's/^dac 12 0.044 /dac 12 0.0x44 /' "$work/dac.txt" > "$work/dac_garbled.txt"
