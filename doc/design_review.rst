@@ -159,7 +159,8 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - the delay lines' minimum devices cannot match (3.9 ps sigma line to line)
      - redesign for about 1 ps sigma at ss_hot with a shorter fixed insertion;
        ``dline_match`` and ``even_odd_skew`` over 20 seeds
-     - pending: ``dline_match_redesign``, ``bench_blocks_rows``
+     - pending: ``dline_match_redesign``, ``bench_blocks_rows``; a candidate was explored
+       and reviewed (D1 to D4, D10, D12 below), not built
    * - L2
      - the clock path drifts 30 to 38 ps over temperature
      - track mode on by default in live scanning, the trained centre is the candidate
@@ -182,7 +183,8 @@ Review of the first lane (L1 to L6) and this issue's repairs
    * - L5
      - the planned duty-cycle loop has no headroom where it was to act
      - sense behind the data line, act through a differential current into ckamp's vref
-     - pending: ``ckamp_dcc``
+     - pending: ``ckamp_dcc``; the sketch was reviewed (D5 to D9, D11 below): sense the
+       rising-to-rising spacing and act on the yb path after the split instead
    * - L6
      - the clock path follows the RX supply (0.32 ps/mV)
      - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
@@ -193,3 +195,105 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - Python packages pinned in tools/requirements.txt and installed into build/venv by
        the Makefile (``make setup``, a prerequisite of ``make lane`` and ``make check``)
      - built
+
+Review of the delay line's redesign and the duty-cycle loop (D1 to D13)
+-----------------------------------------------------------------------
+
+Held before either is built, by one fresh reviewer who read only the specification, the
+plan and the change: a one-chain line of 14 loaded nodes (6 + 6 fin slvt drivers), each of
+its 63 units a 4-fin switch with a 17-fin gate capacitor behind it, yb made from the
+chain's end (168 devices; exploration figures in doc/notes/rxclk-dline-match.md and
+rxclk-dline-switched-cap.md), and a sketch of the duty-cycle loop (RC averages of dck and
+dckb, a PMOS pair and NMOS mirror into ckamp's vref, proportional gain about 20). The
+reviewer ran small nominal scratch decks (ss_hot, wscale 1 and 2) and estimated the rest.
+Nothing below is built; cells/dline.sp and cells/ckamp.sp are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - failing case and the fix to take
+     - state
+   * - D1
+     - line-to-line match still fails dline_match
+     - 2.54 ps sigma at code 63, ss_hot, eight seeds (worst 4.87; about 5.6 ps expected
+       over twenty); the span's mismatch is the drivers', so about six times the fins
+       (with a buffer before each line for ckamp) reaches about 1 ps; guard: the blocks
+       bench's line-match figure over twenty seeds at codes 0, 32, 63, also at wscale 2
+     - pending: ``dline_match_redesign``
+   * - D2
+     - at doubled wire load the chain runs out of speed near full code
+     - ss_hot, wscale 2, code 63: the last node high for 47 ps, y swings to 0.57 V; with
+       cscale 1.15 edges are lost; more driver bandwidth or fewer units a node, and a swing
+       check (every node >= 90 % of the supply) at ss_hot, wscale 2, every code
+     - pending: ``dline_match_redesign``
+   * - D3
+     - the output stage is too weak for the doubled wire
+     - wscale 2, code 0: y reaches 0.62 V; 8 + 8 fins or a taper, and the odd demux's
+       latch-enable load as a dummy on yb
+     - pending: ``dline_match_redesign``
+   * - D4
+     - the largest step has no margin
+     - 3.59 ps at ss_hot against the plan's 3.5 ps; the span grows 12.6 % at wscale 2, so
+       about 4.04 ps against the 4 ps row; fixed with D1 and D2, checked by a 64-code sweep
+       at ss_hot, wscale 1 and 2, twenty seeds
+     - pending: ``dline_match_redesign``
+   * - D5
+     - a sensor of dck's and dckb's duty cannot see every cause of even/odd skew
+     - an equal delay on both edges of yb (the odd demux's latch-enable load on dck, about
+       1 ps; the splitter's inverter against its transmission gate; units on the last
+       node) is invisible to it; sense the rising-to-rising spacing (a latch set by dck and
+       reset by dckb), balance the loads, keep the last node free of units
+     - pending: ``ckamp_dcc``
+   * - D6
+     - the loop's own offset eats the skew budget
+     - a 4-fin pair: about 1.34 ps sigma; the mirror at 0.1 V carries 0.90 to 0.94 of its
+       diode's current; about 60 fins a device, or vref driven from mid-supply through a
+       resistor so both sides of the mirror sit alike, and the pair in the seeded runs
+     - pending: ``ckamp_dcc``
+   * - D7
+     - the correction range is far too wide, and a failed loop has no status
+     - +-5 uA x 100 kohm = +-0.5 V: saturated at power-up or with a stopped clock, ckamp's
+       threshold leaves the pad's swing; clamp to about +-100 mV, a range comparator that
+       sets a status bit, the sequencer waits for the loop
+     - pending: ``ckamp_dcc``
+   * - D8
+     - correcting at ckamp moves the sampling edges that centring relies on
+     - the input's rising edge moves with the data code, up to 1.7 ps nominally and 3.2 ps
+       at the worst seed, so tracking can dither; act on the yb path after the split only,
+       so the even and monitor edges stay where the scan saw them
+     - pending: ``ckamp_dcc``
+   * - D9
+     - the loop cannot be verified closed at CI's cost
+     - a 400 ns sensor against a 40 ns lane; one stepped-code transient a seed and a
+       seeded operating point of the pair, the settled skew computed and labelled so; the
+       lane prints the loop state's drift over its run
+     - pending: ``ckamp_dcc``
+   * - D10
+     - ckamp's load grows and was not simulated
+     - about 3.5 fF (6.1 fF at wscale 2, cscale 1.15) against 2.4 fF: with one line the input
+       swung 0.004 to 0.633 V with a 57 ps high time; 8 + 8 fin outputs or a buffer a line
+     - pending: ``dline_match_redesign``
+   * - D11
+     - stability and proportional residual
+     - phase margin 63 degrees nominally, about 42 degrees at high gain with +15 % RC; at
+       low gain the wscale-2 error leaves 0.8 to 1.6 ps; a Gm-C integrating loop
+     - pending: ``ckamp_dcc``
+   * - D12
+     - the enable-switching test covers the easy case
+     - untested: a unit on the most loaded node near full code at wscale 2; extend the
+       mid-edge test to en55 and en62 at wscale 2, 16 phases, the far node preset both ways
+     - pending: ``dline_match_redesign``
+   * - D13
+     - wrong statements in the change's text
+     - the sensor's ripple is about 55 uV; a continuous loop sensing behind the data line
+       does correct the code-dependent spacing at the live code; the insertion cuts the
+       drift at low codes only (29 ps at code 63)
+     - corrected in the notes
+
+The reviewer's reading of the structures: the rows favour one chain with yb made at its
+end, closed by a loop that senses the rising-to-rising spacing and acts on the yb path
+only (D5, D8), with its offset sized down (D6) and the doubled-wire speed fixed (D2); two
+matched chains put their mismatch straight into the even/odd spacing and double the units.

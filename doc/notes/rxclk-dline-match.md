@@ -36,6 +36,9 @@ keeps 6 + 6 fins and states its sigma; the review decides between energy and mat
 
 The one chain adds a second cost under mismatch: yb's rising edge is y's falling edge, so
 the span's rise-against-fall mismatch becomes a code-dependent even/odd error (change of
-the y-to-yb spacing from code 0 to 63: 2.9 ps sigma, worst 6.5 ps, same seeds), which the
-duty-cycle loop cannot correct. Two matched chains would turn it into the chain-to-chain
-span mismatch, of the same size, at twice the units.
+the y-to-yb spacing from code 0 to 63: 2.9 ps sigma, worst 6.5 ps, same seeds). A
+duty-cycle loop that runs continuously behind the data line corrects it at the live code
+(the design review's D13 corrected a first reading that it could not); two matched chains
+would turn it into the chain-to-chain span mismatch, of the same size, at twice the units,
+which a duty sensor cannot see. The review's findings on this candidate (D1 to D13) are in
+doc/design_review.rst.
