@@ -3,7 +3,8 @@
 #   benches/run_deck.sh DECK CORNER [OUTDIR] [param=value ...]
 # Writes OUTDIR (default build/run/<deck>/<corner>): .spiceinit (ASAP7 OSDI, one thread),
 # header.spice (benches/header.py), cells.spice (every cells/*.sp), and run.sp = the deck's
-# title line, the header, the cells, levels/*.sp, channel/*.sp, then the deck's body.
+# title line, the header, the cells, levels/*.sp, channel/*.sp, then the deck's body
+# (a deck that includes $ROOT/FILE, as signoff's deck benches do, gets FILE there alone).
 # Prints the deck's measures as "name = value" and exits non-zero when ngspice reports an
 # error, stops early, or a .meas fails (ngspice can abort with exit code 0).
 set -euo pipefail
@@ -21,8 +22,10 @@ python3 "$root/benches/header.py" "$corner" "$@" > "$out/header.spice"
   head -n 1 "$deck"
   echo ".include $out/header.spice"
   echo ".include $out/cells.spice"
-  for f in "$root"/levels/*.sp "$root"/channel/*.sp; do [[ -e "$f" ]] && echo ".include $f"; done
-  tail -n +2 "$deck"
+  for f in "$root"/levels/*.sp "$root"/channel/*.sp; do
+    [[ -e "$f" ]] && ! grep -qF ".include \$ROOT/${f#$root/}" "$deck" && echo ".include $f"
+  done
+  tail -n +2 "$deck" | sed "s#\\\$ROOT/#$root/#g"
 } > "$out/run.sp"
 cd "$out"
 set +e

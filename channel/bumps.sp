@@ -23,8 +23,8 @@
 * (0.25-0.30 ps of it crosstalk, the ideal-bump split), later edges in a 2.6 ns run
 * within 0.03 ps: the decap is not what limits bounce, so 500 pF, not 1 nF. About
 * 0.03 mm2 of MOS decap on ASAP7 (15-20 fF/um2); its series resistance is set by the
-* decap cells' channel length, 0.2 ohm for the array. The lead's sso bench is the check
-* (review R9: <= 2 ps from bounce).
+* decap cells' channel length, 0.2 ohm for the array. benches/sso.sp is the check (review
+* R9: <= 2 ps from bounce): 1.43 ps at ss_hot, 1.50 ps at ss_cold with uncoupled lines.
 .subckt txbumps vddq_ext vssq_ext vddq vssq
 Lbq  vddq_ext bq  30p
 Rbq  bq  vddq {20m*rscale}

@@ -80,8 +80,9 @@ Plan review (R1 to R15)
        (doc/channel.md); benches/chan_xtalk.sp; TX decap sized for bounce; the model finds
        each pad clock crossing on the superposed waveform, with the neighbours' response;
        the ``sso`` bench with split runs
-     - cross-section built and run (0.24 ps at tt, 0.05 ps at ss_hot, limit 1.5 ps); sso
-       pending: ``bench_sso``
+     - built: cross-section run (0.24 ps at tt, 0.05 ps at ss_hot, limit 1.5 ps); the sso
+       bench meets ``dq_ck_bounce`` at the pads, 2.25 ps at ss_hot and 2.31 ps at ss_cold,
+       with 1.18 / 1.13 ps from crosstalk alone and 1.43 / 1.50 ps from bounce alone
    * - R10
      - nothing shows the scan leaves the data slicers alone
      - RX bumps with decap shared by every RX block; no bias or ladder shared between
@@ -178,8 +179,11 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - built: in the CI run of commit b8ba2e7 the model put dck 0.58 to 1.82 ps from the transistors at the five corners (seed 1, trained codes), the eye within 2.7 %, and its latency was the lane's at every corner (0 errors); the dividers' start state is read from the lane's own first nanoseconds (a separate start deck had missed a stray edge at ff_cold)
    * - L4
      - dq_ck_bounce at the pads flatters
-     - the sso bench prints the slicer-referred shift as well
-     - pending: ``bench_sso``
+     - the sso bench prints the slicer-referred shift as well, against dck and dckb from
+       the real clock path and against the CK pad record delayed by its insertion
+     - built: the delayed record gives the pad figure (2.26 ps at ss_hot), but ckamp
+       moves dck more than the pad moves, and the slicers see 4.14 ps at ss_hot (2.83 ps
+       at ss_cold); pending: ``sso_slicer_shift``
    * - L5
      - the planned duty-cycle loop has no headroom where it was to act
      - sense behind the data line, act through a differential current into ckamp's vref

@@ -147,7 +147,7 @@ about 30 mA within a 15 ps edge.
   The shift barely depends on the decap. Bounce adds about 1 to 1.25 ps (tt) and up to
   1.1 ps (ss_hot) on top of crosstalk, inside R9's 2 ps. 500 pF keeps the differential
   droop small with margin and costs about 0.03 mm2 of MOS decap on ASAP7 (15 to 20 fF/um2).
-  The series resistance comes from the decap cells' channel length. The lead's sso bench
+  The series resistance comes from the decap cells' channel length. The sso bench below
   is the check.
 
 **RX (`rxbumps vdd_ext vss_ext vdd vss`): 300 pF, 0.25 ohm series.** Every RX block shares
@@ -161,3 +161,68 @@ this one pair (review R10).
   (scratch ac run at tt), so a 0.5 mA change of average current (a monitor code step)
   rings the rail by about 0.4 mV. The price is about 0.26 ohm at 8 GHz, about 1 mV of
   ripple at the clock edges, the same every cycle.
+
+## Simultaneous switching: benches/sso.sp
+
+The sso deck holds the row `dq_ck_bounce`: the largest change of data-to-clock timing at
+the RX pads between quiet neighbours and all seven switching in phase, at most 4 ps at
+ss_hot and ss_cold. It is a plain deck (`signoff sim signoff/erdwin.toml sso --corner C`,
+or `benches/run_deck.sh benches/sso.sp C OUTDIR`). All copies run in one netlist, on one
+time base:
+
+| copy | TX rails | lines | neighbours | behind the CK pad |
+|---|---|---|---|---|
+| q | `txbumps` (500 pF decap) | N1\|DQ\|N2 and N3\|CK\|N4 on `chan3`, N5..N7 on `chan1` | held low | rx clock path |
+| s | `txbumps` | the same | in phase | rx clock path |
+| qi, si | tied ideally | the same | low, in phase | pad and termination |
+| qu, su | `txbumps` | all nine on `chan1` (uncoupled) | low, in phase | pad and termination |
+
+- Each copy has nine `cells/txdrv` (DQ, CK, N1..N7), each fed through a bench buffer
+  sized like mux2's output stage. Their pre-drivers are on the ideal TX core rail and
+  their SST stages on the shared VDDQ/VSSQ. Each line has a TX pad on VSSQ and, at the
+  RX end, a pad and a 50 ohm termination.
+- DQ carries PRBS-7 at 16 Gb/s and CK an 8 GHz clock. Both come from sources with 15 ps
+  edges on one time base, and the clock's edges are half a UI after the data's, as mux2
+  launches them from I and Q. In phase, the seven neighbours carry the victim's own
+  pattern, so each one switches with every victim edge and in its direction.
+- The rx clock path is bias, ckamp and the data delay line at code 32. Its loads are
+  wired as in levels/rx.sp: the monitor line's input stages, both slicers' clock
+  inverters, the odd demux4's latch enable and its dummy, and the data rxclkdiv. It runs
+  on an ideal RX supply. Its insertion (CK pad rise to dck rise) is measured hop by hop
+  through cka and line nodes 6, 12 and 18, each hop shorter than a clock period.
+- Over one PRBS-7 period (64 DQ crossings, 1.6 to 9.5 ns), each DQ pad crossing is timed
+  against the CK pad crossings on either side of it. Pad crossings are taken at the quiet
+  CK pad's mean, which is ckamp's own reference. The figure is the largest |in phase −
+  quiet| change. The slicer figure does the same with the dck and dckb rises on either
+  side of the DQ pad crossing. The record figure uses the CK pad crossing one insertion
+  earlier in place of those rises, which is the first form of review L4.
+
+Figures (schematic, 2 ps step, one `signoff sim` run a corner):
+
+| figure | ss_hot | ss_cold | tt |
+|---|---|---|---|
+| dq_ck_shift_ps (row dq_ck_bounce, at most 4 ps at ss_hot and ss_cold) | 2.25 | 2.31 | 2.18 |
+| dq_ck_shift_ideal_bumps_ps (crosstalk alone) | 1.18 | 1.13 | 0.67 |
+| dq_ck_shift_uncoupled_ps (bounce alone; R9's line for bounce is 2 ps) | 1.43 | 1.50 | 1.66 |
+| dq_ck_shift_slicer_ps (DQ pad against dck/dckb) | 4.14 | 2.83 | 2.23 |
+| dq_ck_shift_slicer_record_ps (CK pad record delayed by the insertion) | 2.26 | 2.30 | 2.14 |
+| dq_edge_shift_ps, ck_edge_shift_ps, dck_edge_shift_ps (largest move of each edge alone) | 1.05, 1.47, 3.59 | 1.17, 1.44, 2.38 | 1.54, 0.75, 0.88 |
+| clock_insertion_ps (code 32) | 362 | 324 | 264 |
+| VSSQ bounce p-p, in phase / quiet (mV) | 66.5 / 7.9 | 77.9 / 9.2 | 106.9 / 12.7 |
+| VDDQ − VSSQ ripple p-p, in phase / quiet (mV) | 8.9 / 1.5 | 10.0 / 1.7 | 12.0 / 2.0 |
+| CPU seconds of the run | 425 | 476 | 515 |
+
+- The row is met at both slow corners. Crosstalk alone and bounce alone at the pads fall
+  within R9's 1.5 ps and 2 ps lines.
+- The slicers see more than the pads at ss_hot: 4.14 ps. This does not come from the
+  insertion delay, because the delayed CK pad record gives 2.26 ps. It comes from ckamp:
+  dck moves up to 3.59 ps where the CK pad crossing moves 1.47 ps. A scratch variant of
+  the deck with the clock path on all six copies (not committed; 743 CPU s at ss_hot)
+  splits the slicer figure by cause. It gives 1.92 ps (ss_hot) and 1.49 ps (ss_cold)
+  with ideal bumps, and 2.58 ps and 1.62 ps with uncoupled lines. Cause and options:
+  doc/notes/sso-slicer-clock-path.md; pending `sso_slicer_shift`.
+- Time step: at ss_hot a 1 ps step gives 2.27 ps at the pads (2.25 at 2 ps), 4.04 ps at
+  the slicers (4.14) and 1.15 / 1.45 ps for the splits (1.18 / 1.43), for 649 CPU s.
+- The TX core rail (pre-drivers, bench buffers) and the RX rail are ideal. The
+  neighbours' in-phase pattern is the victim's own, not the PRBS-7 of another seed that
+  the lane's neighbours carry.
