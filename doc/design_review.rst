@@ -225,7 +225,10 @@ Nothing below is built; cells/dline.sp and cells/ckamp.sp are unchanged.
      - 2.54 ps sigma at code 63, ss_hot, eight seeds (worst 4.87; about 5.6 ps expected
        over twenty); the span's mismatch is the drivers', so about six times the fins
        (with a buffer before each line for ckamp) reaches about 1 ps; guard: the blocks
-       bench's line-match figure over twenty seeds at codes 0, 32, 63, also at wscale 2
+       bench's line-match figure over twenty seeds at codes 0, 32, 63, also at wscale 2.
+       A follow-up exploration scaled every fin by 2, 3 and 4: 1.57, 1.23 and 1.05 ps at
+       code 63, with one line at 22 to 88 fJ/bit at tt for 4 and ckamp driving about 8 fF
+       (doc/notes/rxclk-dline-fin-scale.md)
      - pending: ``dline_match_redesign``
    * - D2
      - at doubled wire load the chain runs out of speed near full code
