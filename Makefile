@@ -6,6 +6,7 @@
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
+#   make crossed  every block's own deck at the crossed corners, by hand (not CI, ~7 CPU hours)
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++
@@ -15,7 +16,7 @@ TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: all setup tests lane check channel margins cells model-corners clean
+.PHONY: all setup tests lane check channel margins crossed cells model-corners clean
 all: $(TOOLS) model
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -63,6 +64,10 @@ margins:
 	  echo "== margin_tx $$c"; benches/run_deck.sh benches/margin_tx.sp $$c $(CURDIR)/build/run/margins/tx_$$c; \
 	  echo "== margin_rx $$c"; benches/run_deck.sh benches/margin_rx.sp $$c $(CURDIR)/build/run/margins/rx_$$c; \
 	done
+
+# crossed corners (doc/crossed_corners.md): run by hand, outside CI
+crossed:
+	benches/crossed_corners.sh
 
 # every cell's own deck at tt
 CELL_DECKS := $(wildcard benches/tb_*.sp) benches/cal_slicer.sp

@@ -28,9 +28,10 @@ def main():
         sys.exit(__doc__)
     c = corner(sys.argv[1])
     params = dict(c.get("params", {}))
+    params["vdd"] = c["vdd"]
     for kv in sys.argv[2:]:
         k, v = kv.split("=", 1)
-        if k not in params and k != "vdd":
+        if k not in params:
             sys.exit(f"header.py: unknown parameter '{k}'")
         params[k] = float(v) if k != "wscale" else int(float(v))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -39,7 +40,7 @@ def main():
     print(f".include {pdk}/asap7/models/ngspice/7nm_{proc}.pm")
     print(".option seed=1")
     print(f".temp {c['temp']}")
-    print(f".param vdd={c['vdd']}")
+    print(f".param vdd={params['vdd']}")
     for k in ("vddq", "rscale", "cscale", "wscale"):
         print(f".param {k}={params[k]}")
 

@@ -193,7 +193,9 @@ Review of the first lane (L1 to L6) and this issue's repairs
      - the clock path follows the RX supply (0.32 ps/mV)
      - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
        0.3 ps/mV, during PRBS-31); crossed rails in the corners issue
-     - logic-bench case built and passing; crossed-rail runs pending: ``crossed_corners``
+     - logic-bench case built and passing; crossed rails run with every block's own deck
+       (doc/crossed_corners.md): every block works; the driver's R_out is 59.2 ohm at tt
+       with vdd low and vddq high (pending ``txdrv_rout_crossed_rails``)
    * - I7.1
      - ``make lane`` needed matplotlib, which nothing installed
      - Python packages pinned in tools/requirements.txt and installed into build/venv by

@@ -101,6 +101,8 @@ are in doc/datasheet.md.
 - `make channel`, `make margins`, `make cells`: the channel decks, the R4 margin decks at
   ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` regenerates the
   logic bench's corner tables (tests/cases/model_corners/) from the block decks.
+- `make crossed` (by hand, not in CI, about 7 CPU hours): every block's own deck at the
+  crossed corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
 - By hand: `python3 benches/bench.py blocks|lane --corner ss_hot` runs one bench at one
   corner; `benches/lane.py --corner tt --ddly 20 --dref 28 ...` runs the transistor lane on
   codes given by hand; `benches/run_deck.sh DECK CORNER OUTDIR` runs one deck.
@@ -139,4 +141,5 @@ Documents: doc/datasheet.md (blocks, logic, model and their figures), doc/interf
 doc/registers.md (generated from rtl/erdwin.rdl), doc/design_review.rst (the one review
 table: the plan's findings R1 to R15, the second review's cases, the first lane's review
 and what guards each), doc/channel.md, doc/margins_tx.md and doc/margins_rx.md (R4),
-doc/notes/ (each design failure, its cause and fix).
+doc/crossed_corners.md (each block at the crossed corners), doc/notes/ (each design
+failure, its cause and fix).

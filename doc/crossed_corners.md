@@ -1,0 +1,103 @@
+# Crossed corners: each block's own deck where the ranges cross
+
+The five locked corners move process, supply, temperature and passives together. The
+specification's ranges (vdd 0.70 V ± 5 %, 0 to 105 °C, vddq 0.40 V ± 5 %, R and C ± 15 %)
+also allow the crossings below (Specification, What the IP is and Loads, passives and
+mismatch; the driver rail's ± 5 % is in the comment above the locked corners). Each
+block's own deck was run once at each, by hand and outside CI, and set against the same
+deck at the locked corners and against the design targets of the Architecture's Blocks
+table. Every figure here is schematic: cells/ as they stood before the ladder's mend (the
+refdac rows are the slvt tree's; see the failures below), estimated wire loads (wscale = 1), no mismatch, ngspice 45 with the ASAP7 BSIM-CMG cards.
+
+| crossing | corner | overrides |
+|---|---|---|
+| ss_cold_vhigh | ss_cold | vdd 0.735 V, vddq 0.42 V |
+| ff_hot_vlow | ff_hot | vdd 0.665 V, vddq 0.38 V |
+| ss_hot_pfast | ss_hot | R and C × 0.85 |
+| ss_cold_pfast | ss_cold | R and C × 0.85 |
+| ff_hot_pslow | ff_hot | R and C × 1.15 |
+| ff_cold_pslow | ff_cold | R and C × 1.15 |
+| tt_vdd_high_vddq_low | tt | vdd 0.735 V, vddq 0.38 V |
+| tt_vdd_low_vddq_high | tt | vdd 0.665 V, vddq 0.42 V |
+
+## Running it
+
+    benches/crossed_corners.sh                       # every crossing, 13 decks each
+    DECKS="tb_refdac tb_slicer" JOBS=2 benches/crossed_corners.sh ss_hot ff_hot   # a choice
+
+Each run lands in build/run/crossed/<crossing>/<deck>; the script prints each deck's
+figures or its failure and the CPU seconds. The decks are the blocks' tb_*.sp and the two
+margin decks (margin_tx for ser4 + mux2, margin_rx for slicer + rxclkdiv + demux4). The
+sweep of the eight crossings (104 runs) took 25,365 CPU s, 14,624 of them in tb_dline's
+64-code sweeps, 2 h 37 min on three processes. No run failed in ngspice. The locked
+corners of the decks that no document gave at every corner were run the same way: tt (12
+decks; tb_dline there was stopped half-way, Receive clock path gives it), ss_hot, ss_cold,
+ff_hot and ff_cold (32 runs, 3,356 CPU s) and margin_rx at ss_cold and ff_hot (555 CPU s).
+
+## Results
+
+Bold: misses the target or row named in the first column. Locked: the five locked corners,
+from Receive clock path (its dline, ckamp and rxclkdiv tables), Transmit side: setup and
+hold margins (margin_tx), Slicer to demux4: setup and hold (margin_rx at ff_cold and
+ss_hot) and the runs above (the rest).
+
+| block, deck: figure (target) | locked | ss_cold_vhigh | ff_hot_vlow | ss_hot_pfast | ss_cold_pfast | ff_hot_pslow | ff_cold_pslow | tt_vdd_high_vddq_low | tt_vdd_low_vddq_high |
+|---|---|---|---|---|---|---|---|---|---|
+| txclkbuf, tb_txclkbuf: i duty error / I-to-Q skew, ps (≤ 1 / ≤ 1) | 0.04–0.31 / 0.00 | 0.07 / 0.00 | 0.28 / 0.00 | 0.17 / 0.00 | 0.21 / 0.00 | 0.19 / 0.00 | 0.24 / 0.00 | 0.19 / 0.00 | 0.17 / 0.00 |
+| txclkdiv, tb_txclkdiv: c2 period from its .ic / self-started, ps (500) | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 | 500 / 500 |
+| ser4, tb_ser4: bits wrong of 20 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| mux2, tb_mux2: even / odd bit at the data pad, ps | 59.6–61.5 / 62.3–62.9 | 60.4 / 62.6 | 61.1 / 62.5 | 58.7 / 63.9 | 59.1 / 64.1 | 61.9 / 61.5 | 61.9 / 61.8 | 61.9 / 61.6 | 59.6 / 63.7 |
+| txdrv, tb_txdrv: R_out high / low, ohm (45–55 at tt); swing into 50 ohm × rscale, mV | tt 51.4 / 50.9; ss 60.0–66.7, ff 40.3–44.9; 176–216 | 59.2 / 58.1; 207 | 45.4 / 46.2; 184 | 60.0 / 62.0; 157 | 57.3 / 56.3; 162 | 49.0 / 50.1; 227 | 46.6 / 46.8; 232 | 46.2 / 49.6; 197 | **59.2** / 52.4; 192 |
+| ckamp + bias, tb_ckamp: ck duty error / even-odd skew, ps (≤ 1 nominal) | **0.21–1.11** / 0.17–0.55 | **1.02** / 0.24 | 0.29 / 0.44 | 0.31 / 0.08 | 0.05 / 0.12 | **1.09** / 0.70 | 0.78 / 0.22 | 0.48 / 0.33 | 0.40 / 0.20 |
+| dline, tb_dline: span / largest step, ps (≥ 105 at ff / ≤ 3.5 at ss); edge moved by a unit switched mid-edge, ps (≤ one step) | 107.5–119.3 / 2.61–3.01; **2.44–3.08** | 108.4 / 2.68; 2.61 | 116.5 / 2.80; 2.59 | 119.9 / 2.98; **3.21** | 111.8 / 2.77; 2.72 | 113.5 / 2.71; 2.50 | 107.5 / 2.61; 2.43 | 107.8 / 2.63; 2.45 | 111.1 / 2.72; 2.55 |
+| slicer, tb_slicer: ck-to-q at 2 mV, ps (≤ 40 at ss) | **33.1–61.7** | **48.4** | 41.3 | **57.1** | **52.8** | 39.2 | 35.3 | 40.7 | 47.2 |
+| slicer, tb_slicer: toggle point at code 0 / 63, mV (∓ 47); steps at the three carries, mV (> 0) | −41.3 to −47.7 / 47.6 to > 55; **−1.66** to +3.36 | −40.8 / 49.7; +2.02 to +3.08 | −47.4 / 54.7; **−1.66 to −0.61** | −55.5 / 66.7; **−2.74 to −1.58** | −50.8 / > 55; **−4.03 to −2.19** | **−36.3** / 47.4; +3.04 to +4.96 | **−32.5 / 40.1**; +1.50 to +3.04 | −42.7 / 50.5; +0.71 to +1.76 | −43.0 / 48.9; **−0.34** to +0.71 |
+| refdac, tb_refdac: smallest / largest step, mV (> 0, rows mdac_monotonic / mdac_step ≤ 4) | **−0.51** to 3.51 / 3.36 to **4.14** | 3.59 / 3.71 | **−0.77** / 3.74 | 1.32 / 3.53 | 3.26 / 3.33 | **−1.67 / 4.27** | 3.46 / 3.71 | 3.34 / 3.72 | 2.99 / 3.37 |
+| refdac, tb_refdac: 0 → 63, off final after 20 ns, mV (≤ 1.75) | 0.23 to **4.72** | **4.47** | 0.26 | 0.39 | 0.32 | **4.13** | **3.82** | 1.38 | 1.33 |
+| rxclkdiv, tb_rxclkdiv: c4 / c2 period, ps (250 / 500); ck to c4, ps | 250 / 500; 21.9–42.5 | 250 / 500; 34.5 | 250 / 500; 26.5 | 250 / 500; 37.1 | 250 / 500; 33.8 | 250 / 500; 27.0 | 250 / 500; 24.6 | 250 / 500; 27.9 | 250 / 500; 31.2 |
+| demux4, tb_demux4: bits wrong of 56 (0); c2b to outputs settled, ps | 0; 10.2–18.6 | 0; 15.1 | 0; 12.3 | 0; 16.8 | 0; 15.9 | 0; 11.9 | 0; 11.0 | 0; 12.5 | 0; 14.4 |
+| ser4 + mux2, margin_tx: worst setup / hold, ps (> 0); pad bits wrong of 56 | 11.7–34.0 / 9.6–17.5; 0 | 20.7 / 14.4; 0 | 28.5 / 11.4; 0 | 16.8 / 15.3; 0 | 20.3 / 14.1; 0 | 28.7 / 11.7; 0 | 31.4 / 10.8; 0 | 27.5 / 11.9; 0 | 23.6 / 13.3; 0 |
+| slicer + rxclkdiv + demux4, margin_rx: worst setup / hold, ps (> 0) | 50.2–51.2 / 53.0–60.9 | 52.3 / 55.2 | 49.9 / 60.3 | 46.9 / 57.9 | 47.5 / 58.5 | 52.2 / 58.4 | 52.8 / 58.5 | 51.7 / 58.4 | 50.5 / 57.7 |
+
+Notes on the table:
+
+- Every block still works at every crossing: both dividers divide and self-start, no
+  serializer or demux bit is wrong, no margin is negative, no delay line reverses, and no
+  run stopped or printed a failed measure (but see the slicer trim and the two edge counts
+  below).
+- mux2's bit widths and txdrv's delays are timed at vddq/4, which is not the
+  pad's middle once the swing leaves 200 mV. Timed at the pad's mean (the level ckamp
+  slices at; a copy of tb_mux2), the clock lane's duty error is 0.02 to 0.77 ps at the
+  crossings against 0.01 to 0.86 ps at the locked corners.
+- The pfast swing (157 mV at ss_hot_pfast) is R_out against a 42.5-ohm termination; the
+  slow corner's lane eye rows are run at the locked corners only.
+- Slicer trim: where a toggle point fell outside tb_slicer's ± 8 mV window the deck reads
+  another code's (note "tb_slicer: a toggle point outside its window"). ss_hot_pfast,
+  ff_hot_pslow and ff_cold_pslow are from a copy with ± 24 mV windows; "> 55" is outside
+  the window.
+- tb_ser4 prints a latency of −183 to −186 ps at ss_cold_vhigh, ss_cold_pfast and the
+  locked ss_cold, and tb_dline a mid-edge step of 122.5 ps at ss_cold_vhigh: both are the
+  decks' edge counting (notes "tb_ser4: latency and q timing counted the power-up
+  crossing" and "tb_dline: mid-edge reference one period off"), not the blocks.
+
+## What fails, and the proposed mends
+
+| block | where | cause | proposed mend | note (doc/notes) |
+|---|---|---|---|---|
+| refdac | 31 → 32 falls 0.77 mV (ff_hot_vlow), 1.67 mV with a 4.27 mV step (ff_hot_pslow); locked ff_hot 0.51 mV and 4.14 mV | leakage of the off level-5 and level-4 tree switches (288 and 192 fins, slvt) into the tap resistance at 105 °C | mended: levels 4 and 5 are nmos_lvt in cells/refdac.sp now; one ladder, an operating point a code: steps 2.59 to 3.42 mV (ff_hot_vlow), 2.68 to 3.81 mV (ff_hot_pslow), no reversal; settling unchanged (+0.05 mV) | refdac: the ladder steps back at 31 -> 32 |
+| refdac | 0 → 63 off by 3.8 to 4.5 mV after 20 ns with rscale × cscale = 1.32 (ss_cold_vhigh, ff_hot_pslow, ff_cold_pslow; locked ss_hot 4.72, ss_cold 4.27) | tau = tap Thevenin (1.5 kohm × rscale) × 2 pF × cscale, ~5 ns | SettleCycles 18 → 22 in the logic (28 ns for the DAC): 0.97 mV at ss_cold_vhigh, 1.09 mV at ss_hot | refdac: full-scale step 4 mV off after 20 ns |
+| slicer | trim steps back at the carries with the fast passives (to −4.0 mV at ss_cold_pfast; locked ff corners too); reach −32.5 / +40.1 mV with the slow ones | the low trim bits are resistor branches, the high bits and the fixed branch half switch: their weights follow rscale and the switches differently | switch fins as the branch conductance (1, 1, 3, 5, 9, 19, fixed 19) so every branch is ~10 % switch, resistors re-set from measured weights, unit centred for ± 47 mV at rscale 1.15 | slicer: trim not monotonic with the fast passives |
+| txdrv | R_out 59.2 ohm driving high at tt_vdd_low_vddq_high | the pull-up is a source follower: overdrive vdd − vddq/2 − Vt loses both rails' 5 % | more of R_out in Rs: Rs 30 ohm, Nmpu 480, Nmpd 290 fins gives 56.5 ohm (not enough); ~35 ohm with ~600 fins would hold, at about twice the pre-driver energy, or state the target at nominal rails | txdrv: R_out 59 ohm at tt with vdd low and vddq high |
+| ckamp | duty error 1.02 ps (ss_cold_vhigh), 1.09 ps (ff_hot_pslow) | the single-ended residue known at ss_hot (1.11 ps) | the R5 correction loop (pending ckamp_dcc) | ckamp: duty error just over 1 ps at two crossings |
+| dline | mid-edge move 3.21 ps, 1.15 steps (ss_hot_pfast) | en's ramp coupling, as at ss_hot (3.08 ps) | with the line's redesign (pending) | dline: edge in flight moves 1.15 units |
+| slicer | ck-to-q 48 to 57 ps at the ss crossings | the SR latch, as at ss_hot (61.7 ps) | pending slicer_speed_ss | slicer: 2 mV resolved in 48 to 57 ps |
+
+Deck faults met on the way, each with its note: benches/header.py accepted `vdd=` and
+dropped it, so a crossing would have run at the corner's own supply (fixed here);
+tb_slicer's windows; tb_ser4's power-up edge; tb_dline's mid-edge edge count.
+
+None of these is kept as a row: the blocks bench now prints the ladder rows at the locked
+corners (at the model's seed), but a row at a crossing would rerun the blocks bench there
+(about 10 CPU minutes a run, and again under each circuit fault) while CI is over its time;
+each open case is listed in signoff/pending (crossed_rows and the rows named above). The
+ladder's case is mended in the cell.
