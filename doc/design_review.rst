@@ -2,8 +2,9 @@ Design review table
 ===================
 
 The project's one review table. It holds the findings of the plan's design review (R1 to
-R15), the second review of the plan (cases 1 to 5), and the review of the first lane (L1 to
-L6) with the repairs that followed, each with the run that guards it here. "Built" means the
+R15), the second review of the plan (cases 1 to 5), the review of the first lane (L1 to
+L6) with the repairs that followed, and the review of the delay line's redesign and the
+duty-cycle loop (D1 to D13), each with the run that guards it here. "Built" means the
 guarding run exists in this repository and was run as stated; "pending" names the key of
 ``signoff/pending`` under which it waits. Findings are summarised in our own words; the
 reviews themselves are in the design review of the plan (its tables of findings).
@@ -32,7 +33,12 @@ Plan review (R1 to R15)
        instances sharing nothing (cells/refdac.sp, levels/rx.sp); benches/tb_refdac.sp at
        tt; the model reads both ladders per code from the blocks bench's DAC deck; the
        ``mdac_*`` rows over corners and seeds
-     - cell built, tt deck run (doc/datasheet.md); rows pending: ``bench_blocks_rows``
+     - built: the blocks bench prints the ladder rows from its DAC deck, met at the five
+       corners at the model's seed in the CI run of 5c1d851 (largest step 3.78 mV at
+       ff_hot, no reversal, \|dref − mref\| ≤ 0.038 mV) after the tree's top two levels
+       became lvt (doc/notes/refdac-leakage-ff-hot.md); planted fault
+       ``refdac_tree_gate_swap`` aims at ``mdac_monotonic``; twenty seeds pending:
+       ``mdac_seeds``
    * - R3
      - calibration shorts a live, terminated pad to the reference
      - ``slicer`` has a series gate from the pad and the shunt to ref behind it;

@@ -37,7 +37,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
 Every figure below names its run. Transistor figures are from the schematic (ASAP7
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
-jitter of 0.5 ps. All come from the CI run of commit b8ba2e7 (`bash .ci/run` on a clean clone,
+jitter of 0.5 ps. All come from the CI run of commit 5c1d851 (`bash .ci/run` on a clean clone,
 `signoff run`), at each corner.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
@@ -48,14 +48,14 @@ the data codes):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 0 / 560 | 0 errors, ≥ 508 bits |
-| eye height at the RX pad, mV: transistors (model) | 158.0 (159.0) | 130.1 (132.9) | 136.0 (137.6) | 168.2 (169.1) | 173.0 (173.7) | ≥ 90 at ss; model within 20 % |
-| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.904 (0.880) | 0.916 (0.932) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
-| model error, height / width, % | 0.64 / 0.87 | 2.13 / 1.79 | 1.20 / 2.65 | 0.54 / 1.75 | 0.38 / 1.32 | ≤ 20 |
-| even slicer's clock against the pad clock, ps: transistors (model) | −9.97 (−8.96) | −18.47 (−16.65) | −9.93 (−8.71) | −8.49 (−7.46) | −11.49 (−10.91) | model within 3 ps (own row) |
+| eye height at the RX pad, mV: transistors (model) | 158.0 (159.0) | 130.1 (132.9) | 136.0 (137.6) | 168.6 (169.1) | 172.5 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.904 (0.880) | 0.916 (0.932) | 0.908 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 0.63 / 0.87 | 2.15 / 1.79 | 1.20 / 2.65 | 0.31 / 1.75 | 0.70 / 1.76 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −10.02 (−8.96) | −18.51 (−16.65) | −9.91 (−8.71) | −8.62 (−7.46) | −11.45 (−10.91) | model within 3 ps (own row) |
 | energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.226 | 0.226 | ≤ 0.9 at tt |
 | trained codes: ddly, dref, trim e / o, bit slip | 18, 23, 36 / 38, 3 | 31, 21, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
 | latency compared (model), bits | 19 | 13 | 14 | 19 | 21 | no search |
-| CPU seconds a simulated bit (CI, benches sharing 8 cores) | 3.38 | 2.98 | 3.20 | 3.67 | 3.96 | (R14) |
+| CPU seconds a simulated bit (CI, benches sharing 8 cores) | 3.87 | 3.50 | 3.76 | 4.14 | 4.45 | (R14) |
 
 Blocks bench (block decks at seed 1, then the logic trained on the model and PRBS-31 under
 live scanning; model estimates):
@@ -63,10 +63,22 @@ live scanning; model estimates):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
-| scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.907 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
-| timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.698 | 0.681 | stretch ≥ 0.3 |
-| CPU minutes (decks and model) | 10.5 | 10.3 | 10.3 | 9.9 | 10.2 | |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0, ≥ 1e6 |
+| scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.893 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.686 | 0.681 | stretch ≥ 0.3 |
+| monitor ladder (mdac rows, seed 1): code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.67 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
+| \|dref − mref\| at equal code, largest, mV | 0.003 | 0.022 | 0.001 | 0.038 | 0.002 | (R2) |
+| CPU minutes (decks and model) | 12.1 | 10.9 | 12.4 | 11.8 | 12.3 | |
+
+Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
+lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
+neighbours quiet against all seven in phase):
+
+| figure, ps | ss_hot | ss_cold | row |
+|---|---|---|---|
+| data-to-clock shift at the RX pads | 2.25 | 2.31 | ≤ 4 (dq_ck_bounce) |
+| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.18 / 1.43 | 1.13 / 1.50 | (R9) |
+| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 4.14 / 2.26 | 2.83 / 2.30 | (L4; pending sso_slicer_shift) |
 
 Logic bench (Verilated logic around the model, the five corners' measured tables with
 synthetic pad waveforms, 18 cases): 0 failures; Icarus reset test: 0 unknown output bits.
@@ -114,14 +126,17 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of this tree (commit b8ba2e7), with an empty HOME and a
-read-only copy of shared/ beside it, took 62.4 minutes of wall time on eight cores (3,742
-s: build and tests 1.7 minutes, benches 50.5, planted faults 10.2) and ended SIGNOFF OPEN
-with every failing item on signoff/pending. The benches' printed CPU minutes: lanes 233
-(41 to 53 each), blocks 51, logic 2; the two wide-wire blocks runs, the faults' reruns
-(blocks at five corners, the logic bench) and the build come on top. That is over the 60
-minutes that the logic-and-model issue allows: three attempts are recorded in
-doc/notes/ci-time.md (73, 61.1 and 62.4 minutes) and the item stays on signoff/pending
+`bash .ci/run` on a clean clone of commit 5c1d851, with an empty HOME and a read-only copy
+of shared/ beside it, took 87.4 minutes of wall time on eight cores (5,244 s: build and
+tests about 2.3 minutes, benches 66.8, planted faults 18.4) and ended SIGNOFF OPEN with
+every failing item on signoff/pending; all three planted faults were caught. The run is not
+a clean timing: for its first half hour a transistor lane run by hand and the last
+crossed-corner decks shared the machine. Against the run of b8ba2e7 (62.4 minutes) it adds
+the sso bench (two runs of about 8 CPU minutes) and a third planted fault (the blocks bench
+again at five corners). The benches' printed CPU minutes: lanes 270 (49 to 60 each), blocks
+59, logic 2; the two wide-wire blocks runs, the sso runs, the faults' reruns and the build
+come on top. That is over the 60 minutes that the logic-and-model issue allows: the
+attempts are recorded in doc/notes/ci-time.md and the item stays on signoff/pending
 (ci_time). On a two-core machine expect about three times as long.
 
 ## What is where
@@ -139,7 +154,8 @@ and design notes (doc/notes/).
 Documents: doc/datasheet.md (blocks, logic, model and their figures), doc/interfaces.md
 (ports, the timing contract, the logic's ports and registers, the model's parameters),
 doc/registers.md (generated from rtl/erdwin.rdl), doc/design_review.rst (the one review
-table: the plan's findings R1 to R15, the second review's cases, the first lane's review
-and what guards each), doc/channel.md, doc/margins_tx.md and doc/margins_rx.md (R4),
-doc/crossed_corners.md (each block at the crossed corners), doc/notes/ (each design
-failure, its cause and fix).
+table: the plan's findings R1 to R15, the second review's cases, the first lane's review,
+the review of the delay line's redesign and the duty-cycle loop, and what guards each),
+doc/channel.md, doc/margins_tx.md and doc/margins_rx.md (R4), doc/crossed_corners.md (each
+block's own deck at the crossed corners), doc/notes/ (each design failure, its cause and
+fix).

@@ -43,8 +43,9 @@ timing: doc/interfaces.md.
 | slicer trim | −42.7 mV (code 0) to +49.4 mV (code 63), mean step 1.46 mV; zero offset at code 30 with no mismatch | tb_slicer, tt |
 | slicer capacitance on the pad | 0.71 fF each | tb_slicer, tt |
 | R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.99 mV | cal_slicer, tt |
-| refdac range | 2.13 mV (code 0) to 222.47 mV (code 63), steps 3.16 to 3.55 mV, no reversal; 102 uA | tb_refdac, tt |
-| refdac settling, 0 → 63 | 1.35 mV from final after 20 ns | tb_refdac, tt |
+| refdac range (monitor ladder; rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal) | code 0 / 63 / largest step: 2.04 / 222.49 / 3.51 mV (tt), 2.25 / 211.25 / 3.38 (ss_hot), 1.91 / 211.37 / 3.33 (ss_cold), 2.67 / 233.43 / 3.78 (ff_hot), 2.12 / 233.62 / 3.68 (ff_cold); no reversal; \|dref − mref\| ≤ 0.038 mV | blocks bench's DAC deck, seed 1, CI run of 5c1d851 |
+| refdac tree | slvt switches in levels 0 to 3, lvt in levels 4 and 5 (their leakage at ff_hot had made code 32 read below code 31: doc/notes/refdac-leakage-ff-hot.md) | cells/refdac.sp |
+| refdac settling, 0 → 63 | 1.35 mV from final after 20 ns (tt); 4.72 mV (ss_hot), 4.27 mV (ss_cold) with the slvt tree, 4.76 mV at ss_hot with the lvt tree; against 1.75 mV (pending refdac_settling_ss) | tb_refdac (doc/crossed_corners.md), a settling deck (doc/notes/refdac-leakage-ff-hot.md) |
 | R4: slicer + demux4 first stage, worst | setup 50.6 ps, hold 53.0 ps (ss_hot); 51.1 / 60.8 ps (ff_cold) | margin_rx (doc/margins_rx.md) |
 | demux4 outputs | updated 4 to 13 ps after c2b rises, steady 245 ps before c2 rises | tb_demux4, tt |
 

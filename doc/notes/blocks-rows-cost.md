@@ -24,9 +24,9 @@ offsets after trim about 65 s a seed for two slicers (toggle decks), so about 30
 minutes for three slicers over twenty seeds; the delay lines and even/odd skew per code
 about 130 to 160 s a seed for the whole clock path (clock decks), so 40 to 50 CPU minutes
 over twenty seeds. A blocks bench with every row over twenty seeds would take 60 to 90 CPU
-minutes a corner; with two circuit faults rerunning it at five corners, CI would need
-about 1,000 CPU minutes, against the 60 minutes on eight cores (480 CPU minutes) of the
-logic-and-model issue.
+minutes a corner; with its seven runs (five corners, two at wscale 2) and two circuit
+faults rerunning it at five corners, CI would need well over 1,000 CPU minutes, against the
+60 minutes on eight cores (480 CPU minutes) of the logic-and-model issue.
 
 **Where it stands.** The ladder rows are printed from the model's DAC deck at the model's
 seed (signoff/pending: mdac_seeds). The rows over twenty seeds need decks that are far

@@ -30,8 +30,20 @@ blocks runs that now took every idle core at once slowed the lanes beside them: 
 benches took 2.3 minutes longer. Between attempts 2 and 3 the spread is within what one
 run to the next can move.
 
+**Since.** The run of commit 5c1d851 (clean clone, by hand) took 87.4 minutes (5,244 s:
+build and tests about 2.3, benches 66.8, faults 18.4). It was not a clean timing: a lane
+at ss_hot run by hand and the last decks of the crossed-corner sweep shared the machine for
+its first half hour, and the lanes' CPU a bit rose to 3.5 to 4.5 s. It also adds work the
+earlier runs did not have: the sso bench (two runs of about 8 CPU minutes, beside the
+lanes) and a third planted fault (refdac_tree_gate_swap), so the faults rerun the blocks
+bench at five corners twice (the two blocks faults took 924 and 1,099 s side by side). It
+is a measurement, not a fourth attempt at the cut.
+
 **What is left.** The faults' rerun of the blocks bench comes in two waves (signoff gives
 each fault four slots, and there are five corners), the second one a lone run whose
 pulse-then-clock decks take about 4.5 minutes. The lane's cost per bit follows its device
-count; the delay lines alone hold 444 devices, and their redesign with a shorter fixed
-insertion (next issue) is the next cut.
+count; the delay lines alone hold 444 devices. The redesign candidate explored since
+(doc/notes/rxclk-dline-match.md) has 168 devices a line, about 7 % fewer devices in the
+lane, and its review (D1 to D13, doc/design_review.rst) asks for more fins, not fewer
+devices; so the line is no large cut. Each new blocks-bench fault adds about five blocks
+runs (about 50 CPU minutes) to the faults' stage.
