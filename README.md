@@ -132,7 +132,7 @@ tests about 2.3 minutes, benches 66.8, planted faults 18.4) and ended SIGNOFF OP
 every failing item on signoff/pending; all three planted faults were caught. The run is not
 a clean timing: for its first half hour a transistor lane run by hand and the last
 crossed-corner decks shared the machine. Against the run of b8ba2e7 (62.4 minutes) it adds
-the sso bench (two runs of about 8 CPU minutes) and a third planted fault (the blocks bench
+the sso bench (two runs; ngspice reported 1,122 and 1,175 s of analysis time in this run, 425 to 476 s when run alone) and a third planted fault (the blocks bench
 again at five corners). The benches' printed CPU minutes: lanes 270 (49 to 60 each), blocks
 59, logic 2; the two wide-wire blocks runs, the sso runs, the faults' reruns and the build
 come on top. That is over the 60 minutes that the logic-and-model issue allows: the

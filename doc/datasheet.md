@@ -18,7 +18,7 @@ timing: doc/interfaces.md.
 | Z0 | 50.3 ohm (tt), 47.7 ohm (ss_hot) | benches/chan_ac.sp |
 | pulse against FFT of S21 | 0.13 % of the peak (tt), 0.07 % (ss_hot) | benches/chan_pulse.sp, tools/pulse_check.cpp |
 | data edge moved by two in-phase neighbours (R9, limit 1.5 ps) | 0.24 ps (tt), 0.05 ps (ss_hot) | benches/chan_xtalk.sp |
-| data-to-clock shift at the RX pads, seven neighbours in phase against quiet (row dq_ck_bounce, at most 4 ps) | 2.25 ps (ss_hot), 2.31 ps (ss_cold); the slicers see 4.14 ps at ss_hot (pending `sso_slicer_shift`) | benches/sso.sp, doc/channel.md |
+| data-to-clock shift at the RX pads, seven neighbours in phase against quiet (row dq_ck_bounce, at most 4 ps) | 2.25 ps (ss_hot), 2.31 ps (ss_cold); the slicers see 4.14 ps at ss_hot (pending `sso_slicer_shift`) | benches/sso.sp, schematic, one PRBS-7 period (64 data edges), CI run of 5c1d851 |
 
 ![channel loss](channel_loss.png)
 

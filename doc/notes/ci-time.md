@@ -34,8 +34,8 @@ run to the next can move.
 build and tests about 2.3, benches 66.8, faults 18.4). It was not a clean timing: a lane
 at ss_hot run by hand and the last decks of the crossed-corner sweep shared the machine for
 its first half hour, and the lanes' CPU a bit rose to 3.5 to 4.5 s. It also adds work the
-earlier runs did not have: the sso bench (two runs of about 8 CPU minutes, beside the
-lanes) and a third planted fault (refdac_tree_gate_swap), so the faults rerun the blocks
+earlier runs did not have: the sso bench (two runs beside the lanes; ngspice's analysis time
+1,122 s at ss_hot and 1,175 s at ss_cold in this run, 425 and 476 s when run alone) and a third planted fault (refdac_tree_gate_swap), so the faults rerun the blocks
 bench at five corners twice (the two blocks faults took 924 and 1,099 s side by side). It
 is a measurement, not a fourth attempt at the cut.
 
