@@ -2,11 +2,12 @@
 #   make          builds the C++ tools into build/bin and the link model around the Verilated logic
 #   make tests    the project's own tests (measurement programs, model, registers, RTL lint)
 #   make lane     runs the transistor lane at tt on the codes the logic trains on the model,
-#                 prints its figures, draws doc/eye_tt.png
+#                 prints its figures, draws build/plots/eye_tt.png
+#   make doc-plots  redraws the README's plots in doc/ from one signoff run (RUN=its spec folder)
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
-#   make crossed  every block's own deck at the crossed corners, by hand (not CI, ~7 CPU hours)
+#   make crossed  every block's own deck at the crossed corners (outside CI, ~7 CPU hours)
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++
@@ -16,7 +17,7 @@ TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: all setup tests lane check channel margins crossed cells model-corners clean
+.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners clean
 all: $(TOOLS) model
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -35,7 +36,20 @@ include model/model.mk
 include tests/logic_bench/logic.mk
 
 lane: all setup
-	$(PY) benches/bench.py lane --corner tt --plot doc/eye_tt.png
+	$(PY) benches/bench.py lane --corner tt
+	@mkdir -p build/plots
+	$(PY) tools/plot_eye.py build/run/lane/tt/lane/eye_dump.dat build/plots/eye_tt.png \
+	  --run "schematic, seed 1, $$($(RUN_TITLE) build/run/lane/tt/run_info.txt)"
+
+# the README's plots from one signoff run of the lane and model benches at tt: RUN is that
+# run's spec folder (build/signoff/erdwin/spec after `make check`, or a clean clone's after
+# `bash .ci/run`); each title names the run's command and commit (its run_info.txt)
+RUN ?= build/signoff/erdwin/spec
+RUN_TITLE = awk -F' = ' '$$1 == "commit" {c = $$2} $$1 == "command" {m = $$2} END {if (c == "") exit 1; print m ", commit " c}'
+doc-plots: setup
+	@set -e; lt=$$($(RUN_TITLE) $(RUN)/lane/tt/run_info.txt); mt=$$($(RUN_TITLE) $(RUN)/model/tt/run_info.txt); \
+	$(PY) tools/plot_eye.py $(RUN)/lane/tt/lane/eye_dump.dat doc/eye_tt.png --run "schematic, seed 1, $$lt"; \
+	$(PY) model/plot_model.py $(RUN)/model/tt/model doc --corner tt --run "model, seed 1, $$mt"
 
 # the project's own tests: measurement programs, model, register generation, RTL lint
 tests: all setup
@@ -65,7 +79,7 @@ margins:
 	  echo "== margin_rx $$c"; benches/run_deck.sh benches/margin_rx.sp $$c $(CURDIR)/build/run/margins/rx_$$c; \
 	done
 
-# crossed corners (doc/crossed_corners.md): run by hand, outside CI
+# crossed corners (doc/crossed_corners.md), outside CI
 crossed:
 	benches/crossed_corners.sh
 

@@ -1,25 +1,29 @@
 #!/usr/bin/env python3
-"""bench: the blocks and lane command benches of erdwin-scan, one corner a run.
+"""bench: the blocks, model and lane command benches of erdwin-scan, one corner a run.
 
-    bench.py blocks [--corner C]     block decks -> model parameters -> logic trained on the model
-    bench.py lane [--corner C]       the same, then the transistor lane on the trained codes
+    bench.py blocks [--corner C]     block rows: both reference ladders from the DAC deck
+    bench.py model [--corner C]      the model's block decks -> parameters -> logic trained on the model
+    bench.py lane [--corner C]       the same as model, then the transistor lane on the trained codes
 
 Under signoff it reads $SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR; by hand it writes its own header and netlist into build/run/<bench>/<corner>.
-Every step recomputes what it uses: nothing is kept between runs.
+$SIGNOFF_DIR; run outside signoff it writes its own header and netlist into
+build/run/<bench>/<corner>. Every step recomputes what it uses: no bench reads another's
+results and nothing is kept between runs. Each run writes run_info.txt (commit, command,
+corner, seed) into its folder, for the plots drawn from it (make doc-plots).
 
-blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), the block
-decks that give the model its parameters at this corner and seed (benches/model_decks.py:
-pulse responses, the rx clock path per code, both ladders, the slicers' toggle points),
-the ladders' rows from the DAC deck (mdac_*, dref_*, dac_match_max_mv, at MODEL_SEED),
-then the logic (Verilated) trained on the model and run on PRBS-31 under live scanning
-(build/bin/erdwin_model train). lane: the same, then the transistor lane (benches/lane.py)
-on the trained codes with the same mismatch, which also writes its rx clock path; the
-dividers' start state is read from its first nanoseconds (stray start-up rises depend on
-the codes and on the whole lane), the model predicts the lane's stimulus from it
-(build/bin/erdwin_model lane: eye at the pad, latency, sampling phase), the lane's words
-are compared at the latency that the model's dividers and the logic's bit slip give (no
-search), and the model is set against the transistors. Prints `name = value`; exits
+blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), then the
+DAC deck alone (benches/model_decks.py --ladders): the ladders' rows mdac_*, dref_* and
+dac_match_max_mv. It runs no model. model: the same netlist copy, the block decks that give
+the model its parameters at this corner and seed (benches/model_decks.py: pulse responses,
+the rx clock path per code, both ladders, the slicers' toggle points), then the logic
+(Verilated) trained on the model and run on PRBS-31 under live scanning (build/bin/erdwin_model
+train). lane: what model does, then the transistor lane (benches/lane.py) on the trained
+codes with the same mismatch, which also writes its rx clock path; the dividers' start
+state is read from its first nanoseconds (stray start-up rises depend on the codes and on
+the whole lane), the model predicts the lane's stimulus from it (build/bin/erdwin_model
+lane: eye at the pad, latency, sampling phase), the lane's words are compared at the latency
+that the model's dividers and the logic's bit slip give (no search), and the model is set
+against the transistors. Prints `name = value` and each bench's CPU minutes; exits
 non-zero when a step fails.
 """
 import argparse
@@ -38,6 +42,8 @@ BIN = os.path.join(ROOT, "build", "bin")
 # training and the lane use MODEL_SEED, one of them.
 BLOCK_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
+# ngspice processes of the model's decks: a fixed count, whatever else the machine runs
+DECK_JOBS = 3
 # the ladders' rows (monitor: the locked mdac rows; data: the datasheet's), from the DAC deck
 DAC_ROWS = [f"{p}_{k}" for p in ("mdac", "dref") for k in ("low_mv", "high_mv", "step_max_mv", "reversals")] \
     + ["dac_match_max_mv"]
@@ -73,38 +79,63 @@ def step(name, cmd, cwd, log):
     return figures
 
 
-def blocks(run, corner, header, netlist, lane=False):
-    """Mismatch copy, block decks, model training. Returns (figures, params folder, mismatch folder).
-    The lane's decks are on CI's critical path and take three ngspice processes; the blocks
-    bench's start each deck only onto an idle core, so that they leave the cores to the
-    lanes."""
+def run_info(run, bench, corner):
+    """run_info.txt: what made this run folder (for the plots drawn from it)."""
+    def git(*a):
+        r = subprocess.run(["git", "-C", ROOT] + list(a), capture_output=True, text=True)
+        return r.stdout.strip() if r.returncode == 0 else ""
+    commit = git("rev-parse", "--short=7", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with uncommitted changes"
+    with open(os.path.join(run, "run_info.txt"), "w") as f:
+        f.write(f"commit = {commit}\nbench = {bench}\ncorner = {corner}\nseed = {MODEL_SEED}\n"
+                f"command = {'signoff run, bench ' if 'SIGNOFF_DIR' in os.environ else 'benches/bench.py '}"
+                f"{bench} --corner {corner}\n")
+
+
+def mismatch(run, netlist):
+    """The cells and levels with MODEL_SEED's threshold offsets; returns the folder."""
     print(f"model_seed = {MODEL_SEED}")
     mm = os.path.join(run, "mismatch")
     step("mismatch", [sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
                       os.path.join(ROOT, "levels"), str(MODEL_SEED), mm], run, os.path.join(run, "mismatch.log"))
+    return mm
+
+
+def blocks(run, corner, header, netlist):
+    """Both reference ladders' rows from the DAC deck, at the model's seed."""
+    mm = mismatch(run, netlist)
+    dfig = step("ladders", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
+                            "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
+                            "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--ladders"],
+                run, os.path.join(run, "ladders.log"))
+    for k in DAC_ROWS:
+        if k not in dfig:
+            raise BenchError(f"the DAC deck printed no {k}; see {os.path.join(run, 'ladders.log')}")
+        print(f"{k} = {dfig[k]}")
+
+
+def model(run, corner, header, netlist):
+    """Mismatch copy, the model's block decks, the logic trained on the model.
+    Returns (figures, params folder, mismatch folder)."""
+    mm = mismatch(run, netlist)
     params = os.path.join(run, "params")
-    dfig = step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
+    step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                    "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
                    "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params,
-                   "--jobs", "3"] + ([] if lane else ["--idle-cores"]),
+                   "--jobs", str(DECK_JOBS)],
          run, os.path.join(run, "decks.log"))
-    if not lane:
-        # both reference ladders' rows from the DAC deck, at the model's seed
-        for k in DAC_ROWS:
-            if k not in dfig:
-                raise BenchError(f"the decks printed no {k}; see {os.path.join(run, 'decks.log')}")
-            print(f"{k} = {dfig[k]}")
     out = os.path.join(run, "model")
     os.makedirs(out, exist_ok=True)
-    fig = step("model", [os.path.join(BIN, "erdwin_model"), "train", "--params", params,
+    fig = step("train", [os.path.join(BIN, "erdwin_model"), "train", "--params", params,
                          "--out", out], run, os.path.join(run, "model.log"))
     for k, v in fig.items():
         print(f"{k} = {v}")
     return fig, params, mm
 
 
-def lane(run, corner, header, netlist, plot=None):
-    fig, params, mm = blocks(run, corner, header, netlist, lane=True)
+def lane(run, corner, header, netlist):
+    fig, params, mm = model(run, corner, header, netlist)
     if fig.get("model_train_ok") != "1":
         raise BenchError("the logic did not train on the model, so the lane has no codes")
     ddly, dref = int(fig["model_ddly"]), int(fig["model_dref"])
@@ -153,7 +184,7 @@ def lane(run, corner, header, netlist, plot=None):
                  re.finditer(r"(\w+)\s*=\s*([-+0-9.eE]+)", meye.stdout)}
     # the lane's words at the model's latency (no search), its eye and energy
     try:
-        tr = lanebench.measure_lane(lane_run, state, latency, plot=plot)
+        tr = lanebench.measure_lane(lane_run, state, latency)
     except lanebench.LaneError as e:
         raise BenchError(f"lane: {e}")
     for name, key in (("eye_height", "eye_height_mv"), ("eye_width", "eye_width_ui")):
@@ -166,19 +197,16 @@ def lane(run, corner, header, netlist, plot=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("bench", choices=("blocks", "lane"))
+    ap.add_argument("bench", choices=("blocks", "model", "lane"))
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--plot", help="lane: draw the transistor eye into this PNG")
     args = ap.parse_args()
     run = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
     os.makedirs(run, exist_ok=True)
     header, netlist = lanebench.corner_files(args.corner, run)
+    run_info(run, args.bench, args.corner)
     t0 = cpu_children()
     try:
-        if args.bench == "blocks":
-            blocks(run, args.corner, header, netlist)
-        else:
-            lane(run, args.corner, header, netlist, args.plot)
+        {"blocks": blocks, "model": model, "lane": lane}[args.bench](run, args.corner, header, netlist)
     except BenchError as e:
         sys.exit(f"bench {args.bench}: {e}")
     print(f"cpu_min_{args.bench} = {(cpu_children() - t0) / 60:.2f}")

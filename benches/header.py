@@ -4,7 +4,7 @@
 Usage: header.py CORNER [param=value ...]
 Reads the corners of signoff/erdwin.limits.toml and prints the same lines that
 signoff's own header holds (model card, seed, temperature, .param vdd, vddq,
-rscale, cscale, wscale), so that a deck run by hand sees the corner signoff
+rscale, cscale, wscale), so that a deck run outside signoff sees the corner signoff
 would give it. Extra param=value pairs override a corner parameter (wscale=2).
 """
 import os

@@ -3,7 +3,7 @@
 
 benches/bench.py runs it under signoff (command bench `lane`) on the codes that the logic
 trained on the model at the same corner and seed, with the netlist copy that carries that
-seed's mismatch; by hand, `benches/lane.py --corner tt --ddly 20 --latency 19 ...` runs it
+seed's mismatch; standalone, `benches/lane.py --corner tt --ddly 20 --latency 19 ...` runs it
 on codes given on the command line (the header comes from benches/header.py, the cells
 from cells/*.sp, the run folder is build/run/lane/<corner>).
 
@@ -398,12 +398,12 @@ def simulate_lane(run, corner, header, netlist, levels, codes, words=N_WORDS, st
                 logtext=logtext, cpu=cpu)
 
 
-def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS, plot=None):
+def run_lane(run, corner, header, netlist, levels, codes, latency, words=N_WORDS):
     """simulate_lane, then measure_lane at the given latency."""
-    return measure_lane(run, simulate_lane(run, corner, header, netlist, levels, codes, words), latency, plot)
+    return measure_lane(run, simulate_lane(run, corner, header, netlist, levels, codes, words), latency)
 
 
-def measure_lane(run, state, latency, plot=None):
+def measure_lane(run, state, latency):
     """Compare the lane's words at the given latency, measure its eye and energy. Prints
     the figures and returns them as a dict."""
     bindir = os.path.join(ROOT, "build", "bin")
@@ -474,19 +474,15 @@ def measure_lane(run, state, latency, plot=None):
     stream = "".join(str(b) for b in sent)
     if len(labels) < 100 or labels[5:-5] not in stream:
         raise LaneError("the eye's traces do not follow the bits sent: the eye is not open")
-    if plot:
-        subprocess.run([sys.executable, os.path.join(ROOT, "tools", "plot_eye.py"), os.path.join(run, "eye_dump.dat"),
-                        plot, "--title", f"lane, {corner}, schematic"], check=True)
     return figures
 
 
 def main():
-    ap = argparse.ArgumentParser(description="the transistor lane at one corner on codes given by hand")
+    ap = argparse.ArgumentParser(description="the transistor lane at one corner on codes given on the command line")
     ap.add_argument("--corner", default="tt")
     for k in ("ddly", "dref", "mdly", "mref", "trim-e", "trim-o", "trim-m", "latency"):
         ap.add_argument("--" + k, type=int, required=True)
     ap.add_argument("--words", type=int, default=N_WORDS, help="words sent (fewer only while designing)")
-    ap.add_argument("--plot", help="draw the eye into this PNG")
     args = ap.parse_args()
     run = os.path.join(ROOT, "build", "run", "lane", args.corner)
     os.makedirs(run, exist_ok=True)
@@ -495,7 +491,7 @@ def main():
     codes = dict(ddly=args.ddly, dref=args.dref, mdly=args.mdly, mref=args.mref,
                  trim_e=args.trim_e, trim_o=args.trim_o, trim_m=args.trim_m)
     try:
-        run_lane(run, args.corner, header, netlist, levels, codes, args.latency, args.words, args.plot)
+        run_lane(run, args.corner, header, netlist, levels, codes, args.latency, args.words)
     except LaneError as e:
         sys.exit(f"lane: {e}")
 

@@ -2,15 +2,16 @@
 """model_decks: the block decks that give the link model its parameters, one corner and seed.
 
     benches/model_decks.py [--corner C] [--seed S] [--run DIR] [--params DIR] [--header F]
-                           [--netlist F] [--jobs N] [--idle-cores] [--reuse] [--copy-to DIR]
+                           [--netlist F] [--jobs N] [--ladders]
 
 --header is the corner header (default: $SIGNOFF_HEADER, else benches/header.py's output);
 --netlist the cells and levels with this seed's mismatch, as benches/mismatch.py writes them
 (default: mismatch.py run here on $SIGNOFF_NETLIST, else on cells/*.sp); --run the folder
 for the decks (default: $SIGNOFF_DIR, else build/run/blocks/<corner>_s<seed>); --params
-where the finished parameter folder goes (default RUN/params). Decks, at most --jobs = 3
-ngspice processes at once (with --idle-cores, each only onto an idle core: the machine
-runs fewer ngspice processes than it has cores):
+where the finished parameter folder goes (default RUN/params). Decks, --jobs (1 to 4,
+default 3) ngspice processes at once, a fixed count whatever else the machine runs; every
+deck is simulated afresh in each run (no output is kept for a later one). --ladders runs the
+dac deck alone and prints both ladders' rows (model_params dac), with no parameter folder:
   pulse       TX level, bumps, chan3 for data and clock, the seven neighbours as in the lane,
               RX pads and terminations with the slicers' and ckamp's input loads; all bits 0
               up to T_QUIET, then lone 1s: the victim at wire index N_EVEN and N_ODD, the
@@ -108,7 +109,6 @@ class Decks:
             ROOT, "build", "run", "blocks", f"{self.corner}_s{self.seed}"))
         os.makedirs(self.run, exist_ok=True)
         self.params_dir = os.path.abspath(args.params or os.path.join(self.run, "params"))
-        self.reuse = args.reuse
         self.cpu, self.wall = {}, {}
         self.header, self.netlist = args.header, args.netlist
 
@@ -185,13 +185,6 @@ class Decks:
     def simulate(self, name, deck_lines, outputs):
         d = self.folder(name)
         log_path = os.path.join(d, "deck.log")
-        if self.reuse and os.path.exists(log_path) and all(os.path.exists(os.path.join(d, o)) for o in outputs):
-            try:
-                self.check_log(name, 0)
-                print(f"cpu_s_{name} = reused", flush=True)
-                return d
-            except DeckError:
-                pass
         with open(os.path.join(d, "deck.sp"), "w") as f:
             f.write("\n".join(deck_lines) + "\n")
         t0 = time.time()
@@ -649,19 +642,6 @@ quit
         return d
 
 
-def idle_cores():
-    """Cores the machine's ngspice processes leave idle."""
-    count = 0
-    for pid in os.listdir("/proc"):
-        if pid.isdigit():
-            try:
-                with open(f"/proc/{pid}/comm") as f:
-                    count += f.read().strip() == "ngspice"
-            except OSError:
-                pass
-    return max((os.cpu_count() or 1) - count, 0)
-
-
 def tool_run(args, what):
     r = subprocess.run(args, capture_output=True, text=True)
     if r.returncode != 0:
@@ -779,14 +759,11 @@ def main():
     ap.add_argument("--header", help="corner header (default $SIGNOFF_HEADER or benches/header.py)")
     ap.add_argument("--netlist", help="cells and levels with this seed's mismatch (default: mismatch.py here)")
     ap.add_argument("--jobs", type=int, default=3)
-    ap.add_argument("--idle-cores", action="store_true",
-                    help="start each deck only while the machine has an idle core (fewer ngspice processes "
-                         "than cores), so that a bench beside others takes only what is free")
-    ap.add_argument("--reuse", action="store_true", help="keep decks that completed (while designing)")
-    ap.add_argument("--copy-to", help="copy the parameter folder here when done")
+    ap.add_argument("--ladders", action="store_true",
+                    help="the dac deck alone: both ladders' rows, no parameter folder")
     args = ap.parse_args()
-    if not 1 <= args.jobs <= 3:
-        sys.exit("model_decks: --jobs is 1 to 3")
+    if not 1 <= args.jobs <= 4:
+        sys.exit("model_decks: --jobs is 1 to 4")
     tool = os.path.join(ROOT, "build", "bin", "model_params")
     if not os.access(tool, os.X_OK):
         sys.exit("model_decks: build/bin/model_params is missing: run make first")
@@ -802,6 +779,16 @@ def main():
         sys.exit(f"model_decks: {e}")
     run = dk.run
     vdd, vddq = dk.p["vdd"], dk.p["vddq"]
+    if args.ladders:
+        try:
+            dk.simulate("dac", dk.dac_deck(), ["dac.txt"])
+            out = tool_run([tool, "dac", os.path.join(run, "dac", "dac.txt")], "dac")
+        except DeckError as e:
+            sys.exit(f"model_decks: {e}")
+        # the rows, not the two 64-code tables
+        sys.stdout.write("".join(l + "\n" for l in out.splitlines() if not l.startswith(("dref_v", "mref_v"))))
+        print(f"cpu_s_total = {sum(dk.cpu.values()):.1f}")
+        return
     slicers_eo = [("e", "slicer__xse", DREF, 1.0), ("o", "slicer__xso", DREF, 1.0)]
     slicers_m = [(f"m{b}", "slicer__xsm", 8 + 16 * b, BAND_SCALE[b]) for b in range(4)]
     state = {}
@@ -848,27 +835,15 @@ def main():
                 after_toggles()
                 done.add("toggles")
                 decks["toggles"] = ([], None, [], None)
-            waiting = False
-            # with --idle-cores, only onto the cores idle at this pass
-            free = idle_cores() if args.idle_cores else args.jobs
             for name, (needs, build, outputs, _) in decks.items():
                 if len(running) >= args.jobs:
                     break
                 if name in done or name in running or build is None or not all(n in done for n in needs):
                     continue
-                if free <= 0:
-                    waiting = True
-                    break
                 running[name] = pool.submit(dk.simulate, name, build(), outputs)
-                free -= 1
-                waiting = waiting or args.idle_cores
-            if not running and not waiting:
-                raise DeckError("no deck can start: a dependency is missing")
             if not running:
-                time.sleep(10)
-                continue
-            finished, _ = concurrent.futures.wait(running.values(), timeout=10 if waiting else None,
-                                                  return_when=concurrent.futures.FIRST_COMPLETED)
+                raise DeckError("no deck can start: a dependency is missing")
+            finished, _ = concurrent.futures.wait(running.values(), return_when=concurrent.futures.FIRST_COMPLETED)
             for name in [n for n, f in running.items() if f in finished]:
                 running.pop(name).result()
                 hook = decks[name][3]
@@ -892,10 +867,6 @@ def main():
         sys.exit("model_decks: model_params build failed")
     print(f"cpu_s_total = {sum(dk.cpu.values()):.1f}")
     print(f"wall_s_total = {time.time() - wall0:.0f}")
-    if args.copy_to:
-        if os.path.isdir(args.copy_to):
-            shutil.rmtree(args.copy_to)
-        shutil.copytree(out, args.copy_to)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@
 * rxd = {odd q0, even q0, odd q1, even q1, ...}. The odd decision held by the odd demux's
 * input latch reaches the same first-stage edge as the even decision made half a clock
 * period after it, so within a word each odd bit comes before its even partner.
-* Review case 5 (issue 4): one data divider serves both demuxes, so it toggles on dckb
+* One data divider serves both demuxes, so it toggles on dckb
 * (c4's edges fall half a period after each even decision) and the odd demux's input
 * latch is transparent while dck is high, holding the odd decision across those edges.
 .subckt rx dq ck ibias dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10

@@ -8,7 +8,7 @@
 * quarter period (half a UI) after I, so the pad clock sits in the middle of the data eye
 * and supply bounce moves both lanes alike. The pads' vss is vssq (the driver ground).
 *
-* For the lead (figures from benches/tb_tx.sp at tt unless named; X = this instance):
+* For decks that place tx (benches/tb_tx.sp figures at tt unless named; X = this instance):
 *  - start state of txclkdiv, for cki low (ckib high) at t = 0:
 *      .ic v(X.xdiv.o1)=0 v(X.xdiv.x1)=0 v(X.xdiv.y1)={vdd}
 *      +   v(X.xdiv.o2)=0 v(X.xdiv.x2)=0 v(X.xdiv.y2)={vdd}

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Draw the link model's bathtubs, training trace and scanned eye map as small PNGs.
 
-    plot_model.py RUN_DIR OUT_PREFIX [--run "model, tt, seed 0"]
+    plot_model.py RUN_DIR OUT_DIR [--corner tt] [--run "model, tt, seed 1"]
 
 RUN_DIR is an `erdwin_model train --out` folder (bathtub.csv, training.csv, scan.csv).
-Writes OUT_PREFIX_bathtub.png (log10 BER against phase from each data slicer's instant,
-the 1e-12 line), OUT_PREFIX_training.png (the codes the logic drove against time) and
-OUT_PREFIX_scan.png (the monitor's map: the open threshold range of each phase code).
+Writes OUT_DIR/bathtub_CORNER.png (log10 BER against phase from each data slicer's instant,
+the 1e-12 line), OUT_DIR/training_CORNER.png (the codes the logic drove against time) and
+OUT_DIR/scan_CORNER.png (the monitor's map: the open threshold range of each phase code).
+Each title names the run (--run).
 """
 import argparse
 import csv
 import math
+import textwrap
 
 import matplotlib
 
@@ -26,7 +28,8 @@ def rows(path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("run_dir")
-    ap.add_argument("out_prefix")
+    ap.add_argument("out_dir")
+    ap.add_argument("--corner", default="tt")
     ap.add_argument("--run", default="model")
     a = ap.parse_args()
 
@@ -41,10 +44,10 @@ def main():
     ax.set_xlabel("phase from the trained instant, ps")
     ax.set_ylabel("log10 BER")
     ax.set_ylim(-30, 0)
-    ax.set_title(f"bathtub, {a.run} (estimate)", fontsize=9)
+    ax.set_title(textwrap.fill(f"bathtub (estimate), {a.run}", 64), fontsize=8)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(f"{a.out_prefix}_bathtub.png")
+    fig.savefig(f"{a.out_dir}/bathtub_{a.corner}.png")
 
     tr = rows(f"{a.run_dir}/training.csv")
     if not tr:
@@ -56,10 +59,10 @@ def main():
     ax.set_xlabel("time, us")
     ax.set_ylabel("code")
     ax.set_ylim(-2, 65)
-    ax.set_title(f"training trace, {a.run}", fontsize=9)
+    ax.set_title(textwrap.fill(f"training trace, {a.run}", 76), fontsize=8)
     ax.legend(fontsize=7, ncol=4, loc="upper right")
     fig.tight_layout()
-    fig.savefig(f"{a.out_prefix}_training.png")
+    fig.savefig(f"{a.out_dir}/training_{a.corner}.png")
 
     scan = rows(f"{a.run_dir}/scan.csv")
     if not scan:
@@ -72,9 +75,9 @@ def main():
     ax.set_ylabel("monitor reference code (mref)")
     ax.set_xlim(-1, 64)
     ax.set_ylim(-1, 64)
-    ax.set_title(f"scanned eye: open thresholds by phase, {a.run}", fontsize=9)
+    ax.set_title(textwrap.fill(f"scanned eye, open thresholds by phase, {a.run}", 64), fontsize=8)
     fig.tight_layout()
-    fig.savefig(f"{a.out_prefix}_scan.png")
+    fig.savefig(f"{a.out_dir}/scan_{a.corner}.png")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ The five locked corners move process, supply, temperature and passives together.
 specification's ranges (vdd 0.70 V ± 5 %, 0 to 105 °C, vddq 0.40 V ± 5 %, R and C ± 15 %)
 also allow the crossings below (Specification, What the IP is and Loads, passives and
 mismatch; the driver rail's ± 5 % is in the comment above the locked corners). Each
-block's own deck was run once at each, by hand and outside CI, and set against the same
+block's own deck was run once at each, with `make crossed`, outside CI, and set against the same
 deck at the locked corners and against the design targets of the Architecture's Blocks
 table. Every figure here is schematic: cells/ as they stood before the ladder's mend (the
 refdac rows are the slvt tree's; see the failures below), estimated wire loads (wscale = 1), no mismatch, ngspice 45 with the ASAP7 BSIM-CMG cards.

@@ -2,10 +2,13 @@
 
 One 16 Gb/s single-ended data bit (UI = 62.5 ps) with a forwarded clock lane, on ASAP7 at
 0.70 V ± 5 %, 0 to 105 °C, driver rail 0.40 V ± 5 %. Half-rate: 8 GHz clocks, one bit on
-each edge. Every figure on this page is from a transistor run of the schematic (ASAP7
-BSIM-CMG, ngspice 45, estimated wire loads of 0.15 fF a local net and 2 fF a clock net, no
-mismatch), and names its deck and corner; the lane's figures are in the README. Ports and
-timing: doc/interfaces.md.
+each edge. Each figure on this page names its run and says what it comes from: a block's
+own deck (schematic: ASAP7 BSIM-CMG in ngspice 45, estimated wire loads of 0.15 fF a local
+net and 2 fF a clock net, no mismatch) at the corner named; a bench of the sign-off on the
+schematic with the mismatch of seed 1 where it says so; or the link model (an estimate,
+with its stated noise σ_v = 1 mV and random jitter σ_t = 0.5 ps). The lane's figures,
+transistor and model, stand once, in the README's results table. Ports and timing:
+doc/interfaces.md.
 
 ## Supplies and package (bench-side models, channel/)
 
@@ -63,6 +66,98 @@ timing: doc/interfaces.md.
 | rxclkdiv ck to c4 | 29.4 ps (tt), 42.5 ps (ss_hot) | tb_rxclkdiv |
 | devices | ckamp 22, bias 3, dline 222 a line, rxclkdiv 30 | cells/ |
 
+**Delay line (cells/dline.sp).** Two matched chains, a → y and ab → yb (no inversion), share
+63 equal units in thermometer form: code c sets en0 to en(c−1). Each chain is 22 loaded
+nodes (na1 to na22, nb1 to nb22), each driven by a small slvt inverter of 1 P and 2 N fins,
+then two output inverters. Unit k is an nmos_slvt of 6 fins with drain and source on node
+(k mod 22) + 1 and its gate on en_k, and unit k of the other chain hangs on the same en_k,
+so both chains see the same load at every code. With en_k high a channel forms whenever
+the node is below vdd − Vt and adds its gate capacitance; with en_k low no channel forms
+and only overlap and fringe capacitance, the same at every code, remain. The cell is a
+stage subcircuit (one inverter and its node's wire), a unit subcircuit (unit k of both
+chains) and an output subcircuit; the stage outputs stay nets of the line itself, where
+the lane and sso benches probe them.
+
+A switched MOS capacitor rather than a switch and an ideal capacitor: its inversion range
+(0 to vdd − Vt) narrows as Vt rises, so at ss each unit adds less capacitance just where
+the inverters are weaker, and it does not scale with cscale. The spans at ff_cold and
+ss_hot differ by a ratio of 1.11, against 1.6 to 2.0 for a switch with an ideal or wire
+capacitor behind it (doc/notes/rxclk-dline-corner-ratio.md). 22 nodes because a node must
+finish its swing within half an 8 GHz period: at ss_hot a node carrying 4 units (24 fins)
+no longer rose fully before it fell again. With 16 nodes the fourth unit on a falling node
+made the delay shorter (8 reversals, step 3.7 ps at ss_hot), and with 8, 10 or 12 nodes
+the swing collapsed (doc/notes/rxclk-dline-node-count.md). 22 nodes carry 3 units (2 on the
+last three), at most 18 fins, and the even count balances the units on rising and falling
+nodes (32 and 31). The cost is 2 × (22 + 2) inverters and 2 × 63 units, 222 devices a
+line, above the plan's budget of about 160 (pending dline_devices). 6 fins give about
+1.7 ps a unit at ff. A unit adds charge on the lower part of the swing, so one on a node
+that rises with y moves y's rising edge by about 2.5 ps and one on a falling node by about
+1 ps; round robin puts consecutive codes on nodes of opposite sense, so the steps alternate
+and both edges of y stay within one unit of each other at every code.
+
+The line is monotonic by construction: code c + 1 adds one unit to the load of code c and
+removes none, so the delay can only grow while every node finishes its swing. The logic
+changes one en_k per update. A unit switches only a capacitance and can neither drive a
+node nor reverse it, so no extra crossing can arise; the coupling of en_k's own ramp
+through the unit's gate (about 65 mV at tt, measured on the 16-node version, against the
+next inverter's margin of about 0.3 V) only shifts the edge in flight, which sees the old
+load, the new one, or the new one for part of its transition (tb_dline switches en31 at
+8 phases of a period: the row above and doc/rxclk.md). Loads assumed on y and yb: the
+cell's own 2 fF clock wire, one slicer clock input (about 1 fF), a rxclkdiv clock input or
+its dummy (about 0.3 fF), and on dck the odd demux4's le (under 0.5 fF). No node floats at
+DC, but benches start from uic: ASAP7's OSDI devices with no current (the units) make
+ngspice's first operating-point attempt singular, which run_deck reads as an error
+(doc/notes/rxclk-benches.md).
+
+**Reference ladders (cells/refdac.sp).** Two identical unbuffered ladders, dref and mref,
+share nothing (R2); with no buffer a ladder has no offset of its own, so two ladders at
+equal code give equal voltage. Each is vdd − Rtop 4775 ohm − taps 63 to 0, 35 ohm apart −
+Rbot 20 ohm − vss: 7.0 kohm and 100 uA at 0.70 V (70 uW; both ladders 8.75 fJ/bit at
+16 Gb/s, budget 10). Tap k is vdd × (20 + 35 k)/7000 = 2 mV + 3.5 mV × k, monotonic by
+construction and scaling with vdd (a step of 3.33 mV at 0.665 V, 3.68 mV at 0.735 V); code
+28, where the data slicers calibrate, gives 99.96 mV at tt (tb_refdac). A binary tree of NMOS
+switches, one level per code bit, connects tap `code` to ref, which carries 2 pF × cscale
+against the slicers' kickback (1.7 pF at the ff corners, where the ladder is also 15 %
+faster). The switches are slvt, which pass 0 to 222 mV with Vgs ≥ 0.48 V (about
+6.2 kohm·fin at 0.22 V), except levels 4 and 5 next to ref: an off 288-fin slvt switch with
+its far side near 0 V leaked about 4 uA at ff_hot there and made code 32 read below code 31
+(doc/notes/refdac-leakage-ff-hot.md). Fins grow toward ref as 1/sqrt(switches in the
+level), the least series resistance for the total area: 48, 72, 96, 144, 192 and 288 fins
+from level 0 to level 5, about 0.38 kohm in series (32 to 192 fins left a full-scale step
+1.9 mV off after 20 ns: doc/notes/refdac-settling.md). With the tap's Thevenin resistance
+(1.5 kohm at code 63) the tree charges the decap with a time constant of about 3.8 ns;
+downward and one-code steps settle far sooner than the 0 → 63 step in the table. Code bit k
+drives half of level k's switch gates (bit 0: 32 × 48 fins, about 80 fF) and a 4 + 4-fin
+inverter, a static load. Devices: 126 switches and 6 inverters, 138 transistors (budget
+140), and 65 resistors. The cell is eight ladder segments of eight taps, each with tree
+levels 0 and 1, and one switch-pair subcircuit per level.
+
+**Demultiplexers (cells/demux4.sp).** A TSPC 1:4 demultiplexer behind each slicer (R4)
+turns one decision every T = 125 ps into four bits at 2 GHz. c4 rises on even ck edges and
+c4b on odd ones; c2 toggles on c4's rising edges, so c2's edges fall in the middle of
+c4b's windows. Flops are 9-transistor TSPC (Yuan-Svensson) and invert: qb = not d at the
+rising clock. Latches are 6-transistor TSPC n-latches, non-inverting, transparent while
+their clock is high. Every output passes two inverting flops, so q is the slicer's q.
+
+| stage | kind, clock | output, held (in T) |
+|---|---|---|
+| li | latch, open while le is high | dl = d; le = vdd on the even and monitor demuxes, le = dck on the odd one, holding the odd decision (made on dckb) across the divider's edges |
+| fa | flop, c4 rising | A = d(2k), held [0.5, 2.5] + 2k: half a clock period after the even decision |
+| fb | flop, c4b rising | B = d(2k+1), held [1.5, 3.5] + 2k |
+| la | latch, open while c4b is high | A' = d(2k), held [1.5, 3.5] + 2k: A' and B change together on c4b rising and are steady across every c4 and c2 edge |
+| h2, h3 | flops, c2 rising | d(4m+2), d(4m+3) from A' and B, held 4 |
+| o2, o3 | flops, c2b rising | q2 = d(4m+4), q3 = d(4m+5) from A' and B |
+| o0, o1 | latches, open while c2b is high | q0 = d(4m+2), q1 = d(4m+3) from h2 and h3 |
+
+So q0 to q3 are four consecutive decisions in time order (q0 earliest), all updated just
+after c2b rises and steady across c2's rising edge, the RTL's capture edge; each is held
+one c2 period (500 ps) less the skew of its update (at least 400 ps). Data and clocked
+stages have 2 fins (their loads are 2 to 4 fins of gate); o0 to o3 drive the RTL's input
+flops (about 1 fF) with 3-fin output stages. Devices: 6 (li) + 9 × 6 flops + 6 × 3 latches
+= 78 transistors (budget 80). Clock loads in fins of gate: c4 6 (fa); c4b 10 (fb 6, la 4);
+c2 12 (h2, h3); c2b 20 (o2 and o3 12, o0 and o1 8); le 4; d 4. The cell is a flop and a
+latch subcircuit, each with a variant whose output stage has 3 fins.
+
 ## Temperature
 
 Hot is slower than cold at both process corners, by about 10 %: inverter stage 4.60 ps
@@ -112,16 +207,9 @@ lane, the dividers' start state comes from the transistor lane's own first nanos
 σ_v = 1 mV and random jitter σ_t = 0.5 ps; rates are estimates. Speed 0.6 to 0.9 million
 bits a CPU second (aim 1 million: not met, doc/notes/model-speed.md).
 
-Model against transistors (lane bench of the CI run of commit b8ba2e7, seed 1, trained codes;
-transistors: benches/lane.py, 560 or 568 bits compared; model: the same stimulus, no noise):
-
-| corner | eye height, mV (model / transistors) | eye width, UI | dck against the pad clock, ps | latency, bits (model) | errors / bits compared |
-|---|---|---|---|---|---|
-| tt | 159.0 / 158.0 | 0.908 / 0.916 | −8.96 / −9.97 | 19 | 0 / 568 |
-| ss_hot | 132.9 / 130.1 | 0.908 / 0.892 | −16.65 / −18.47 | 13 | 0 / 568 |
-| ss_cold | 137.6 / 136.0 | 0.880 / 0.904 | −8.71 / −9.93 | 14 | 0 / 560 |
-| ff_hot | 169.1 / 168.2 | 0.932 / 0.916 | −7.46 / −8.49 | 19 | 0 / 568 |
-| ff_cold | 173.7 / 173.0 | 0.924 / 0.912 | −10.91 / −11.49 | 21 | 0 / 560 |
+Model against transistors: the README's results table (lane bench, seed 1, trained codes:
+eye height and width at the pad, the even slicer's clock against the pad clock, latency,
+errors and bits compared at each corner, with the run that made them).
 
 The dividers' start state comes from the lane's own first nanoseconds; before that, at
 ff_cold, a separate start deck missed one stray start-up edge of the lane and the words

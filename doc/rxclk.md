@@ -97,7 +97,7 @@ earlier 16-node line).
 
 ## Not met, or open
 
-- dline devices: 222 a line against the brief's ~160. Fewer nodes lose the swing or the
+- dline devices: 222 a line against the plan's ~160. Fewer nodes lose the swing or the
   monotonicity at ss_hot (doc/notes/rxclk-dline-node-count.md).
 - Mid-edge step at ss_hot: the edge in flight moves 3.08 ps against a 2.81-ps step. That
   is 1.1 units, not "at most one unit". No runt, no lost edge.

@@ -26,7 +26,7 @@ about 130 to 160 s a seed for the whole clock path (clock decks), so 40 to 50 CP
 over twenty seeds. A blocks bench with every row over twenty seeds would take 60 to 90 CPU
 minutes a corner; with its seven runs (five corners, two at wscale 2) and two circuit
 faults rerunning it at five corners, CI would need well over 1,000 CPU minutes, against the
-60 minutes on eight cores (480 CPU minutes) of the logic-and-model issue.
+60 minutes on eight cores (480 CPU minutes) that CI was then allowed.
 
 **Where it stands.** The ladder rows are printed from the model's DAC deck at the model's
 seed (signoff/pending: mdac_seeds). The rows over twenty seeds need decks that are far

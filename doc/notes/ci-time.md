@@ -1,7 +1,7 @@
 # CI time: over the 60 minutes on 8 cores
 
 **What failed.** `bash .ci/run` on a clean clone took 81 minutes on eight cores in the
-first CI run of the logic-and-model issue, against its 60. The lanes set the time: each
+first CI run with the trained lane, against the 60 then allowed. The lanes set the time: each
 recomputes the block decks at its seed (about 12 CPU minutes on three processes), then
 simulates 629 bits of the whole lane on one process, 2.9 CPU s a bit alone and 3.7 to 4.5
 s a bit with seven other benches on the machine; after them the planted faults rerun the
@@ -17,8 +17,8 @@ is device evaluation (87 % of ngspice's transient time, doc/notes/lane-simulatio
 | # | change | CI run | wall time |
 |---|---|---|---|
 | 1 | the blocks bench's decks on one process | the landed run of commit 149a81c | 73 min (4,375 s) |
-| 2 | the lane's divider start read from its own run, so no separate 165 CPU s start run on the lane's path; `.save` of the bench's vectors; the blocks bench starts a deck only onto an idle core (fewer ngspice processes than cores) | clean clone of 8208bce, by hand | 61.1 min (3,663 s): build and tests 2.2, benches 48.1, faults 10.7 |
-| 3 | the blocks bench fills every core idle at a pass (the faults' lone fifth run gets three); the tools, model and packages built side by side | clean clone of b8ba2e7, by hand | 62.4 min (3,742 s): build and tests 1.7, benches 50.5, faults 10.2 |
+| 2 | the lane's divider start read from its own run, so no separate 165 CPU s start run on the lane's path; `.save` of the bench's vectors; the blocks bench starts a deck only onto an idle core (fewer ngspice processes than cores) | clean clone of 8208bce, `bash .ci/run` | 61.1 min (3,663 s): build and tests 2.2, benches 48.1, faults 10.7 |
+| 3 | the blocks bench fills every core idle at a pass (the faults' lone fifth run gets three); the tools, model and packages built side by side | clean clone of b8ba2e7, `bash .ci/run` | 62.4 min (3,742 s): build and tests 1.7, benches 50.5, faults 10.2 |
 
 Tried on the lane deck and dropped (doc/notes/lane-simulation-speed.md): looser trtol,
 chgtol and reltol (at most 2.6 % fewer iterations, the eye moved 0.7 to 2.4 mV), a 4 ps
@@ -30,9 +30,9 @@ blocks runs that now took every idle core at once slowed the lanes beside them: 
 benches took 2.3 minutes longer. Between attempts 2 and 3 the spread is within what one
 run to the next can move.
 
-**Since.** The run of commit 5c1d851 (clean clone, by hand) took 87.4 minutes (5,244 s:
+**Since.** The run of commit 5c1d851 (clean clone, `bash .ci/run`) took 87.4 minutes (5,244 s:
 build and tests about 2.3, benches 66.8, faults 18.4). It was not a clean timing: a lane
-at ss_hot run by hand and the last decks of the crossed-corner sweep shared the machine for
+at ss_hot (`benches/bench.py lane --corner ss_hot`) and the last decks of the crossed-corner sweep shared the machine for
 its first half hour, and the lanes' CPU a bit rose to 3.5 to 4.5 s. It also adds work the
 earlier runs did not have: the sso bench (two runs beside the lanes; ngspice's analysis time
 1,122 s at ss_hot and 1,175 s at ss_cold in this run, 425 and 476 s when run alone) and a third planted fault (refdac_tree_gate_swap), so the faults rerun the blocks

@@ -1,9 +1,9 @@
 # Lane: the dividers' start at ff_cold missed by the model
 
-**What failed.** In the CI run of this issue the transistor lane at ff_cold (seed 1, trained
+**What failed.** In the first CI run of the trained lane the transistor lane at ff_cold (seed 1, trained
 codes ddly 47, dref 24, mdly 63) compared its demultiplexed words at the model's latency of
 19 bits and found 284 errors in 560 bits. The eye at the pad was open (173.0 mV, 0.912 UI)
-and the model's eye and sampling phase agreed (0.4 %, 1.3 %, 0.58 ps). Run by hand on the
+and the model's eye and sampling phase agreed (0.4 %, 1.3 %, 0.58 ps). Run with `benches/lane.py` on the
 same waveform for diagnosis, prbs_check found no error at 21 bits and about half the bits
 wrong at every other latency from 15 to 23: the words were one clock period (two bits) off.
 The other four corners compared without error at the model's latency.

@@ -14,7 +14,7 @@ at 105 C. Lower vdd shrinks the step; rscale 1.15 raises the resistance the leak
 into. The level-4 switches (192 fins) do the same at 15 -> 16 and 47 -> 48 (2.0 and 2.7 mV
 steps at ff_hot with vdd 0.665 V).
 
-**Fix (built in tools/gen/refdac.py and cells/refdac.sp).** Levels 4 and 5 (the four 192-fin and the two
+**Fix (built in cells/refdac.sp).** Levels 4 and 5 (the four 192-fin and the two
 288-fin switches) as nmos_lvt instead of nmos_slvt, same fins. Operating point of both
 cells at all 64 codes (scratch deck, not committed; the present cell's steps match
 tb_refdac's):

@@ -1,6 +1,6 @@
 # dline: node swing at ss_hot limits how many units a node can carry
 
-**What failed (1).** The brief's budget (~160 devices a line) leaves room for about 8
+**What failed (1).** The plan's budget (~160 devices a line) leaves room for about 8
 inverters a chain next to the 63 units. With 8 loaded nodes (8 units a node), 10 nodes
 and 12 nodes, the chains worked at tt and ff. At ss_hot and full code, though, some node
 stopped reaching the rails (n3 peaked at 0.52 V, n9 stuck below 0.22 V) and y stopped
@@ -27,7 +27,7 @@ that fall, so y's rising and falling delays stay within 2 ps of each other (21 n
 with 33 and 30 units, left 18 ps between them at ss_hot). Spot runs: 107.4 ps span at
 ff_cold and 119.3 ps at ss_hot, monotonic, steps up to 3.0 ps. The full corner runs are in
 doc/rxclk.md. Cost: 2 x (22 + 2) inverters + 126 units = 222 devices, 39 % above the
-brief's ~160, and 24 stages of delay at code 0. That is what a 105-ps span costs at 8 GHz
+plan's ~160, and 24 stages of delay at code 0. That is what a 105-ps span costs at 8 GHz
 with one device a unit and this unit's load range. Meeting only the locked row (>= 75 ps at ff) might allow 16
 nodes with 5-fin units: about 90 ps and 198 devices in lumped runs, not verified at
 ss_hot on the real netlist.

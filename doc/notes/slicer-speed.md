@@ -10,6 +10,6 @@ slicer_v1); of this the NAND latch takes ~12 ps and the clock inverter 4 ps. Fix
 fins, cross PMOS 6, cross NMOS 4, NAND 4, trim switches halved (the tail junction shrank
 from 50 to 28 fins): 44 ps at 2 mV and 29..36 ps at 50 mV (tb_slicer, tt, final cell);
 61 ps at 2 mV at ss_hot (margin_rx).
-The brief's "resolves 2 mV in 40 ps at ss" is not met as ck-to-q; see
+The plan's "resolves 2 mV in 40 ps at ss" is not met as ck-to-q; see
 doc/notes/temperature-speed.md for the ss numbers (the StrongARM outputs alone, without
 the SR latch, are what fits 40 ps).

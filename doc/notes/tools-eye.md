@@ -14,7 +14,7 @@
   linearly between ngspice's time steps at c + phi, phi = -UI/2 + j * 0.25 ps. The grid
   is anchored at each crossing, so every trace has the same phases and nothing is
   interpolated twice. A sample nearer another crossing than c is left out (NaN), so each
-  time belongs to its nearest crossing as the brief defines it; with a clock that has DCD
+  time belongs to its nearest crossing as the plan defines it; with a clock that has DCD
   this trims the short UIs' ends, where the eye is closed anyway.
 - Labels: `--bits FILE` (one 0/1 a line, the first being the first UI folded; the dump's
   `first_crossing_ps` says which UI that is), else two passes: at phase 0 against the
@@ -73,5 +73,5 @@ and a PULSE clock, each through 50 ohm into 120 fF and 50 ohm, `.tran 0.5p 20n`,
   expected the crossings of the clock's mid-level, but the tool takes the clock's mean,
   which a clock with DCD pulls off mid-level by ck_amp x DCD / (2 UI); with linear edges
   the DCD seen shrinks by (1 - t_edge / UI), here 4 ps to 2.72 ps. The tool follows the
-  brief (and ckamp); the fix was in the generator, which now predicts the crossings of
+  plan (and ckamp); the fix was in the generator, which now predicts the crossings of
   the mean.

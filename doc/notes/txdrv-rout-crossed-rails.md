@@ -18,4 +18,4 @@ the reverse one; the pre-driver's energy goes from 3.0 to 4.6 fJ/bit at tt. It i
 1.5 ohm over. About Rs = 35 ohm with Nmpu near 600 fins would hold 55 ohm, at twice the
 pre-driver energy and more junction capacitance on the pad (tx_driver_energy is already
 over its plan). The other way is to state the R_out target at nominal rails and the
-crossing's 59 ohm as the datasheet's worst case; the lead decides which.
+crossing's 59 ohm as the datasheet's worst case; the row's owner decides which.
