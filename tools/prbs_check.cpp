@@ -45,6 +45,20 @@ double at(const Trace& s, double x) {
     return s.v[lo] + f * (s.v[hi] - s.v[lo]);
 }
 
+// a whole word as a number, or the run fails (a stray character is never read past)
+double number(const std::string& w, const std::string& where) {
+    char* end = nullptr;
+    double d = std::strtod(w.c_str(), &end);
+    if (w.empty() || *end != '\0' || !std::isfinite(d)) fail(where + ": not a number: '" + w + "'");
+    return d;
+}
+
+long whole(const std::string& w, const std::string& where) {
+    double d = number(w, where);
+    if (d != std::floor(d)) fail(where + ": not a whole number: '" + w + "'");
+    return static_cast<long>(d);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -57,13 +71,15 @@ int main(int argc, char** argv) {
         std::string a = argv[i];
         if (i + 1 >= argc) fail("option " + a + " needs a value");
         std::string v = argv[++i];
-        if (a == "--latency") latency = std::stol(v);
-        else if (a == "--from") from = std::stod(v);
-        else if (a == "--vdd") vdd = std::stod(v);
-        else if (a == "--cols") nbits = std::stoi(v);
+        if (a == "--latency") latency = whole(v, a);
+        else if (a == "--from") from = number(v, a);
+        else if (a == "--vdd") vdd = number(v, a);
+        else if (a == "--cols") nbits = static_cast<int>(whole(v, a));
         else fail("unknown option " + a);
     }
-    if (latency < 0) fail("--latency is required");
+    if (latency < 0) fail("--latency is required (0 or more)");
+    if (nbits < 1 || nbits > 64) fail("--cols is 1 to 64");
+    if (vdd <= 0) fail("--vdd must be positive");
 
     // read the sent bits
     std::vector<int> sent;
@@ -90,8 +106,8 @@ int main(int argc, char** argv) {
             ++lineno;
             std::istringstream is(line);
             std::vector<double> x;
-            double d;
-            while (is >> d) x.push_back(d);
+            std::string w;
+            while (is >> w) x.push_back(number(w, wr + ":" + std::to_string(lineno)));
             if (x.empty()) continue;
             if (x.size() != 2 * tr.size())
                 fail(wr + ":" + std::to_string(lineno) + ": expected " +

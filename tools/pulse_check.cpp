@@ -18,6 +18,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -26,17 +27,34 @@
 
 using cd = std::complex<double>;
 
+// every row as long as the first, every word a number; anything else fails the run
 static std::vector<std::vector<double>> read_columns(const char *path) {
     std::ifstream in(path);
     std::vector<std::vector<double>> rows;
-    if (!in) return rows;
-    std::string line;
-    while (std::getline(in, line)) {
+    if (!in) {
+        std::fprintf(stderr, "pulse_check: cannot open %s\n", path);
+        std::exit(1);
+    }
+    std::string line, w;
+    for (size_t lineno = 1; std::getline(in, line); ++lineno) {
         std::istringstream ss(line);
         std::vector<double> r;
-        double v;
-        while (ss >> v) r.push_back(v);
-        if (!r.empty()) rows.push_back(r);
+        while (ss >> w) {
+            char *end = nullptr;
+            const double v = std::strtod(w.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(v)) {
+                std::fprintf(stderr, "pulse_check: %s:%zu: not a number: '%s'\n", path, lineno, w.c_str());
+                std::exit(1);
+            }
+            r.push_back(v);
+        }
+        if (r.empty()) continue;
+        if (!rows.empty() && r.size() != rows[0].size()) {
+            std::fprintf(stderr, "pulse_check: %s:%zu: %zu columns, the first row has %zu\n", path, lineno,
+                         r.size(), rows[0].size());
+            std::exit(1);
+        }
+        rows.push_back(r);
     }
     return rows;
 }

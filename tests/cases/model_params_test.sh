@@ -11,6 +11,9 @@
 # edges (the build's merge keeps lo's and prints first_edge_code_dependent = 1), and a
 # start window. Refusals: a garbled number (also in a start window), a short line, a
 # missing windows file, a quiet part that does not repeat, an op that reused a plot.
+# build: a whole decks folder (described at its section), run twice with the lo and hi
+# clock decks' replay errors and divider phases swapped; the pulse responses, tables,
+# insertion per code, word offsets, first edges and the worse replay error must come back.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -224,5 +227,265 @@ refuses edges_garbled "$mp" edges "$work/edges_garbled" "$work/edges_hi" --vdd 0
 refuses start_garbled "$mp" start "$work/edges_garbled" --vdd 0.7 --vddq 0.4 --t-ck0 1e-9
 
 refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
+
+# ---- build: a whole decks folder whose parameters are known by construction.
+# pulse: the quiet lane as above (ck rising through 0.1 V at 0.25 ns + k 125 ps, so t_ck0
+# is 1 ns after t_steady 0.95 ns) on a 0.2 V dq level; after t_quiet 2.35 ns, Gaussian
+# bumps on dq of 120 mV at te + 150 ps (te = 2.5 ns + 4 UI), 90 mV at to + 150 ps
+# (to = 2.5 ns + 9 UI), +20 and -35 mV at ta + 100 and + 200 ps (ta = 3.5 ns + 2 UI), and
+# 30 mV on ck at te + 200 ps. toggles: as above, offsets e 2, o -3, m0 1, m1 -1, m2 4,
+# m3 -2 mV. cal: codes 20..45 walked, the decision 1 up to the flip code (e 33, o 30,
+# m0 35, m1 29, m2 32, m3 31), so cal_shift = -(flip - 32) x 1.5 mV - offset. aperture:
+# e (-4, 20), o (4, 20), m (-12, 20) ps: 8.5, 12.5 and 4.5 ps, widest m's 25.6 ps.
+mkpulse() {
+    mkdir -p "$1"
+    awk 'function g(t, a, tp, w) { return a * exp(-((t - tp) / w)^2) }
+        BEGIN { pi = 3.14159265358979
+        for (n = 0; n <= 5000; n++) { t = n * 1e-12; b = 0; bc = 0
+            if (t > 2.35e-9) { b = g(t, 0.12, 2.9e-9, 40e-12) + g(t, 0.09, 3.2125e-9, 40e-12) + g(t, 0.02, 3.725e-9, 30e-12) + g(t, -0.035, 3.825e-9, 30e-12)
+                bc = g(t, 0.03, 2.95e-9, 40e-12) }
+            printf "%.6e %.9e %.6e %.9e\n", t, 0.2 + 0.01 * sin(2 * pi * t / 500e-12) + b, t, 0.1 + 0.1 * sin(2 * pi * (t - 0.25e-9) / 125e-12) + bc } }' > "$1/pulse.dat"
+}
+mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.1 + 0.25 (w + 1)) ns
+    mkdir -p "$1"
+    awk -v dir="$1" 'BEGIN { split("e o m0 m1 m2 m3", tag, " "); split("33 30 35 29 32 31", flip, " ")
+        for (i = 1; i <= 6; i++) for (w = 0; w < 26; w++)
+            printf "%d %.6e %.6e\n", 20 + w, 0.1e-9 + w * 0.25e-9, 0.1e-9 + (w + 1) * 0.25e-9 > dir "/codes_" tag[i] ".txt"
+        for (n = 0; n <= 3400; n++) { u = n * 2 - 100; w = int(u / 250); r = u - 250 * w
+            ck = (u >= 0 && w < 26 && r >= 50 && r < 110) ? 0.7 : 0; line = ""
+            for (i = 1; i <= 6; i++) line = line sprintf("%.6e %g %.6e %g ", n * 2e-12, (u >= 0 && 20 + w < flip[i]) ? 0.7 : 0, n * 2e-12, ck)
+            print line } }' > "$1/cal.dat"
+}
+# clock decks: DIR C0 RX_PHASE MON_PHASE SHIFT WORDS [UNIT62_NEVER]. Pad edge e rises at
+# 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; cka 10 ps after
+# it, ckab 10 ps after the fall; n1 of each chain 5 (rx) or 7 (mon) ps after its amp, the
+# next nodes 2 ps apart (odd ones inverted); the outputs 5 ps + slope x code after n22
+# (rx 1.5, mon 1.25 ps a code), so dck = 62 + 1.5 code, dckb = 124.5 + 1.5 code,
+# mck = 64 + 1.25 code, mckb = 126.5 + 1.25 code ps after the pad's rise. Pad edge e
+# carries code C0 + e - 2 (clamped to C0 .. C0 + 31): unit k switches at pad edge
+# k - C0 + 2 + 100 ps + 2 ps a node, between that edge's last pass of the unit's node and
+# the next edge's first, so every edge is clean. c4d 20 ps after every second dckb rise
+# from pad edge -4 + RX_PHASE, ck2g_rx 40 ps after every second c4d rise, one stray ck2g
+# rise at 0.1 ns (c4m 25 ps after mckb, ck2g_mon 40 after it); the first edges are
+# phase - 8. words.dat:
+# rxd[2k + 1] = the dck decision of edge e + k - 6, rxd[2k] dckb's of e + k - 5, rxm[k]
+# mck's of e_mon + k - 7, PRBS-7 dq bits from 0.3 ns with 20 ps edges, the sampling
+# instants 8.5, 12.5 and 4.5 ps after the edges (the apertures above).
+mkclock() {
+    python3 - "$@" <<'EOF'
+import math, os, sys
+d, c0, prx, pmon, shift, with_words = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), \
+    float(sys.argv[5]), sys.argv[6] == "1"
+never62 = len(sys.argv) > 7
+os.makedirs(d, exist_ok=True)
+ps, T0, PER, UI, VDD = 1e-12, 1e-9, 125e-12, 62.5e-12, 0.7
+grid = [i * 2e-12 for i in range(int((T0 + 46 * PER) / 2e-12) + 1)]
+edges = range(-4, 45)
+P = {e: T0 + e * PER + shift for e in edges}
+code = {e: c0 + min(max(e - 2, 0), 31) for e in edges}
+
+def wave(trans, v0):
+    """samples of a level v0 stepping to each (time, level) in trans through a 10 ps ramp"""
+    trans = sorted(trans)
+    out, lvl, k = [], v0, 0
+    for t in grid:
+        while k < len(trans) and t >= trans[k][0] + 5 * ps:
+            lvl = trans[k][1]
+            k += 1
+        if k < len(trans) and t > trans[k][0] - 5 * ps:
+            out.append(lvl + (trans[k][1] - lvl) * (t - trans[k][0] + 5 * ps) / (10 * ps))
+        else:
+            out.append(lvl)
+    return out
+
+def square(rises, high, width):
+    return wave([x for r in rises for x in ((r, high), (r + width, 0.0))], 0.0)
+
+def node(line, side, j, e):   # time pad edge e passes node j (1..22)
+    return P[e] + 62.5 * ps * side + 10 * ps + (5 if line == 0 else 7) * ps + 2 * ps * (j - 1)
+
+slope = (1.5 * ps, 1.25 * ps)
+def out(line, side, e):
+    return node(line, side, 22, e) + 5 * ps + slope[line] * code[e]
+
+pad = square([P[e] for e in edges], 0.2, 62.5 * ps)
+cka = square([P[e] + 10 * ps for e in edges], VDD, 62.5 * ps)
+ckab = square([P[e] + 72.5 * ps for e in edges], VDD, 62.5 * ps)
+outs = [square([out(l, s, e) for e in edges], VDD, 62.5 * ps) for l, s in ((0, 0), (0, 1), (1, 0), (1, 1))]
+div = {}
+for name, line, phase, d4 in (("rx", 0, prx, 20 * ps), ("mon", 1, pmon, 25 * ps)):
+    src = [e for e in edges if e >= -4 + phase and (e + 4 - phase) % 2 == 0]
+    c4 = [out(line, 1, e) + d4 for e in src]
+    c2 = [(out(line, 1, e) + d4 + 40 * ps, e) for e in src if (e + 4 - phase) % 4 == 0]
+    div[name] = c2
+    div[name + "4"] = square(c4, VDD, 125 * ps)
+    div[name + "2"] = wave([(0.1e-9, VDD), (0.15e-9, 0.0)] + [x for t, _ in c2 for x in ((t, VDD), (t + 250 * ps, 0.0))], 0.0)
+chains = []
+for line in (0, 1):
+    for side in (0, 1):
+        for j in range(1, 23):
+            hi0 = VDD if j % 2 else 0.0   # odd nodes fall as the input rises
+            tr = [x for e in edges for x in ((node(line, side, j, e), VDD - hi0), (node(line, side, j, e) + 62.5 * ps, hi0))]
+            chains.append(wave(tr, hi0))
+
+def write(name, vecs):
+    with open(os.path.join(d, name), "w") as f:
+        for i, t in enumerate(grid):
+            f.write(" ".join("%.6e %.6e" % (t, v[i]) for v in vecs) + "\n")
+
+write("clock.dat", [pad, cka, ckab] + outs + [div["rx4"], div["mon4"], div["rx2"], div["mon2"]])
+write("chains.dat", chains)
+with open(os.path.join(d, "steps.txt"), "w") as f:
+    for k in range(63):
+        if k < c0:
+            s = -1e-9
+        elif k <= c0 + 30 and not (never62 and k == 62):
+            s = P[k - c0 + 2] + 2 * ps * (k % 22) + 100 * ps
+        else:
+            s = 1.0
+        f.write("%d %.6e\n" % (k, s))
+if not with_words:
+    sys.exit(0)
+bits = [1] * 7
+while len(bits) < 200:
+    bits.append((bits[-7] + bits[-6]) % 2)
+t_first, tedge = 0.3e-9, 20e-12
+with open(os.path.join(d, "dq_bits.txt"), "w") as f:
+    f.write("%.6e %.6e %.6e %s\n" % (t_first, UI, tedge, "".join(map(str, bits))))
+
+def decision(line, side, e, t_ap):   # the dq bit an edge samples (0 before 1.1 ns or off the pattern)
+    if e not in P:
+        return 0
+    t = out(line, side, e)
+    b = math.floor((t + t_ap - t_first - tedge / 2 - 3 * ps) / UI)
+    return bits[b] if t >= 1.1e-9 and 0 <= b < len(bits) else 0
+
+def column(c2, value):   # a demux output: each word's value from 150 ps after the rise before
+    ws = [(t, value(e)) for t, e in c2]
+    return wave([(ws[i - 1][0] + 150 * ps, ws[i][1] * VDD) for i in range(1, len(ws))], ws[0][1] * VDD)
+
+rxd = []
+for j in range(8):
+    k = j // 2
+    if j % 2:
+        rxd.append(column(div["rx"], lambda e, k=k: decision(0, 0, e + k - 6, 8.5 * ps)))
+    else:
+        rxd.append(column(div["rx"], lambda e, k=k: decision(0, 1, e + k - 5, 12.5 * ps)))
+rxm = [column(div["mon"], lambda e, k=k: decision(1, 0, e + k - 7, 4.5 * ps)) for k in range(4)]
+write("words.dat", rxd + rxm)
+EOF
+}
+mkdir -p "$work/build"; b=$(cd "$work/build" && pwd)   # absolute: the runs link to shared decks
+mkpulse "$b/shared/pulse"
+mkdir -p "$b/shared/dac"; cp "$work/dac.txt" "$b/shared/dac/"
+mk "$b/shared/toggle_eo" 2e-3 -3e-3
+mk "$b/shared/toggle_m01" 1e-3 -1e-3
+mk "$b/shared/toggle_m23" 4e-3 -2e-3
+mkcal "$b/shared/cal"
+mka "$b/shared/aperture" -4 20 4 20 -12 20
+# A: lo 0.4 ps off the pulse deck's grid, dividers rx 0, mon 1; hi 0.7 ps, rx 1, mon 1
+# B: lo 0.7 ps, rx 1, mon 0; hi 0.4 ps, rx 0, mon 0
+mkrun() {   # RUN LO_ARGS HI_ARGS
+    mkdir -p "$1" "$1/out"
+    for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture; do ln -sfn "$b/shared/$p" "$1/$p"; done
+    mkclock "$1/clock_lo" 0 $2 1
+    mkclock "$1/clock_hi" 32 $3 0
+}
+mkrun "$b/a" "0 1 0.4e-12" "1 1 0.7e-12"
+mkrun "$b/b" "1 0 0.7e-12" "0 0 0.4e-12"
+bopts=(--corner tt --seed 1 --vdd 0.7 --vddq 0.4 --t-word0 2.5e-9 --t-nb0 3.5e-9 --n-even 4 --n-odd 9 --m-aggr 2
+       --t-quiet 2.35e-9 --t-steady 0.95e-9)
+"$mp" build "$b/a" "$b/a/out" "${bopts[@]}" > "$b/a.out" 2> "$b/a.err"; rc_a=$?
+"$mp" build "$b/b" "$b/b/out" "${bopts[@]}" > "$b/b.out" 2> "$b/b.err"; rc_b=$?
+# NAME = VALUE from a build's output (printed) or params.txt
+bf() { awk -v n="$1" '$1 == n {print $3}' "$2"; }
+bp() { awk -v n="$1" -v k="${3:-1}" '$1 == n {print $(2 + k)}' "$2/out/params.txt" 2> /dev/null; }
+within() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN {exit !(a != "" && (a - b)^2 <= t^2)}'; }
+bcase() {   # NAME RC WHY
+    if [[ $2 -ne 0 ]]; then bad "$1" "build exit $2: $(head -1 "$b/${4:-a}.err")"
+    elif [[ -z $3 ]]; then ok "$1"; else bad "$1" "$3"; fi
+}
+
+why=""
+for kv in pulse_peak_even_mv:120 pulse_peak_odd_mv:90 aggr_peak_dq_mv:35; do
+    v=$(bf "${kv%%:*}" "$b/a.out"); within "$v" "${kv#*:}" 0.005 || why="$why ${kv%%:*} = ${v:-none} (${kv#*:});"
+done
+v=$(bf pulse_peak_even_time "$b/a.out"); within "$v" 2.9e-9 0.5e-12 || why="$why pulse_peak_even_time = ${v:-none} (2.9e-9);"
+v=$(bf pulse_before_first_mv "$b/a.out"); within "$v" 0 0.01 || why="$why pulse_before_first_mv = ${v:-none} (0);"
+v=$(bp t_ck0 "$b/a"); within "$v" 1e-9 0.05e-12 || why="$why t_ck0 = ${v:-none} (1e-9);"
+v=$(bp dq_base "$b/a"); within "$v" 0.2 1e-5 || why="$why dq_base = ${v:-none} (0.2);"
+v=$(awk '$2 > m {m = $2; t = $1} END {print m, t}' "$b/a/out/pulse_even.dat" 2> /dev/null)
+within "${v% *}" 0.12 1e-5 && within "${v#* }" 2.9e-9 0.5e-12 || why="$why pulse_even.dat peak ${v:-none} (0.12 at 2.9e-9);"
+v=$(awk '$2 > m {m = $2; t = $1} END {print m, t}' "$b/a/out/pulse_even_ck.dat" 2> /dev/null)
+within "${v% *}" 0.03 1e-5 && within "${v#* }" 2.95e-9 0.5e-12 || why="$why pulse_even_ck.dat peak ${v:-none} (0.03 at 2.95e-9);"
+v=$(awk '$2 < m {m = $2} END {print m}' "$b/a/out/aggr_dq.dat" 2> /dev/null)
+within "$v" -0.035 1e-5 || why="$why aggr_dq.dat lowest ${v:-none} (-0.035);"
+bcase build_pulse_known $rc_a "$why"
+
+why=""
+v=$(bp dref_v "$b/a" 33); within "$v" 0.114 1e-9 || why="$why dref_v at 32 = ${v:-none} (0.114);"
+for kv in e:2e-3:33 o:-3e-3:30 m0:1e-3:35 m1:-1e-3:29 m2:4e-3:32 m3:-2e-3:31; do
+    IFS=: read -r s off flip <<< "$kv"
+    v=$(bp "toggle_$s" "$b/a" 33); want=$(awk -v o="$off" 'BEGIN {print 0.75e-3 + o}')
+    within "$v" "$want" 1e-9 || why="$why toggle_$s at 32 = ${v:-none} ($want);"
+    v=$(bp "cal_shift_$s" "$b/a"); want=$(awk -v o="$off" -v f="$flip" 'BEGIN {print -(f - 32) * 1.5e-3 - o}')
+    within "$v" "$want" 1e-9 || why="$why cal_shift_$s = ${v:-none} ($want);"
+    v=$(bf "cal_flip_code_$s" "$b/a.out"); [[ "$v" == "$flip" ]] || why="$why cal_flip_code_$s = ${v:-none} ($flip);"
+done
+bcase build_dac_toggle_cal_known $rc_a "$why"
+
+why=""
+for kv in t_aperture_e:8.5e-12 t_aperture_o:12.5e-12 t_aperture_m:4.5e-12 w_aperture:25.6e-12; do
+    v=$(bp "${kv%%:*}" "$b/a"); within "$v" "${kv#*:}" 0.3e-12 || why="$why ${kv%%:*} = ${v:-none} (${kv#*:});"
+done
+bcase build_aperture_known $rc_a "$why"
+
+# the four insertion tables, every code, within 0.01 ps
+for r in a b; do
+    rc=rc_$r; why=""
+    for kv in ins_dck:62:1.5 ins_dckb:124.5:1.5 ins_mck:64:1.25 ins_mckb:126.5:1.25; do
+        IFS=: read -r n base sl <<< "$kv"
+        v=$(awk -v n="$n" -v base="$base" -v sl="$sl" '$1 == n {
+            for (c = 0; c < 64; c++) { d = $(3 + c) * 1e12 - (base + sl * c); if (d < 0) d = -d; if (d > w) { w = d; wc = c } }
+            if (NF == 66) printf "%.4f %d", w, wc }' "$b/$r/out/params.txt" 2> /dev/null)
+        within "${v% *}" 0 0.01 || why="$why $n off its table by ${v% *} ps at code ${v#* } (${base} + ${sl} ps x code);"
+    done
+    bcase "build_insertion_known_$r" ${!rc} "$why" "$r"
+done
+
+# words, first edges, the replay error (the worse of lo and hi, in both orders)
+for r in a b; do
+    rc=rc_$r; why=""
+    if [[ $r == a ]]; then want="0 1 -8 -7 -8 -7 1"; else want="1 0 -7 -8 -7 -8 1"; fi
+    got="$(bp rx_phase "$b/$r") $(bp mon_phase "$b/$r") $(bp rx_first_edge "$b/$r") $(bp mon_first_edge "$b/$r")"
+    got="$got $(bf first_edge_rx_lo "$b/$r.out") $(bf first_edge_mon_lo "$b/$r.out") $(bf first_edge_code_dependent "$b/$r.out")"
+    [[ "$got" == "$want" ]] || why="$why phases, first edges (params, printed lo), dependent: '$got', expected '$want';"
+    got="$(bp a_even "$b/$r") $(bp a_odd "$b/$r") $(bp a_mon "$b/$r")"
+    [[ "$got" == "-6 -5 -7" ]] || why="$why a_even a_odd a_mon: '$got', expected '-6 -5 -7';"
+    v=$(bp t_c2_rx "$b/$r"); within "$v" 60e-12 0.01e-12 || why="$why t_c2_rx = ${v:-none} (60e-12);"
+    v=$(bp t_c2_mon "$b/$r"); within "$v" 65e-12 0.01e-12 || why="$why t_c2_mon = ${v:-none} (65e-12);"
+    v=$(bf replay_crossing_err_ps "$b/$r.out"); [[ "$v" == 0.700 ]] || why="$why replay_crossing_err_ps = ${v:-none} (0.700, the worse deck);"
+    bcase "build_words_edges_$r" ${!rc} "$why" "$r"
+done
+
+# refusals, each for its own cause: code 63 never switched in (no clean edge there), a
+# garbled chains.dat
+refuses_for() {  # NAME CAUSE COMMAND...: a non-zero exit whose message names CAUSE
+    local name=$1 cause=$2; shift 2
+    "$@" > "$work/$name.out" 2> "$work/$name.err"
+    local rc=$?
+    if [[ $rc -eq 0 ]]; then bad "$name" "exit 0 on a bad input"
+    elif ! grep -q -- "$cause" "$work/$name.err"; then bad "$name" "exit $rc for another cause: $(head -1 "$work/$name.err")"
+    else ok "$name (exit $rc: $(head -1 "$work/$name.err"))"; fi
+}
+mkdir -p "$b/c/out"
+for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_lo; do ln -sfn "$b/a/$p" "$b/c/$p"; done
+mkclock "$b/c/clock_hi" 32 1 1 0.7e-12 0 never62
+refuses_for build_code_without_edge "no clean edge at code 63" "$mp" build "$b/c" "$b/c/out" "${bopts[@]}"
+mkdir -p "$b/d/out"
+for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_hi; do ln -sfn "$b/a/$p" "$b/d/$p"; done
+mkdir -p "$b/d/clock_lo"; cp "$b/a/clock_lo/"{clock.dat,steps.txt,words.dat,dq_bits.txt} "$b/d/clock_lo/"
+sed '1500s/^\([^ ]*\) [^ ]*/\1 0.7e/' "$b/a/clock_lo/chains.dat" > "$b/d/clock_lo/chains.dat"
+refuses_for build_chains_garbled "chains.dat:1500: not a number" "$mp" build "$b/d" "$b/d/out" "${bopts[@]}"
 echo "$pass passed, $fail failed"
 [[ $fail -eq 0 ]]
