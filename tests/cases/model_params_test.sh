@@ -20,15 +20,7 @@ work=${1:-$root/build/run/tools/model_params_test}
 mkdir -p "$work"
 g++ -O2 -std=c++17 -Wall -Wextra -o "$work/model_params" "$root/tools/model_params.cpp" || exit 1
 mp=$work/model_params
-pass=0; fail=0
-ok()  { echo "ok   $1"; pass=$((pass + 1)); }
-bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
-refuses() {  # NAME COMMAND...
-    local name=$1; shift
-    "$@" > "$work/$name.out" 2> "$work/$name.err"
-    local rc=$?
-    if [[ $rc -eq 0 ]]; then bad "$name" "exit 0 on a bad input"; else ok "$name (exit $rc: $(head -1 "$work/$name.err"))"; fi
-}
+source "$root/tests/cases/cases.sh"
 
 # ---- toggle: toggle.dat columns t in t q t ck for slicers A and B, 1 ns a code, decisions
 # at 100, 350 and 600 ps into each window
@@ -487,5 +479,4 @@ for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_hi; do ln 
 mkdir -p "$b/d/clock_lo"; cp "$b/a/clock_lo/"{clock.dat,steps.txt,words.dat,dq_bits.txt} "$b/d/clock_lo/"
 sed '1500s/^\([^ ]*\) [^ ]*/\1 0.7e/' "$b/a/clock_lo/chains.dat" > "$b/d/clock_lo/chains.dat"
 refuses_for build_chains_garbled "chains.dat:1500: not a number" "$mp" build "$b/d" "$b/d/out" "${bopts[@]}"
-echo "$pass passed, $fail failed"
-[[ $fail -eq 0 ]]
+finish

@@ -16,15 +16,7 @@ work=${1:-$root/build/run/tools/prbs_check_test}
 mkdir -p "$work"
 g++ -O2 -std=c++17 -Wall -Wextra -o "$work/prbs_check" "$root/tools/prbs_check.cpp" || exit 1
 pc=$work/prbs_check
-pass=0; fail=0
-ok()  { echo "ok   $1"; pass=$((pass + 1)); }
-bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
-refuses() {  # NAME COMMAND...
-    local name=$1; shift
-    "$@" > "$work/$name.out" 2> "$work/$name.err"
-    local rc=$?
-    if [[ $rc -eq 0 ]]; then bad "$name" "exit 0 on a bad input"; else ok "$name (exit $rc: $(head -1 "$work/$name.err"))"; fi
-}
+source "$root/tests/cases/cases.sh"
 
 # sent bits: PRBS-7 (x^7 + x^6 + 1), the sequence continued for the words' other bits
 awk 'BEGIN { for (i = 0; i < 7; i++) b[i] = 1
@@ -112,5 +104,4 @@ refuses sent_not_a_bit "$pc" "$work/clean.dat" "$work/sent_bad.txt" --latency 13
 refuses none_compared "$pc" "$work/clean.dat" "$work/sent.txt" --latency 400
 refuses no_latency "$pc" "$work/clean.dat" "$work/sent.txt"
 
-echo "$pass passed, $fail failed"
-[[ $fail -eq 0 ]]
+finish

@@ -16,15 +16,7 @@ work=${1:-$root/build/run/tools/pulse_check_test}
 mkdir -p "$work"
 g++ -O2 -std=c++17 -Wall -Wextra -o "$work/pulse_check" "$root/tools/pulse_check.cpp" || exit 1
 pk=$work/pulse_check
-pass=0; fail=0
-ok()  { echo "ok   $1"; pass=$((pass + 1)); }
-bad() { echo "FAIL $1: $2"; fail=$((fail + 1)); }
-refuses() {  # NAME COMMAND...
-    local name=$1; shift
-    "$@" > "$work/$name.out" 2> "$work/$name.err"
-    local rc=$?
-    if [[ $rc -eq 0 ]]; then bad "$name" "exit 0 on a bad input"; else ok "$name (exit $rc: $(head -1 "$work/$name.err"))"; fi
-}
+source "$root/tests/cases/cases.sh"
 
 # S21 = gain exp(-j 2 pi f 200 ps) / (1 + j f / fc) (no low-pass when fc is 0); conj flips Im
 mks() {   # FILE GAIN FC CONJ
@@ -100,5 +92,4 @@ refuses short_line_s21 "$pk" "$work/short.s" "$work/delay.t"
 sed '800d' "$work/delay.t" > "$work/gap.t"
 refuses grid_gap "$pk" "$work/delay.s" "$work/gap.t"
 
-echo "$pass passed, $fail failed"
-[[ $fail -eq 0 ]]
+finish
