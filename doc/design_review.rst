@@ -25,13 +25,13 @@ Plan review (R1 to R15)
      - ``centre`` places the data slicer before the first scan (dref at code 28, ddly in
        four-code strides until the even-bit checker is clean); logic-bench case
        ``insertion_step`` (the model's clock insertion stepped over one UI in eight steps at
-       ss_hot and ff_cold); ``model_trained`` at every corner (blocks)
-     - built: logic bench ``insertion_step_ss`` and ``insertion_step_ff`` pass (corner tables of the block decks, synthetic pad waveforms); ``model_trained`` in the blocks bench at every corner
+       ss_hot and ff_cold); ``model_trained`` at every corner (model bench)
+     - built: logic bench ``insertion_step_ss`` and ``insertion_step_ff`` pass (corner tables of the block decks, synthetic pad waveforms); ``model_trained`` in the model bench at every corner
    * - R2
      - reference buffers eat the DAC range
      - ``refdac`` is an unbuffered ladder with at least 2 pF at its output, two identical
        instances sharing nothing (cells/refdac.sp, levels/rx.sp); benches/tb_refdac.sp at
-       tt; the model reads both ladders per code from the blocks bench's DAC deck; the
+       tt; the model reads both ladders per code from the model bench's DAC deck; the
        ``mdac_*`` rows over corners and seeds
      - built: the blocks bench prints the ladder rows from its DAC deck, met at the five
        corners at the model's seed in the CI run of 5c1d851 (largest step 3.78 mV at
@@ -151,8 +151,8 @@ Second review of the plan (cases 1 to 5)
    covers the even path only, and the lane's PRBS rows, which count odd bits as well. A
    margin deck for the odd path through the latch is not built.
 
-Review of the first lane (L1 to L6) and this issue's repairs
--------------------------------------------------------------
+Review of the first lane (L1 to L6) and its repairs
+----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -198,11 +198,11 @@ Review of the first lane (L1 to L6) and this issue's repairs
    * - L6
      - the clock path follows the RX supply (0.32 ps/mV)
      - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
-       0.3 ps/mV, during PRBS-31); crossed rails in the corners issue
+       0.3 ps/mV, during PRBS-31); crossed rails in the crossed-corner runs (`make crossed`)
      - logic-bench case built and passing; crossed rails run with every block's own deck
        (doc/crossed_corners.md): every block works; the driver's R_out is 59.2 ohm at tt
        with vdd low and vddq high (pending ``txdrv_rout_crossed_rails``)
-   * - I7.1
+   * - U1
      - ``make lane`` needed matplotlib, which nothing installed
      - Python packages pinned in tools/requirements.txt and installed into build/venv by
        the Makefile (``make setup``, a prerequisite of ``make lane`` and ``make check``)
@@ -312,3 +312,59 @@ The reviewer's reading of the structures: the rows favour one chain with yb made
 end, closed by a loop that senses the rising-to-rising spacing and acts on the yb path
 only (D5, D8), with its offset sized down (D6) and the doubled-wire speed fixed (D2); two
 matched chains put their mismatch straight into the even/odd spacing and double the units.
+
+Review of the trained lane: tests, records, house rules and CI (T4 to T8)
+-------------------------------------------------------------------------
+
+Held on the lane as it trains itself (logic, model, lane on trained codes at five corners).
+One reader checked the project's files against its sign-off and documentation rules and ran
+``make tests`` in a clone (T4 to T7); T8 comes from the landed CI runs' times and a profile
+of the lane deck. T1 to T3 (the logic in operation) are in the next section once built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - repair and guard
+     - state
+   * - T4
+     - the programs behind locked figures lack known-answer tests
+     - tests/cases/prbs_check_test.sh and pulse_check_test.sh, and build-path cases in
+       tests/cases/model_params_test.sh: known answers tight enough to catch a factor of 2,
+       a swapped edge or a sign, both orders where a worst is taken, garbled input that
+       must fail; all in ``make tests``. Each was run once against a copy with such a slip
+       (doc/notes/known-answer-tests.md)
+     - built
+   * - T5
+     - plots and figures do not come from the run that they name
+     - every bench run writes run_info.txt (commit, command, corner, seed); ``make
+       doc-plots RUN=...`` draws the README's four plots from one signoff run's lane and
+       model folders at tt and each title names that run; ``make lane`` draws into
+       build/plots/, never into doc/; each figure stands once: the lane's in the README's
+       table, the blocks' in the datasheet, which points to the README for the lane
+     - built
+   * - T6
+     - the logic bench runs on stored corner tables older than the circuits
+     - tests/cases/model_corners remade by ``make model-corners`` from the circuits of the
+       commit that each table names in its first lines; the logic bench prints that commit
+     - built
+   * - T7
+     - three cells are written by generators, not by hand
+     - cells/refdac.sp, cells/demux4.sp and cells/dline.sp written by hand as short
+       hierarchies (a unit or stage subcircuit and the block that places it), device for
+       device equal to the generated files (flattened comparison in
+       doc/notes/cells-by-hand.md); generators removed; both circuit faults patch the
+       hand-written ladder
+     - built
+   * - T8
+     - CI cannot hold the rest of the specification
+     - benches split by what they measure: ``blocks`` (block rows, no model: today the
+       ladders from the DAC deck), ``model`` (the model's decks at the model's seed and the
+       logic trained on them: the ``model.*`` rows of the lock) and ``lane``; none reads
+       another's results and no deck output is kept (``--reuse`` removed); the decks run a
+       fixed three ngspice processes (``--idle-cores`` removed); refdac_bottom_resistor on
+       ``model``, refdac_tree_gate_swap on ``blocks``; each bench prints its CPU minutes and
+       the README gives CI's wall and CPU minutes and the faults' stage
+     - built; CI's time stays pending (``ci_time``)

@@ -3,7 +3,10 @@
 
 #include <sys/stat.h>
 
+#include <cctype>
+#include <fstream>
 #include <stdexcept>
+#include <vector>
 
 namespace bench {
 
@@ -44,6 +47,31 @@ void move_wave(model::Samples& s, double dt) {
     for (double& t : s.t) t += dt;
 }
 
+const std::string kTableFrom = "measured tables from ";   // make_params.py's first line
+const std::string kCircuits = "# circuits: commit ";       // make model-corners' second line
+
+// the leading comment lines of a file; false when it can't be opened
+bool head_comments(const std::string& path, std::vector<std::string>& lines) {
+    std::ifstream f(path);
+    if (!f) return false;
+    std::string line;
+    while (std::getline(f, line) && !line.empty() && line[0] == '#') lines.push_back(line);
+    return true;
+}
+
+// the hash after "# circuits: commit ", 7 to 40 hex digits; empty when absent or garbled
+std::string circuits_commit(const std::vector<std::string>& lines) {
+    for (const std::string& l : lines) {
+        if (l.compare(0, kCircuits.size(), kCircuits) != 0) continue;
+        std::string h = l.substr(kCircuits.size());
+        h = h.substr(0, h.find(' '));
+        bool hex = h.size() >= 7 && h.size() <= 40;
+        for (char c : h) hex = hex && std::isxdigit(static_cast<unsigned char>(c));
+        return hex ? h : "";
+    }
+    return "";
+}
+
 }  // namespace
 
 Corners::Corners(const std::string& dir) : dir_(dir), synthetic_(is_file(dir + "/params.txt")) {}
@@ -81,6 +109,39 @@ bool Corners::get(const std::string& corner, model::Params& p, std::string& why)
         why = e.what();
         return false;
     }
+}
+
+bool Corners::tables_commit(const std::string& corner, std::string& commit, std::string& why) const {
+    if (synthetic_) {
+        why = "one synthetic set, no corner table";
+        return false;
+    }
+    std::string params = dir_ + "/" + corner + "/params.txt";
+    std::vector<std::string> head;
+    if (!head_comments(params, head)) {
+        why = "no parameter set " + params;
+        return false;
+    }
+    // a corner table itself, or a folder that make_params.py wrote from one; the table's
+    // path is as make_params.py was given it, from the top of the tree
+    std::string table = params;
+    for (const std::string& l : head) {
+        size_t k = l.find(kTableFrom);
+        if (k != std::string::npos) table = l.substr(k + kTableFrom.size());
+    }
+    if (table != params) {
+        head.clear();
+        if (!head_comments(table, head)) {
+            why = params + " names the corner table " + table + ", which can't be read";
+            return false;
+        }
+    }
+    commit = circuits_commit(head);
+    if (commit.empty()) {
+        why = table + " has no '" + kCircuits + "HASH' line; remake it with make model-corners";
+        return false;
+    }
+    return true;
 }
 
 model::Params with_latency(const model::Params& p, int k) {

@@ -15,6 +15,10 @@ public:
     bool synthetic() const { return synthetic_; }
     // false with the reason when the corner's folder is missing or unreadable
     bool get(const std::string& corner, model::Params& p, std::string& why) const;
+    // the commit of the circuits behind the corner's measured table ("# circuits: commit
+    // HASH" in the table's head); false with the reason when the folder names no table, the
+    // table is unreadable or lacks the line, or the set is synthetic
+    bool tables_commit(const std::string& corner, std::string& commit, std::string& why) const;
 
 private:
     std::string dir_;

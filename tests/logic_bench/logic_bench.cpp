@@ -3,8 +3,8 @@
 // DIR holds one parameter set a corner (DIR/tt ...), or one set from which the corners are
 // made in memory. Prints one line a case, `case NAME: pass` or `case NAME: FAIL (why)`,
 // then failures, cases and the bench's CPU minutes. Exits 1 when a case could not run (an
-// exception), DIR is missing or an argument is bad; a failed case is counted, not an exit
-// status.
+// exception), DIR is missing, a corner's table names no circuit commit or an argument is
+// bad; a failed case is counted, not an exit status.
 #include <algorithm>
 #include <cstdarg>
 #include <cmath>
@@ -503,6 +503,24 @@ int main(int argc, char** argv) {
     std::printf("params = %s (%s)\n", dir.c_str(),
                 corners.synthetic() ? "one set: five corners made from it in memory, synthetic, not measured"
                                     : "one folder a corner");
+    // the corner tables' source as an info line, not `name = value`: signoff judges those as figures
+    if (!corners.synthetic()) {
+        std::vector<std::pair<std::string, std::string>> commits;
+        for (const char* c : kCorners) {
+            std::string commit, why;
+            if (!corners.tables_commit(c, commit, why)) {
+                std::fprintf(stderr, "logic_bench: corner %s: %s\n", c, why.c_str());
+                return 1;
+            }
+            commits.push_back({c, commit});
+        }
+        bool same = std::all_of(commits.begin(), commits.end(),
+                                [&](const auto& x) { return x.second == commits[0].second; });
+        if (same) std::printf("info: corner tables from circuits of commit %s\n", commits[0].second.c_str());
+        else
+            for (const auto& x : commits)
+                std::printf("info: corner table %s from circuits of commit %s\n", x.first.c_str(), x.second.c_str());
+    }
 
     std::vector<Case> cases;
     uint64_t seed = 101;
