@@ -17,21 +17,6 @@ stopping or disturbing the data path.
                                                                        refdac(dref) → even/odd ref;  refdac(mref) → monitor ref
 ```
 
-## How it is trained
-
-The logic (rtl/, SystemVerilog, top `erdwin_logic`) brings the lane up in a fixed order:
-offset calibration of the three slicers (the monitor in four reference bands), placement of
-the data slicer (data reference at mid-swing, delay code in four-code strides until the
-even-bit PRBS checker reads clean twice), monitor alignment, the eye scan, centring, word
-alignment on a 32-bit training word, then scanning under live traffic with track mode on,
-so the data delay code follows the mapped centre as the clock path drifts. The C++ link
-model (model/) runs that logic, Verilated, bit by bit around the lane: pulse responses at
-the RX pad by superposition with the neighbours' crosstalk and bounce, the pad clock and
-the rx clock path per code, the three slicers with their trim curves, offsets and aperture,
-the dividers and demultiplexers, a stated noise of 1 mV and random jitter of 0.5 ps. Every
-parameter comes from block decks run in the same bench run at that corner and mismatch seed
-(benches/model_decks.py). The transistor lane then runs on the codes the logic found.
-
 ## Results
 
 Every figure below names its run. Transistor figures are from the schematic (ASAP7
@@ -98,26 +83,50 @@ transient; the model's rates are estimates under its stated noise and jitter. Wh
 met or not built yet is listed in signoff/pending; block figures (cells at their own decks)
 are in doc/datasheet.md.
 
+## How it is trained
+
+The logic (rtl/, SystemVerilog, top `erdwin_logic`) brings the lane up in a fixed order:
+offset calibration of the three slicers (the monitor in four reference bands), placement of
+the data slicer (data reference at mid-swing, delay code in four-code strides until the
+even-bit PRBS checker reads clean twice), monitor alignment, the eye scan, centring, word
+alignment on a 32-bit training word, then scanning under live traffic with track mode on,
+so the data delay code follows the mapped centre as the clock path drifts. The C++ link
+model (model/) runs that logic, Verilated, bit by bit around the lane: pulse responses at
+the RX pad by superposition with the neighbours' crosstalk and bounce, the pad clock and
+the rx clock path per code, the three slicers with their trim curves, offsets and aperture,
+the dividers and demultiplexers, a stated noise of 1 mV and random jitter of 0.5 ps. Every
+parameter comes from block decks run in the same bench run at that corner and mismatch seed
+(benches/model_decks.py). The transistor lane then runs on the codes the logic found.
+
 ## Commands
 
-- `make lane`: trains the logic on the model at tt (block decks, seed 1) and runs the
-  transistor lane on the codes it found; prints the figures and draws doc/eye_tt.png
-  (about 45 CPU minutes).
 - `make check`: builds the C++ tools, the Verilated model and the pinned Python packages,
-  runs the project's own tests (`make tests`: measurement programs, model, register
-  generation, RTL lint) and then the project's sign-off, `signoff run signoff/erdwin.toml`
-  (this is what CI runs, through .ci/run).
+  runs the project's own tests (`make tests`: known-answer tests of the measurement
+  programs, the model's tests, register generation, RTL lint) and then the project's
+  sign-off, `signoff run signoff/erdwin.toml` (this is what CI runs, through .ci/run).
+- The sign-off's command benches, one corner a run, share benches/bench.py: `blocks` (the
+  block rows: today both reference ladders from the DAC deck; no model), `model` (the
+  model's block decks at the model's seed, then the logic trained on the model and PRBS-31
+  under live scanning: the `model.*` rows) and `lane` (what `model` does, then the
+  transistor lane on the trained codes). None reads another's results.
+  `python3 benches/bench.py blocks|model|lane --corner ss_hot` runs one outside signoff,
+  into build/run/<bench>/<corner>.
+- `make lane`: the lane bench at tt (about 45 CPU minutes); prints its figures and draws
+  its eye into build/plots/eye_tt.png.
+- `make doc-plots RUN=DIR`: redraws the README's four plots in doc/ from one sign-off run's
+  lane and model folders at tt (DIR is that run's build/signoff/erdwin/spec); each plot's
+  title names the run's command and commit.
 - `make logic-bench`: the logic's bench closed around the model (18 cases) and the Icarus
   reset test. `make model`, `make model-test`, `make rtl-lint`, `make regs` (regenerates
   model/erdwin_regs.h and doc/registers.md from rtl/erdwin.rdl with the pinned PeakRDL).
 - `make channel`, `make margins`, `make cells`: the channel decks, the R4 margin decks at
-  ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` regenerates the
-  logic bench's corner tables (tests/cases/model_corners/) from the block decks.
-- `make crossed` (by hand, not in CI, about 7 CPU hours): every block's own deck at the
-  crossed corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
-- By hand: `python3 benches/bench.py blocks|lane --corner ss_hot` runs one bench at one
-  corner; `benches/lane.py --corner tt --ddly 20 --dref 28 ...` runs the transistor lane on
-  codes given by hand; `benches/run_deck.sh DECK CORNER OUTDIR` runs one deck.
+  ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` remakes the
+  logic bench's corner tables (tests/cases/model_corners/) from the block decks of the
+  committed circuits and writes that commit into each table.
+- `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
+  corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
+- `benches/lane.py --corner tt --ddly 20 --dref 28 ...` runs the transistor lane on codes
+  given on the command line; `benches/run_deck.sh DECK CORNER OUTDIR` runs one deck.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with
 ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, g++ and
