@@ -92,7 +92,8 @@ cells:
 	  echo "== $$d"; benches/run_deck.sh $$d tt $(CURDIR)/build/run/cells/$$(basename $$d .sp); \
 	done
 
-# the logic bench's corner tables: the block decks at each corner, at the model's seed;
+# the logic bench's corner tables: the block decks at each corner (five corners side by
+# side, two ngspice processes each), at the model's seed;
 # only params.txt (scalars and per-code tables) is kept, the pad waveforms are not committed.
 # Each table names the commit of the circuits it came from, so the target refuses to run
 # while cells/, levels/, channel/ or benches/ have uncommitted changes, and writes no table
@@ -105,10 +106,13 @@ model-corners: all
 	  echo "$$dirty"; exit 1; fi; \
 	commit=$$(git rev-parse --short=7 HEAD); \
 	seed=$$(python3 -c 'import sys; sys.path.insert(0, "benches"); import bench; print(bench.MODEL_SEED)'); \
+	mkdir -p build/run/corners; pids=""; \
 	for c in $(CORNERS); do \
-	  python3 benches/model_decks.py --corner $$c --seed $$seed \
-	    --run $(CURDIR)/build/run/corners/$$c --params $(CURDIR)/build/run/corners/$$c/params; \
+	  python3 benches/model_decks.py --corner $$c --seed $$seed --jobs 2 \
+	    --run $(CURDIR)/build/run/corners/$$c --params $(CURDIR)/build/run/corners/$$c/params \
+	    > build/run/corners/$$c.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for p in $$pids; do wait $$p || { echo "model-corners: a corner's decks failed (build/run/corners/*.log)"; exit 1; }; done; \
 	if [ -n "$$(git status --porcelain -- cells levels channel benches)" ] || \
 	   ! git diff --quiet $$commit -- cells levels channel benches; then \
 	  echo "model-corners: cells/, levels/, channel/ or benches/ changed during the decks; no table written"; \

@@ -26,7 +26,8 @@ dac deck alone and prints both ladders' rows (model_params dac), with no paramet
   aperture    toggle shift against the arrival of a 20 mV input step, 10 arrival times
   clock_lo    the rx level (ladders as ideal sources) from the lane's .ic, its ck pad
               replaying the pulse deck's quiet v(ckr) from t = 0, its dq pad a PRBS-7 through
-              50 ohm, both delay lines at code 0 to T_HOLD, then one code more every STEP
+              50 ohm, both delay lines at code 0 to T_HOLD, then one code more every STEP;
+              insertion read from edges after T_SETTLE
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
@@ -57,7 +58,12 @@ N_EVEN, N_ODD, M_AGGR = 34, 51, 76      # lone 1s about 1 ns apart at the RX pad
 T_QUIET = T_WORD0 + (N_EVEN // 8) * WORD - 20e-12   # before the first lone 1's word launches
 T_PULSE_STOP = 6.2e-9
 T_STEADY = 2.0e-9                        # t_ck0 is the first rising crossing after this
-T_HOLD = 1.6e-9                          # the clock decks hold their first code until here
+# The clock decks hold their first code until T_HOLD and count insertion only from edges
+# after T_SETTLE: the rx level's start from the lane's .ic moves the pad-to-dck delay by
+# about 10 ps over its first 2 ns at ss_hot, so a hold to 1.6 ns read the first code of
+# clock_hi 4 ps long (doc/notes/model-clock-deck-settling.md)
+T_HOLD = 3.2e-9
+T_SETTLE = 2.6e-9
 STEP = 168e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
@@ -859,7 +865,7 @@ def main():
     cmd = [tool, "build", run, out, "--corner", dk.corner, "--seed", str(dk.seed), "--vdd", str(vdd),
            "--vddq", str(vddq), "--t-word0", f"{T_WORD0:.6e}", "--t-nb0", f"{T_NB0:.6e}",
            "--n-even", str(N_EVEN), "--n-odd", str(N_ODD), "--m-aggr", str(M_AGGR),
-           "--t-quiet", f"{T_QUIET:.6e}", "--t-steady", f"{T_STEADY:.6e}"]
+           "--t-quiet", f"{T_QUIET:.6e}", "--t-steady", f"{T_STEADY:.6e}", "--t-settle", f"{T_SETTLE:.6e}"]
     r = subprocess.run(cmd, capture_output=True, text=True)
     sys.stdout.write(r.stdout)
     sys.stderr.write(r.stderr)

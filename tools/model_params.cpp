@@ -7,7 +7,8 @@
 //   model_params dac FILE               both ladders' tables and rows from the dac deck's dac.txt
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
-//       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T
+//       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T --t-settle T
+//       (--t-settle: the clock decks' insertion counts edges from the pad after T only)
 //   model_params start DIR --vdd V --vddq V --t-ck0 T
 //       first divider edges of the lane's start window (both lines at one code each)
 //   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
@@ -623,7 +624,7 @@ struct ClockRun {
 };
 
 ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double vddq, double t_ck0,
-                    const double t_ap[3]) {
+                    double t_settle, const double t_ap[3]) {
     ClockRun r;
     // clock.dat: ckr cka ckab dck dckb mck mckb c4d c4m ck2g_rx ck2g_mon
     auto ck = read_wrdata(dir + "/clock.dat", 11);
@@ -638,8 +639,11 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
     }
     const Trace& pad = ck[0];
     auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
+    // insertion from edges after the start's settling only (the deck holds its first code
+    // past t_settle); decisions and words from t_from on
     const double t_from = 1.1e-9;
-    for (int i = 0; i < 4; ++i) r.ins[i] = insertion(e[i], unit_on, t_from);
+    if (t_settle < t_from) fail("--t-settle is before the first word compared (1.1 ns)");
+    for (int i = 0; i < 4; ++i) r.ins[i] = insertion(e[i], unit_on, t_settle);
     // replay check: the pad's rising crossings on the lane's grid after t_ck0
     for (double t : pad.cross(vddq / 4, 1))
         if (t > t_ck0 && t < pad.t.back() - PERIOD) {
@@ -813,7 +817,7 @@ int cmd_build(int argc, char** argv) {
     std::string run = argv[2], out = argv[3];
     Opts o = parse_opts(argc, argv, 4);
     double vdd = o.num("vdd"), vddq = o.num("vddq"), t_word0 = o.num("t-word0"), t_nb0 = o.num("t-nb0");
-    double t_quiet = o.num("t-quiet"), t_steady = o.num("t-steady");
+    double t_quiet = o.num("t-quiet"), t_steady = o.num("t-steady"), t_settle = o.num("t-settle");
     int n_even = int(o.num("n-even")), n_odd = int(o.num("n-odd")), m_aggr = int(o.num("m-aggr"));
     std::vector<std::pair<std::string, std::string>> P;
     auto put = [&](const std::string& k, const std::string& v) { P.push_back({k, v}); };
@@ -940,8 +944,8 @@ int cmd_build(int argc, char** argv) {
 
     // ---- clock decks: codes 0..31 with the demuxes (start state, words), 32..63 without
     {
-        auto lo = clock_deck(run + "/clock_lo", true, vdd, vddq, t_ck0, t_ap);
-        auto hi = clock_deck(run + "/clock_hi", false, vdd, vddq, t_ck0, t_ap);
+        auto lo = clock_deck(run + "/clock_lo", true, vdd, vddq, t_ck0, t_settle, t_ap);
+        auto hi = clock_deck(run + "/clock_hi", false, vdd, vddq, t_ck0, t_settle, t_ap);
         const char* names[] = {"ins_dck", "ins_dckb", "ins_mck", "ins_mckb"};
         for (int i = 0; i < 4; ++i) {
             std::vector<double> ins(64);

@@ -386,7 +386,7 @@ mkrun() {   # RUN LO_ARGS HI_ARGS
 mkrun "$b/a" "0 1 0.4e-12" "1 1 0.7e-12"
 mkrun "$b/b" "1 0 0.7e-12" "0 0 0.4e-12"
 bopts=(--corner tt --seed 1 --vdd 0.7 --vddq 0.4 --t-word0 2.5e-9 --t-nb0 3.5e-9 --n-even 4 --n-odd 9 --m-aggr 2
-       --t-quiet 2.35e-9 --t-steady 0.95e-9)
+       --t-quiet 2.35e-9 --t-steady 0.95e-9 --t-settle 1.1e-9)
 "$mp" build "$b/a" "$b/a/out" "${bopts[@]}" > "$b/a.out" 2> "$b/a.err"; rc_a=$?
 "$mp" build "$b/b" "$b/b/out" "${bopts[@]}" > "$b/b.out" 2> "$b/b.err"; rc_b=$?
 # NAME = VALUE from a build's output (printed) or params.txt
