@@ -1,11 +1,13 @@
 // Bring-up sequencer: cal -> place -> monitor align -> scan -> centre (moving one UI and
-// rescanning while every run touches a code end, at most MaxScans scans) -> set codes ->
+// rescanning while the run touches a code end or is narrower than MinEyeWidth, at most
+// MaxScans scans) -> set codes ->
 // monitor align -> word alignment on the training word -> live scanning. Each step has a
 // time-out and its own status bit. It chooses the TX source and checker mode in training,
 // drives the code requests of each step, and in live mode tracks the mapped centre one
 // ddly code a scan, raising drift and code_end (R12, L2).
 module seq import erdwin_pkg::*; #(
   parameter int unsigned MaxScans          = 4,
+  parameter int unsigned MinEyeWidth       = 8,
   parameter int unsigned MatchWords        = 16,
   parameter int unsigned PlaceTimeout      = 4096,
   parameter int unsigned AlignTimeout      = 4096,
@@ -134,6 +136,14 @@ module seq import erdwin_pkg::*; #(
   logic             drift_q, drift_d, code_end_q, code_end_d;
   logic             mon_realign_q, mon_realign_d, mon_align_fail_q, mon_align_fail_d;
   logic [15:0]      scans_q, scans_d;
+
+  // a run narrower than MinEyeWidth is the tail of the eye beyond a UI boundary (placement
+  // began inside it at code 0), not an eye: in training it counts as cut at its nearer code
+  // end, so the lane moves one UI inward and rescans
+  logic narrow, cut_lo, cut_hi;
+  assign narrow = width_i < (CodeW+1)'(MinEyeWidth);
+  assign cut_lo = touch_lo_i || (narrow && !centre_phase_i[CodeW-1]);
+  assign cut_hi = touch_hi_i || (narrow && centre_phase_i[CodeW-1]);
   logic [CodeW-1:0] centre_c_q, centre_c_d, centre_thr_q, centre_thr_d;
 
   logic idle;
@@ -233,7 +243,7 @@ module seq import erdwin_pkg::*; #(
             // nothing open: rescan while scans remain
             if (scan_n_q < 3'(MaxScans)) st_d = StMonAlign;
             else begin centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail; end
-          end else if (!(touch_lo_i || touch_hi_i) || (touch_lo_i && touch_hi_i)) begin
+          end else if (!(cut_lo || cut_hi) || (cut_lo && cut_hi)) begin
             chosen_c_d   = centre_phase_i;
             chosen_thr_d = centre_thr_i;
             st_d         = StSetCodes;
@@ -254,7 +264,7 @@ module seq import erdwin_pkg::*; #(
             stored_c_d   = centre_phase_i;
             stored_thr_d = centre_thr_i;
             stored_w_d   = width_i;
-            move_up_d    = touch_lo_i;
+            move_up_d    = cut_lo;
             st_d         = StMove;
           end
         end else if (timed_out) begin

@@ -181,7 +181,7 @@ on every clk500 edge of every logic-bench case).
 | place | dref 28, ddly from 0 in four-code strides until the even-bit PRBS checker reads clean over 16 words twice in a row (R1, case 4) | 20 to 58 |
 | monitor align | rotation search of the monitor's bits against the even bits at equal codes | 254 to 336 |
 | scan | for each mdly 0..63 (one code per update, never jumping), the lowest and highest open mref (count ≤ open_max over scan_words words), 20 ns blank after each mref change; a column counts only with enough transitions (case 2) | 2,972 to 4,884 |
-| centre | the open run nearest mid-code; dref at the middle of its open range; a run at a code end moves ddly one UI inward by four-code strides and rescans, at most four scans; both ends touched: the wider run (case 3) | 66 |
+| centre | the open run nearest mid-code; dref at the middle of its open range; a run at a code end, or narrower than 8 codes (the tail of the eye beyond a UI boundary), moves ddly one UI inward by four-code strides and rescans, at most four scans; both ends touched: the wider run (case 3) | 66 |
 | word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
 | live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the mapped centre, `drift` when it is two or more codes away, `code_end` at an end | |
 

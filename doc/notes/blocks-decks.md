@@ -100,7 +100,8 @@ slicer's t_aperture from the same run, and edges before 1.1 ns are not compared.
 edges counted from 1.1 ns, a falling pad edge had ~60 ps to reach node 11 of chain b
 (~230 ps at ss_hot) before the step, and none of the 125 ps grid fell there; the enable
 times were also written 20 ps late, so "off" allowed a passage 15 ps into the ramp. *Fix:*
-the first step at 1.6 ns, and steps.txt holds the start of each ramp.
+the first step at 1.6 ns, and steps.txt holds the start of each ramp. (Later 3.2 ns, with
+insertion read from 2.6 ns on: model-clock-deck-settling.md.)
 
 **14. At ss_hot the toggle search lost its steps.** 13 to 16 of the monitor bands' 64 codes
 had one-sided brackets (ss_hot_s1): the 0.4 and 0.2 mV steps came out near 0. *Why:* the
