@@ -173,7 +173,7 @@ Review of the first lane (L1 to L6) and its repairs
      - track mode on by default in live scanning, the trained centre is the candidate
        nearest mid-code, a centre at a code end raises ``code_end``; logic-bench case
        ``ramp_ss``
-     - built: ``ramp_ss`` passes; the rule survives 53.6 ps of one-way drift at 0.1 ps/us (``drift_limit``)
+     - built: ``ramp_ss`` passes; the rule survives 54.0 ps of one-way drift at 0.1 ps/us (``drift_limit``, CI run of bbbdae0)
    * - L3
      - model codes would miss the lane's sample
      - levels/rx.sp: the doubled 2 fF wires on cka, ckab, dck, dckb, mck, mckb removed,
@@ -182,7 +182,7 @@ Review of the first lane (L1 to L6) and its repairs
        lane's loads and the lane's start, replayed from the pulse deck's pad clock; the
        model takes the dividers' start states from the lane's own start; the project's row
        ``model_sampling_phase`` (≤ 3 ps) and the lane's comparison at the model's latency
-     - built: in the CI run of commit b8ba2e7 the model put dck 0.58 to 1.82 ps from the transistors at the five corners (seed 1, trained codes), the eye within 2.7 %, and its latency was the lane's at every corner (0 errors); the dividers' start state is read from the lane's own first nanoseconds (a separate start deck had missed a stray edge at ff_cold)
+     - built: in the CI run of commit bbbdae0 the model put dck 0.93 to 1.90 ps from the transistors at the five corners (seed 1, trained codes), the eye within 3.1 %, and its latency was the lane's at every corner (0 errors); the clock decks hold their first code to 3.2 ns, since a shorter hold read the first codes of each deck before the rx level had settled (4.26 ps at ss_hot in the run of c955804: doc/notes/model-clock-deck-settling.md); the dividers' start state is read from the lane's own first nanoseconds (a separate start deck had missed a stray edge at ff_cold)
    * - L4
      - dq_ck_bounce at the pads flatters
      - the sso bench prints the slicer-referred shift as well, against dck and dckb from
@@ -367,4 +367,6 @@ of the lane deck. T1 to T3 (the logic in operation) are in the next section once
        fixed three ngspice processes (``--idle-cores`` removed); refdac_bottom_resistor on
        ``model``, refdac_tree_gate_swap on ``blocks``; each bench prints its CPU minutes and
        the README gives CI's wall and CPU minutes and the faults' stage
-     - built; CI's time stays pending (``ci_time``)
+     - built: in the run of bbbdae0 on a clean clone CI took 81.4 minutes (benches 63.2,
+       faults 16.0: signoff runs the model fault's five runs two at a time); CI's time stays
+       pending (``ci_time``)

@@ -22,8 +22,9 @@ stopping or disturbing the data path.
 Every figure below names its run. Transistor figures are from the schematic (ASAP7
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
-jitter of 0.5 ps. All come from the CI run of commit 5c1d851 (`bash .ci/run` on a clean clone,
-`signoff run`), at each corner.
+jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a clean clone
+of commit bbbdae0 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
+failed is on signoff/pending.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
 same corner and seed; 629 bits simulated, the bits compared after 4 ns at the model's
@@ -32,46 +33,60 @@ the data codes):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
-| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 568 | 0 / 560 | 0 errors, ≥ 508 bits |
-| eye height at the RX pad, mV: transistors (model) | 158.0 (159.0) | 130.1 (132.9) | 136.0 (137.6) | 168.6 (169.1) | 172.5 (173.7) | ≥ 90 at ss; model within 20 % |
-| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.904 (0.880) | 0.916 (0.932) | 0.908 (0.924) | ≥ 0.55 at ss; model within 20 % |
-| model error, height / width, % | 0.63 / 0.87 | 2.15 / 1.79 | 1.20 / 2.65 | 0.31 / 1.75 | 0.70 / 1.76 | ≤ 20 |
-| even slicer's clock against the pad clock, ps: transistors (model) | −10.02 (−8.96) | −18.51 (−16.65) | −9.91 (−8.71) | −8.62 (−7.46) | −11.45 (−10.91) | model within 3 ps (own row) |
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 errors, ≥ 508 bits |
+| eye height at the RX pad, mV: transistors (model) | 157.9 (159.0) | 130.2 (132.9) | 135.8 (137.6) | 168.7 (169.1) | 173.1 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.908 (0.880) | 0.912 (0.932) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 0.72 / 0.87 | 2.01 / 1.79 | 1.37 / 3.08 | 0.23 / 2.19 | 0.32 / 1.32 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −10.17 (−9.13) | −17.11 (−15.21) | −9.97 (−8.99) | −9.70 (−8.38) | −12.49 (−11.56) | |
+| model error of that clock edge, ps | 1.04 | 1.90 | 0.98 | 1.32 | 0.93 | ≤ 3 (own row) |
 | energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.226 | 0.226 | ≤ 0.9 at tt |
-| trained codes: ddly, dref, trim e / o, bit slip | 18, 23, 36 / 38, 3 | 31, 21, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
-| latency compared (model), bits | 19 | 13 | 14 | 19 | 21 | no search |
-| CPU seconds a simulated bit (CI, benches sharing 8 cores) | 3.87 | 3.50 | 3.76 | 4.14 | 4.45 | (R14) |
+| trained codes: ddly, dref, trim e / o, bit slip | 19, 23, 36 / 38, 3 | 32, 22, 35 / 37, 5 | 21, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
+| latency compared (model), bits | 19 | 13 | 16 | 19 | 19 | no search |
+| CPU seconds a simulated bit (benches sharing 8 cores) | 3.65 | 3.25 | 3.52 | 3.85 | 4.25 | (R14) |
+| CPU minutes, lane bench (decks, training, lane) | 51.7 | 46.8 | 50.1 | 54.1 | 58.5 | |
 
-Blocks bench (block decks at seed 1, then the logic trained on the model and PRBS-31 under
-live scanning; model estimates):
+Model bench (the model's block decks at seed 1, then the logic trained on the model and
+PRBS-31 under live scanning; model estimates):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0, ≥ 1e6 |
-| scanned eye width, UI | 0.881 | 0.868 | 0.896 | 0.893 | 0.847 | (stretch ≥ 0.45 at wscale 2) |
-| timing margin at 1e-12, worse phase, UI | 0.704 | 0.467 | 0.562 | 0.686 | 0.681 | stretch ≥ 0.3 |
-| monitor ladder (mdac rows, seed 1): code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.67 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
-| \|dref − mref\| at equal code, largest, mV | 0.003 | 0.022 | 0.001 | 0.038 | 0.002 | (R2) |
-| CPU minutes (decks and model) | 12.1 | 10.9 | 12.4 | 11.8 | 12.3 | |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,000 | 0, ≥ 1e6 |
+| scanned eye width, UI | 0.906 | 0.865 | 0.892 | 0.902 | 0.858 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.718 | 0.503 | 0.567 | 0.728 | 0.645 | stretch ≥ 0.3 |
+| CPU minutes | 14.2 | 13.2 | 13.7 | 14.0 | 13.7 | |
+
+At ff_cold the trained centre ends at code 47 with `code_end` set in live scanning
+(status 0x10019). At wscale = 2 the model bench's decks give no parameter folder yet at
+either slow corner (signoff/pending, wide_wires_decks), so the two stretch rows are not
+measured.
+
+Blocks bench (both reference ladders from the DAC deck, seed 1; schematic):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
+|---|---|---|---|---|---|---|
+| monitor ladder: code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
+| data ladder, the same | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | |
+| \|dref − mref\| at equal code, largest, mV | 0.001 | 0.013 | 0.001 | 0.022 | 0.001 | (R2) |
+| CPU minutes | 0.48 | 0.48 | 0.48 | 0.50 | 0.51 | |
 
 Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
 lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
-neighbours quiet against all seven in phase):
+neighbours quiet against all seven in phase; ngspice's analysis time 825 s and 828 s):
 
 | figure, ps | ss_hot | ss_cold | row |
 |---|---|---|---|
 | data-to-clock shift at the RX pads | 2.25 | 2.31 | ≤ 4 (dq_ck_bounce) |
-| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.18 / 1.43 | 1.13 / 1.50 | (R9) |
-| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 4.14 / 2.26 | 2.83 / 2.30 | (L4; pending sso_slicer_shift) |
+| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.19 / 1.41 | 1.10 / 1.50 | (R9) |
+| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 4.15 / 2.28 | 2.80 / 2.29 | (L4; pending sso_slicer_shift) |
 
-Logic bench (Verilated logic around the model, the five corners' measured tables with
-synthetic pad waveforms, 18 cases): 0 failures; Icarus reset test: 0 unknown output bits.
-At wscale = 2 the blocks bench's decks do not give a params folder yet (signoff/pending).
+Logic bench (Verilated logic around the model, the five corners' measured tables from the
+circuits of c8b9d22 with synthetic pad waveforms, 18 cases): 0 failures; Icarus reset
+test: 0 unknown output bits.
 
-The eye at tt (transistor lane of the CI run, seed 1, trained codes), the training trace,
-the scanned map and the bathtub at tt (model, seed 1, `benches/bench.py blocks --corner
-tt` run by hand):
+The eye at tt (transistor lane) and the training trace, the scanned map and the bathtub at
+tt (model), all seed 1, drawn by `make doc-plots` from the lane and model benches of the
+same run; each plot's title names it:
 
 ![eye at tt](doc/eye_tt.png)
 ![training trace at tt](doc/training_tt.png)
@@ -135,18 +150,20 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of commit 5c1d851, with an empty HOME and a read-only copy
-of shared/ beside it, took 87.4 minutes of wall time on eight cores (5,244 s: build and
-tests about 2.3 minutes, benches 66.8, planted faults 18.4) and ended SIGNOFF OPEN with
-every failing item on signoff/pending; all three planted faults were caught. The run is not
-a clean timing: for its first half hour a transistor lane run by hand and the last
-crossed-corner decks shared the machine. Against the run of b8ba2e7 (62.4 minutes) it adds
-the sso bench (two runs; ngspice reported 1,122 and 1,175 s of analysis time in this run, 425 to 476 s when run alone) and a third planted fault (the blocks bench
-again at five corners). The benches' printed CPU minutes: lanes 270 (49 to 60 each), blocks
-59, logic 2; the two wide-wire blocks runs, the sso runs, the faults' reruns and the build
-come on top. That is over the 60 minutes that the logic-and-model issue allows: the
-attempts are recorded in doc/notes/ci-time.md and the item stays on signoff/pending
-(ci_time). On a two-core machine expect about three times as long.
+`bash .ci/run` on a clean clone of commit bbbdae0, with an empty HOME and a read-only copy
+of shared/ beside it and nothing else running, took 81.4 minutes of wall time on eight
+cores (build and tests 2.2 minutes, benches 63.2, planted faults 16.0) and ended SIGNOFF
+OPEN with every failing item on signoff/pending; all three planted faults were caught.
+Its CPU minutes as the benches printed them: lanes 261 (47 to 59 each), model bench 69 at
+the five corners and 24 at wscale = 2 (both runs stop after their decks), blocks 2.5,
+logic 2.5, sso 28 (ngspice's analysis time); the faults' stage 73 (the model fault's five
+model runs 68, the ladder fault's five blocks runs 2.7, the logic fault 2.5), about 460 in
+all with the build on top. In that stage signoff ran the model fault's five runs two at a
+time, about 5.3 minutes each, so it took three waves. .ci/run now prints CI's wall and
+CPU minutes itself (ci_wall_min, ci_cpu_min; the CPU line of this run read 0 because
+`times` ran in a subshell, since mended). CI is over the 60 minutes allowed: the attempts
+are recorded in doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On
+a two-core machine expect about three times as long.
 
 ## What is where
 

@@ -21,7 +21,7 @@ doc/interfaces.md.
 | Z0 | 50.3 ohm (tt), 47.7 ohm (ss_hot) | benches/chan_ac.sp |
 | pulse against FFT of S21 | 0.13 % of the peak (tt), 0.07 % (ss_hot) | benches/chan_pulse.sp, tools/pulse_check.cpp |
 | data edge moved by two in-phase neighbours (R9, limit 1.5 ps) | 0.24 ps (tt), 0.05 ps (ss_hot) | benches/chan_xtalk.sp |
-| data-to-clock shift at the RX pads, seven neighbours in phase against quiet (row dq_ck_bounce, at most 4 ps) | 2.25 ps (ss_hot), 2.31 ps (ss_cold); the slicers see 4.14 ps at ss_hot (pending `sso_slicer_shift`) | benches/sso.sp, schematic, one PRBS-7 period (64 data edges), CI run of 5c1d851 |
+| data-to-clock shift at the RX pads, seven neighbours in phase against quiet (row dq_ck_bounce, at most 4 ps), and the shift the slicers see | the README's results table (sso bench, both slow corners) | benches/sso.sp, schematic, one PRBS-7 period (64 data edges) |
 
 ![channel loss](channel_loss.png)
 
@@ -46,7 +46,7 @@ doc/interfaces.md.
 | slicer trim | −42.7 mV (code 0) to +49.4 mV (code 63), mean step 1.46 mV; zero offset at code 30 with no mismatch | tb_slicer, tt |
 | slicer capacitance on the pad | 0.71 fF each | tb_slicer, tt |
 | R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.99 mV | cal_slicer, tt |
-| refdac range (monitor ladder; rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal) | code 0 / 63 / largest step: 2.04 / 222.49 / 3.51 mV (tt), 2.25 / 211.25 / 3.38 (ss_hot), 1.91 / 211.37 / 3.33 (ss_cold), 2.67 / 233.43 / 3.78 (ff_hot), 2.12 / 233.62 / 3.68 (ff_cold); no reversal; \|dref − mref\| ≤ 0.038 mV | blocks bench's DAC deck, seed 1, CI run of 5c1d851 |
+| refdac range, both ladders (rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal; \|dref − mref\| printed) | the README's results table (blocks bench, five corners) | blocks bench's DAC deck, seed 1 |
 | refdac tree | slvt switches in levels 0 to 3, lvt in levels 4 and 5 (their leakage at ff_hot had made code 32 read below code 31: doc/notes/refdac-leakage-ff-hot.md) | cells/refdac.sp |
 | refdac settling, 0 → 63 | 1.35 mV from final after 20 ns (tt); 4.72 mV (ss_hot), 4.27 mV (ss_cold) with the slvt tree, 4.76 mV at ss_hot with the lvt tree; against 1.75 mV (pending refdac_settling_ss) | tb_refdac (doc/crossed_corners.md), a settling deck (doc/notes/refdac-leakage-ff-hot.md) |
 | R4: slicer + demux4 first stage, worst | setup 50.6 ps, hold 53.0 ps (ss_hot); 51.1 / 60.8 ps (ff_cold) | margin_rx (doc/margins_rx.md) |
@@ -185,11 +185,11 @@ on every clk500 edge of every logic-bench case).
 | word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
 | live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the mapped centre, `drift` when it is two or more codes away, `code_end` at an end | |
 
-Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,712 cells, no latch;
+Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,728 cells, no latch (CI run of bbbdae0);
 Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
 
-Drift that the tracking rule survives: 53.6 ps of clock-path shift in one direction at
-0.1 ps/us with no error (logic bench, case drift_limit, tt corner table, model with
+Drift that the tracking rule survives: 54.0 ps of clock-path shift in one direction at
+0.1 ps/us with no error (logic bench of the CI run of bbbdae0, case drift_limit, tt corner table, model with
 σ_v 1 mV, σ_t 0.5 ps), against 30 to 38 ps over 0 to 105 °C at ss (design review L2) and
 about 10.5 ps for a 35 mV RX supply step (L6; case supply_step passes). Beyond it ddly
 reaches code 1 and `code_end` rises.
@@ -200,8 +200,9 @@ Equations, commands and assumptions: doc/notes/model-link.md. Parameters per cor
 seed come from the block decks of the same bench run (benches/model_decks.py: one pulse
 run of the TX level, bumps, lines and neighbours; two clock decks of the whole rx level
 with the lane's loads and start, the pad clock replayed from the pulse run, the delay
-lines stepped one unit every 168 ps; both ladders per code; each slicer's toggle point per
-trim code and its calibration shift; the aperture), 630 to 830 CPU s a corner; for the
+lines held at their first code to 3.2 ns and then stepped one unit every 168 ps; both
+ladders per code; each slicer's toggle point per trim code and its calibration shift; the
+aperture), 13.2 to 14.2 CPU minutes a corner in the model bench of the CI run of bbbdae0; for the
 lane, the dividers' start state comes from the transistor lane's own first nanoseconds
 (doc/notes/lane-divider-start-ff-cold.md). Stated noise
 σ_v = 1 mV and random jitter σ_t = 0.5 ps; rates are estimates. Speed 0.6 to 0.9 million

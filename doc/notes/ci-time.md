@@ -39,11 +39,28 @@ earlier runs did not have: the sso bench (two runs beside the lanes; ngspice's a
 bench at five corners twice (the two blocks faults took 924 and 1,099 s side by side). It
 is a measurement, not a fourth attempt at the cut.
 
-**What is left.** The faults' rerun of the blocks bench comes in two waves (signoff gives
-each fault four slots, and there are five corners), the second one a lone run whose
-pulse-then-clock decks take about 4.5 minutes. The lane's cost per bit follows its device
-count; the delay lines alone hold 444 devices. The redesign candidate explored since
+**Benches split by what they measure.** The blocks bench had run the model's decks and
+training, so each planted circuit fault reran them at five corners. Now `blocks` holds
+the block rows alone (the ladders from the DAC deck, 0.5 CPU minutes a corner), `model`
+the model's decks and training (the `model.*` rows) and `lane` the lane; the decks run a
+fixed three ngspice processes. Two runs on clean clones with nothing else on the machine
+except where said:
+
+| commit | wall | build and tests | benches | faults | verdict |
+|---|---|---|---|---|---|
+| c955804 | 74.3 min (4,460 s) | 2.1 | 57.2 | 15.2 (a model bench at ss_hot, 3 processes, shared its first 8 minutes) | SIGNOFF FAIL: model_sampling_phase 4.26 ps at ss_hot (model-clock-deck-settling.md) |
+| bbbdae0 | 81.4 min (4,888 s) | 2.2 | 63.2 | 16.0 | SIGNOFF OPEN, three faults caught |
+
+The faults' stage did not fall below 8 minutes: signoff runs a fault's reruns two at a
+time, so the model fault's five model runs take three waves, and a model run takes about
+5.3 minutes of wall time on its three processes, set by the pulse deck followed by a
+clock deck. The clock decks' longer hold (3.2 ns against 1.6 ns, for the model's accuracy)
+added about 20 % to their CPU time and 2.5 CPU minutes to each model run (13.2 to 14.2
+against 10.6 to 11.9), which the lanes carry too.
+
+**What is left.** The faults' rerun of the model bench comes in three waves of two runs.
+The lane's cost per bit follows its device count; the delay lines alone hold 444 devices. The redesign candidate explored since
 (doc/notes/rxclk-dline-match.md) has 168 devices a line, about 7 % fewer devices in the
 lane, and its review (D1 to D13, doc/design_review.rst) asks for more fins, not fewer
-devices; so the line is no large cut. Each new blocks-bench fault adds about five blocks
-runs (about 50 CPU minutes) to the faults' stage.
+devices; so the line is no large cut. A fault on the blocks bench adds five short runs
+(0.5 CPU minutes each today); one on the model bench adds three waves of model runs.

@@ -46,3 +46,10 @@ the same bench, outside the tree) gave the same verdicts:
 | supply_step | ddly 19 → 14 (6.1 codes) | ddly 19 → 14 (6.2 codes) |
 | eye_at_code_63: shift to put the eye at code 63 | −25.01 ps | −24.60 ps |
 | code changes checked | 109,826 | 110,242 |
+
+**Remade again at c8b9d22.** The clock decks now hold their first code to 3.2 ns and read
+insertion from 2.6 ns on (model-clock-deck-settling.md), which moves the insertion tables:
+`make model-corners` remade all five tables from the circuits and decks of c8b9d22 (the
+five corners side by side, 506 to 549 s of wall time each). On them the logic bench's case
+insertion_step_ss failed at step 3 of 8 until the centring rule was mended
+(logic-centre-narrow-run.md); in the CI run of bbbdae0 all 18 cases pass.
