@@ -11,7 +11,7 @@ the pulse and slicer decks; the clock deck had a second cause (entry 2). *Fix:* 
 run at 2 ps (the lane's step), quiet until T_QUIET and with the lone 1s after it: the quiet
 lane is that run's last word period before T_QUIET, repeated; the toggle search takes 3
 decisions a code (entry 5); the clock path is two decks of 31 code steps at 168 ps (entry
-7). Run tt_s0 (first helper), new_tt_s0.
+7). Runs tt_s0 (the first version of the decks) and new_tt_s0.
 
 **2. The clock deck's replay set a breakpoint every 2 ps.** *Why:* a PWL source makes each
 corner a breakpoint, and after a breakpoint ngspice cuts the step to a tenth of the
