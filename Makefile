@@ -37,9 +37,8 @@ include tests/logic_bench/logic.mk
 
 lane: all setup
 	$(PY) benches/bench.py lane --corner tt
-	@mkdir -p build/plots
-	$(PY) tools/plot_eye.py build/run/lane/tt/lane/eye_dump.dat build/plots/eye_tt.png \
-	  --run "schematic, seed 1, $$($(RUN_TITLE) build/run/lane/tt/run_info.txt)"
+	@set -e; mkdir -p build/plots; lt=$$($(RUN_TITLE) build/run/lane/tt/run_info.txt); \
+	$(PY) tools/plot_eye.py build/run/lane/tt/lane/eye_dump.dat build/plots/eye_tt.png --run "schematic, seed 1, $$lt"
 
 # the README's plots from one signoff run of the lane and model benches at tt: RUN is that
 # run's spec folder (build/signoff/erdwin/spec after `make check`, or a clean clone's after
@@ -112,7 +111,8 @@ model-corners: all
 	    --run $(CURDIR)/build/run/corners/$$c --params $(CURDIR)/build/run/corners/$$c/params \
 	    > build/run/corners/$$c.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for p in $$pids; do wait $$p || { echo "model-corners: a corner's decks failed (build/run/corners/*.log)"; exit 1; }; done; \
+	for p in $$pids; do wait $$p || { kill $$pids 2>/dev/null || true; \
+	  echo "model-corners: a corner's decks failed (build/run/corners/*.log)"; exit 1; }; done; \
 	if [ -n "$$(git status --porcelain -- cells levels channel benches)" ] || \
 	   ! git diff --quiet $$commit -- cells levels channel benches; then \
 	  echo "model-corners: cells/, levels/, channel/ or benches/ changed during the decks; no table written"; \

@@ -31,9 +31,9 @@ dac deck alone and prints both ladders' rows (model_params dac), with no paramet
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
-any failure. Cost at tt, seed 0, 3 processes: 669 CPU s and 252 s of wall time (pulse 89,
-toggles 76 + 69 + 70, dac 18, cal 24, aperture 42, clock_lo 160, clock_hi 122 CPU s); ff_cold
-833 CPU s, 332 s (doc/notes/blocks-decks.md). start_end and start_params (for
+any failure. Cost, seed 1, 3 processes: 13.2 to 14.2 CPU minutes a corner in the model
+bench of the CI run of bbbdae0, about 5.3 minutes of wall time, set by the pulse deck and
+then a clock deck (with the 1.6 ns hold it was 669 CPU s at tt: doc/notes/blocks-decks.md). start_end and start_params (for
 benches/bench.py) take the dividers' start state from the lane's own run: the lane writes
 its rx clock path, and model_params reads the first divider edges from its first
 nanoseconds.

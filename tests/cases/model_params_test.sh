@@ -479,4 +479,7 @@ for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_hi; do ln 
 mkdir -p "$b/d/clock_lo"; cp "$b/a/clock_lo/"{clock.dat,steps.txt,words.dat,dq_bits.txt} "$b/d/clock_lo/"
 sed '1500s/^\([^ ]*\) [^ ]*/\1 0.7e/' "$b/a/clock_lo/chains.dat" > "$b/d/clock_lo/chains.dat"
 refuses_for build_chains_garbled "chains.dat:1500: not a number" "$mp" build "$b/d" "$b/d/out" "${bopts[@]}"
+# an insertion window that would start before the first word compared
+mkdir -p "$b/a/out_settle"
+refuses_for build_settle_early "t-settle is before" "$mp" build "$b/a" "$b/a/out_settle" "${bopts[@]}" --t-settle 0.5e-9
 finish

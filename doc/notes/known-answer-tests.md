@@ -8,7 +8,7 @@ All three run from `make tests`.
 |---|---|---|
 | tests/cases/prbs_check_test.sh | 300 PRBS-7 bits, 40 words at latency 13, data changing between the rising and falling ck2g edges | 17 |
 | tests/cases/pulse_check_test.sh | S21 = 0.8 e^(-j 2 pi f 200 ps), alone or behind a 10 GHz first-order low-pass; a raised-cosine source; the response in closed form | 15 |
-| tests/cases/model_params_test.sh | the earlier 23 cases, and `build` on a whole synthetic decks folder, twice | 32 |
+| tests/cases/model_params_test.sh | the earlier 23 cases, `build` on a whole synthetic decks folder, twice, and a `--t-settle` before the first compared word refused | 33 |
 
 ## What they check
 
