@@ -3,8 +3,9 @@ Design review table
 
 The project's one review table. It holds the findings of the plan's design review (R1 to
 R15), the second review of the plan (cases 1 to 5), the review of the first lane (L1 to
-L6) with the repairs that followed, and the review of the delay line's redesign and the
-duty-cycle loop (D1 to D13), each with the run that guards it here. "Built" means the
+L6) with the repairs that followed, the review of the delay line's redesign and the
+duty-cycle loop (D1 to D13), the review of the trained lane (T1 to T8, S1) and the review
+of the logic's repair that followed (E1 to E11), each with the run that guards it here. "Built" means the
 guarding run exists in this repository and was run as stated; "pending" names the key of
 ``signoff/pending`` under which it waits. Findings are summarised in our own words; the
 reviews themselves are in the design review of the plan (its tables of findings).
@@ -319,7 +320,7 @@ Review of the trained lane: tests, records, house rules and CI (T4 to T8)
 Held on the lane as it trains itself (logic, model, lane on trained codes at five corners).
 One reader checked the project's files against its sign-off and documentation rules and ran
 ``make tests`` in a clone (T4 to T7); T8 comes from the landed CI runs' times and a profile
-of the lane deck. T1 to T3 (the logic in operation) are in the next section once built.
+of the lane deck. T1 to T3 (the logic in operation) are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +371,150 @@ of the lane deck. T1 to T3 (the logic in operation) are in the next section once
      - built: in the run of bbbdae0 on a clean clone CI took 81.4 minutes (benches 63.2,
        faults 16.0: signoff runs the model fault's five runs two at a time); CI's time stays
        pending (``ci_time``)
+
+Review of the trained lane: the logic in operation (T1 to T3, S1)
+-----------------------------------------------------------------
+
+The same review ran the logic bench, closed around the model on the corner tables, with
+added cases (T1 to T3, model estimates with σ_v 1 mV and σ_t 0.5 ps); S1 came from a model
+run at a mismatch seed outside the project's twenty. The repair of T1 to T3 changed the
+monitor's comparison, the scan's time-out, centring, the sequencer's live rules and the
+counters (doc/notes/logic-every-eye.md); it was reviewed before it landed (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - repair and guard
+     - state
+   * - T1
+     - each map held one eye, so training placed the eye where the first clean stride
+       landed, a run cut at code 0 was centred at its midpoint, and a lane trained cold
+       made errors as it heated
+     - the monitor counts against the data bits -2 to +2 UI from its aligned bit and a
+       point is open on any of the five, so every eye in the line's range is mapped;
+       training takes the uncut eye with the most room to both code ends; a cut run is
+       centred from its far wall less half the eye's width (the widest run in training, the
+       trained width live); ``retrain`` (STATUS bit 19) rises before the margin runs out;
+       ``model`` prints ``centre_room_ps``. Guard: logic-bench cases ``heat_after_cold`` and
+       ``cool_after_hot`` (ss tables, eight phases of the insertion, ramp and 35 mV droop
+       under PRBS-31: no error, or retrain before the first), ``insertion_step_ss`` and
+       ``_ff`` print every map
+     - built
+   * - T2
+     - a fixed 131,072-cycle scan time-out against scan_words up to 65,535; a live
+       time-out froze tracking
+     - the time-out is per point: 4,096 cycles with no counted word ends the scan, at any
+       scan_words; a live time-out keeps the columns measured and tracking goes on; guard:
+       logic-bench case ``deep_scan`` (8 and 1,024 words: training and live tracking of a
+       3-code shift; 65,535 words: the first 413,000 cycles of a training and of a live
+       scan; a live scan with the monitor clock stopped); the whole 65,535-word scan runs in
+       ``make deep-scan`` (doc/deep_scan.md), outside CI
+     - built; the whole 65,535-word scan outside CI: pending ``deep_scan_whole``
+   * - T3
+     - a self-synchronising checker read an all-zero stream as clean
+     - each slicer's ones are counted over windows of 4,096 bits; a window outside a
+       quarter to three quarters adds its bits to that slicer's error count; guard:
+       logic-bench case ``dead_lane`` (dref 0 and 63 by override, each data slicer forced
+       to 0 and to 1: the dead slicer's counter reads errors, the other 0)
+     - built
+   * - S1
+     - at a held-out mismatch seed at ss_hot the model's decks gave no parameters: the clock
+       decks held every slicer at one trim
+     - see the entry on the model's decks below
+     - see below
+
+Review of the logic's repair (E1 to E11)
+----------------------------------------
+
+Held before the repair of T1 to T3 landed, by one fresh reviewer who read only the
+specification, the plan and a description of the change (five comparisons, a point
+time-out, centring by room, ``retrain``, 256-bit balance windows), and worked failing
+cases with small scratch scripts. E10 and E11 were found by the logic bench while the
+change was built. Each fix below is in the RTL as it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - failing case and the fix taken
+     - state
+   * - E1
+     - traffic whose bit pairs are equal (0xCCCCCCCC) has no transition at the even-to-odd
+       crossing, so an eye and its neighbour could merge into one run and tracking walk one
+       UI
+     - already held by the scan's starvation rule: a column counts only with two
+       transitions a word on each side of the even bits, so every column of such traffic
+       keeps its old entry and tracking freezes; guard: case ``paired_traffic``
+       (0xCCCCCCCC, 0x0F0F0F0F, 0x00FF00FF: ddly and the map unchanged, PRBS-31 clean
+       after)
+     - built
+   * - E2
+     - a starved map freezes tracking with no bit saying so; drift during idle meets the
+       lane untracked
+     - ``retrain`` after 16 live scans in a row that were starved or timed out
+       (StaleScans); guard: ``paired_traffic`` (retrain after 15 or 16 scans of each word)
+     - built
+   * - E3
+     - one tracking step a scan: a drift faster than that builds lag without ``retrain``
+     - ``retrain`` when the live centre is 6 or more codes from ddly (LagCodes; the centre
+       reads ±1 code from scan to scan, so 4 rose on a 3-code step); guard: case
+       ``fast_drift`` (0.4 ps/us: retrain at 18.9 ps of drift, no error)
+     - built
+   * - E4
+     - register ranges: scan_words 0, open_max large, retrain_room 0 or above 12
+     - scan_words 0 counts one word (as before, not none); a run open from code 0 to 63
+       resolves no eye and is no candidate (training rescans, then centre_fail; live:
+       eye lost, ``retrain``); the register descriptions give the ranges (under 8 words
+       or open_max near scan_words a crossing can read open; retrain_room 0 leaves the
+       other causes; above 12 it can rise right after training)
+     - built (register descriptions; no clamp)
+   * - E5
+     - open_max is not tied to the words counted, so crossings open up
+     - stated in SCAN_CFG.open_max's description (keep it under scan_words); the reset
+       value 0 is what every case uses
+     - built (description)
+   * - E6
+     - when the tracked eye leaves the range, the nearest run is the neighbour eye and
+       ddly would walk through the crossing into it
+     - live mode takes only the run that holds the data code; when it is gone, no run is
+       found, tracking holds and ``retrain`` rises; guard: ``drift_limit`` (ddly stays at
+       code 0 past the first error) and ``heat_after_cold``
+     - built
+   * - E7
+     - a stopped monitor times every live scan out and tracking runs on a frozen map
+     - timed-out scans count towards StaleScans; guard: ``deep_scan`` (monitor clock
+       stopped for good: ``retrain`` within 16 time-outs)
+     - built
+   * - E8
+     - the symmetric room rule ignores the drift's direction; a hint would pick the eye
+       that needs no retraining in 21 to 27 % of placements instead of 40 %
+     - not taken: the lane does not know which way the die will move (a lane trained warm
+       may cool or heat); ``retrain`` covers the rest; ``heat_after_cold`` and
+       ``cool_after_hot`` print, per phase, whether it rose
+     - not built (by choice)
+   * - E9
+     - the proposed checks could pass with faults present: phases 4.4 codes apart, PRBS
+       only, a 65,535-word scan beyond CI's time, dead-lane counts left over from training
+     - traffic cases added (``paired_traffic``); ``dead_lane`` clears the counters after
+       the codes are set and needs the dead slicer's counter above 0 and the other at 0;
+       slicers forced to 1 as well; the 65,535-word scan's first points in CI and the
+       whole in ``make deep-scan``
+     - built; phases in 1-code steps not run
+   * - E10
+     - placement stopped on the last codes of an eye before a UI boundary (two clean
+       strides), where the data slicers, the monitor's reference, are marginal; with the
+       one-UI move gone, the map read almost closed (insertion_step_ss, step 3)
+     - placement stops in the middle of the first run of three or more clean strides
+       (doc/notes/logic-placement-tail.md); guard: ``insertion_step_ss`` and ``_ff``
+     - built
+   * - E11
+     - 256-bit balance windows called PRBS-31 dead in the stretch after its all-ones state
+       (1,536 counted errors with none by the model)
+     - 4,096-bit windows: none over a whole PRBS-31 period at four offsets and both parities
+       (doc/notes/logic-balance-window.md); guard: every PRBS-31 case counts 0
+     - built

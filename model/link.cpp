@@ -150,6 +150,7 @@ void Link::mon_event() {
         return;
     }
     long e = p.mon_first_edge + 4 * mon_k_++;
+    if (hold_monitor_clock) return;
     uint32_t w = 0;
     for (int j = 0; j < 4; ++j) w |= (uint32_t)decision(MONITOR, e + p.a_mon + j) << j;
     top_->rxm_i = w;

@@ -62,6 +62,7 @@ public:
     void write_reg(uint32_t addr, uint32_t value);
     uint32_t read_reg(uint32_t addr);
     uint32_t tx_word = 0;  // tx_word_i
+    bool hold_monitor_clock = false;  // bench hook: ck2g_mon stays low, its edges are skipped
 
     // the Verilated logic itself, for a bench that reads its other ports (rx_word_o, enables)
     Verdwin_logic& logic() { return *top_; }

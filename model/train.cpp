@@ -143,6 +143,12 @@ int train_command(int argc, char** argv) {
     std::printf("model_status = 0x%05x\n", status);
     std::printf("model_status_end = 0x%05x\n", status_end);
     std::printf("model_train_us = %.3f\n", (t_done - t_start) * 1e6);
+    // the trained centre's room: how far the data clock can drift either way before ddly
+    // reaches a code end (the delay line's insertion at this corner)
+    int c = (int)(codes & 0x3F);
+    double room_early = p.ins_dck[c] - p.ins_dck[0], room_late = p.ins_dck[63] - p.ins_dck[c];
+    std::printf("centre_room_ps = %.1f\n", std::min(room_early, room_late) * 1e12);
+    std::printf("centre_room_early_ps = %.1f\ncentre_room_late_ps = %.1f\n", room_early * 1e12, room_late * 1e12);
     // the row's figure is the worse of the logic's counters and the model's own comparison:
     // a logic that failed to train can leave its checkers idle and read 0
     unsigned long long logic_errors = (unsigned long long)err_e + err_o;

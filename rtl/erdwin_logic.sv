@@ -8,14 +8,13 @@
 // the loopback smoke test measured it (tests/logic_reset/tb_loopback.sv: ideal lane, 3 ps a
 // delay code, eye 0.8 UI wide and 36 reference codes high, five lanes):
 //   cal          6 walks from trim 32, 22 cycles a step       610 (1,282 with one slicer failing)
-//   place        0 to 4 strides of 4 codes, 38 cycles each     20 to 58
-//   mon align    mdly walk to ddly, 6 cycles an offset tried   254 to 336
-//   scan         64 columns, 26 cycles a point                 2,972 to 4,884
-//   centre       64-cycle run search                           66
-//   move one UI  (eye at a code end) strides until fail, clean 118 to 158, then a second scan
-//   set codes, final mon align, word align                     48 to 86 each
-// Total 6,023 to 10,537 cycles (12 to 21 us); with four scans about 22,000 (44 us), under
-// the 150,000 cycles (300 us) that the model allows.
+//   place        strides of 4 codes to the first 3 clean, 38 cycles each, then their middle   164 to 322
+//   mon align    mdly walk to ddly, 6 cycles an offset tried   272 to 342
+//   scan         64 columns, every eye in the range            10,374 to 11,582
+//   centre       two 64-cycle passes over the map              130
+//   set codes, final mon align, word align                     36 to 86 each
+// Total 11,813 to 13,117 cycles (24 to 26 us), under the 150,000 cycles (300 us) that the
+// model allows. A scan takes about points x (scan_words + 26) cycles.
 module erdwin_logic import erdwin_pkg::*; #(
   parameter int unsigned SettleCycles = 18,   // 20 ns DAC settling + 8 cycles from slicer to word
   parameter int unsigned FifoDepth    = 8
@@ -68,12 +67,14 @@ module erdwin_logic import erdwin_pkg::*; #(
   logic             codes_we, trims_we, trims_m_we;
   logic [15:0]      scan_words;
   logic [7:0]       open_max;
+  logic [CodeW-1:0] retrain_room;
   logic [CodeW-1:0] map_sel;
   logic [31:0]      status_word, codes_word, trims_word, trims_m_word, map_word, centre_word;
 
   // ---- sequencer outputs
   seq_state_e       state;
   logic             seq_done, place_fail, scan_fail, centre_fail, align_fail, drift, code_end;
+  logic             retrain;
   logic             mon_realign, mon_align_fail;
   logic [15:0]      scans;
   logic [CodeW-1:0] centre_phase, centre_thr;
@@ -125,6 +126,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .bits_i        (bits),
     .scan_words_o  (scan_words),
     .open_max_o    (open_max),
+    .retrain_room_o(retrain_room),
     .map_sel_o     (map_sel),
     .map_data_i    (map_word),
     .scans_i       (scans),
@@ -170,7 +172,8 @@ module erdwin_logic import erdwin_pkg::*; #(
   // ---- monitor
   logic [15:0] mon_word;
   logic        mon_valid, cmp_valid, align_done, align_ok, align_run, seq_align_run;
-  logic [4:0]  disagree, trans_before, trans_after;
+  logic [Neighbours-1:0][4:0] disagree;
+  logic [4:0]  trans_before, trans_after;
   logic        data_settled, mon_settled;
 
   monitor #(.FifoDepth(FifoDepth)) u_monitor (
@@ -223,7 +226,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   );
 
   // ---- eye scan
-  logic             scan_run, scan_done, scan_starved, scan_realigned, scan_align_fail;
+  logic             scan_run, scan_done, scan_timed_out, scan_starved, scan_realigned, scan_align_fail;
   logic             realign_run;
   logic [CodeW-1:0] scan_mdly, scan_mref, map_lo, map_hi, find_idx, find_lo, find_hi;
   logic             map_open, map_valid;
@@ -250,6 +253,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .realign_done_i(align_done),
     .realign_ok_i  (align_ok),
     .done_o        (scan_done),
+    .timed_out_o   (scan_timed_out),
     .starved_o     (scan_starved),
     .realigned_o   (scan_realigned),
     .align_fail_o  (scan_align_fail),
@@ -267,17 +271,15 @@ module erdwin_logic import erdwin_pkg::*; #(
   assign align_run = seq_align_run || realign_run;
 
   // ---- placement and centring
-  logic             place_run, move_run, move_up, walk_done, walk_ok;
+  logic             place_run, walk_done, walk_ok;
   logic             find_run, find_live, find_done, found, touch_lo, touch_hi;
   logic [CodeW-1:0] walk_ddly, found_phase, found_thr;
-  logic [CodeW:0]   found_width;
+  logic [CodeW:0]   found_width, widest, trained_width;
 
   centre u_centre (
     .clk_i         (clk500_i),
     .rst_ni        (rst500_n),
     .place_run_i   (place_run),
-    .move_run_i    (move_run),
-    .move_up_i     (move_up),
     .ddly_i        (ddly_code),
     .settled_i     (data_settled),
     .chk_valid_i   (chk_valid),
@@ -288,6 +290,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .walk_ok_o     (walk_ok),
     .find_run_i    (find_run),
     .find_live_i   (find_live),
+    .trained_width_i(trained_width),
     .col_open_i    (col_open),
     .find_idx_o    (find_idx),
     .find_lo_i     (find_lo),
@@ -298,7 +301,8 @@ module erdwin_logic import erdwin_pkg::*; #(
     .centre_thr_o  (found_thr),
     .touch_lo_o    (touch_lo),
     .touch_hi_o    (touch_hi),
-    .width_o       (found_width)
+    .width_o       (found_width),
+    .widest_o      (widest)
   );
 
   // ---- sequencer
@@ -311,6 +315,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .tx_mode_i        (tx_mode),
     .chk_mode_i       (chk_mode),
     .override_i       (override_en),
+    .retrain_room_i   (retrain_room),
     .ddly_i           (ddly_code),
     .dref_i           (dref_q),
     .mdly_i           (mdly_code),
@@ -324,8 +329,6 @@ module erdwin_logic import erdwin_pkg::*; #(
     .cal_done_i       (cal_done),
     .cal_mref_i       (cal_mref),
     .place_run_o      (place_run),
-    .move_run_o       (move_run),
-    .move_up_o        (move_up),
     .walk_ddly_i      (walk_ddly),
     .walk_done_i      (walk_done),
     .walk_ok_i        (walk_ok),
@@ -338,11 +341,14 @@ module erdwin_logic import erdwin_pkg::*; #(
     .touch_lo_i       (touch_lo),
     .touch_hi_i       (touch_hi),
     .width_i          (found_width),
+    .widest_i         (widest),
+    .trained_width_o  (trained_width),
     .align_run_o      (seq_align_run),
     .align_done_i     (align_done),
     .align_ok_i       (align_ok),
     .scan_run_o       (scan_run),
     .scan_done_i      (scan_done),
+    .scan_timed_out_i (scan_timed_out),
     .scan_starved_i   (scan_starved),
     .scan_realigned_i (scan_realigned),
     .scan_align_fail_i(scan_align_fail),
@@ -370,6 +376,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .align_fail_o     (align_fail),
     .drift_o          (drift),
     .code_end_o       (code_end),
+    .retrain_o        (retrain),
     .mon_realign_o    (mon_realign),
     .mon_align_fail_o (mon_align_fail),
     .scans_o          (scans),
@@ -503,7 +510,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   assign mon_settled  = !mon_pending && (mon_blank_q == '0);
 
   // ---- read-back words
-  assign status_word  = {13'b0, mon_align_fail, mon_realign, code_end, drift, align_fail,
+  assign status_word  = {12'b0, retrain, mon_align_fail, mon_realign, code_end, drift, align_fail,
                          centre_fail, scan_fail, place_fail, cal_fail_m, cal_fail_o, cal_fail_e,
                          seq_done, state};
   assign codes_word   = {2'b0, mref_q, 2'b0, mdly_code, 2'b0, dref_q, 2'b0, ddly_code};

@@ -8,6 +8,10 @@ package erdwin_pkg;
   localparam logic [CodeW-1:0] DrefMid  = 6'd28;  // 100 mV, mid-swing
   localparam logic [CodeW-1:0] TrimMid  = 6'd32;
 
+  // monitor comparisons: the data bits -2 .. +2 UI from the aligned even bit
+  localparam int unsigned Neighbours = 5;
+  localparam int unsigned Aligned    = 2;
+
   // training word: its halves differ, so it equals none of its 31 rotations (R7)
   localparam logic [31:0] TrainWord = 32'h4E5A_1F36;
 
@@ -27,7 +31,7 @@ package erdwin_pkg;
     StMonAlign  = 4'd3,
     StScan      = 4'd4,
     StCentre    = 4'd5,
-    StMove      = 4'd6,
+    // 6 unused (was a move of one UI)
     StSetCodes  = 4'd7,
     StWordAlign = 4'd8,
     StLiveScan  = 4'd9,

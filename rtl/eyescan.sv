@@ -1,12 +1,16 @@
 // Eye scan. The monitor's phase sweeps one code a column, 0 to 63 and back on the next
 // scan, never jumping. In each column the threshold starts at the centre of the column
 // before (or dref) and walks out to the lowest and highest open code, starting each edge
-// at the previous column's edge; a point is open when its disagreements over scan_words
-// words are at most open_max, counted only once the codes have settled. A column whose
-// window had too few even-bit transitions keeps its old entry (second review, case 2);
-// the column at the data code reading closed triggers a monitor re-alignment.
+// at the previous column's edge; a point is open when the disagreements of one of the
+// monitor's five comparisons (the data bits -2 .. +2 UI) over scan_words words are at most
+// open_max, so every eye in the line's range is mapped. Counts start once the codes have
+// settled. A column whose window had too few even-bit transitions keeps its old entry
+// (second review, case 2); the column at the data code reading closed on the aligned
+// comparison triggers a monitor re-alignment. A point, pre-walk or re-alignment that counts
+// no word for PointTimeout cycles ends the scan as timed out, the map keeping its columns.
 module eyescan import erdwin_pkg::*; #(
-  parameter int unsigned MinTransPerWord = 2
+  parameter int unsigned MinTransPerWord = 2,
+  parameter int unsigned PointTimeout    = 4096
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -21,7 +25,7 @@ module eyescan import erdwin_pkg::*; #(
   input  logic             settled_i,
 
   input  logic             cmp_valid_i,
-  input  logic [4:0]       disagree_i,
+  input  logic [Neighbours-1:0][4:0] disagree_i,
   input  logic [4:0]       trans_before_i,
   input  logic [4:0]       trans_after_i,
 
@@ -33,6 +37,7 @@ module eyescan import erdwin_pkg::*; #(
   input  logic             realign_ok_i,
 
   output logic             done_o,
+  output logic             timed_out_o,
   output logic             starved_o,
   output logic             realigned_o,
   output logic             align_fail_o,
@@ -72,7 +77,11 @@ module eyescan import erdwin_pkg::*; #(
   logic [CodeW-1:0] prev_lo_q, prev_lo_d, prev_hi_q, prev_hi_d;
   logic             starved_any_q, starved_any_d;
   logic [15:0]      words_q, words_d;
-  logic [20:0]      dis_q, dis_d, tb_q, tb_d, ta_q, ta_d;
+  logic [Neighbours-1:0][20:0] dis_q, dis_d;
+  logic [20:0]      tb_q, tb_d, ta_q, ta_d;
+  logic             timed_out_q, timed_out_d;
+  localparam int unsigned IdleW = $clog2(PointTimeout + 1);
+  logic [IdleW-1:0] idle_q;                        // cycles with no counted word
   logic             realigned_pulse, align_fail_pulse;
 
   // map: 64 x 12 bits, with open and valid flags
@@ -95,7 +104,7 @@ module eyescan import erdwin_pkg::*; #(
   assign end_code   = up_dir_q ? CodeMax : '0;
 
   always_comb begin
-    logic             point_done, open, lower, write;
+    logic             point_done, open, open_aligned, lower, write;
     logic [CodeW:0]   mid;
     st_d          = st_q;
     pt_d          = pt_q;
@@ -116,11 +125,13 @@ module eyescan import erdwin_pkg::*; #(
     dis_d         = dis_q;
     tb_d          = tb_q;
     ta_d          = ta_q;
+    timed_out_d   = timed_out_q;
     map_we        = 1'b0;
     realigned_pulse  = 1'b0;
     align_fail_pulse = 1'b0;
     point_done    = 1'b0;
     open          = 1'b0;
+    open_aligned  = 1'b0;
     lower         = 1'b0;
     write         = 1'b0;
     mid           = '0;
@@ -128,7 +139,8 @@ module eyescan import erdwin_pkg::*; #(
 
     unique case (st_q)
       EsIdle: if (run_i) begin
-        st_d = EsPrewalk;
+        timed_out_d = 1'b0;
+        st_d        = EsPrewalk;
       end
 
       // walk the monitor phase to this scan's first code, not counting
@@ -155,13 +167,14 @@ module eyescan import erdwin_pkg::*; #(
       end
 
       EsMeasure: if (settled_i && cmp_valid_i) begin
-        dis_d   = dis_q + 21'(disagree_i);
+        for (int k = 0; k < int'(Neighbours); k++) dis_d[k] = dis_q[k] + 21'(disagree_i[k]);
         tb_d    = tb_q + 21'(trans_before_i);
         ta_d    = ta_q + 21'(trans_after_i);
         words_d = words_q + 1'b1;
         if (words_d == words_needed) begin
           point_done = 1'b1;
-          open       = (dis_d <= 21'(open_max_i));
+          for (int k = 0; k < int'(Neighbours); k++) open = open || (dis_d[k] <= 21'(open_max_i));
+          open_aligned = (dis_d[Aligned] <= 21'(open_max_i));
           if (tb_d < trans_needed || ta_d < trans_needed) col_starved_d = 1'b1;
           words_d = '0;
           dis_d   = '0;
@@ -206,9 +219,10 @@ module eyescan import erdwin_pkg::*; #(
     if (point_done) begin
       unique case (pt_q)
         PtSeed: begin
-          if (!open) begin
-            if (phase_q == ddly_i && !realigned_q) st_d = EsRealign;
-            else                                   write = 1'b1;
+          if (!open_aligned && phase_q == ddly_i && !realigned_q) begin
+            st_d = EsRealign;
+          end else if (!open) begin
+            write = 1'b1;
           end else begin
             col_open_d = 1'b1;
             lo_d       = seed_q;
@@ -304,6 +318,13 @@ module eyescan import erdwin_pkg::*; #(
       if (write) st_d = EsWrite;
     end
 
+    // no counted word for PointTimeout cycles: the scan ends, the map keeps its columns
+    if ((st_q == EsPrewalk || st_q == EsMeasure || st_q == EsRealign) &&
+        idle_q >= IdleW'(PointTimeout)) begin
+      timed_out_d = 1'b1;
+      st_d        = EsDone;
+    end
+
     if (!run_i) st_d = EsIdle;
   end
 
@@ -328,6 +349,8 @@ module eyescan import erdwin_pkg::*; #(
       dis_q         <= '0;
       tb_q          <= '0;
       ta_q          <= '0;
+      timed_out_q   <= 1'b0;
+      idle_q        <= '0;
     end else begin
       st_q          <= st_d;
       pt_q          <= pt_d;
@@ -348,6 +371,9 @@ module eyescan import erdwin_pkg::*; #(
       dis_q         <= dis_d;
       tb_q          <= tb_d;
       ta_q          <= ta_d;
+      timed_out_q   <= timed_out_d;
+      idle_q        <= (st_d != st_q || (st_q == EsMeasure && settled_i && cmp_valid_i)) ? '0 :
+                       (idle_q == '1 ? idle_q : idle_q + 1'b1);
     end
   end
 
@@ -375,6 +401,7 @@ module eyescan import erdwin_pkg::*; #(
   assign mref_o        = (st_q == EsRealign) ? dref_i : thr_q;
   assign realign_run_o = (st_q == EsRealign);
   assign done_o        = (st_q == EsDone);
+  assign timed_out_o   = timed_out_q;
   assign starved_o     = starved_any_q;
   assign realigned_o   = realigned_pulse;
   assign align_fail_o  = align_fail_pulse;

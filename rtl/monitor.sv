@@ -1,9 +1,11 @@
 // Monitor path. At 2 GHz it packs four monitor decisions a cycle into 16-bit words for a
-// Gray-pointer FIFO. At 500 MHz it compares each monitor word, delayed two words, with 16
-// even-slicer bits taken at a rotation offset from the last five data words, and counts
-// the disagreements and the even bits that differ from the bit before and after them.
-// The rotation search, run at equal codes, steps the offset from its last value until
-// AlignWords words agree within AlignMaxErrors.
+// Gray-pointer FIFO. At 500 MHz it compares each monitor word, delayed two words, with the
+// data bits at a rotation offset from the last six data words: the aligned even bits and
+// their four neighbours (even bits two UI and odd bits one UI either side), so any monitor
+// phase of the line's range (under 2 UI from the aligned code) meets the bit it samples. It
+// counts the disagreements of each and the even bits that differ from the bit before and
+// after them. The rotation search, run at equal codes on the aligned comparison, steps the
+// offset from its last value until AlignWords words agree within AlignMaxErrors.
 module monitor import erdwin_pkg::*; #(
   parameter int unsigned FifoDepth      = 8,
   parameter int unsigned StartLevel     = 2,
@@ -28,13 +30,15 @@ module monitor import erdwin_pkg::*; #(
   output logic        mon_valid_o,
 
   output logic        cmp_valid_o,
-  output logic [4:0]  disagree_o,
+  output logic [Neighbours-1:0][4:0] disagree_o,  // bits -2 .. +2 UI; [Aligned] the even bit
   output logic [4:0]  trans_before_o,
   output logic [4:0]  trans_after_o
 );
 
-  localparam int unsigned HistWords = 5;
-  localparam int unsigned OffsetMax = 16 * (HistWords - 1) - 1;  // 63
+  // one word of history below the rotation window for the neighbours two UI earlier
+  localparam int unsigned HistWords = 6;
+  localparam int unsigned OffsetMax = 63;
+  localparam int unsigned Base      = 16;
   localparam int unsigned SkipWords = 2;
 
   // ---- 2 GHz words to 500 MHz
@@ -55,13 +59,16 @@ module monitor import erdwin_pkg::*; #(
   // ---- histories
   logic [15:0]             mon_q, mon_del1_q, mon_del2_q;
   logic                    mon_valid_q;
-  logic [16*HistWords-1:0] even_hist_q;
+  logic [16*HistWords-1:0] even_hist_q, odd_hist_q;   // odd bit k: the bit before even bit k
   logic [31:0]             raw_cur_q, raw_prev_q;
   logic                    both_q;
 
-  logic [15:0] even_now;
+  logic [15:0] even_now, odd_now;
   always_comb begin
-    for (int i = 0; i < 16; i++) even_now[i] = raw_i[2*i+1];
+    for (int i = 0; i < 16; i++) begin
+      even_now[i] = raw_i[2*i+1];
+      odd_now[i]  = raw_i[2*i];
+    end
   end
 
   always_ff @(posedge clk500_i or negedge rst500_ni) begin
@@ -71,6 +78,7 @@ module monitor import erdwin_pkg::*; #(
       mon_del1_q  <= '0;
       mon_del2_q  <= '0;
       even_hist_q <= '0;
+      odd_hist_q  <= '0;
       raw_cur_q   <= '0;
       raw_prev_q  <= '0;
       both_q      <= 1'b0;
@@ -83,6 +91,7 @@ module monitor import erdwin_pkg::*; #(
       end
       if (raw_valid_i) begin
         even_hist_q <= {even_now, even_hist_q[16*HistWords-1:16]};
+        odd_hist_q  <= {odd_now, odd_hist_q[16*HistWords-1:16]};
         raw_cur_q   <= raw_i;
         raw_prev_q  <= raw_cur_q;
       end
@@ -95,10 +104,17 @@ module monitor import erdwin_pkg::*; #(
 
   // ---- comparison
   logic [5:0]  offset_q, offset_d;
-  logic [15:0] diff, even_prev, prev_bit, next_bit;
+  logic [Neighbours-1:0][15:0] diff;
+  logic [15:0] even_prev, prev_bit, next_bit;
+  logic [6:0]  at;
 
   always_comb begin
-    diff = mon_del2_q ^ even_hist_q[{1'b0, offset_q} +: 16];
+    at      = 7'(Base) + {1'b0, offset_q};
+    diff[0] = mon_del2_q ^ even_hist_q[at - 7'd1 +: 16];   // even bits two UI earlier
+    diff[1] = mon_del2_q ^ odd_hist_q[at +: 16];           // odd bits one UI earlier
+    diff[2] = mon_del2_q ^ even_hist_q[at +: 16];          // aligned even bits
+    diff[3] = mon_del2_q ^ odd_hist_q[at + 7'd1 +: 16];    // odd bits one UI later
+    diff[4] = mon_del2_q ^ even_hist_q[at + 7'd1 +: 16];   // even bits two UI later
     for (int i = 0; i < 16; i++) begin
       even_prev[i] = raw_prev_q[2*i+1];
       prev_bit[i]    = raw_prev_q[2*i];
@@ -106,8 +122,9 @@ module monitor import erdwin_pkg::*; #(
     end
   end
 
-  logic       cmp_valid_q;
-  logic [4:0] disagree_q, trans_before_q, trans_after_q;
+  logic                        cmp_valid_q;
+  logic [Neighbours-1:0][4:0] disagree_q;
+  logic [4:0]                  trans_before_q, trans_after_q;
 
   always_ff @(posedge clk500_i or negedge rst500_ni) begin
     if (!rst500_ni) begin
@@ -118,7 +135,7 @@ module monitor import erdwin_pkg::*; #(
     end else begin
       cmp_valid_q <= both_q;
       if (both_q) begin
-        disagree_q     <= 5'($countones(diff));
+        for (int k = 0; k < int'(Neighbours); k++) disagree_q[k] <= 5'($countones(diff[k]));
         trans_before_q <= 5'($countones(even_prev ^ prev_bit));
         trans_after_q  <= 5'($countones(even_prev ^ next_bit));
       end
@@ -167,7 +184,7 @@ module monitor import erdwin_pkg::*; #(
         end
       end
       AlCount: if (cmp_valid_q) begin
-        errors_d = errors_q + 7'(disagree_q);
+        errors_d = errors_q + 7'(disagree_q[Aligned]);
         words_d  = words_q + 1'b1;
         if (words_q == 3'(AlignWords - 1)) begin
           if (errors_d <= 7'(AlignMaxErrors)) begin
@@ -211,7 +228,9 @@ module monitor import erdwin_pkg::*; #(
 
 `include "erdwin_assert.svh"
   `ASSERT(MonFifoNeverFull, !fifo_full, ck2g_i, rst2g_ni)
-  `ASSERT(OffsetInHistory, int'(offset_q) + 16 <= 16 * int'(HistWords), clk500_i, rst500_ni)
+  `ASSERT(OffsetInHistory, int'(Base) + int'(offset_q) + 1 + 16 <= 16 * int'(HistWords) &&
+          int'(Base) >= 1, clk500_i, rst500_ni)
+  `ASSERT(FiveNeighbours, Neighbours == 5 && Aligned == 2, clk500_i, rst500_ni)
   `ASSERT(AlignWordsFit, AlignWords >= 1 && AlignWords <= 8 && AlignWords * 16 < 128, clk500_i, rst500_ni)
 
 endmodule

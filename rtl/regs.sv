@@ -37,6 +37,7 @@ module regs import erdwin_pkg::*; (
   input  logic [31:0] bits_i,
   output logic [15:0] scan_words_o,
   output logic [7:0]  open_max_o,
+  output logic [CodeW-1:0] retrain_room_o,
   output logic [CodeW-1:0] map_sel_o,
   input  logic [31:0] map_data_i,
   input  logic [15:0] scans_i,
@@ -62,6 +63,7 @@ module regs import erdwin_pkg::*; (
   tx_src_e     tx_mode_q;
   logic [15:0] scan_words_q;
   logic [7:0]  open_max_q;
+  logic [CodeW-1:0] retrain_room_q;
   logic [CodeW-1:0] map_sel_q;
   logic [31:0] rdata_q;
   logic        rvalid_q;
@@ -77,6 +79,7 @@ module regs import erdwin_pkg::*; (
       override_q   <= 1'b0;
       scan_words_q <= 16'd8;
       open_max_q   <= 8'd0;
+      retrain_room_q <= 6'd8;
       map_sel_q    <= '0;
     end else begin
       start_q <= 1'b0;
@@ -95,6 +98,7 @@ module regs import erdwin_pkg::*; (
           AddrScanCfg: begin
             scan_words_q <= wdata_i[15:0];
             open_max_q   <= wdata_i[23:16];
+            retrain_room_q <= wdata_i[29:24];
           end
           AddrMapSel: map_sel_q <= wdata_i[5:0];
           default: ;
@@ -120,7 +124,7 @@ module regs import erdwin_pkg::*; (
       AddrErrEven: rvalue = err_even_i;
       AddrErrOdd:  rvalue = err_odd_i;
       AddrBits:    rvalue = bits_i;
-      AddrScanCfg: rvalue = {8'b0, open_max_q, scan_words_q};
+      AddrScanCfg: rvalue = {2'b0, retrain_room_q, open_max_q, scan_words_q};
       AddrMapSel:  rvalue = {26'b0, map_sel_q};
       AddrMapData: rvalue = map_data_i;
       AddrScans:   rvalue = {16'b0, scans_i};
@@ -140,7 +144,7 @@ module regs import erdwin_pkg::*; (
   end
 
   logic unused_wdata;
-  assign unused_wdata = ^wdata_i[31:24];
+  assign unused_wdata = ^wdata_i[31:30];
 
   assign rdata_o        = rdata_q;
   assign rvalid_o       = rvalid_q;
@@ -153,6 +157,7 @@ module regs import erdwin_pkg::*; (
   assign override_o     = override_q;
   assign scan_words_o   = scan_words_q;
   assign open_max_o     = open_max_q;
+  assign retrain_room_o = retrain_room_q;
   assign map_sel_o      = map_sel_q;
 
 `include "erdwin_assert.svh"

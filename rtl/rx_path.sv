@@ -2,10 +2,14 @@
 // and packs four bytes into a word for a Gray-pointer FIFO. At 500 MHz it reads one word a
 // cycle, applies the bit slip 0..31 across two words, and checks the even-slicer and the
 // odd-slicer bits with separate self-synchronising checkers, whose flags and the bits
-// checked add into saturating counters while counting is enabled.
+// checked add into saturating counters while counting is enabled. A self-synchronising
+// checker reads an all-zero stream as clean, so each slicer's ones are also counted over
+// windows of BalanceWords words, and a window whose ones fall outside a quarter to three
+// quarters of its bits adds all its bits to that slicer's error count (T3).
 module rx_path import erdwin_pkg::*; #(
-  parameter int unsigned FifoDepth  = 8,
-  parameter int unsigned StartLevel = 2
+  parameter int unsigned FifoDepth    = 8,
+  parameter int unsigned StartLevel   = 2,
+  parameter int unsigned BalanceWords = 256   // 4,096 bits a slicer (doc/notes/logic-balance-window.md)
 ) (
   input  logic        clk500_i,
   input  logic        rst500_ni,
@@ -113,6 +117,40 @@ module rx_path import erdwin_pkg::*; #(
   assign even_errors_o = even_errors;
   assign even_ones_o   = even_ones;
 
+  // ---- balance windows: ones of each slicer over BalanceWords checked words
+  localparam int unsigned WindowBits = 16 * BalanceWords;
+  localparam int unsigned OnesW      = $clog2(WindowBits + 1);
+  localparam int unsigned WordsW     = $clog2(BalanceWords);
+
+  logic [WordsW-1:0] win_words_q;
+  logic [OnesW-1:0]  win_even_q, win_odd_q, win_even_d, win_odd_d;
+  logic              win_end, dead_even, dead_odd, checked;
+
+  assign checked    = even_valid && odd_valid;
+  assign win_even_d = win_even_q + OnesW'(even_ones);
+  assign win_odd_d  = win_odd_q + OnesW'(odd_ones);
+  assign win_end    = checked && (win_words_q == WordsW'(BalanceWords - 1));
+  assign dead_even  = win_end && (win_even_d < OnesW'(WindowBits / 4) ||
+                                  win_even_d > OnesW'(3 * WindowBits / 4));
+  assign dead_odd   = win_end && (win_odd_d < OnesW'(WindowBits / 4) ||
+                                  win_odd_d > OnesW'(3 * WindowBits / 4));
+
+  always_ff @(posedge clk500_i or negedge rst500_ni) begin
+    if (!rst500_ni) begin
+      win_words_q <= '0;
+      win_even_q  <= '0;
+      win_odd_q   <= '0;
+    end else if (clear_i) begin
+      win_words_q <= '0;
+      win_even_q  <= '0;
+      win_odd_q   <= '0;
+    end else if (checked) begin
+      win_words_q <= win_end ? '0 : win_words_q + 1'b1;
+      win_even_q  <= win_end ? '0 : win_even_d;
+      win_odd_q   <= win_end ? '0 : win_odd_d;
+    end
+  end
+
   // ---- saturating counters
   function automatic logic [31:0] sat_add(logic [31:0] a, logic [31:0] b);
     logic [32:0] s;
@@ -131,9 +169,9 @@ module rx_path import erdwin_pkg::*; #(
       err_even_q <= '0;
       err_odd_q  <= '0;
       bits_q     <= '0;
-    end else if (count_en_i && even_valid && odd_valid) begin
-      err_even_q <= sat_add(err_even_q, 32'(even_errors));
-      err_odd_q  <= sat_add(err_odd_q, 32'(odd_errors));
+    end else if (count_en_i && checked) begin
+      err_even_q <= sat_add(err_even_q, 32'(even_errors) + (dead_even ? 32'(WindowBits) : 32'd0));
+      err_odd_q  <= sat_add(err_odd_q, 32'(odd_errors) + (dead_odd ? 32'(WindowBits) : 32'd0));
       bits_q     <= sat_add(bits_q, 32'd32);
     end
   end
@@ -142,11 +180,11 @@ module rx_path import erdwin_pkg::*; #(
   assign err_odd_o  = err_odd_q;
   assign bits_o     = bits_q;
 
-  logic unused_ones;
-  assign unused_ones = ^odd_ones;
 
 `include "erdwin_assert.svh"
   `ASSERT(RxFifoNeverFull, !fifo_full, ck2g_i, rst2g_ni)
   `ASSERT(CheckersInStep, even_valid == odd_valid, clk500_i, rst500_ni)
+  `ASSERT(BalanceWindowPow2, BalanceWords >= 2 && (BalanceWords & (BalanceWords - 1)) == 0,
+          clk500_i, rst500_ni)
 
 endmodule

@@ -1,20 +1,22 @@
-// Bring-up sequencer: cal -> place -> monitor align -> scan -> centre (moving one UI and
-// rescanning while the run touches a code end or is narrower than MinEyeWidth, at most
-// MaxScans scans) -> set codes ->
-// monitor align -> word alignment on the training word -> live scanning. Each step has a
-// time-out and its own status bit. It chooses the TX source and checker mode in training,
-// drives the code requests of each step, and in live mode tracks the mapped centre one
-// ddly code a scan, raising drift and code_end (R12, L2).
+// Bring-up sequencer: cal -> place -> monitor align -> scan -> centre (rescanning while no
+// run is found, at most MaxScans scans) -> set codes -> monitor align -> word alignment on
+// the training word -> live scanning. Each step has a time-out and its own status bit. It
+// chooses the TX source and checker mode in training, drives the code requests of each
+// step, and in live mode tracks the mapped centre one ddly code a scan, raising drift and
+// code_end. Retrain rises before the lane runs out of margin: the centre within
+// retrain_room codes of a code end, the centre LagCodes or more from ddly (tracking falls
+// behind), the data code's eye lost from the map, or StaleScans live scans in a row that
+// could not refresh the map (R12, L2, T1). A live scan that times out keeps its columns,
+// and tracking goes on (T2).
 module seq import erdwin_pkg::*; #(
   parameter int unsigned MaxScans          = 4,
-  parameter int unsigned MinEyeWidth       = 8,
   parameter int unsigned MatchWords        = 16,
   parameter int unsigned PlaceTimeout      = 4096,
   parameter int unsigned AlignTimeout      = 4096,
-  parameter int unsigned ScanTimeout       = 131072,
   parameter int unsigned CentreTimeout     = 256,
-  parameter int unsigned MoveTimeout       = 4096,
   parameter int unsigned SetTimeout        = 512,
+  parameter int unsigned LagCodes          = 6,    // live centre this far from ddly: retrain
+  parameter int unsigned StaleScans        = 16,   // live scans in a row starved or timed out
   parameter int unsigned WordAlignTimeout  = 4096
 ) (
   input  logic             clk_i,
@@ -27,6 +29,7 @@ module seq import erdwin_pkg::*; #(
   input  tx_src_e          tx_mode_i,
   input  logic             chk_mode_i,
   input  logic             override_i,
+  input  logic [CodeW-1:0] retrain_room_i,
 
   // driven codes and their settling
   input  logic [CodeW-1:0] ddly_i,
@@ -46,10 +49,8 @@ module seq import erdwin_pkg::*; #(
   input  logic             cal_done_i,
   input  logic [CodeW-1:0] cal_mref_i,
 
-  // centre: walks and finder
+  // centre: placement and finder
   output logic             place_run_o,
-  output logic             move_run_o,
-  output logic             move_up_o,
   input  logic [CodeW-1:0] walk_ddly_i,
   input  logic             walk_done_i,
   input  logic             walk_ok_i,
@@ -62,6 +63,8 @@ module seq import erdwin_pkg::*; #(
   input  logic             touch_lo_i,
   input  logic             touch_hi_i,
   input  logic [CodeW:0]   width_i,
+  input  logic [CodeW:0]   widest_i,
+  output logic [CodeW:0]   trained_width_o,
 
   // monitor alignment
   output logic             align_run_o,
@@ -71,6 +74,7 @@ module seq import erdwin_pkg::*; #(
   // eye scan
   output logic             scan_run_o,
   input  logic             scan_done_i,
+  input  logic             scan_timed_out_i,
   input  logic             scan_starved_i,
   input  logic             scan_realigned_i,
   input  logic             scan_align_fail_i,
@@ -106,6 +110,7 @@ module seq import erdwin_pkg::*; #(
   output logic             align_fail_o,
   output logic             drift_o,
   output logic             code_end_o,
+  output logic             retrain_o,
   output logic             mon_realign_o,
   output logic             mon_align_fail_o,
   output logic [15:0]      scans_o,
@@ -113,38 +118,39 @@ module seq import erdwin_pkg::*; #(
   output logic [CodeW-1:0] centre_thr_o
 );
 
-  localparam int unsigned TimerW = $clog2(ScanTimeout + 1);
+  // the steps' time-outs; the scan's own is per point (eyescan)
+  function automatic int unsigned max2(int unsigned a, int unsigned b);
+    return (a > b) ? a : b;
+  endfunction
+  localparam int unsigned TimerMax = max2(max2(PlaceTimeout, AlignTimeout),
+                                          max2(max2(CentreTimeout, SetTimeout), WordAlignTimeout));
+  localparam int unsigned TimerW   = $clog2(TimerMax + 1);
 
   seq_state_e       st_q, st_d;
   logic [TimerW-1:0] timer_q;
   logic             final_q, final_d;        // next monitor alignment precedes word alignment
   logic             park_q, park_d;          // codes walk back to their reset values
   logic [2:0]       scan_n_q, scan_n_d;
-  logic             stored_q, stored_d;      // a touching run kept from another UI position
-  logic [CodeW-1:0] stored_c_q, stored_c_d, stored_thr_q, stored_thr_d;
-  logic [CodeW:0]   stored_w_q, stored_w_d;
   logic [CodeW-1:0] chosen_c_q, chosen_c_d, chosen_thr_q, chosen_thr_d;
-  logic             move_up_q, move_up_d;
+  logic [CodeW:0]   trained_w_q, trained_w_d;  // eye width at training, for cut live runs
   logic [4:0]       slip_q, slip_d;
   logic [4:0]       match_q, match_d;
   logic             skip_q, skip_d;
-  logic             frozen_q, frozen_d;      // live scan timed out: no tracking this round
+  logic             frozen_q, frozen_d;      // starved live scan: no tracking this round
+  logic [4:0]       stale_q, stale_d;        // live scans in a row starved or timed out
   logic [CodeW-1:0] track_q, track_d;        // ddly held between tracking steps
   logic             done_q, done_d;
   logic             place_fail_q, place_fail_d, scan_fail_q, scan_fail_d;
   logic             centre_fail_q, centre_fail_d, align_fail_q, align_fail_d;
-  logic             drift_q, drift_d, code_end_q, code_end_d;
+  logic             drift_q, drift_d, code_end_q, code_end_d, retrain_q, retrain_d;
   logic             mon_realign_q, mon_realign_d, mon_align_fail_q, mon_align_fail_d;
   logic [15:0]      scans_q, scans_d;
 
-  // a run narrower than MinEyeWidth is the tail of the eye beyond a UI boundary (placement
-  // began inside it at code 0), not an eye: in training it counts as cut at its nearer code
-  // end, so the lane moves one UI inward and rescans
-  logic narrow, cut_lo, cut_hi;
-  assign narrow = width_i < (CodeW+1)'(MinEyeWidth);
-  assign cut_lo = touch_lo_i || (narrow && !centre_phase_i[CodeW-1]);
-  assign cut_hi = touch_hi_i || (narrow && centre_phase_i[CodeW-1]);
   logic [CodeW-1:0] centre_c_q, centre_c_d, centre_thr_q, centre_thr_d;
+
+  // room of the mapped centre to the nearer code end
+  logic [CodeW-1:0] room;
+  assign room = (centre_phase_i <= CodeMax - centre_phase_i) ? centre_phase_i : CodeMax - centre_phase_i;
 
   logic idle;
   assign idle = (st_q == StIdle) || (st_q == StDone) || (st_q == StFail);
@@ -155,9 +161,7 @@ module seq import erdwin_pkg::*; #(
     unique case (st_q)
       StPlace:              timed_out = timer_q >= TimerW'(PlaceTimeout);
       StMonAlign:           timed_out = timer_q >= TimerW'(AlignTimeout);
-      StScan, StLiveScan:   timed_out = timer_q >= TimerW'(ScanTimeout);
       StCentre, StLiveTrack: timed_out = timer_q >= TimerW'(CentreTimeout);
-      StMove:               timed_out = timer_q >= TimerW'(MoveTimeout);
       StSetCodes:           timed_out = timer_q >= TimerW'(SetTimeout);
       StWordAlign:          timed_out = timer_q >= TimerW'(WordAlignTimeout);
       default:              timed_out = 1'b0;
@@ -173,17 +177,14 @@ module seq import erdwin_pkg::*; #(
     final_d          = final_q;
     park_d           = park_q;
     scan_n_d         = scan_n_q;
-    stored_d         = stored_q;
-    stored_c_d       = stored_c_q;
-    stored_thr_d     = stored_thr_q;
-    stored_w_d       = stored_w_q;
     chosen_c_d       = chosen_c_q;
     chosen_thr_d     = chosen_thr_q;
-    move_up_d        = move_up_q;
+    trained_w_d      = trained_w_q;
     slip_d           = slip_q;
     match_d          = match_q;
     skip_d           = skip_q;
     frozen_d         = frozen_q;
+    stale_d          = stale_q;
     track_d          = track_q;
     done_d           = done_q;
     place_fail_d     = place_fail_q;
@@ -192,6 +193,7 @@ module seq import erdwin_pkg::*; #(
     align_fail_d     = align_fail_q;
     drift_d          = drift_q;
     code_end_d       = code_end_q;
+    retrain_d        = retrain_q;
     mon_realign_d    = mon_realign_q || scan_realigned_i;
     mon_align_fail_d = mon_align_fail_q || scan_align_fail_i;
     scans_d          = scans_q;
@@ -229,56 +231,28 @@ module seq import erdwin_pkg::*; #(
 
       StScan: begin
         if (scan_done_i) begin
-          scan_n_d = scan_n_q + 1'b1;
-          if (scans_q != '1) scans_d = scans_q + 1'b1;
-          st_d     = StCentre;
-        end else if (timed_out) begin
-          scan_fail_d = 1'b1; st_d = StFail;
+          if (scan_timed_out_i) begin
+            scan_fail_d = 1'b1; st_d = StFail;
+          end else begin
+            scan_n_d = scan_n_q + 1'b1;
+            if (scans_q != '1) scans_d = scans_q + 1'b1;
+            st_d     = StCentre;
+          end
         end
       end
 
+      // the map holds every eye in the line's range: the finder's choice is final; a cut
+      // run's width is a lower bound, so the widest run stands for the eye's width
       StCentre: begin
         if (find_done_i) begin
           if (!found_i) begin
             // nothing open: rescan while scans remain
             if (scan_n_q < 3'(MaxScans)) st_d = StMonAlign;
             else begin centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail; end
-          end else if (!(cut_lo || cut_hi) || (cut_lo && cut_hi)) begin
+          end else begin
             chosen_c_d   = centre_phase_i;
             chosen_thr_d = centre_thr_i;
-            st_d         = StSetCodes;
-          end else if (stored_q) begin
-            // both UI positions touch an end: the wider run (second review, case 3)
-            if (stored_w_q > width_i) begin
-              chosen_c_d   = stored_c_q;
-              chosen_thr_d = stored_thr_q;
-            end else begin
-              chosen_c_d   = centre_phase_i;
-              chosen_thr_d = centre_thr_i;
-            end
-            st_d = StSetCodes;
-          end else if (scan_n_q >= 3'(MaxScans)) begin
-            centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail;
-          end else begin
-            stored_d     = 1'b1;
-            stored_c_d   = centre_phase_i;
-            stored_thr_d = centre_thr_i;
-            stored_w_d   = width_i;
-            move_up_d    = cut_lo;
-            st_d         = StMove;
-          end
-        end else if (timed_out) begin
-          centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail;
-        end
-      end
-
-      // one UI inward; with no further eye inside the range the stored run is used
-      StMove: begin
-        if (walk_done_i) begin
-          if (walk_ok_i) st_d = StMonAlign;
-          else begin
-            chosen_c_d   = stored_c_q;
-            chosen_thr_d = stored_thr_q;
+            trained_w_d  = (touch_lo_i || touch_hi_i) ? widest_i : width_i;
             st_d         = StSetCodes;
           end
         end else if (timed_out) begin
@@ -320,31 +294,35 @@ module seq import erdwin_pkg::*; #(
         end
       end
 
+      // a timed-out scan keeps the columns it measured; the others keep their last entry
       StLiveScan: begin
         if (!live_en_i) st_d = StDone;
         else if (scan_done_i) begin
           if (scans_q != '1) scans_d = scans_q + 1'b1;
+          if (scan_timed_out_i) scan_fail_d = 1'b1;
           frozen_d = scan_starved_i;
+          stale_d  = !(scan_starved_i || scan_timed_out_i) ? '0 :
+                     (stale_q == '1 ? stale_q : stale_q + 1'b1);
+          if (stale_d >= 5'(StaleScans)) retrain_d = 1'b1;
           st_d     = StLiveTrack;
-        end else if (timed_out) begin
-          scan_fail_d = 1'b1;
-          frozen_d    = 1'b1;
-          st_d        = StLiveTrack;
         end
       end
 
-      // idle traffic (a starved column) freezes drift and tracking (second review, case 2)
+      // idle traffic (a starved column) freezes drift and tracking (second review, case 2);
+      // retrain rises before the centre runs out of room, or when the eye is lost
       StLiveTrack: begin
         if (find_done_i || timed_out) begin
+          if (find_done_i && !found_i && !frozen_q) retrain_d = 1'b1;
           if (find_done_i && found_i && !frozen_q) begin
             centre_c_d   = centre_phase_i;
             centre_thr_d = centre_thr_i;
             drift_d      = (absdiff(centre_phase_i, ddly_i) >= 6'd2) ||
                            (absdiff(centre_thr_i, dref_i) >= 6'd2);
-            if (touch_lo_i || touch_hi_i || centre_phase_i == '0 || centre_phase_i == CodeMax ||
+            if (centre_phase_i == '0 || centre_phase_i == CodeMax ||
                 centre_thr_i == '0 || centre_thr_i == CodeMax) begin
               code_end_d = 1'b1;
             end
+            if (room < retrain_room_i || absdiff(centre_phase_i, ddly_i) >= 6'(LagCodes)) retrain_d = 1'b1;
             if (track_en_i) begin
               if (centre_phase_i > ddly_i)      track_d = ddly_i + 1'b1;
               else if (centre_phase_i < ddly_i) track_d = ddly_i - 1'b1;
@@ -364,7 +342,6 @@ module seq import erdwin_pkg::*; #(
       final_d          = 1'b0;
       park_d           = 1'b0;
       scan_n_d         = '0;
-      stored_d         = 1'b0;
       done_d           = 1'b0;
       place_fail_d     = 1'b0;
       scan_fail_d      = 1'b0;
@@ -372,10 +349,12 @@ module seq import erdwin_pkg::*; #(
       align_fail_d     = 1'b0;
       drift_d          = 1'b0;
       code_end_d       = 1'b0;
+      retrain_d        = 1'b0;
       mon_realign_d    = 1'b0;
       mon_align_fail_d = 1'b0;
       scans_d          = '0;
       frozen_d         = 1'b0;
+      stale_d          = '0;
     end
   end
 
@@ -386,17 +365,14 @@ module seq import erdwin_pkg::*; #(
       final_q          <= 1'b0;
       park_q           <= 1'b0;
       scan_n_q         <= '0;
-      stored_q         <= 1'b0;
-      stored_c_q       <= '0;
-      stored_thr_q     <= DrefMid;
-      stored_w_q       <= '0;
       chosen_c_q       <= '0;
       chosen_thr_q     <= DrefMid;
-      move_up_q        <= 1'b1;
+      trained_w_q      <= '0;
       slip_q           <= '0;
       match_q          <= '0;
       skip_q           <= 1'b0;
       frozen_q         <= 1'b0;
+      stale_q          <= '0;
       track_q          <= '0;
       done_q           <= 1'b0;
       place_fail_q     <= 1'b0;
@@ -405,6 +381,7 @@ module seq import erdwin_pkg::*; #(
       align_fail_q     <= 1'b0;
       drift_q          <= 1'b0;
       code_end_q       <= 1'b0;
+      retrain_q        <= 1'b0;
       mon_realign_q    <= 1'b0;
       mon_align_fail_q <= 1'b0;
       scans_q          <= '0;
@@ -416,17 +393,14 @@ module seq import erdwin_pkg::*; #(
       final_q          <= final_d;
       park_q           <= park_d;
       scan_n_q         <= scan_n_d;
-      stored_q         <= stored_d;
-      stored_c_q       <= stored_c_d;
-      stored_thr_q     <= stored_thr_d;
-      stored_w_q       <= stored_w_d;
       chosen_c_q       <= chosen_c_d;
       chosen_thr_q     <= chosen_thr_d;
-      move_up_q        <= move_up_d;
+      trained_w_q      <= trained_w_d;
       slip_q           <= slip_d;
       match_q          <= match_d;
       skip_q           <= skip_d;
       frozen_q         <= frozen_d;
+      stale_q          <= stale_d;
       track_q          <= track_d;
       done_q           <= done_d;
       place_fail_q     <= place_fail_d;
@@ -435,6 +409,7 @@ module seq import erdwin_pkg::*; #(
       align_fail_q     <= align_fail_d;
       drift_q          <= drift_d;
       code_end_q       <= code_end_d;
+      retrain_q        <= retrain_d;
       mon_realign_q    <= mon_realign_d;
       mon_align_fail_q <= mon_align_fail_d;
       scans_q          <= scans_d;
@@ -446,8 +421,6 @@ module seq import erdwin_pkg::*; #(
   // ---- engines
   assign cal_run_o   = (st_q == StCal);
   assign place_run_o = (st_q == StPlace);
-  assign move_run_o  = (st_q == StMove);
-  assign move_up_o   = move_up_q;
   assign find_run_o  = (st_q == StCentre) || (st_q == StLiveTrack);
   assign find_live_o = (st_q == StLiveTrack);
   assign scan_run_o  = (st_q == StScan) || (st_q == StLiveScan);
@@ -466,7 +439,6 @@ module seq import erdwin_pkg::*; #(
     unique case (st_q)
       StCal:                 begin dref_o = DrefMid; mref_o = cal_mref_i; end
       StPlace:               begin ddly_o = walk_ddly_i; dref_o = DrefMid; end
-      StMove:                ddly_o = walk_ddly_i;
       StMonAlign:            begin mdly_o = ddly_i; mref_o = dref_i; end
       StScan:                begin mdly_o = scan_mdly_i; mref_o = scan_mref_i; end
       StLiveScan:            begin mdly_o = scan_mdly_i; mref_o = scan_mref_i; ddly_o = track_q; end
@@ -512,6 +484,8 @@ module seq import erdwin_pkg::*; #(
   assign align_fail_o     = align_fail_q;
   assign drift_o          = drift_q;
   assign code_end_o       = code_end_q;
+  assign retrain_o        = retrain_q;
+  assign trained_width_o  = trained_w_q;
   assign mon_realign_o    = mon_realign_q;
   assign mon_align_fail_o = mon_align_fail_q;
   assign scans_o          = scans_q;
@@ -523,5 +497,6 @@ module seq import erdwin_pkg::*; #(
           clk_i, rst_ni)
   `ASSERT(ScansBounded, scan_n_q <= 3'(MaxScans), clk_i, rst_ni)
   `ASSERT(MatchFits, MatchWords >= 1 && MatchWords <= 31, clk_i, rst_ni)
+  `ASSERT(StaleFits, StaleScans >= 1 && StaleScans <= 31, clk_i, rst_ni)
 
 endmodule

@@ -83,10 +83,12 @@ void Harness::cycles(long n, const std::function<void(long)>& each) {
 }
 
 Harness::BringUp Harness::bring_up(uint32_t stop_mask, long poll,
-                                   const std::function<bool(const Status&, long)>& poll_hook) {
+                                   const std::function<bool(const Status&, long)>& poll_hook, long timeout) {
     BringUp r;
+    r.timeout = timeout;
     link.reset(8);
     cycles(16);
+    if (scan_cfg) write(model::reg::SCAN_CFG, scan_cfg);
     double t0 = link.now();
     write(model::reg::CTRL, kStart | kRun31);
     for (;;) {
@@ -95,7 +97,7 @@ Harness::BringUp Harness::bring_up(uint32_t stop_mask, long poll,
         r.cycles = (long)((link.now() - t0) / kCycle + 0.5);
         if (r.status.has(stop_mask)) break;
         if (poll_hook && poll_hook(r.status, r.cycles)) break;
-        if (r.cycles >= kTimeoutCycles) {
+        if (r.cycles >= timeout) {
             r.timed_out = true;
             break;
         }

@@ -23,11 +23,12 @@ const uint32_t kRunBench = kTrack | kLive | kTxBench | kChkPrbs31;    // live sc
 // STATUS fields
 const uint32_t kDone = 1u << 4, kCalFailE = 1u << 5, kCalFailO = 1u << 6, kCalFailM = 0xFu << 7,
                kPlaceFail = 1u << 11, kScanFail = 1u << 12, kCentreFail = 1u << 13, kAlignFail = 1u << 14,
-               kDrift = 1u << 15, kCodeEnd = 1u << 16, kMonRealign = 1u << 17, kMonAlignFail = 1u << 18;
+               kDrift = 1u << 15, kCodeEnd = 1u << 16, kMonRealign = 1u << 17, kMonAlignFail = 1u << 18,
+               kRetrain = 1u << 19;
 const uint32_t kFail = (0x3FFu << 5) | kMonAlignFail;  // cal, place, scan, centre, align, monitor align
 
 // STATUS.state
-enum State { StIdle = 0, StCal = 1, StPlace = 2, StMonAlign = 3, StScan = 4, StCentre = 5, StMove = 6,
+enum State { StIdle = 0, StCal = 1, StPlace = 2, StMonAlign = 3, StScan = 4, StCentre = 5,  // 6 unused
              StSetCodes = 7, StWordAlign = 8, StLiveScan = 9, StLiveTrack = 10, StDone = 11, StFail = 12 };
 
 const long kTimeoutCycles = 150000;  // bring-up limit, as the model allows (300 us)
@@ -77,10 +78,13 @@ public:
         Status status;
         long cycles = 0;
         bool timed_out = false;
+        long timeout = kTimeoutCycles;
         bool ok() const { return status.has(kDone) && !status.has(kFail) && !timed_out; }
     };
     BringUp bring_up(uint32_t stop_mask = kDone | kFail, long poll = 64,
-                     const std::function<bool(const Status&, long)>& poll_hook = {});
+                     const std::function<bool(const Status&, long)>& poll_hook = {},
+                     long timeout = kTimeoutCycles);
+    uint32_t scan_cfg = 0;  // SCAN_CFG written after reset, before the start; 0 leaves the reset value
 
     // PRBS-31 from the present state: CTRL, settle, clear, n bits (each(k) per cycle)
     void start_prbs31(long settle = 256);

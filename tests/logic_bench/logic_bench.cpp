@@ -74,13 +74,35 @@ std::string fail_names(const bench::Status& s) {
 }
 
 std::string bring_up_failure(const Harness::BringUp& b) {
-    if (b.timed_out) return fmt("no done or fail bit within %ld cycles (state %d)", bench::kTimeoutCycles, b.status.state());
+    if (b.timed_out) return fmt("no done or fail bit within %ld cycles (state %d)", b.timeout, b.status.state());
     return fmt("bring-up: status 0x%05x, fail bits %s", b.status.word, fail_names(b.status).c_str());
 }
 
 bool corner(const std::string& c, Params& p, std::string& why) { return g_corners->get(c, p, why); }
 
 int field(uint32_t w, int shift) { return (int)((w >> shift) & 63); }
+
+// open columns of a map and their count
+int open_columns(const std::vector<uint32_t>& m) {
+    int n = 0;
+    for (uint32_t e : m) n += (e >> 16) & (e >> 17) & 1;
+    return n;
+}
+
+// the map's open runs of phase codes, as "a..b c..d"
+std::string map_runs(const std::vector<uint32_t>& m) {
+    std::string r;
+    int start = -1;
+    for (int k = 0; k <= 64; ++k) {
+        bool open = k < 64 && ((m[k] >> 16) & (m[k] >> 17) & 1);
+        if (open && start < 0) start = k;
+        if (!open && start >= 0) {
+            r += fmt("%s%d..%d", r.empty() ? "" : " ", start, k - 1);
+            start = -1;
+        }
+    }
+    return r.empty() ? "none" : r;
+}
 
 // ---- 1. bring-up at each corner
 std::string bringup(const std::string& name, const std::string& c, uint64_t seed) {
@@ -215,6 +237,7 @@ std::string insertion_step(const std::string& name, const std::string& c, uint64
         h.link.lane.set_clock_shift(shift);
         auto b = h.bring_up();
         uint32_t scans = h.read(reg::SCANS) & 0xFFFF;
+        std::string runs = map_runs(h.read_map());
         std::string f;
         bench::Counts31 n;
         if (!b.ok()) f = bring_up_failure(b);
@@ -222,9 +245,9 @@ std::string insertion_step(const std::string& name, const std::string& c, uint64
             n = h.prbs31(kStepBits);
             if (!n.clean(kStepBits)) f = "PRBS-31 not clean: " + n.text();
         }
-        info(name, "shift %d/8 UI (%.1f ps), seed %llu: train %.1f us, %u scans, %s; %s", j, shift * 1e12,
-             (unsigned long long)(seed + j), b.cycles * 2e-3, scans, h.codes_text().c_str(),
-             b.ok() ? n.text().c_str() : "no PRBS run");
+        info(name, "shift %d/8 UI (%.1f ps), seed %llu: train %.1f us, %u scans, map %s, %s; %s", j, shift * 1e12,
+             (unsigned long long)(seed + j), b.cycles * 2e-3, scans, runs.c_str(),
+             h.codes_text().c_str(), b.ok() ? n.text().c_str() : "no PRBS run");
         if (!f.empty()) failures += fmt("%sstep %d/8: ", failures.empty() ? "" : "; ", j) + f;
     }
     return failures;
@@ -310,13 +333,6 @@ std::string idle_traffic(const std::string& name, uint64_t seed) {
     info(name, "PRBS-31 after idle: %s", n.text().c_str());
     if (!n.clean(kPrbsBits)) return "PRBS-31 not clean after idle: " + n.text();
     return "";
-}
-
-// open columns of a map and their count
-int open_columns(const std::vector<uint32_t>& m) {
-    int n = 0;
-    for (uint32_t e : m) n += (e >> 16) & (e >> 17) & 1;
-    return n;
 }
 
 // ---- 8. forced slip of the monitor's word
@@ -438,7 +454,7 @@ std::string drift_limit(const std::string& name, uint64_t seed) {
     int d0 = h.link.driven_codes().ddly, dmin = d0;
     h.start_prbs31();
     const double per_cycle = kDriftRate * bench::kCycle, limit = 2 * p.ui;
-    double shift = 0, survived = -1;
+    double shift = 0, survived = -1, retrain_ps = -1;
     long k = 0;
     while (survived < 0) {
         double next = shift + per_cycle;
@@ -447,20 +463,413 @@ std::string drift_limit(const std::string& name, uint64_t seed) {
         dmin = std::min(dmin, h.link.driven_codes().ddly);
         bool error = h.link.direct[0].errors + h.link.direct[1].errors > 0;
         if (++k % 1024 == 0) error = error || h.read(reg::ERR_EVEN) || h.read(reg::ERR_ODD);
+        if (retrain_ps < 0 && k % 64 == 0 && h.status().has(bench::kRetrain)) retrain_ps = shift;
         if (error) survived = shift;
         else if (next >= limit) survived = limit;
         shift = next;
     }
     auto n = h.read_counts31();
     auto st = h.status();
+    // past the first error, one UI more at ten times the rate: ddly holds at its end and
+    // never walks through the crossing into the next eye
+    int d_err = h.link.driven_codes().ddly, dmax_after = d_err;
+    for (double s = shift; s < shift + p.ui; s += 10 * per_cycle) {
+        h.link.lane.set_clock_shift(s);
+        h.cycles(1);
+        dmax_after = std::max(dmax_after, h.link.driven_codes().ddly);
+    }
     std::printf("drift_survived_ps = %.1f\n", survived * 1e12);
     std::printf("drift_rate_ps_per_us = %.3f\n", kDriftRate * 1e6);
-    info(name, "seed %llu, clock path later by %.3f ps a microsecond; ddly %d -> %d (lowest %d), status 0x%05x "
-               "(code_end %d); %s", (unsigned long long)seed, kDriftRate * 1e6, d0, h.link.driven_codes().ddly, dmin,
-         st.word, st.has(bench::kCodeEnd), n.text().c_str());
+    info(name, "seed %llu, clock path later by %.3f ps a microsecond; ddly %d -> %d (lowest %d), retrain at %.1f ps "
+               "of drift, status 0x%05x (code_end %d); %s; one UI more: ddly %d..%d",
+         (unsigned long long)seed, kDriftRate * 1e6, d0, d_err, dmin, retrain_ps * 1e12, st.word,
+         st.has(bench::kCodeEnd), n.text().c_str(), d_err, dmax_after);
     if (survived < kDriftNeed)
         return fmt("first error after %.1f ps of drift, less than %.1f ps (L2 plus L6)", survived * 1e12,
                    kDriftNeed * 1e12);
+    if (retrain_ps < 0 || retrain_ps >= survived) return "no retrain before the first error";
+    if (dmax_after > d_err + 1) return fmt("past the first error ddly walked from %d to %d", d_err, dmax_after);
+    return "";
+}
+
+// ---- 12. trained at one ss corner, ramped to the other, then the RX supply droop
+// PRBS-31 throughout, at eight phases of the clock insertion: no error, or retrain first
+std::string drift_after(const std::string& name, const std::string& from, const std::string& to, uint64_t seed) {
+    Params a, z;
+    std::string why;
+    if (!corner(from, a, why) || !corner(to, z, why)) return why;
+    const int steps = 50;
+    const long per_step = 6000;                 // 0.6 ms of lane time for the ramp
+    const double droop = 35 * 0.3e-12;          // 35 mV as +10.5 ps on the clock path
+    const long droop_ramp = 20000, hold = 30000;
+    std::string failures;
+    for (int j = 0; j < 8; ++j) {
+        double shift = j * a.ui / 8;
+        Harness h(a, seed + j);
+        h.link.lane.set_clock_shift(shift);
+        auto b = h.bring_up();
+        std::string runs = map_runs(h.read_map());
+        if (!b.ok()) {
+            failures += fmt("%sphase %d/8: ", failures.empty() ? "" : "; ", j) + bring_up_failure(b);
+            continue;
+        }
+        int d0 = h.link.driven_codes().ddly;
+        double room0 = std::min(a.ins_dck[d0] - a.ins_dck[0], a.ins_dck[63] - a.ins_dck[d0]);
+        h.start_prbs31();
+        long k = 0, first_error = -1, retrain_at = -1;
+        int dmin = d0, dmax = d0;
+        auto watch = [&](long) {
+            ++k;
+            if (first_error < 0 && h.link.direct[0].errors + h.link.direct[1].errors > 0) first_error = k;
+            if (retrain_at < 0 && k % 64 == 0 && h.status().has(bench::kRetrain)) retrain_at = k;
+            int d = h.link.driven_codes().ddly;
+            dmin = std::min(dmin, d), dmax = std::max(dmax, d);
+        };
+        for (int i = 1; i <= steps; ++i) {
+            h.link.set_params(model::blend(a, z, (double)i / steps));
+            h.cycles(per_step, watch);
+        }
+        int d_ramp = h.link.driven_codes().ddly;
+        h.cycles(droop_ramp, [&](long m) {
+            h.link.lane.set_clock_shift(shift + droop * (double)(m + 1) / droop_ramp);
+            watch(m);
+        });
+        h.cycles(hold, watch);
+        auto n = h.read_counts31();
+        auto st = h.status();
+        if (retrain_at < 0 && st.has(bench::kRetrain)) retrain_at = k;
+        bool errors = n.err_even || n.err_odd || n.direct_errors;
+        info(name, "phase %d/8 (%.1f ps), seed %llu: trained at %s, map %s, ddly %d (room %.1f ps) -> %d after the "
+                   "ramp -> %d after the droop (range %d..%d); retrain %s, first model error %s; status 0x%05x; %s",
+             j, shift * 1e12, (unsigned long long)(seed + j), from.c_str(), runs.c_str(), d0, room0 * 1e12, d_ramp,
+             h.link.driven_codes().ddly, dmin, dmax,
+             retrain_at < 0 ? "never" : fmt("at cycle %ld", retrain_at).c_str(),
+             first_error < 0 ? "none" : fmt("at cycle %ld", first_error).c_str(), st.word, n.text().c_str());
+        std::string f;
+        if (st.has(bench::kFail)) f = "fail bits " + fail_names(st);
+        else if (errors && retrain_at < 0) f = "errors with no retrain: " + n.text();
+        else if (errors && first_error >= 0 && first_error < retrain_at)
+            f = fmt("first error at cycle %ld, retrain only at %ld", first_error, retrain_at);
+        else if (errors && first_error < 0) f = "the logic counted errors that the model did not: " + n.text();
+        if (!f.empty()) failures += fmt("%sphase %d/8: ", failures.empty() ? "" : "; ", j) + f;
+    }
+    return failures;
+}
+
+// ---- 13. scan depth: training and live scanning at 8, 1,024 and 65,535 words a point
+// A whole scan at 65,535 words is about 1.6e7 cycles (0.5 CPU hours of the model), so here
+// it runs its first points only; make deep-scan runs it whole (doc/deep_scan.md).
+std::string deep_scan(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    std::string failures;
+    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    const double step = (p.ins_dck[63] - p.ins_dck[0]) / 63;
+    // 8 and 1,024 words: whole training, then live scans that follow a 3-code shift (under
+    // the 6 codes of lag that raise retrain)
+    for (uint32_t words : {8u, 1024u}) {
+        Harness h(p, seed + words);
+        h.scan_cfg = words;
+        auto b = h.bring_up(bench::kDone | bench::kFail, 64, {}, 40 * bench::kTimeoutCycles);
+        uint32_t scans = h.read(reg::SCANS) & 0xFFFF;
+        std::string runs = map_runs(h.read_map());
+        info(name, "%u words: train %.1f us (%ld cycles), %u scan(s), map %s, status 0x%05x, %s", words,
+             b.cycles * 2e-3, b.cycles, scans, runs.c_str(), b.status.word, h.codes_text().c_str());
+        if (!b.ok()) {
+            fail(fmt("%u words, training: ", words) + bring_up_failure(b));
+            continue;
+        }
+        int d0 = h.link.driven_codes().ddly;
+        h.start_prbs31();
+        h.link.lane.set_clock_shift(3 * step);  // the eye 3 codes earlier on the data line
+        long limit = 8L * b.cycles + 200000;
+        uint32_t s0 = h.read(reg::SCANS) & 0xFFFF;
+        long waited = 0;
+        while (waited < limit && h.link.driven_codes().ddly != d0 - 3) {
+            h.cycles(1022);
+            waited += 1024;
+        }
+        uint32_t s1 = h.read(reg::SCANS) & 0xFFFF;
+        auto n = h.read_counts31();
+        auto st = h.status();
+        info(name, "%u words, live: clock 3 codes later, ddly %d -> %d after %u scan(s) (%ld cycles), status 0x%05x; "
+                   "%s", words, d0, h.link.driven_codes().ddly, s1 - s0, waited, st.word, n.text().c_str());
+        if (st.has(bench::kFail)) fail(fmt("%u words, live: fail bits ", words) + fail_names(st));
+        else if (h.link.driven_codes().ddly != d0 - 3)
+            fail(fmt("%u words, live: ddly %d did not follow to %d within %ld cycles", words,
+                     h.link.driven_codes().ddly, d0 - 3, limit));
+        else if (n.err_even || n.err_odd || n.direct_errors) fail(fmt("%u words, live: errors ", words) + n.text());
+    }
+    // 65,535 words: the first points of a training scan and of a live scan, past the old
+    // fixed time-out of 131,072 cycles; a point takes 65,535 words and its settling
+    const long deep_cycles = 6 * 65536 + 20000;
+    {
+        Harness h(p, seed + 65535);
+        h.scan_cfg = 65535;
+        long scan_start = -1;
+        auto b = h.bring_up(bench::kDone | bench::kFail, 256, [&](const bench::Status& st, long cyc) {
+            if (scan_start < 0 && st.state() == bench::StScan) scan_start = cyc;
+            return scan_start >= 0 && cyc - scan_start >= deep_cycles;
+        }, 40 * bench::kTimeoutCycles);
+        auto m = h.read_map();
+        int written = 0;
+        for (uint32_t e : m) written += (e >> 17) & 1;
+        info(name, "65535 words, training: %ld cycles into the scan, state %d, status 0x%05x, %d column(s) written",
+             scan_start < 0 ? 0 : b.cycles - scan_start, b.status.state(), b.status.word, written);
+        if (scan_start < 0) fail("65535 words, training: the scan never began: " + bring_up_failure(b));
+        else if (b.status.has(bench::kFail) || b.status.state() != bench::StScan)
+            fail(fmt("65535 words, training: left the scan after %ld cycles, status 0x%05x", b.cycles - scan_start,
+                     b.status.word));
+        else if (written < 1) fail("65535 words, training: no column written");
+    }
+    {
+        Harness h(p, seed + 65536);
+        auto b = h.bring_up();
+        if (!b.ok()) fail("65535 words, live: training at 8 words: " + bring_up_failure(b));
+        else {
+            h.start_prbs31();
+            h.wait_scans(1, 100000);
+            h.write(reg::SCAN_CFG, (8u << 24) | 65535u);
+            h.wait_scans(1, 100000);  // the scan under way ends at 8 words
+            uint32_t s0 = h.read(reg::SCANS) & 0xFFFF;
+            h.cycles(deep_cycles);
+            auto n = h.read_counts31();
+            auto st = h.status();
+            uint32_t s1 = h.read(reg::SCANS) & 0xFFFF;
+            info(name, "65535 words, live: %ld cycles into the scan, %u scan(s) ended, state %d, status 0x%05x; %s",
+                 deep_cycles, s1 - s0, st.state(), st.word, n.text().c_str());
+            if (st.has(bench::kFail)) fail("65535 words, live: fail bits " + fail_names(st));
+            else if (s1 != s0) fail("65535 words, live: a scan ended early");
+            else if (n.err_even || n.err_odd || n.direct_errors) fail("65535 words, live: errors " + n.text());
+        }
+    }
+    // a live scan whose monitor clock stops: the point times out, the map keeps its columns,
+    // tracking goes on; stopped for StaleScans scans in a row, retrain rises
+    {
+        Harness h(p, seed + 7);
+        auto b = h.bring_up();
+        if (!b.ok()) fail("monitor stop: " + bring_up_failure(b));
+        else {
+            h.start_prbs31();
+            h.wait_scans(2, 100000);
+            auto map_a = h.read_map();
+            int d0 = h.link.driven_codes().ddly;
+            h.link.hold_monitor_clock = true;
+            h.cycles(6000);
+            h.link.hold_monitor_clock = false;
+            auto st = h.status();
+            auto map_b = h.read_map();
+            int kept = 0, open_a = 0;
+            for (int c = 0; c < 64; ++c) {
+                bool oa = (map_a[c] >> 16) & 1;
+                open_a += oa;
+                kept += oa && map_b[c] == map_a[c];
+            }
+            h.link.lane.set_clock_shift(3 * step);
+            bool tracked = false;
+            for (int w = 0; w < 60 && !tracked; ++w) {
+                h.cycles(1022);
+                tracked = std::abs(h.link.driven_codes().ddly - (d0 - 3)) <= 1;
+            }
+            auto st_b = h.status();
+            info(name, "monitor clock stopped 12 us in a live scan: status 0x%05x, %d of %d open columns kept; then "
+                       "clock 3 codes later: ddly %d -> %d, status 0x%05x", st.word, kept, open_a, d0,
+                 h.link.driven_codes().ddly, st_b.word);
+            if (!st.has(bench::kScanFail)) fail("monitor stop: no scan_fail");
+            else if (kept < open_a - 2) fail(fmt("monitor stop: %d of %d open columns kept", kept, open_a));
+            else if (!tracked) fail("monitor stop: tracking did not go on");
+        }
+    }
+    // stopped for good: retrain after StaleScans time-outs in a row
+    {
+        Harness h(p, seed + 8);
+        auto b = h.bring_up();
+        if (!b.ok()) fail("monitor stopped for good: " + bring_up_failure(b));
+        else {
+            h.start_prbs31();
+            h.wait_scans(2, 100000);
+            auto st = h.status();
+            h.link.hold_monitor_clock = true;
+            long waited = 0;
+            while (waited < 200000 && !h.status().has(bench::kRetrain)) {
+                h.cycles(1022);
+                waited += 1024;
+            }
+            auto st_b = h.status();
+            info(name, "monitor clock stopped for good: status 0x%05x before, 0x%05x %ld cycles after", st.word,
+                 st_b.word, waited);
+            if (st.has(bench::kRetrain)) fail("monitor stopped for good: retrain already set before the stop");
+            else if (!st_b.has(bench::kRetrain)) fail("monitor stopped for good: no retrain in 200000 cycles");
+        }
+    }
+    return failures;
+}
+
+// ---- a whole scan at 65,535 words, in training and live (make deep-scan, not in CI: about
+// 2.6e7 cycles a scan)
+std::string deep_scan_whole(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    h.scan_cfg = (8u << 24) | 65535u;
+    const long limit = 200000000;
+    auto b = h.bring_up(bench::kDone | bench::kFail, 4096, {}, limit);
+    uint32_t scans = h.read(reg::SCANS) & 0xFFFF;
+    std::string runs = map_runs(h.read_map());
+    info(name, "65535 words, tt, seed %llu: train %.1f ms (%ld cycles), %u scan(s), map %s, status 0x%05x, %s",
+         (unsigned long long)seed, b.cycles * 2e-6, b.cycles, scans, runs.c_str(), b.status.word,
+         h.codes_text().c_str());
+    std::printf("deep_scan_train_cycles = %ld\n", b.cycles);
+    if (!b.ok()) return bring_up_failure(b);
+    h.start_prbs31();
+    double t0 = h.link.now();
+    bool scanned = h.wait_scans(1, limit);  // the live scan under way
+    double t1 = h.link.now();
+    bool scanned2 = scanned && h.wait_scans(1, limit);  // one whole live scan
+    double t2 = h.link.now();
+    auto n = h.read_counts31();
+    auto st = h.status();
+    info(name, "live: first scan ended after %.1f ms, a whole scan took %.1f ms, status 0x%05x, map %s; %s",
+         (t1 - t0) * 1e3, (t2 - t1) * 1e3, st.word, map_runs(h.read_map()).c_str(), n.text().c_str());
+    std::printf("deep_scan_live_cycles = %.0f\n", (t2 - t1) / bench::kCycle);
+    if (!scanned2) return "no whole live scan within the limit";
+    if (st.has(bench::kFail)) return "fail bits " + fail_names(st);
+    if (n.err_even || n.err_odd || n.direct_errors) return "errors: " + n.text();
+    return "";
+}
+
+// ---- 14. dead lane: dref at 0 and 63, each slicer forced to 0 or 1; the counters see it
+std::string dead_lane(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    std::string failures;
+    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    const long nbits = 102464;
+    for (int dref : {0, 63}) {
+        Harness h(p, seed + dref);
+        auto b = h.bring_up();
+        if (!b.ok()) {
+            fail(fmt("dref %d: ", dref) + bring_up_failure(b));
+            continue;
+        }
+        // live off, then the codes from CODES while the sequencer is idle
+        h.write(reg::CTRL, bench::kTxPrbs31 | bench::kChkPrbs31);
+        h.cycles(20000);
+        if (h.status().state() != bench::StDone) {
+            fail(fmt("dref %d: the sequencer is not idle after live mode ends", dref));
+            continue;
+        }
+        uint32_t c = h.read(reg::CODES);
+        h.write(reg::CTRL, bench::kTxPrbs31 | bench::kChkPrbs31 | (1u << 7));
+        h.write(reg::CODES, (c & ~0x3F00u) | ((uint32_t)dref << 8));
+        h.cycles(256);
+        h.write(reg::CTRL, bench::kTxPrbs31 | bench::kChkPrbs31 | (1u << 7) | bench::kClear);
+        h.link.count_direct(false);
+        h.link.direct[0] = h.link.direct[1] = model::Counts();
+        h.link.count_direct(true, h.link.lane.sent());
+        h.cycles(nbits / 32 + 16);
+        auto n = h.read_counts31();
+        info(name, "dref %d (override), seed %llu: %s", dref, (unsigned long long)(seed + dref), n.text().c_str());
+        if (n.err_even == 0 || n.err_odd == 0) fail(fmt("dref %d: ", dref) + n.text());
+    }
+    const char* slicer_name[] = {"even", "odd"};
+    for (int s = 0; s < 2; ++s)
+        for (double v : {1.0, -1.0}) {
+            Harness h(p, seed + 10 + s);
+            auto b = h.bring_up();
+            if (!b.ok()) {
+                fail(fmt("%s slicer: ", slicer_name[s]) + bring_up_failure(b));
+                continue;
+            }
+            h.link.lane.set_slicer_offset(s, v);  // its toggle point 1 V up (always 0) or down (always 1)
+            auto n = h.prbs31(nbits);
+            uint32_t own = s == 0 ? n.err_even : n.err_odd, other = s == 0 ? n.err_odd : n.err_even;
+            info(name, "%s slicer forced to %d: %s", slicer_name[s], v > 0 ? 0 : 1, n.text().c_str());
+            if (own == 0 || other != 0)
+                fail(fmt("%s slicer forced to %d: ", slicer_name[s], v > 0 ? 0 : 1) + n.text());
+        }
+    return failures;
+}
+
+// ---- 15. traffic whose bit pairs are equal (no transition between each even bit and the
+// bit before it) and idle traffic: the map and ddly hold; held for StaleScans scans, retrain
+std::string paired_traffic(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    std::string failures;
+    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    for (uint32_t word : {0xCCCCCCCCu, 0x0F0F0F0Fu, 0x00FF00FFu}) {
+        Harness h(p, seed);
+        auto b = h.bring_up();
+        if (!b.ok()) {
+            fail(fmt("0x%08x: ", word) + bring_up_failure(b));
+            continue;
+        }
+        h.start_prbs31();
+        h.wait_scans(1, 100000);
+        h.link.tx_word = word;
+        h.write(reg::CTRL, bench::kRunBench);
+        long waited = 0, retrain_at = -1;
+        // the scan under way mixes both kinds of traffic: the map is compared after it
+        while (!h.wait_scans(1, 1024)) waited += 1024;
+        auto map_a = h.read_map();
+        int d0 = h.link.driven_codes().ddly, dmin = d0, dmax = d0;
+        uint32_t s0 = h.read(reg::SCANS) & 0xFFFF, s1 = s0;
+        while (waited < 400000 && retrain_at < 0) {
+            h.cycles(1022, [&](long) {
+                int d = h.link.driven_codes().ddly;
+                dmin = std::min(dmin, d), dmax = std::max(dmax, d);
+            });
+            waited += 1024;
+            if (h.status().has(bench::kRetrain)) retrain_at = waited;
+            s1 = h.read(reg::SCANS) & 0xFFFF;
+        }
+        auto map_b = h.read_map();
+        int changed = 0;
+        for (int c = 0; c < 64; ++c) changed += map_a[c] != map_b[c];
+        auto n = h.prbs31(kPrbsBits);
+        info(name, "bench word 0x%08x for %u scans: ddly %d (range %d..%d), %d map entries changed, retrain %s; "
+                   "PRBS-31 after: %s", word, s1 - s0, d0, dmin, dmax, changed,
+             retrain_at < 0 ? "never" : fmt("after %ld cycles", retrain_at).c_str(), n.text().c_str());
+        if (dmax - dmin > 0) fail(fmt("0x%08x: ddly moved %d..%d", word, dmin, dmax));
+        else if (changed) fail(fmt("0x%08x: %d map entries changed", word, changed));
+        else if (retrain_at < 0) fail(fmt("0x%08x: no retrain after %u scans", word, s1 - s0));
+        else if (!n.clean(kPrbsBits)) fail(fmt("0x%08x: PRBS-31 after: ", word) + n.text());
+    }
+    return failures;
+}
+
+// ---- 16. drift faster than tracking: retrain (the centre 6 codes from ddly) before an error
+std::string fast_drift(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    int d0 = h.link.driven_codes().ddly;
+    h.start_prbs31();
+    const double rate = 0.4e-12 / 1e-6;  // 0.4 ps a microsecond, four times drift_limit's: about 5 codes a scan
+    long k = 0, first_error = -1, retrain_at = -1;
+    double shift = 0;
+    while (k < 200000 && first_error < 0) {
+        shift += rate * bench::kCycle;
+        h.link.lane.set_clock_shift(shift);
+        h.cycles(1);
+        ++k;
+        if (h.link.direct[0].errors + h.link.direct[1].errors > 0) first_error = k;
+        if (retrain_at < 0 && k % 64 == 0 && h.status().has(bench::kRetrain)) retrain_at = k;
+    }
+    info(name, "seed %llu, clock later by 0.4 ps a microsecond: ddly %d -> %d; retrain %s (%.1f ps), first model "
+               "error %s (%.1f ps)", (unsigned long long)seed, d0, h.link.driven_codes().ddly,
+         retrain_at < 0 ? "never" : fmt("at cycle %ld", retrain_at).c_str(), retrain_at * rate * bench::kCycle * 1e12,
+         first_error < 0 ? "none" : fmt("at cycle %ld", first_error).c_str(), first_error * rate * bench::kCycle * 1e12);
+    if (retrain_at < 0) return "no retrain";
+    if (first_error >= 0 && first_error < retrain_at) return "an error before retrain";
     return "";
 }
 
@@ -475,15 +884,17 @@ struct Case {
 int main(int argc, char** argv) {
     std::string dir;
     std::set<std::string> only;
+    bool deep = false;  // the whole 65,535-word scan alone (make deep-scan)
     for (int k = 1; k < argc; ++k) {
         std::string a = argv[k];
         if (a == "--params" && k + 1 < argc) dir = argv[++k];
+        else if (a == "--deep") deep = true;
         else if (a == "--only" && k + 1 < argc) {
             std::stringstream s(argv[++k]);
             std::string n;
             while (std::getline(s, n, ',')) only.insert(n);
         } else {
-            std::fprintf(stderr, "usage: logic_bench --params DIR [--only NAME,NAME]\n");
+            std::fprintf(stderr, "usage: logic_bench --params DIR [--only NAME,NAME | --deep]\n");
             return 1;
         }
     }
@@ -524,22 +935,34 @@ int main(int argc, char** argv) {
 
     std::vector<Case> cases;
     uint64_t seed = 101;
-    for (const char* c : kCorners)
-        cases.push_back({std::string("bringup_") + c, seed++,
-                         [c](const std::string& n, uint64_t s) { return bringup(n, c, s); }});
-    cases.push_back({"offset_beyond_trim", 201, offset_beyond_trim});
-    cases.push_back({"no_training_word", 301, no_training_word});
-    cases.push_back({"latency_sweep", 401, latency_sweep});
-    cases.push_back({"insertion_step_ss", 501,
-                     [](const std::string& n, uint64_t s) { return insertion_step(n, "ss_hot", s); }});
-    cases.push_back({"insertion_step_ff", 511,
-                     [](const std::string& n, uint64_t s) { return insertion_step(n, "ff_cold", s); }});
-    cases.push_back({"eye_at_code_63", 601, eye_at_code_63});
-    cases.push_back({"idle_traffic", 701, idle_traffic});
-    cases.push_back({"monitor_slip", 801, monitor_slip});
-    cases.push_back({"ramp_ss", 901, ramp_ss});
-    cases.push_back({"supply_step", 1001, supply_step});
-    cases.push_back({"drift_limit", 1101, drift_limit});
+    if (deep) {
+        cases.push_back({"deep_scan_whole", 1351, deep_scan_whole});
+    } else {
+        for (const char* c : kCorners)
+            cases.push_back({std::string("bringup_") + c, seed++,
+                             [c](const std::string& n, uint64_t s) { return bringup(n, c, s); }});
+        cases.push_back({"offset_beyond_trim", 201, offset_beyond_trim});
+        cases.push_back({"no_training_word", 301, no_training_word});
+        cases.push_back({"latency_sweep", 401, latency_sweep});
+        cases.push_back({"insertion_step_ss", 501,
+                         [](const std::string& n, uint64_t s) { return insertion_step(n, "ss_hot", s); }});
+        cases.push_back({"insertion_step_ff", 511,
+                         [](const std::string& n, uint64_t s) { return insertion_step(n, "ff_cold", s); }});
+        cases.push_back({"eye_at_code_63", 601, eye_at_code_63});
+        cases.push_back({"idle_traffic", 701, idle_traffic});
+        cases.push_back({"monitor_slip", 801, monitor_slip});
+        cases.push_back({"ramp_ss", 901, ramp_ss});
+        cases.push_back({"supply_step", 1001, supply_step});
+        cases.push_back({"drift_limit", 1101, drift_limit});
+        cases.push_back({"heat_after_cold", 1201,
+                         [](const std::string& n, uint64_t s) { return drift_after(n, "ss_cold", "ss_hot", s); }});
+        cases.push_back({"cool_after_hot", 1211,
+                         [](const std::string& n, uint64_t s) { return drift_after(n, "ss_hot", "ss_cold", s); }});
+        cases.push_back({"deep_scan", 1301, deep_scan});
+        cases.push_back({"dead_lane", 1401, dead_lane});
+        cases.push_back({"paired_traffic", 1501, paired_traffic});
+        cases.push_back({"fast_drift", 1601, fast_drift});
+    }
 
     int failures = 0, ran = 0, crashed = 0;
     std::clock_t cpu0 = std::clock();
@@ -566,7 +989,7 @@ int main(int argc, char** argv) {
         report(c.name, why);
     }
 
-    // ---- 12. every code change of every case
+    // ---- 17. every code change of every case
     const auto& g = bench::g_checks;
     std::printf("therm_checks = %ld\n", g.changes);
     std::printf("therm_violations = %ld\n", g.violations);

@@ -145,7 +145,7 @@ module tb_loopback;
   end
 
   // ---- the run
-  string names [13] = '{"idle", "cal", "place", "mon_align", "scan", "centre", "move",
+  string names [13] = '{"idle", "cal", "place", "mon_align", "scan", "centre", "unused6",
                         "set_codes", "word_align", "live_scan", "live_track", "done", "fail"};
   initial begin
     logic [31:0] status, codes, trims, value;

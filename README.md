@@ -102,10 +102,16 @@ are in doc/datasheet.md.
 
 The logic (rtl/, SystemVerilog, top `erdwin_logic`) brings the lane up in a fixed order:
 offset calibration of the three slicers (the monitor in four reference bands), placement of
-the data slicer (data reference at mid-swing, delay code in four-code strides until the
-even-bit PRBS checker reads clean twice), monitor alignment, the eye scan, centring, word
-alignment on a 32-bit training word, then scanning under live traffic with track mode on,
-so the data delay code follows the mapped centre as the clock path drifts. The C++ link
+the data slicer (data reference at mid-swing, delay code in four-code strides, stopping in
+the middle of the first three or more strides on which the even-bit PRBS checker reads
+clean), monitor alignment, the eye scan, centring, word alignment on a 32-bit training
+word, then scanning under live traffic with track mode on, so the data delay code follows
+the mapped centre as the clock path drifts. The monitor compares its bits with the data
+bits one and two UI either side of the one it is aligned to, so the map holds every eye in
+the delay line's range (about 1.8 UI), and training takes the eye with the most room to
+both ends of the line. A `retrain` status bit asks for a new training before the margin
+runs out: the tracked centre near a code end, tracking behind the drift, the eye lost, or
+the map not refreshed for 16 scans (idle traffic, a stopped monitor). The C++ link
 model (model/) runs that logic, Verilated, bit by bit around the lane: pulse responses at
 the RX pad by superposition with the neighbours' crosstalk and bounce, the pad clock and
 the rx clock path per code, the three slicers with their trim curves, offsets and aperture,
@@ -131,8 +137,9 @@ parameter comes from block decks run in the same bench run at that corner and mi
 - `make doc-plots RUN=DIR`: redraws the README's four plots in doc/ from one sign-off run's
   lane and model folders at tt (DIR is that run's build/signoff/erdwin/spec); each plot's
   title names the run's command and commit.
-- `make logic-bench`: the logic's bench closed around the model (18 cases) and the Icarus
-  reset test. `make model`, `make model-test`, `make rtl-lint`, `make regs` (regenerates
+- `make logic-bench`: the logic's bench closed around the model (24 cases) and the Icarus
+  reset test. `make deep-scan` (outside CI, about an hour of one core): the whole
+  65,535-word scan in training and live, into doc/deep_scan.md. `make model`, `make model-test`, `make rtl-lint`, `make regs` (regenerates
   model/erdwin_regs.h and doc/registers.md from rtl/erdwin.rdl with the pinned PeakRDL).
 - `make channel`, `make margins`, `make cells`: the channel decks, the R4 margin decks at
   ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` remakes the

@@ -178,21 +178,37 @@ on every clk500 edge of every logic-bench case).
 | step | what it does | time at the reset settings (loopback smoke test) |
 |---|---|---|
 | cal | each slicer's trim walked from 32 until its decision toggles, input shorted to its reference; data slicers at dref code 28, the monitor in four mref bands (codes 8, 24, 40, 56); no toggle in range or in 2,048 cycles: that slicer's fail bit, trim 32 | 610 cycles |
-| place | dref 28, ddly from 0 in four-code strides until the even-bit PRBS checker reads clean over 16 words twice in a row (R1, case 4) | 20 to 58 |
-| monitor align | rotation search of the monitor's bits against the even bits at equal codes | 254 to 336 |
-| scan | for each mdly 0..63 (one code per update, never jumping), the lowest and highest open mref (count ≤ open_max over scan_words words), 20 ns blank after each mref change; a column counts only with enough transitions (case 2) | 2,972 to 4,884 |
-| centre | the open run nearest mid-code; dref at the middle of its open range; a run at a code end, or narrower than 8 codes (the tail of the eye beyond a UI boundary), moves ddly one UI inward by four-code strides and rescans, at most four scans; both ends touched: the wider run (case 3) | 66 |
+| place | dref 28, ddly from 0 in four-code strides, the even-bit PRBS checker over 16 words at each; stops in the middle of the first three or more clean strides (R1, case 4; a shorter run is an eye's tail) | 164 to 322 |
+| monitor align | rotation search of the monitor's bits against the even bits at equal codes | 272 to 342 |
+| scan | for each mdly 0..63 (one code per update, never jumping), the lowest and highest open mref, 20 ns blank after each mref change; a point is open when one of five counts (the monitor against the data bits −2..+2 UI from its aligned bit) is ≤ open_max over scan_words words, so every eye in the range is mapped; a column counts only with enough transitions (case 2); a point with no counted word for 4,096 cycles ends the scan (T2) | 10,374 to 11,582 |
+| centre | uncut runs of 8 codes or more, then cut runs, then narrow ones, each by the most room to both code ends; a run cut at a code end is centred from its far wall less half the widest run; dref at the middle of the open range there (T1) | 130 |
 | word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
-| live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the mapped centre, `drift` when it is two or more codes away, `code_end` at an end | |
+| live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the centre of the run that holds it (a cut run from its far wall less half the trained width), `drift` when it is two or more codes away, `code_end` at an end; `retrain` (sticky) when the centre comes within retrain_room codes (8) of an end or 6 codes from ddly, the eye leaves the map, or 16 scans in a row are starved or time out; a live time-out keeps the map and tracking goes on | |
 
-Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 14,728 cells, no latch (CI run of bbbdae0);
+Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 17,886 cells, no latch;
 Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
 
-Drift that the tracking rule survives: 54.0 ps of clock-path shift in one direction at
-0.1 ps/us with no error (logic bench of the CI run of bbbdae0, case drift_limit, tt corner table, model with
-σ_v 1 mV, σ_t 0.5 ps), against 30 to 38 ps over 0 to 105 °C at ss (design review L2) and
-about 10.5 ps for a 35 mV RX supply step (L6; case supply_step passes). Beyond it ddly
-reaches code 1 and `code_end` rises.
+Drift and scan depth, from the logic bench (`make logic-bench`; Verilated logic around the
+model on the corner tables, σ_v 1 mV, σ_t 0.5 ps: model estimates):
+
+| case | what it does | result |
+|---|---|---|
+| drift_limit (tt) | trained at ddly 20, the clock path later by 0.1 ps/us until the first error | `retrain` after 21.2 ps, first error after 58.2 ps; one UI further ddly holds at code 0..1 |
+| heat_after_cold, cool_after_hot | trained at one ss corner at eight phases of the insertion, ramped to the other (33 to 37 ps, 19 to 20 codes) in 0.6 ms, then a 35 mV RX droop (+10.5 ps), PRBS-31 throughout | no error at any of the 16 runs (11.3 million bits each); `retrain` at 7 of them, before any error |
+| fast_drift (tt) | 0.4 ps/us, about five codes a scan | `retrain` after 18.9 ps (tracking 6 codes behind), first error after 27.4 ps |
+
+The trained centre's room (`centre_room_ps`, how far the clock can drift either way before
+ddly reaches a code end) is printed by the model bench at each corner (README results).
+Since the map holds every eye in the line's range (about 1.8 UI) and eyes repeat every UI,
+one of them has its centre within about half a UI of mid-code, which leaves about 22 ps or
+more each way; a longer drift in one direction ends at a code end, with `retrain` raised
+first.
+
+| scan_words | a point resolves error rates down to (one disagreement in 16 × scan_words bits) | scan at tt (logic bench) |
+|---|---|---|
+| 8 (reset) | 7.8e-3 | training 26.6 us in all; a live scan about 21 us |
+| 1,024 | 6.1e-5 | training 842 us in all; a live scan about 0.86 ms |
+| 65,535 | 9.5e-7 | doc/deep_scan.md (`make deep-scan`, outside CI) |
 
 ## Link model (model/)
 

@@ -93,15 +93,15 @@ Registers (SystemRDL in rtl/erdwin.rdl; the generated table is doc/registers.md)
 | offset | name | fields (bits, access, reset) |
 |---|---|---|
 | 0x00 | CTRL | start [0] w1 pulse; track_en [1] rw 1; live_en [2] rw 1; tx_mode [5:4] rw 2 (live TX source: 0 bench word, 1 PRBS-7, 2 PRBS-31, 3 training word); chk_mode [6] rw 1 (checkers: 0 PRBS-7, 1 PRBS-31); override [7] rw 0 (codes from CODES/TRIMS while the sequencer is idle); clear_counts [8] w1 pulse |
-| 0x04 | STATUS | state [3:0]; done [4]; cal_fail_e [5]; cal_fail_o [6]; cal_fail_m [10:7] (one a band); place_fail [11]; scan_fail [12]; centre_fail [13]; align_fail [14]; drift [15]; code_end [16]; mon_realign [17] (sticky); mon_align_fail [18]; all ro |
+| 0x04 | STATUS | state [3:0]; done [4]; cal_fail_e [5]; cal_fail_o [6]; cal_fail_m [10:7] (one a band); place_fail [11]; scan_fail [12]; centre_fail [13]; align_fail [14]; drift [15]; code_end [16] (sticky); mon_realign [17] (sticky); mon_align_fail [18]; retrain [19] (sticky); all ro |
 | 0x08 | CODES | ddly [5:0]; dref [13:8]; mdly [21:16]; mref [29:24] (rw; writes act only with override set and the sequencer idle; reads give the codes driven) |
 | 0x0C | TRIMS | trim_e [5:0]; trim_o [13:8] (rw as CODES) |
 | 0x10 | TRIMS_M | band0 [5:0]; band1 [13:8]; band2 [21:16]; band3 [29:24] (rw as CODES) |
 | 0x14 | SLIP | slip [4:0] ro |
-| 0x18 | ERR_EVEN | 32-bit ro, saturating: checker errors on even-slicer bits |
-| 0x1C | ERR_ODD | 32-bit ro, saturating: on odd-slicer bits |
+| 0x18 | ERR_EVEN | 32-bit ro, saturating: checker errors on even-slicer bits, plus 4,096 for each window of 4,096 of its bits whose ones fall outside a quarter to three quarters |
+| 0x1C | ERR_ODD | 32-bit ro, saturating: the same on odd-slicer bits |
 | 0x20 | BITS | 32-bit ro, saturating: bits checked (even and odd) |
-| 0x24 | SCAN_CFG | scan_words [15:0] rw; open_max [23:16] rw |
+| 0x24 | SCAN_CFG | scan_words [15:0] rw 8; open_max [23:16] rw 0; retrain_room [29:24] rw 8 |
 | 0x28 | MAP_SEL | phase [5:0] rw |
 | 0x2C | MAP_DATA | lo [5:0]; hi [13:8]; open [16]; valid [17]; all ro, for the phase in MAP_SEL |
 | 0x30 | SCANS | completed scans [15:0] ro |

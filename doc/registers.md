@@ -98,10 +98,11 @@ Don't override. Generated from: erdwin_regs
 | 16 |   code_end   |   r  |  —  |  — |
 | 17 |  mon_realign |   r  |  —  |  — |
 | 18 |mon_align_fail|   r  |  —  |  — |
+| 19 |    retrain   |   r  |  —  |  — |
 
 #### state field
 
-<p>Sequencer state: 0 idle, 1 cal, 2 place, 3 monitor align, 4 scan, 5 centre, 6 move one UI, 7 set codes, 8 word align, 9 live scan, 10 live track, 11 done, 12 fail.</p>
+<p>Sequencer state: 0 idle, 1 cal, 2 place, 3 monitor align, 4 scan, 5 centre, 7 set codes, 8 word align, 9 live scan, 10 live track, 11 done, 12 fail (6 unused).</p>
 
 #### done field
 
@@ -125,7 +126,7 @@ Don't override. Generated from: erdwin_regs
 
 #### scan_fail field
 
-<p>A scan timed out.</p>
+<p>A scan point counted no word for 4,096 cycles: in training bring-up fails; in live mode the map keeps its columns and tracking goes on.</p>
 
 #### centre_fail field
 
@@ -141,7 +142,7 @@ Don't override. Generated from: erdwin_regs
 
 #### code_end field
 
-<p>Sticky: a mapped centre reached a code end.</p>
+<p>Sticky: a live centre reached a code end.</p>
 
 #### mon_realign field
 
@@ -150,6 +151,10 @@ Don't override. Generated from: erdwin_regs
 #### mon_align_fail field
 
 <p>The monitor's rotation search found no alignment.</p>
+
+#### retrain field
+
+<p>Sticky: retrain before the margin runs out. A live centre came within SCAN_CFG.retrain_room codes of a code end or 6 codes from ddly, the data code's eye left the map, or 16 live scans in a row were starved or timed out.</p>
 
 ### CODES register
 
@@ -290,18 +295,23 @@ Don't override. Generated from: erdwin_regs
 - Base Offset: 0x24
 - Size: 0x4
 
-| Bits|Identifier|Access|Reset|Name|
-|-----|----------|------|-----|----|
-| 15:0|scan_words|  rw  | 0x8 |  — |
-|23:16| open_max |  rw  | 0x0 |  — |
+| Bits| Identifier |Access|Reset|Name|
+|-----|------------|------|-----|----|
+| 15:0| scan_words |  rw  | 0x8 |  — |
+|23:16|  open_max  |  rw  | 0x0 |  — |
+|29:24|retrain_room|  rw  | 0x8 |  — |
 
 #### scan_words field
 
-<p>Words counted at each scan point (16 even bits a word); 0 counts as 1.</p>
+<p>Words counted at each scan point (16 monitor bits a word); 0 counts as 1. A point reads error rates down to about 1/(16 scan_words); below 8 words a crossing can read open.</p>
 
 #### open_max field
 
-<p>A point is open when its disagreements are at most this.</p>
+<p>A point is open when the disagreements of one of the monitor's five comparisons are at most this; keep it under scan_words, or crossings read open.</p>
+
+#### retrain_room field
+
+<p>STATUS.retrain rises when a live centre is fewer than this many codes from a code end; 0 leaves the other causes only; above 12 it can rise right after training.</p>
 
 ### MAP_SEL register
 

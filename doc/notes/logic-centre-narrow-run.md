@@ -22,3 +22,8 @@ step 3 the lane now moves up from code 4, rescans and trains at ddly 23, dref 29
 error in 100,544 PRBS-31 bits (logic bench: 18 cases, 0 failures). This mends the case;
 the wider repair of training (every eye mapped, the candidate with the most room, a run
 cut at a code end centred from its far wall) is still to be built.
+
+**Later.** The wider repair is built (logic-every-eye.md): the map holds every eye, the
+narrow-run rule became the run finder's category order, and placement stops in the middle
+of its first three or more clean strides (logic-placement-tail.md), so the one-UI move is
+gone.
