@@ -82,6 +82,12 @@ bool corner(const std::string& c, Params& p, std::string& why) { return g_corner
 
 int field(uint32_t w, int shift) { return (int)((w >> shift) & 63); }
 
+// a case's failures, joined by "; "
+struct Failures {
+    std::string text;
+    void add(const std::string& f) { text += (text.empty() ? "" : "; ") + f; }
+};
+
 // open columns of a map and their count
 int open_columns(const std::vector<uint32_t>& m) {
     int n = 0;
@@ -502,7 +508,7 @@ std::string drift_after(const std::string& name, const std::string& from, const 
     const long per_step = 6000;                 // 0.6 ms of lane time for the ramp
     const double droop = 35 * 0.3e-12;          // 35 mV as +10.5 ps on the clock path
     const long droop_ramp = 20000, hold = 30000;
-    std::string failures;
+    Failures fail;
     for (int j = 0; j < 8; ++j) {
         double shift = j * a.ui / 8;
         Harness h(a, seed + j);
@@ -510,7 +516,7 @@ std::string drift_after(const std::string& name, const std::string& from, const 
         auto b = h.bring_up();
         std::string runs = map_runs(h.read_map());
         if (!b.ok()) {
-            failures += fmt("%sphase %d/8: ", failures.empty() ? "" : "; ", j) + bring_up_failure(b);
+            fail.add(fmt("phase %d/8: ", j) + bring_up_failure(b));
             continue;
         }
         int d0 = h.link.driven_codes().ddly;
@@ -551,20 +557,19 @@ std::string drift_after(const std::string& name, const std::string& from, const 
         else if (errors && first_error >= 0 && first_error < retrain_at)
             f = fmt("first error at cycle %ld, retrain only at %ld", first_error, retrain_at);
         else if (errors && first_error < 0) f = "the logic counted errors that the model did not: " + n.text();
-        if (!f.empty()) failures += fmt("%sphase %d/8: ", failures.empty() ? "" : "; ", j) + f;
+        if (!f.empty()) fail.add(fmt("phase %d/8: ", j) + f);
     }
-    return failures;
+    return fail.text;
 }
 
 // ---- 13. scan depth: training and live scanning at 8, 1,024 and 65,535 words a point
-// A whole scan at 65,535 words is about 1.6e7 cycles (0.5 CPU hours of the model), so here
-// it runs its first points only; make deep-scan runs it whole (doc/deep_scan.md).
+// A whole scan at 65,535 words is about 2.6e7 cycles (400 points; half an hour or more of the
+// model), so here it runs its first points only; make deep-scan runs it whole (doc/deep_scan.md).
 std::string deep_scan(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
     if (!corner("tt", p, why)) return why;
-    std::string failures;
-    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    Failures fail;
     const double step = (p.ins_dck[63] - p.ins_dck[0]) / 63;
     // 8 and 1,024 words: whole training, then live scans that follow a 3-code shift (under
     // the 6 codes of lag that raise retrain)
@@ -577,7 +582,7 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
         info(name, "%u words: train %.1f us (%ld cycles), %u scan(s), map %s, status 0x%05x, %s", words,
              b.cycles * 2e-3, b.cycles, scans, runs.c_str(), b.status.word, h.codes_text().c_str());
         if (!b.ok()) {
-            fail(fmt("%u words, training: ", words) + bring_up_failure(b));
+            fail.add(fmt("%u words, training: ", words) + bring_up_failure(b));
             continue;
         }
         int d0 = h.link.driven_codes().ddly;
@@ -595,11 +600,11 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
         auto st = h.status();
         info(name, "%u words, live: clock 3 codes later, ddly %d -> %d after %u scan(s) (%ld cycles), status 0x%05x; "
                    "%s", words, d0, h.link.driven_codes().ddly, s1 - s0, waited, st.word, n.text().c_str());
-        if (st.has(bench::kFail)) fail(fmt("%u words, live: fail bits ", words) + fail_names(st));
+        if (st.has(bench::kFail)) fail.add(fmt("%u words, live: fail bits ", words) + fail_names(st));
         else if (h.link.driven_codes().ddly != d0 - 3)
-            fail(fmt("%u words, live: ddly %d did not follow to %d within %ld cycles", words,
+            fail.add(fmt("%u words, live: ddly %d did not follow to %d within %ld cycles", words,
                      h.link.driven_codes().ddly, d0 - 3, limit));
-        else if (n.err_even || n.err_odd || n.direct_errors) fail(fmt("%u words, live: errors ", words) + n.text());
+        else if (n.err_even || n.err_odd || n.direct_errors) fail.add(fmt("%u words, live: errors ", words) + n.text());
     }
     // 65,535 words: the first points of a training scan and of a live scan, past the old
     // fixed time-out of 131,072 cycles; a point takes 65,535 words and its settling
@@ -617,16 +622,16 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
         for (uint32_t e : m) written += (e >> 17) & 1;
         info(name, "65535 words, training: %ld cycles into the scan, state %d, status 0x%05x, %d column(s) written",
              scan_start < 0 ? 0 : b.cycles - scan_start, b.status.state(), b.status.word, written);
-        if (scan_start < 0) fail("65535 words, training: the scan never began: " + bring_up_failure(b));
+        if (scan_start < 0) fail.add("65535 words, training: the scan never began: " + bring_up_failure(b));
         else if (b.status.has(bench::kFail) || b.status.state() != bench::StScan)
-            fail(fmt("65535 words, training: left the scan after %ld cycles, status 0x%05x", b.cycles - scan_start,
+            fail.add(fmt("65535 words, training: left the scan after %ld cycles, status 0x%05x", b.cycles - scan_start,
                      b.status.word));
-        else if (written < 1) fail("65535 words, training: no column written");
+        else if (written < 1) fail.add("65535 words, training: no column written");
     }
     {
         Harness h(p, seed + 65536);
         auto b = h.bring_up();
-        if (!b.ok()) fail("65535 words, live: training at 8 words: " + bring_up_failure(b));
+        if (!b.ok()) fail.add("65535 words, live: training at 8 words: " + bring_up_failure(b));
         else {
             h.start_prbs31();
             h.wait_scans(1, 100000);
@@ -639,9 +644,9 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
             uint32_t s1 = h.read(reg::SCANS) & 0xFFFF;
             info(name, "65535 words, live: %ld cycles into the scan, %u scan(s) ended, state %d, status 0x%05x; %s",
                  deep_cycles, s1 - s0, st.state(), st.word, n.text().c_str());
-            if (st.has(bench::kFail)) fail("65535 words, live: fail bits " + fail_names(st));
-            else if (s1 != s0) fail("65535 words, live: a scan ended early");
-            else if (n.err_even || n.err_odd || n.direct_errors) fail("65535 words, live: errors " + n.text());
+            if (st.has(bench::kFail)) fail.add("65535 words, live: fail bits " + fail_names(st));
+            else if (s1 != s0) fail.add("65535 words, live: a scan ended early");
+            else if (n.err_even || n.err_odd || n.direct_errors) fail.add("65535 words, live: errors " + n.text());
         }
     }
     // a live scan whose monitor clock stops: the point times out, the map keeps its columns,
@@ -649,7 +654,7 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
     {
         Harness h(p, seed + 7);
         auto b = h.bring_up();
-        if (!b.ok()) fail("monitor stop: " + bring_up_failure(b));
+        if (!b.ok()) fail.add("monitor stop: " + bring_up_failure(b));
         else {
             h.start_prbs31();
             h.wait_scans(2, 100000);
@@ -676,16 +681,16 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
             info(name, "monitor clock stopped 12 us in a live scan: status 0x%05x, %d of %d open columns kept; then "
                        "clock 3 codes later: ddly %d -> %d, status 0x%05x", st.word, kept, open_a, d0,
                  h.link.driven_codes().ddly, st_b.word);
-            if (!st.has(bench::kScanFail)) fail("monitor stop: no scan_fail");
-            else if (kept < open_a - 2) fail(fmt("monitor stop: %d of %d open columns kept", kept, open_a));
-            else if (!tracked) fail("monitor stop: tracking did not go on");
+            if (!st.has(bench::kScanFail)) fail.add("monitor stop: no scan_fail");
+            else if (kept < open_a - 2) fail.add(fmt("monitor stop: %d of %d open columns kept", kept, open_a));
+            else if (!tracked) fail.add("monitor stop: tracking did not go on");
         }
     }
     // stopped for good: retrain after StaleScans time-outs in a row
     {
         Harness h(p, seed + 8);
         auto b = h.bring_up();
-        if (!b.ok()) fail("monitor stopped for good: " + bring_up_failure(b));
+        if (!b.ok()) fail.add("monitor stopped for good: " + bring_up_failure(b));
         else {
             h.start_prbs31();
             h.wait_scans(2, 100000);
@@ -699,11 +704,11 @@ std::string deep_scan(const std::string& name, uint64_t seed) {
             auto st_b = h.status();
             info(name, "monitor clock stopped for good: status 0x%05x before, 0x%05x %ld cycles after", st.word,
                  st_b.word, waited);
-            if (st.has(bench::kRetrain)) fail("monitor stopped for good: retrain already set before the stop");
-            else if (!st_b.has(bench::kRetrain)) fail("monitor stopped for good: no retrain in 200000 cycles");
+            if (st.has(bench::kRetrain)) fail.add("monitor stopped for good: retrain already set before the stop");
+            else if (!st_b.has(bench::kRetrain)) fail.add("monitor stopped for good: no retrain in 200000 cycles");
         }
     }
-    return failures;
+    return fail.text;
 }
 
 // ---- a whole scan at 65,535 words, in training and live (make deep-scan, not in CI: about
@@ -745,21 +750,20 @@ std::string dead_lane(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
     if (!corner("tt", p, why)) return why;
-    std::string failures;
-    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    Failures fail;
     const long nbits = 102464;
     for (int dref : {0, 63}) {
         Harness h(p, seed + dref);
         auto b = h.bring_up();
         if (!b.ok()) {
-            fail(fmt("dref %d: ", dref) + bring_up_failure(b));
+            fail.add(fmt("dref %d: ", dref) + bring_up_failure(b));
             continue;
         }
         // live off, then the codes from CODES while the sequencer is idle
         h.write(reg::CTRL, bench::kTxPrbs31 | bench::kChkPrbs31);
         h.cycles(20000);
         if (h.status().state() != bench::StDone) {
-            fail(fmt("dref %d: the sequencer is not idle after live mode ends", dref));
+            fail.add(fmt("dref %d: the sequencer is not idle after live mode ends", dref));
             continue;
         }
         uint32_t c = h.read(reg::CODES);
@@ -773,7 +777,7 @@ std::string dead_lane(const std::string& name, uint64_t seed) {
         h.cycles(nbits / 32 + 16);
         auto n = h.read_counts31();
         info(name, "dref %d (override), seed %llu: %s", dref, (unsigned long long)(seed + dref), n.text().c_str());
-        if (n.err_even == 0 || n.err_odd == 0) fail(fmt("dref %d: ", dref) + n.text());
+        if (n.err_even == 0 || n.err_odd == 0) fail.add(fmt("dref %d: ", dref) + n.text());
     }
     const char* slicer_name[] = {"even", "odd"};
     for (int s = 0; s < 2; ++s)
@@ -781,7 +785,7 @@ std::string dead_lane(const std::string& name, uint64_t seed) {
             Harness h(p, seed + 10 + s);
             auto b = h.bring_up();
             if (!b.ok()) {
-                fail(fmt("%s slicer: ", slicer_name[s]) + bring_up_failure(b));
+                fail.add(fmt("%s slicer: ", slicer_name[s]) + bring_up_failure(b));
                 continue;
             }
             h.link.lane.set_slicer_offset(s, v);  // its toggle point 1 V up (always 0) or down (always 1)
@@ -789,9 +793,9 @@ std::string dead_lane(const std::string& name, uint64_t seed) {
             uint32_t own = s == 0 ? n.err_even : n.err_odd, other = s == 0 ? n.err_odd : n.err_even;
             info(name, "%s slicer forced to %d: %s", slicer_name[s], v > 0 ? 0 : 1, n.text().c_str());
             if (own == 0 || other != 0)
-                fail(fmt("%s slicer forced to %d: ", slicer_name[s], v > 0 ? 0 : 1) + n.text());
+                fail.add(fmt("%s slicer forced to %d: ", slicer_name[s], v > 0 ? 0 : 1) + n.text());
         }
-    return failures;
+    return fail.text;
 }
 
 // ---- 15. traffic whose bit pairs are equal (no transition between each even bit and the
@@ -800,13 +804,12 @@ std::string paired_traffic(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
     if (!corner("tt", p, why)) return why;
-    std::string failures;
-    auto fail = [&](const std::string& f) { failures += (failures.empty() ? "" : "; ") + f; };
+    Failures fail;
     for (uint32_t word : {0xCCCCCCCCu, 0x0F0F0F0Fu, 0x00FF00FFu}) {
         Harness h(p, seed);
         auto b = h.bring_up();
         if (!b.ok()) {
-            fail(fmt("0x%08x: ", word) + bring_up_failure(b));
+            fail.add(fmt("0x%08x: ", word) + bring_up_failure(b));
             continue;
         }
         h.start_prbs31();
@@ -835,12 +838,12 @@ std::string paired_traffic(const std::string& name, uint64_t seed) {
         info(name, "bench word 0x%08x for %u scans: ddly %d (range %d..%d), %d map entries changed, retrain %s; "
                    "PRBS-31 after: %s", word, s1 - s0, d0, dmin, dmax, changed,
              retrain_at < 0 ? "never" : fmt("after %ld cycles", retrain_at).c_str(), n.text().c_str());
-        if (dmax - dmin > 0) fail(fmt("0x%08x: ddly moved %d..%d", word, dmin, dmax));
-        else if (changed) fail(fmt("0x%08x: %d map entries changed", word, changed));
-        else if (retrain_at < 0) fail(fmt("0x%08x: no retrain after %u scans", word, s1 - s0));
-        else if (!n.clean(kPrbsBits)) fail(fmt("0x%08x: PRBS-31 after: ", word) + n.text());
+        if (dmax - dmin > 0) fail.add(fmt("0x%08x: ddly moved %d..%d", word, dmin, dmax));
+        else if (changed) fail.add(fmt("0x%08x: %d map entries changed", word, changed));
+        else if (retrain_at < 0) fail.add(fmt("0x%08x: no retrain after %u scans", word, s1 - s0));
+        else if (!n.clean(kPrbsBits)) fail.add(fmt("0x%08x: PRBS-31 after: ", word) + n.text());
     }
-    return failures;
+    return fail.text;
 }
 
 // ---- 16. drift faster than tracking: retrain (the centre 6 codes from ddly) before an error
