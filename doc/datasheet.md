@@ -189,12 +189,12 @@ Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 17,886 cells, no l
 Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
 
 Drift and scan depth, from the logic bench (`make logic-bench`; Verilated logic around the
-model on the corner tables, σ_v 1 mV, σ_t 0.5 ps: model estimates):
+model on the corner tables of eea1a9e, σ_v 1 mV, σ_t 0.5 ps: model estimates):
 
 | case | what it does | result |
 |---|---|---|
-| drift_limit (tt) | trained at ddly 20, the clock path later by 0.1 ps/us until the first error | `retrain` after 21.2 ps, first error after 58.2 ps; one UI further ddly holds at code 0..1 |
-| heat_after_cold, cool_after_hot | trained at one ss corner at eight phases of the insertion, ramped to the other (33 to 37 ps, 19 to 20 codes) in 0.6 ms, then a 35 mV RX droop (+10.5 ps), PRBS-31 throughout | no error at any of the 16 runs (11.3 million bits each); `retrain` at 7 of them, before any error |
+| drift_limit (tt) | trained at ddly 20, the clock path later by 0.1 ps/us until the first error | `retrain` after 21.4 ps, first error after 58.2 ps; one UI further ddly holds at code 0 |
+| heat_after_cold, cool_after_hot | trained at one ss corner at eight phases of the insertion, ramped to the other (33 to 37 ps, 19 to 20 codes) in 0.6 ms, then a 35 mV RX droop (+10.5 ps), PRBS-31 throughout | no error at any of the 16 runs (11.3 million bits each); `retrain` at 9 of them (at a code end, or tracking behind the droop), before any error |
 | fast_drift (tt) | 0.4 ps/us, about five codes a scan | `retrain` after 18.9 ps (tracking 6 codes behind), first error after 27.4 ps |
 
 The trained centre's room (`centre_room_ps`, how far the clock can drift either way before
@@ -206,8 +206,8 @@ first.
 
 | scan_words | a point resolves error rates down to (one disagreement in 16 × scan_words bits) | scan at tt (logic bench) |
 |---|---|---|
-| 8 (reset) | 7.8e-3 | training 26.6 us in all; a live scan about 21 us |
-| 1,024 | 6.1e-5 | training 842 us in all; a live scan about 0.86 ms |
+| 8 (reset) | 7.8e-3 | training 26.8 us in all; a live scan about 21 us |
+| 1,024 | 6.1e-5 | training 840 us in all; a live scan about 0.86 ms |
 | 65,535 | 9.5e-7 | doc/deep_scan.md (`make deep-scan`, outside CI) |
 
 ## Link model (model/)

@@ -53,3 +53,9 @@ insertion from 2.6 ns on (model-clock-deck-settling.md), which moves the inserti
 five corners side by side, 506 to 549 s of wall time each). On them the logic bench's case
 insertion_step_ss failed at step 3 of 8 until the centring rule was mended
 (logic-centre-narrow-run.md); in the CI run of bbbdae0 all 18 cases pass.
+
+**Remade again at eea1a9e.** The clock decks now run each slicer at its calibrated trim and
+the toggle search at code 0 reaches the whole trim range (model-clock-deck-trims.md), which
+moves the slicer tables, the demux fit and the calibration shifts: `make model-corners`
+remade all five tables from the circuits and decks of eea1a9e (side by side, 790 to 824 s
+of wall time each beside other runs).

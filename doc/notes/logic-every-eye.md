@@ -15,7 +15,7 @@ them is at most open_max, so the map holds every eye, each bounded by its closed
 The data code's column re-aligns the monitor when the aligned comparison alone reads
 closed. A point, pre-walk or re-alignment with no counted word for 4,096 cycles ends the
 scan as timed out; the columns written stay. A scan takes about points x (scan_words + 26)
-cycles: in the logic bench at tt, training took 26.6 us at 8 words and 842 us at 1,024.
+cycles: in the logic bench at tt, training took 26.8 us at 8 words and 840 us at 1,024.
 
 **Placement and centring (rtl/centre.sv).** Placement stops in the middle of the first
 three or more clean four-code strides (logic-placement-tail.md). The run finder goes over
@@ -39,11 +39,11 @@ a window outside 1,024..3,072 ones adds 4,096 to that slicer's error count
 
 **Cost.** Yosys (generic cells): 17,886 cells against 14,728; Verilator lint clean.
 
-**Checked (logic bench, closed around the model on the corner tables of c8b9d22, model
+**Checked (logic bench, closed around the model on the corner tables of eea1a9e, model
 estimate with sigma_v 1 mV, sigma_t 0.5 ps).** The 18 earlier cases pass; the new ones:
 heat_after_cold and cool_after_hot (eight phases each, PRBS-31 through a 0.6 ms ramp
-between the ss corners and a 35 mV droop: no error at any phase; retrain rose at 4 and 3
+between the ss corners and a 35 mV droop: no error at any phase; retrain rose at 5 and 4
 of them, at the code end or on the droop's lag), deep_scan, dead_lane, paired_traffic and
-fast_drift; drift_limit now also needs retrain before its first error (21.2 ps against
-58.2 ps) and ddly held at its end one UI past it. 24 cases, 0 failures, 9.9 CPU minutes
+fast_drift; drift_limit now also needs retrain before its first error (21.4 ps against
+58.2 ps) and ddly held at its end one UI past it. 24 cases, 0 failures, 7.8 CPU minutes
 (make logic-bench).
