@@ -48,6 +48,6 @@ deep-scan: $(LOGIC_BIN) logic-params
 	  echo "The logic bench's deep_scan_whole case (\`logic_bench --deep\`), logic of commit $$commit, closed"; \
 	  echo "around the link model on the tt corner table (model estimate: noise 1 mV, jitter 0.5 ps):"; \
 	  echo "training with SCAN_CFG.scan_words = 65,535, then PRBS-31 through one whole live scan. Exit status $$rc."; \
-	  echo; echo '```'; grep -E "^  deep_scan_whole: |^deep_scan_|^case deep_scan_whole|^rtl_assertion_errors|^failures" \
+	  echo; echo '```'; grep -E "^info: |^  deep_scan_whole: |^deep_scan_|^case deep_scan_whole|^rtl_assertion_errors|^failures" \
 	    build/logic_bench/deep_scan.log; echo '```'; } > doc/deep_scan.md; \
 	cat doc/deep_scan.md; exit $$rc

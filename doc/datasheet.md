@@ -208,7 +208,7 @@ first.
 |---|---|---|
 | 8 (reset) | 7.8e-3 | training 26.8 us in all; a live scan about 21 us |
 | 1,024 | 6.1e-5 | training 840 us in all; a live scan about 0.86 ms |
-| 65,535 | 9.5e-7 | doc/deep_scan.md (`make deep-scan`, outside CI) |
+| 65,535 | 9.5e-7 | training 51.4 ms in all; a live scan 50.1 ms, 0 errors in 1.63e9 PRBS-31 bits (`make deep-scan` at 4615068, outside CI: doc/deep_scan.md) |
 
 ## Link model (model/)
 
