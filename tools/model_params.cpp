@@ -3,12 +3,14 @@
 //
 //   model_params quiet PULSE_DIR --vddq V --t-quiet T --t-steady T
 //       the pulse run's v(ckr) with the lone 1s taken out -> PULSE_DIR/ck_start.dat; prints t_ck0
-//   model_params toggle DIR TAG...      toggle curve of each slicer TAG in DIR/toggle.dat
+//   model_params toggle DIR TAG...      toggle curve of each slicer TAG in DIR/toggle.dat, its
+//       zero code (first toggle above zero) and trim code (toggle nearest zero)
 //   model_params dac FILE               both ladders' tables and rows from the dac deck's dac.txt
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T --t-settle T
-//       (--t-settle: the clock decks' insertion counts edges from the pad after T only)
+//       (--t-settle: the clock decks' insertion and word fit count edges after T only; the
+//       clock decks' trims.txt must hold each slicer's trim code)
 //   model_params start DIR --vdd V --vddq V --t-ck0 T
 //       first divider edges of the lane's start window (both lines at one code each)
 //   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
@@ -215,6 +217,15 @@ int zero_code(const std::vector<double>& tg) {
     return 63;
 }
 
+// the calibrated trim: the code whose toggle point is nearest zero (offcal keeps the code
+// where the decision with in = ref flips, this code or the next); the lower on a tie
+int trim_code(const std::vector<double>& tg) {
+    int best = 0;
+    for (size_t c = 1; c < tg.size(); ++c)
+        if (std::fabs(tg[c]) < std::fabs(tg[best])) best = int(c);
+    return best;
+}
+
 struct Opts {
     std::map<std::string, std::string> kv;
     double num(const std::string& k) const {
@@ -370,7 +381,9 @@ std::map<int, int> decisions(const std::vector<Edge>& edges, double t_first, con
 }
 
 // the offset a that makes each word's bits equal the decisions E(e + a + i): no error on at
-// least 12 decisions clear of a dq edge, and every other offset with 12 or more wrong on at
+// least 12 decisions clear of a dq edge (no tolerance: with the slicers at their calibrated
+// trims and the clocks settled, a compared decision samples its bit 10 ps or more from a
+// dq edge, so one wrong decision is a wrong mapping or a deck fault), and every other offset with 12 or more wrong on at
 // least 2 and a tenth of them (a wrong offset agrees on about half; at ss_cold one agreed on
 // 24 of 28). During the code sweep the sampling instant crosses the eye, so about a third
 // of the decisions sit within the guard of a dq edge and are not compared.
@@ -416,6 +429,7 @@ int cmd_toggle(int argc, char** argv) {
         auto tg = toggle_curve(dir, i, ntag, &cache);
         std::printf("toggle_%s = %s\n", argv[3 + i], table(tg.v).c_str());
         std::printf("zero_code_%s = %d\n", argv[3 + i], zero_code(tg.v));
+        std::printf("trim_code_%s = %d\n", argv[3 + i], trim_code(tg.v));
         std::printf("one_sided_%s = %d\n", argv[3 + i], tg.one_sided);
     }
     return 0;
@@ -639,10 +653,13 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
     }
     const Trace& pad = ck[0];
     auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
-    // insertion from edges after the start's settling only (the deck holds its first code
-    // past t_settle); decisions and words from t_from on
-    const double t_from = 1.1e-9;
-    if (t_settle < t_from) fail("--t-settle is before the first word compared (1.1 ns)");
+    // insertion, decisions and words from edges after the start's settling only (the deck
+    // holds its first code past t_settle). Before it the sampling clocks are still starting:
+    // at ss_hot, seed 53, dck stayed high 32 ps at 1.39 ns against 44 ps from 2 ns on, the
+    // even slicer did not resolve and its latch kept the decision before
+    // (doc/notes/model-clock-deck-trims.md)
+    if (t_settle < 1.1e-9) fail("--t-settle is before 1.1 ns, where the rx level is still starting");
+    const double t_from = t_settle;
     for (int i = 0; i < 4; ++i) r.ins[i] = insertion(e[i], unit_on, t_settle);
     // replay check: the pad's rising crossings on the lane's grid after t_ck0
     for (double t : pad.cross(vddq / 4, 1))
@@ -812,6 +829,43 @@ int cmd_edges(int argc, char** argv) {
     return 0;
 }
 
+// The clock decks run each slicer at its calibrated trim (trims.txt: the toggle table's tag
+// and the code), so that its decisions are the dq bits: the code must be that table's
+// nearest to zero, and its toggle within TRIM_RESIDUAL of the reference (else the trim does
+// not reach the slicer's offset)
+const double TRIM_RESIDUAL = 3e-3;
+
+void clock_trims(const std::string& dir, const std::map<std::string, std::vector<double>>& tg) {
+    auto path = dir + "/trims.txt";
+    std::ifstream f(path);
+    if (!f) fail("cannot open " + path);
+    std::map<std::string, int> got;
+    std::string tag, code;
+    while (f >> tag >> code) {
+        char* end = nullptr;
+        long c = std::strtol(code.c_str(), &end, 10);
+        if (*end || c < 0 || c > 63) fail(path + ": not a trim code: " + code);
+        if (!tg.count(tag)) fail(path + ": no toggle table " + tag);
+        got[tag.substr(0, 1)] = int(c);
+        const auto& t = tg.at(tag);
+        char b[200];
+        if (int(c) != trim_code(t)) {
+            std::snprintf(b, sizeof b, "%s: slicer %s at trim %ld, its toggle table's code nearest zero is %d", dir.c_str(),
+                          tag.c_str(), c, trim_code(t));
+            fail(b);
+        }
+        if (std::fabs(t[c]) > TRIM_RESIDUAL) {
+            std::snprintf(b, sizeof b, "%s: slicer %s toggles %.2f mV from its reference at trim %ld: the trim does not "
+                          "reach its offset", dir.c_str(), tag.c_str(), t[c] * 1e3, c);
+            fail(b);
+        }
+        std::printf("%s_trim_%s = %ld\n%s_toggle_%s_mv = %.3f\n", dir.substr(dir.rfind('/') + 1).c_str(), tag.c_str(), c,
+                    dir.substr(dir.rfind('/') + 1).c_str(), tag.c_str(), t[c] * 1e3);
+    }
+    if (got.size() != 3 || !got.count("e") || !got.count("o") || !got.count("m"))
+        fail(path + ": expected the even, odd and one monitor trim");
+}
+
 int cmd_build(int argc, char** argv) {
     if (argc < 4) fail("usage: model_params build RUN OUT options");
     std::string run = argv[2], out = argv[3];
@@ -943,6 +997,7 @@ int cmd_build(int argc, char** argv) {
     }
 
     // ---- clock decks: codes 0..31 with the demuxes (start state, words), 32..63 without
+    for (auto deck : {"clock_lo", "clock_hi"}) clock_trims(run + "/" + deck, tg);
     {
         auto lo = clock_deck(run + "/clock_lo", true, vdd, vddq, t_ck0, t_settle, t_ap);
         auto hi = clock_deck(run + "/clock_hi", false, vdd, vddq, t_ck0, t_settle, t_ap);

@@ -3,7 +3,7 @@
 #   tests/cases/model_params_test.sh [WORKDIR]      (default build/run/tools/model_params_test)
 # toggle: in each code's window three decisions sample in - ref at toggle + 0.3, - 0.1 and
 # + 0.1 mV (q = 1, 0, 1), toggle = (code - 31.5) x 1.5 mV + offset, for two slicers written
-# in both orders; the table and the zero code must come back. quiet: a pulse run whose
+# in both orders; the table, the zero code and the trim code (nearest zero) must come back. quiet: a pulse run whose
 # quiet part repeats every word, with a bump after t_quiet; t_ck0 and ck_start.dat must be
 # the quiet clock's. dac: 64 operating points, the ladder rows (a fall, the worst of two
 # differences). aperture: three slicers in two orders, the
@@ -14,6 +14,10 @@
 # build: a whole decks folder (described at its section), run twice with the lo and hi
 # clock decks' replay errors and divider phases swapped; the pulse responses, tables,
 # insertion per code, word offsets, first edges and the worse replay error must come back.
+# The word fit compares decisions from --t-settle on only: a word slip planted before it
+# must pass and the same slip after it must fail, and so must words with the even and odd
+# slicers swapped or a word's bits rotated. The clock decks' trims must be each toggle
+# table's code nearest zero, within 3 mV of it.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -56,6 +60,8 @@ check() {   # NAME DIR TAG1 TAG2 OFFSET_OF_TAG1 OFFSET_OF_TAG2
     local za; za=$(awk -v n="zero_code_$3" '$1 == n {print $3}' <<< "$out")
     local want=$([[ $5 == 2e-3 ]] && echo 31 || echo 34)
     [[ "$za" == "$want" ]] || why="$why zero_code_$3 = ${za:-none}, expected $want;"
+    local tc; tc=$(awk '$1 == "trim_code_a" {print $3}' <<< "$out")
+    [[ "$tc" == 30 ]] || why="$why trim_code_a = ${tc:-none}, expected 30;"
     local os; os=$(awk -v n="one_sided_$3" '$1 == n {print $3}' <<< "$out")
     [[ "$os" == 0 ]] || why="$why one_sided_$3 = ${os:-none}, expected 0;"
     if [[ -z $why ]]; then ok "$1"; else bad "$1" "$why"; fi
@@ -225,8 +231,8 @@ refuses build_missing "$mp" build "$work/nowin" "$work/nowin" --vdd 0.7
 # is 1 ns after t_steady 0.95 ns) on a 0.2 V dq level; after t_quiet 2.35 ns, Gaussian
 # bumps on dq of 120 mV at te + 150 ps (te = 2.5 ns + 4 UI), 90 mV at to + 150 ps
 # (to = 2.5 ns + 9 UI), +20 and -35 mV at ta + 100 and + 200 ps (ta = 3.5 ns + 2 UI), and
-# 30 mV on ck at te + 200 ps. toggles: as above, offsets e 2, o -3, m0 1, m1 -1, m2 4,
-# m3 -2 mV. cal: codes 20..45 walked, the decision 1 up to the flip code (e 33, o 30,
+# 30 mV on ck at te + 200 ps. toggles: as above, offsets e 2, o -2.8, m0 1, m1 -1, m2 4,
+# m3 -2 mV; the clock decks' trims (trims.txt) e 30, o 33, m1 32, the codes nearest zero. cal: codes 20..45 walked, the decision 1 up to the flip code (e 33, o 30,
 # m0 35, m1 29, m2 32, m3 31), so cal_shift = -(flip - 32) x 1.5 mV - offset. aperture:
 # e (-4, 20), o (4, 20), m (-12, 20) ps: 8.5, 12.5 and 4.5 ps, widest m's 25.6 ps.
 mkpulse() {
@@ -248,7 +254,8 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
             for (i = 1; i <= 6; i++) line = line sprintf("%.6e %g %.6e %g ", n * 2e-12, (u >= 0 && 20 + w < flip[i]) ? 0.7 : 0, n * 2e-12, ck)
             print line } }' > "$1/cal.dat"
 }
-# clock decks: DIR C0 RX_PHASE MON_PHASE SHIFT WORDS [UNIT62_NEVER]. Pad edge e rises at
+# clock decks: DIR C0 RX_PHASE MON_PHASE SHIFT WORDS [never62] [slip=E] [swap] [rotate]
+# [trims=E,O,M]. Pad edge e rises at
 # 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; cka 10 ps after
 # it, ckab 10 ps after the fall; n1 of each chain 5 (rx) or 7 (mon) ps after its amp, the
 # next nodes 2 ps apart (odd ones inverted); the outputs 5 ps + slope x code after n22
@@ -262,14 +269,21 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 # phase - 8. words.dat:
 # rxd[2k + 1] = the dck decision of edge e + k - 6, rxd[2k] dckb's of e + k - 5, rxm[k]
 # mck's of e_mon + k - 7, PRBS-7 dq bits from 0.3 ns with 20 ps edges, the sampling
-# instants 8.5, 12.5 and 4.5 ps after the edges (the apertures above).
+# instants 8.5, 12.5 and 4.5 ps after the edges (the apertures above). never62: unit 62
+# never switches in; slip=E: the odd decision of pad edge E inverted in its word; swap:
+# the even and odd decisions trade places in each word; rotate: each word's even bits
+# rotated by one (rxd[2k + 1] holds k + 1's); trims.txt holds e 30, o 33, m1 32 unless
+# trims= gives others.
 mkclock() {
     python3 - "$@" <<'EOF'
 import math, os, sys
 d, c0, prx, pmon, shift, with_words = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), \
     float(sys.argv[5]), sys.argv[6] == "1"
-never62 = len(sys.argv) > 7
+flags = dict((a.split("=") + [""])[:2] for a in sys.argv[7:])
+never62 = "never62" in flags
 os.makedirs(d, exist_ok=True)
+with open(os.path.join(d, "trims.txt"), "w") as f:
+    f.write("e %s\no %s\nm1 %s\n" % tuple((flags.get("trims") or "30,33,32").split(",")))
 ps, T0, PER, UI, VDD = 1e-12, 1e-9, 125e-12, 62.5e-12, 0.7
 grid = [i * 2e-12 for i in range(int((T0 + 46 * PER) / 2e-12) + 1)]
 edges = range(-4, 45)
@@ -356,13 +370,19 @@ def column(c2, value):   # a demux output: each word's value from 150 ps after t
     ws = [(t, value(e)) for t, e in c2]
     return wave([(ws[i - 1][0] + 150 * ps, ws[i][1] * VDD) for i in range(1, len(ws))], ws[0][1] * VDD)
 
+slip = int(flags["slip"]) if "slip" in flags else None
+def even(e, k):
+    k = (k + 1) % 4 if "rotate" in flags else k
+    return decision(0, 0, e + k - 6, 8.5 * ps)
+
+def odd(e, k):
+    return decision(0, 1, e + k - 5, 12.5 * ps) ^ (e + k - 5 == slip)
+
 rxd = []
 for j in range(8):
     k = j // 2
-    if j % 2:
-        rxd.append(column(div["rx"], lambda e, k=k: decision(0, 0, e + k - 6, 8.5 * ps)))
-    else:
-        rxd.append(column(div["rx"], lambda e, k=k: decision(0, 1, e + k - 5, 12.5 * ps)))
+    first, second = (odd, even) if "swap" in flags else (even, odd)
+    rxd.append(column(div["rx"], lambda e, k=k, f=first if j % 2 else second: f(e, k)))
 rxm = [column(div["mon"], lambda e, k=k: decision(1, 0, e + k - 7, 4.5 * ps)) for k in range(4)]
 write("words.dat", rxd + rxm)
 EOF
@@ -370,7 +390,7 @@ EOF
 mkdir -p "$work/build"; b=$(cd "$work/build" && pwd)   # absolute: the runs link to shared decks
 mkpulse "$b/shared/pulse"
 mkdir -p "$b/shared/dac"; cp "$work/dac.txt" "$b/shared/dac/"
-mk "$b/shared/toggle_eo" 2e-3 -3e-3
+mk "$b/shared/toggle_eo" 2e-3 -2.8e-3
 mk "$b/shared/toggle_m01" 1e-3 -1e-3
 mk "$b/shared/toggle_m23" 4e-3 -2e-3
 mkcal "$b/shared/cal"
@@ -416,7 +436,7 @@ bcase build_pulse_known $rc_a "$why"
 
 why=""
 v=$(bp dref_v "$b/a" 33); within "$v" 0.114 1e-9 || why="$why dref_v at 32 = ${v:-none} (0.114);"
-for kv in e:2e-3:33 o:-3e-3:30 m0:1e-3:35 m1:-1e-3:29 m2:4e-3:32 m3:-2e-3:31; do
+for kv in e:2e-3:33 o:-2.8e-3:30 m0:1e-3:35 m1:-1e-3:29 m2:4e-3:32 m3:-2e-3:31; do
     IFS=: read -r s off flip <<< "$kv"
     v=$(bp "toggle_$s" "$b/a" 33); want=$(awk -v o="$off" 'BEGIN {print 0.75e-3 + o}')
     within "$v" "$want" 1e-9 || why="$why toggle_$s at 32 = ${v:-none} ($want);"
@@ -476,10 +496,41 @@ mkclock "$b/c/clock_hi" 32 1 1 0.7e-12 0 never62
 refuses_for build_code_without_edge "no clean edge at code 63" "$mp" build "$b/c" "$b/c/out" "${bopts[@]}"
 mkdir -p "$b/d/out"
 for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_hi; do ln -sfn "$b/a/$p" "$b/d/$p"; done
-mkdir -p "$b/d/clock_lo"; cp "$b/a/clock_lo/"{clock.dat,steps.txt,words.dat,dq_bits.txt} "$b/d/clock_lo/"
+mkdir -p "$b/d/clock_lo"; cp "$b/a/clock_lo/"{clock.dat,steps.txt,words.dat,dq_bits.txt,trims.txt} "$b/d/clock_lo/"
 sed '1500s/^\([^ ]*\) [^ ]*/\1 0.7e/' "$b/a/clock_lo/chains.dat" > "$b/d/clock_lo/chains.dat"
 refuses_for build_chains_garbled "chains.dat:1500: not a number" "$mp" build "$b/d" "$b/d/out" "${bopts[@]}"
 # an insertion window that would start before the first word compared
 mkdir -p "$b/a/out_settle"
 refuses_for build_settle_early "t-settle is before" "$mp" build "$b/a" "$b/a/out_settle" "${bopts[@]}" --t-settle 0.5e-9
+
+# the word fit. Pad edge 0's dckb edge comes at 1.125 ns and samples 12 ps into its bit:
+# with its odd decision inverted in its word, the fit from --t-settle 1.2 ns must still
+# give -6 -5 -7, and from 1.1 ns must refuse; so must words with even and odd swapped, or
+# rotated
+mkfit() {   # NAME CLOCK_LO_FLAGS...
+    local r=$b/$1; shift
+    mkdir -p "$r/out"
+    for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_hi; do ln -sfn "$b/a/$p" "$r/$p"; done
+    mkclock "$r/clock_lo" 0 0 1 0.4e-12 1 "$@"
+}
+mkfit slip slip=0
+"$mp" build "$b/slip" "$b/slip/out" "${bopts[@]}" --t-settle 1.2e-9 > "$b/slip.out" 2> "$b/slip.err"; rc=$?
+got="$(bp a_even "$b/slip") $(bp a_odd "$b/slip") $(bp a_mon "$b/slip")"
+[[ "$got" == "-6 -5 -7" ]] && why="" || why="a_even a_odd a_mon: '$got', expected '-6 -5 -7'"
+bcase build_fit_slip_before_settle $rc "$why" slip
+refuses_for build_fit_slip_after_settle "a_odd: no offset" "$mp" build "$b/slip" "$b/slip/out" "${bopts[@]}"
+mkfit swap swap
+refuses_for build_fit_swapped "a_even: no offset" "$mp" build "$b/swap" "$b/swap/out" "${bopts[@]}"
+mkfit rotate rotate
+refuses_for build_fit_rotated "a_even: no offset" "$mp" build "$b/rotate" "$b/rotate/out" "${bopts[@]}"
+
+# the clock decks' trims: a code that is not the table's nearest to zero; and a slicer the
+# trim does not reach (even offset 60 mV: code 0 toggles at 12.75 mV)
+mkfit trim_off trims=31,33,32
+refuses_for build_trim_not_nearest "slicer e at trim 31, its toggle table's code nearest zero is 30" \
+    "$mp" build "$b/trim_off" "$b/trim_off/out" "${bopts[@]}"
+mkfit trim_reach trims=0,33,32
+rm -rf "$b/trim_reach/toggle_eo"; mk "$b/trim_reach/toggle_eo" 60e-3 -2.8e-3
+refuses_for build_trim_out_of_reach "slicer e toggles 12.75 mV from its reference at trim 0" \
+    "$mp" build "$b/trim_reach" "$b/trim_reach/out" "${bopts[@]}"
 finish
