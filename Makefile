@@ -8,6 +8,9 @@
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
 #   make crossed  every block's own deck at the crossed corners (outside CI, ~7 CPU hours)
+#   make model-seeds  the model bench's decks and training at ss_hot for seeds 1..20, two side
+#                 by side, into build/model_seeds; results in doc/model_seeds.md (outside CI,
+#                 ~5 CPU hours); benches/model_seeds.py --train-only retrains on the kept decks
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++
@@ -17,7 +20,7 @@ TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners clean
+.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners model-seeds clean
 all: $(TOOLS) model
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -122,6 +125,12 @@ model-corners: all
 	    echo "# circuits: commit $$commit (cells/, levels/, channel/ and the block decks as committed there)"; \
 	    cat build/run/corners/$$c/params/params.txt; } > tests/cases/model_corners/$$c.txt; \
 	done
+
+# the model bench's decks and training at ss_hot over the twenty mismatch seeds, two seeds
+# side by side (3 ngspice processes each); each seed's params folder stays in
+# build/model_seeds/s<N> for a later --train-only
+model-seeds: all
+	python3 benches/model_seeds.py
 
 clean:
 	rm -rf build

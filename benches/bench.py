@@ -79,26 +79,33 @@ def step(name, cmd, cwd, log):
     return figures
 
 
-def run_info(run, bench, corner):
-    """run_info.txt: what made this run folder (for the plots drawn from it)."""
+def git_commit():
+    """HEAD's short hash, with a mark when tracked files differ from it."""
     def git(*a):
         r = subprocess.run(["git", "-C", ROOT] + list(a), capture_output=True, text=True)
         return r.stdout.strip() if r.returncode == 0 else ""
     commit = git("rev-parse", "--short=7", "HEAD") or "unknown"
     if git("status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
+    return commit
+
+
+def run_info(run, bench, corner):
+    """run_info.txt: what made this run folder (for the plots drawn from it)."""
+    commit = git_commit()
     with open(os.path.join(run, "run_info.txt"), "w") as f:
         f.write(f"commit = {commit}\nbench = {bench}\ncorner = {corner}\nseed = {MODEL_SEED}\n"
                 f"command = {'signoff run, bench ' if 'SIGNOFF_DIR' in os.environ else 'benches/bench.py '}"
                 f"{bench} --corner {corner}\n")
 
 
-def mismatch(run, netlist):
-    """The cells and levels with MODEL_SEED's threshold offsets; returns the folder."""
-    print(f"model_seed = {MODEL_SEED}")
+def mismatch(run, netlist, seed=MODEL_SEED):
+    """The cells and levels with the seed's threshold offsets (MODEL_SEED's in the benches;
+    benches/model_seeds.py gives others); returns the folder."""
+    print(f"model_seed = {seed}")
     mm = os.path.join(run, "mismatch")
     step("mismatch", [sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
-                      os.path.join(ROOT, "levels"), str(MODEL_SEED), mm], run, os.path.join(run, "mismatch.log"))
+                      os.path.join(ROOT, "levels"), str(seed), mm], run, os.path.join(run, "mismatch.log"))
     return mm
 
 
@@ -115,23 +122,35 @@ def blocks(run, corner, header, netlist):
         print(f"{k} = {dfig[k]}")
 
 
-def model(run, corner, header, netlist):
-    """Mismatch copy, the model's block decks, the logic trained on the model.
-    Returns (figures, params folder, mismatch folder)."""
-    mm = mismatch(run, netlist)
+def decks(run, corner, header, netlist, seed=MODEL_SEED):
+    """Mismatch copy and the model's block decks at the seed; returns (params folder,
+    mismatch folder)."""
+    mm = mismatch(run, netlist, seed)
     params = os.path.join(run, "params")
     step("decks", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                    "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
-                   "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--params", params,
+                   "--seed", str(seed), "--run", os.path.join(run, "decks"), "--params", params,
                    "--jobs", str(DECK_JOBS)],
          run, os.path.join(run, "decks.log"))
+    return params, mm
+
+
+def train(run, params):
+    """The logic trained on the model of a parameter folder; returns its figures."""
     out = os.path.join(run, "model")
     os.makedirs(out, exist_ok=True)
     fig = step("train", [os.path.join(BIN, "erdwin_model"), "train", "--params", params,
                          "--out", out], run, os.path.join(run, "model.log"))
     for k, v in fig.items():
         print(f"{k} = {v}")
-    return fig, params, mm
+    return fig
+
+
+def model(run, corner, header, netlist):
+    """Mismatch copy, the model's block decks, the logic trained on the model.
+    Returns (figures, params folder, mismatch folder)."""
+    params, mm = decks(run, corner, header, netlist)
+    return train(run, params), params, mm
 
 
 def lane(run, corner, header, netlist):

@@ -342,8 +342,8 @@ quit
         the code. A code changes 45 ps before a clock rise (clock low, the last decision
         latched). model_params brackets the toggle between the decisions' sampled inputs."""
         # code 0's search reaches +-54 mV, the whole trim range: from 5 mV it reached 23 mV, so
-        # at seed 53 the odd slicer's +44 mV offset left codes 0 to 10 one-sided, 8 mV low
-        # near its calibrated code 5 (doc/notes/model-clock-deck-trims.md)
+        # at ss_hot, seed 53, the odd slicer (toggle +39 mV at code 30) read codes 0 to 10
+        # one-sided, 9 mV low at its calibrated code 5 (doc/notes/model-clock-deck-trims.md)
         n_first, k0 = 24, 3
         first = [max(12e-3 * 0.78 ** i, 0.06e-3) for i in range(n_first)]
         # a trim change settles through the trim resistors (349 kohm on bit 0, ~100 ps): the

@@ -628,6 +628,60 @@ void first_edge_merge(int lo_rx, int lo_mon, int hi_rx, int hi_mon) {
     std::printf("first_edge_code_dependent = %d\n", lo_rx != hi_rx || lo_mon != hi_mon);
 }
 
+// The lines' outputs after t_settle: every period one pulse. A line whose narrower half
+// closes loses pulses and then stops (ss_hot, seed 53: dckb's low half shrank from 45 ps
+// at code 32 to 20 ps at code 46 and vanished at code 49); that is the circuit, not the
+// deck, so the run is refused at the earliest such event with its line, its time and the
+// units on then, and the narrowest half-period before it. Prints the narrowest
+// half-period, its line and code.
+void line_pulses(const std::string& dir, const std::vector<Trace>& ck, const std::vector<double>& unit_on, double vdd,
+                 double t_settle) {
+    const char* names[] = {"dck", "dckb", "mck", "mckb"};
+    auto code_at = [&](double t) {
+        int c = 0;
+        for (double s : unit_on) c += s < t;
+        return c;
+    };
+    struct Half {
+        double t, w;
+        int line;
+    };
+    std::vector<Half> halves;
+    double t_event = 1e9;
+    std::string what;
+    for (int i = 0; i < 4; ++i) {
+        const Trace& x = ck[3 + i];
+        std::vector<double> r, f;
+        for (double t : x.cross(vdd / 2, 1))
+            if (t > t_settle) r.push_back(t);
+        for (double t : x.cross(vdd / 2, -1))
+            if (t > t_settle) f.push_back(t);
+        auto event = [&](double t, const char* how) {
+            if (t < t_event) t_event = t, what = std::string(names[i]) + how;
+        };
+        for (size_t k = 0; k + 1 < r.size(); ++k) {
+            if (r[k + 1] - r[k] > 1.5 * PERIOD) event(r[k] + PERIOD, " lost a pulse");
+            auto fk = std::upper_bound(f.begin(), f.end(), r[k]);
+            if (fk != f.end() && *fk < r[k + 1]) halves.push_back({r[k], std::min(*fk - r[k], r[k + 1] - *fk), i});
+        }
+        double t_last = r.empty() ? t_settle : r.back();
+        if (x.t.back() - t_last > 1.5 * PERIOD) event(t_last + PERIOD, " stopped");
+    }
+    Half narrowest{0, 1e9, 0};
+    for (auto& h : halves)
+        if (h.t < t_event && h.w < narrowest.w) narrowest = h;
+    if (!what.empty()) {
+        char b[240];
+        std::snprintf(b, sizeof b, "%s: %s at %.3f ns (code %d); the narrowest half-period before was %.1f ps (%s, code %d)",
+                      dir.c_str(), what.c_str(), t_event * 1e9, code_at(t_event), narrowest.w * 1e12,
+                      names[narrowest.line], code_at(narrowest.t));
+        fail(b);
+    }
+    std::string deck = dir.substr(dir.rfind('/') + 1);
+    std::printf("%s_pulse_min_ps = %.1f\n%s_pulse_min_line = %s\n%s_pulse_min_code = %d\n", deck.c_str(),
+                narrowest.w * 1e12, deck.c_str(), names[narrowest.line], deck.c_str(), code_at(narrowest.t));
+}
+
 // one clock deck: the rx level from the lane's start, its delay codes stepped
 struct ClockRun {
     std::vector<double> ins[4];  // dck, dckb, mck, mckb
@@ -652,6 +706,7 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
         unit_on[k] = s[1];
     }
     const Trace& pad = ck[0];
+    line_pulses(dir, ck, unit_on, vdd, t_settle);
     auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
     // insertion, decisions and words from edges after the start's settling only (the deck
     // holds its first code past t_settle). Before it the sampling clocks are still starting:

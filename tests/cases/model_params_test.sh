@@ -17,7 +17,9 @@
 # The word fit compares decisions from --t-settle on only: a word slip planted before it
 # must pass and the same slip after it must fail, and so must words with the even and odd
 # slicers swapped or a word's bits rotated. The clock decks' trims must be each toggle
-# table's code nearest zero, within 3 mV of it.
+# table's code nearest zero, within 3 mV of it. The lines' outputs: every half-period is
+# 62.5 ps (printed as the narrowest); a line that loses a pulse or stops is refused with
+# its time and code.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -255,7 +257,7 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
             print line } }' > "$1/cal.dat"
 }
 # clock decks: DIR C0 RX_PHASE MON_PHASE SHIFT WORDS [never62] [slip=E] [swap] [rotate]
-# [trims=E,O,M]. Pad edge e rises at
+# [trims=E,O,M] [drop=E] [stop=E]. Pad edge e rises at
 # 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; cka 10 ps after
 # it, ckab 10 ps after the fall; n1 of each chain 5 (rx) or 7 (mon) ps after its amp, the
 # next nodes 2 ps apart (odd ones inverted); the outputs 5 ps + slope x code after n22
@@ -273,7 +275,8 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 # never switches in; slip=E: the odd decision of pad edge E inverted in its word; swap:
 # the even and odd decisions trade places in each word; rotate: each word's even bits
 # rotated by one (rxd[2k + 1] holds k + 1's); trims.txt holds e 30, o 33, m1 32 unless
-# trims= gives others.
+# trims= gives others; drop=E: dckb's pulse from pad edge E left out; stop=E: dckb has no
+# pulse from pad edge E on.
 mkclock() {
     python3 - "$@" <<'EOF'
 import math, os, sys
@@ -317,7 +320,12 @@ def out(line, side, e):
 pad = square([P[e] for e in edges], 0.2, 62.5 * ps)
 cka = square([P[e] + 10 * ps for e in edges], VDD, 62.5 * ps)
 ckab = square([P[e] + 72.5 * ps for e in edges], VDD, 62.5 * ps)
-outs = [square([out(l, s, e) for e in edges], VDD, 62.5 * ps) for l, s in ((0, 0), (0, 1), (1, 0), (1, 1))]
+def kept(l, s, e):   # drop=E: dckb's pulse of pad edge E left out; stop=E: dckb's from E on
+    if (l, s) != (0, 1):
+        return True
+    return not ("drop" in flags and e == int(flags["drop"]) or "stop" in flags and e >= int(flags["stop"]))
+
+outs = [square([out(l, s, e) for e in edges if kept(l, s, e)], VDD, 62.5 * ps) for l, s in ((0, 0), (0, 1), (1, 0), (1, 1))]
 div = {}
 for name, line, phase, d4 in (("rx", 0, prx, 20 * ps), ("mon", 1, pmon, 25 * ps)):
     src = [e for e in edges if e >= -4 + phase and (e + 4 - phase) % 2 == 0]
@@ -533,4 +541,22 @@ mkfit trim_reach trims=0,33,32
 rm -rf "$b/trim_reach/toggle_eo"; mk "$b/trim_reach/toggle_eo" 60e-3 -2.8e-3
 refuses_for build_trim_out_of_reach "slicer e toggles 12.75 mV from its reference at trim 0" \
     "$mp" build "$b/trim_reach" "$b/trim_reach/out" "${bopts[@]}"
+
+# the lines' pulses: in run a every half-period is 62.5 ps; clock_hi's dckb loses the pulse
+# of pad edge 20 (due at 1 ns + 20 x 125 + 124.5 + 1.5 x 50 ps = 3.70 ns), or stops from
+# it: reported one period after the rise before it, 3.699 ns, when units 0 to 50 are on
+v=$(bf clock_lo_pulse_min_ps "$b/a.out"); w=$(bf clock_hi_pulse_min_ps "$b/a.out")
+within "$v" 62.5 0.5 && within "$w" 62.5 0.5 && why="" || why="clock_lo_pulse_min_ps ${v:-none}, clock_hi ${w:-none} (62.5)"
+bcase build_pulse_min_known $rc_a "$why"
+mkline() {   # NAME FLAG
+    mkdir -p "$b/$1/out"
+    for p in pulse dac toggle_eo toggle_m01 toggle_m23 cal aperture clock_lo; do ln -sfn "$b/a/$p" "$b/$1/$p"; done
+    mkclock "$b/$1/clock_hi" 32 1 1 0.7e-12 0 "$2"
+}
+mkline drop drop=20
+refuses_for build_line_lost_pulse "clock_hi: dckb lost a pulse at 3.699 ns (code 51)" \
+    "$mp" build "$b/drop" "$b/drop/out" "${bopts[@]}"
+mkline stop stop=20
+refuses_for build_line_stopped "clock_hi: dckb stopped at 3.699 ns (code 51)" \
+    "$mp" build "$b/stop" "$b/stop/out" "${bopts[@]}"
 finish
