@@ -36,8 +36,11 @@ namespace {
 
 const double UI = 62.5e-12, PERIOD = 125e-12, WORD = 8 * UI;
 
+// what the clock decks' lines did, added to a failure of the checks that read them
+std::string fail_note;
+
 [[noreturn]] void fail(const std::string& why) {
-    std::fprintf(stderr, "model_params: %s\n", why.c_str());
+    std::fprintf(stderr, "model_params: %s%s\n", why.c_str(), fail_note.empty() ? "" : (" (" + fail_note + ")").c_str());
     std::exit(2);
 }
 
@@ -630,12 +633,12 @@ void first_edge_merge(int lo_rx, int lo_mon, int hi_rx, int hi_mon) {
 
 // The lines' outputs after t_settle: every period one pulse. A line whose narrower half
 // closes loses pulses and then stops (ss_hot, seed 53: dckb's low half shrank from 45 ps
-// at code 32 to 20 ps at code 46 and vanished at code 49); that is the circuit, not the
-// deck, so the run is refused at the earliest such event with its line, its time and the
-// units on then, and the narrowest half-period before it. Prints the narrowest
-// half-period, its line and code.
-void line_pulses(const std::string& dir, const std::vector<Trace>& ck, const std::vector<double>& unit_on, double vdd,
-                 double t_settle) {
+// at code 32 to 20 ps at code 46 and was lost at code 49); that is the circuit, not the
+// deck. Returns the earliest such event with its line, its time, the units on then and
+// the narrowest half-period before it (empty when none), which a failure of the divider
+// or insertion checks then names. Prints the narrowest half-period, its line and code.
+std::string line_pulses(const std::string& dir, const std::vector<Trace>& ck, const std::vector<double>& unit_on,
+                        double vdd, double t_settle) {
     const char* names[] = {"dck", "dckb", "mck", "mckb"};
     auto code_at = [&](double t) {
         int c = 0;
@@ -670,16 +673,15 @@ void line_pulses(const std::string& dir, const std::vector<Trace>& ck, const std
     Half narrowest{0, 1e9, 0};
     for (auto& h : halves)
         if (h.t < t_event && h.w < narrowest.w) narrowest = h;
-    if (!what.empty()) {
-        char b[240];
-        std::snprintf(b, sizeof b, "%s: %s at %.3f ns (code %d); the narrowest half-period before was %.1f ps (%s, code %d)",
-                      dir.c_str(), what.c_str(), t_event * 1e9, code_at(t_event), narrowest.w * 1e12,
-                      names[narrowest.line], code_at(narrowest.t));
-        fail(b);
-    }
     std::string deck = dir.substr(dir.rfind('/') + 1);
     std::printf("%s_pulse_min_ps = %.1f\n%s_pulse_min_line = %s\n%s_pulse_min_code = %d\n", deck.c_str(),
                 narrowest.w * 1e12, deck.c_str(), names[narrowest.line], deck.c_str(), code_at(narrowest.t));
+    if (what.empty()) return "";
+    char b[240];
+    std::snprintf(b, sizeof b, "%s: %s at %.3f ns (code %d); the narrowest half-period before was %.1f ps (%s, code %d)",
+                  deck.c_str(), what.c_str(), t_event * 1e9, code_at(t_event), narrowest.w * 1e12,
+                  names[narrowest.line], code_at(narrowest.t));
+    return b;
 }
 
 // one clock deck: the rx level from the lane's start, its delay codes stepped
@@ -689,6 +691,7 @@ struct ClockRun {
     double t_c2_rx = 0, t_c2_mon = 0;
     int a_even = 0, a_odd = 0, a_mon = 0;
     double replay_err = 0;
+    std::string lines;  // the lines' first lost pulse, if any
 };
 
 ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double vddq, double t_ck0,
@@ -706,7 +709,8 @@ ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double 
         unit_on[k] = s[1];
     }
     const Trace& pad = ck[0];
-    line_pulses(dir, ck, unit_on, vdd, t_settle);
+    r.lines = line_pulses(dir, ck, unit_on, vdd, t_settle);
+    fail_note = r.lines;
     auto e = trace_all(ck, chains, vdd, vddq, t_ck0);
     // insertion, decisions and words from edges after the start's settling only (the deck
     // holds its first code past t_settle). Before it the sampling clocks are still starting:
@@ -1056,12 +1060,16 @@ int cmd_build(int argc, char** argv) {
     {
         auto lo = clock_deck(run + "/clock_lo", true, vdd, vddq, t_ck0, t_settle, t_ap);
         auto hi = clock_deck(run + "/clock_hi", false, vdd, vddq, t_ck0, t_settle, t_ap);
+        fail_note.clear();
         const char* names[] = {"ins_dck", "ins_dckb", "ins_mck", "ins_mckb"};
         for (int i = 0; i < 4; ++i) {
             std::vector<double> ins(64);
             for (int c = 0; c < 64; ++c) {
                 ins[c] = c < 32 ? lo.ins[i][c] : hi.ins[i][c];
-                if (std::isnan(ins[c])) fail(std::string(names[i]) + ": no clean edge at code " + std::to_string(c));
+                if (std::isnan(ins[c])) {
+                    fail_note = c < 32 ? lo.lines : hi.lines;
+                    fail(std::string(names[i]) + ": no clean edge at code " + std::to_string(c));
+                }
             }
             put(names[i], table(ins));
         }

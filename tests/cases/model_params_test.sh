@@ -18,8 +18,8 @@
 # must pass and the same slip after it must fail, and so must words with the even and odd
 # slicers swapped or a word's bits rotated. The clock decks' trims must be each toggle
 # table's code nearest zero, within 3 mV of it. The lines' outputs: every half-period is
-# 62.5 ps (printed as the narrowest); a line that loses a pulse or stops is refused with
-# its time and code.
+# 62.5 ps (printed as the narrowest); when a line loses a pulse or stops, the insertion or
+# divider check that then fails names it, its time and code.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -544,7 +544,8 @@ refuses_for build_trim_out_of_reach "slicer e toggles 12.75 mV from its referenc
 
 # the lines' pulses: in run a every half-period is 62.5 ps; clock_hi's dckb loses the pulse
 # of pad edge 20 (due at 1 ns + 20 x 125 + 124.5 + 1.5 x 50 ps = 3.70 ns), or stops from
-# it: reported one period after the rise before it, 3.699 ns, when units 0 to 50 are on
+# it: the refusal (code 50 without a clean edge; a ck2g_rx rise without its clock edge)
+# names the line at one period after the rise before, 3.699 ns, when units 0 to 50 are on
 v=$(bf clock_lo_pulse_min_ps "$b/a.out"); w=$(bf clock_hi_pulse_min_ps "$b/a.out")
 within "$v" 62.5 0.5 && within "$w" 62.5 0.5 && why="" || why="clock_lo_pulse_min_ps ${v:-none}, clock_hi ${w:-none} (62.5)"
 bcase build_pulse_min_known $rc_a "$why"
