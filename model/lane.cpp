@@ -74,13 +74,20 @@ void Lane::build() {
     neighbours_period_ = tabulate(aggressor_);
     neighbours_aperture_period_ = tabulate(aggressor_aperture_);
     neighbours_clock_period_ = tabulate(aggressor_clock_);
-    // one clock period from t_ck0, on the response grid
+    // one clock period from t_ck0, on the response grid. The quiet pad clock repeats by the
+    // word, not by the period: one period on it sits up to 0.6 mV off (ss_hot, seeds 9 and
+    // 12), so that difference is taken out linearly along the period and the table meets
+    // itself where it wraps, at the rising crossing. Closed by its last segment alone, the
+    // table rose steeply or fell there and the crossing search found no edge
+    // (doc/notes/model-pad-edge-wrap.md).
     double period = 2 * ui;
     int n = (int)std::lround(period / kStep);
     clock_period_.t0 = 0;
     clock_period_.dt = period / n;
     clock_period_.v.resize(n + 1);
-    for (int k = 0; k <= n; ++k) clock_period_.v[k] = held(p_.ck_period, p_.t_ck0 + (k % n) * clock_period_.dt);
+    double drift = held(p_.ck_period, p_.t_ck0 + period) - held(p_.ck_period, p_.t_ck0);
+    for (int k = 0; k <= n; ++k)
+        clock_period_.v[k] = held(p_.ck_period, p_.t_ck0 + k * clock_period_.dt) - drift * k / n;
     clock_period_.finish();
     // the victim's responses on v(ckr) at the quiet crossings' grid: t_ck0 - k ui
     clock_value_.clear(), clock_slope_.clear();

@@ -384,11 +384,11 @@ std::map<int, int> decisions(const std::vector<Edge>& edges, double t_first, con
 }
 
 // the offset a that makes each word's bits equal the decisions E(e + a + i): no error on at
-// least 12 decisions clear of a dq edge (no tolerance: with the slicers at their calibrated
-// trims and the clocks settled, a compared decision samples its bit 10 ps or more from a
-// dq edge, so one wrong decision is a wrong mapping or a deck fault), and every other offset with 12 or more wrong on at
+// least 12 decisions clear of a dq edge, and every other offset with 12 or more wrong on at
 // least 2 and a tenth of them (a wrong offset agrees on about half; at ss_cold one agreed on
-// 24 of 28). During the code sweep the sampling instant crosses the eye, so about a third
+// 24 of 28). No error is tolerated: with the slicers at their calibrated trims and the
+// clocks settled, a compared decision samples its bit 10 ps or more from a dq edge, so one
+// wrong decision is a wrong mapping or a deck fault. During the code sweep the sampling instant crosses the eye, so about a third
 // of the decisions sit within the guard of a dq edge and are not compared.
 int fit_offset(const std::vector<Word>& ws, const std::vector<const Trace*>& outs, const std::map<int, int>& dec,
                double vdd, double t_from, const std::string& name) {
@@ -633,9 +633,9 @@ void first_edge_merge(int lo_rx, int lo_mon, int hi_rx, int hi_mon) {
 
 // The lines' outputs after t_settle: every period one pulse. A line whose narrower half
 // closes loses pulses and then stops (ss_hot, seed 53: dckb's low half shrank from 45 ps
-// at code 32 to 20 ps at code 46 and was lost at code 49); that is the circuit, not the
-// deck. Returns the earliest such event with its line, its time, the units on then and
-// the narrowest half-period before it (empty when none), which a failure of the divider
+// at code 32 to 20 ps at code 46, was lost at code 49 and stopped at code 53). Returns
+// the first lost pulse and the first line that stopped, each with the units on then, and
+// the narrowest half-period before them (empty when none), which a failure of the divider
 // or insertion checks then names. Prints the narrowest half-period, its line and code.
 std::string line_pulses(const std::string& dir, const std::vector<Trace>& ck, const std::vector<double>& unit_on,
                         double vdd, double t_settle) {
@@ -650,8 +650,8 @@ std::string line_pulses(const std::string& dir, const std::vector<Trace>& ck, co
         int line;
     };
     std::vector<Half> halves;
-    double t_event = 1e9;
-    std::string what;
+    double t_lost = 1e9, t_stop = 1e9;
+    int lost_line = 0, stop_line = 0;
     for (int i = 0; i < 4; ++i) {
         const Trace& x = ck[3 + i];
         std::vector<double> r, f;
@@ -659,29 +659,35 @@ std::string line_pulses(const std::string& dir, const std::vector<Trace>& ck, co
             if (t > t_settle) r.push_back(t);
         for (double t : x.cross(vdd / 2, -1))
             if (t > t_settle) f.push_back(t);
-        auto event = [&](double t, const char* how) {
-            if (t < t_event) t_event = t, what = std::string(names[i]) + how;
-        };
         for (size_t k = 0; k + 1 < r.size(); ++k) {
-            if (r[k + 1] - r[k] > 1.5 * PERIOD) event(r[k] + PERIOD, " lost a pulse");
+            if (r[k + 1] - r[k] > 1.5 * PERIOD && r[k] + PERIOD < t_lost) t_lost = r[k] + PERIOD, lost_line = i;
             auto fk = std::upper_bound(f.begin(), f.end(), r[k]);
             if (fk != f.end() && *fk < r[k + 1]) halves.push_back({r[k], std::min(*fk - r[k], r[k + 1] - *fk), i});
         }
         double t_last = r.empty() ? t_settle : r.back();
-        if (x.t.back() - t_last > 1.5 * PERIOD) event(t_last + PERIOD, " stopped");
+        if (x.t.back() - t_last > 1.5 * PERIOD && t_last + PERIOD < t_stop) t_stop = t_last + PERIOD, stop_line = i;
     }
+    double t_first = std::min(t_lost, t_stop);
     Half narrowest{0, 1e9, 0};
     for (auto& h : halves)
-        if (h.t < t_event && h.w < narrowest.w) narrowest = h;
+        if (h.t < t_first && h.w < narrowest.w) narrowest = h;
     std::string deck = dir.substr(dir.rfind('/') + 1);
     std::printf("%s_pulse_min_ps = %.1f\n%s_pulse_min_line = %s\n%s_pulse_min_code = %d\n", deck.c_str(),
                 narrowest.w * 1e12, deck.c_str(), names[narrowest.line], deck.c_str(), code_at(narrowest.t));
-    if (what.empty()) return "";
-    char b[240];
-    std::snprintf(b, sizeof b, "%s: %s at %.3f ns (code %d); the narrowest half-period before was %.1f ps (%s, code %d)",
-                  deck.c_str(), what.c_str(), t_event * 1e9, code_at(t_event), narrowest.w * 1e12,
+    if (t_first > 1) return "";
+    std::string note = deck + ":";
+    char b[160];
+    if (t_lost < t_stop) {
+        std::snprintf(b, sizeof b, " %s lost a pulse at %.3f ns (code %d);", names[lost_line], t_lost * 1e9, code_at(t_lost));
+        note += b;
+    }
+    if (t_stop < 1) {
+        std::snprintf(b, sizeof b, " %s stopped at %.3f ns (code %d);", names[stop_line], t_stop * 1e9, code_at(t_stop));
+        note += b;
+    }
+    std::snprintf(b, sizeof b, " the narrowest half-period before was %.1f ps (%s, code %d)", narrowest.w * 1e12,
                   names[narrowest.line], code_at(narrowest.t));
-    return b;
+    return note + b;
 }
 
 // one clock deck: the rx level from the lane's start, its delay codes stepped
@@ -918,8 +924,9 @@ void clock_trims(const std::string& dir, const std::map<std::string, std::vector
                           "reach its offset", dir.c_str(), tag.c_str(), t[c] * 1e3, c);
             fail(b);
         }
-        std::printf("%s_trim_%s = %ld\n%s_toggle_%s_mv = %.3f\n", dir.substr(dir.rfind('/') + 1).c_str(), tag.c_str(), c,
-                    dir.substr(dir.rfind('/') + 1).c_str(), tag.c_str(), t[c] * 1e3);
+        std::string deck = dir.substr(dir.rfind('/') + 1);
+        std::printf("%s_trim_%s = %ld\n%s_toggle_%s_mv = %.3f\n", deck.c_str(), tag.c_str(), c, deck.c_str(), tag.c_str(),
+                    t[c] * 1e3);
     }
     if (got.size() != 3 || !got.count("e") || !got.count("o") || !got.count("m"))
         fail(path + ": expected the even, odd and one monitor trim");

@@ -97,6 +97,29 @@ void crossings() {
     for (int n = 0; n < 200; ++n) lane.send(n % 3 == 0);
     double e = lane.pad_edge(40);
     check("pad_edge_quiet", std::fabs(e - 80 * UI) < 1e-15, num(e) + ", expected " + num(80 * UI));
+    // the quiet clock one period on 1 mV above and 0.6 mV below its start (ss_hot, seeds 12
+    // and 9: 0.58 and 0.61 mV on a slower clock): the table must meet itself at the wrap,
+    // with the slope it has on either side, and a quiet lane's edge must fall on its
+    // nominal time
+    for (double drift : {1e-3, -0.6e-3}) {
+        Params q = synthetic();
+        for (size_t k = 0; k < q.ck_period.t.size(); ++k) q.ck_period.v[k] += drift * q.ck_period.t[k] / (2 * UI);
+        Lane wrap(q, 1, 0, 0);
+        for (int n = 0; n < 200; ++n) wrap.send(n % 3 == 0);
+        std::string tag = drift > 0 ? "above" : "below";
+        double t0 = wrap.nominal_edge(40), d = 0.2e-12;
+        double before = (wrap.v_ck(t0) - wrap.v_ck(t0 - d)) / d, after = (wrap.v_ck(t0 + d) - wrap.v_ck(t0)) / d;
+        check("clock_wrap_slope_" + tag, std::fabs(before / after - 1) < 0.01,
+              "slope " + num(before) + " V/s before the wrap, " + num(after) + " after");
+        double x = NAN;
+        try {
+            x = wrap.pad_edge(40);
+        } catch (const std::exception& ex) {
+            check("clock_wrap_edge_" + tag, false, ex.what());
+            continue;
+        }
+        check("clock_wrap_edge_" + tag, std::fabs(x - 80 * UI) < 1e-15, num(x) + ", expected " + num(80 * UI));
+    }
 }
 
 // with bounce and crosstalk on the clock (the synthetic folder), the edge from the tabulated
