@@ -124,7 +124,7 @@ def row(seed):
          "decks_cpu": info.get("decks_cpu_min", "-"), "message": "", "fig": fig, "dk": dk}
     if r["decks"] == "failed":
         m = re.search(r"^message = (.*)$", open(os.path.join(run, "decks_info.txt")).read(), re.M)
-        r["message"] = m.group(1) if m else "no message"
+        r["message"] = m.group(1).replace(ROOT + "/", "") if m else "no message"
     if "train_failed" in fig:
         m = re.search(r"^# (.*)$", open(log, errors="replace").read(), re.M)
         r["message"] = m.group(1) if m else "no message"
