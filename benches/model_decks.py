@@ -37,10 +37,11 @@ build/bin/model_params turns their waveforms into params.txt and the .dat files 
 parameter table of the interfaces page). Prints each deck's CPU seconds; exits non-zero on
 any failure. Cost, seed 1, 3 processes: 13.2 to 14.2 CPU minutes a corner in the model
 bench of the CI run of bbbdae0, about 5.3 minutes of wall time, set by the pulse deck and
-then a clock deck (with the 1.6 ns hold it was 669 CPU s at tt: doc/notes/blocks-decks.md). start_end and start_params (for
-benches/bench.py) take the dividers' start state from the lane's own run: the lane writes
-its rx clock path, and model_params reads the first divider edges from its first
-nanoseconds.
+then a clock deck (with the 1.6 ns hold it was 669 CPU s at tt: doc/notes/blocks-decks.md);
+8.2 to 12.2 CPU minutes a seed at ss_hot in make model-seeds (doc/model_seeds.md).
+start_end and start_params (for benches/bench.py) take the dividers' start state from the
+lane's own run: the lane writes its rx clock path, and model_params reads the first
+divider edges from its first nanoseconds.
 """
 import argparse
 import concurrent.futures
