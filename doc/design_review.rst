@@ -423,8 +423,15 @@ counters (doc/notes/logic-every-eye.md); it was reviewed before it landed (next 
    * - S1
      - at a held-out mismatch seed at ss_hot the model's decks gave no parameters: the clock
        decks held every slicer at one trim
-     - see the entry on the model's decks below
-     - see below
+     - the clock decks run each slicer at its calibrated trim (the toggle table's code
+       nearest zero, checked by model_params), the word fit compares decisions from the
+       settled clocks only, and code 0's toggle search reaches the whole trim range
+       (doc/notes/model-clock-deck-trims.md); the pad clock's period table meets itself at
+       its wrap (doc/notes/model-pad-edge-wrap.md); known-answer cases in ``make tests``;
+       guard: ``make model-seeds`` (outside CI), the model's decks and training at ss_hot
+       over the twenty seeds (doc/model_seeds.md: 17 train with 0 errors in 1e6 PRBS-31
+       bits; at seeds 2, 8 and 14 a delay-line output loses its narrow half at high codes)
+     - built; seeds 2, 8 and 14 pending: ``model_seeds``
 
 Review of the logic's repair (E1 to E11)
 ----------------------------------------

@@ -147,7 +147,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
   committed circuits and writes that commit into each table.
 - `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
-- `make model-seeds` (outside CI, about 5 CPU hours): the model bench's decks and training
+- `make model-seeds` (outside CI, about 3.3 CPU hours): the model bench's decks and training
   at ss_hot for each of the twenty mismatch seeds, two seeds side by side
   (benches/model_seeds.py; results in doc/model_seeds.md); `--train-only` retrains the
   logic on the kept parameter folders.
