@@ -10,7 +10,8 @@
 #   make crossed  every block's own deck at the crossed corners (outside CI, ~7 CPU hours)
 #   make model-seeds  the model bench's decks and training at ss_hot for seeds 1..20, two side
 #                 by side, into build/model_seeds; results in doc/model_seeds.md (outside CI,
-#                 ~5 CPU hours); benches/model_seeds.py --train-only retrains on the kept decks
+#                 ~3.3 CPU hours, 40 minutes); benches/model_seeds.py --train-only retrains
+#                 the logic on the kept parameter folders
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++

@@ -23,7 +23,7 @@ Every figure below names its run. Transistor figures are from the schematic (ASA
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
 jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a clean clone
-of commit bbbdae0 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
+of commit 30deda1 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
 failed is on signoff/pending.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
@@ -34,16 +34,16 @@ the data codes):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 errors, ≥ 508 bits |
-| eye height at the RX pad, mV: transistors (model) | 157.9 (159.0) | 130.2 (132.9) | 135.8 (137.6) | 168.7 (169.1) | 173.1 (173.7) | ≥ 90 at ss; model within 20 % |
-| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.892 (0.908) | 0.908 (0.880) | 0.912 (0.932) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
-| model error, height / width, % | 0.72 / 0.87 | 2.01 / 1.79 | 1.37 / 3.08 | 0.23 / 2.19 | 0.32 / 1.32 | ≤ 20 |
-| even slicer's clock against the pad clock, ps: transistors (model) | −10.17 (−9.13) | −17.11 (−15.21) | −9.97 (−8.99) | −9.70 (−8.38) | −12.49 (−11.56) | |
-| model error of that clock edge, ps | 1.04 | 1.90 | 0.98 | 1.32 | 0.93 | ≤ 3 (own row) |
-| energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.226 | 0.226 | ≤ 0.9 at tt |
-| trained codes: ddly, dref, trim e / o, bit slip | 19, 23, 36 / 38, 3 | 32, 22, 35 / 37, 5 | 21, 22, 35 / 37, 0 | 36, 23, 36 / 39, 3 | 47, 24, 36 / 38, 3 | from the logic |
+| eye height at the RX pad, mV: transistors (model) | 158.1 (159.0) | 130.1 (132.9) | 136.0 (137.7) | 168.4 (169.1) | 172.4 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.884 (0.908) | 0.908 (0.884) | 0.912 (0.936) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 0.56 / 0.87 | 2.13 / 2.71 | 1.18 / 2.64 | 0.42 / 2.63 | 0.76 / 1.32 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −11.01 (−10.45) | −10.08 (−8.43) | −11.16 (−10.36) | −6.10 (−5.20) | −10.20 (−9.25) | |
+| model error of that clock edge, ps | 0.56 | 1.65 | 0.80 | 0.90 | 0.95 | ≤ 3 (own row) |
+| energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.227 | 0.222 | ≤ 0.9 at tt |
+| trained codes: ddly, dref, trim e / o, bit slip | 18, 22, 36 / 38, 3 | 36, 22, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 38, 23, 36 / 39, 3 | 48, 24, 36 / 38, 3 | from the logic |
 | latency compared (model), bits | 19 | 13 | 16 | 19 | 19 | no search |
-| CPU seconds a simulated bit (benches sharing 8 cores) | 3.65 | 3.25 | 3.52 | 3.85 | 4.25 | (R14) |
-| CPU minutes, lane bench (decks, training, lane) | 51.7 | 46.8 | 50.1 | 54.1 | 58.5 | |
+| CPU seconds a simulated bit (benches sharing 8 cores) | 4.08 | 3.65 | 3.89 | 4.25 | 4.75 | (R14) |
+| CPU minutes, lane bench (decks, training, lane) | 57.3 | 52.1 | 55.1 | 59.3 | 64.8 | |
 
 Model bench (the model's block decks at seed 1, then the logic trained on the model and
 PRBS-31 under live scanning; model estimates):
@@ -51,15 +51,15 @@ PRBS-31 under live scanning; model estimates):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,000 | 0, ≥ 1e6 |
-| scanned eye width, UI | 0.906 | 0.865 | 0.892 | 0.902 | 0.858 | (stretch ≥ 0.45 at wscale 2) |
-| timing margin at 1e-12, worse phase, UI | 0.718 | 0.503 | 0.567 | 0.728 | 0.645 | stretch ≥ 0.3 |
-| CPU minutes | 14.2 | 13.2 | 13.7 | 14.0 | 13.7 | |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
+| trained ddly; its room to the nearer code end, ps (`centre_room_ps`) | 18; 30.9 | 36; 46.2 | 20; 35.5 | 38; 44.2 | 48; 24.7 | |
+| status after the run (no `retrain`, no `code_end`) | 0x00019 | 0x00019 | 0x00019 | 0x00019 | 0x00019 | |
+| scanned eye width, UI | 0.906 | 0.881 | 0.875 | 0.902 | 0.857 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.732 | 0.395 | 0.603 | 0.671 | 0.648 | stretch ≥ 0.3 |
+| CPU minutes | 14.6 | 13.0 | 13.0 | 13.3 | 12.8 | |
 
-At ff_cold the trained centre ends at code 47 with `code_end` set in live scanning
-(status 0x10019). At wscale = 2 the model bench's decks give no parameter folder yet at
-either slow corner (signoff/pending, wide_wires_decks), so the two stretch rows are not
-measured.
+At wscale = 2 the model bench's decks give no parameter folder yet at either slow corner
+(signoff/pending, wide_wires_decks), so the two stretch rows are not measured.
 
 Blocks bench (both reference ladders from the DAC deck, seed 1; schematic):
 
@@ -72,7 +72,7 @@ Blocks bench (both reference ladders from the DAC deck, seed 1; schematic):
 
 Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
 lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
-neighbours quiet against all seven in phase; ngspice's analysis time 825 s and 828 s):
+neighbours quiet against all seven in phase; ngspice's analysis time 933 s and 979 s):
 
 | figure, ps | ss_hot | ss_cold | row |
 |---|---|---|---|
@@ -81,8 +81,12 @@ neighbours quiet against all seven in phase; ngspice's analysis time 825 s and 8
 | the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 4.15 / 2.28 | 2.80 / 2.29 | (L4; pending sso_slicer_shift) |
 
 Logic bench (Verilated logic around the model, the five corners' measured tables from the
-circuits of c8b9d22 with synthetic pad waveforms, 18 cases): 0 failures; Icarus reset
-test: 0 unknown output bits.
+circuits of eea1a9e with synthetic pad waveforms, 24 cases): 0 failures, among them the
+lane trained at one ss corner and ramped to the other with a 35 mV droop at eight phases
+each way (no error; `retrain` first wherever the centre neared a code end or tracking fell
+behind), the 8- and 1,024-word scans and the first 413,000 cycles of a 65,535-word one,
+the dead-lane counters and traffic that starves the scan (doc/datasheet.md, Logic); Icarus
+reset test: 0 unknown output bits.
 
 The eye at tt (transistor lane) and the training trace, the scanned map and the bathtub at
 tt (model), all seed 1, drawn by `make doc-plots` from the lane and model benches of the
@@ -147,8 +151,8 @@ parameter comes from block decks run in the same bench run at that corner and mi
   committed circuits and writes that commit into each table.
 - `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
-- `make model-seeds` (outside CI, about 3.3 CPU hours): the model bench's decks and training
-  at ss_hot for each of the twenty mismatch seeds, two seeds side by side
+- `make model-seeds` (outside CI, about 3.3 CPU hours and 40 minutes): the model bench's
+  decks and training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
   (benches/model_seeds.py; results in doc/model_seeds.md); `--train-only` retrains the
   logic on the kept parameter folders.
 - `benches/lane.py --corner tt --ddly 20 --dref 28 ...` runs the transistor lane on codes
@@ -161,20 +165,16 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of commit bbbdae0, with an empty HOME and a read-only copy
-of shared/ beside it and nothing else running, took 81.4 minutes of wall time on eight
-cores (build and tests 2.2 minutes, benches 63.2, planted faults 16.0) and ended SIGNOFF
-OPEN with every failing item on signoff/pending; all three planted faults were caught.
-Its CPU minutes as the benches printed them: lanes 261 (47 to 59 each), model bench 69 at
-the five corners and 24 at wscale = 2 (both runs stop after their decks), blocks 2.5,
-logic 2.5, sso 28 (ngspice's analysis time); the faults' stage 73 (the model fault's five
-model runs 68, the ladder fault's five blocks runs 2.7, the logic fault 2.5), about 460 in
-all with the build on top. In that stage signoff ran the model fault's five runs two at a
-time, about 5.3 minutes each, so it took three waves. .ci/run now prints CI's wall and
-CPU minutes itself (ci_wall_min, ci_cpu_min; the CPU line of this run read 0 because
-`times` ran in a subshell, since mended). CI is over the 60 minutes allowed: the attempts
-are recorded in doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On
-a two-core machine expect about three times as long.
+`bash .ci/run` on a clean clone of commit 30deda1, with an empty HOME and a read-only copy
+of shared/ beside it, took 90.3 minutes of wall time and 506.9 CPU minutes on eight cores
+(.ci/run's ci_wall_min and ci_cpu_min; benches 69.4 minutes, planted faults 17.8) and
+ended SIGNOFF OPEN with every failing item on signoff/pending; all three planted faults
+were caught. During its first ten minutes other runs shared the machine for about five
+minutes (three ngspice processes). CPU minutes as the benches printed them: lanes 289 (52
+to 65 each), model bench 67 at the five corners and 26 at wscale = 2 (both runs stop after
+their decks), logic 11.5 (24 cases). CI is over the 60 minutes allowed: the attempts are
+recorded in doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On a
+two-core machine expect about three times as long.
 
 ## What is where
 

@@ -185,11 +185,11 @@ on every clk500 edge of every logic-bench case).
 | word align | 16 training words (0x4E5A1F36, equal to none of its rotations) in a row at one slip, time-out and fail bit (R7) | 48 to 86 |
 | live | scans forever under traffic; track mode (on after reset) steps ddly one unit a scan toward the centre of the run that holds it (a cut run from its far wall less half the trained width), `drift` when it is two or more codes away, `code_end` at an end; `retrain` (sticky) when the centre comes within retrain_room codes (8) of an end or 6 codes from ddly, the eye leaves the map, or 16 scans in a row are starved or time out; a live time-out keeps the map and tracking goes on | |
 
-Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 17,886 cells, no latch;
+Synthesis (Yosys read_slang, generic cells, `make rtl-lint`): 17,886 cells, no latch (30deda1);
 Verilator lint `-Wall` clean. Icarus reset test: 0 unknown output bits after reset.
 
-Drift and scan depth, from the logic bench (`make logic-bench`; Verilated logic around the
-model on the corner tables of eea1a9e, σ_v 1 mV, σ_t 0.5 ps: model estimates):
+Drift and scan depth, from the logic bench of the CI run of 30deda1 (Verilated logic around
+the model on the corner tables of eea1a9e, σ_v 1 mV, σ_t 0.5 ps: model estimates):
 
 | case | what it does | result |
 |---|---|---|
@@ -198,7 +198,9 @@ model on the corner tables of eea1a9e, σ_v 1 mV, σ_t 0.5 ps: model estimates):
 | fast_drift (tt) | 0.4 ps/us, about five codes a scan | `retrain` after 18.9 ps (tracking 6 codes behind), first error after 27.4 ps |
 
 The trained centre's room (`centre_room_ps`, how far the clock can drift either way before
-ddly reaches a code end) is printed by the model bench at each corner (README results).
+ddly reaches a code end) is printed by the model bench at each corner: 24.7 to 46.2 ps in
+the CI run of 30deda1 (README results); past it the lane has the eye's half-width left,
+and `retrain` rises 8 codes (about 14 ps) before the end.
 Since the map holds every eye in the line's range (about 1.8 UI) and eyes repeat every UI,
 one of them has its centre within about half a UI of mid-code, which leaves about 22 ps or
 more each way; a longer drift in one direction ends at a code end, with `retrain` raised

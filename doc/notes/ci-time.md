@@ -64,3 +64,8 @@ The lane's cost per bit follows its device count; the delay lines alone hold 444
 lane, and its review (D1 to D13, doc/design_review.rst) asks for more fins, not fewer
 devices; so the line is no large cut. A fault on the blocks bench adds five short runs
 (0.5 CPU minutes each today); one on the model bench adds three waves of model runs.
+
+**Run of 30deda1.** 90.3 minutes of wall time, 506.9 CPU minutes (benches 69.4, faults
+17.8; three ngspice processes of another run shared the machine for about five of the
+first ten minutes). The lanes took 52 to 65 CPU minutes each (3.7 to 4.8 CPU s a bit), and
+the logic bench 11.5 with its drift and scan-depth cases; its planted fault reruns it.
