@@ -512,7 +512,8 @@ def main():
                       "mck_delay_span_ps", "mckb_delay_span_ps", "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps"):
                 print(f"mdly_{k} = {sf[k]:.2f}")
             print(f"mdly_updates = {len(ups)}")
-            print(f"mdly_phase_bins_min = {sf['phase_bins_min']}  (of {PHASE_BINS} bins a period)")
+            print(f"mdly_phase_bins = {PHASE_BINS}")
+            print(f"mdly_phase_bins_min = {sf['phase_bins_min']}")
     except ScanError as e:
         sys.exit(f"blocks_scan: {e}")
     self1 = resource.getrusage(resource.RUSAGE_SELF)
