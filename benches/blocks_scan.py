@@ -5,15 +5,20 @@
                            [--floor]
 
 Two decks at the model's seed, 1 (SEEDS_DIR/s1/netlist.sp, benches/mismatch.py's copy):
-  scan   benches/blocks_scan.sp: two copies of the rx level behind their own RX bumps, one
-         with the monitor's codes frozen, one stepping them as a scan does (mref stepping,
-         every sixth update an mdly step, each update as the logic makes it); the largest
-         shift of dck's and dckb's rising edges and the largest change of vref_d between
-         them (rows scan_disturb_ps, scan_disturb_mv)
+  scan   benches/blocks_scan.sp: two copies of the rx level behind their own RX bumps in
+         one transient, one with the monitor's codes frozen, one stepping them as a scan
+         does (mref walking and jumping, mdly one unit between points, each update as the
+         logic makes it, through the kit's buffer); the largest shift of dck's and dckb's
+         rising edges and the largest change of v(vref_d) between them (rows
+         scan_disturb_ps, scan_disturb_mv), with the die's rails, vref_d against its own
+         vss and the slicers' input dq - vref_d as detail figures
   slips  benches/blocks_slips.sp: the monitor's clock path, mdly stepped 0 -> 63 -> 0 one
          unit an update, the updates spread over the pad clock's period; slips of the
          divider, lost and runt pulses on mck and mckb (row mdly_slips)
---floor also runs the scan deck with both copies frozen: the comparison's numerical floor.
+--floor also runs the scan deck with both copies frozen: the comparison's numerical floor
+(the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
+at ss_hot, d6ddb32). Cost: 3.9 CPU minutes at ss_hot, 4.4 to 5.2 at the other corners
+(doc/notes/blocks-scan-cost.md).
 One seed serves: these rows are about coupling and timing, not about matching.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
 exits non-zero on any failure (ngspice error, a run that stops early, a file not written,
@@ -43,11 +48,12 @@ RAMP = 20e-12           # code edges from the logic's flops
 # scan deck: the monitor's start codes, then one update every SCAN_DT from SCAN_T0 (the
 # clock path's first 0.9 ns from uic are its start, the same in both copies)
 MDLY0, MREF0 = 24, 28
+DREF = 28               # the data codes are in benches/blocks_scan.sp: ddly 20, dref 28, trims 32
 SCAN_T0 = 1.1e-9
 SCAN_DT = 130e-12       # 1.04 clock periods: the updates land at spread phases
 SCAN_TAIL = 0.6e-9      # past the last update: the bumps' ring (1.2 GHz) peaks within it
 # mref walks as the scan's threshold does (31 -> 32 turns all six bits), jumps to a
-# column's seed (33 -> 27: five bits), and mdly steps one unit between points
+# column's seed (33 -> 27: four bits), and mdly steps one unit between points
 SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 25),
               ("mref", 33), ("mref", 27), ("mdly", 26), ("mref", 26), ("mdly", 27)]
 # slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.618 periods puts the 126
@@ -177,7 +183,7 @@ class Run:
         # start state, as the lane's (lane.ic_lines) on both copies
         for tag in ("f", "s"):
             x = f"x{tag}"
-            d.append(f".ic v({tag}_vdd)={vdd} v({tag}_vss)=0 v({x}.vref_d)={ref_of(vdd, 28):.5f} "
+            d.append(f".ic v({tag}_vdd)={vdd} v({tag}_vss)=0 v({x}.vref_d)={ref_of(vdd, DREF):.5f} "
                      f"v({x}.vref_m)={ref_of(vdd, MREF0):.5f} v({x}.xckamp.vref)={self.ck_mean:.5f}")
             d += self.divider_ic(f"{x}.xdivd", f"{x}.c4d", f"{x}.c4db", f"{tag}_ck2g_rx", f"{x}.c2db")
             d += self.divider_ic(f"{x}.xdivm", f"{x}.c4m", f"{x}.c4mb", f"{tag}_ck2g_mon", f"{x}.c2mb")

@@ -9,6 +9,10 @@
 * benches/blocks_scan.py writes the run lines below (corner header, the seed's netlist,
 * the bumps, the kit buffer, the sources, the start state, the stop time and the fixed
 * maximum step) and compares dck, dckb and vref_d of s against f.
+* Floor of the comparison, ss_hot, seed 1 (schematic): both copies frozen agree to
+* 0.000000 ps and 0.000000 mV (benches/blocks_scan.py --floor, d6ddb32); a 1 ps maximum
+* step instead of 2 ps moves the figures by 0.0003 ps and 0.016 mV (--t-max 1, 4b33db8),
+* far below the rows' 0.5 ps and 0.5 mV.
 * One seed serves: these rows are about coupling through the shared rail and about timing,
 * not about matching, so the model's seed 1 stands for the twenty.
 * Codes: ddly 20 (thermometer), dref 28, trims 32 (mid scale), cal off. The monitor's pins

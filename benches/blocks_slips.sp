@@ -2,13 +2,17 @@
 * The monitor's clock path of the rx level of seed 1 (levels/rx.sp with mismatch.py's
 * offsets): CK pad and termination, bias, ckamp, the monitor line dline__xmdly, the
 * monitor slicer on mck with dq traffic, mckb's dummy load, the monitor's divider
-* rxclkdiv__xdivm and demux demux4__xdmm, behind the RX bumps. The enables en0..en62 step
-* one unit an update, as the logic's flops make them, each update at another phase of the
-* pad clock. benches/blocks_scan.py writes the run lines below (corner header, the seed's
-* netlist, the bumps, the clock, traffic and enable sources, vref_m, the start state, the
-* stop time) and counts slips from mck, mckb, c4m and ck2g_mon against cka.
-* One seed serves: this row is about timing of a code change against the clock, not about
-* matching, so the model's seed 1 stands for the twenty.
+* rxclkdiv__xdivm (clocked by mckb) and demux demux4__xdmm, behind the RX bumps.
+* benches/blocks_scan.py writes the run lines below (corner header, the seed's netlist, the
+* bumps, the clock, traffic and enable sources, vref_m, the start state, the stop time and
+* the fixed maximum step) and counts slips from mck, mckb, c4m and ck2g_mon against cka.
+* The enables step one unit an update with 20 ps edges, 0.618 clock periods apart, so the
+* 126 updates land at phases spread evenly over the pad clock's period. That is faster
+* than the logic (one update per 2 ns at most) and up to two units change between two
+* edges of a chain, a harder case for the divider; each edge still meets at most one
+* unit switching at its own node, which is the hazard.
+* One seed serves: this row is about the timing of a code change against the clock, not
+* about matching, so the model's seed 1 stands for the twenty.
 * Stand-ins, none on the clock path: the data line's first stages on cka and ckab and
 * mckb's slicer-clock dummy as MOS gate loads, and the monitor ladder as its code's
 * voltage behind 1.2 kohm and 2 pF (it loads no clock).
