@@ -28,7 +28,10 @@ Prints per seed trim_<case>_s<N>, offset_<case>_s<N>_mv, cal_fail_s<N> (slicers 
 found no toggle: offcal's fail bits), per case worst, mean and sigma over the seeds, then
 offset_trimmed_mv (largest |offset| over seeds and cases), offset_seeds and
 cpu_min_blocks_offset. Exits non-zero when a deck fails, offcal does not finish, or a search
-does not bracket its toggle. --jobs ngspice processes at once (1 or 2).
+does not bracket its toggle. --jobs ngspice processes at once (1 or 2). A deck that stops on
+"timestep too small" at the 2 ps step runs again at 1 ps (decks_at_1ps counts them; tt needs
+it: doc/notes/blocks-offset-cosim.md). Cost at ss_hot, twenty seeds: 32.5 CPU minutes
+(doc/notes/blocks-offset-cost.md).
 """
 import argparse
 import concurrent.futures

@@ -19,6 +19,6 @@ switch holding q, 12 % more (dropped).
 the walk already reads one decision a code (doc/notes/blocks-offset-reads.md). Calibrating
 the even and odd slicers while the monitor walks its bands would change what the row asks
 (one slicer at a time, the others slicing traffic). A relaxed step or tolerance (2 ps is
-the project's step; 5 ps cut steps by a third and lost clock edges at 10 ps) needs its own
+the project's step; 5 ps cut the steps by 39 % in a 3 ns run, 10 ps lost clock edges) needs its own
 check against these figures. At tt the deck needs 1 ps (doc/notes/blocks-offset-cosim.md),
 about 1.6 times the cost of ss_hot a seed.
