@@ -35,3 +35,21 @@ fails below 4 ps.
 **5. A 2 ps step in gear read the delays 1.5 ps long.** Against 1 ps; trap at 2 ps read
 within 0.1 ps of gear at 1 ps at two-thirds of gear's cost at 2 ps. The deck uses trap at
 2 ps (cost note: doc/notes/blocks-dline-cost.md).
+
+**6. An operating point solved by source stepping read as a failure.** Seed 2 at ss_hot
+stopped the first twenty-seed run: "Dynamic gmin stepping failed", "True gmin stepping
+failed", then "Source stepping completed" and a normal transient. *Fix:* gmin stepping's
+failure is no longer an error; the log must show the transient's start ("Initial Transient
+Solution") and DECK-COMPLETE, and a failed source stepping is an error.
+
+**7. The placement check failed a seed whose line stops.** Run A at ss_hot (doc/notes/
+blocks-dline-corners.md) exited non-zero on "an enable ramp came within -9.9 ps of an edge
+at its node": seed 14, units 43 and 57 to 61 on dck's chain, where dck's duty is so far off
+(its short half 10 ps, then lost) that the four chains' edges leave no common quiet gap at
+those nodes. *Why:* the check asked for a gap free of every crossing in all four chains,
+more than a held code needs. *Fix:* the check (it fails the deck) is now the order: each
+ramp after the previous code's measured edges and before this code's measured edges and
+the edges before them, at its node; the distance to any crossing is printed as
+dline_switch_quiet_ps. On run A's waveforms (scratch script with the module's functions)
+the order margin is 21.0 ps over the twenty seeds and the quiet one -9.9 ps (seed 14);
+every other seed has 10.4 ps or more of quiet margin.

@@ -1,11 +1,13 @@
-# Blocks: the delay-line rows over twenty seeds cost about 14 times their budget
+# Blocks: the delay-line rows over twenty seeds cost about 15 times their budget
 
 **What failed.** The blocks bench's delay-line and even/odd skew rows (benches/blocks_dline.py)
 were to cost about 4 CPU minutes a corner for twenty seeds at ss_hot. The cheapest deck that
-gives every row as its text defines it costs 55 CPU minutes there.
+gives every row as its text defines it costs 60 CPU minutes there: the module's run
+`benches/blocks_dline.py --corner ss_hot` over seeds 1 to 20 (run A of
+doc/notes/blocks-dline-corners.md, 2 processes, a shared machine) printed cpu_min_blocks_dline = 60.34 in 30.7 minutes of wall time.
 
 **Measured** (schematic, one seed, ss_hot, `benches/blocks_dline.py --corner ss_hot --only 1`
-on f2183ed with the module as committed beside this note; build/run paths are scratch).
+with --periods-per-code 1 and 2, and the first 3 ns decks, while the module was built).
 One seed's deck is the CK pad, bias, ckamp and both lines with their gate loads: 469
 BSIM-CMG devices in the DUT and 28 in the loads.
 
@@ -14,7 +16,7 @@ BSIM-CMG devices in the DUT and 28 in the loads.
 | gear, 2 ps maximum step, code 0 for 3 ns (started from uic) | 7.6 | | |
 | trap, 2 ps, from an operating point | 8.2 to 9.5 | | |
 | 1 pad period a code, 64 codes, 1.5 ns settling (10.05 ns) | 9.5 | 96 s | 32 min |
-| 2 pad periods a code (18.05 ns), the plan | 9.2 | 166 s | 55 min |
+| 2 pad periods a code (18.05 ns), the plan | 9.2 | 166 s | 55 min (60.3 measured) |
 
 The step is the maximum step: 9,034 points in 18.05 ns. At 1 ps (gear) the delays read
 1.5 ps shorter than at 2 ps (gear) and 0.1 ps shorter than trap at 2 ps; trap at 4 ps put
@@ -38,6 +40,6 @@ built. The budget of 4 minutes is 12 CPU s a seed, 1.3 ns of this deck.
 
 **Where it stands.** The module runs the plan (2 periods a code, all 64 codes, all twenty
 seeds) and prints its cost. The blocks bench's budget does not hold it: the rows need either
-the budget raised to about 55 CPU minutes a corner, or fewer seeds for the line rows, which
+the budget raised to about 60 CPU minutes a corner, or fewer seeds for the line rows, which
 the rows' text does not allow. The line's redesign (pending dline_match_redesign, 168 devices
 against 222) would cut it by about a fifth.
