@@ -26,8 +26,10 @@ about 44 on, on the output whose half period is the short one: the same settling
 even/odd skew (doc/notes/blocks-dline-even-odd-skew.md), where a unit added to a node of the
 other sense makes the next edge start closer to mid-swing.
 
-ss_cold: see the table in doc/notes/blocks-dline-corners.md.
+**ss_cold** (run C of doc/notes/blocks-dline-corners.md, twenty seeds): no reversal at any
+seed; seed 1's smallest step is 0.73 ps (dck, 50 to 51) and dck from 53 to 54 steps +2.79 ps,
+against the clock decks' -2.8 ps there. The smallest step over the twenty seeds is 0.54 ps.
 
 **Fix.** None in the bench. The line's redesign (pending dline_match_redesign) and ckamp's
 duty-cycle correction (pending ckamp_dcc) are the design's; dline_seed1_ss_hot_step can be
-closed for ss_hot as "not in the line held at its codes at seed 1".
+closed: at seed 1 the line held at its codes steps forward at both slow corners.
