@@ -71,11 +71,11 @@ CHAINS = {"dck": ("xddly", "na", "cka"), "dckb": ("xddly", "nb", "ckab"),
           "mck": ("xmdly", "na", "cka"), "mckb": ("xmdly", "nb", "ckab")}
 NODES = 22
 # The pad clock of the model bench's pulse deck (v(ckr) of its quiet lane from 2 to 3 ns,
-# seed 1, benches/model_decks.py at 30deda1 on this corner): low and high level (mV) and the
-# ramp times swing / slope at mid-swing for the rise and the fall (ps). The deck's
-# trapezoid has these levels and ramps at an exact 50 % duty at mid-swing (the pulse
-# deck's own high time is 62.7 to 63.4 ps); the real edges' slow tails
-# after the mid-swing slope are not kept.
+# seed 1, benches/model_decks.py's pulse deck alone at f2183ed, one run a corner): low and
+# high level (mV) and the ramp times, swing / slope at mid-swing, of the rise and the fall
+# (ps). The deck's trapezoid has these levels and ramps at an exact 50 % duty at mid-swing
+# (the pulse deck's own high time is 62.7 to 63.4 ps); the real edges' slow tails after the
+# mid-swing slope are not kept.
 PAD = {"tt": (4.1, 166.1, 17.6, 18.3), "ss_hot": (7.4, 145.9, 22.2, 23.5), "ss_cold": (6.5, 148.8, 20.7, 23.7),
        "ff_hot": (3.6, 177.1, 15.7, 15.3), "ff_cold": (3.2, 181.5, 14.8, 14.6)}
 # Nominal a -> y delay of one line at codes 0 and 63 (tb_dline, doc/rxclk.md) and ckamp's
@@ -286,6 +286,9 @@ def measure(seed, w, sched, vdd):
         iv = np.diff(x)
         lost += int(sum(max(0, round(d / PERIOD) - 1) for d in iv if d > 1.5 * PERIOD))
         lost += int(sum(1 for d in iv if d < 0.5 * PERIOD))
+        # and an output that stops before the end: the periods after its last rise
+        last = x[-1] if len(x) else t_first
+        lost += max(0, int((sched.t_stop - HALF - last) / PERIOD))
         fall = crossings(t, w[f"v({o})"], vh, False)
         fall = fall[fall > t_first]
         highs = [f - x[np.searchsorted(x, f) - 1] for f in fall if np.searchsorted(x, f) > 0]

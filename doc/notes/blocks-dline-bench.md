@@ -53,3 +53,9 @@ the edges before them, at its node; the distance to any crossing is printed as
 dline_switch_quiet_ps. On run A's waveforms (scratch script with the module's functions)
 the order margin is 21.0 ps over the twenty seeds and the quiet one -9.9 ps (seed 14);
 every other seed has 10.4 ps or more of quiet margin.
+
+**8. An output that stopped was counted short.** Run A printed dline_lost_pulses = 7 for
+seed 14, whose dck gives no rising edge after 16.57 ns (11 more pad periods to the end of
+the run). *Why:* the count took only the gaps between an output's rises. *Fix:* the periods
+after an output's last rise count too: 18 on run A's waveforms. Runs B, C and D (no pulse
+lost) used the earlier count; run E the new one.

@@ -32,7 +32,7 @@ skew <= 3 ps):
 | dline_reversals | 66 | 0 | D_REV | E_REV | 0 |
 | dline_mismatch_ps | 32.45 | 14.14 | D_MIS | E_MIS | 3.61 |
 | even_odd_skew_ps | 41.59 | 9.32 | D_SKEW | E_SKEW | 4.49 |
-| dline_lost_pulses | 7 (seed 14) | 0 | D_LOST | E_LOST | 0 |
+| dline_lost_pulses | 7 (seed 14; 18 counted as the module now counts) | 0 | D_LOST | E_LOST | 0 |
 
 **Over the seeds** (worst / mean / sigma of each seed's figure):
 
