@@ -1,13 +1,14 @@
 # Blocks: the delay-line rows over twenty seeds cost about 15 times their budget
 
-**What failed.** The blocks bench's delay-line and even/odd skew rows (benches/blocks_dline.py)
-were to cost about 4 CPU minutes a corner for twenty seeds at ss_hot. The cheapest deck that
-gives every row as its text defines it costs 60 CPU minutes there: the module's run
-`benches/blocks_dline.py --corner ss_hot` over seeds 1 to 20 (run A of
-doc/notes/blocks-dline-corners.md, 2 processes, a shared machine) printed cpu_min_blocks_dline = 60.34 in 30.7 minutes of wall time.
+**What failed.** The blocks bench's delay-line and even/odd skew rows
+(benches/blocks_dline.py) were to cost about 4 CPU minutes a corner for twenty seeds at
+ss_hot. The cheapest deck that gives every row as its text defines it costs 60 CPU minutes
+there: the module's run `benches/blocks_dline.py --corner ss_hot` over seeds 1 to 20 (run A
+of doc/notes/blocks-dline-corners.md, 2 processes, a shared machine) printed
+cpu_min_blocks_dline = 60.34 in 30.7 minutes of wall time.
 
-**Measured** (schematic, one seed, ss_hot, `benches/blocks_dline.py --corner ss_hot --only 1`
-with --periods-per-code 1 and 2, and the first 3 ns decks, while the module was built).
+**Measured** (schematic, one seed, ss_hot, `benches/blocks_dline.py --corner ss_hot --only
+1` with --periods-per-code 1 and 2, and the first 3 ns decks, while the module was built).
 One seed's deck is the CK pad, bias, ckamp and both lines with their gate loads: 469
 BSIM-CMG devices in the DUT and 28 in the loads.
 
@@ -38,8 +39,18 @@ A code every 1.5 periods (measuring dckb before dck on every other code) would l
 measured edge one edge of history and cost about 124 s a seed (41 minutes for twenty); not
 built. The budget of 4 minutes is 12 CPU s a seed, 1.3 ns of this deck.
 
+**At the five corners** (runs of doc/notes/blocks-dline-corners.md, 2 processes):
+
+| corner | seeds | cpu_min_blocks_dline | per seed | twenty seeds, at that rate |
+|---|---|---|---|---|
+| ss_hot | 20 | 60.34 | 3.02 | 60 |
+| ss_cold | 20 | 59.66 | 2.98 | 60 |
+| tt | 4 | 12.89 | 3.22 | 64 |
+| ff_hot | 4 | 11.71 | 2.93 | 59 |
+| ff_cold | 5 | 17.54 | 3.51 | 70 |
+
 **Where it stands.** The module runs the plan (2 periods a code, all 64 codes, all twenty
 seeds) and prints its cost. The blocks bench's budget does not hold it: the rows need either
 the budget raised to about 60 CPU minutes a corner, or fewer seeds for the line rows, which
-the rows' text does not allow. The line's redesign (pending dline_match_redesign, 168 devices
-against 222) would cut it by about a fifth.
+the rows' text does not allow. The line's redesign (pending dline_match_redesign, 168
+devices against 222) would cut it by about a fifth.

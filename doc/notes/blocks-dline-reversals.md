@@ -6,11 +6,12 @@ mckb from 61 to 62 and -1.2 ps on dck from 49 to 50; ss_cold -2.8 ps on dck from
 Those decks move the code while edges are in flight, one unit every 168 ps.
 
 **Held codes, seed 1, ss_hot** (`benches/blocks_dline.py --corner ss_hot`, run A of
-doc/notes/blocks-dline-corners.md, schematic; each code held two pad periods, every measured edge and the edge before it
-crossing each node at that code): no reversal on any of the four outputs. The smallest step
-is 0.09 ps (dck, 48 to 49), the largest 3.68 ps (dck, 45 to 46); mckb from 61 to 62 steps
-+2.84 ps, dck from 49 to 50 +3.54 ps and from 53 to 54 +3.32 ps. So at ss_hot the clock decks' two backward steps
-at seed 1 do not come from the line held at its codes.
+doc/notes/blocks-dline-corners.md, schematic; each code held two pad periods, every measured
+edge and the edge before it crossing each node at that code): no reversal on any of the four
+outputs. The smallest step is 0.09 ps (dck, 48 to 49), the largest 3.68 ps (dck, 45 to 46);
+mckb from 61 to 62 steps +2.84 ps, dck from 49 to 50 +3.54 ps and from 53 to 54 +3.32 ps. So
+at ss_hot the clock decks' two backward steps at seed 1 do not come from the line held at
+its codes.
 
 **What moves the steps.** The same seed with one pad period a code (the edge before each
 measured dck and mck edge crossed the newly switched node at the old code) moved dck's
@@ -27,8 +28,9 @@ even/odd skew (doc/notes/blocks-dline-even-odd-skew.md), where a unit added to a
 other sense makes the next edge start closer to mid-swing.
 
 **ss_cold** (run C of doc/notes/blocks-dline-corners.md, twenty seeds): no reversal at any
-seed; seed 1's smallest step is 0.73 ps (dck, 50 to 51) and dck from 53 to 54 steps +2.79 ps,
-against the clock decks' -2.8 ps there. The smallest step over the twenty seeds is 0.54 ps.
+seed; seed 1's smallest step is 0.73 ps (dck, 50 to 51) and dck from 53 to 54 steps +2.79
+ps, against the clock decks' -2.8 ps there. The smallest step over the twenty seeds is 0.54
+ps.
 
 **Fix.** None in the bench. The line's redesign (pending dline_match_redesign) and ckamp's
 duty-cycle correction (pending ckamp_dcc) are the design's; dline_seed1_ss_hot_step can be
