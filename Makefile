@@ -4,6 +4,8 @@
 #   make lane     runs the transistor lane at tt on the codes the logic trains on the model,
 #                 prints its figures, draws build/plots/eye_tt.png
 #   make doc-plots  redraws the README's plots in doc/ from one signoff run (RUN=its spec folder)
+#   make blocks-table  the blocks rows per corner from one signoff run (RUN=its spec folder)
+#                 into doc/blocks_rows.md
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
@@ -12,6 +14,9 @@
 #                 by side, into build/model_seeds; results in doc/model_seeds.md (outside CI,
 #                 ~3.3 CPU hours, 40 minutes); benches/model_seeds.py --train-only retrains
 #                 the logic on the kept parameter folders
+#   make blocks-seeds  the blocks bench over the twenty mismatch seeds at each corner of
+#                 BLOCK_CORNERS, one corner after another, into build/blocks_seeds; the
+#                 table in doc/blocks_seeds.md (outside CI, about 90 CPU minutes a corner)
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++
@@ -21,7 +26,7 @@ TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners model-seeds clean
+.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners model-seeds blocks-seeds blocks-table clean
 all: $(TOOLS) model
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -53,6 +58,12 @@ doc-plots: setup
 	@set -e; lt=$$($(RUN_TITLE) $(RUN)/lane/tt/run_info.txt); mt=$$($(RUN_TITLE) $(RUN)/model/tt/run_info.txt); \
 	$(PY) tools/plot_eye.py $(RUN)/lane/tt/lane/eye_dump.dat doc/eye_tt.png --run "schematic, seed 1, $$lt"; \
 	$(PY) model/plot_model.py $(RUN)/model/tt/model doc --corner tt --run "model, seed 1, $$mt"
+
+# the blocks rows per corner from one signoff run (RUN=its spec folder) into doc/blocks_rows.md
+blocks-table:
+	@set -e; t=$$($(RUN_TITLE) $(RUN)/blocks/tt/run_info.txt); args=""; \
+	for c in $(CORNERS); do args="$$args $$c=$(RUN)/blocks/$$c/command.log"; done; \
+	python3 benches/blocks_table.py --title "Blocks bench rows, $$t" $$args > doc/blocks_rows.md
 
 # the project's own tests: measurement programs, model, register generation, RTL lint
 tests: all setup
@@ -132,6 +143,19 @@ model-corners: all
 # build/model_seeds/s<N> for a later --train-only
 model-seeds: all
 	python3 benches/model_seeds.py
+
+# the blocks bench over the twenty seeds (CI runs BLOCK_SEEDS of benches/bench.py)
+BLOCK_CORNERS ?= $(CORNERS)
+blocks-seeds: setup
+	@set -e; mkdir -p build/blocks_seeds; args=""; \
+	for c in $(BLOCK_CORNERS); do \
+	  python3 benches/bench.py blocks --all-seeds --corner $$c --run $(CURDIR)/build/blocks_seeds/$$c \
+	    > build/blocks_seeds/$$c.out 2> build/blocks_seeds/$$c.err || { \
+	    echo "blocks-seeds: $$c failed (build/blocks_seeds/$$c.err)"; exit 1; }; \
+	  args="$$args $$c=build/blocks_seeds/$$c.out"; \
+	done; \
+	python3 benches/blocks_table.py --title "Blocks bench over the twenty seeds, commit $$(git rev-parse --short=7 HEAD)" \
+	  $$args > doc/blocks_seeds.md
 
 clean:
 	rm -rf build

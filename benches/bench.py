@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """bench: the blocks, model and lane command benches of erdwin-scan, one corner a run.
 
-    bench.py blocks [--corner C]     block rows: both reference ladders from the DAC deck
+    bench.py blocks [--corner C] [--all-seeds]   block rows: ladders, offsets, lines, skew, scan
     bench.py model [--corner C]      the model's block decks -> parameters -> logic trained on the model
     bench.py lane [--corner C]       the same as model, then the transistor lane on the trained codes
 
@@ -13,7 +13,11 @@ corner, seed) into its folder, for the plots drawn from it (make doc-plots).
 
 blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), then the
 DAC deck alone (benches/model_decks.py --ladders): the ladders' rows mdac_*, dref_* and
-dac_match_max_mv. It runs no model. model: the same netlist copy, the block decks that give
+dac_match_max_mv; then a copy for each of BLOCK_SEEDS (the twenty with --all-seeds) and
+three block modules side by side: benches/blocks_offset.py (offsets after offcal's trim,
+the pad carrying PRBS), blocks_dline.py (both lines held at each code, even/odd skew) and
+blocks_scan.py (the scan's disturbance of the data path and the monitor's slips, at the
+model's seed). It runs no model. model: the same netlist copy, the block decks that give
 the model its parameters at this corner and seed (benches/model_decks.py: pulse responses,
 the rx clock path per code, both ladders, the slicers' toggle points), then the logic
 (Verilated) trained on the model and run on PRBS-31 under live scanning (build/bin/erdwin_model
@@ -27,6 +31,7 @@ against the transistors. Prints `name = value` and each bench's CPU minutes; exi
 non-zero when a step fails.
 """
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -40,10 +45,25 @@ ROOT = lanebench.ROOT
 BIN = os.path.join(ROOT, "build", "bin")
 # Mismatch seeds of the blocks bench (threshold sigma 15 mV / sqrt(nfin)). The model's
 # training and the lane use MODEL_SEED, one of them.
-BLOCK_SEEDS = list(range(1, 21))
+ALL_SEEDS = list(range(1, 21))
+BLOCK_SEEDS = [1, 2]
 MODEL_SEED = 1
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
+# The blocks bench's modules, each with the rows it must print, run side by side with
+# BLOCK_JOBS ngspice processes each. In CI they run at BLOCK_SEEDS, the model's seed and the
+# next: the twenty seeds cost about 90 CPU minutes a corner (offsets about 30, the lines 55:
+# doc/notes/blocks-dline-cost.md), which CI cannot carry at five corners and again for a
+# planted fault, so `make blocks-seeds` runs them outside CI (--all-seeds).
+BLOCK_MODULES = (
+    ("blocks_offset", ("offset_trimmed_mv", "offset_seeds")),
+    ("blocks_dline", ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
+                      "even_odd_skew_ps")),
+    ("blocks_scan", ("scan_disturb_ps", "scan_disturb_mv", "mdly_slips")),
+)
+BLOCK_JOBS = 2
+# the block modules read ngspice's raw files with numpy, pinned in tools/requirements.txt
+VENV_PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python3")
 # the ladders' rows (monitor: the locked mdac rows; data: the datasheet's), from the DAC deck
 DAC_ROWS = [f"{p}_{k}" for p in ("mdac", "dref") for k in ("low_mv", "high_mv", "step_max_mv", "reversals")] \
     + ["dac_match_max_mv"]
@@ -109,8 +129,51 @@ def mismatch(run, netlist, seed=MODEL_SEED):
     return mm
 
 
-def blocks(run, corner, header, netlist):
-    """Both reference ladders' rows from the DAC deck, at the model's seed."""
+def seed_netlists(run, netlist, seeds):
+    """One mismatch copy a blocks seed: run/seeds/s<N>/netlist.sp."""
+    folder = os.path.join(run, "seeds")
+    log = os.path.join(run, "seeds.log")
+    for seed in seeds:
+        with open(log, "a") as f:
+            p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), netlist,
+                                os.path.join(ROOT, "levels"), str(seed), os.path.join(folder, f"s{seed}")],
+                               stdout=f, stderr=subprocess.STDOUT)
+        if p.returncode != 0:
+            raise BenchError(f"mismatch copy of seed {seed} failed; see {log}")
+    print(f"block_seeds = {len(seeds)}")
+    return folder
+
+
+def block_module(run, corner, header, seeds, module, rows):
+    """One block module over the seeds' folder; returns its figures (no printing)."""
+    out = os.path.join(run, module)
+    os.makedirs(out, exist_ok=True)
+    log = os.path.join(run, f"{module}.log")
+    if not os.path.isfile(VENV_PYTHON):
+        raise BenchError(f"no {VENV_PYTHON}: the block modules need the pinned packages (make setup)")
+    cmd = [VENV_PYTHON, os.path.join(ROOT, "benches", f"{module}.py"), "--corner", corner,
+           "--header", header, "--seeds", seeds, "--run", out, "--jobs", str(BLOCK_JOBS)]
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, cwd=run, stdout=subprocess.PIPE, stderr=f, text=True)
+        f.write(p.stdout)
+    if p.returncode != 0:
+        raise BenchError(f"{module} failed (exit {p.returncode}); see {log}")
+    fig = {}
+    for line in p.stdout.splitlines():
+        m = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if m:
+            fig[m.group(1)] = m.group(2)
+    for k in rows:
+        if k not in fig:
+            raise BenchError(f"{module} printed no {k}; see {log}")
+    return fig
+
+
+def blocks(run, corner, header, netlist, all_seeds=False):
+    """Both reference ladders' rows from the DAC deck at the model's seed, then the block
+    decks over the blocks seeds (BLOCK_SEEDS in CI, the twenty with all_seeds): offsets
+    after trim, the delay lines and even/odd skew, the scan's disturbance of the data path
+    and the monitor's slips, the three modules side by side."""
     mm = mismatch(run, netlist)
     dfig = step("ladders", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                             "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
@@ -120,6 +183,15 @@ def blocks(run, corner, header, netlist):
         if k not in dfig:
             raise BenchError(f"the DAC deck printed no {k}; see {os.path.join(run, 'ladders.log')}")
         print(f"{k} = {dfig[k]}")
+    seeds = ALL_SEEDS if all_seeds else BLOCK_SEEDS
+    folder = seed_netlists(run, netlist, seeds)
+    with concurrent.futures.ThreadPoolExecutor(len(BLOCK_MODULES)) as pool:
+        jobs = [pool.submit(block_module, run, corner, header, folder, module, rows)
+                for module, rows in BLOCK_MODULES]
+        figs = [j.result() for j in jobs]
+    for fig in figs:
+        for k, v in fig.items():
+            print(f"{k} = {v}")
 
 
 def decks(run, corner, header, netlist, seed=MODEL_SEED):
@@ -218,14 +290,20 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("bench", choices=("blocks", "model", "lane"))
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--all-seeds", action="store_true",
+                    help="blocks: the twenty seeds instead of BLOCK_SEEDS (make blocks-seeds, outside CI)")
+    ap.add_argument("--run", help="run folder (default $SIGNOFF_DIR, else build/run/BENCH/CORNER)")
     args = ap.parse_args()
-    run = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
+    run = args.run or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
     os.makedirs(run, exist_ok=True)
     header, netlist = lanebench.corner_files(args.corner, run)
     run_info(run, args.bench, args.corner)
     t0 = cpu_children()
     try:
-        {"blocks": blocks, "model": model, "lane": lane}[args.bench](run, args.corner, header, netlist)
+        if args.bench == "blocks":
+            blocks(run, args.corner, header, netlist, args.all_seeds)
+        else:
+            {"model": model, "lane": lane}[args.bench](run, args.corner, header, netlist)
     except BenchError as e:
         sys.exit(f"bench {args.bench}: {e}")
     print(f"cpu_min_{args.bench} = {(cpu_children() - t0) / 60:.2f}")

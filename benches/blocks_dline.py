@@ -48,7 +48,6 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "blocks_dline.sp")
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-SEEDS = list(range(1, 21))
 CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
@@ -377,7 +376,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--header", required=True)
-    ap.add_argument("--seeds", required=True, help="folder with s1/netlist.sp .. s20/netlist.sp")
+    ap.add_argument("--seeds", required=True, help="folder with s<N>/netlist.sp, one a seed")
     ap.add_argument("--run", required=True)
     ap.add_argument("--jobs", type=int, required=True)
     ap.add_argument("--only", help="a comma list of seeds instead of the twenty (the rows then cover only these)")
@@ -397,7 +396,13 @@ def main():
     if "vdd" not in hp:
         sys.exit(f"blocks_dline: no .param vdd in {args.header}")
     args.vdd = hp["vdd"]
-    seeds = SEEDS if not args.only else [int(s) for s in args.only.split(",")]
+    # the seeds are the folder's s<N> (benches/bench.py makes BLOCK_SEEDS, or the twenty)
+    seeds = sorted(int(m.group(1)) for m in (re.fullmatch(r"s(\d+)", n) for n in os.listdir(args.seeds))
+                   if m and os.path.isfile(os.path.join(args.seeds, m.group(0), "netlist.sp")))
+    if args.only:
+        seeds = [int(s) for s in args.only.split(",")]
+    if not seeds:
+        sys.exit(f"blocks_dline: no s<N>/netlist.sp in {args.seeds}")
     os.makedirs(args.run, exist_ok=True)
     args.run = os.path.abspath(args.run)
     sched = Schedule(args.corner, args.periods_per_code)

@@ -5,7 +5,8 @@ The project's one review table. It holds the findings of the plan's design revie
 R15), the second review of the plan (cases 1 to 5), the review of the first lane (L1 to
 L6) with the repairs that followed, the review of the delay line's redesign and the
 duty-cycle loop (D1 to D13), the review of the trained lane (T1 to T8, S1) and the review
-of the logic's repair that followed (E1 to E11), each with the run that guards it here. "Built" means the
+of the logic's repair that followed (E1 to E11), and the block rows' findings over the
+mismatch seeds (B1 to B6), each with the run that guards it here. "Built" means the
 guarding run exists in this repository and was run as stated; "pending" names the key of
 ``signoff/pending`` under which it waits. Findings are summarised in our own words; the
 reviews themselves are in the design review of the plan (its tables of findings).
@@ -525,3 +526,57 @@ change was built. Each fix below is in the RTL as it landed.
      - 4,096-bit windows: none over a whole PRBS-31 period at four offsets and both parities
        (doc/notes/logic-balance-window.md); guard: every PRBS-31 case counts 0
      - built
+
+Block rows over the seeds (B1 to B6)
+------------------------------------
+
+Found by the blocks bench's decks over the mismatch seeds (benches/blocks_offset.py,
+blocks_dline.py, blocks_scan.py; schematic): twenty seeds at ss_hot and ss_cold, four or
+five at tt and ff for the lines, each module's own run outside CI (doc/notes/blocks-*.md
+name the runs); in CI the bench runs seeds 1 and 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - repair and guard
+     - state
+   * - B1
+     - the monitor's offset after trim reaches 13.1 mV at 200 mV (ss_hot, seed 11): offcal
+       finds the toggle with the in gate on the shunt, the monitor slices through the
+       series gate, and the two differ by 7 to 12 mV at some seeds
+     - calibrate through the device in use (the short ahead of the series gate); guard:
+       ``slicer_offset`` over twenty seeds
+     - pending: ``blocks_twenty_seeds`` (doc/notes/blocks-offset-monitor.md)
+   * - B2
+     - even/odd skew 41.6 ps at ss_hot over twenty seeds: ckamp's own skew has a 4.6 ps
+       sigma, three times its comment's estimate, and the line widens it at high codes
+     - ckamp's duty-cycle loop sensed behind the data line (R5, with 10 to 20 ps of range
+       at ss_hot) and the line's redesign; guard: ``even_odd_skew``
+     - pending: ``ckamp_dcc``, ``dline_match_redesign`` (doc/notes/blocks-dline-even-odd-skew.md)
+   * - B3
+     - a line output loses its short half at high codes (seed 14 at ss_hot, from code 57),
+       and the line rows, computed over the edges that arrived, would still pass such a seed
+     - the project's row ``dline_pulses`` (lost pulses over the seeds and codes, max 0)
+     - row built; the loss itself pending with B2 (doc/notes/blocks-dline-lost-pulses.md)
+   * - B4
+     - the model's clock decks read backward steps at seed 1 (ss_hot, ss_cold) that the
+       line held at each code does not have: the decks move codes while edges are in flight
+     - the line rows come from the held-code deck; seed 1 has no reversal there at ss_hot
+       or ss_cold
+     - closed (doc/notes/blocks-dline-reversals.md); 66 reversals over twenty seeds at
+       ss_hot remain with B2
+   * - B5
+     - the scan moves vref_d by 0.64 to 2.90 mV against 0.5: the code edges' charge returns
+       through the one RX bump pair and the whole RX die moves against the interposer's
+       ground (vref_d against the die's vss 0.07 mV at most)
+     - not mended: one ladder bit per update is not enough (single bits 0.7 mV at
+       ff_cold); slower code edges or a second RX bump pair are the candidates
+     - pending: ``erdwin:spec:scan_disturb_ref`` (doc/notes/blocks-scan-ref-bounce.md)
+   * - B6
+     - twenty seeds cost about 90 CPU minutes a corner (offsets 25 to 32, the lines 60),
+       beyond CI at five corners and again for the blocks fault
+     - CI runs seeds 1 and 2; ``make blocks-seeds`` runs the twenty outside CI
+     - pending: ``erdwin:spec:slicer_offset_seeds``, ``blocks_twenty_seeds``, ``blocks_cost``

@@ -130,7 +130,9 @@ parameter comes from block decks run in the same bench run at that corner and mi
   programs, the model's tests, register generation, RTL lint) and then the project's
   sign-off, `signoff run signoff/erdwin.toml` (this is what CI runs, through .ci/run).
 - The sign-off's command benches, one corner a run, share benches/bench.py: `blocks` (the
-  block rows: today both reference ladders from the DAC deck; no model), `model` (the
+  block rows, no model: both reference ladders from the DAC deck at seed 1; offsets after
+  offcal's trim, both delay lines held at each code and the even/odd skew at seeds 1 and
+  2; the scan's disturbance and the monitor's slips at seed 1), `model` (the
   model's block decks at the model's seed, then the logic trained on the model and PRBS-31
   under live scanning: the `model.*` rows) and `lane` (what `model` does, then the
   transistor lane on the trained codes). None reads another's results.
@@ -151,6 +153,10 @@ parameter comes from block decks run in the same bench run at that corner and mi
   committed circuits and writes that commit into each table.
 - `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
+- `make blocks-seeds` (outside CI, about 90 CPU minutes a corner): the blocks bench over
+  the twenty mismatch seeds at each corner of BLOCK_CORNERS, into doc/blocks_seeds.md.
+  `make blocks-table RUN=DIR`: the blocks rows per corner (worst, mean, sigma over the
+  seeds) from one sign-off run into doc/blocks_rows.md.
 - `make model-seeds` (outside CI, about 3.3 CPU hours and 40 minutes): the model bench's
   decks and training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
   (benches/model_seeds.py; results in doc/model_seeds.md); `--train-only` retrains the
@@ -159,8 +165,9 @@ parameter comes from block decks run in the same bench run at that corner and mi
   given on the command line; `benches/run_deck.sh DECK CORNER OUTDIR` runs one deck.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with
-ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, g++ and
-Python 3.11 (the Makefile installs matplotlib and PeakRDL, pinned in
+ngspice 45 (with its d_cosim code model, which runs rtl/offcal.sv under Icarus in the
+blocks bench), the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, g++ and
+Python 3.11 (the Makefile installs matplotlib, numpy and PeakRDL, pinned in
 tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.

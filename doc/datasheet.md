@@ -66,6 +66,30 @@ doc/interfaces.md.
 | rxclkdiv ck to c4 | 29.4 ps (tt), 42.5 ps (ss_hot) | tb_rxclkdiv |
 | devices | ckamp 22, bias 3, dline 222 a line, rxclkdiv 30 | cells/ |
 
+**Block rows over the mismatch seeds** (schematic). The blocks bench prints every block
+row at the five corners; in CI it runs seeds 1 and 2 (doc/blocks_rows.md: each row per
+corner as worst, mean and sigma, drawn by `make blocks-table` from the CI run it names).
+Twenty seeds cost about 90 CPU minutes a corner, so they run outside CI (`make
+blocks-seeds`; not yet run whole). The module runs over twenty seeds so far, each outside
+CI with its command in the note:
+
+| row (limit) | ss_hot | ss_cold | tt | ff_hot | ff_cold | run |
+|---|---|---|---|---|---|---|
+| slicer_offset (≤ 10 mV) | 13.09 mV (the monitor at 200 mV, seed 11; even and odd within 2.7 and 5.2) | 8.55 | not run | 6.17 | not run | blocks_offset.py at 1f00c08 (ss_hot) and 82f71a4, 20 seeds (doc/notes/blocks-offset-monitor.md, blocks-offset-cost.md) |
+| dline_span (≥ 75 ps) | 88.22 ps | 107.38 | 106.52 | 110.90 | 104.84 | blocks_dline.py, doc/notes/blocks-dline-corners.md (20 seeds at ss; 4 at tt and ff_hot, 5 at ff_cold) |
+| dline_step (≤ 4 ps) | 17.78 ps | 3.09 | 2.77 | 2.80 | 2.85 | the same |
+| dline_monotonic (0) | 66 | 0 | 0 | 0 | 0 | the same |
+| dline_match (≤ 3 ps) | 32.45 ps | 14.14 | 3.15 | 2.97 | 3.61 | the same |
+| even_odd_skew (≤ 3 ps) | 41.59 ps | 9.32 | 6.66 | 6.48 | 4.49 | the same |
+| lost line pulses (project row, 0) | 18 (seed 14) | 0 | 0 | 0 | 0 | the same |
+| scan_disturb_time (≤ 0.5 ps), seed 1 | 0.052 ps | 0.033 | 0.031 | 0.040 | 0.042 | blocks_scan.py at d6ddb32 (doc/notes/blocks-scan-ref-bounce.md) |
+| scan_disturb_ref (≤ 0.5 mV), seed 1 | 0.64 mV | 0.86 | 1.54 | 2.27 | 2.90 | the same |
+| monitor_slips (0), seed 1 | 0 | 0 | 0 | 0 | 0 | the same |
+
+The lines' failures at ss_hot come from ckamp's skew (4.6 ps sigma) and a short half that
+does not settle at high codes; the scan's disturbance of vref_d is the RX die moving on its
+bumps (design review B1 to B6).
+
 **Delay line (cells/dline.sp).** Two matched chains, a → y and ab → yb (no inversion), share
 63 equal units in thermometer form: code c sets en0 to en(c−1). Each chain is 22 loaded
 nodes (na1 to na22, nb1 to nb22), each driven by a small slvt inverter of 1 P and 2 N fins,
