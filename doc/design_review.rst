@@ -48,7 +48,8 @@ Plan review (R1 to R15)
        25 ohm with all three slicers attached; ``offcal`` calibrates one reference group at
        a time
      - built and run at tt (doc/datasheet.md: the walk finds code 30, +0.99 mV left); the
-       ``slicer_offset`` row over seeds pending: ``bench_blocks_rows``
+       ``slicer_offset`` row: met at seeds 1 and 2 in CI, 13.09 mV at ss_hot over twenty
+       seeds (B1, pending ``blocks_twenty_seeds``)
    * - R4
      - neither half-rate boundary staggers even and odd
      - TX: ``mux2`` retimes ``do`` in a latch (benches/margin_tx.sp). RX: each demux4
@@ -68,7 +69,7 @@ Plan review (R1 to R15)
        changes one per update (case 1), asserted in the RTL and checked by the logic bench
        on every clk500 cycle of every case; logic-bench case ``monitor_slip`` (a forced
        slip of the monitor's word); the ``monitor_slips`` row
-     - logic built and checked (``therm_and_range``: 0 violations; ``monitor_slip`` passes); row pending: ``bench_blocks_rows``
+     - logic built and checked (``therm_and_range``: 0 violations; ``monitor_slip`` passes); the ``monitor_slips`` row is met: 0 slips at every corner, 126 updates at every sixteenth of the clock period (benches/blocks_scan.py)
    * - R7
      - bit slip searched with a checker that locks at every slip
      - a 32-bit training word unequal to its rotations, 16 matching words; logic-bench case
@@ -81,7 +82,8 @@ Plan review (R1 to R15)
      - data slicers calibrated at dref's code 28, the monitor in four mref bands, a trim
        each, applied by band (``offcal``, ``eyescan``); the model reads each band's toggle
        curve; the ``slicer_offset`` row
-     - logic and model built; row pending: ``bench_blocks_rows``
+     - logic and model built; the row is measured by benches/blocks_offset.py with
+       offcal.sv in the loop (B1)
    * - R9
      - in-phase crosstalk moves the data edge and not the clock edge
      - chan3's stated cross-section with a ground shield after every second line
@@ -95,7 +97,8 @@ Plan review (R1 to R15)
      - nothing shows the scan leaves the data slicers alone
      - RX bumps with decap shared by every RX block; no bias or ladder shared between
        monitor and data paths (levels/rx.sp); ``scan_disturb_*`` rows
-     - structure built; rows pending: ``bench_blocks_rows``
+     - structure built; ``scan_disturb_time`` met (0.05 ps at most), ``scan_disturb_ref``
+       fails (0.64 to 2.90 mV: B5)
    * - R11
      - energy metered on shared rails counts the neighbours
      - the lane meters the lane's own VDDQ branch behind the bump, its TX core rail and
@@ -110,7 +113,8 @@ Plan review (R1 to R15)
      - delay span, step and scan window cannot all hold
      - ``dline_span`` and ``dline_step`` rows; benches/tb_dline.sp at every corner;
        logic-bench case ``eye_at_code_63``
-     - logic case built and passing; rows pending: ``bench_blocks_rows``
+     - logic case built and passing; ``dline_span`` and ``dline_step`` met at seeds 1 and 2
+       (105.9 ps, 3.96 ps); over twenty seeds at ss_hot the step fails (B2, B3)
    * - R14
      - the CI budget did not add up
      - every bench prints its CPU minutes and the lane its ``cpu_s_per_bit``; the time of
@@ -130,8 +134,8 @@ Second review of the plan (cases 1 to 5)
    drives each from its own flop and changes exactly one per update, for every ddly and
    mdly move (placement, centring, tracking, the scan, register overrides): ``dly_therm``
    in rtl/. **Guard:** the RTL's assertion, and the logic bench, which checks the enables
-   after every clk500 edge of every case (``therm_checks``); the ``monitor_slips`` row is
-   pending (``bench_blocks_rows``). Built and passing.
+   after every clk500 edge of every case (``therm_checks``); the ``monitor_slips`` row (0
+   at every corner, benches/blocks_scan.py). Built and passing.
 2. *Idle traffic reads as a wide-open eye.* All-zero traffic makes every phase agree, the
    map reads open everywhere and tracking walks ddly towards the middle. **Now:** a phase
    column counts only when enough even bits in its window differed from the bit before
@@ -168,8 +172,10 @@ Review of the first lane (L1 to L6) and its repairs
      - the delay lines' minimum devices cannot match (3.9 ps sigma line to line)
      - redesign for about 1 ps sigma at ss_hot with a shorter fixed insertion;
        ``dline_match`` and ``even_odd_skew`` over 20 seeds
-     - pending: ``dline_match_redesign``, ``bench_blocks_rows``; a candidate was explored
-       and reviewed (D1 to D4, D10, D12 below), not built
+     - pending: ``dline_match_redesign``; the blocks bench now measures both rows (B2);
+       the reviewed candidate (D1 to D4, D10, D12 below) is built on branch
+       ``dline-onechain`` and not taken: D12 loses edges, yb 3.10 ps over twenty seeds
+       (doc/notes/dline-onechain-candidate.md)
    * - L2
      - the clock path drifts 30 to 38 ps over temperature
      - track mode on by default in live scanning, the trained centre is the candidate
