@@ -81,14 +81,17 @@ def cpu_children():
     return r.ru_utime + r.ru_stime
 
 
-def step(name, cmd, cwd, log):
-    """Run one step, keep its output in log, return its stdout's name = value figures."""
+def step(name, cmd, cwd, log, cpu_line=True):
+    """Run one step, keep its output in log, return its stdout's name = value figures.
+    cpu_line=False for steps that run side by side (their children's CPU mixes) and
+    print their own."""
     t0 = cpu_children()
     with open(log, "w") as f:
         p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=f, text=True)
         f.write(p.stdout)
     cpu = cpu_children() - t0
-    print(f"cpu_min_{name} = {cpu / 60:.2f}")
+    if cpu_line:
+        print(f"cpu_min_{name} = {cpu / 60:.2f}")
     if p.returncode != 0:
         raise BenchError(f"{name} failed (exit {p.returncode}); see {log}")
     figures = {}
@@ -153,16 +156,7 @@ def block_module(run, corner, header, seeds, module, rows):
         raise BenchError(f"no {VENV_PYTHON}: the block modules need the pinned packages (make setup)")
     cmd = [VENV_PYTHON, os.path.join(ROOT, "benches", f"{module}.py"), "--corner", corner,
            "--header", header, "--seeds", seeds, "--run", out, "--jobs", str(BLOCK_JOBS)]
-    with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=run, stdout=subprocess.PIPE, stderr=f, text=True)
-        f.write(p.stdout)
-    if p.returncode != 0:
-        raise BenchError(f"{module} failed (exit {p.returncode}); see {log}")
-    fig = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m:
-            fig[m.group(1)] = m.group(2)
+    fig = step(module, cmd, run, log, cpu_line=False)
     for k in rows:
         if k not in fig:
             raise BenchError(f"{module} printed no {k}; see {log}")
