@@ -23,7 +23,8 @@ time as a slicer's q rose through vdd/2 (timestep 2.5e-24), with the wrapper's c
 inside Verilog (at 1 ps and at 1 fs resolution) and with them from pulse sources; with q
 held by a follower and switch before its bridge as well. `.option xtrtol=7` (ngspice drops
 trtol to 1 when XSPICE devices are present) moved the stop to node dq at 0.59 ns; adding
-`chgtol=1e-16` reached 6.6 ns. ss_hot ran twenty seeds at 2 ps without it. *Fix:* a deck
+`chgtol=1e-16` reached 6.6 ns. Over twenty seeds at 2 ps, ss_hot ran every deck, ss_cold
+stopped in 2 of 40 and ff_hot in 26 of 40 (commit 1f00c08). *Fix:* a deck
 that stops on "timestep too small" at the 2 ps step is run again at 1 ps (the toolchain's
 note: ASAP7 may need 1 ps or less), and the module prints how many (`decks_at_1ps`). At tt
 seed 1 the 1 ps run finished (13.6 ns, 126 CPU s, against about 80 s at 2 ps at ss_hot).

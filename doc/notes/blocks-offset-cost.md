@@ -4,6 +4,10 @@
 `benches/blocks_offset.py --corner ss_hot --jobs 2` took 32.48 CPU minutes (calibration
 28.32, residual 4.15; commit 1f00c08, schematic), about 16 minutes of wall time.
 
+Other corners, same command and commit, twenty seeds: ss_cold 31.87 CPU minutes (2 decks
+rerun at 1 ps), ff_hot 44.67 (26 of 40 decks rerun at 1 ps). ff_cold and tt did not fit the
+time left for twenty seeds.
+
 **Why.** The cost is BSIM-CMG device evaluations times time steps. One seed's calibration
 deck holds three slicers with their clock buffers and loads (about 160 devices) and takes
 about 770 steps a simulated ns at 2 ps: 6.7 CPU s a ns at ss_hot. offcal walks six times

@@ -5,7 +5,9 @@ the monitor at 200 mV of reference with its band 3 trim at seed 11. Over the twe
 the even and odd slicers stay within 2.7 and 5.2 mV; the monitor reaches 5.5 mV at 10 mV,
 9.9 mV at 100 mV (seed 17) and 13.1, 11.1 and 10.1 mV at 200 mV (seeds 11, 3 and 18). No
 slicer failed to calibrate. Run: `benches/blocks_offset.py --corner ss_hot` on the twenty
-seeds of benches/mismatch.py (commit 1f00c08), schematic.
+seeds of benches/mismatch.py (commit 1f00c08), schematic. The other corners run (same
+command and commit): ss_cold 8.55 mV and ff_hot 6.17 mV over twenty seeds, both the monitor
+at 200 mV; ff_cold and tt only on a few seeds (doc/notes/blocks-offset-cost.md).
 
 | seed | band | trim (walk) | offset at 10 / 100 / 200 mV | offset at the band's own code |
 |---|---|---|---|---|
