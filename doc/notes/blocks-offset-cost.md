@@ -5,8 +5,10 @@
 28.32, residual 4.15; commit 1f00c08, schematic), about 16 minutes of wall time.
 
 Other corners, same command and commit, twenty seeds: ss_cold 31.87 CPU minutes (2 decks
-rerun at 1 ps), ff_hot 44.67 (26 of 40 decks rerun at 1 ps). ff_cold and tt did not fit the
-time left for twenty seeds.
+rerun at 1 ps), ff_hot 44.67 (26 of 40 decks rerun at 1 ps). tt on seeds 1 to 3 only:
+6.43 CPU minutes (5 of 6 decks rerun at 1 ps), about 43 for twenty at that rate. ff_cold
+did not fit the time left for twenty seeds: a run on seeds 1 to 8 with one process was
+stopped during seed 6, about 2.5 CPU minutes a seed.
 
 **Why.** The cost is BSIM-CMG device evaluations times time steps. One seed's calibration
 deck holds three slicers with their clock buffers and loads (about 160 devices) and takes

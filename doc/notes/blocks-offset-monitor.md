@@ -7,7 +7,8 @@ the even and odd slicers stay within 2.7 and 5.2 mV; the monitor reaches 5.5 mV 
 slicer failed to calibrate. Run: `benches/blocks_offset.py --corner ss_hot` on the twenty
 seeds of benches/mismatch.py (commit 1f00c08), schematic. The other corners run (same
 command and commit): ss_cold 8.55 mV and ff_hot 6.17 mV over twenty seeds, both the monitor
-at 200 mV; ff_cold and tt only on a few seeds (doc/notes/blocks-offset-cost.md).
+at 200 mV; tt on seeds 1 to 3 only, 6.07 mV (the monitor at 200 mV, seed 3); ff_cold on seeds 1 to 5
+only, 3.75 mV (read from the decks of a run stopped at seed 6; doc/notes/blocks-offset-cost.md).
 
 | seed | band | trim (walk) | offset at 10 / 100 / 200 mV | offset at the band's own code |
 |---|---|---|---|---|
