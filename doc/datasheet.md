@@ -75,7 +75,7 @@ CI with its command in the note:
 
 | row (limit) | ss_hot | ss_cold | tt | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| slicer_offset (≤ 10 mV) | 13.09 mV (the monitor at 200 mV, seed 11; even and odd within 2.7 and 5.2) | 8.55 | not run | 6.17 | not run | blocks_offset.py at 1f00c08 (ss_hot) and 82f71a4, 20 seeds (doc/notes/blocks-offset-monitor.md, blocks-offset-cost.md) |
+| slicer_offset (≤ 10 mV) | 13.09 mV (the monitor at 200 mV, seed 11; even and odd within 2.7 and 5.2) | 8.55 | 6.07 (seeds 1 to 3) | 6.17 | 3.75 (seeds 1 to 5) | blocks_offset.py at 1f00c08 (ss_hot) and 82f71a4, 20 seeds unless named (doc/notes/blocks-offset-monitor.md, blocks-offset-cost.md) |
 | dline_span (≥ 75 ps) | 88.22 ps | 107.38 | 106.52 | 110.90 | 104.84 | blocks_dline.py, doc/notes/blocks-dline-corners.md (20 seeds at ss; 4 at tt and ff_hot, 5 at ff_cold) |
 | dline_step (≤ 4 ps) | 17.78 ps | 3.09 | 2.77 | 2.80 | 2.85 | the same |
 | dline_monotonic (0) | 66 | 0 | 0 | 0 | 0 | the same |
