@@ -63,7 +63,7 @@ doc-plots: setup
 blocks-table:
 	@set -e; t=$$($(RUN_TITLE) $(RUN)/blocks/tt/run_info.txt); args=""; \
 	for c in $(CORNERS); do args="$$args $$c=$(RUN)/blocks/$$c/command.log"; done; \
-	python3 benches/blocks_table.py --title "Blocks bench rows, $$t" $$args > doc/blocks_rows.md
+	python3 benches/blocks_table.py --title "Blocks bench rows from one sign-off run ($$t)" $$args > doc/blocks_rows.md
 
 # the project's own tests: measurement programs, model, register generation, RTL lint
 tests: all setup

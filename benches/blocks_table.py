@@ -77,7 +77,8 @@ def main():
     print("| corner | output | seeds |")
     print("|---|---|---|")
     for corner, fig, path in runs:
-        print(f"| {corner} | {path} | {fig.get('block_seeds', '?')} |")
+        shown = path[path.index("build/"):] if "build/" in path else path
+        print(f"| {corner} | {shown} | {fig.get('block_seeds', '?')} |")
     print("\nEach cell: the row's figure (worst over the seeds), then (mean, sigma) over the seeds "
           "where the bench prints them. Schematic (transistor decks).\n")
     print("| figure | unit | " + " | ".join(c for c, _, _ in runs) + " |")

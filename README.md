@@ -23,7 +23,8 @@ Every figure below names its run. Transistor figures are from the schematic (ASA
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
 jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a clean clone
-of commit 30deda1 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
+of commit 34fc12c (`signoff run`), at each corner (the lane, model and sso figures are the
+same to the last digit as those of the run of 30deda1). It ended SIGNOFF OPEN: every item that
 failed is on signoff/pending.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
@@ -42,8 +43,8 @@ the data codes):
 | energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.227 | 0.222 | ≤ 0.9 at tt |
 | trained codes: ddly, dref, trim e / o, bit slip | 18, 22, 36 / 38, 3 | 36, 22, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 38, 23, 36 / 39, 3 | 48, 24, 36 / 38, 3 | from the logic |
 | latency compared (model), bits | 19 | 13 | 16 | 19 | 19 | no search |
-| CPU seconds a simulated bit (benches sharing 8 cores) | 4.08 | 3.65 | 3.89 | 4.25 | 4.75 | (R14) |
-| CPU minutes, lane bench (decks, training, lane) | 57.3 | 52.1 | 55.1 | 59.3 | 64.8 | |
+| CPU seconds a simulated bit (benches sharing 8 cores) | 4.08 | 3.61 | 3.90 | 4.31 | 4.51 | (R14) |
+| CPU minutes, lane bench (decks, training, lane) | 57.0 | 51.0 | 54.8 | 59.6 | 62.0 | |
 
 Model bench (the model's block decks at seed 1, then the logic trained on the model and
 PRBS-31 under live scanning; model estimates):
@@ -56,19 +57,25 @@ PRBS-31 under live scanning; model estimates):
 | status after the run (no `retrain`, no `code_end`) | 0x00019 | 0x00019 | 0x00019 | 0x00019 | 0x00019 | |
 | scanned eye width, UI | 0.906 | 0.881 | 0.875 | 0.902 | 0.857 | (stretch ≥ 0.45 at wscale 2) |
 | timing margin at 1e-12, worse phase, UI | 0.732 | 0.395 | 0.603 | 0.671 | 0.648 | stretch ≥ 0.3 |
-| CPU minutes | 14.6 | 13.0 | 13.0 | 13.3 | 12.8 | |
+| CPU minutes | 15.2 | 14.2 | 14.6 | 13.4 | 13.8 | |
 
 At wscale = 2 the model bench's decks give no parameter folder yet at either slow corner
 (signoff/pending, wide_wires_decks), so the two stretch rows are not measured.
 
-Blocks bench (both reference ladders from the DAC deck, seed 1; schematic):
+Blocks bench (schematic; the ladders at seed 1, offsets, lines and skew at seeds 1 and 2,
+the scan decks at seed 1; twenty seeds run outside CI, doc/datasheet.md; per corner with
+mean and sigma in doc/blocks_rows.md):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | monitor ladder: code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
-| data ladder, the same | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | |
 | \|dref − mref\| at equal code, largest, mV | 0.001 | 0.013 | 0.001 | 0.022 | 0.001 | (R2) |
-| CPU minutes | 0.48 | 0.48 | 0.48 | 0.50 | 0.51 | |
+| slicer offset after offcal's trim, largest, mV | 3.63 | 4.87 | 4.75 | 3.05 | 3.68 | ≤ 10, 20 seeds |
+| delay line span / largest step, ps; reversals | 107.9 / 2.76; 0 | 110.4 / 3.96; 13 | 110.3 / 2.91; 0 | 112.0 / 2.79; 0 | 105.9 / 2.67; 0 | ≥ 75 / ≤ 4; 0 |
+| data line against monitor line / even-odd skew, ps | 1.28 / 1.19 | 3.99 / 18.20 | 1.84 / 2.59 | 0.88 / 1.56 | 1.12 / 0.74 | ≤ 3 / ≤ 3 |
+| scan disturbance: dck and dckb, ps / vref_d, mV | 0.031 / 1.54 | 0.052 / 0.64 | 0.033 / 0.86 | 0.040 / 2.27 | 0.042 / 2.90 | ≤ 0.5 / ≤ 0.5 |
+| monitor divider slips, mdly 0 → 63 → 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU minutes (three modules side by side, 8 benches sharing the cores) | 18.9 | 16.4 | 17.5 | 19.6 | 20.2 | |
 
 Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
 lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
@@ -172,16 +179,16 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of commit 30deda1, with an empty HOME and a read-only copy
-of shared/ beside it, took 90.3 minutes of wall time and 506.9 CPU minutes on eight cores
-(.ci/run's ci_wall_min and ci_cpu_min; benches 69.4 minutes, planted faults 17.8) and
-ended SIGNOFF OPEN with every failing item on signoff/pending; all three planted faults
-were caught. During its first ten minutes other runs shared the machine for about five
-minutes (three ngspice processes). CPU minutes as the benches printed them: lanes 289 (52
-to 65 each), model bench 67 at the five corners and 26 at wscale = 2 (both runs stop after
-their decks), logic 11.5 (24 cases). CI is over the 60 minutes allowed: the attempts are
-recorded in doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On a
-two-core machine expect about three times as long.
+`bash .ci/run` on a clean clone of commit 34fc12c, with an empty HOME and a read-only copy
+of shared/ beside it and nothing else on the machine, took 100.5 minutes of wall time and
+661.0 CPU minutes on eight cores (.ci/run's ci_wall_min and ci_cpu_min; benches 75.7
+minutes, planted faults 22.2) and ended SIGNOFF OPEN with every failing item on
+signoff/pending; all three planted faults were caught. CPU minutes as the benches printed
+them: lanes 284 (51 to 62 each), model bench 71 at the five corners, blocks bench 92 at
+the five corners (16.4 to 20.2 each: offsets, lines and scan decks at two seeds), logic
+11.7 (24 cases). CI is over the 60 minutes allowed: the attempts are recorded in
+doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On a two-core
+machine expect about three times as long.
 
 ## What is where
 

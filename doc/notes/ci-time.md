@@ -69,3 +69,10 @@ devices; so the line is no large cut. A fault on the blocks bench adds five shor
 17.8; three ngspice processes of another run shared the machine for about five of the
 first ten minutes). The lanes took 52 to 65 CPU minutes each (3.7 to 4.8 CPU s a bit), and
 the logic bench 11.5 with its drift and scan-depth cases; its planted fault reruns it.
+
+**Run of 34fc12c.** 100.5 minutes of wall time, 661.0 CPU minutes (benches 75.7, faults
+22.2; nothing else on the machine). What it added: the blocks bench's offsets, lines and
+scan decks at two seeds, 16.4 to 20.2 CPU minutes a corner beside the other benches (12.7
+to 16.2 alone), at five corners and again for the blocks fault; their three modules start
+six ngspice processes at once beside the lanes, whose CPU a bit stayed at 3.6 to 4.5 s.
+The twenty seeds (about 90 CPU minutes a corner) run only in make blocks-seeds.
