@@ -41,13 +41,13 @@ import os
 import re
 import resource
 import sys
-import subprocess
 
 import numpy as np
 
+import model_decks  # deck folders, ngspice runs
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "blocks_dline.sp")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
@@ -184,22 +184,14 @@ def deck_text(corner, header, netlist, sched):
 
 
 def run_seed(args, seed, sched):
-    folder = os.path.join(args.run, f"s{seed}")
-    os.makedirs(folder, exist_ok=True)
+    folder = model_decks.deck_folder(os.path.join(args.run, f"s{seed}"))
     netlist = os.path.abspath(os.path.join(args.seeds, f"s{seed}", "netlist.sp"))
     if not os.path.isfile(netlist):
         raise DlineError(f"no {netlist}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(deck_text(args.corner, os.path.abspath(args.header), netlist, sched))
     log_path = os.path.join(folder, "deck.log")
-    with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, ru = os.wait4(proc.pid, 0)
-    rc = os.waitstatus_to_exitcode(status)
-    cpu = ru.ru_utime + ru.ru_stime
-    text = open(log_path, errors="replace").read()
+    rc, cpu, text = model_decks.run_ngspice(folder)
     bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
     if rc != 0 or bad or "DECK-COMPLETE" not in text or "Initial Transient Solution" not in text:
         raise DlineError(f"seed {seed}: ngspice failed (exit {rc}) {bad[:3]}; see {log_path}")

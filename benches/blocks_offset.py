@@ -45,10 +45,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane  # noqa: E402  (prbs7, wrap, header_params)
+import model_decks  # noqa: E402  (deck folders, ngspice runs)
 
 DECK = os.path.join(ROOT, "benches", "blocks_offset.sp")
 RTL = os.path.join(ROOT, "rtl")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 PERIOD = 125e-12
 T_DCK = 100e-12            # dck's source starts rising; the slicer's ck crosses ~21 ps later
 EDGE = 129e-12             # offcal's edge this long after the source's start (ck + ~108 ps)
@@ -188,11 +188,7 @@ class Seed:
         self.cpu, self.rerun = {}, []
 
     def folder(self, name):
-        d = os.path.join(self.dir, name)
-        os.makedirs(d, exist_ok=True)
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-        return d
+        return model_decks.deck_folder(os.path.join(self.dir, name))
 
     def params(self, phase, trims):
         vdd = self.hp["vdd"]
@@ -214,12 +210,8 @@ class Seed:
             with open(os.path.join(d, "deck.sp"), "w") as f:
                 f.write("\n".join(l.replace("tran 2p ", f"tran {tmax} ") for l in lines) + "\n")
             log_path = os.path.join(d, "deck.log")
-            with open(log_path, "w") as log:
-                proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-                _, status, ru = os.wait4(proc.pid, 0)
-            self.cpu[name] = self.cpu.get(name, 0.0) + ru.ru_utime + ru.ru_stime
-            rc = os.waitstatus_to_exitcode(status)
-            text = open(log_path, errors="replace").read().replace("\r", "\n")
+            rc, cpu, text = model_decks.run_ngspice(d)
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
             bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
             if tmax == "2p" and rc == 0 and any("timestep too small" in l.lower() for l in bad):
                 self.rerun.append(name)

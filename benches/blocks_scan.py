@@ -30,7 +30,6 @@ import concurrent.futures
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 
@@ -40,7 +39,6 @@ import lane          # noqa: E402  (header, PRBS, line wrapping)
 import model_decks   # noqa: E402  (B-source pwl, the log's failure lines)
 
 UI, PERIOD = lane.UI, lane.PERIOD
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 SEED = 1
 CK_SHARP = 2.0          # pad clock: vddq/2 (1 + tanh(2 sin)), 10-90 % in about 22 ps
 T_DQ_EDGE = 20e-12      # dq traffic edges
@@ -221,10 +219,7 @@ class Run:
 
     # ---- running
     def deck(self, name, template, lines):
-        folder = os.path.join(self.run, name)
-        os.makedirs(folder, exist_ok=True)
-        with open(os.path.join(folder, ".spiceinit"), "w") as f:
-            f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+        folder = model_decks.deck_folder(os.path.join(self.run, name))
         text = open(os.path.join(ROOT, "benches", template)).read().splitlines()
         marks = [i for i, l in enumerate(text) if l.strip() == "* ---- run lines"]
         if len(marks) != 1:
@@ -237,12 +232,7 @@ class Run:
     def simulate(self, name, folder, data, t_stop):
         log_path = os.path.join(folder, "deck.log")
         t0 = time.time()
-        with open(log_path, "w") as log:
-            proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            _, status, ru = os.wait4(proc.pid, 0)
-        rc = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = ru.ru_utime + ru.ru_stime
-        text = open(log_path, errors="replace").read().replace("\r", "\n")
+        rc, self.cpu[name], text = model_decks.run_ngspice(folder)
         bad = [l.strip() for l in text.splitlines() if model_decks.BAD.search(l)]
         if rc != 0 or bad or "DECK-COMPLETE" not in text:
             raise ScanError(f"{name}: ngspice failed (exit {rc}) {bad[:3]}; see {log_path}")

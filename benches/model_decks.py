@@ -86,6 +86,25 @@ BAD = re.compile(r"^(error|fatal)|simulation interrupted|timestep too small|abor
                  r"|no convergence|gmin stepping failed|^\s*\w+\s*=\s*failed", re.I)
 
 
+def deck_folder(path):
+    """A deck's folder with its .spiceinit: the ASAP7 OSDI models, one thread a run."""
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, ".spiceinit"), "w") as f:
+        f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    return path
+
+
+def run_ngspice(folder):
+    """ngspice -b on folder/deck.sp, its output into folder/deck.log; returns the exit code,
+    the run's CPU seconds and the log's text (carriage returns as line ends)."""
+    log_path = os.path.join(folder, "deck.log")
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(proc.pid, 0)
+    text = open(log_path, errors="replace").read().replace("\r", "\n")
+    return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime, text
+
+
 def wrap(text, first):
     return lane.wrap(text, first)
 
@@ -158,11 +177,7 @@ class Decks:
         lane.kit_buffer(os.path.join(run, "kitbuf.spice"))
 
     def folder(self, name):
-        d = os.path.join(self.run, name)
-        os.makedirs(d, exist_ok=True)
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-        return d
+        return deck_folder(os.path.join(self.run, name))
 
     def includes(self, channel=True, kit=False):
         d = [f".include {self.header}", f".include {self.netlist}"]
@@ -199,11 +214,7 @@ class Decks:
         with open(os.path.join(d, "deck.sp"), "w") as f:
             f.write("\n".join(deck_lines) + "\n")
         t0 = time.time()
-        with open(log_path, "w") as log:
-            proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-            _, status, ru = os.wait4(proc.pid, 0)
-        rc = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = ru.ru_utime + ru.ru_stime
+        rc, self.cpu[name], _ = run_ngspice(d)
         self.wall[name] = time.time() - t0
         self.check_log(name, rc)
         for o in outputs:
