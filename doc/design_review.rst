@@ -359,12 +359,12 @@ of the lane deck. T1 to T3 (the logic in operation) are in the next section.
        commit that each table names in its first lines; the logic bench prints that commit
      - built
    * - T7
-     - three cells are written by generators, not by hand
-     - cells/refdac.sp, cells/demux4.sp and cells/dline.sp written by hand as short
+     - three cells are written by generators, not as netlists
+     - cells/refdac.sp, cells/demux4.sp and cells/dline.sp written directly as netlists, short
        hierarchies (a unit or stage subcircuit and the block that places it), device for
        device equal to the generated files (flattened comparison in
-       doc/notes/cells-by-hand.md); generators removed; both circuit faults patch the
-       hand-written ladder
+       doc/notes/cells-as-netlists.md); generators removed; both circuit faults patch the
+       ladder's netlist
      - built
    * - T8
      - CI cannot hold the rest of the specification

@@ -1,4 +1,4 @@
-// Register block, written by hand from erdwin.rdl (PeakRDL-regblock's output does not
+// Register block, written directly from erdwin.rdl, not generated (PeakRDL-regblock's output does not
 // pass Verilator -Wall: doc/notes/rtl-regs.md). Byte addresses, one access a cycle; read
 // data is valid the cycle after reg_re. CODES, TRIMS and TRIMS_M read the codes driven;
 // their writes go out as strobes that the top accepts only with override set and the

@@ -192,8 +192,8 @@ doc/notes/temperature-speed.md).
 ## Logic (rtl/, top `erdwin_logic`)
 
 Ports and registers: doc/interfaces.md (Logic) and doc/registers.md (generated from
-rtl/erdwin.rdl by PeakRDL; the register block rtl/regs.sv is written by hand from the same
-description, since PeakRDL's SystemVerilog did not pass Verilator's lint: doc/notes/rtl-regs.md).
+rtl/erdwin.rdl by PeakRDL; the register block rtl/regs.sv is written directly from the same
+description, not generated, since PeakRDL's SystemVerilog did not pass Verilator's lint: doc/notes/rtl-regs.md).
 Clock domains clk500, ck2g_tx, ck2g_rx and ck2g_mon; words cross in Gray-pointer FIFOs,
 every count is made at 500 MHz after them. Every code output comes from its own clk500
 flop; each delay line's 63 enables change one bit per update (asserted in the RTL, checked

@@ -16,7 +16,7 @@ ins_mck, ins_mckb, t_c2_rx, t_c2_mon). Every other entry is equal to the digit: 
 tables, cal shifts, apertures, dq_base, t_ck0, divider start and demux mapping. The three
 rewritten cells are equal device for device, but benches/mismatch.py seeds each device's
 offset by its instance path, so at the model's seed 1 their nested devices draw new
-offsets (cells-by-hand.md). The moves are one new mismatch draw, not a circuit change.
+offsets (cells-as-netlists.md). The moves are one new mismatch draw, not a circuit change.
 
 | corner | ins_dck code 0 (ps) | ins_dck code 63 (ps) | largest clock-path move (ps) | dref code 0 (mV) | dref step 31 → 32 (mV) | largest ladder move (mV, code 32) |
 |---|---|---|---|---|---|---|
