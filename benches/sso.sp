@@ -138,15 +138,15 @@ Xend dqr ckr n1r n2r n3r n4r n5r n6r n7r sso_rxend
 Ibias vdd ibias 25u
 Rbias vdd ibias 200k
 Xbias ibias nbias pbias vdd 0 bias
-Xamp ck nbias pbias cka ckab vdd 0 ckamp
-Xline cka ckab vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+Xamp ck nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
+Xline ckd ckdb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 dck dckb vdd 0 dline
-* the monitor line's input stages on cka/ckab
-Nmap ma cka vdd vdd pmos_slvt l=20n nfin=1
-Nman ma cka 0 0 nmos_slvt l=20n nfin=2
-Nmbp mb ckab vdd vdd pmos_slvt l=20n nfin=1
-Nmbn mb ckab 0 0 nmos_slvt l=20n nfin=2
+* the monitor line's input stage on ckm and its dummy on ckmb (slvt, 8 P + 6 N fins)
+Nmap ma ckm vdd vdd pmos_slvt l=20n nfin=8
+Nman ma ckm 0 0 nmos_slvt l=20n nfin=6
+Nmbp mb ckmb vdd vdd pmos_slvt l=20n nfin=8
+Nmbn mb ckmb 0 0 nmos_slvt l=20n nfin=6
 Cwma ma 0 {0.15f*wscale*cscale}
 Cwmb mb 0 {0.15f*wscale*cscale}
 * even slicer clock on dck, odd on dckb: clock inverter (6 + 6) with its ckn gates (10 + 10)
@@ -245,7 +245,7 @@ Xlsu dqt_su ckt_su n1t_su n2t_su n3t_su n4t_su n5t_su n6t_su n7t_su dqr_su ckr_s
 .save v(ckr_q) v(ckr_s) v(ckr_qi) v(ckr_si) v(ckr_qu) v(ckr_su)
 .save v(dck_q) v(dckb_q) v(dck_s) v(dckb_s)
 .save v(vddq_q) v(vssq_q) v(vddq_s) v(vssq_s)
-.save v(xcq.cka) v(xcq.xline.na6) v(xcq.xline.na12) v(xcq.xline.na18)
+.save v(xcq.ckd) v(xcq.xline.na6) v(xcq.xline.na12) v(xcq.xline.na18)
 .tran 2p {tstop} 0 2p uic
 
 .control
@@ -260,7 +260,7 @@ let vh = vddv/2
 * insertion, whole: a CK pad rise in the window, then hop by hop (ckamp's output, every
 * sixth line node, dck), each hop shorter than a clock period
 meas tran pad_rise when v(ckr_q)=$&thr rise=1 td=$&tw0 > /dev/null
-meas tran hop1 when v(xcq.cka)=$&vh rise=1 td=$&pad_rise > /dev/null
+meas tran hop1 when v(xcq.ckd)=$&vh rise=1 td=$&pad_rise > /dev/null
 meas tran hop2 when v(xcq.xline.na6)=$&vh rise=1 td=$&hop1 > /dev/null
 meas tran hop3 when v(xcq.xline.na12)=$&vh rise=1 td=$&hop2 > /dev/null
 meas tran hop4 when v(xcq.xline.na18)=$&vh rise=1 td=$&hop3 > /dev/null

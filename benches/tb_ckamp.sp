@@ -1,40 +1,85 @@
-tb_ckamp: CK pad through 25 ohm into ckamp + bias, loaded by the two delay lines
-* The pad is the Thevenin of the clock lane: 0 to vddq/2 (50 ohm SST into 50 ohm),
-* 25 ohm, 8 GHz, 25 ps ramps (~20 ps 10-90 after the pad's 120 fF), the pad capacitance
-* itself. ckamp's vref starts at vddq/4 (.ic); uic because the delay lines' units have
-* idle OSDI devices whose operating point is singular. Both delay lines at code 32.
-* Prints: dcd_ps (|ck high time - 62.5 ps|), dcdb_ps (same for ckb), skew_ps
-* (|t(ckb rise) - t(ck rise) - 62.5 ps|), tpd_ps (pad crossing of vddq/4, rising, to ck
-* rising at vdd/2), iamp_ua and eamp_fj_bit (ckamp + bias + the 25 uA, at 16 Gb/s).
+tb_ckamp: CK pad clock of exact 50 % duty through 25 ohm into ckamp, loaded by the two lines' input stages
+* Pad: a 50 ohm source of 0 to vddq into the pad's 120 fF and its 50 ohm termination (25 ohm,
+* 0 to ~200 mV), 8 GHz, 25 ps ramps (~20 ps 10-90 at the pad, the channel's slope). Each of
+* ckd ckdb ckm ckmb carries a line input stage (slvt, 8 P + 6 N fins) driving the first
+* chain driver's gate (24 P + 16 N); ckamp holds its own 2 fF wires. vref starts at the
+* pad's mean (.ic). The deck runs twice: at vdd, and with ckamp's rail 10 mV higher.
+* Prints (ps, signed): skew_d_ps = t(ckdb rise) - t(ckd rise) - 62.5 ps, skew_m_ps the same
+* for ckm/ckmb; high_d_ps = ckd's high time - 62.5 ps (a one-chain line's even/odd spacing),
+* high_m_ps the same for ckm; dm_ps = t(ckm rise) - t(ckd rise); ins_ps (pad rise at its mean to ckd rise
+* at vdd/2), ins_ps_per_mv (its change per mV of ckamp's rail); iamp_ua and eamp_fj_bit
+* (ckamp, bias and the bench's 25 uA at 16 Gb/s).
+.param dvdd=0 rsrc=50 padhi={vddq*rscale/(1+rscale)}
 Vdd vdd 0 {vdd}
-Vamp vdda 0 {vdd}
-Vck src 0 PULSE(0 {vddq/2} 100p 25p 25p 37.5p 125p)
-Rs src pad {25*rscale}
-Cpad pad 0 {120f*cscale}
+Vamp vdda 0 {vdd+dvdd}
+Vph ph 0 {padhi/2}
+Vck src 0 PULSE(0 {vddq} 100p 25p 25p 37.5p 125p)
+Rsrc src pad {rsrc}
+Xpad pad 0 pad
+Xterm pad 0 term
 Ib vdda ibias 25u
 Xb ibias nbias pbias vdda 0 bias
-Xa pad nbias pbias ck ckb vdda 0 ckamp
-* delay lines (data and monitor) at code 32
-Vhi hi 0 {vdd}
-Xdd ck ckb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dck dckb vdd 0 dline
-Xdm ck ckb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mck mckb vdd 0 dline
-.ic v(xa.vref)={vddq/4}
-.tran 0.5p 3.2n uic
-.meas tran tr1 when v(ck)={vdd/2} rise=1 td=2.5n
-.meas tran tf1 when v(ck)={vdd/2} fall=1 td=2.5n
-.meas tran trb1 when v(ckb)={vdd/2} rise=1 td=2.5n
-.meas tran tfb1 when v(ckb)={vdd/2} fall=1 td=2.5n
-.meas tran thigh param='tf1 > tr1 ? tf1 - tr1 : tf1 + 125p - tr1'
-.meas tran thighb param='tfb1 > trb1 ? tfb1 - trb1 : tfb1 + 125p - trb1'
-.meas tran dcd_ps param='abs(thigh - 62.5p)*1e12'
-.meas tran dcdb_ps param='abs(thighb - 62.5p)*1e12'
-.meas tran skew_ps param='abs((trb1 > tr1 ? trb1 - tr1 : trb1 + 125p - tr1) - 62.5p)*1e12'
-.meas tran tpad when v(pad)={vddq/4} rise=1 td=2.3n
-.meas tran tcka when v(ck)={vdd/2} rise=1 td=2.3n
-.meas tran tpd_ps param='(tcka - tpad)*1e12'
-.meas tran iavg avg i(Vamp) from=2n to=3n
-.meas tran iamp_ua param='-iavg*1e6'
-.meas tran eamp_fj_bit param='-iavg*vdd/16e9*1e15'
-.meas tran vrefv find v(xa.vref) at=3n
-.meas tran vref_mv param='vrefv*1e3'
+Xa pad nbias pbias ckd ckdb ckm ckmb vdda 0 ckamp
+* the lines' input stages: a (chain) and ab (dummy) of the data and monitor lines
+.subckt tb_linein a vdd vss
+Np s a vdd vdd pmos_slvt l=20n nfin=8
+Nn s a vss vss nmos_slvt l=20n nfin=6
+Cws s vss {0.15f*wscale*cscale}
+Ndp n1 s vdd vdd pmos_slvt l=20n nfin=24
+Ndn n1 s vss vss nmos_slvt l=20n nfin=16
+Cwn n1 vss {0.15f*wscale*cscale}
+.ends tb_linein
+Xld ckd vdd 0 tb_linein
+Xldb ckdb vdd 0 tb_linein
+Xlm ckm vdd 0 tb_linein
+Xlmb ckmb vdd 0 tb_linein
+.ic v(xa.vref)={padhi/2}
+.control
+save pad ckd ckdb ckm ckmb vdda ph vamp#branch
+tran 0.5p 3.2n uic
+let vq = v(ph)[0]
+let vh = v(vdda)[0]/2
+meas tran td1 when v(ckd)=$&vh rise=1 td=2.5n
+let t1 = td1
+meas tran tdb1 when v(ckdb)=$&vh rise=1 td=$&t1
+let skew_d_ps = (tdb1 - td1 - 62.5e-12)*1e12
+meas tran tdf1 when v(ckd)=$&vh fall=1 td=$&t1
+let high_d_ps = (tdf1 - td1 - 62.5e-12)*1e12
+let t0 = td1 - 40e-12
+meas tran tm1 when v(ckm)=$&vh rise=1 td=$&t0
+let tt1 = tm1
+meas tran tmb1 when v(ckmb)=$&vh rise=1 td=$&tt1
+let skew_m_ps = (tmb1 - tm1 - 62.5e-12)*1e12
+meas tran tmf1 when v(ckm)=$&vh fall=1 td=$&tt1
+let high_m_ps = (tmf1 - tm1 - 62.5e-12)*1e12
+let dm_ps = (tm1 - td1)*1e12
+meas tran tp when v(pad)=$&vq rise=1 td=2.5n
+let tpp = tp
+meas tran tc when v(ckd)=$&vh rise=1 td=$&tpp
+let ins_ps = (tc - tp)*1e12
+meas tran iavg avg i(vamp) from=2n to=3n
+let iamp_ua = -iavg*1e6
+let eamp_fj_bit = -iavg*v(vdda)[0]/16e9*1e15
+print skew_d_ps
+print skew_m_ps
+print high_d_ps
+print high_m_ps
+print dm_ps
+print ins_ps
+print iamp_ua
+print eamp_fj_bit
+set ins0 = "$&ins_ps"
+destroy all
+alterparam dvdd = 10m
+reset
+tran 0.5p 3.2n uic
+let vq = v(ph)[0]
+let vh = v(vdda)[0]/2
+meas tran tp when v(pad)=$&vq rise=1 td=2.5n
+let tpp = tp
+meas tran tc when v(ckd)=$&vh rise=1 td=$&tpp
+let ins_ps_per_mv = ((tc - tp)*1e12 - $ins0)/10
+print ins_ps_per_mv
+rusage time
+.endc
 .end

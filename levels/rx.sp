@@ -32,16 +32,16 @@ Xpad_ck ck vss pad
 Xterm_ck ck vss term
 * forwarded clock: bias mirror, then the CT amplifier with its own RC-mean reference
 Xbias ibias nbias pbias vdd vss bias
-* cka/ckab and dck/dckb/mck/mckb carry no wire capacitor here: ckamp and dline already
-* hold their own 2 fF clock wires on these nets
-Xckamp ck nbias pbias cka ckab vdd vss ckamp
-Xddly cka ckab dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
+* ckd/ckdb/ckm/ckmb and dck/dckb/mck/mckb carry no wire capacitor here: ckamp and dline
+* already hold their own 2 fF clock wires on these nets
+Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd vss ckamp
+Xddly ckd ckdb dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
 + dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23 dlyd24
 + dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36 dlyd37
 + dlyd38 dlyd39 dlyd40 dlyd41 dlyd42 dlyd43 dlyd44 dlyd45 dlyd46 dlyd47 dlyd48 dlyd49 dlyd50
 + dlyd51 dlyd52 dlyd53 dlyd54 dlyd55 dlyd56 dlyd57 dlyd58 dlyd59 dlyd60 dlyd61 dlyd62 dck
 + dckb vdd vss dline
-Xmdly cka ckab dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym10 dlym11
+Xmdly ckm ckmb dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym10 dlym11
 + dlym12 dlym13 dlym14 dlym15 dlym16 dlym17 dlym18 dlym19 dlym20 dlym21 dlym22 dlym23 dlym24
 + dlym25 dlym26 dlym27 dlym28 dlym29 dlym30 dlym31 dlym32 dlym33 dlym34 dlym35 dlym36 dlym37
 + dlym38 dlym39 dlym40 dlym41 dlym42 dlym43 dlym44 dlym45 dlym46 dlym47 dlym48 dlym49 dlym50

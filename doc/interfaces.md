@@ -39,7 +39,7 @@ even bit while i is high and the odd bit while i is low.
 | cell | ports | contract |
 |---|---|---|
 | bias | `ibias nbias pbias vdd vss` | mirrors the bench's 25 uA (into ibias) into gate voltages for ckamp |
-| ckamp | `in nbias pbias ck ckb vdd vss` | CT PMOS-input amplifier; its fixed reference is the RC mean of `in` (τ ≥ 5 ns, node `vref`, which a bench may start with `.ic` at vddq/4); CML to CMOS, rail-to-rail ck/ckb; ck rises when the pad clock rises |
+| ckamp | `in nbias pbias ckd ckdb ckm ckmb vdd vss` | CT PMOS-input amplifier; its fixed reference is the RC mean of `in` (τ ≥ 5 ns, node `vref`, which a bench may start with `.ic` at the pad's mean); CML to CMOS; one rail-to-rail buffer pair a line: ckd/ckdb to the data line's a/ab, ckm/ckmb to the monitor line's a/ab; ckd and ckm rise when the pad clock rises |
 | dline | `a ab en0 .. en62 y yb vdd vss` | a → y and ab → yb, one matched chain each; 63 equal switched-load unit cells, cell k loaded while en_k = 1; the logic drives each en_k from its own flop and changes one bit per update (thermometer, review case 1), so a step that lands mid-edge moves that edge by at most one unit. Span ≥ 105 ps at ff, step ≤ 3.5 ps at ss |
 | slicer | `in ref ck trim0 trim1 trim2 trim3 trim4 trim5 cal q qb vdd vss` | PMOS StrongARM deciding in − ref on ck rising; series gate from the pad, shunt to ref behind it while cal = 1 (R3); 6-bit tail trim, offset-binary (code 0 ≈ −47 mV, 63 ≈ +47 mV, step ≈ 1.5 mV); SR latch: q = 1 when in > ref, held until the next decision |
 | refdac | `code0 code1 code2 code3 code4 code5 ref vdd vss` | unbuffered 6-bit ladder from vdd, ≥ 2 pF at ref; 2 mV at code 0 to 222 mV at code 63 (3.5 mV steps); two identical instances (dref, mref) |
@@ -48,7 +48,7 @@ even bit while i is high and the odd bit while i is low.
 
 ## How the receive side is wired (levels/rx.sp)
 
-- CK pad → ckamp → ck, ckb → dline(ddly) → dck, dckb and dline(mdly) → mck, mckb.
+- CK pad → ckamp → ckd, ckdb → dline(ddly) → dck, dckb; ckamp → ckm, ckmb → dline(mdly) → mck, mckb.
 - Even slicer: ck = dck, ref = dref. Odd slicer: ck = dckb, ref = dref. Monitor slicer:
   ck = mck, ref = mref. All three `in` on the DQ pad.
 - Data rxclkdiv: ck = dckb, ckb = dck, so c4's edges come half a clock period after each
