@@ -5,7 +5,7 @@ below comes from the deck named beside it, run from /work/main with
 
     benches/run_deck.sh benches/<deck>.sp <corner> build/run/rxclk/<deck>/<corner>
 
-on the cells as they stand in cells/ (ckamp 22 devices, bias 3, dline 222, rxclkdiv 30).
+on the cells as they stand in cells/ (ckamp 22 devices, bias 3, dline 127 and 63 capacitors, rxclkdiv 30).
 No mismatch is applied: ASAP7 has no mismatch models, and the seeded DELVTRAND runs
 belong to the blocks bench. Simulations only, schematic level. Where a cell file's comments
 were edited after its runs, the devices are unchanged.
@@ -20,36 +20,57 @@ were edited after its runs, the devices are unchanged.
   which rejects the common mode of the single-ended pad. AC coupling (10f) feeds
   self-biased inverters (50k), then restoring inverters with a weak cross-coupled pair
   and 4 + 4-fin outputs. ck rises with the pad.
-- **dline**: two identical chains (a -> y, ab -> yb). Each is 22 loaded nodes, each driven by
-  an slvt inverter of 1 P and 2 N fins, then two output inverters. Unit k is an
-  nmos_slvt MOS capacitor of 6 fins (drain = source = node n((k mod 22) + 1), gate =
-  en_k). Cell k of both chains hangs on the same en_k.
+- **dline**: one chain a line. a drives an input stage (16 + 12 slvt fins) and 23 nodes
+  n1 .. n23, each driven by an slvt inverter of 36 P + 22 N fins; ab drives a dummy equal to
+  the input stage and its load. Unit k is a 5.4 fF capacitor from n((k mod 22) + 1) to a
+  node x and a 24-fin nmos_slvt switch from x to vss, gate en_k; n23 carries no unit.
+  Splitter from n23: y through two inverters, yb through an always-on transmission gate
+  and one inverter, a 2 + 2 cross-coupled pair between them, 8 + 8 lvt outputs. 127
+  transistors and 63 capacitors a line.
 - **rxclkdiv**: two TSPC toggle flops (ck -> q4 -> c4/c4b, c4 -> q2 -> c2/c2b). c4b and c4
   come from balanced one- and two-stage buffers. A dummy on ckb equals the ck input load.
 
-## dline: tb_dline (both chains, codes 0..63, slicer-like load ~1 fF + 2 fF wire)
+## dline: tb_dline (one line, codes 0..63, rx loads)
 
-| corner | span_ps | step_max_ps | step_min_ps | reversals | chain_mismatch_ps | dly0_ps | dly63_ps | midedge_step_ps | midedge_move_max_ps | midedge_edge_errors |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 109.3 | 2.67 | 0.89 | 0 | 0.0007 | 175.7 | 285.0 | 2.49 | 2.50 | 0 |
-| ss_hot | 119.3 | 3.01 | 0.69 | 0 | 0.0004 | 242.3 | 361.6 | 2.81 | 3.08 | 0 |
-| ss_cold | 111.6 | 2.77 | 0.83 | 0 | 0.0007 | 221.5 | 333.1 | 2.62 | 2.62 | 0 |
-| ff_hot | 113.5 | 2.71 | 0.97 | 0 | 0.0009 | 147.9 | 261.5 | 2.49 | 2.49 | 0 |
-| ff_cold | 107.5 | 2.61 | 0.89 | 0 | 0.0023 | 135.3 | 242.7 | 2.44 | 2.44 | 0 |
+benches/tb_dline.sp: one line in the loads of dck (even slicer's clock inverter, the odd
+demux's latch enable, the divider's ckb) and dckb (odd slicer, divider ck, enable dummy),
+driven by lvt 8 + 8 inverters (ckamp's line buffers) from an 8 GHz source with 12 ps edges
+through 200 ohm, a's high time 62.5 ps + dhi (dhi = -2 ps, which gives 58.9 ps at a at
+ss_hot). One run a code, the deck's `.param code` line set from a loop outside the
+repository and each run made with `benches/run_deck.sh benches/tb_dline.sp CORNER DIR`;
+schematic, wscale 1, no mismatch.
 
-Against the targets: span >= 105 ps at ff (ff_cold 107.5 ps, the smaller); step <= 3.5 ps
-at ss (3.01 ps); ss/ff span ratio 119.3 / 107.5 = 1.11 (<= 2); monotonic, no reversals at
-any corner. chain_mismatch is the a -> y against ab -> yb delay of identical chains with
-identical loads, so it is zero by construction; real mismatch needs the seeded blocks
-bench. The steps alternate between a unit on a node that rises with y (2.5 to 3.0 ps)
-and one on a node that falls (0.7 to 1.0 ps); see cells/dline.sp.
-Mid-edge step: en31 (node 10) is switched 31 -> 32 and 32 -> 31 by a 20 ps ramp through
-200 ohm at 8 phases of one period. No y edge is added or lost. The moved edge stays within
-one step at tt, ss_cold, ff_hot and ff_cold, and within 3.08 ps against a 2.81-ps step at ss_hot
-(en's ramp couples ~0.3 ps beyond the step).
-Delay line energy (from tb_rxclk at tt, less tb_ckamp): both lines together draw
-571 uA at codes 0 and 32, and 695 uA at codes 63 and 32. That is 0.40 to 0.49 mW, or 25 to
-30 fJ/bit, against ~70 fJ/bit.
+| corner | insertion, code 0 (ps) | span (ps) | largest step (ps) | reversals | 10-90 % at code 63 (ps) | narrowest half period (ps) | y high-time error, codes 0 / 32 / 63 (ps) | two lines, codes 0 / 63 (fJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 77.5 | 132.1 | 2.45 | 0 | 18.4 | 59.6 | -2.70 / -2.57 / -1.98 | 81 / 245 |
+| ss_hot | 101.8 | 215.3 | 3.84 | 0 | 27.9 | 58.0 | -3.66 / -3.58 / -4.07 | 70 / 244 |
+| ss_cold | 92.1 | 199.3 | 3.69 | 0 | 24.5 | 59.3 | -3.18 / -3.01 / -2.43 | 65 / 233 |
+| ff_hot | 70.6 | 89.4 | 1.65 | 0 | 14.8 | 59.8 | -2.38 / -2.29 / -1.88 | 108 / 267 |
+| ff_cold | 64.0 | 81.9 | 1.55 | 0 | 13.1 | 59.8 | -2.33 / -2.25 / -1.81 | 100 / 253 |
+
+Span 81.9 ps at ff_cold (the smaller ff), largest step 3.84 ps at ss (ss_hot), monotonic at
+every corner. The nodes take 27.9 ps from 10 to 90 % at ss_hot, code 63 (28.1 ps at
+wscale 2): inside a half period, not inside the plan's 19 ps (doc/notes/dline-onechain-node-count.md).
+The high-time error includes a's own (58.9 ps at ss_hot, 59.7 ps at ff_cold); the line's own
+part, y's high time less a's, is -0.04 / +0.04 / -0.45 ps at codes 0 / 32 / 63 (ss_hot;
+-0.94 / -0.93 / -2.05 ps at wscale 2), and y's high time moves 1.00 / 1.03 / 1.41 ps a ps
+of a's high time (dhi = -2 and +2 ps). The first pulse after a quiet start (every x at vss,
+as after a stopped clock) keeps 57.3 ps of high time at ss_hot, code 63, against 58.9 ps at a.
+
+Line to line (exploration deck outside the repository: two flattened lines in this bench's
+source and loads, DELVTRAND on every device drawn per device path as in
+benches/mismatch.py, 15 mV / sqrt(nfin), seeds 1 to 20, ss_hot, schematic):
+
+| code | rms of the 20 differences (ps) | worst (ps) | y high time over 40 lines: sd, range (ps) |
+|---|---|---|---|
+| 0 | 0.37 | 0.69 (seed 4) | 0.40, 57.9 to 59.7 |
+| 32 | 0.73 | 1.47 (seed 1) | 0.77, 56.7 to 61.0 |
+| 63 | 1.17 | 2.48 (seed 1) | 1.37, 54.6 to 62.5 |
+
+Mid-edge at ss_hot, wscale 2: units 0, 55 and 62 switched on and off at 16 phases of one
+period, x started at vss and at vdd (204 runs, the deck's swk, tsw, xpre). No y edge is
+lost or added. Turning a unit off moves no edge beyond the step; turning one on moves the
+edge in flight by up to 7.7 ps against a 3.7 ps step (doc/notes/dline-onechain-midedge-turn-on.md).
 
 ## ckamp + bias: tb_ckamp (pad 0..vddq/2 through 25 ohm, 25 ps ramps, 120 fF; load: both delay lines at code 32)
 
@@ -97,11 +118,12 @@ earlier 16-node line).
 
 ## Not met, or open
 
-- dline devices: 222 a line against the plan's ~160. Fewer nodes lose the swing or the
-  monotonicity at ss_hot (doc/notes/rxclk-dline-node-count.md).
-- Mid-edge step at ss_hot: the edge in flight moves 3.08 ps against a 2.81-ps step. That
-  is 1.1 units, not "at most one unit". No runt, no lost edge.
+- dline: fixed insertion 101.8 ps at ss_hot against the plan's 40 ps, and 27.9 ps node
+  transitions against its 19 ps (doc/notes/dline-onechain-node-count.md); two lines take
+  245 fJ/bit at tt, code 63, against 190; a unit turned on under an edge moves it by up to
+  two steps (doc/notes/dline-onechain-midedge-turn-on.md); y's high time is dck-to-dckb
+  spacing and nothing corrects it until the duty-cycle loop lands.
 - ckamp: duty error 1.11 ps on ck at ss_hot (nominal), and ~5 ps at 3 sigma from
   mismatch until the R5 correction loop is in. tb_rxclk's dck/dckb skew of 1.14 ps at
   code 63 (tt) includes the demux le load imbalance.
-- Not run: wscale = 2, mismatch seeds, tb_rxclk at corners other than tt, supply noise.
+- Not run for ckamp and rxclkdiv: wscale = 2, mismatch seeds; tb_rxclk at corners other than tt, supply noise.
