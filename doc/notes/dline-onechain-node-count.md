@@ -20,6 +20,6 @@ node that no longer reached the rail left the next one a shorter pulse, down the
 **Fix.** 22 loaded nodes and one free (n1 .. n23, unit k on n((k mod 22) + 1)), drivers of
 18 P + 11 N fins, 2.8 fF units over a 12-fin switch (later doubled for the match,
 dline-onechain-match.md). The 10 to 90 % time at ss_hot, code 63 was 29 ps, inside a 35 ps limit that fits the half period but not the plan's 19 ps; the
-fixed insertion at ss_hot is 111 ps against the plan's 40 ps, so the drift budget built on
+fixed insertion at ss_hot was 111 ps (101.8 ps once doubled) against the plan's 40 ps, so the drift budget built on
 40 ps has to be re-derived from the simulated line. Figures: benches/tb_dline.sp, run with
 `benches/run_deck.sh` over the 64 codes; the line's figures are in doc/rxclk.md.
