@@ -4,8 +4,8 @@
 #   make lane     runs the transistor lane at tt on the codes the logic trains on the model,
 #                 prints its figures, draws build/plots/eye_tt.png
 #   make doc-plots  redraws the README's plots in doc/ from one signoff run (RUN=its spec folder)
-#   make blocks-table  the blocks rows per corner from one signoff run (RUN=its spec folder)
-#                 into doc/blocks_rows.md
+#   make blocks-table  the block rows per corner from one signoff run's ladder, offset, clock
+#                 and scan logs (RUN=its spec folder) into doc/blocks_rows.md
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
@@ -14,9 +14,9 @@
 #                 by side, into build/model_seeds; results in doc/model_seeds.md (outside CI,
 #                 ~3.3 CPU hours, 40 minutes); benches/model_seeds.py --train-only retrains
 #                 the logic on the kept parameter folders
-#   make blocks-seeds  the blocks bench over the twenty mismatch seeds at each corner of
-#                 BLOCK_CORNERS, one corner after another, into build/blocks_seeds; the
-#                 table in doc/blocks_seeds.md (outside CI, about 90 CPU minutes a corner)
+#   make blocks-seeds  the offset and clock benches over the twenty mismatch seeds at each
+#                 corner of BLOCK_CORNERS (default ss_hot ss_cold), one run after another,
+#                 into build/blocks_seeds; the table in doc/blocks_seeds.md (outside CI)
 # Python packages (plots, register generation) are pinned in tools/requirements.txt and
 # installed into build/venv by the first target that needs them.
 CXX      ?= g++
@@ -59,11 +59,12 @@ doc-plots: setup
 	$(PY) tools/plot_eye.py $(RUN)/lane/tt/lane/eye_dump.dat doc/eye_tt.png --run "schematic, seed 1, $$lt"; \
 	$(PY) model/plot_model.py $(RUN)/model/tt/model doc --corner tt --run "model, seed 1, $$mt"
 
-# the blocks rows per corner from one signoff run (RUN=its spec folder) into doc/blocks_rows.md
+# the block rows per corner from one signoff run (RUN=its spec folder) into doc/blocks_rows.md
+BLOCK_BENCHES := ladder offset clock scan
 blocks-table:
-	@set -e; t=$$($(RUN_TITLE) $(RUN)/blocks/tt/run_info.txt); args=""; \
-	for c in $(CORNERS); do args="$$args $$c=$(RUN)/blocks/$$c/command.log"; done; \
-	python3 benches/blocks_table.py --title "Blocks bench rows from one sign-off run ($$t)" $$args > doc/blocks_rows.md
+	@set -e; t=$$($(RUN_TITLE) $(RUN)/ladder/tt/run_info.txt); args=""; \
+	for c in $(CORNERS); do for b in $(BLOCK_BENCHES); do args="$$args $$c:$$b=$(RUN)/$$b/$$c/command.log"; done; done; \
+	python3 benches/blocks_table.py --title "Block rows from one sign-off run ($$t)" $$args > doc/blocks_rows.md
 
 # the project's own tests: measurement programs, model, register generation, RTL lint
 tests: all setup
@@ -144,17 +145,18 @@ model-corners: all
 model-seeds: all
 	python3 benches/model_seeds.py
 
-# the blocks bench over the twenty seeds (CI runs BLOCK_SEEDS of benches/bench.py)
-BLOCK_CORNERS ?= $(CORNERS)
+# the offset and clock benches over the twenty seeds (CI runs OFFSET_SEEDS and CLOCK_SEEDS
+# of benches/bench.py)
+BLOCK_CORNERS ?= ss_hot ss_cold
 blocks-seeds: setup
 	@set -e; mkdir -p build/blocks_seeds; args=""; \
-	for c in $(BLOCK_CORNERS); do \
-	  python3 benches/bench.py blocks --all-seeds --corner $$c --run $(CURDIR)/build/blocks_seeds/$$c \
-	    > build/blocks_seeds/$$c.out 2> build/blocks_seeds/$$c.err || { \
-	    echo "blocks-seeds: $$c failed (build/blocks_seeds/$$c.err)"; exit 1; }; \
-	  args="$$args $$c=build/blocks_seeds/$$c.out"; \
-	done; \
-	python3 benches/blocks_table.py --title "Blocks bench over the twenty seeds, commit $$(git rev-parse --short=7 HEAD)" \
+	for c in $(BLOCK_CORNERS); do for b in offset clock; do \
+	  python3 benches/bench.py $$b --all-seeds --corner $$c --run $(CURDIR)/build/blocks_seeds/$${b}_$$c \
+	    > build/blocks_seeds/$${b}_$$c.out 2> build/blocks_seeds/$${b}_$$c.err || { \
+	    echo "blocks-seeds: $$b at $$c failed (build/blocks_seeds/$${b}_$$c.err)"; exit 1; }; \
+	  args="$$args $$c:$$b=build/blocks_seeds/$${b}_$$c.out"; \
+	done; done; \
+	python3 benches/blocks_table.py --title "Offset and clock benches over the twenty seeds, commit $$(git rev-parse --short=7 HEAD)" \
 	  $$args > doc/blocks_seeds.md
 
 clean:

@@ -1,23 +1,29 @@
 #!/usr/bin/env python3
-"""bench: the blocks, model and lane command benches of erdwin-scan, one corner a run.
+"""bench: the ladder, offset, clock, scan, model and lane command benches of erdwin-scan, one corner a run.
 
-    bench.py blocks [--corner C] [--all-seeds]   block rows: ladders, offsets, lines, skew, scan
+    bench.py ladder [--corner C]                 both reference ladders at the model's seed
+    bench.py offset [--corner C] [--all-seeds]   slicer offsets after offcal's trim
+    bench.py clock [--corner C] [--all-seeds]    ckamp, both delay lines, the monitor's divider
+    bench.py scan [--corner C]                   the scan's disturbance of the data path
     bench.py model [--corner C]      the model's block decks -> parameters -> logic trained on the model
     bench.py lane [--corner C]       the same as model, then the transistor lane on the trained codes
 
 Under signoff it reads $SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR; run outside signoff it writes its own header and netlist into
-build/run/<bench>/<corner>. Every step recomputes what it uses: no bench reads another's
+build/run/<bench>/<corner>. Every bench recomputes what it uses: no bench reads another's
 results and nothing is kept between runs. Each run writes run_info.txt (commit, command,
 corner, seed) into its folder, for the plots drawn from it (make doc-plots).
 
-blocks: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), then the
-DAC deck alone (benches/model_decks.py --ladders): the ladders' rows mdac_*, dref_* and
-dac_match_max_mv; then a copy for each of BLOCK_SEEDS (the twenty with --all-seeds) and
-three block modules side by side: benches/blocks_offset.py (offsets after offcal's trim,
-the pad carrying PRBS), blocks_dline.py (both lines held at each code, even/odd skew) and
-blocks_scan.py (the scan's disturbance of the data path and the monitor's slips, at the
-model's seed). It runs no model. model: the same netlist copy, the block decks that give
+ladder: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), then the
+DAC deck alone (benches/model_decks.py --ladders): mdac_*, dref_* and dac_match_max_mv.
+offset: a mismatch copy for each of OFFSET_SEEDS (the twenty with --all-seeds), then
+benches/blocks_offset.py (offsets after offcal's trim, the pad carrying PRBS).
+clock: a copy for each of CLOCK_SEEDS (the twenty with --all-seeds), then side by side
+benches/blocks_dline.py (both lines held at each code, even/odd skew) and blocks_scan.py's
+slips deck (mdly stepped 0 -> 63 -> 0 at spread phases) over the same seeds; lost pulses
+from both add up in dline_lost_pulses. scan: the copy at MODEL_SEED and blocks_scan.py's
+scan deck (the rx level twice in one transient, one monitor scanning, one frozen).
+model: the same netlist copy, the block decks that give
 the model its parameters at this corner and seed (benches/model_decks.py: pulse responses,
 the rx clock path per code, both ladders, the slicers' toggle points), then the logic
 (Verilated) trained on the model and run on PRBS-31 under live scanning (build/bin/erdwin_model
@@ -27,8 +33,8 @@ state is read from its first nanoseconds (stray start-up rises depend on the cod
 the whole lane), the model predicts the lane's stimulus from it (build/bin/erdwin_model
 lane: eye at the pad, latency, sampling phase), the lane's words are compared at the latency
 that the model's dividers and the logic's bit slip give (no search), and the model is set
-against the transistors. Prints `name = value` and each bench's CPU minutes; exits
-non-zero when a step fails.
+against the transistors. Prints `name = value` and the bench's CPU minutes
+(cpu_min_<bench>); exits non-zero when a step fails.
 """
 import argparse
 import concurrent.futures
@@ -43,24 +49,20 @@ import model_decks
 
 ROOT = lanebench.ROOT
 BIN = os.path.join(ROOT, "build", "bin")
-# Mismatch seeds of the blocks bench (threshold sigma 15 mV / sqrt(nfin)). The model's
-# training and the lane use MODEL_SEED, one of them.
+# Mismatch seeds (threshold sigma 15 mV / sqrt(nfin)). The model's training, the lane, the
+# ladders and the scan use MODEL_SEED, one of them.
 ALL_SEEDS = list(range(1, 21))
-BLOCK_SEEDS = [1, 2]
 MODEL_SEED = 1
+# CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
+# offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
+# clock: the seeds that fit 20 CPU minutes a corner: the line deck costs 2.9 to 3.5 CPU
+# minutes a seed and the slips deck 1.5 to 2.1 (doc/notes/blocks-dline-cost.md,
+# blocks-scan-cost.md), so three seeds
+OFFSET_SEEDS = [1, 2]
+CLOCK_SEEDS = [1, 2, 3]
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
-# The blocks bench's modules, each with the rows it must print, run side by side with
-# BLOCK_JOBS ngspice processes each. In CI they run at BLOCK_SEEDS, the model's seed and the
-# next: the twenty seeds cost about 90 CPU minutes a corner (offsets about 30, the lines 55:
-# doc/notes/blocks-dline-cost.md), which CI cannot carry at five corners and again for a
-# planted fault, so `make blocks-seeds` runs them outside CI (--all-seeds).
-BLOCK_MODULES = (
-    ("blocks_offset", ("offset_trimmed_mv", "offset_seeds")),
-    ("blocks_dline", ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
-                      "even_odd_skew_ps")),
-    ("blocks_scan", ("scan_disturb_ps", "scan_disturb_mv", "mdly_slips")),
-)
+# ngspice processes of a block bench
 BLOCK_JOBS = 2
 # the block modules read ngspice's raw files with numpy, pinned in tools/requirements.txt
 VENV_PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python3")
@@ -133,7 +135,7 @@ def mismatch(run, netlist, seed=MODEL_SEED):
 
 
 def seed_netlists(run, netlist, seeds):
-    """One mismatch copy a blocks seed: run/seeds/s<N>/netlist.sp."""
+    """One mismatch copy a seed: run/seeds/s<N>/netlist.sp."""
     folder = os.path.join(run, "seeds")
     log = os.path.join(run, "seeds.log")
     for seed in seeds:
@@ -143,49 +145,86 @@ def seed_netlists(run, netlist, seeds):
                                stdout=f, stderr=subprocess.STDOUT)
         if p.returncode != 0:
             raise BenchError(f"mismatch copy of seed {seed} failed; see {log}")
-    print(f"block_seeds = {len(seeds)}")
     return folder
 
 
-def block_module(run, corner, header, seeds, module, rows):
+def block_module(run, corner, header, seeds, module, rows, jobs, extra=(), tag=None):
     """One block module over the seeds' folder; returns its figures (no printing)."""
-    out = os.path.join(run, module)
+    tag = tag or module
+    out = os.path.join(run, tag)
     os.makedirs(out, exist_ok=True)
-    log = os.path.join(run, f"{module}.log")
+    log = os.path.join(run, f"{tag}.log")
     if not os.path.isfile(VENV_PYTHON):
         raise BenchError(f"no {VENV_PYTHON}: the block modules need the pinned packages (make setup)")
     cmd = [VENV_PYTHON, os.path.join(ROOT, "benches", f"{module}.py"), "--corner", corner,
-           "--header", header, "--seeds", seeds, "--run", out, "--jobs", str(BLOCK_JOBS)]
-    fig = step(module, cmd, run, log, cpu_line=False)
+           "--header", header, "--seeds", seeds, "--run", out, "--jobs", str(jobs)] + list(extra)
+    fig = step(tag, cmd, run, log, cpu_line=False)
     for k in rows:
         if k not in fig:
             raise BenchError(f"{module} printed no {k}; see {log}")
     return fig
 
 
-def blocks(run, corner, header, netlist, all_seeds=False):
-    """Both reference ladders' rows from the DAC deck at the model's seed, then the block
-    decks over the blocks seeds (BLOCK_SEEDS in CI, the twenty with all_seeds): offsets
-    after trim, the delay lines and even/odd skew, the scan's disturbance of the data path
-    and the monitor's slips, the three modules side by side."""
+def print_figures(fig, skip=()):
+    for k, v in fig.items():
+        if k not in skip:
+            print(f"{k} = {v}")
+
+
+def ladder(run, corner, header, netlist):
+    """Both reference ladders' rows from the DAC deck at the model's seed."""
     mm = mismatch(run, netlist)
     dfig = step("ladders", [sys.executable, os.path.join(ROOT, "benches", "model_decks.py"),
                             "--corner", corner, "--header", header, "--netlist", os.path.join(mm, "netlist.sp"),
                             "--seed", str(MODEL_SEED), "--run", os.path.join(run, "decks"), "--ladders"],
-                run, os.path.join(run, "ladders.log"))
+                run, os.path.join(run, "ladders.log"), cpu_line=False)
     for k in DAC_ROWS:
         if k not in dfig:
             raise BenchError(f"the DAC deck printed no {k}; see {os.path.join(run, 'ladders.log')}")
         print(f"{k} = {dfig[k]}")
-    seeds = ALL_SEEDS if all_seeds else BLOCK_SEEDS
+
+
+def offset(run, corner, header, netlist, all_seeds=False):
+    """Offsets after offcal's trim over OFFSET_SEEDS (the twenty with all_seeds)."""
+    folder = seed_netlists(run, netlist, ALL_SEEDS if all_seeds else OFFSET_SEEDS)
+    fig = block_module(run, corner, header, folder, "blocks_offset",
+                       ("offset_trimmed_mv", "offset_seeds", "cal_fails"), BLOCK_JOBS)
+    print_figures(fig)
+
+
+def clock(run, corner, header, netlist, all_seeds=False):
+    """ckamp, both delay lines held at each code (blocks_dline.py) and the monitor's divider
+    while mdly steps (blocks_scan.py's slips deck), side by side, one ngspice process each,
+    over CLOCK_SEEDS (the twenty with all_seeds)."""
+    seeds = ALL_SEEDS if all_seeds else CLOCK_SEEDS
     folder = seed_netlists(run, netlist, seeds)
-    with concurrent.futures.ThreadPoolExecutor(len(BLOCK_MODULES)) as pool:
-        jobs = [pool.submit(block_module, run, corner, header, folder, module, rows)
-                for module, rows in BLOCK_MODULES]
-        figs = [j.result() for j in jobs]
-    for fig in figs:
-        for k, v in fig.items():
-            print(f"{k} = {v}")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        fd = pool.submit(block_module, run, corner, header, folder, "blocks_dline",
+                         ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
+                          "even_odd_skew_ps", "dline_lost_pulses", "dline_seeds"), BLOCK_JOBS // 2)
+        fs = pool.submit(block_module, run, corner, header, folder, "blocks_scan",
+                         ("mdly_slips", "mdly_slips_lost", "slips_seeds"), BLOCK_JOBS - BLOCK_JOBS // 2,
+                         ("--only", "slips"), "blocks_slips")
+        dfig, sfig = fd.result(), fs.result()
+    for name, fig in (("blocks_dline", dfig), ("blocks_slips", sfig)):
+        n = int(fig["dline_seeds" if name == "blocks_dline" else "slips_seeds"])
+        if n != len(seeds):
+            raise BenchError(f"{name} ran {n} seeds, not {len(seeds)}")
+    print_figures(dfig, skip=("dline_lost_pulses",))
+    print_figures(sfig)
+    # pulses lost with each code held and while mdly steps at spread phases
+    print(f"dline_lost_pulses_held = {dfig['dline_lost_pulses']}")
+    print(f"dline_lost_pulses_stepping = {sfig['mdly_slips_lost']}")
+    print(f"dline_lost_pulses = {int(dfig['dline_lost_pulses']) + int(sfig['mdly_slips_lost'])}")
+    print(f"clock_seeds = {len(seeds)}")
+
+
+def scan(run, corner, header, netlist):
+    """The scan's disturbance of the data path at the model's seed (blocks_scan.py's scan deck)."""
+    folder = seed_netlists(run, netlist, [MODEL_SEED])
+    fig = block_module(run, corner, header, folder, "blocks_scan", ("scan_disturb_ps", "scan_disturb_mv"),
+                       BLOCK_JOBS, ("--only", "scan"))
+    print_figures(fig)
 
 
 def decks(run, corner, header, netlist, seed=MODEL_SEED):
@@ -282,22 +321,25 @@ def lane(run, corner, header, netlist):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("bench", choices=("blocks", "model", "lane"))
+    ap.add_argument("bench", choices=("ladder", "offset", "clock", "scan", "model", "lane"))
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--all-seeds", action="store_true",
-                    help="blocks: the twenty seeds instead of BLOCK_SEEDS (make blocks-seeds, outside CI)")
+                    help="offset, clock: the twenty seeds instead of CI's (make blocks-seeds, outside CI)")
     ap.add_argument("--run", help="run folder (default $SIGNOFF_DIR, else build/run/BENCH/CORNER)")
     args = ap.parse_args()
+    if args.all_seeds and args.bench not in ("offset", "clock"):
+        sys.exit(f"bench {args.bench}: --all-seeds is for offset and clock")
     run = args.run or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
     os.makedirs(run, exist_ok=True)
     header, netlist = lanebench.corner_files(args.corner, run)
     run_info(run, args.bench, args.corner)
     t0 = cpu_children()
     try:
-        if args.bench == "blocks":
-            blocks(run, args.corner, header, netlist, args.all_seeds)
+        if args.bench in ("offset", "clock"):
+            {"offset": offset, "clock": clock}[args.bench](run, args.corner, header, netlist, args.all_seeds)
         else:
-            {"model": model, "lane": lane}[args.bench](run, args.corner, header, netlist)
+            {"ladder": ladder, "scan": scan, "model": model, "lane": lane}[args.bench](run, args.corner, header,
+                                                                                    netlist)
     except BenchError as e:
         sys.exit(f"bench {args.bench}: {e}")
     print(f"cpu_min_{args.bench} = {(cpu_children() - t0) / 60:.2f}")

@@ -2,27 +2,31 @@
 """blocks_scan: the scan's disturbance of the data slicers and the monitor divider's slips.
 
     benches/blocks_scan.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
-                           [--floor]
+                           [--only scan|slips] [--floor]
 
-Two decks at the model's seed, 1 (SEEDS_DIR/s1/netlist.sp, benches/mismatch.py's copy):
-  scan   benches/blocks_scan.sp: two copies of the rx level behind their own RX bumps in
+SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two decks:
+  scan   at the model's seed, 1 (SEEDS_DIR/s1): benches/blocks_scan.sp, two copies of the rx
+         level behind their own RX bumps in
          one transient, one with the monitor's codes frozen, one stepping them as a scan
          does (mref walking and jumping, mdly one unit between points, each update as the
          logic makes it, through the kit's buffer); the largest shift of dck's and dckb's
          rising edges and the largest change of v(vref_d) between them (rows
          scan_disturb_ps, scan_disturb_mv), with the die's rails, vref_d against its own
-         vss and the slicers' input dq - vref_d as detail figures
-  slips  benches/blocks_slips.sp: the monitor's clock path, mdly stepped 0 -> 63 -> 0 one
+         vss and the slicers' input dq - vref_d as detail figures (the `scan` bench)
+  slips  at every seed of SEEDS_DIR: benches/blocks_slips.sp, the monitor's clock path, mdly
+         stepped 0 -> 63 -> 0 one
          unit an update, the updates spread over the pad clock's period; slips of the
-         divider, lost and runt pulses on mck and mckb (row mdly_slips)
+         divider, lost and runt pulses on mck and mckb (row mdly_slips, summed over the
+         seeds; mdly_slips_lost joins the clock bench's dline_lost_pulses)
 --floor also runs the scan deck with both copies frozen: the comparison's numerical floor
 (the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
-at ss_hot, d6ddb32). Cost: 3.9 CPU minutes at ss_hot, 4.4 to 5.2 at the other corners
-(doc/notes/blocks-scan-cost.md).
-One seed serves: these rows are about coupling and timing, not about matching.
+at ss_hot, d6ddb32). Cost: scan deck 2.4 CPU minutes at ss_hot, 2.7 to 3.3 at the other
+corners, slips deck 1.5 to 2.1 a seed (doc/notes/blocks-scan-cost.md).
+The scan deck's rows are about coupling through the shared rail, not about matching, so
+one seed serves.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
 exits non-zero on any failure (ngspice error, a run that stops early, a file not written,
-an edge that cannot be matched). At most --jobs ngspice processes at once (2 decks).
+an edge that cannot be matched). At most --jobs ngspice processes at once.
 """
 import argparse
 import bisect
@@ -88,10 +92,9 @@ class Run:
         self.run = os.path.abspath(args.run)
         os.makedirs(self.run, exist_ok=True)
         self.header = os.path.abspath(args.header)
-        self.netlist = os.path.join(os.path.abspath(args.seeds), f"s{SEED}", "netlist.sp")
-        for f in (self.header, self.netlist):
-            if not os.path.isfile(f):
-                raise ScanError(f"no file {f}")
+        self.seeds = os.path.abspath(args.seeds)
+        if not os.path.isfile(self.header):
+            raise ScanError(f"no file {self.header}")
         self.p = lane.header_params(self.header)
         for k in ("vdd", "vddq", "rscale", "cscale", "wscale"):
             if k not in self.p:
@@ -100,9 +103,15 @@ class Run:
         lane.kit_buffer(os.path.join(self.run, "kitbuf.spice"))
 
     # ---- common run lines
-    def common(self, t_stop):
+    def netlist(self, seed):
+        path = os.path.join(self.seeds, f"s{seed}", "netlist.sp")
+        if not os.path.isfile(path):
+            raise ScanError(f"no file {path}")
+        return path
+
+    def common(self, t_stop, seed):
         vdd, vddq, rscale = self.p["vdd"], self.p["vddq"], self.p["rscale"]
-        d = [f".include {self.header}", f".include {self.netlist}",
+        d = [f".include {self.header}", f".include {self.netlist(seed)}",
              f".include {os.path.join(ROOT, 'channel', 'bumps.sp')}",
              f".include {os.path.join(self.run, 'kitbuf.spice')}",
              f".param t_stop={t_stop:.6e} t_max={self.t_max:.3e}",
@@ -145,7 +154,7 @@ class Run:
         vdd = self.p["vdd"]
         times, _, _ = self.scan_schedule()
         t_stop = times[-1] + SCAN_TAIL
-        d = self.common(t_stop)
+        d = self.common(t_stop, SEED)
         # the monitor's codes: the pins a scan moves come from the logic's flops, here the
         # kit's buffer on its own ideal supply, in both copies; the others are tied
         steps = [] if frozen_both else list(zip(SCAN_STEPS, times))
@@ -198,11 +207,11 @@ class Run:
             ups.append((t, k, on))
         return ups
 
-    def slip_lines(self):
+    def slip_lines(self, seed):
         vdd = self.p["vdd"]
         ups = self.slip_schedule()
         t_stop = ups[-1][0] + SLIP_TAIL
-        d = self.common(t_stop)
+        d = self.common(t_stop, seed)
         d.append(f".param v_mref={ref_of(vdd, MREF0):.6f}")
         d.append("* enables: unit k on at its update on the way up, off on the way down")
         ev = {k: [] for k in range(63)}
@@ -475,14 +484,22 @@ def main():
             if args.floor:
                 lines, t_stop = r.scan_lines(True)
                 jobs.append(("floor", r.deck("floor", "blocks_scan.sp", lines), "scan.dat", t_stop))
+        slip_seeds = []
         if args.only != "scan":
-            lines, t_stop = r.slip_lines()
-            jobs.append(("slips", r.deck("slips", "blocks_slips.sp", lines), "slips.dat", t_stop))
+            slip_seeds = sorted(int(n[1:]) for n in os.listdir(r.seeds)
+                                if n[:1] == "s" and n[1:].isdigit()
+                                and os.path.isfile(os.path.join(r.seeds, n, "netlist.sp")))
+            if not slip_seeds:
+                raise ScanError(f"no s<N>/netlist.sp in {r.seeds}")
+            for seed in slip_seeds:
+                lines, t_stop = r.slip_lines(seed)
+                jobs.append((f"slips_s{seed}", r.deck(f"slips_s{seed}", "blocks_slips.sp", lines), "slips.dat",
+                             t_stop))
         with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
             futs = {name: pool.submit(r.simulate, name, folder, data, t_stop) for name, folder, data, t_stop in jobs}
             cols = {name: f.result() for name, f in futs.items()}
-        print(f"scan_seed = {SEED}")
         if "scan" in cols:
+            print(f"scan_seed = {SEED}")
             fig = scan_figures(cols["scan"], vdd, SCAN_T0, "scan")
             print(f"scan_disturb_ps = {fig['ps']:.4f}")
             print(f"scan_disturb_mv = {fig['vref_mv']:.4f}")
@@ -496,20 +513,29 @@ def main():
             print(f"scan_floor_ps = {fl['ps']:.6f}")
             print(f"scan_floor_mv = {fl['vref_mv']:.6f}")
             print(f"scan_floor_vdd_mv = {fl['vdd_mv']:.6f}")
-        if "slips" in cols:
+        if slip_seeds:
             ups = r.slip_schedule()
-            sf, where = slip_figures(cols["slips"], vdd, ups)
-            for w in where[:20]:
-                print(f"# {w}")
-            print(f"mdly_slips = {sf['slips']}")
+            total = {k: 0 for k in ("slips", "lost", "runt", "divider", "phase")}
+            detail = {}
+            for seed in slip_seeds:
+                sf, where = slip_figures(cols[f"slips_s{seed}"], vdd, ups)
+                for w in where[:20]:
+                    print(f"# seed {seed}: {w}")
+                print(f"mdly_slips_s{seed} = {sf['slips']}")
+                for k in total:
+                    total[k] += sf[k]
+                for k in ("mck_width_min_ps", "mckb_width_min_ps", "mck_delay_span_ps", "mckb_delay_span_ps",
+                          "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps", "mck_width_max_ps", "mckb_width_max_ps"):
+                    detail.setdefault(k, []).append(sf[k])
+            print(f"mdly_slips = {total['slips']}")
             for k in ("lost", "runt", "divider", "phase"):
-                print(f"mdly_slips_{k} = {sf[k]}")
-            for k in ("mck_width_min_ps", "mck_width_max_ps", "mckb_width_min_ps", "mckb_width_max_ps",
-                      "mck_delay_span_ps", "mckb_delay_span_ps", "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps"):
-                print(f"mdly_{k} = {sf[k]:.2f}")
+                print(f"mdly_slips_{k} = {total[k]}")
+            for k, v in detail.items():
+                print(f"mdly_{k} = {(min(v) if 'width_min' in k else max(v)):.2f}")
             print(f"mdly_updates = {len(ups)}")
             print(f"mdly_phase_bins = {PHASE_BINS}")
             print(f"mdly_phase_bins_min = {sf['phase_bins_min']}")
+            print(f"slips_seeds = {len(slip_seeds)}")
     except ScanError as e:
         sys.exit(f"blocks_scan: {e}")
     self1 = resource.getrusage(resource.RUSAGE_SELF)

@@ -1,5 +1,5 @@
 * blocks_slips: the monitor's delay line and divider while mdly steps 0 -> 63 -> 0 (R6)
-* The monitor's clock path of the rx level of seed 1 (levels/rx.sp with mismatch.py's
+* The monitor's clock path of the rx level of one seed (levels/rx.sp with mismatch.py's
 * offsets): CK pad and termination, bias, ckamp, the monitor line dline__xmdly, the
 * monitor slicer on mck with dq traffic, mckb's dummy load, the monitor's divider
 * rxclkdiv__xdivm (clocked by mckb) and demux demux4__xdmm, behind the RX bumps.
@@ -11,8 +11,8 @@
 * than the logic (one update per 2 ns at most) and up to two units change between two
 * edges of a chain, a harder case for the divider; each edge still meets at most one
 * unit switching at its own node, which is the hazard.
-* One seed serves: this row is about the timing of a code change against the clock, not
-* about matching, so the model's seed 1 stands for the twenty.
+* The clock bench runs it at each of its seeds: a seed whose line output has a narrow half
+* period may lose a pulse only there.
 * Stand-ins, none on the clock path: the data line's first stages on cka and ckab and
 * mckb's slicer-clock dummy as MOS gate loads, and the monitor ladder as its code's
 * voltage behind 1.2 kohm and 2 pF (it loads no clock).

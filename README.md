@@ -136,15 +136,16 @@ parameter comes from block decks run in the same bench run at that corner and mi
   runs the project's own tests (`make tests`: known-answer tests of the measurement
   programs, the model's tests, register generation, RTL lint) and then the project's
   sign-off, `signoff run signoff/erdwin.toml` (this is what CI runs, through .ci/run).
-- The sign-off's command benches, one corner a run, share benches/bench.py: `blocks` (the
-  block rows, no model: both reference ladders from the DAC deck at seed 1; offsets after
-  offcal's trim, both delay lines held at each code and the even/odd skew at seeds 1 and
-  2; the scan's disturbance and the monitor's slips at seed 1), `model` (the
-  model's block decks at the model's seed, then the logic trained on the model and PRBS-31
-  under live scanning: the `model.*` rows) and `lane` (what `model` does, then the
-  transistor lane on the trained codes). None reads another's results.
-  `python3 benches/bench.py blocks|model|lane --corner ss_hot` runs one outside signoff,
-  into build/run/<bench>/<corner>.
+- The sign-off's command benches, one corner a run, share benches/bench.py, each named by
+  what it measures: `ladder` (both reference ladders from the DAC deck at seed 1),
+  `offset` (offsets after offcal's trim, seeds 1 and 2 in CI), `clock` (ckamp, both delay
+  lines held at each code, the even/odd skew and the monitor's divider while mdly steps,
+  the clock seeds in CI), `scan` (the scan's disturbance of the data path at seed 1),
+  `model` (the model's block decks at the model's seed, then the logic trained on the model
+  and PRBS-31 under live scanning: the `model.*` rows) and `lane` (what `model` does, then
+  the transistor lane on the trained codes). None reads another's results.
+  `python3 benches/bench.py ladder|offset|clock|scan|model|lane --corner ss_hot` runs one
+  outside signoff, into build/run/<bench>/<corner>.
 - `make lane`: the lane bench at tt (about 45 CPU minutes); prints its figures and draws
   its eye into build/plots/eye_tt.png.
 - `make doc-plots RUN=DIR`: redraws the README's four plots in doc/ from one sign-off run's
@@ -160,10 +161,10 @@ parameter comes from block decks run in the same bench run at that corner and mi
   committed circuits and writes that commit into each table.
 - `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
-- `make blocks-seeds` (outside CI, about 90 CPU minutes a corner): the blocks bench over
-  the twenty mismatch seeds at each corner of BLOCK_CORNERS, into doc/blocks_seeds.md.
-  `make blocks-table RUN=DIR`: the blocks rows per corner (worst, mean, sigma over the
-  seeds) from one sign-off run into doc/blocks_rows.md.
+- `make blocks-seeds` (outside CI): the offset and clock benches over the twenty mismatch
+  seeds at each corner of BLOCK_CORNERS (default ss_hot ss_cold), into doc/blocks_seeds.md.
+  `make blocks-table RUN=DIR`: the block rows per corner (worst, mean, sigma over the
+  seeds) from one sign-off run's ladder, offset, clock and scan logs into doc/blocks_rows.md.
 - `make model-seeds` (outside CI, about 3.3 CPU hours and 40 minutes): the model bench's
   decks and training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
   (benches/model_seeds.py; results in doc/model_seeds.md); `--train-only` retrains the
@@ -173,7 +174,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, with
 ngspice 45 (with its d_cosim code model, which runs rtl/offcal.sv under Icarus in the
-blocks bench), the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, g++ and
+offset bench), the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, g++ and
 Python 3.11 (the Makefile installs matplotlib, numpy and PeakRDL, pinned in
 tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
