@@ -2,8 +2,8 @@
 """bench: the ladder, offset, clock, scan, model and lane command benches of erdwin-scan, one corner a run.
 
     bench.py ladder [--corner C]                 both reference ladders at the model's seed
-    bench.py offset [--corner C] [--all-seeds]   slicer offsets after offcal's trim
-    bench.py clock [--corner C] [--all-seeds]    ckamp, both delay lines, the monitor's divider
+    bench.py offset [--corner C] [--all-seeds | --seeds 1,2]   slicer offsets after offcal's trim
+    bench.py clock [--corner C] [--all-seeds | --seeds 1,2]    ckamp, both delay lines, the monitor's divider
     bench.py scan [--corner C]                   the scan's disturbance of the data path
     bench.py model [--corner C]      the model's block decks -> parameters -> logic trained on the model
     bench.py lane [--corner C]       the same as model, then the transistor lane on the trained codes
@@ -19,9 +19,11 @@ DAC deck alone (benches/model_decks.py --ladders): mdac_*, dref_* and dac_match_
 offset: a mismatch copy for each of OFFSET_SEEDS (the twenty with --all-seeds), then
 benches/blocks_offset.py (offsets after offcal's trim, the pad carrying PRBS).
 clock: a copy for each of CLOCK_SEEDS (the twenty with --all-seeds), then side by side
-benches/blocks_dline.py (both lines held at each code, even/odd skew) and blocks_scan.py's
-slips deck (mdly stepped 0 -> 63 -> 0 at spread phases) over the same seeds; lost pulses
-from both add up in dline_lost_pulses. scan: the copy at MODEL_SEED and blocks_scan.py's
+benches/blocks_dline.py (ckamp and both one-chain lines held at each code, even/odd skew,
+the narrowest half period at each output) and blocks_scan.py's slips deck (mdly stepped
+0 -> 63 -> 0 at spread phases) over the same seeds, the CK pad carrying the TX clock's
+duty error with its sign alternating by seed; lost pulses from both add up in
+dline_lost_pulses, and clock_seeds is the seeds run. scan: the copy at MODEL_SEED and blocks_scan.py's
 scan deck (the rx level twice in one transient, one monitor scanning, one frozen).
 model: the same netlist copy, the block decks that give
 the model its parameters at this corner and seed (benches/model_decks.py: pulse responses,
@@ -55,11 +57,12 @@ ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
 # offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
-# clock: the seeds that fit 20 CPU minutes a corner: the line deck costs 2.9 to 3.5 CPU
-# minutes a seed and the slips deck 1.5 to 2.1 (doc/notes/blocks-dline-cost.md,
-# blocks-scan-cost.md), so three seeds
+# clock: the seeds that fit 20 CPU minutes a corner. On stand-in cells of the one-chain line
+# and the committed four-output ckamp, a seed cost 1.1 CPU minutes at ss_hot (line deck,
+# slips deck and its share of the placement runs: doc/notes/blocks-clock-bench.md); ten
+# seeds leave room for the line as built and for CI's load
 OFFSET_SEEDS = [1, 2]
-CLOCK_SEEDS = [1, 2, 3]
+CLOCK_SEEDS = list(range(1, 11))
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
 # ngspice processes of a block bench
@@ -184,24 +187,24 @@ def ladder(run, corner, header, netlist):
         print(f"{k} = {dfig[k]}")
 
 
-def offset(run, corner, header, netlist, all_seeds=False):
-    """Offsets after offcal's trim over OFFSET_SEEDS (the twenty with all_seeds)."""
-    folder = seed_netlists(run, netlist, ALL_SEEDS if all_seeds else OFFSET_SEEDS)
+def offset(run, corner, header, netlist, seeds):
+    """Offsets after offcal's trim over the seeds (OFFSET_SEEDS in CI)."""
+    folder = seed_netlists(run, netlist, seeds)
     fig = block_module(run, corner, header, folder, "blocks_offset",
                        ("offset_trimmed_mv", "offset_seeds", "cal_fails"), BLOCK_JOBS)
     print_figures(fig)
 
 
-def clock(run, corner, header, netlist, all_seeds=False):
+def clock(run, corner, header, netlist, seeds):
     """ckamp, both delay lines held at each code (blocks_dline.py) and the monitor's divider
     while mdly steps (blocks_scan.py's slips deck), side by side, one ngspice process each,
-    over CLOCK_SEEDS (the twenty with all_seeds)."""
-    seeds = ALL_SEEDS if all_seeds else CLOCK_SEEDS
+    over the seeds (CLOCK_SEEDS in CI)."""
     folder = seed_netlists(run, netlist, seeds)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         fd = pool.submit(block_module, run, corner, header, folder, "blocks_dline",
                          ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
-                          "even_odd_skew_ps", "dline_lost_pulses", "dline_seeds"), BLOCK_JOBS // 2)
+                          "even_odd_skew_ps", "dline_lost_pulses", "dline_half_min_ps", "dline_seeds"),
+                         BLOCK_JOBS // 2)
         fs = pool.submit(block_module, run, corner, header, folder, "blocks_scan",
                          ("mdly_slips", "mdly_slips_lost", "slips_seeds"), BLOCK_JOBS - BLOCK_JOBS // 2,
                          ("--only", "slips"), "blocks_slips")
@@ -325,10 +328,13 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--all-seeds", action="store_true",
                     help="offset, clock: the twenty seeds instead of CI's (make blocks-seeds, outside CI)")
+    ap.add_argument("--seeds", help="offset, clock: a comma list of seeds in place of CI's (design runs)")
     ap.add_argument("--run", help="run folder (default $SIGNOFF_DIR, else build/run/BENCH/CORNER)")
     args = ap.parse_args()
-    if args.all_seeds and args.bench not in ("offset", "clock"):
-        sys.exit(f"bench {args.bench}: --all-seeds is for offset and clock")
+    if (args.all_seeds or args.seeds) and args.bench not in ("offset", "clock"):
+        sys.exit(f"bench {args.bench}: --all-seeds and --seeds are for offset and clock")
+    if args.all_seeds and args.seeds:
+        sys.exit(f"bench {args.bench}: --all-seeds or --seeds, not both")
     run = args.run or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
     os.makedirs(run, exist_ok=True)
     header, netlist = lanebench.corner_files(args.corner, run)
@@ -336,7 +342,9 @@ def main():
     t0 = cpu_children()
     try:
         if args.bench in ("offset", "clock"):
-            {"offset": offset, "clock": clock}[args.bench](run, args.corner, header, netlist, args.all_seeds)
+            seeds = ALL_SEEDS if args.all_seeds else [int(x) for x in args.seeds.split(",")] if args.seeds \
+                else {"offset": OFFSET_SEEDS, "clock": CLOCK_SEEDS}[args.bench]
+            {"offset": offset, "clock": clock}[args.bench](run, args.corner, header, netlist, seeds)
         else:
             {"ladder": ladder, "scan": scan, "model": model, "lane": lane}[args.bench](run, args.corner, header,
                                                                                     netlist)

@@ -1,38 +1,58 @@
 #!/usr/bin/env python3
-"""blocks_dline: both delay lines and the even/odd skew over the mismatch seeds, one corner.
+"""blocks_dline: ckamp and both one-chain delay lines over the mismatch seeds, one corner.
 
     benches/blocks_dline.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
                             [--only 1,8] [--periods-per-code K]
 
 Each seed's deck (benches/blocks_dline.sp) holds that seed's own copies from
-SEEDS_DIR/s<N>/netlist.sp: bias__xbias and ckamp__xckamp on the CK pad (pad and term, an
-ideal 8 GHz trapezoid with the swing and mid-swing slopes of the model bench's v(ckr) at
-this corner, exact 50 % duty), driving dline__xddly (dck, dckb) and dline__xmdly (mck,
-mckb), each output in equivalent gate loads of levels/rx.sp's cells (slicer clock
-inverters, the dividers' clock pins, the demux's latch enable and the dummies). Both lines
-step together through codes 0 to 63, K pad periods a code (default 2), after
-SETTLE_PERIODS at code 0. Unit k turns on in the quiet gap at its own node just after the
-previous code's last measured edge has passed it, so every measured edge, and the edge
-before it, crosses each node with that node's unit settled at the edge's code (with K = 1
-the edge before a measured dck edge would cross the newly switched node at the old code).
-The run checks that placement from its own waveforms and fails when an enable ramp came
-within SWITCH_MARGIN of a measured edge, or of the edge before it, at its node.
---only runs a list of seeds instead of the twenty (the rows then cover only those, and
-dline_seeds says how many).
+SEEDS_DIR/s<N>/netlist.sp: bias__xbias and ckamp__xckamp on the CK pad (pad and term),
+ckamp's ckd/ckdb driving dline__xddly (dck, dckb) and its ckm/ckmb driving dline__xmdly
+(mck, mckb), each output in equivalent gate loads of levels/rx.sp's cells (slicer clock
+inverters, the dividers' clock pins, the demux's latch enable and the dummies).
 
-Measured per seed, code and output (rising crossings at vdd/2): the delay from ckamp's
-output (cka for dck and mck, ckab for dckb and mckb) to the line output, so ckamp's own
-drift stays out of the line's steps; the insertion at code 0 from the pad's mid-swing
-crossing; the even/odd skew |t(dckb) - t(dck) - 62.5 ps| of the dckb edge that follows each
-measured dck edge. Each measured edge is followed node by node through its chain; an edge
-that does not reach the output, or an output period with no rising edge, counts as a lost
-pulse (dline_lost_pulses), and the delays that edge would have given are left out of the
-rows and counted (dline_edges_unmeasured).
+The pad clock is a trapezoid with the swing and mid-swing slopes of the model bench's
+v(ckr) at this corner, carrying the TX clock lane's duty error: high for 62.5 ps + or -
+DUTY_ERROR between its mid-swing crossings, never 50 %. DUTY_ERROR = 5 ps is the plan's
+budget at the pad (serializer and mux DCD 3 ps, driver rise/fall 2 ps). Both signs are
+covered at no extra cost by alternating the sign by seed: odd seeds run high 67.5 ps, even
+seeds 57.5 ps, so any two consecutive seeds hold both and the twenty hold each sign on ten.
+A sign is held for a whole run since ckamp's RC-mean reference (tau 10 ns) follows the
+pad's mean, which the duty moves by 4 % of the swing: a sign changed within one transient
+would leave the reference at the mean of a 50 % clock that the TX never sends, and both
+signs at every seed would double the deck.
+
+Both lines step together through codes 0 to 63, K pad periods a code (default 2), after
+SETTLE_PERIODS at code 0. A line is one chain of NODES nodes (unit k on node
+(k mod LOADED_NODES) + 1, the last node unit-free); the deck fails when a seed's netlist
+holds another line. Unit k turns on in the quiet gap at its node after the previous code's
+last measured edge (ckd's fall) has passed it, so every measured edge, and with K = 2 the
+period before it, crosses each node with that node's unit settled at the code. The run
+checks that placement from its own waveforms and fails when an enable ramp came within
+SWITCH_MARGIN of any crossing at its node, in either line.
+
+Measured per seed, code and output at vdd/2: dck's edge follows ckd's rise node by node
+through the data line's one chain, dckb's follows ckd's fall through the same nodes, and
+mck and mckb alike from ckm. The delay of each is from its line's input edge (ckd or ckm),
+so ckamp's own drift stays out of the line's steps; the insertion at code 0 is from the
+pad's mid-swing crossing. The even/odd skew is |t(dckb) - t(dck) - 62.5 ps| of the dckb edge
+that follows each measured dck edge, the pad's duty error included (the duty-cycle loop is
+not built); even_odd_skew_vs_pad takes the pad's own high time out. An edge that does not
+reach the output, an output period with no rising edge or with two, or an output that stops
+counts as a lost pulse (dline_lost_pulses); the narrowest high or low half at each output
+is printed (dline_half_min_ps and per output).
+
+The operating point comes from ngspice's gmin and source stepping, then from a 2 ns
+transient in 1 ps steps with the sources held (optran) where both fail: at ss_cold seed 37 the deck
+stopped on "source stepping failed" while the operating point was still to be found.
+A seed's deck passes when its transient started and ran to its end. --op optran takes
+the operating point from that transient alone (a design run's check of the path).
 
 Prints the locked rows (dline_span_ps, dline_step_max_ps, dline_reversals,
-dline_mismatch_ps, even_odd_skew_ps), worst, mean and sigma of each over the seeds,
-per-seed detail, the insertion at code 0 of each output, dline_lost_pulses and
-cpu_min_blocks_dline; exits non-zero with a message when a deck or a check fails.
+dline_mismatch_ps, even_odd_skew_ps, dline_lost_pulses), dline_half_min_ps, worst, mean and
+sigma of each over the seeds, per-seed detail (duty sign, insertion at code 0, ckamp's own
+skew and its data-to-monitor buffer difference), dline_seeds and cpu_min_blocks_dline; exits
+non-zero with a message when a deck or a check fails. --only runs a list of seeds instead
+of the folder's (the rows then cover only those).
 """
 import argparse
 import concurrent.futures
@@ -51,40 +71,35 @@ TEMPLATE = os.path.join(ROOT, "benches", "blocks_dline.sp")
 CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
+# the line: nodes of its one chain, and the nodes that carry units (n1 .. n9; n10 carries none)
+NODES = 10
+LOADED_NODES = 9
+LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm", "mck", "mckb")}
+OUTPUTS = ("dck", "dckb", "mck", "mckb")
+# output -> (line, edge of the line's input it follows: True = rising)
+SOURCE = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", True), "mckb": ("monitor", False)}
+# the TX clock lane's duty error at the pad: serializer and mux DCD 3 ps + driver rise/fall 2 ps
+DUTY_ERROR = 5e-12
 T_CK0 = 50e-12            # first pad rise starts
 SETTLE_PERIODS = 12       # code 0 held this long before its measured edges (ckamp settles in ~1 ns from the op)
-# pad periods a code: with 1, the edge before a measured dck edge crosses the newly switched
-# node at the old code, and at ss_hot seed 1 that moved dck's delay by up to 1.9 ps and its
-# steps by up to 2.3 ps against 2 (doc/notes/blocks-dline-cost.md)
-PER_CODE = 2
+PER_CODE = 2              # pad periods a code: the measured period and one period of history before it
 RAMP = 10e-12             # enable ramps
-SWITCH_MARGIN = 4e-12     # an enable ramp keeps this far from the measured edges and the edges before them
-T_STEP = 2e-12            # maximum step: against 1 ps it moved delays by 0.1 ps with trap, 4 ps moved them 2 ps
-# the ramps' start against the estimate: centres them in the measured gaps (ss_hot, seed 1,
-# where they had 10 to 16 ps before and 22 to 28 ps after); scaled by the line's delay at
-# other corners
-GAP_TRIM = 6e-12
+SWITCH_MARGIN = 4e-12     # an enable ramp keeps this far from every crossing at its node
+T_STEP = 2e-12            # maximum step (trap): 1 ps moved the old line's delays by 0.1 ps, 4 ps by 2 ps
 HOP_MAX = 90e-12          # an edge that takes longer than this from one node to the next is lost
-OUTPUTS = ("dck", "dckb", "mck", "mckb")
-CHAINS = {"dck": ("xddly", "na", "cka"), "dckb": ("xddly", "nb", "ckab"),
-          "mck": ("xmdly", "na", "cka"), "mckb": ("xmdly", "nb", "ckab")}
-NODES = 22
 # The pad clock of the model bench's pulse deck (v(ckr) of its quiet lane from 2 to 3 ns,
 # seed 1, benches/model_decks.py's pulse deck alone at f2183ed, one run a corner): low and
 # high level (mV) and the ramp times, swing / slope at mid-swing, of the rise and the fall
-# (ps). The deck's trapezoid has these levels and ramps at an exact 50 % duty at mid-swing
-# (the pulse deck's own high time is 62.7 to 63.4 ps); the real edges' slow tails after the
-# mid-swing slope are not kept.
+# (ps); the real edges' slow tails after the mid-swing slope are not kept.
 PAD = {"tt": (4.1, 166.1, 17.6, 18.3), "ss_hot": (7.4, 145.9, 22.2, 23.5), "ss_cold": (6.5, 148.8, 20.7, 23.7),
        "ff_hot": (3.6, 177.1, 15.7, 15.3), "ff_cold": (3.2, 181.5, 14.8, 14.6)}
-# Nominal a -> y delay of one line at codes 0 and 63 (tb_dline, doc/rxclk.md) and ckamp's
-# pad -> ck delay (tb_ckamp), ps: only to place each enable ramp in its node's quiet gap.
-LINE = {"tt": (175.7, 285.0, 29.3), "ss_hot": (242.3, 361.6, 49.7), "ss_cold": (221.5, 333.1, 40.4),
-        "ff_hot": (147.9, 261.5, 25.1), "ff_cold": (135.3, 242.7, 20.7)}
-# "gmin stepping failed" is not in the list: the operating point may still be found by
-# source stepping after it (seed 2 at ss_hot); the transient's start proves the op solved
+# placement run: code 0 for SETTLE_PERIODS, every unit on at once, code 63 measured
+# CAL_PERIODS later
+CAL_PERIODS = 4
+# A deck passes when its transient started and ran to its end: "gmin stepping failed" and
+# "source stepping failed" are steps on the way to the operating point (optran follows)
 BAD = re.compile(r"^(error|fatal)|simulation interrupted|timestep too small|aborted"
-                 r"|no convergence|source stepping failed", re.I)
+                 r"|no convergence|could not be simulated", re.I)
 
 
 class DlineError(Exception):
@@ -92,44 +107,72 @@ class DlineError(Exception):
 
 
 def node_of(k):
-    """Node (1..22) that unit k loads (cells/dline.sp: round robin)."""
-    return k % NODES + 1
+    """Node (1..NODES) that unit k loads (cells/dline.sp)."""
+    return k % LOADED_NODES + 1
 
 
 def units_on(node, code):
     return sum(1 for k in range(code) if node_of(k) == node)
 
 
-class Schedule:
-    """Pad edges, measured edges and enable times of one run."""
+def duty_sign(seed):
+    """+1 (pad high 67.5 ps) on odd seeds, -1 (57.5 ps) on even seeds."""
+    return 1 if seed % 2 else -1
 
-    def __init__(self, corner, per_code):
-        d0, d63, amp = LINE[corner]
+
+class Schedule:
+    """Pad edges, measured edges and enable times of one run (one duty sign). cal: the
+    placement run's crossing times at codes 0 and 63 (Waves.calibration)."""
+
+    def __init__(self, corner, per_code, sign, cal):
         self.per_code = per_code
         self.tpr = PAD[corner][2] * 1e-12
-        # stage delay at no load and per unit: d0 = 22 stages + the output (about 2 stages)
-        self.tau0 = d0 * 1e-12 / 24.0
-        self.tau_u = (d63 - d0) * 1e-12 / 63.0
-        self.amp = amp * 1e-12
+        self.thigh = HALF + sign * DUTY_ERROR
+        self.cal = cal
         self.j0 = SETTLE_PERIODS
-        self.t_stop = T_CK0 + (self.j0 + CODES * per_code + 4) * PERIOD
+        last = self.pad_edge(self.j_meas(CODES - 1), False) + cal[(False, "out", 63)]
+        self.t_stop = T_CK0 + (math.ceil((last - T_CK0) / PERIOD) + 2) * PERIOD
         self.ton = []
         for k in range(63):
             c = k + 1
             n = node_of(k)
-            # just after the previous code's chain-b edge (pad fall of j_(c-1)) has passed node n
-            r_prev = self.cka_rise(self.j_code(c - 1))
-            self.ton.append(r_prev + 0.75 * PERIOD + self.passage(n, c) - RAMP / 2 + GAP_TRIM * d0 / 242.3)
+            # midway between the previous code's measured fall and the next rise at node n
+            j = self.j_meas(c - 1)
+            t_fall = self.pad_edge(j, False) + self.passage(n, c - 1, False)
+            t_rise = self.pad_edge(j + 1, True) + self.passage(n, c - 1, True)
+            self.ton.append((t_fall + t_rise) / 2 - RAMP / 2)
 
-    def j_code(self, c):
-        return self.j0 + c * self.per_code
+    def j_meas(self, c):
+        """Pad period of code c's measured edges: the last of the code."""
+        return self.j0 + c * self.per_code + self.per_code - 1
 
-    def cka_rise(self, j):
-        # the pad's mid-swing crossing (half the rise ramp and the pad's RC), then ckamp
-        return T_CK0 + j * PERIOD + self.tpr / 2 + 4e-12 + self.amp
+    def pad_edge(self, j, rising):
+        """The pad's mid-swing crossing of period j."""
+        return T_CK0 + j * PERIOD + self.tpr / 2 + (0 if rising else self.thigh)
 
-    def passage(self, n, c):
-        return n * self.tau0 + self.tau_u * sum(units_on(i, c) for i in range(1, n + 1))
+    def passage(self, n, c, rising):
+        """Pad edge to node n's crossing at code c: the placement run's, at codes 0 and 63,
+        shared in proportion to the units on nodes 1 .. n."""
+        u63 = sum(units_on(i, 63) for i in range(1, n + 1))
+        f = sum(units_on(i, c) for i in range(1, n + 1)) / u63 if u63 else 0.0
+        a, b = self.cal[(rising, n, 0)], self.cal[(rising, n, 63)]
+        return a + (b - a) * f
+
+
+class Placement:
+    """The placement run's deck: code 0, then every unit on at once."""
+
+    def __init__(self, corner, sign):
+        self.tpr = PAD[corner][2] * 1e-12
+        self.thigh = HALF + sign * DUTY_ERROR
+        self.j0 = SETTLE_PERIODS
+        t_on = T_CK0 + (self.j0 + 0.5) * PERIOD
+        self.ton = [t_on] * 63
+        self.j63 = self.j0 + CAL_PERIODS
+        self.t_stop = T_CK0 + (self.j63 + 4) * PERIOD
+
+    def pad_edge(self, j, rising):
+        return T_CK0 + j * PERIOD + self.tpr / 2 + (0 if rising else self.thigh)
 
 
 def read_raw(path):
@@ -168,28 +211,61 @@ def first_after(times, t0, limit):
     return None
 
 
+def check_line(netlist, seed):
+    """The seed's data and monitor lines have NODES chain nodes and unit k on node_of(k)."""
+    text = open(netlist).read().replace("\n+", " ")
+    for inst in ("xddly", "xmdly"):
+        m = re.search(rf"^\.subckt\s+dline__{inst}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+        if not m:
+            raise DlineError(f"seed {seed}: no subcircuit dline__{inst} in {netlist}")
+        nodes, units = set(), {}
+        for line in m.group(1).splitlines():
+            words = line.split()
+            if not words or words[0][0] in "*.":
+                continue
+            ns = [int(w[1:]) for w in words[1:] if re.fullmatch(r"n\d+", w, re.I)]
+            nodes.update(ns)
+            ens = [int(w[2:]) for w in words[1:] if re.fullmatch(r"en\d+", w, re.I)]
+            if words[0][0] in "xX" and len(ens) == 1 and len(ns) == 1:
+                units[ens[0]] = ns[0]
+        if max(nodes, default=0) != NODES or sorted(units) != list(range(63)) \
+                or any(units[k] != node_of(k) for k in range(63)):
+            raise DlineError(f"seed {seed}: dline__{inst} has {max(nodes, default=0)} chain nodes and units on "
+                             f"{sorted(set(units.values()))}, not the {NODES} nodes and unit k on "
+                             f"n((k mod {LOADED_NODES}) + 1) that this bench holds (NODES, LOADED_NODES)")
+
+
 def deck_text(corner, header, netlist, sched):
     tmpl = open(TEMPLATE).read().splitlines()
-    pad = PAD[corner]
-    if pad is None:
-        raise DlineError(f"no pad clock for corner {corner}")
-    lo, hi, ramp_rise, ramp_fall = pad
+    lo, hi, ramp_rise, ramp_fall = PAD[corner]
     lines = [tmpl[0], f".include {header}", f".include {netlist}",
              f".param tck0={T_CK0:.4e} tstop={sched.t_stop:.4e} tmax={T_STEP:.3e} tramp={RAMP:.3e}",
              f".param padlo={lo * 1e-3:.5f} padhi={hi * 1e-3:.5f} tpr={ramp_rise * 1e-12:.4e} "
-             f"tpf={ramp_fall * 1e-12:.4e}"]
+             f"tpf={ramp_fall * 1e-12:.4e} thigh={sched.thigh:.4e}"]
     for k in range(0, 63, 7):
         lines.append(".param " + " ".join(f"ton{j}={sched.ton[j]:.6e}" for j in range(k, min(k + 7, 63))))
-    return "\n".join(lines + tmpl[1:]) + "\n"
+    body = tmpl[1:]
+    mark = [i for i, l in enumerate(body) if l.strip() == "* ---- chain nodes"]
+    if len(mark) != 1:
+        raise DlineError("benches/blocks_dline.sp has no single '* ---- chain nodes' mark")
+    saves = [".save " + " ".join(f"v({inst}.n{n})" for n in range(1, NODES + 1))
+             for inst, _, _, _ in LINES.values()]
+    body = body[:mark[0] + 1] + saves + body[mark[0] + 1:]
+    return "\n".join(lines + body) + "\n"
 
 
-def run_seed(args, seed, sched):
-    folder = model_decks.deck_folder(os.path.join(args.run, f"s{seed}"))
+def simulate(args, seed, sched, name):
+    """One deck of a seed; returns the waves and the run's CPU seconds and op method."""
+    folder = model_decks.deck_folder(os.path.join(args.run, name))
     netlist = os.path.abspath(os.path.join(args.seeds, f"s{seed}", "netlist.sp"))
     if not os.path.isfile(netlist):
         raise DlineError(f"no {netlist}")
+    check_line(netlist, seed)
+    text = deck_text(args.corner, os.path.abspath(args.header), netlist, sched)
+    if args.op == "optran":
+        text = text.replace("optran 1 1 1 1p 2n 0", "optran 0 0 0 1p 2n 0")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(deck_text(args.corner, os.path.abspath(args.header), netlist, sched))
+        f.write(text)
     log_path = os.path.join(folder, "deck.log")
     rc, cpu, text = model_decks.run_ngspice(folder)
     bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
@@ -198,80 +274,145 @@ def run_seed(args, seed, sched):
     raw = os.path.join(folder, "dline.raw")
     if not os.path.isfile(raw):
         raise DlineError(f"seed {seed}: dline.raw was not written; see {log_path}")
-    return measure(seed, read_raw(raw), sched, args.vdd), cpu
+    w = read_raw(raw)
+    if w["time"][-1] < 0.999 * sched.t_stop:
+        raise DlineError(f"seed {seed}: the transient stopped at {w['time'][-1] * 1e9:.3f} ns; see {log_path}")
+    os.remove(raw)
+    op = "optran" if "Transient op finished successfully" in text else "stepping"
+    return w, cpu, op
 
 
-def measure(seed, w, sched, vdd):
-    """Delays, skew, insertion and lost pulses of one seed's run."""
-    t = w["time"]
-    vh = vdd / 2
-    need = ["v(ck)", "v(cka)", "v(ckab)"] + [f"v({o})" for o in OUTPUTS]
-    for n in need:
-        if n not in w:
-            raise DlineError(f"seed {seed}: {n} missing from the rawfile")
-    settled = t > T_CK0 + (sched.j0 - 2) * PERIOD
-    pad = w["v(ck)"]
-    pmid = (pad[settled].max() + pad[settled].min()) / 2
-    pad_up = crossings(t, pad, pmid, True)
-    pad_dn = crossings(t, pad, pmid, False)
-    inp = {"cka": crossings(t, w["v(cka)"], vh, True), "ckab": crossings(t, w["v(ckab)"], vh, True)}
-    node_x = {}
-    for o in OUTPUTS:
-        inst, pre, _ = CHAINS[o]
-        for n in range(1, NODES + 1):
-            key = f"v({inst}.{pre}{n})"
-            if key not in w:
-                raise DlineError(f"seed {seed}: {key} missing from the rawfile")
-            # node n falls on the input's rise when n is odd
-            node_x[(o, n, True)] = crossings(t, w[key], vh, n % 2 == 0)
-            node_x[(o, n, False)] = crossings(t, w[key], vh, n % 2 == 1)
-    out_x = {o: crossings(t, w[f"v({o})"], vh, True) for o in OUTPUTS}
+def run_placement(args, seed):
+    """The placement run of a duty sign, on the seed's netlist: its calibration and CPU s."""
+    sched = Placement(args.corner, duty_sign(seed))
+    w, cpu, _ = simulate(args, seed, sched, f"placement_s{seed}")
+    return Waves(seed, w, args.vdd, sched).calibration(), cpu
 
-    def follow(o, t_in):
-        """Crossing times of one input rise through the chain of o (None where it stopped)."""
+
+def run_seed(args, seed, cal):
+    sched = Schedule(args.corner, args.periods_per_code, duty_sign(seed), cal)
+    w, cpu, op = simulate(args, seed, sched, f"s{seed}")
+    return measure(seed, w, sched, args.vdd) | {"op": op}, cpu
+
+
+class Waves:
+    """One run's crossings at vdd/2 (the pad's at its mid-swing): pad, line inputs, chain
+    nodes and outputs, each node's sense, and edges followed node by node."""
+
+    def __init__(self, seed, w, vdd, sched):
+        self.seed, self.w, self.sched = seed, w, sched
+        t = self.t = w["time"]
+        self.vh = vh = vdd / 2
+        need = ["v(ck)"] + [f"v({LINES[l][1]})" for l in LINES] + [f"v({o})" for o in OUTPUTS] \
+            + [f"v({LINES[l][0]}.n{n})" for l in LINES for n in range(1, NODES + 1)]
+        for n in need:
+            if n not in w:
+                raise DlineError(f"seed {seed}: {n} missing from the rawfile")
+        settled = t > T_CK0 + (sched.j0 - 2) * PERIOD
+        pad = w["v(ck)"]
+        self.pmid = pmid = (pad[settled].max() + pad[settled].min()) / 2
+        self.pad_x = {True: crossings(t, pad, pmid, True), False: crossings(t, pad, pmid, False)}
+        self.inp, self.node_x = {}, {}
+        for line, (inst, src, _, _) in LINES.items():
+            self.inp[(line, True)] = crossings(t, w[f"v({src})"], vh, True)
+            self.inp[(line, False)] = crossings(t, w[f"v({src})"], vh, False)
+            for n in range(1, NODES + 1):
+                v = w[f"v({inst}.n{n})"]
+                self.node_x[(line, n, True)] = crossings(t, v, vh, True)
+                self.node_x[(line, n, False)] = crossings(t, v, vh, False)
+        self.out_x = {o: crossings(t, w[f"v({o})"], vh, True) for o in OUTPUTS}
+        # each node's sense (True: it rises on the input's rise), from a settled input rise
+        self.sense = {}
+        for line in LINES:
+            t_ref = T_CK0 + (sched.j0 - 3) * PERIOD
+            tc = first_after(self.inp[(line, True)], t_ref, PERIOD)
+            if tc is None:
+                raise DlineError(f"seed {seed}: no {LINES[line][1]} rise after {t_ref * 1e9:.3f} ns")
+            for n in range(1, NODES + 1):
+                up = first_after(self.node_x[(line, n, True)], tc, HOP_MAX)
+                dn = first_after(self.node_x[(line, n, False)], tc, HOP_MAX)
+                if up is None and dn is None:
+                    raise DlineError(f"seed {seed}: the {line} line's n{n} does not follow the settled input edge")
+                rising = dn is None or (up is not None and up < dn)
+                self.sense[(line, n)] = rising
+                tc = up if rising else dn
+
+    def pad_edge(self, j, rising):
+        """The pad's measured mid-swing crossing of period j."""
+        nominal = self.sched.pad_edge(j, rising)
+        pe = self.pad_x[rising]
+        k = np.searchsorted(pe, nominal - PERIOD / 4)
+        if k >= len(pe) or abs(pe[k] - nominal) > PERIOD / 4:
+            raise DlineError(f"seed {self.seed}: no pad edge near {nominal * 1e9:.3f} ns")
+        return pe[k]
+
+    def line_input(self, line, rising, t_pad):
+        x = first_after(self.inp[(line, rising)], t_pad, 0.9 * PERIOD)
+        if x is None:
+            raise DlineError(f"seed {self.seed}: ckamp gave no {LINES[line][1]} {'rise' if rising else 'fall'} "
+                             f"after the pad edge at {t_pad * 1e9:.3f} ns")
+        return x
+
+    def follow(self, o, t_in):
+        """Crossing times of one input edge through the chain of o (None where it stopped)."""
+        line, rising_in = SOURCE[o]
         path, tc = [], t_in
         for n in range(1, NODES + 1):
-            tc = first_after(node_x[(o, n, True)], tc, HOP_MAX)
+            tc = first_after(self.node_x[(line, n, self.sense[(line, n)] == rising_in)], tc, HOP_MAX)
             if tc is None:
                 return path, None
             path.append(tc)
-        return path, first_after(out_x[o], tc, HOP_MAX)
+        return path, first_after(self.out_x[o], tc, HOP_MAX)
 
-    res = {o: [None] * CODES for o in OUTPUTS}
-    paths = {o: [None] * CODES for o in OUTPUTS}
-    ins0 = {}
+    def calibration(self):
+        """Pad edge to each node's crossing and to the output, rise and fall, at codes 0
+        (period j0 - 1) and 63 (period j63), the mean of the two lines."""
+        cal = {}
+        for code, j in ((0, self.sched.j0 - 1), (63, self.sched.j63)):
+            for rising in (True, False):
+                t_pad = self.pad_edge(j, rising)
+                paths = []
+                for line in LINES:
+                    o = [x for x, (ln, r) in SOURCE.items() if ln == line and r == rising][0]
+                    path, x = self.follow(o, self.line_input(line, rising, t_pad))
+                    if x is None:
+                        raise DlineError(f"seed {self.seed}: placement run: {o}'s edge stopped at code {code}")
+                    paths.append(path + [x])
+                for n in range(1, NODES + 2):
+                    key = n if n <= NODES else "out"
+                    cal[(rising, key, code)] = float(np.mean([p[n - 1] for p in paths])) - t_pad
+        return cal
+
+
+def measure(seed, w, sched, vdd):
+    """Delays, skew, insertion, halves and lost pulses of one seed's run."""
+    wv = Waves(seed, w, sched=sched, vdd=vdd)
+    t, vh = wv.t, wv.vh
+    node_x, out_x = wv.node_x, wv.out_x
+    delay = {o: [None] * CODES for o in OUTPUTS}
+    t_out = {o: [None] * CODES for o in OUTPUTS}
+    ins0, amp_skew, buf_diff, pad_high = {}, [], [], []
     unmeasured = 0
     for c in range(CODES):
-        j = sched.j_code(c)
-        t_pad = {True: pad_up, False: pad_dn}
+        j = sched.j_meas(c)
+        t_pad = {r: wv.pad_edge(j, r) for r in (True, False)}
+        pad_high.append(t_pad[False] - t_pad[True])
+        t_in = {(line, r): wv.line_input(line, r, t_pad[r]) for line in LINES for r in (True, False)}
+        amp_skew.append((t_in[("data", False)] - t_in[("data", True)]) - (t_pad[False] - t_pad[True]))
+        buf_diff.append(t_in[("monitor", True)] - t_in[("data", True)])
         for o in OUTPUTS:
-            rising_pad = o in ("dck", "mck")
-            pe = t_pad[rising_pad]
-            nominal = T_CK0 + j * PERIOD + (0 if rising_pad else HALF)
-            k = np.searchsorted(pe, nominal)
-            if k >= len(pe) or pe[k] - nominal > PERIOD / 4:
-                raise DlineError(f"seed {seed}: no pad edge near {nominal * 1e9:.3f} ns")
-            tp = pe[k]
-            src = inp[CHAINS[o][2]]
-            t_in = first_after(src, tp, 0.9 * PERIOD)
-            if t_in is None:
-                raise DlineError(f"seed {seed}: ckamp gave no {CHAINS[o][2]} rise after the pad edge at "
-                                 f"{tp * 1e9:.3f} ns")
-            path, t_out = follow(o, t_in)
-            paths[o][c] = path
-            if t_out is None:
+            line, rising = SOURCE[o]
+            path, x = wv.follow(o, t_in[(line, rising)])
+            if x is None:
                 unmeasured += 1
                 continue
-            res[o][c] = t_out - t_in
+            delay[o][c] = x - t_in[(line, rising)]
+            t_out[o][c] = x
             if c == 0:
-                ins0[o] = t_out - tp
-            if o == "dck":
-                res.setdefault("t_dck", {})[c] = t_out
-            if o == "dckb":
-                res.setdefault("t_dckb", {})[c] = t_out
+                ins0[o] = x - t_pad[rising]
     # every output period from the first measured edge on: a missing rise is a lost pulse
     t_first = T_CK0 + sched.j0 * PERIOD
-    lost, narrow = 0, {}
+    lost, halves = 0, {}
     for o in OUTPUTS:
         x = out_x[o][out_x[o] > t_first]
         iv = np.diff(x)
@@ -284,36 +425,25 @@ def measure(seed, w, sched, vdd):
         fall = fall[fall > t_first]
         highs = [f - x[np.searchsorted(x, f) - 1] for f in fall if np.searchsorted(x, f) > 0]
         lows = [r - fall[np.searchsorted(fall, r) - 1] for r in x if np.searchsorted(fall, r) > 0]
-        narrow[o] = min(highs + lows) if highs and lows else 0.0
-    # enable placement. order: each ramp starts after the previous code's measured edges
-    # crossed its node and ends before this code's measured edges (K >= 2: before the edge
-    # that precedes each of them at that node) cross it; the deck fails below SWITCH_MARGIN.
-    # quiet: the distance to any crossing at the node in the four chains, printed only: where
-    # a seed's duty is far off (seed 14 at ss_hot) the chains' edges leave no common gap
-    order, quiet = math.inf, math.inf
+        halves[o] = min(highs + lows) if highs and lows else 0.0
+    # enable placement: each ramp clear of every crossing at its node in both lines
+    margin, where = math.inf, None
     for k in range(63):
-        c, n = k + 1, node_of(k)
+        n = node_of(k)
         t0, t1 = sched.ton[k], sched.ton[k] + RAMP
-        for o in OUTPUTS:
-            for rising in (True, False):
-                xs = node_x[(o, n, rising)]
-                i = np.searchsorted(xs, t0)
-                if i > 0:
-                    quiet = min(quiet, t0 - xs[i - 1])
-                if i < len(xs):
-                    quiet = min(quiet, xs[i] - t1)
-            prev, cur = paths[o][c - 1], paths[o][c]
-            if prev is not None and len(prev) >= n:
-                order = min(order, t0 - prev[n - 1])
-            if cur is not None and len(cur) >= n:
-                t_cur = cur[n - 1]
-                if sched.per_code >= 2:
-                    xs = node_x[(o, n, False)]
-                    i = np.searchsorted(xs, t_cur)
-                    t_cur = xs[i - 1] if i > 0 else -math.inf
-                order = min(order, t_cur - t1)
-    return dict(delay=res, ins0=ins0, lost=lost, unmeasured=unmeasured,
-                narrow=narrow, margin=order, quiet=quiet, pad_mid=pmid)
+        for line in LINES:
+            xs = np.sort(np.concatenate((node_x[(line, n, True)], node_x[(line, n, False)])))
+            i = np.searchsorted(xs, t0)
+            gaps = []
+            if i > 0:
+                gaps.append(t0 - xs[i - 1])
+            if i < len(xs):
+                gaps.append(xs[i] - t1)
+            if gaps and min(gaps) < margin:
+                margin, where = min(gaps), (k, line)
+    return dict(delay=delay, t_out=t_out, ins0=ins0, lost=lost, unmeasured=unmeasured, halves=halves,
+                margin=margin, margin_at=where, pad_mid=wv.pmid, amp_skew=amp_skew, buf_diff=buf_diff,
+                pad_high=pad_high, sign=duty_sign(seed))
 
 
 def seed_figures(m):
@@ -336,17 +466,17 @@ def seed_figures(m):
         for c in range(CODES):
             if d[a][c] is not None and d[b][c] is not None:
                 mis.append((a, c, abs(d[a][c] - d[b][c])))
-    skew = []
-    td, tb = d.get("t_dck", {}), d.get("t_dckb", {})
+    skew, skew_pad = [], []
+    td, tb = m["t_out"]["dck"], m["t_out"]["dckb"]
     for c in range(CODES):
-        if c in td and c in tb:
+        if td[c] is not None and tb[c] is not None:
             skew.append((c, tb[c] - td[c] - HALF))
+            skew_pad.append((c, tb[c] - td[c] - m["pad_high"][c]))
     span_line = {}
     for line, outs in (("data", ("dck", "dckb")), ("monitor", ("mck", "mckb"))):
         v = [s for o, s in spans if o in outs]
         span_line[line] = min(v) if len(v) == 2 else None
-    f["span"] = min(v for v in span_line.values() if v is not None) if all(
-        v is not None for v in span_line.values()) else None
+    f["span"] = min(span_line.values()) if all(v is not None for v in span_line.values()) else None
     f["span_data"], f["span_monitor"] = span_line["data"], span_line["monitor"]
     f["step_max"] = max(steps, key=lambda s: s[2]) if steps else None
     f["step_min"] = min(steps, key=lambda s: s[2]) if steps else None
@@ -355,6 +485,8 @@ def seed_figures(m):
     f["mismatch"] = max(mis, key=lambda s: s[2]) if mis else None
     f["skew"] = max(skew, key=lambda s: abs(s[1])) if skew else None
     f["skew_mean"] = float(np.mean([s for _, s in skew])) if skew else None
+    f["skew_pad"] = max(skew_pad, key=lambda s: abs(s[1])) if skew_pad else None
+    f["half_min"] = min(m["halves"].values())
     f["unmeasured"] = unmeasured
     return f
 
@@ -371,10 +503,12 @@ def main():
     ap.add_argument("--seeds", required=True, help="folder with s<N>/netlist.sp, one a seed")
     ap.add_argument("--run", required=True)
     ap.add_argument("--jobs", type=int, required=True)
-    ap.add_argument("--only", help="a comma list of seeds instead of the twenty (the rows then cover only these)")
+    ap.add_argument("--only", help="a comma list of seeds instead of the folder's (the rows then cover only these)")
     ap.add_argument("--periods-per-code", type=int, default=PER_CODE, choices=(1, 2, 3, 4))
+    ap.add_argument("--op", choices=("auto", "optran"), default="auto",
+                    help="optran: the operating point from the transient alone (a design run's check of that path)")
     args = ap.parse_args()
-    if args.corner not in LINE:
+    if args.corner not in PAD:
         sys.exit(f"blocks_dline: unknown corner {args.corner}")
     if args.jobs < 1:
         sys.exit("blocks_dline: --jobs must be 1 or more")
@@ -388,7 +522,6 @@ def main():
     if "vdd" not in hp:
         sys.exit(f"blocks_dline: no .param vdd in {args.header}")
     args.vdd = hp["vdd"]
-    # the seeds are the folder's s<N> (benches/bench.py makes BLOCK_SEEDS, or the twenty)
     seeds = sorted(int(m.group(1)) for m in (re.fullmatch(r"s(\d+)", n) for n in os.listdir(args.seeds))
                    if m and os.path.isfile(os.path.join(args.seeds, m.group(0), "netlist.sp")))
     if args.only:
@@ -397,11 +530,18 @@ def main():
         sys.exit(f"blocks_dline: no s<N>/netlist.sp in {args.seeds}")
     os.makedirs(args.run, exist_ok=True)
     args.run = os.path.abspath(args.run)
-    sched = Schedule(args.corner, args.periods_per_code)
     results, cpu = {}, 0.0
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
-    futs = {pool.submit(run_seed, args, s, sched): s for s in seeds}
     try:
+        # one placement run a duty sign, on the first seed of that sign
+        first = {}
+        for s in seeds:
+            first.setdefault(duty_sign(s), s)
+        cal = {}
+        for sign, fu in [(sign, pool.submit(run_placement, args, s)) for sign, s in first.items()]:
+            cal[sign], c = fu.result()
+            cpu += c
+        futs = {pool.submit(run_seed, args, s, cal[duty_sign(s)]): s for s in seeds}
         for fu in concurrent.futures.as_completed(futs):
             s = futs[fu]
             results[s], c = fu.result()
@@ -410,6 +550,7 @@ def main():
         pool.shutdown(cancel_futures=True)
         sys.exit(f"blocks_dline: {e}")
     pool.shutdown()
+    print(f"dline_placement_runs = {len(cal)}")
     report(seeds, results, args.periods_per_code, cpu)
 
 
@@ -420,14 +561,18 @@ def report(seeds, results, per_code, cpu):
     print(f"dline_seeds = {len(seeds)}")
     print(f"dline_codes = {CODES}")
     print(f"dline_periods_per_code = {per_code}")
-    # placement of the enable ramps
+    print(f"dline_nodes = {NODES}")
+    print(f"dline_loaded_nodes = {LOADED_NODES}")
+    print(f"dline_pad_duty_error_ps = {ps(DUTY_ERROR):.2f}")
     margin = min(results[s]["margin"] for s in seeds)
     print(f"dline_switch_margin_ps = {ps(margin):.2f}")
-    print(f"dline_switch_quiet_ps = {ps(min(results[s]['quiet'] for s in seeds)):.2f}")
     lost = sum(results[s]["lost"] for s in seeds)
     unmeasured = sum(figs[s]["unmeasured"] for s in seeds)
     for s in seeds:
         f, m = figs[s], results[s]
+        print(f"dline_pad_high_s{s}_ps = {ps(float(np.mean(m['pad_high']))):.2f}")
+        print(f"dline_op_s{s} = {m['op']}")
+        print(f"dline_switch_margin_s{s}_ps = {ps(m['margin']):.2f}")
         for key, val in (("span", f["span"]), ("span_data", f["span_data"]), ("span_monitor", f["span_monitor"])):
             print(f"dline_{key}_s{s}_ps = {ps(val):.2f}" if val is not None else f"dline_{key}_s{s}_ps = not_measured")
         if f["step_max"]:
@@ -438,7 +583,7 @@ def report(seeds, results, per_code, cpu):
             print(f"dline_step_min_s{s}_ps = {ps(v):.2f}")
             print(f"dline_step_min_s{s}_at = {o}_{c}_{c + 1}")
         print(f"dline_reversals_s{s} = {f['reversals']}")
-        for o, c, v in f["rev_list"]:
+        for o, c, v in f["rev_list"][:10]:
             print(f"dline_reversal_s{s}_{o}_{c}_{c + 1}_ps = {ps(v):.2f}")
         if f["mismatch"]:
             o, c, v = f["mismatch"]
@@ -450,19 +595,27 @@ def report(seeds, results, per_code, cpu):
             print(f"even_odd_skew_signed_s{s}_ps = {ps(v):.2f}")
             print(f"even_odd_skew_s{s}_code = {c}")
             print(f"even_odd_skew_mean_s{s}_ps = {ps(f['skew_mean']):.2f}")
+            c, v = f["skew_pad"]
+            print(f"even_odd_skew_vs_pad_s{s}_ps = {ps(v):.2f}")
+        print(f"ckamp_skew_s{s}_ps = {ps(float(np.mean(m['amp_skew']))):.2f}")
+        print(f"ckamp_buffer_mismatch_s{s}_ps = {ps(float(np.mean(m['buf_diff']))):.2f}")
         for o in OUTPUTS:
             if o in m["ins0"]:
                 print(f"dline_ins0_{o}_s{s}_ps = {ps(m['ins0'][o]):.2f}")
-            print(f"dline_narrowest_half_{o}_s{s}_ps = {ps(m['narrow'][o]):.2f}")
+            print(f"dline_half_min_{o}_s{s}_ps = {ps(m['halves'][o]):.2f}")
         print(f"dline_lost_pulses_s{s} = {m['lost']}")
     # datasheet: worst, mean, sigma of each figure over the seeds
     table = {
-        "dline_span": ([figs[s]["span"] for s in seeds], min, "ps"),
-        "dline_step_max": ([figs[s]["step_max"][2] if figs[s]["step_max"] else None for s in seeds], max, "ps"),
-        "dline_mismatch": ([figs[s]["mismatch"][2] if figs[s]["mismatch"] else None for s in seeds], max, "ps"),
-        "even_odd_skew": ([abs(figs[s]["skew"][1]) if figs[s]["skew"] else None for s in seeds], max, "ps"),
+        "dline_span": ([figs[s]["span"] for s in seeds], min),
+        "dline_step_max": ([figs[s]["step_max"][2] if figs[s]["step_max"] else None for s in seeds], max),
+        "dline_mismatch": ([figs[s]["mismatch"][2] if figs[s]["mismatch"] else None for s in seeds], max),
+        "even_odd_skew": ([abs(figs[s]["skew"][1]) if figs[s]["skew"] else None for s in seeds], max),
+        "even_odd_skew_vs_pad": ([abs(figs[s]["skew_pad"][1]) if figs[s]["skew_pad"] else None for s in seeds], max),
+        "dline_half_min": ([figs[s]["half_min"] for s in seeds], min),
+        "ckamp_skew": ([abs(float(np.mean(results[s]["amp_skew"]))) for s in seeds], max),
+        "ckamp_buffer_mismatch": ([abs(float(np.mean(results[s]["buf_diff"]))) for s in seeds], max),
     }
-    for name, (vals, worst, _) in table.items():
+    for name, (vals, worst) in table.items():
         got = [v for v in vals if v is not None]
         if got:
             mean, sig = stats(got)
@@ -480,24 +633,36 @@ def report(seeds, results, per_code, cpu):
             print(f"dline_ins0_{o}_mean_ps = {ps(mean):.2f}")
             print(f"dline_ins0_{o}_max_ps = {ps(max(v)):.2f}")
             print(f"dline_ins0_{o}_sigma_ps = {ps(sig):.2f}")
-    print(f"dline_lost_pulses = {lost}")
+        print(f"dline_half_min_{o}_ps = {ps(min(results[s]['halves'][o] for s in seeds)):.2f}")
     print(f"dline_edges_unmeasured = {unmeasured}")
-    # the rows
-    def row(name, vals, worst, fmt):
-        got = [v for v in vals if v is not None]
-        if not got:
-            sys.exit(f"blocks_dline: no seed gave {name}")
-        print(f"{name} = {fmt(worst(got))}")
-    row("dline_span_ps", table["dline_span"][0], min, lambda v: f"{ps(v):.2f}")
-    row("dline_step_max_ps", table["dline_step_max"][0], max, lambda v: f"{ps(v):.2f}")
+    print(f"dline_lost_pulses = {lost}")
+
+    # the rows: a seed whose line lost the edges of a row's codes leaves that row unmeasured,
+    # and the module fails after printing the others
+    missing = []
+
+    def row(name, key, worst):
+        vals = table[key][0]
+        if any(v is None for v in vals):
+            missing.append(f"{name} at seed{'s' if sum(v is None for v in vals) > 1 else ''} "
+                           + ", ".join(str(s) for s, v in zip(seeds, vals) if v is None))
+            return
+        print(f"{name} = {ps(worst(vals)):.2f}")
+    row("dline_span_ps", "dline_span", min)
+    row("dline_step_max_ps", "dline_step_max", max)
     print(f"dline_reversals = {sum(rv)}")
-    row("dline_mismatch_ps", table["dline_mismatch"][0], max, lambda v: f"{ps(v):.2f}")
-    row("even_odd_skew_ps", table["even_odd_skew"][0], max, lambda v: f"{ps(v):.2f}")
+    row("dline_mismatch_ps", "dline_mismatch", max)
+    row("even_odd_skew_ps", "even_odd_skew", max)
+    row("dline_half_min_ps", "dline_half_min", min)
     r = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_min_blocks_dline = {(cpu + r.ru_utime + r.ru_stime) / 60:.2f}")
+    if missing:
+        sys.exit("blocks_dline: not measured (edges lost): " + "; ".join(missing))
     if margin < SWITCH_MARGIN:
-        sys.exit(f"blocks_dline: an enable ramp came within {ps(margin):.1f} ps of a measured edge, or of "
-                 f"the edge before it, at its node; the schedule does not hold the codes")
+        s = min(seeds, key=lambda x: results[x]["margin"])
+        k, line = results[s]["margin_at"]
+        sys.exit(f"blocks_dline: seed {s}: unit {k}'s enable ramp came within {ps(margin):.1f} ps of a crossing "
+                 f"at its node n{node_of(k)} in the {line} line; the schedule does not hold the codes")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,9 @@
 * benches/blocks_dline.py writes the lines above this circuit: the corner header, the seed's
 * netlist from benches/mismatch.py (bias__xbias, ckamp__xckamp, dline__xddly, dline__xmdly
 * carry that seed's DELVTRAND), and .param tck0 (first pad rise), tstop, tmax, tramp, the
-* pad clock (padlo, padhi, tpr, tpf) and ton0 .. ton62: unit k of both lines turns on at
-* ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c.
+* pad clock (padlo, padhi, tpr, tpf, thigh) and ton0 .. ton62: unit k of both lines turns
+* on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; and below the
+* circuit the .save lines of the chain nodes.
 * Ideal vdd, no bumps. The loads are equivalent gate loads of levels/rx.sp's cells, without
 * mismatch (below).
 .param period=125p
@@ -12,19 +13,20 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 25u
 Rbias vdd ibias 200k
 Xbias ibias nbias pbias vdd 0 bias__xbias
-* CK pad: a trapezoid between padlo and padhi with ramps of tpr and tpf (0 to 100 %) and
-* an exact 50 % duty at mid-swing, behind the driver's 50 ohm and the line's 16.4 ohm x
-* rscale into the pad and its 50 ohm termination; the source is scaled so the pad itself
-* swings from padlo to padhi. A B source sets no breakpoints (a pulse source cuts the step
-* at each of its corners)
+* CK pad: a trapezoid between padlo and padhi with ramps of tpr and tpf (0 to 100 %),
+* high for thigh between its mid-swing crossings (the TX clock's duty error: never 50 %),
+* behind the driver's 50 ohm and the line's 16.4 ohm x rscale into the pad and its 50 ohm
+* termination; the source is scaled so the pad itself swings from padlo to padhi. A B
+* source sets no breakpoints (a pulse source cuts the step at each of its corners)
 .param rsrc={50 + 16.4*rscale} gpad={(50 + 16.4*rscale + 50*rscale) / (50*rscale)}
 Bck cks 0 V = {gpad} * ({padlo} + ({padhi} - {padlo}) * (time >= tck0) * max(0, min(1,
 + min((time - tck0 - period * floor((time - tck0) / period)) / tpr,
-+ (period / 2 + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf))))
++ (thigh + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf))))
 Rck cks ck {rsrc}
 Xpad ck 0 pad
 Xterm ck 0 term
-Xckamp ck nbias pbias cka ckab vdd 0 ckamp__xckamp
+* ckamp: ckd and ckdb into the data line, ckm and ckmb into the monitor line
+Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp__xckamp
 * both lines at the same code: unit k of each line turns on at ton_k in a ramp of tramp
 Ben0 en0 0 V = {vdd} * min(1, max(0, (time - ton0) / tramp))
 Ben1 en1 0 V = {vdd} * min(1, max(0, (time - ton1) / tramp))
@@ -89,15 +91,16 @@ Ben59 en59 0 V = {vdd} * min(1, max(0, (time - ton59) / tramp))
 Ben60 en60 0 V = {vdd} * min(1, max(0, (time - ton60) / tramp))
 Ben61 en61 0 V = {vdd} * min(1, max(0, (time - ton61) / tramp))
 Ben62 en62 0 V = {vdd} * min(1, max(0, (time - ton62) / tramp))
-Xddly cka ckab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
+Xddly ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
 + en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dck dckb vdd 0 dline__xddly
-Xmdly cka ckab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
+Xmdly ckm ckmb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
 + en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 mck mckb vdd 0 dline__xmdly
-* ---- loads as in levels/rx.sp; the 2 fF clock wire of each output is inside dline
+* ---- loads as in levels/rx.sp; the 2 fF clock wire of each output is inside dline, those
+* of ckd, ckdb, ckm and ckmb inside ckamp
 * slicer clock pin: its clock inverter (6 + 6 fins) driving ckn (tail 10 P fins, resets 10 N fins)
 .subckt slicer_clock ck vdd vss
 Nkp ckn ck vdd vdd pmos_lvt l=20n nfin=6
@@ -127,19 +130,20 @@ Xldivmb mck vdd 0 divider_clock
 * mckb: the monitor divider's ck, the dummy of the monitor slicer's clock
 Xldivm mckb vdd 0 divider_clock
 Xldsm mckb vdd 0 slicer_clock
-* ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns)
-.ic v(xckamp.vref)={(padlo + padhi) / 2}
-.save v(ck) v(cka) v(ckab) v(dck) v(dckb) v(mck) v(mckb)
-.save v(xddly.na1) v(xddly.na2) v(xddly.na3) v(xddly.na4) v(xddly.na5) v(xddly.na6) v(xddly.na7) v(xddly.na8) v(xddly.na9) v(xddly.na10) v(xddly.na11) v(xddly.na12) v(xddly.na13) v(xddly.na14) v(xddly.na15) v(xddly.na16) v(xddly.na17) v(xddly.na18) v(xddly.na19) v(xddly.na20) v(xddly.na21) v(xddly.na22)
-.save v(xddly.nb1) v(xddly.nb2) v(xddly.nb3) v(xddly.nb4) v(xddly.nb5) v(xddly.nb6) v(xddly.nb7) v(xddly.nb8) v(xddly.nb9) v(xddly.nb10) v(xddly.nb11) v(xddly.nb12) v(xddly.nb13) v(xddly.nb14) v(xddly.nb15) v(xddly.nb16) v(xddly.nb17) v(xddly.nb18) v(xddly.nb19) v(xddly.nb20) v(xddly.nb21) v(xddly.nb22)
-.save v(xmdly.na1) v(xmdly.na2) v(xmdly.na3) v(xmdly.na4) v(xmdly.na5) v(xmdly.na6) v(xmdly.na7) v(xmdly.na8) v(xmdly.na9) v(xmdly.na10) v(xmdly.na11) v(xmdly.na12) v(xmdly.na13) v(xmdly.na14) v(xmdly.na15) v(xmdly.na16) v(xmdly.na17) v(xmdly.na18) v(xmdly.na19) v(xmdly.na20) v(xmdly.na21) v(xmdly.na22)
-.save v(xmdly.nb1) v(xmdly.nb2) v(xmdly.nb3) v(xmdly.nb4) v(xmdly.nb5) v(xmdly.nb6) v(xmdly.nb7) v(xmdly.nb8) v(xmdly.nb9) v(xmdly.nb10) v(xmdly.nb11) v(xmdly.nb12) v(xmdly.nb13) v(xmdly.nb14) v(xmdly.nb15) v(xmdly.nb16) v(xmdly.nb17) v(xmdly.nb18) v(xmdly.nb19) v(xmdly.nb20) v(xmdly.nb21) v(xmdly.nb22)
+* ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns), which the duty
+* error moves by (thigh / period - 0.5) of the swing
+.ic v(xckamp.vref)={padlo + (padhi - padlo) * thigh / period}
+.save v(ck) v(ckd) v(ckdb) v(ckm) v(ckmb) v(dck) v(dckb) v(mck) v(mckb)
+* ---- chain nodes
 .option klu method=trap abstol=1e-10 vntol=1e-5
-* from an operating point: from uic ckamp stayed still for 1.8 ns; the op needs gmin stepping
-* (the units' floating internal nodes) and settles ckamp within about 1 ns
+* from an operating point: from uic ckamp stayed still for 1.8 ns. Where gmin and source
+* stepping both fail, the operating point comes from a transient of 2 ns in 1 ps steps with
+* the sources held (optran): ngspice's own fallback, 10 us in 100 ns steps, and 10 ps steps
+* stopped on "timestep too small" at ibias (doc/notes/blocks-clock-bench.md)
 .tran 1p {tstop} 0 {tmax}
 .control
 set filetype=binary
+optran 1 1 1 1p 2n 0
 run
 write dline.raw
 rusage time

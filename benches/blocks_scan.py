@@ -14,14 +14,15 @@ SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two 
          scan_disturb_ps, scan_disturb_mv), with the die's rails, vref_d against its own
          vss and the slicers' input dq - vref_d as detail figures (the `scan` bench)
   slips  at every seed of SEEDS_DIR: benches/blocks_slips.sp, the monitor's clock path, mdly
-         stepped 0 -> 63 -> 0 one
-         unit an update, the updates spread over the pad clock's period; slips of the
-         divider, lost and runt pulses on mck and mckb (row mdly_slips, summed over the
-         seeds; mdly_slips_lost joins the clock bench's dline_lost_pulses)
+         stepped 0 -> 63 -> 0 one unit an update, the updates spread over the pad clock's
+         period, the pad clock carrying the seed's duty error as in benches/blocks_dline.py
+         (odd seeds high 67.5 ps, even seeds 57.5 ps); slips of the divider, lost and runt
+         pulses on mck (after ckm's rise) and mckb (after ckm's fall) (row mdly_slips, summed
+         over the seeds; mdly_slips_lost joins the clock bench's dline_lost_pulses)
 --floor also runs the scan deck with both copies frozen: the comparison's numerical floor
 (the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
 at ss_hot, d6ddb32). Cost: scan deck 2.4 CPU minutes at ss_hot, 2.7 to 3.3 at the other
-corners, slips deck 1.5 to 2.1 a seed (doc/notes/blocks-scan-cost.md).
+corners (doc/notes/blocks-scan-cost.md); the slips deck's in doc/notes/blocks-clock-bench.md.
 The scan deck's rows are about coupling through the shared rail, not about matching, so
 one seed serves.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
@@ -39,6 +40,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blocks_dline  # noqa: E402  (the pad clock's duty error and its sign by seed)
 import lane          # noqa: E402  (header, PRBS, line wrapping)
 import model_decks   # noqa: E402  (B-source pwl, the log's failure lines)
 
@@ -109,14 +111,18 @@ class Run:
             raise ScanError(f"no file {path}")
         return path
 
-    def common(self, t_stop, seed):
+    def common(self, t_stop, seed, duty=0.0):
+        """Run lines every deck shares; duty: the pad clock's high time less half a period."""
         vdd, vddq, rscale = self.p["vdd"], self.p["vddq"], self.p["rscale"]
+        # high while sin > -b: high for PERIOD (1/2 + asin(b) / pi)
+        b = math.sin(math.pi * duty / PERIOD)
         d = [f".include {self.header}", f".include {self.netlist(seed)}",
              f".include {os.path.join(ROOT, 'channel', 'bumps.sp')}",
              f".include {os.path.join(self.run, 'kitbuf.spice')}",
              f".param t_stop={t_stop:.6e} t_max={self.t_max:.3e}",
-             "* pad clock, 8 GHz, rising at k x 125 ps; no breakpoints (B source)",
-             f"Bck cks 0 V = {vddq} * 0.5 * (1 + tanh({CK_SHARP} * sin({2 * math.pi / PERIOD:.6e} * time)))"]
+             f"* pad clock, 8 GHz, high {(PERIOD / 2 + duty) * 1e12:.1f} ps a period; no breakpoints (B source)",
+             f"Bck cks 0 V = {vddq} * 0.5 * (1 + tanh({CK_SHARP} * (sin({2 * math.pi / PERIOD:.6e} * time)"
+             f"{' + ' + format(b, '.6f') if duty else ''})))"]
         # dq: PRBS-7 at 16 Gb/s, edges midway between the pad clock's edges
         bits = lane.prbs7(0x7F, int(t_stop / UI) + 4)
         t_first = UI / 2 - T_DQ_EDGE / 2
@@ -128,7 +134,8 @@ class Run:
         d.append("* dq traffic: PRBS-7 at 16 Gb/s")
         d.append(model_decks.bpwl("dq", "dqs", dq))
         rt = 50.0 * rscale
-        self.ck_mean = 0.5 * vddq * rt / (50.0 + rt)
+        u = [0.5 * (1 + math.tanh(CK_SHARP * (math.sin(2 * math.pi * i / 1000) + b))) for i in range(1000)]
+        self.ck_mean = vddq * sum(u) / len(u) * rt / (50.0 + rt)
         return d
 
     def divider_ic(self, x, c4, c4b, c2, c2b):
@@ -211,7 +218,7 @@ class Run:
         vdd = self.p["vdd"]
         ups = self.slip_schedule()
         t_stop = ups[-1][0] + SLIP_TAIL
-        d = self.common(t_stop, seed)
+        d = self.common(t_stop, seed, blocks_dline.duty_sign(seed) * blocks_dline.DUTY_ERROR)
         d.append(f".param v_mref={ref_of(vdd, MREF0):.6f}")
         d.append("* enables: unit k on at its update on the way up, off on the way down")
         ev = {k: [] for k in range(63)}
@@ -368,24 +375,30 @@ def pulses(t, v, vdd, t_from):
 
 
 def slip_figures(cols, vdd, ups):
-    """Slips of the monitor's clock path from slips.dat (cka, ckab, mck, mckb, c4m, ck2g_mon)."""
+    """Slips of the monitor's clock path from slips.dat (ckm, ckmb, mck, mckb, c4m, ck2g_mon)."""
     t = cols[0]
     if len(cols) != 9:
         raise ScanError(f"slips.dat: {len(cols) - 1} vectors, not 8")
-    cka, ckab, mck, mckb, c4m, c2, _, _ = cols[1:]
+    ckm, _, mck, mckb, c4m, c2, _, _ = cols[1:]
     t_from = ups[0][0] - 2 * PERIOD
     t_to = ups[-1][0] + SLIP_TAIL - PERIOD
     fig = {"lost": 0, "runt": 0, "divider": 0, "phase": 0}
     where = []
-    # mck and mckb: every rising cka (ckab) edge reaches the line's output once: a lost or
-    # an added pulse moves the delay from one edge to the next by a period, the code steps
-    # by a few unit steps at most
-    for name, src, out in (("mck", cka, mck), ("mckb", ckab, mckb)):
-        a = [x for x in crossings(t, src, vdd / 2) if t_from - PERIOD <= x <= t_to]
+    # mck and mckb: every ckm rise (mckb: every ckm fall) reaches the line's output once: a
+    # lost or an added pulse moves the delay from one edge to the next by a period, the code
+    # steps by a few unit steps at most
+    for name, rising, out in (("mck", True, mck), ("mckb", False, mckb)):
+        a = [x for x in crossings(t, ckm, vdd / 2, rising) if t_from - PERIOD <= x <= t_to]
         p = [q for q in pulses(t, out, vdd, t_from) if q[0] <= t_to]
         expect = (t_to - t_from) / PERIOD
         if len(p) < 0.9 * expect:
-            raise ScanError(f"slips: {len(p)} {name} pulses, expected {expect:.0f}")
+            # an output that stops: its missing pulses are lost, its delays unread
+            fig["lost"] += max(1, round(expect - len(p)))
+            where.append(f"{name} gave {len(p)} pulses of {expect:.0f}")
+            fig[f"{name}_width_min_ps"] = min((f - r for r, f, _ in p), default=0.0) * 1e12
+            fig[f"{name}_width_max_ps"] = max((f - r for r, f, _ in p), default=0.0) * 1e12
+            fig[f"{name}_delay_span_ps"] = 0.0
+            continue
         widths = [f - r for r, f, _ in p]
         # runt: a pulse narrower than 40 % of its period or not reaching 90 % of vdd, or a
         # low phase not reaching 10 % of vdd
@@ -516,17 +529,23 @@ def main():
         if slip_seeds:
             ups = r.slip_schedule()
             total = {k: 0 for k in ("slips", "lost", "runt", "divider", "phase")}
-            detail = {}
+            detail, per_seed = {}, []
             for seed in slip_seeds:
                 sf, where = slip_figures(cols[f"slips_s{seed}"], vdd, ups)
                 for w in where[:20]:
                     print(f"# seed {seed}: {w}")
                 print(f"mdly_slips_s{seed} = {sf['slips']}")
+                per_seed.append(sf["slips"])
                 for k in total:
                     total[k] += sf[k]
                 for k in ("mck_width_min_ps", "mckb_width_min_ps", "mck_delay_span_ps", "mckb_delay_span_ps",
                           "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps", "mck_width_max_ps", "mckb_width_max_ps"):
                     detail.setdefault(k, []).append(sf[k])
+            mean = sum(per_seed) / len(per_seed)
+            sigma = (sum((x - mean) ** 2 for x in per_seed) / (len(per_seed) - 1)) ** 0.5 if len(per_seed) > 1 else 0.0
+            print(f"mdly_slips_worst = {max(per_seed)}")
+            print(f"mdly_slips_mean = {mean:.2f}")
+            print(f"mdly_slips_sigma = {sigma:.2f}")
             print(f"mdly_slips = {total['slips']}")
             for k in ("lost", "runt", "divider", "phase"):
                 print(f"mdly_slips_{k} = {total[k]}")

@@ -5,7 +5,9 @@
 * rxclkdiv__xdivm (clocked by mckb) and demux demux4__xdmm, behind the RX bumps.
 * benches/blocks_scan.py writes the run lines below (corner header, the seed's netlist, the
 * bumps, the clock, traffic and enable sources, vref_m, the start state, the stop time and
-* the fixed maximum step) and counts slips from mck, mckb, c4m and ck2g_mon against cka.
+* the fixed maximum step) and counts slips from mck, mckb, c4m and ck2g_mon against ckm
+* (mck follows ckm's rise through the line's one chain, mckb its fall). The pad clock
+* carries the seed's duty error, as in the line deck (benches/blocks_dline.py).
 * The enables step one unit an update with 20 ps edges, 0.618 clock periods apart, so the
 * 126 updates land at phases spread evenly over the pad clock's period. That is faster
 * than the logic (one update per 2 ns at most) and up to two units change between two
@@ -13,7 +15,8 @@
 * unit switching at its own node, which is the hazard.
 * The clock bench runs it at each of its seeds: a seed whose line output has a narrow half
 * period may lose a pulse only there.
-* Stand-ins, none on the clock path: the data line's first stages on cka and ckab and
+* Stand-ins, none on the clock path: the data line's input stage and its dummy on ckd and
+* ckdb and
 * mckb's slicer-clock dummy as MOS gate loads, and the monitor ladder as its code's
 * voltage behind 1.2 kohm and 2 pF (it loads no clock).
 * ---- run lines
@@ -32,17 +35,17 @@ Xpad_ck ck vss pad__xpad_ck
 Xterm_ck ck vss term__xterm_ck
 * ---- clock amplifier and the monitor line
 Xbias ibias nbias pbias vdd vss bias__xbias
-Xckamp ck nbias pbias cka ckab vdd vss ckamp__xckamp
-Xmdly cka ckab men0 men1 men2 men3 men4 men5 men6 men7 men8 men9 men10 men11 men12 men13 men14 men15
+Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd vss ckamp__xckamp
+Xmdly ckm ckmb men0 men1 men2 men3 men4 men5 men6 men7 men8 men9 men10 men11 men12 men13 men14 men15
 + men16 men17 men18 men19 men20 men21 men22 men23 men24 men25 men26 men27 men28 men29 men30 men31
 + men32 men33 men34 men35 men36 men37 men38 men39 men40 men41 men42 men43 men44 men45 men46 men47
 + men48 men49 men50 men51 men52 men53 men54 men55 men56 men57 men58 men59 men60 men61 men62 mck mckb
 + vdd vss dline__xmdly
-* the data line's first stage on each phase (dline_stage: 1 P and 2 N slvt fins)
-Ndap vdd cka vdd vdd pmos_slvt l=20n nfin=1
-Ndan vss cka vss vss nmos_slvt l=20n nfin=2
-Ndbp vdd ckab vdd vdd pmos_slvt l=20n nfin=1
-Ndbn vss ckab vss vss nmos_slvt l=20n nfin=2
+* the data line's input stage on ckd and its dummy on ckdb (8 P and 6 N slvt fins each)
+Ndap vdd ckd vdd vdd pmos_slvt l=20n nfin=8
+Ndan vss ckd vss vss nmos_slvt l=20n nfin=6
+Ndbp vdd ckdb vdd vdd pmos_slvt l=20n nfin=8
+Ndbn vss ckdb vss vss nmos_slvt l=20n nfin=6
 * mckb: the monitor slicer's clock inverter with its ckn load, as in levels/rx.sp
 Ndckp mckd mckb vdd vdd pmos_lvt l=20n nfin=6
 Ndckn mckd mckb vss vss nmos_lvt l=20n nfin=6
@@ -66,14 +69,14 @@ Cl_rxm2 rxm2 0 0.5f
 Cl_rxm3 rxm3 0 0.5f
 Cl_ck2g_mon ck2g_mon 0 0.5f
 * ---- what the count reads
-.save v(cka) v(ckab) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
+.save v(ckm) v(ckmb) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
 * Gear, abstol 100 pA and vntol 10 uV as in the lane (doc/notes/lane-simulation-speed.md)
 .option klu method=gear abstol=1e-10 vntol=1e-5
 .tran {t_max} {t_stop} 0 {t_max} uic
 .control
 run
 set wr_singlescale
-wrdata slips.dat v(cka) v(ckab) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
+wrdata slips.dat v(ckm) v(ckmb) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
 echo DECK-COMPLETE
 quit
 .endc

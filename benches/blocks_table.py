@@ -29,6 +29,7 @@ ROWS = [
     ("clock", "dline_mismatch_ps", "dline_mismatch", "ps", "data line against monitor line at equal code (row ≤ 3)"),
     ("clock", "even_odd_skew_ps", "even_odd_skew", "ps", "even/odd skew at the data slicers' clocks (row ≤ 3)"),
     ("clock", "dline_lost_pulses", None, "", "line output pulses lost, codes held and mdly stepping (row 0)"),
+    ("clock", "dline_half_min_ps", "dline_half_min", "ps", "narrowest half period at any line output"),
     ("scan", "scan_disturb_ps", None, "ps", "scan disturbance of dck and dckb, model's seed (row ≤ 0.5)"),
     ("scan", "scan_disturb_mv", None, "mV", "scan disturbance of vref_d, model's seed (row ≤ 0.5)"),
     ("clock", "mdly_slips", None, "", "monitor divider slips, mdly 0 to 63 to 0, sum over the seeds (row 0)"),
