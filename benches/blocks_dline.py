@@ -44,7 +44,8 @@ is printed (dline_half_min_ps and per output).
 The operating point comes from ngspice's gmin and source stepping, then from a 2 ns
 transient in 1 ps steps with the sources held (optran) where both fail: at ss_cold seed 37 the deck
 stopped on "source stepping failed" while the operating point was still to be found.
-A seed's deck passes when its transient started and ran to its end. --op optran takes
+A seed's deck passes when its transient started and ran to its end; the two routes read the
+rows alike (ss_cold, seed 37: within 0.1 ps, doc/notes/blocks-clock-bench.md). --op optran takes
 the operating point from that transient alone (a design run's check of the path).
 
 Prints the locked rows (dline_span_ps, dline_step_max_ps, dline_reversals,
@@ -71,9 +72,9 @@ TEMPLATE = os.path.join(ROOT, "benches", "blocks_dline.sp")
 CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
-# the line: nodes of its one chain, and the nodes that carry units (n1 .. n9; n10 carries none)
-NODES = 10
-LOADED_NODES = 9
+# the line: nodes of its one chain, and the nodes that carry units (n1 .. n22; n23 carries none)
+NODES = 23
+LOADED_NODES = 22
 LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm", "mck", "mckb")}
 OUTPUTS = ("dck", "dckb", "mck", "mckb")
 # output -> (line, edge of the line's input it follows: True = rising)
@@ -81,12 +82,15 @@ SOURCE = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", Tru
 # the TX clock lane's duty error at the pad: serializer and mux DCD 3 ps + driver rise/fall 2 ps
 DUTY_ERROR = 5e-12
 T_CK0 = 50e-12            # first pad rise starts
-SETTLE_PERIODS = 12       # code 0 held this long before its measured edges (ckamp settles in ~1 ns from the op)
+SETTLE_PERIODS = 28       # code 0 held this long before its measured edges: ckamp's duty settles over ~3 ns
 PER_CODE = 2              # pad periods a code: the measured period and one period of history before it
 RAMP = 10e-12             # enable ramps
 SWITCH_MARGIN = 4e-12     # an enable ramp keeps this far from every crossing at its node
 T_STEP = 2e-12            # maximum step (trap): 1 ps moved the old line's delays by 0.1 ps, 4 ps by 2 ps
 HOP_MAX = 90e-12          # an edge that takes longer than this from one node to the next is lost
+# a node may cross vdd/2 before the node that drives it: the drivers' P/N ratio puts their
+# trip point off vdd/2, so a fast stage's output crosses first (placement run, ss_hot, code 0)
+HOP_BACK = 15e-12
 # The pad clock of the model bench's pulse deck (v(ckr) of its quiet lane from 2 to 3 ns,
 # seed 1, benches/model_decks.py's pulse deck alone at f2183ed, one run a corner): low and
 # high level (mV) and the ramp times, swing / slope at mid-swing, of the rise and the fall
@@ -94,7 +98,7 @@ HOP_MAX = 90e-12          # an edge that takes longer than this from one node to
 PAD = {"tt": (4.1, 166.1, 17.6, 18.3), "ss_hot": (7.4, 145.9, 22.2, 23.5), "ss_cold": (6.5, 148.8, 20.7, 23.7),
        "ff_hot": (3.6, 177.1, 15.7, 15.3), "ff_cold": (3.2, 181.5, 14.8, 14.6)}
 # placement run: code 0 for SETTLE_PERIODS, every unit on at once, code 63 measured
-# CAL_PERIODS later
+# CAL_PERIODS later (its edges take up to 3 periods from the pad to the outputs at ss_hot)
 CAL_PERIODS = 4
 # A deck passes when its transient started and ran to its end: "gmin stepping failed" and
 # "source stepping failed" are steps on the way to the operating point (optran follows)
@@ -168,6 +172,9 @@ class Placement:
         self.j0 = SETTLE_PERIODS
         t_on = T_CK0 + (self.j0 + 0.5) * PERIOD
         self.ton = [t_on] * 63
+        # code 0 read 3.5 periods before the units switch: its edges take up to 1.5 periods
+        # from the pad to the outputs at ss_hot
+        self.j00 = self.j0 - 3
         self.j63 = self.j0 + CAL_PERIODS
         self.t_stop = T_CK0 + (self.j63 + 4) * PERIOD
 
@@ -329,8 +336,8 @@ class Waves:
             if tc is None:
                 raise DlineError(f"seed {seed}: no {LINES[line][1]} rise after {t_ref * 1e9:.3f} ns")
             for n in range(1, NODES + 1):
-                up = first_after(self.node_x[(line, n, True)], tc, HOP_MAX)
-                dn = first_after(self.node_x[(line, n, False)], tc, HOP_MAX)
+                up = first_after(self.node_x[(line, n, True)], tc - HOP_BACK, HOP_MAX + HOP_BACK)
+                dn = first_after(self.node_x[(line, n, False)], tc - HOP_BACK, HOP_MAX + HOP_BACK)
                 if up is None and dn is None:
                     raise DlineError(f"seed {seed}: the {line} line's n{n} does not follow the settled input edge")
                 rising = dn is None or (up is not None and up < dn)
@@ -358,17 +365,18 @@ class Waves:
         line, rising_in = SOURCE[o]
         path, tc = [], t_in
         for n in range(1, NODES + 1):
-            tc = first_after(self.node_x[(line, n, self.sense[(line, n)] == rising_in)], tc, HOP_MAX)
+            tc = first_after(self.node_x[(line, n, self.sense[(line, n)] == rising_in)], tc - HOP_BACK,
+                             HOP_MAX + HOP_BACK)
             if tc is None:
                 return path, None
             path.append(tc)
-        return path, first_after(self.out_x[o], tc, HOP_MAX)
+        return path, first_after(self.out_x[o], tc - HOP_BACK, HOP_MAX + HOP_BACK)
 
     def calibration(self):
         """Pad edge to each node's crossing and to the output, rise and fall, at codes 0
-        (period j0 - 1) and 63 (period j63), the mean of the two lines."""
+        (period j00) and 63 (period j63), the mean of the two lines."""
         cal = {}
-        for code, j in ((0, self.sched.j0 - 1), (63, self.sched.j63)):
+        for code, j in ((0, self.sched.j00), (63, self.sched.j63)):
             for rising in (True, False):
                 t_pad = self.pad_edge(j, rising)
                 paths = []

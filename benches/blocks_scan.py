@@ -61,8 +61,10 @@ SCAN_TAIL = 0.6e-9      # past the last update: the bumps' ring (1.2 GHz) peaks 
 SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 25),
               ("mref", 33), ("mref", 27), ("mdly", 26), ("mref", 26), ("mdly", 27)]
 # slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.618 periods puts the 126
-# updates at phases frac(0.618 i) of the pad clock, spread evenly over its period
-SLIP_T0 = 1.4e-9
+# updates at phases frac(0.618 i) of the pad clock, spread evenly over its period. From uic ckamp toggles from about 1.4 ns at ss_hot and its
+# duty settles within 1 ns (stage 2's 40 fF and 50 kohm), so the updates and the count start
+# at 2.4 ns: from 1.4 ns the first mckb pulse read as a 42 ps runt (doc/notes/blocks-clock-bench.md)
+SLIP_T0 = 2.4e-9
 GOLDEN = (math.sqrt(5) - 1) / 2
 SLIP_DT = GOLDEN * PERIOD
 SLIP_TAIL = 0.4e-9
