@@ -2,27 +2,32 @@
 """blocks_scan: the scan's disturbance of the data slicers and the monitor divider's slips.
 
     benches/blocks_scan.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
-                           [--floor]
+                           [--only scan|slips] [--floor]
 
-Two decks at the model's seed, 1 (SEEDS_DIR/s1/netlist.sp, benches/mismatch.py's copy):
-  scan   benches/blocks_scan.sp: two copies of the rx level behind their own RX bumps in
+SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two decks:
+  scan   at the model's seed, 1 (SEEDS_DIR/s1): benches/blocks_scan.sp, two copies of the rx
+         level behind their own RX bumps in
          one transient, one with the monitor's codes frozen, one stepping them as a scan
          does (mref walking and jumping, mdly one unit between points, each update as the
          logic makes it, through the kit's buffer); the largest shift of dck's and dckb's
          rising edges and the largest change of v(vref_d) between them (rows
          scan_disturb_ps, scan_disturb_mv), with the die's rails, vref_d against its own
-         vss and the slicers' input dq - vref_d as detail figures
-  slips  benches/blocks_slips.sp: the monitor's clock path, mdly stepped 0 -> 63 -> 0 one
-         unit an update, the updates spread over the pad clock's period; slips of the
-         divider, lost and runt pulses on mck and mckb (row mdly_slips)
+         vss and the slicers' input dq - vref_d as detail figures (the `scan` bench)
+  slips  at every seed of SEEDS_DIR: benches/blocks_slips.sp, the monitor's clock path, mdly
+         stepped 0 -> 63 -> 0 one unit an update, the updates spread over the pad clock's
+         period, the pad clock carrying the seed's duty error as in benches/blocks_dline.py
+         (odd seeds high 67.5 ps, even seeds 57.5 ps); slips of the divider, lost and runt
+         pulses on mck (after ckm's rise) and mckb (after ckm's fall) (row mdly_slips, summed
+         over the seeds; mdly_slips_lost joins the clock bench's dline_lost_pulses)
 --floor also runs the scan deck with both copies frozen: the comparison's numerical floor
 (the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
-at ss_hot, d6ddb32). Cost: 3.9 CPU minutes at ss_hot, 4.4 to 5.2 at the other corners
-(doc/notes/blocks-scan-cost.md).
-One seed serves: these rows are about coupling and timing, not about matching.
+at ss_hot, d6ddb32). Cost: scan deck 2.4 CPU minutes at ss_hot, 2.7 to 3.3 at the other
+corners (doc/notes/blocks-scan-cost.md); the slips deck's in doc/notes/blocks-clock-bench.md.
+The scan deck's rows are about coupling through the shared rail, not about matching, so
+one seed serves.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
 exits non-zero on any failure (ngspice error, a run that stops early, a file not written,
-an edge that cannot be matched). At most --jobs ngspice processes at once (2 decks).
+an edge that cannot be matched). At most --jobs ngspice processes at once.
 """
 import argparse
 import bisect
@@ -35,6 +40,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blocks_dline  # noqa: E402  (the pad clock's duty error and its sign by seed)
 import lane          # noqa: E402  (header, PRBS, line wrapping)
 import model_decks   # noqa: E402  (B-source pwl, the log's failure lines)
 
@@ -55,8 +61,10 @@ SCAN_TAIL = 0.6e-9      # past the last update: the bumps' ring (1.2 GHz) peaks 
 SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 25),
               ("mref", 33), ("mref", 27), ("mdly", 26), ("mref", 26), ("mdly", 27)]
 # slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.618 periods puts the 126
-# updates at phases frac(0.618 i) of the pad clock, spread evenly over its period
-SLIP_T0 = 1.4e-9
+# updates at phases frac(0.618 i) of the pad clock, spread evenly over its period. From uic ckamp toggles from about 1.4 ns at ss_hot and its
+# duty settles within 1 ns (stage 2's 40 fF and 50 kohm), so the updates and the count start
+# at 2.4 ns: from 1.4 ns the first mckb pulse read as a 42 ps runt (doc/notes/blocks-clock-bench.md)
+SLIP_T0 = 2.4e-9
 GOLDEN = (math.sqrt(5) - 1) / 2
 SLIP_DT = GOLDEN * PERIOD
 SLIP_TAIL = 0.4e-9
@@ -88,10 +96,9 @@ class Run:
         self.run = os.path.abspath(args.run)
         os.makedirs(self.run, exist_ok=True)
         self.header = os.path.abspath(args.header)
-        self.netlist = os.path.join(os.path.abspath(args.seeds), f"s{SEED}", "netlist.sp")
-        for f in (self.header, self.netlist):
-            if not os.path.isfile(f):
-                raise ScanError(f"no file {f}")
+        self.seeds = os.path.abspath(args.seeds)
+        if not os.path.isfile(self.header):
+            raise ScanError(f"no file {self.header}")
         self.p = lane.header_params(self.header)
         for k in ("vdd", "vddq", "rscale", "cscale", "wscale"):
             if k not in self.p:
@@ -100,14 +107,24 @@ class Run:
         lane.kit_buffer(os.path.join(self.run, "kitbuf.spice"))
 
     # ---- common run lines
-    def common(self, t_stop):
+    def netlist(self, seed):
+        path = os.path.join(self.seeds, f"s{seed}", "netlist.sp")
+        if not os.path.isfile(path):
+            raise ScanError(f"no file {path}")
+        return path
+
+    def common(self, t_stop, seed, duty=0.0):
+        """Run lines every deck shares; duty: the pad clock's high time less half a period."""
         vdd, vddq, rscale = self.p["vdd"], self.p["vddq"], self.p["rscale"]
-        d = [f".include {self.header}", f".include {self.netlist}",
+        # high while sin > -b: high for PERIOD (1/2 + asin(b) / pi)
+        b = math.sin(math.pi * duty / PERIOD)
+        d = [f".include {self.header}", f".include {self.netlist(seed)}",
              f".include {os.path.join(ROOT, 'channel', 'bumps.sp')}",
              f".include {os.path.join(self.run, 'kitbuf.spice')}",
              f".param t_stop={t_stop:.6e} t_max={self.t_max:.3e}",
-             "* pad clock, 8 GHz, rising at k x 125 ps; no breakpoints (B source)",
-             f"Bck cks 0 V = {vddq} * 0.5 * (1 + tanh({CK_SHARP} * sin({2 * math.pi / PERIOD:.6e} * time)))"]
+             f"* pad clock, 8 GHz, high {(PERIOD / 2 + duty) * 1e12:.1f} ps a period; no breakpoints (B source)",
+             f"Bck cks 0 V = {vddq} * 0.5 * (1 + tanh({CK_SHARP} * (sin({2 * math.pi / PERIOD:.6e} * time)"
+             f"{' + ' + format(b, '.6f') if duty else ''})))"]
         # dq: PRBS-7 at 16 Gb/s, edges midway between the pad clock's edges
         bits = lane.prbs7(0x7F, int(t_stop / UI) + 4)
         t_first = UI / 2 - T_DQ_EDGE / 2
@@ -119,7 +136,8 @@ class Run:
         d.append("* dq traffic: PRBS-7 at 16 Gb/s")
         d.append(model_decks.bpwl("dq", "dqs", dq))
         rt = 50.0 * rscale
-        self.ck_mean = 0.5 * vddq * rt / (50.0 + rt)
+        u = [0.5 * (1 + math.tanh(CK_SHARP * (math.sin(2 * math.pi * i / 1000) + b))) for i in range(1000)]
+        self.ck_mean = vddq * sum(u) / len(u) * rt / (50.0 + rt)
         return d
 
     def divider_ic(self, x, c4, c4b, c2, c2b):
@@ -145,7 +163,7 @@ class Run:
         vdd = self.p["vdd"]
         times, _, _ = self.scan_schedule()
         t_stop = times[-1] + SCAN_TAIL
-        d = self.common(t_stop)
+        d = self.common(t_stop, SEED)
         # the monitor's codes: the pins a scan moves come from the logic's flops, here the
         # kit's buffer on its own ideal supply, in both copies; the others are tied
         steps = [] if frozen_both else list(zip(SCAN_STEPS, times))
@@ -198,11 +216,11 @@ class Run:
             ups.append((t, k, on))
         return ups
 
-    def slip_lines(self):
+    def slip_lines(self, seed):
         vdd = self.p["vdd"]
         ups = self.slip_schedule()
         t_stop = ups[-1][0] + SLIP_TAIL
-        d = self.common(t_stop)
+        d = self.common(t_stop, seed, blocks_dline.duty_sign(seed) * blocks_dline.DUTY_ERROR)
         d.append(f".param v_mref={ref_of(vdd, MREF0):.6f}")
         d.append("* enables: unit k on at its update on the way up, off on the way down")
         ev = {k: [] for k in range(63)}
@@ -359,24 +377,30 @@ def pulses(t, v, vdd, t_from):
 
 
 def slip_figures(cols, vdd, ups):
-    """Slips of the monitor's clock path from slips.dat (cka, ckab, mck, mckb, c4m, ck2g_mon)."""
+    """Slips of the monitor's clock path from slips.dat (ckm, ckmb, mck, mckb, c4m, ck2g_mon)."""
     t = cols[0]
     if len(cols) != 9:
         raise ScanError(f"slips.dat: {len(cols) - 1} vectors, not 8")
-    cka, ckab, mck, mckb, c4m, c2, _, _ = cols[1:]
+    ckm, _, mck, mckb, c4m, c2, _, _ = cols[1:]
     t_from = ups[0][0] - 2 * PERIOD
     t_to = ups[-1][0] + SLIP_TAIL - PERIOD
     fig = {"lost": 0, "runt": 0, "divider": 0, "phase": 0}
     where = []
-    # mck and mckb: every rising cka (ckab) edge reaches the line's output once: a lost or
-    # an added pulse moves the delay from one edge to the next by a period, the code steps
-    # by a few unit steps at most
-    for name, src, out in (("mck", cka, mck), ("mckb", ckab, mckb)):
-        a = [x for x in crossings(t, src, vdd / 2) if t_from - PERIOD <= x <= t_to]
+    # mck and mckb: every ckm rise (mckb: every ckm fall) reaches the line's output once: a
+    # lost or an added pulse moves the delay from one edge to the next by a period, the code
+    # steps by a few unit steps at most
+    for name, rising, out in (("mck", True, mck), ("mckb", False, mckb)):
+        a = [x for x in crossings(t, ckm, vdd / 2, rising) if t_from - PERIOD <= x <= t_to]
         p = [q for q in pulses(t, out, vdd, t_from) if q[0] <= t_to]
         expect = (t_to - t_from) / PERIOD
         if len(p) < 0.9 * expect:
-            raise ScanError(f"slips: {len(p)} {name} pulses, expected {expect:.0f}")
+            # an output that stops: its missing pulses are lost, its delays unread
+            fig["lost"] += max(1, round(expect - len(p)))
+            where.append(f"{name} gave {len(p)} pulses of {expect:.0f}")
+            fig[f"{name}_width_min_ps"] = min((f - r for r, f, _ in p), default=0.0) * 1e12
+            fig[f"{name}_width_max_ps"] = max((f - r for r, f, _ in p), default=0.0) * 1e12
+            fig[f"{name}_delay_span_ps"] = 0.0
+            continue
         widths = [f - r for r, f, _ in p]
         # runt: a pulse narrower than 40 % of its period or not reaching 90 % of vdd, or a
         # low phase not reaching 10 % of vdd
@@ -475,14 +499,22 @@ def main():
             if args.floor:
                 lines, t_stop = r.scan_lines(True)
                 jobs.append(("floor", r.deck("floor", "blocks_scan.sp", lines), "scan.dat", t_stop))
+        slip_seeds = []
         if args.only != "scan":
-            lines, t_stop = r.slip_lines()
-            jobs.append(("slips", r.deck("slips", "blocks_slips.sp", lines), "slips.dat", t_stop))
+            slip_seeds = sorted(int(n[1:]) for n in os.listdir(r.seeds)
+                                if n[:1] == "s" and n[1:].isdigit()
+                                and os.path.isfile(os.path.join(r.seeds, n, "netlist.sp")))
+            if not slip_seeds:
+                raise ScanError(f"no s<N>/netlist.sp in {r.seeds}")
+            for seed in slip_seeds:
+                lines, t_stop = r.slip_lines(seed)
+                jobs.append((f"slips_s{seed}", r.deck(f"slips_s{seed}", "blocks_slips.sp", lines), "slips.dat",
+                             t_stop))
         with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
             futs = {name: pool.submit(r.simulate, name, folder, data, t_stop) for name, folder, data, t_stop in jobs}
             cols = {name: f.result() for name, f in futs.items()}
-        print(f"scan_seed = {SEED}")
         if "scan" in cols:
+            print(f"scan_seed = {SEED}")
             fig = scan_figures(cols["scan"], vdd, SCAN_T0, "scan")
             print(f"scan_disturb_ps = {fig['ps']:.4f}")
             print(f"scan_disturb_mv = {fig['vref_mv']:.4f}")
@@ -496,20 +528,35 @@ def main():
             print(f"scan_floor_ps = {fl['ps']:.6f}")
             print(f"scan_floor_mv = {fl['vref_mv']:.6f}")
             print(f"scan_floor_vdd_mv = {fl['vdd_mv']:.6f}")
-        if "slips" in cols:
+        if slip_seeds:
             ups = r.slip_schedule()
-            sf, where = slip_figures(cols["slips"], vdd, ups)
-            for w in where[:20]:
-                print(f"# {w}")
-            print(f"mdly_slips = {sf['slips']}")
+            total = {k: 0 for k in ("slips", "lost", "runt", "divider", "phase")}
+            detail, per_seed = {}, []
+            for seed in slip_seeds:
+                sf, where = slip_figures(cols[f"slips_s{seed}"], vdd, ups)
+                for w in where[:20]:
+                    print(f"# seed {seed}: {w}")
+                print(f"mdly_slips_s{seed} = {sf['slips']}")
+                per_seed.append(sf["slips"])
+                for k in total:
+                    total[k] += sf[k]
+                for k in ("mck_width_min_ps", "mckb_width_min_ps", "mck_delay_span_ps", "mckb_delay_span_ps",
+                          "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps", "mck_width_max_ps", "mckb_width_max_ps"):
+                    detail.setdefault(k, []).append(sf[k])
+            mean = sum(per_seed) / len(per_seed)
+            sigma = (sum((x - mean) ** 2 for x in per_seed) / (len(per_seed) - 1)) ** 0.5 if len(per_seed) > 1 else 0.0
+            print(f"mdly_slips_worst = {max(per_seed)}")
+            print(f"mdly_slips_mean = {mean:.2f}")
+            print(f"mdly_slips_sigma = {sigma:.2f}")
+            print(f"mdly_slips = {total['slips']}")
             for k in ("lost", "runt", "divider", "phase"):
-                print(f"mdly_slips_{k} = {sf[k]}")
-            for k in ("mck_width_min_ps", "mck_width_max_ps", "mckb_width_min_ps", "mckb_width_max_ps",
-                      "mck_delay_span_ps", "mckb_delay_span_ps", "c4m_delay_dev_ps", "ck2g_mon_delay_dev_ps"):
-                print(f"mdly_{k} = {sf[k]:.2f}")
+                print(f"mdly_slips_{k} = {total[k]}")
+            for k, v in detail.items():
+                print(f"mdly_{k} = {(min(v) if 'width_min' in k else max(v)):.2f}")
             print(f"mdly_updates = {len(ups)}")
             print(f"mdly_phase_bins = {PHASE_BINS}")
             print(f"mdly_phase_bins_min = {sf['phase_bins_min']}")
+            print(f"slips_seeds = {len(slip_seeds)}")
     except ScanError as e:
         sys.exit(f"blocks_scan: {e}")
     self1 = resource.getrusage(resource.RUSAGE_SELF)
