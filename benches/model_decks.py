@@ -554,8 +554,9 @@ quit
         """The rx level from the lane's start at code0, then one unit more every STEP. An edge
         measures code c when it passed each unit's node with that unit settled (on for k < c,
         off for k >= c). Consecutive units sit on consecutive nodes, so a step every STEP
-        leaves each chain a window of STEP - 25 ps - one stage (~10 ps) for that, longer
-        than the 125 ps between its edges: every code gets at least one edge on each chain.
+        leaves the edges of each output a window of STEP - 25 ps - one stage (~5 ps) for
+        that, longer than the 125 ps between them: every code gets at least one dck and one
+        dckb edge (from the pad's rise and from its fall, through the same chain).
         trims: the even, odd and monitor slicers' calibrated codes, with the toggle table
         each came from (tag, code), written to trims.txt for model_params."""
         vdd, vddq, rscale, cscale = self.p["vdd"], self.p["vddq"], self.p["rscale"], self.p["cscale"]

@@ -247,11 +247,21 @@ struct Opts {
 };
 
 // ---- clock deck: edges traced back through the delay line to the pad edge they descend from
+// The delay line (cells/dline.sp): one chain of nodes n1 .. n10 (LINE_NODES) from the line
+// input a, unit k on n((k mod 9) + 1) (9 = LOADED_NODES), the last node unit-free, then the
+// splitter to y and yb. y rises from a's rising edge, yb from a's falling edge through the
+// same nodes.
+const int LINE_NODES = 10, LOADED_NODES = 9;
+
+// n_j rises with a's rising edge when j is even (n1 is a inverted, each chain driver
+// inverts once more, and y follows n_last through two inverters)
+bool rises_with_input(int j) { return j % 2 == 0; }
+
 struct Chain {
-    std::vector<const Trace*> nodes;  // n1..n22
-    const Trace* amp;                  // cka (chain a) or ckab (chain b)
-    const Trace* out;                  // dck, dckb, ...
-    bool pad_falling;                  // chain b starts on the pad's falling edge
+    std::vector<const Trace*> nodes;  // n1 .. n10
+    const Trace* input;                // the line input a: ckd (data line) or ckm (monitor)
+    const Trace* out;                  // dck, dckb, mck, mckb
+    bool input_falling;                // dckb, mckb: from a's falling edge, each node's sense flipped
 };
 
 double last_before(const std::vector<double>& xs, double t) {
@@ -263,36 +273,37 @@ double last_before(const std::vector<double>& xs, double t) {
 struct Edge {
     double t, tpad;
     int e;
-    std::vector<double> node_t;  // time the edge passes n1..n22
+    std::vector<double> node_t;  // time the edge passes n1 .. n10
 };
 
 std::vector<Edge> trace_edges(const Chain& ch, const Trace& pad, double vdd, double vpad, double t_ck0) {
-    std::vector<std::vector<double>> rise(22), fall(22);
-    for (int k = 0; k < 22; ++k) {
+    std::vector<std::vector<double>> rise(LINE_NODES), fall(LINE_NODES);
+    for (int k = 0; k < LINE_NODES; ++k) {
         rise[k] = ch.nodes[k]->cross(vdd / 2, 1);
         fall[k] = ch.nodes[k]->cross(vdd / 2, -1);
     }
-    auto amp_r = ch.amp->cross(vdd / 2, 1);
+    auto in_x = ch.input->cross(vdd / 2, ch.input_falling ? -1 : 1);
     auto pad_r = pad.cross(vpad, 1), pad_f = pad.cross(vpad, -1);
     std::vector<Edge> out;
     for (double t : ch.out->cross(vdd / 2, 1)) {
         Edge ed;
         ed.t = t;
-        ed.node_t.assign(22, NAN);
+        ed.node_t.assign(LINE_NODES, NAN);
         double x = t;
-        for (int k = 21; k >= 0; --k) {  // n_k (1-based k+1) rises with the input when k+1 is even
-            x = last_before((k + 1) % 2 == 0 ? rise[k] : fall[k], x);
+        for (int k = LINE_NODES - 1; k >= 0; --k) {
+            bool up = rises_with_input(k + 1) != ch.input_falling;
+            x = last_before(up ? rise[k] : fall[k], x);
             ed.node_t[k] = x;
             if (std::isnan(x)) break;
         }
         if (std::isnan(x)) continue;
-        x = last_before(amp_r, x);
+        x = last_before(in_x, x);
         if (std::isnan(x)) continue;
-        if (ch.pad_falling) {
+        if (ch.input_falling) {
             x = last_before(pad_f, x);
             if (std::isnan(x)) continue;
         }
-        x = last_before(pad_r, x);
+        x = last_before(pad_r, x);  // an edge from a's fall is numbered by the pad rise before it
         if (std::isnan(x)) continue;
         ed.tpad = x;
         ed.e = int(std::lround((x - t_ck0) / PERIOD));
@@ -316,7 +327,7 @@ std::vector<double> insertion(const std::vector<Edge>& edges, const std::vector<
         int code = 0;
         bool ok = true, seen_off = false;
         for (int k = 0; k < 63 && ok; ++k) {
-            double tn = ed.node_t[k % 22], s = unit_on[k];
+            double tn = ed.node_t[k % LOADED_NODES], s = unit_on[k];
             bool on = tn > s + RAMP_ON, off = tn < s - GUARD;
             if (on && !seen_off) ++code;
             else if (off) seen_off = true;
@@ -607,20 +618,22 @@ void first_edges(const std::vector<Word>& ws, const char* name, const std::strin
     *t_c2 = s / (ws.size() - k0);
 }
 
-// edges of dck, dckb, mck, mckb traced to their pad edges. clock.dat: ckr cka ckab dck dckb
-// mck mckb c4d c4m ck2g_rx ck2g_mon; chains.dat: n1..n22 of xddly a, b, xmdly a, b
+// edges of dck, dckb, mck, mckb traced to their pad edges. clock.dat: ckr ckd ckm dck dckb
+// mck mckb c4d c4m ck2g_rx ck2g_mon; chains.dat: n1 .. n10 of xddly, then of xmdly
+const size_t CLOCK_VECTORS = 11, CHAIN_VECTORS = 2 * LINE_NODES;
+
 std::vector<std::vector<Edge>> trace_all(const std::vector<Trace>& ck, const std::vector<Trace>& chains, double vdd,
                                          double vddq, double t_ck0) {
-    auto mk = [&](int line, int side, int amp, int outp) {
+    auto mk = [&](int line, bool falling, int outp) {
         Chain c;
-        for (int k = 0; k < 22; ++k) c.nodes.push_back(&chains[(2 * line + side) * 22 + k]);
-        c.amp = &ck[amp];
+        for (int k = 0; k < LINE_NODES; ++k) c.nodes.push_back(&chains[line * LINE_NODES + k]);
+        c.input = &ck[1 + line];
         c.out = &ck[outp];
-        c.pad_falling = side == 1;
+        c.input_falling = falling;
         return c;
     };
-    return {trace_edges(mk(0, 0, 1, 3), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(0, 1, 2, 4), ck[0], vdd, vddq / 4, t_ck0),
-            trace_edges(mk(1, 0, 1, 5), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(1, 1, 2, 6), ck[0], vdd, vddq / 4, t_ck0)};
+    return {trace_edges(mk(0, false, 3), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(0, true, 4), ck[0], vdd, vddq / 4, t_ck0),
+            trace_edges(mk(1, false, 5), ck[0], vdd, vddq / 4, t_ck0), trace_edges(mk(1, true, 6), ck[0], vdd, vddq / 4, t_ck0)};
 }
 
 // The stray start rises can depend on the delay codes (ss_cold, seed 1: first edge -14 at
@@ -703,9 +716,8 @@ struct ClockRun {
 ClockRun clock_deck(const std::string& dir, bool with_words, double vdd, double vddq, double t_ck0,
                     double t_settle, const double t_ap[3]) {
     ClockRun r;
-    // clock.dat: ckr cka ckab dck dckb mck mckb c4d c4m ck2g_rx ck2g_mon
-    auto ck = read_wrdata(dir + "/clock.dat", 11);
-    auto chains = read_wrdata(dir + "/chains.dat", 88);
+    auto ck = read_wrdata(dir + "/clock.dat", CLOCK_VECTORS);
+    auto chains = read_wrdata(dir + "/chains.dat", CHAIN_VECTORS);
     auto steps = read_table(dir + "/steps.txt", 2);
     if (steps.size() != 63) fail(dir + "/steps.txt: expected 63 units");
     std::vector<double> unit_on(63);
@@ -866,8 +878,8 @@ int cmd_start(int argc, char** argv) {
     std::string dir = argv[2];
     Opts o = parse_opts(argc, argv, 3);
     double vdd = o.num("vdd"), vddq = o.num("vddq"), t_ck0 = o.num("t-ck0");
-    auto ck = read_wrdata(dir + "/clock.dat", 11);
-    auto chains = read_wrdata(dir + "/chains.dat", 88);
+    auto ck = read_wrdata(dir + "/clock.dat", CLOCK_VECTORS);
+    auto chains = read_wrdata(dir + "/chains.dat", CHAIN_VECTORS);
     auto se = start_edges(dir, ck, chains, vdd, vddq, t_ck0);
     std::printf("start_rises_rx = %d\nstart_rises_mon = %d\n", se.lead_rx, se.lead_mon);
     std::printf("traced_rises_rx = %d\ntraced_rises_mon = %d\n", se.traced_rx, se.traced_mon);
@@ -884,8 +896,8 @@ int cmd_edges(int argc, char** argv) {
     StartEdges r[2];
     for (int i = 0; i < 2; ++i) {
         std::string dir = argv[2 + i];
-        r[i] = start_edges(dir, read_wrdata(dir + "/clock.dat", 11), read_wrdata(dir + "/chains.dat", 88), vdd, vddq,
-                           t_ck0);
+        r[i] = start_edges(dir, read_wrdata(dir + "/clock.dat", CLOCK_VECTORS),
+                           read_wrdata(dir + "/chains.dat", CHAIN_VECTORS), vdd, vddq, t_ck0);
     }
     std::printf("first_edge_rx_lo = %d\nfirst_edge_rx_hi = %d\nfirst_edge_mon_lo = %d\nfirst_edge_mon_hi = %d\n",
                 r[0].first_rx, r[1].first_rx, r[0].first_mon, r[1].first_mon);

@@ -27,6 +27,9 @@ mkdir -p "$work"
 g++ -O2 -std=c++17 -Wall -Wextra -o "$work/model_params" "$root/tools/model_params.cpp" || exit 1
 mp=$work/model_params
 source "$root/tests/cases/cases.sh"
+# the delay line's node and loaded-node counts, from benches/lane.py
+read -r line_nodes loaded_nodes < <(cd "$root/benches" && python3 -c 'import lane; print(lane.LINE_NODES, lane.LOADED_NODES)')
+[[ -n $loaded_nodes ]] || { echo "FAIL setup: no LINE_NODES, LOADED_NODES in benches/lane.py"; exit 1; }
 
 # ---- toggle: toggle.dat columns t in t q t ck for slicers A and B, 1 ns a code, decisions
 # at 100, 350 and 600 ps into each window
@@ -179,25 +182,25 @@ sed '3000s/^\([^ ]*\) [^ ]*/\1 -0.0o1/' "$work/ap_abc/aperture.dat" > "$work/ap_
 refuses aperture_garbled "$mp" aperture "$work/ap_garbled" --vdd 0.7
 
 # ---- first divider edges: ideal clock paths, pad clock from 0.5 ns (edge -4 of t_ck0 = 1 ns),
-# every node a 125 ps square wave (the chains' 22 nodes 5 ps apart, odd ones inverted), c4
-# 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
+# every node a 125 ps square wave (each line's chain nodes 5 ps apart from 5 ps after its
+# input's edges, odd ones inverted), c4 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
 # the dckb edge of pad edge -4 + phase, and one stray ck2g rise at 0.1 ns: the first edge
 # is phase - 8. lo: rx phase 0, mon 1; hi: both 1; the build's merge keeps lo's.
 mkc() {   # DIR RX_PHASE MON_PHASE
     mkdir -p "$1"
-    awk -v pr="$2" -v pm="$3" -v dir="$1" 'function sq(n, r, per, w) { return (n >= r && n - r - per * int((n - r) / per) < w) }
+    awk -v pr="$2" -v pm="$3" -v dir="$1" -v nodes="$line_nodes" 'function sq(n, r, per, w) { return (n >= r && n - r - per * int((n - r) / per) < w) }
         BEGIN { for (n = 0; n <= 2500; n++) { t = sprintf("%.6e", n * 1e-12)
             c4d = sq(n, 722 + (pr % 2) * 125, 250, 125); c4m = sq(n, 722 + (pm % 2) * 125, 250, 125)
             c2r = sq(n, 762 + pr * 125, 500, 250) || (n >= 100 && n < 150)
             c2m = sq(n, 762 + pm * 125, 500, 250) || (n >= 100 && n < 150)
-            v[1] = 0.4 * sq(n, 500, 125, 62); v[2] = 0.7 * sq(n, 520, 125, 62); v[3] = 0.7 * sq(n, 582, 125, 62)
+            v[1] = 0.4 * sq(n, 500, 125, 62); v[2] = v[3] = 0.7 * sq(n, 520, 125, 62)
             v[4] = v[6] = 0.7 * sq(n, 640, 125, 62); v[5] = v[7] = 0.7 * sq(n, 702, 125, 62)
             v[8] = 0.7 * c4d; v[9] = 0.7 * c4m; v[10] = 0.7 * c2r; v[11] = 0.7 * c2m
             line = ""; for (i = 1; i <= 11; i++) line = line t " " v[i] " "
             print line > dir "/clock.dat"
             line = ""
-            for (c = 0; c < 4; c++) for (k = 1; k <= 22; k++) {
-                s = sq(n, (c % 2 ? 582 : 520) + 5 * k, 125, 62); if (k % 2) s = 1 - s
+            for (c = 0; c < 2; c++) for (k = 1; k <= nodes; k++) {
+                s = sq(n, 520 + 5 * k, 125, 62); if (k % 2) s = 1 - s
                 line = line t " " 0.7 * s " " }
             print line > dir "/chains.dat" } }'
 }
@@ -258,14 +261,16 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 }
 # clock decks: DIR C0 RX_PHASE MON_PHASE SHIFT WORDS [never62] [slip=E] [swap] [rotate]
 # [trims=E,O,M] [drop=E] [stop=E]. Pad edge e rises at
-# 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; cka 10 ps after
-# it, ckab 10 ps after the fall; n1 of each chain 5 (rx) or 7 (mon) ps after its amp, the
-# next nodes 2 ps apart (odd ones inverted); the outputs 5 ps + slope x code after n22
-# (rx 1.5, mon 1.25 ps a code), so dck = 62 + 1.5 code, dckb = 124.5 + 1.5 code,
+# 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; ckd and ckm
+# 10 ps after it (rise and fall); each line's chain n1 .. n_last (benches/lane.py's counts)
+# from 5 (rx) or 7 (mon) ps after its input to 47 (49) ps after it, evenly spaced, odd nodes
+# inverted, each passed by the input's rise and 62.5 ps later by its fall; the outputs
+# 5 ps + slope x code after n_last (rx 1.5, mon 1.25 ps a code), dck and mck from the
+# rise, dckb and mckb from the fall, so dck = 62 + 1.5 code, dckb = 124.5 + 1.5 code,
 # mck = 64 + 1.25 code, mckb = 126.5 + 1.25 code ps after the pad's rise. Pad edge e
-# carries code C0 + e - 2 (clamped to C0 .. C0 + 31): unit k switches at pad edge
-# k - C0 + 2 + 100 ps + 2 ps a node, between that edge's last pass of the unit's node and
-# the next edge's first, so every edge is clean. c4d 20 ps after every second dckb rise
+# carries code C0 + e - 2 (clamped to C0 .. C0 + 31): unit k (on n((k mod loaded) + 1))
+# switches 100 ps after pad edge k - C0 + 2 plus its node's offset, between that edge's
+# fall pass of the node and the next edge's rise pass, so every edge is clean. c4d 20 ps after every second dckb rise
 # from pad edge -4 + RX_PHASE, ck2g_rx 40 ps after every second c4d rise, one stray ck2g
 # rise at 0.1 ns (c4m 25 ps after mckb, ck2g_mon 40 after it); the first edges are
 # phase - 8. words.dat:
@@ -278,10 +283,11 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 # trims= gives others; drop=E: dckb's pulse from pad edge E left out; stop=E: dckb has no
 # pulse from pad edge E on.
 mkclock() {
-    python3 - "$@" <<'EOF'
+    LINE_NODES=$line_nodes LOADED_NODES=$loaded_nodes python3 - "$@" <<'EOF'
 import math, os, sys
 d, c0, prx, pmon, shift, with_words = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), \
     float(sys.argv[5]), sys.argv[6] == "1"
+NODES, LOADED = int(os.environ["LINE_NODES"]), int(os.environ["LOADED_NODES"])
 flags = dict((a.split("=") + [""])[:2] for a in sys.argv[7:])
 never62 = "never62" in flags
 os.makedirs(d, exist_ok=True)
@@ -310,16 +316,17 @@ def wave(trans, v0):
 def square(rises, high, width):
     return wave([x for r in rises for x in ((r, high), (r + width, 0.0))], 0.0)
 
-def node(line, side, j, e):   # time pad edge e passes node j (1..22)
-    return P[e] + 62.5 * ps * side + 10 * ps + (5 if line == 0 else 7) * ps + 2 * ps * (j - 1)
+SPACING = 42 * ps / (NODES - 1)
+def node(line, side, j, e):   # time pad edge e passes node j (1 .. NODES): side 0 its rise, 1 its fall
+    return P[e] + 62.5 * ps * side + 10 * ps + (5 if line == 0 else 7) * ps + SPACING * (j - 1)
 
 slope = (1.5 * ps, 1.25 * ps)
 def out(line, side, e):
-    return node(line, side, 22, e) + 5 * ps + slope[line] * code[e]
+    return node(line, side, NODES, e) + 5 * ps + slope[line] * code[e]
 
 pad = square([P[e] for e in edges], 0.2, 62.5 * ps)
-cka = square([P[e] + 10 * ps for e in edges], VDD, 62.5 * ps)
-ckab = square([P[e] + 72.5 * ps for e in edges], VDD, 62.5 * ps)
+ckd = square([P[e] + 10 * ps for e in edges], VDD, 62.5 * ps)
+ckm = ckd
 def kept(l, s, e):   # drop=E: dckb's pulse of pad edge E left out; stop=E: dckb's from E on
     if (l, s) != (0, 1):
         return True
@@ -336,25 +343,24 @@ for name, line, phase, d4 in (("rx", 0, prx, 20 * ps), ("mon", 1, pmon, 25 * ps)
     div[name + "2"] = wave([(0.1e-9, VDD), (0.15e-9, 0.0)] + [x for t, _ in c2 for x in ((t, VDD), (t + 250 * ps, 0.0))], 0.0)
 chains = []
 for line in (0, 1):
-    for side in (0, 1):
-        for j in range(1, 23):
-            hi0 = VDD if j % 2 else 0.0   # odd nodes fall as the input rises
-            tr = [x for e in edges for x in ((node(line, side, j, e), VDD - hi0), (node(line, side, j, e) + 62.5 * ps, hi0))]
-            chains.append(wave(tr, hi0))
+    for j in range(1, NODES + 1):
+        hi0 = VDD if j % 2 else 0.0   # odd nodes fall as the input rises
+        tr = [x for e in edges for x in ((node(line, 0, j, e), VDD - hi0), (node(line, 1, j, e), hi0))]
+        chains.append(wave(tr, hi0))
 
 def write(name, vecs):
     with open(os.path.join(d, name), "w") as f:
         for i, t in enumerate(grid):
             f.write(" ".join("%.6e %.6e" % (t, v[i]) for v in vecs) + "\n")
 
-write("clock.dat", [pad, cka, ckab] + outs + [div["rx4"], div["mon4"], div["rx2"], div["mon2"]])
+write("clock.dat", [pad, ckd, ckm] + outs + [div["rx4"], div["mon4"], div["rx2"], div["mon2"]])
 write("chains.dat", chains)
 with open(os.path.join(d, "steps.txt"), "w") as f:
     for k in range(63):
         if k < c0:
             s = -1e-9
         elif k <= c0 + 30 and not (never62 and k == 62):
-            s = P[k - c0 + 2] + 2 * ps * (k % 22) + 100 * ps
+            s = P[k - c0 + 2] + SPACING * (k % LOADED) + 100 * ps
         else:
             s = 1.0
         f.write("%d %.6e\n" % (k, s))

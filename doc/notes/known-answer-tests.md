@@ -8,7 +8,7 @@ All three run from `make tests`.
 |---|---|---|
 | tests/cases/prbs_check_test.sh | 300 PRBS-7 bits, 40 words at latency 13, data changing between the rising and falling ck2g edges | 17 |
 | tests/cases/pulse_check_test.sh | S21 = 0.8 e^(-j 2 pi f 200 ps), alone or behind a 10 GHz first-order low-pass; a raised-cosine source; the response in closed form | 15 |
-| tests/cases/model_params_test.sh | the earlier 23 cases, `build` on a whole synthetic decks folder, twice, and a `--t-settle` before the first compared word refused | 33 |
+| tests/cases/model_params_test.sh | the earlier 23 cases, `build` on a whole synthetic decks folder, twice, a `--t-settle` before the first compared word refused, the word fit, the clock decks' trims and the lines' pulses | 42 |
 
 ## What they check
 
@@ -30,6 +30,11 @@ All three run from `make tests`.
   the lo and hi decks' grid offsets (0.4 and 0.7 ps) and divider phases, so the worse
   replay error must read 0.700 in both orders. Refusals, each checked for its own message:
   code 63 never switched in, a garbled chains.dat.
+- The synthetic clock decks hold each delay line as the cell has it: one chain n1 .. n10
+  (benches/lane.py's LINE_NODES, LOADED_NODES), odd nodes inverted, each node passed by
+  the line input's rise and, 62.5 ps later, by its fall; dck and mck come from the rise,
+  dckb and mckb from the fall, and unit k switches between a fall pass of its node
+  n((k mod 9) + 1) and the next rise pass.
 
 ## Slips planted in copies
 
@@ -84,3 +89,25 @@ pulse_check requires every row to be as long as the first. After the fix: prbs_c
 
 Run time: prbs_check_test 4 s, pulse_check_test 4 s, model_params_test 27 s (14 s before
 the build cases; their decks take 81 MB under the work folder).
+
+## Slips planted for the one-chain trace
+
+The delay line became one chain (dckb from the line input's falling edge through the same
+nodes, each node's sense flipped). Each slip below was planted as a patch on a copy of
+tools/model_params.cpp, with the test script, under /tmp, and the script run on it; the
+clean copy gives 42 passed, 0 failed. The ten build cases are the seven above,
+build_code_without_edge (failing for another cause), build_fit_slip_before_settle and
+build_pulse_min_known.
+
+| slip | failed | cases |
+|---|---|---|
+| every per-code delay doubled | 2 | build_insertion_known_a, _b |
+| dckb traced with each node's sense not flipped (a swapped edge) | 10 | the ten build cases |
+| dck and dckb swapped in the trace | 14 | the ten build cases and four refusals failing for another cause |
+| node rise and fall swapped | 10 | the ten build cases |
+| unit k read on n((k mod 10) + 1) | 10 | the ten build cases |
+| a lost pulse unseen (a gap of 2.5 periods, not 1.5) | 1 | build_line_lost_pulse |
+
+The three first-edge cases no longer catch the swapped node sense: their chain spans
+45 ps, so an edge traced through the wrong half-period still reaches the same pad edge.
+The build cases catch it, since they read each node's passing time against the units.
