@@ -253,9 +253,9 @@ struct Opts {
 // same nodes.
 const int LINE_NODES = 10, LOADED_NODES = 9;
 
-// n_j rises with a's rising edge when j is even (n1 is a inverted, each chain driver
-// inverts once more, and y follows n_last through two inverters)
-bool rises_with_input(int j) { return j % 2 == 0; }
+// n_j rises with a's rising edge when j is odd (the input stage and the first driver make
+// n1 follow a, each further driver inverts, and y is the last node inverted)
+bool rises_with_input(int j) { return j % 2 == 1; }
 
 struct Chain {
     std::vector<const Trace*> nodes;  // n1 .. n10

@@ -183,7 +183,7 @@ refuses aperture_garbled "$mp" aperture "$work/ap_garbled" --vdd 0.7
 
 # ---- first divider edges: ideal clock paths, pad clock from 0.5 ns (edge -4 of t_ck0 = 1 ns),
 # every node a 125 ps square wave (each line's chain nodes 5 ps apart from 5 ps after its
-# input's edges, odd ones inverted), c4 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
+# input's edges, even ones inverted), c4 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
 # the dckb edge of pad edge -4 + phase, and one stray ck2g rise at 0.1 ns: the first edge
 # is phase - 8. lo: rx phase 0, mon 1; hi: both 1; the build's merge keeps lo's.
 mkc() {   # DIR RX_PHASE MON_PHASE
@@ -200,7 +200,7 @@ mkc() {   # DIR RX_PHASE MON_PHASE
             print line > dir "/clock.dat"
             line = ""
             for (c = 0; c < 2; c++) for (k = 1; k <= nodes; k++) {
-                s = sq(n, 520 + 5 * k, 125, 62); if (k % 2) s = 1 - s
+                s = sq(n, 520 + 5 * k, 125, 62); if (k % 2 == 0) s = 1 - s
                 line = line t " " 0.7 * s " " }
             print line > dir "/chains.dat" } }'
 }
@@ -263,7 +263,7 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 # [trims=E,O,M] [drop=E] [stop=E]. Pad edge e rises at
 # 1 ns + e x 125 ps + SHIFT (from e = -4, 0 to 0.2 V), falls 62.5 ps later; ckd and ckm
 # 10 ps after it (rise and fall); each line's chain n1 .. n_last (benches/lane.py's counts)
-# from 5 (rx) or 7 (mon) ps after its input to 47 (49) ps after it, evenly spaced, odd nodes
+# from 5 (rx) or 7 (mon) ps after its input to 47 (49) ps after it, evenly spaced, even nodes
 # inverted, each passed by the input's rise and 62.5 ps later by its fall; the outputs
 # 5 ps + slope x code after n_last (rx 1.5, mon 1.25 ps a code), dck and mck from the
 # rise, dckb and mckb from the fall, so dck = 62 + 1.5 code, dckb = 124.5 + 1.5 code,
@@ -344,7 +344,7 @@ for name, line, phase, d4 in (("rx", 0, prx, 20 * ps), ("mon", 1, pmon, 25 * ps)
 chains = []
 for line in (0, 1):
     for j in range(1, NODES + 1):
-        hi0 = VDD if j % 2 else 0.0   # odd nodes fall as the input rises
+        hi0 = 0.0 if j % 2 else VDD   # even nodes fall as the input rises
         tr = [x for e in edges for x in ((node(line, 0, j, e), VDD - hi0), (node(line, 1, j, e), hi0))]
         chains.append(wave(tr, hi0))
 

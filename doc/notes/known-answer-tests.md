@@ -31,7 +31,7 @@ All three run from `make tests`.
   replay error must read 0.700 in both orders. Refusals, each checked for its own message:
   code 63 never switched in, a garbled chains.dat.
 - The synthetic clock decks hold each delay line as the cell has it: one chain n1 .. n10
-  (benches/lane.py's LINE_NODES, LOADED_NODES), odd nodes inverted, each node passed by
+  (benches/lane.py's LINE_NODES, LOADED_NODES), even nodes inverted, each node passed by
   the line input's rise and, 62.5 ps later, by its fall; dck and mck come from the rise,
   dckb and mckb from the fall, and unit k switches between a fall pass of its node
   n((k mod 9) + 1) and the next rise pass.
