@@ -49,10 +49,11 @@ N_WORDS = 76          # words sent: 8 settling + latency + 64 compared (512 bits
 T_C2_FIRST = T_I0 + 142.9e-12  # first rising edge of ck2g_tx from the .ic start (levels/tx.sp, tt)
 T_NB = 5.9e-12        # neighbour data edges after the I edges, to meet the victim's at the TX pads
 
-# The delay line's chain (cells/dline.sp): nodes n1 .. n10, units on n1 .. n9 (unit k on
-# n((k mod 9) + 1)); tools/model_params.cpp holds the same two counts
-LINE_NODES = 10
-LOADED_NODES = 9
+# The delay line's chain (cells/dline.sp): nodes n1 .. n_last, unit k on
+# n((k mod LOADED_NODES) + 1), the last node unit-free; tools/model_params.cpp holds the
+# same two counts
+LINE_NODES = 23
+LOADED_NODES = 22
 
 
 def prbs7(seed, n):
@@ -223,7 +224,7 @@ def rx_clock_vectors(rx):
     """The rx clock path as model_params reads it, for the rx instance path `rx` (xlane.xrx
     in the lane, xrx in the clock decks): clock.dat (pad clock, each line's input from
     ckamp, the lines' outputs, the dividers' c4, ck2g) and chains.dat (the chain nodes
-    n1 .. n10 of the data line, then of the monitor line)."""
+    n1 .. n_last of the data line, then of the monitor line)."""
     clock = ["v(ckr)"] + [f"v({rx}.{n})" for n in ("ckd", "ckm", "dck", "dckb", "mck", "mckb", "c4d", "c4m")] \
         + ["v(ck2g_rx)", "v(ck2g_mon)"]
     chains = [f"v({rx}.{line}.n{k})" for line in ("xddly", "xmdly") for k in range(1, LINE_NODES + 1)]

@@ -70,7 +70,7 @@ T_STEADY = 2.0e-9                        # t_ck0 is the first rising crossing af
 # first dck pulses are short (doc/notes/model-clock-deck-trims.md)
 T_HOLD = 3.2e-9
 T_SETTLE = 2.6e-9
-STEP = 168e-12                           # then one unit more every STEP (see clock_deck)
+STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
 START_EDGES = 14                         # lane's start window: pad edges past the arrival (start_end)
@@ -554,8 +554,8 @@ quit
         """The rx level from the lane's start at code0, then one unit more every STEP. An edge
         measures code c when it passed each unit's node with that unit settled (on for k < c,
         off for k >= c). Consecutive units sit on consecutive nodes, so a step every STEP
-        leaves the edges of each output a window of STEP - 25 ps - one stage (~5 ps) for
-        that, longer than the 125 ps between them: every code gets at least one dck and one
+        leaves the edges of each output a window of STEP - 45 ps (model_params' RAMP_ON and
+        GUARD) - one stage (~5 ps) for that, longer than the 125 ps between them: every code gets at least one dck and one
         dckb edge (from the pad's rise and from its fall, through the same chain).
         trims: the even, odd and monitor slicers' calibrated codes, with the toggle table
         each came from (tag, code), written to trims.txt for model_params."""

@@ -247,18 +247,17 @@ struct Opts {
 };
 
 // ---- clock deck: edges traced back through the delay line to the pad edge they descend from
-// The delay line (cells/dline.sp): one chain of nodes n1 .. n10 (LINE_NODES) from the line
-// input a, unit k on n((k mod 9) + 1) (9 = LOADED_NODES), the last node unit-free, then the
-// splitter to y and yb. y rises from a's rising edge, yb from a's falling edge through the
-// same nodes.
-const int LINE_NODES = 10, LOADED_NODES = 9;
+// The delay line (cells/dline.sp): one chain of nodes n1 .. n_last from the line input a,
+// unit k on n((k mod LOADED_NODES) + 1), the last node unit-free, then the splitter to y and
+// yb. y rises from a's rising edge, yb from a's falling edge through the same nodes.
+const int LINE_NODES = 23, LOADED_NODES = 22;
 
 // n_j rises with a's rising edge when j is odd (the input stage and the first driver make
 // n1 follow a, each further driver inverts, and y is the last node inverted)
 bool rises_with_input(int j) { return j % 2 == 1; }
 
 struct Chain {
-    std::vector<const Trace*> nodes;  // n1 .. n10
+    std::vector<const Trace*> nodes;  // n1 .. n_last
     const Trace* input;                // the line input a: ckd (data line) or ckm (monitor)
     const Trace* out;                  // dck, dckb, mck, mckb
     bool input_falling;                // dckb, mckb: from a's falling edge, each node's sense flipped
@@ -273,7 +272,7 @@ double last_before(const std::vector<double>& xs, double t) {
 struct Edge {
     double t, tpad;
     int e;
-    std::vector<double> node_t;  // time the edge passes n1 .. n10
+    std::vector<double> node_t;  // time the edge passes n1 .. n_last
 };
 
 std::vector<Edge> trace_edges(const Chain& ch, const Trace& pad, double vdd, double vpad, double t_ck0) {
@@ -312,12 +311,15 @@ std::vector<Edge> trace_edges(const Chain& ch, const Trace& pad, double vdd, dou
     return out;
 }
 
-// insertion per code. unit_on[k] is the time unit k's enable starts its RAMP_ON rise
-// (negative: on from the start; past the run: never). An edge counts for code c when every
-// unit k < c was on (its rise done) before the edge passed its node and every unit k >= c
-// started to switch GUARD or more after the edge had passed its node; edges passing a node
-// while its unit switches are left out.
-const double RAMP_ON = 20e-12, GUARD = 5e-12;
+// insertion per code. unit_on[k] is the time unit k's enable starts to rise (negative: on
+// from the start; past the run: never). An edge counts for code c when every unit k < c was
+// on (RAMP_ON after its enable started) before the edge passed its node and every unit
+// k >= c started to switch GUARD or more after the edge had passed its node; edges passing a
+// node while its unit switches are left out. RAMP_ON is twice the enable's 20 ps ramp: the
+// switch sits on the ground side of the unit's capacitor, so the unit loads its node only
+// once the switch has pulled x to vss; at ss_hot an edge 27.7 ps after the enable started
+// still saw the unit off (code 54 read 3.7 ps short).
+const double RAMP_ON = 40e-12, GUARD = 5e-12;
 
 std::vector<double> insertion(const std::vector<Edge>& edges, const std::vector<double>& unit_on, double t_from) {
     std::vector<double> sum(64, 0.0);
@@ -619,7 +621,7 @@ void first_edges(const std::vector<Word>& ws, const char* name, const std::strin
 }
 
 // edges of dck, dckb, mck, mckb traced to their pad edges. clock.dat: ckr ckd ckm dck dckb
-// mck mckb c4d c4m ck2g_rx ck2g_mon; chains.dat: n1 .. n10 of xddly, then of xmdly
+// mck mckb c4d c4m ck2g_rx ck2g_mon; chains.dat: n1 .. n_last of xddly, then of xmdly
 const size_t CLOCK_VECTORS = 11, CHAIN_VECTORS = 2 * LINE_NODES;
 
 std::vector<std::vector<Edge>> trace_all(const std::vector<Trace>& ck, const std::vector<Trace>& chains, double vdd,

@@ -182,7 +182,7 @@ sed '3000s/^\([^ ]*\) [^ ]*/\1 -0.0o1/' "$work/ap_abc/aperture.dat" > "$work/ap_
 refuses aperture_garbled "$mp" aperture "$work/ap_garbled" --vdd 0.7
 
 # ---- first divider edges: ideal clock paths, pad clock from 0.5 ns (edge -4 of t_ck0 = 1 ns),
-# every node a 125 ps square wave (each line's chain nodes 5 ps apart from 5 ps after its
+# every node a 125 ps square wave (each line's chain nodes evenly from 5 to 50 ps after its
 # input's edges, even ones inverted), c4 20 ps after every second dckb rise, ck2g 40 ps after every second c4 rise, starting on
 # the dckb edge of pad edge -4 + phase, and one stray ck2g rise at 0.1 ns: the first edge
 # is phase - 8. lo: rx phase 0, mon 1; hi: both 1; the build's merge keeps lo's.
@@ -200,7 +200,7 @@ mkc() {   # DIR RX_PHASE MON_PHASE
             print line > dir "/clock.dat"
             line = ""
             for (c = 0; c < 2; c++) for (k = 1; k <= nodes; k++) {
-                s = sq(n, 520 + 5 * k, 125, 62); if (k % 2 == 0) s = 1 - s
+                s = sq(n, 525 + 45 * (k - 1) / (nodes - 1), 125, 62); if (k % 2 == 0) s = 1 - s
                 line = line t " " 0.7 * s " " }
             print line > dir "/chains.dat" } }'
 }
@@ -269,7 +269,7 @@ mkcal() {   # DIR: q and ck of e o m0 m1 m2 m3; code 20 + w in [0.1 + 0.25 w, 0.
 # rise, dckb and mckb from the fall, so dck = 62 + 1.5 code, dckb = 124.5 + 1.5 code,
 # mck = 64 + 1.25 code, mckb = 126.5 + 1.25 code ps after the pad's rise. Pad edge e
 # carries code C0 + e - 2 (clamped to C0 .. C0 + 31): unit k (on n((k mod loaded) + 1))
-# switches 100 ps after pad edge k - C0 + 2 plus its node's offset, between that edge's
+# switches 95 ps after pad edge k - C0 + 2 plus its node's offset, between that edge's
 # fall pass of the node and the next edge's rise pass, so every edge is clean. c4d 20 ps after every second dckb rise
 # from pad edge -4 + RX_PHASE, ck2g_rx 40 ps after every second c4d rise, one stray ck2g
 # rise at 0.1 ns (c4m 25 ps after mckb, ck2g_mon 40 after it); the first edges are
@@ -360,7 +360,7 @@ with open(os.path.join(d, "steps.txt"), "w") as f:
         if k < c0:
             s = -1e-9
         elif k <= c0 + 30 and not (never62 and k == 62):
-            s = P[k - c0 + 2] + SPACING * (k % LOADED) + 100 * ps
+            s = P[k - c0 + 2] + SPACING * (k % LOADED) + 95 * ps
         else:
             s = 1.0
         f.write("%d %.6e\n" % (k, s))

@@ -30,11 +30,11 @@ All three run from `make tests`.
   the lo and hi decks' grid offsets (0.4 and 0.7 ps) and divider phases, so the worse
   replay error must read 0.700 in both orders. Refusals, each checked for its own message:
   code 63 never switched in, a garbled chains.dat.
-- The synthetic clock decks hold each delay line as the cell has it: one chain n1 .. n10
+- The synthetic clock decks hold each delay line as the cell has it: one chain n1 .. n_last
   (benches/lane.py's LINE_NODES, LOADED_NODES), even nodes inverted, each node passed by
   the line input's rise and, 62.5 ps later, by its fall; dck and mck come from the rise,
   dckb and mckb from the fall, and unit k switches between a fall pass of its node
-  n((k mod 9) + 1) and the next rise pass.
+  n((k mod LOADED_NODES) + 1) and the next rise pass.
 
 ## Slips planted in copies
 
@@ -105,7 +105,7 @@ build_pulse_min_known.
 | dckb traced with each node's sense not flipped (a swapped edge) | 10 | the ten build cases |
 | dck and dckb swapped in the trace | 14 | the ten build cases and four refusals failing for another cause |
 | node rise and fall swapped | 10 | the ten build cases |
-| unit k read on n((k mod 10) + 1) | 10 | the ten build cases |
+| unit k read on n((k mod LINE_NODES) + 1) | 10 | nine of the ten build cases (not build_code_without_edge), build_line_lost_pulse (another cause) |
 | a lost pulse unseen (a gap of 2.5 periods, not 1.5) | 1 | build_line_lost_pulse |
 
 The three first-edge cases no longer catch the swapped node sense: their chain spans
