@@ -54,17 +54,39 @@ doc/interfaces.md.
 
 | figure | value | deck, corner |
 |---|---|---|
-| dline span, code 0 to 63 (row: ≥ 75 ps at ff; design target ≥ 105 ps) | 107.5 ps (ff_cold), 113.5 (ff_hot), 109.3 (tt), 111.6 (ss_cold), 119.3 (ss_hot) | tb_dline, five corners (doc/rxclk.md) |
-| dline largest step (row: ≤ 4 ps; target ≤ 3.5 ps at ss) | 3.01 ps (ss_hot), 2.77 (ss_cold), 2.67 (tt); no reversal at any corner | tb_dline |
-| dline chains, a→y against ab→yb at equal code | ≤ 0.0023 ps | tb_dline |
-| a unit switched while an edge passes | the edge moves by at most 3.08 ps (ss_hot, against a 2.81 ps step), no edge added or lost at 8 phases, any corner | tb_dline |
-| dline delay at code 0 / 63 | 175.7 / 285.0 ps (tt); 135.3 ps (ff_cold, code 0) to 361.6 ps (ss_hot, code 63) | tb_dline |
-| ckamp duty-cycle error on ck (target ≤ 1 ps; the R5 loop is not built yet) | 0.44 ps (tt), 1.11 ps (ss_hot) | tb_ckamp, five corners |
-| ckamp pad-to-ck delay, current | 29.3 ps, 360 uA (tt) | tb_ckamp |
-| pad clock to dck, code 0 / 63 | 197.8 / 307.4 ps (tt) | tb_rxclk, tt |
-| dck/dckb skew | 0.85 ps (code 0), 1.14 ps (code 63) (tt) | tb_rxclk, tt |
+| dline largest step (row: ≤ 4 ps; target ≤ 3.5 ps at ss) | 3.84 ps (ss_hot), 3.69 (ss_cold), 2.45 (tt); no reversal at any corner | tb_dline, one line (doc/rxclk.md) |
+| a unit switched while an edge passes | turned on, it moves the edge by up to 7.7 ps against a 3.7 ps step (ss_hot, wscale 2); turned off, by no more than the step; no edge added or lost at 16 phases | tb_dline (doc/notes/dline-onechain-midedge-turn-on.md) |
+| ckamp high time of ckd − 62.5 ps (target within 1 ps; the R5 loop is not built yet) | −1.42 ps (tt), −2.56 (ss_hot), −2.97 (ss_cold), −0.53 (ff_hot), −0.66 (ff_cold) | tb_ckamp at 9b116a4 (doc/notes/ckamp-high-time-rf.md) |
 | rxclkdiv ck to c4 | 29.4 ps (tt), 42.5 ps (ss_hot) | tb_rxclkdiv |
-| devices | ckamp 22, bias 3, dline 222 a line, rxclkdiv 30 | cells/ |
+
+**RX clock path, old and new side by side** (tb_rxclk: CK pad → ckamp → data line at code 0
+or 63 and monitor line at code 32 → slicer, demux le and divider loads; schematic, wscale 1,
+no mismatch). Old: the cells and bench of 7face13 (two chains of 22 stages a line, one
+shared ckamp buffer pair), run in a worktree of 7face13; new: 12aa491. Each figure comes
+from `benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR` in that tree (vdd=0.68 and
+vdd=0.72 added for the supply row). The bench takes no temperature override, so the tt row
+at 0 and 105 °C is that run's run.sp at tt with the header's `.temp` set to 0 and 105 and
+ngspice run on it. Energy is the bench's vdd current (ckamp, bias with its 25 uA, both
+lines) × vdd at 16 Gb/s.
+
+| figure | old (7face13) | new (12aa491) |
+|---|---|---|
+| pad to dck, code 0 / 63, tt | 197.8 / 307.4 ps | 102.7 / 234.8 ps |
+| the same, ss_hot | 282.1 / 404.1 ps | 139.7 / 356.0 ps |
+| the same, ss_cold | 253.8 / 366.3 ps | 125.0 / 324.7 ps |
+| the same, ff_hot | 166.5 / 280.3 ps | 92.3 / 181.7 ps |
+| the same, ff_cold | 149.2 / 256.8 ps | 82.6 / 164.5 ps |
+| span, code 0 to 63, ff_cold / ss_hot (row: ≥ 75 ps at ff) | 107.5 / 122.0 ps | 81.9 / 216.3 ps |
+| drift 0 to 105 °C at ss (ss_hot − ss_cold), code 0 / 63 | +28.4 / +37.8 ps (0.27 / 0.36 ps/°C) | +14.7 / +31.3 ps (0.14 / 0.30 ps/°C) |
+| drift 0 to 105 °C, tt models at 0.70 V, code 0 / 63 | +21.8 / +29.5 ps (0.21 / 0.28 ps/°C) | +11.7 / +22.9 ps (0.11 / 0.22 ps/°C) |
+| supply, tt, 0.68 to 0.72 V, code 0 / 63 | −0.27 / −0.32 ps/mV | −0.11 / −0.30 ps/mV |
+| dck/dckb skew, code 0 / 63, tt | 0.85 / 1.14 ps | 3.57 / 3.15 ps |
+| dck/dckb skew, worst corner, code 0 / 63 | 2.80 (ss_hot) / 15.60 ps (ss_hot) | 5.27 (ss_cold) / 3.56 ps (ss_cold) |
+| ckamp, bias and both lines, tt, code 0 / 63 | 931 / 1055 uA, 40.7 / 46.2 fJ/bit | 3320 / 5206 uA, 145 / 228 fJ/bit |
+| devices | ckamp 22, bias 3, dline 222 a line, rxclkdiv 30 | ckamp 26, bias 3, dline 127 and 63 capacitors a line, rxclkdiv 30 |
+
+The new path's nominal skew is above the 3 ps of even_odd_skew before any mismatch
+(doc/notes/rxclk-onechain-skew.md). Every corner's skews and currents: doc/rxclk.md.
 
 **Block rows over the mismatch seeds** (schematic). The blocks bench prints every block
 row at the five corners; in CI it runs seeds 1 and 2 (doc/blocks_rows.md: each row per
@@ -90,48 +112,27 @@ The lines' failures at ss_hot come from ckamp's skew (4.6 ps sigma) and a short 
 does not settle at high codes; the scan's disturbance of vref_d is the RX die moving on its
 bumps (design review B1 to B6).
 
-**Delay line (cells/dline.sp).** Two matched chains, a → y and ab → yb (no inversion), share
-63 equal units in thermometer form: code c sets en0 to en(c−1). Each chain is 22 loaded
-nodes (na1 to na22, nb1 to nb22), each driven by a small slvt inverter of 1 P and 2 N fins,
-then two output inverters. Unit k is an nmos_slvt of 6 fins with drain and source on node
-(k mod 22) + 1 and its gate on en_k, and unit k of the other chain hangs on the same en_k,
-so both chains see the same load at every code. With en_k high a channel forms whenever
-the node is below vdd − Vt and adds its gate capacitance; with en_k low no channel forms
-and only overlap and fringe capacitance, the same at every code, remain. The cell is a
-stage subcircuit (one inverter and its node's wire), a unit subcircuit (unit k of both
-chains) and an output subcircuit; the stage outputs stay nets of the line itself, where
-the lane and sso benches probe them.
+**Clock amplifier (cells/ckamp.sp).** The pad's clock is compared with its own RC mean by
+two PMOS pairs, then AC coupled (40 fF) into self-biased inverters with a 50 k feedback
+resistor, restored by a second inverter with a 4 + 4-fin cross-coupled pair; the stages
+after the input pairs have 8 + 8 fins for matching. 50 k rather than 12.5 k keeps stage
+2's gain (448 mV p-p at ss_hot), which halved the skew's sigma. Each line has its own 8 + 8
+buffer pair, ckd/ckdb and ckm/ckmb. Own even/odd skew 2.88 ps at 3 sigma over seeds 1 to
+20 at ss_hot (`benches/ckamp_seeds.py ss_hot` at 9b116a4, doc/notes/ckamp-matching-skew.md);
+the nominal high time of ckd is 0.5 to 3.0 ps short (table above).
 
-A switched MOS capacitor rather than a switch and an ideal capacitor: its inversion range
-(0 to vdd − Vt) narrows as Vt rises, so at ss each unit adds less capacitance just where
-the inverters are weaker, and it does not scale with cscale. The spans at ff_cold and
-ss_hot differ by a ratio of 1.11, against 1.6 to 2.0 for a switch with an ideal or wire
-capacitor behind it (doc/notes/rxclk-dline-corner-ratio.md). 22 nodes because a node must
-finish its swing within half an 8 GHz period: at ss_hot a node carrying 4 units (24 fins)
-no longer rose fully before it fell again. With 16 nodes the fourth unit on a falling node
-made the delay shorter (8 reversals, step 3.7 ps at ss_hot), and with 8, 10 or 12 nodes
-the swing collapsed (doc/notes/rxclk-dline-node-count.md). 22 nodes carry 3 units (2 on the
-last three), at most 18 fins, and the even count balances the units on rising and falling
-nodes (32 and 31). The cost is 2 × (22 + 2) inverters and 2 × 63 units, 222 devices a
-line, above the plan's budget of about 160 (pending dline_devices). 6 fins give about
-1.7 ps a unit at ff. A unit adds charge on the lower part of the swing, so one on a node
-that rises with y moves y's rising edge by about 2.5 ps and one on a falling node by about
-1 ps; round robin puts consecutive codes on nodes of opposite sense, so the steps alternate
-and both edges of y stay within one unit of each other at every code.
-
-The line is monotonic by construction: code c + 1 adds one unit to the load of code c and
-removes none, so the delay can only grow while every node finishes its swing. The logic
-changes one en_k per update. A unit switches only a capacitance and can neither drive a
-node nor reverse it, so no extra crossing can arise; the coupling of en_k's own ramp
-through the unit's gate (about 65 mV at tt, measured on the 16-node version, against the
-next inverter's margin of about 0.3 V) only shifts the edge in flight, which sees the old
-load, the new one, or the new one for part of its transition (tb_dline switches en31 at
-8 phases of a period: the row above and doc/rxclk.md). Loads assumed on y and yb: the
-cell's own 2 fF clock wire, one slicer clock input (about 1 fF), a rxclkdiv clock input or
-its dummy (about 0.3 fF), and on dck the odd demux4's le (under 0.5 fF). No node floats at
-DC, but benches start from uic: ASAP7's OSDI devices with no current (the units) make
-ngspice's first operating-point attempt singular, which run_deck reads as an error
-(doc/notes/rxclk-benches.md).
+**Delay line (cells/dline.sp).** One chain a line: an input stage, then 23 nodes n1 to n23
+driven by slvt inverters of 36 P + 22 N fins; 63 units, each a 5.4 fF capacitor over a
+24-fin nmos_slvt switch to ground, with unit k on n((k mod 22) + 1), so 22 nodes carry
+about three units each and n23 none. Code c switches on units 0 to c − 1, so the line is
+monotonic by construction. 22 loaded nodes keep each node's swing inside half a period
+(27.9 ps from 10 to 90 % at ss_hot, code 63); the 24-fin switch charges its unit well
+inside the edge, so the steps stay even over the codes; the drivers were doubled from
+18 + 11 fins for the line-to-line match. A splitter after n23 gives y through two
+inverters and yb through an always-on transmission gate and one inverter, tied by a
+2 + 2 cross-coupled pair; 23 driven nodes make y rise with a. dck and dckb therefore come
+from one edge stream, so ckd's high time becomes the even/odd spacing; the duty-cycle
+loop that would correct it is not built yet. Figures per code: doc/rxclk.md.
 
 **Reference ladders (cells/refdac.sp).** Two identical unbuffered ladders, dref and mref,
 share nothing (R2); with no buffer a ladder has no offset of its own, so two ladders at

@@ -17,9 +17,10 @@ were edited after its runs, the devices are unchanged.
   duty-cycle correction loop (R5).
 - **ckamp**: `vref` = RC mean of the pad (100k, 100f, tau 10 ns, 7.2 ns at ff). Stage 1 is a
   PMOS slvt pair of 16 fins with 1.5k loads. Stage 1b is a second PMOS pair on op/om,
-  which rejects the common mode of the single-ended pad. AC coupling (10f) feeds
-  self-biased inverters (50k), then restoring inverters with a weak cross-coupled pair
-  and 4 + 4-fin outputs. ck rises with the pad.
+  which rejects the common mode of the single-ended pad. AC coupling (40f) feeds
+  self-biased inverters of 8 + 8 fins (50k), then restoring inverters of 8 + 8 with a
+  4 + 4-fin cross-coupled pair, and one 8 + 8 buffer pair a line (ckd/ckdb, ckm/ckmb).
+  ckd rises with the pad. 26 transistors.
 - **dline**: one chain a line. a drives an input stage (16 + 12 slvt fins) and 23 nodes
   n1 .. n23, each driven by an slvt inverter of 36 P + 22 N fins; ab drives a dummy equal to
   the input stage and its load. Unit k is a 5.4 fF capacitor from n((k mod 22) + 1) to a
@@ -74,6 +75,9 @@ edge in flight by up to 7.7 ps against a 3.7 ps step (doc/notes/dline-onechain-m
 
 ## ckamp + bias: tb_ckamp (pad 0..vddq/2 through 25 ohm, 25 ps ramps, 120 fF; load: both delay lines at code 32)
 
+The cell of 7face13 (2 + 2-fin stages, 10f, one shared 4 + 4 output pair); the present
+cell's figures are in doc/notes/ckamp-matching-skew.md and ckamp-high-time-rf.md.
+
 | corner | dcd_ps (ck) | dcdb_ps (ckb) | skew_ps | tpd_ps | iamp_ua | eamp_fj_bit | vref_mv |
 |---|---|---|---|---|---|---|---|
 | tt | 0.44 | 0.05 | 0.26 | 29.3 | 360 | 15.7 | 100.5 |
@@ -103,18 +107,25 @@ loop is still needed.
 It divides at every corner from the .ic start given in cells/rxclkdiv.sp. Two dividers
 take ~3 fJ/bit of the 30 fJ/bit shared with the demuxes.
 
-## Whole path: tb_rxclk at tt (pad -> ckamp -> data line at code 0 / 63 and monitor line at code 32 -> slicer, demux-le and divider loads)
+## Whole path: tb_rxclk (pad -> ckamp -> data line at code 0 / 63 and monitor line at code 32 -> slicer, demux-le and divider loads)
 
-| data code | ins_ps (pad vddq/4 rise -> dck vdd/2 rise) | skew_ps (dck/dckb) | mskew_ps (mck/mckb) | irx_ua (ckamp, bias, both lines) |
-|---|---|---|---|---|
-| 0 | 197.8 | 0.85 | 0.64 | 931 |
-| 63 | 307.4 | 1.14 | 0.65 | 1055 |
+Run with `benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR` on 12aa491 and, for the old
+path, in a worktree of 7face13; schematic, wscale 1, no mismatch. The side-by-side table
+(insertion, drift, supply, energy, devices) is in the datasheet's Receive side section.
+Per corner, codes 0 / 63 (ps, uA):
+
+| corner | new skew_ps | new mskew_ps | new irx_ua | old skew_ps | old mskew_ps | old irx_ua |
+|---|---|---|---|---|---|---|
+| tt | 3.57 / 3.15 | 3.59 | 3320 / 5206 | 0.85 / 1.14 | 0.64 / 0.65 | 931 / 1055 |
+| ss_hot | 4.56 / 1.37 | 4.05 | 3237 / 5348 | 2.80 / 15.60 | 2.09 | 841 / 932 |
+| ss_cold | 5.27 / 3.56 | 4.72 | 3038 / 5078 | 2.31 / 6.48 | 1.75 | 814 / 906 |
+| ff_hot | 2.00 / 1.62 | 1.88 | 3891 / 5625 | 1.32 / 1.09 | 0.57 | 1098 / 1279 |
+| ff_cold | 1.94 / 1.54 | 1.55 | 3606 / 5273 | 0.64 / 0.87 | 0.20 | 1048 / 1224 |
 
 The insertion is measured whole, not modulo a period: one pad pulse is left out as a
-marker. About 0.5 ps of the dck/dckb skew is the odd demux4's latch enable, which
-loads dck only. With a 2 + 2-fin dummy on dckb, the skew at code 0 fell from -0.85 ps to
--0.35 ps (signed; exploration run build/run/rxclk/scr/rx_signed_dummy.sp at tt, on the
-earlier 16-node line).
+marker. The skews are one period's, before the marker. On the new path dckb's rise is
+dck's fall, so its skew is dck's high time less half a period
+(doc/notes/rxclk-onechain-skew.md).
 
 ## Not met, or open
 
@@ -123,7 +134,7 @@ earlier 16-node line).
   245 fJ/bit at tt, code 63, against 190; a unit turned on under an edge moves it by up to
   two steps (doc/notes/dline-onechain-midedge-turn-on.md); y's high time is dck-to-dckb
   spacing and nothing corrects it until the duty-cycle loop lands.
-- ckamp: duty error 1.11 ps on ck at ss_hot (nominal), and ~5 ps at 3 sigma from
-  mismatch until the R5 correction loop is in. tb_rxclk's dck/dckb skew of 1.14 ps at
-  code 63 (tt) includes the demux le load imbalance.
-- Not run for ckamp and rxclkdiv: wscale = 2, mismatch seeds; tb_rxclk at corners other than tt, supply noise.
+- ckamp: ckd's high time 1.42 ps short at tt and 2.97 ps at ss_cold (nominal), own skew
+  2.88 ps at 3 sigma (ss_hot), until the R5 correction loop is in. tb_rxclk's dck/dckb
+  skew on the one-chain path is 1.94 to 5.27 ps with no mismatch, against the 3 ps row.
+- Not run for ckamp and rxclkdiv: wscale = 2, mismatch seeds; supply noise.
