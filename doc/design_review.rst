@@ -5,8 +5,9 @@ The project's one review table. It holds the findings of the plan's design revie
 R15), the second review of the plan (cases 1 to 5), the review of the first lane (L1 to
 L6) with the repairs that followed, the review of the delay line's redesign and the
 duty-cycle loop (D1 to D13), the review of the trained lane (T1 to T8, S1) and the review
-of the logic's repair that followed (E1 to E11), and the block rows' findings over the
-mismatch seeds (B1 to B6), each with the run that guards it here. "Built" means the
+of the logic's repair that followed (E1 to E11), the block rows' findings over the
+mismatch seeds (B1 to B6), the review of the block benches (V1 to V6) and the review of
+the RX clock path's rebuild (F1 to F10), each with the run that guards it here. "Built" means the
 guarding run exists in this repository and was run as stated; "pending" names the key of
 ``signoff/pending`` under which it waits. Findings are summarised in our own words; the
 reviews themselves are in the design review of the plan (its tables of findings).
@@ -172,10 +173,9 @@ Review of the first lane (L1 to L6) and its repairs
      - the delay lines' minimum devices cannot match (3.9 ps sigma line to line)
      - redesign for about 1 ps sigma at ss_hot with a shorter fixed insertion;
        ``dline_match`` and ``even_odd_skew`` over 20 seeds
-     - pending: ``dline_match_redesign``; the blocks bench now measures both rows (B2);
-       the reviewed candidate (D1 to D4, D10, D12 below) is built on branch
-       ``dline-onechain`` and not taken: D12 loses edges, yb 3.10 ps over twenty seeds
-       (doc/notes/dline-onechain-candidate.md)
+     - built: the one-chain line (V1, F1 to F10 below), ``dline_match`` met at ss_cold
+       over CI's seeds (2.37 ps); the earlier candidate (D1 to D4, D10, D12 below) was not
+       taken (doc/notes/dline-onechain-candidate.md); even/odd skew pending with the loop
    * - L2
      - the clock path drifts 30 to 38 ps over temperature
      - track mode on by default in live scanning, the trained centre is the candidate
@@ -565,8 +565,10 @@ name the runs); in CI the bench runs seeds 1 and 2.
    * - B3
      - a line output loses its short half at high codes (seed 14 at ss_hot, from code 57),
        and the line rows, computed over the edges that arrived, would still pass such a seed
-     - the project's row ``dline_pulses`` (lost pulses over the seeds and codes, max 0)
-     - row built; the loss itself pending with B2 (doc/notes/blocks-dline-lost-pulses.md)
+     - the locked row ``dline_lost_pulses`` from the clock bench (lost pulses over the seeds
+       and codes, max 0), which replaced the project's row ``dline_pulses``
+     - built: 0 lost pulses with the one-chain line (V5 below; doc/notes/blocks-dline-lost-pulses.md
+       for the two-chain line's loss)
    * - B4
      - the model's clock decks read backward steps at seed 1 (ss_hot, ss_cold) that the
        line held at each code does not have: the decks move codes while edges are in flight
@@ -586,3 +588,135 @@ name the runs); in CI the bench runs seeds 1 and 2.
        beyond CI at five corners and again for the blocks fault
      - CI runs seeds 1 and 2; ``make blocks-seeds`` runs the twenty outside CI
      - pending: ``erdwin:spec:slicer_offset_seeds``, ``blocks_twenty_seeds``, ``blocks_cost``
+
+Review of the block benches (V1 to V6)
+--------------------------------------
+
+Held on the block benches and the RX circuits as they stood with the twenty-seed modules
+(its table is in the design review of the plan). Each finding below names what this
+project built for it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - repair and guard
+     - state
+   * - V1
+     - the delay line's match was set by its 1- and 2-fin drivers over 242 ps of fixed
+       insertion (32.45 ps worst over twenty seeds at ss_hot)
+     - one chain a line (cells/dline.sp): 23 nodes, 22 loaded, 36 P + 22 N slvt drivers,
+       5.4 fF units over 24-fin ground-side switches (F1, F2, F4, F8 below); guard:
+       ``dline_match`` in the clock bench over its seeds at every corner
+     - built: 2.37 ps worst at ss_cold over CI's seeds 1 to 10; the twenty seeds at ss_hot
+       and ss_cold in doc/blocks_seeds.md; wscale 2 not run (pending ``wide_wires_decks``)
+   * - V2
+     - the line multiplied ckamp's duty error and remembered the previous half period;
+       ckamp's later stages were minimum size
+     - ckamp's stages 2 and 3 at 8 + 8 fins, the cross-coupled pair at 4 + 4, one buffer
+       pair a line (own skew 2.88 ps at 3 sigma over twenty seeds at ss_hot against the
+       plan's 2: doc/notes/ckamp-matching-skew.md); the line's nodes settle 10 to 90 % in
+       27.9 ps at ss_hot, code 63 (plan: 19), y's high time follows its input's with a
+       slope of 1.00 to 1.41; the clock bench prints the narrowest half period at each output
+     - even/odd skew still fails without the duty-cycle loop (pending
+       ``erdwin:spec:even_odd_skew``, ``ckamp_dcc``); narrowest half period 59.33 ps at
+       ss_cold over CI's seeds
+   * - V3
+     - the scan's reference disturbance was read on vref_d against the bench's ground, with
+       the codes driven from an ideal supply and the band trims tied
+     - the row now reads the slicers' input at their clock edges with codes and trims from
+       the RX rail; the scan bench is not yet changed to it
+     - pending: ``erdwin:spec:scan_disturb_ref``
+   * - V4
+     - the monitor's offset after trim at 200 mV comes from the circuit (shunt and series
+       gate differ)
+     - calibrate through the device in use; offset bench with four words a decision
+     - pending: ``blocks_twenty_seeds``, ``blocks_offset_reads``
+   * - V5
+     - a line that stops could pass the line and slip rows
+     - locked rows ``dline_lost_pulses``, ``monitor_slips`` and ``clock_seeds`` from the
+       clock bench (benches/blocks_dline.py and the slips deck of blocks_scan.py at every
+       clock seed; an output that stops counts each missing pulse)
+     - built: 0 lost pulses and 0 slips at ss_cold over seeds 1 to 10 and at ss_hot over
+       seeds 1 and 2; the twenty seeds at ss_hot and ss_cold in doc/blocks_seeds.md
+   * - V6
+     - two benches of one line disagreed, and the block benches' pad clock had no duty error
+     - the clock bench's CK pad carries the TX clock's budgeted 5 ps of duty error, its
+       sign alternating by seed (pad high 67.5 ps at odd seeds, 57.5 ps at even seeds);
+       the model's clock decks and the clock bench compared at seeds 2, 8 and 14, ss_hot
+     - built: doc/notes/clock-bench-model-decks.md
+
+Review of the RX clock path's rebuild (F1 to F10)
+-------------------------------------------------
+
+Held before the one-chain line and the resized ckamp were built, by one fresh reviewer who
+read only the specification, the plan and the change (ckamp's later stages at 8 fins, one
+buffer pair a line; one chain of ten nodes, nine loaded, 24 P + 16 N drivers, units of an
+ideal capacitor over a ground-side switch, a splitter after the last node). The reviewer
+built a prototype from the change's text and ran small scratch decks (schematic, nominal);
+the rest are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - failing case and what was done
+     - state
+   * - F1
+     - the unit capacitor was about 15 times too small, and its floating bottom plate
+       wastes part of it
+     - 0.2 fF gave 2.8 ps of span at ff; sized from simulation: 5.4 fF x cscale, the x
+       node's share written beside the unit
+     - built: span 81.9 ps at ff_cold (tb_dline, doc/rxclk.md)
+   * - F2
+     - about ten loaded nodes cannot give both the span and the 19 ps settling
+     - ten nodes lost y at ss_hot, code 63 (doc/notes/dline-onechain-node-count.md); 22
+       loaded nodes with about three units each
+     - built; settling 27.9 ps at ss_hot against the plan's 19 and insertion 101.8 ps
+       against its 40 stay open (pending ``dline_plan_targets``)
+   * - F3
+     - after a stopped clock the first pulse shrinks or is lost
+     - the line as built keeps a 57.3 ps first high time at code 63 (tb_dline); a stopped-
+       clock case in the clock bench is not built
+     - pending: ``dline_stopped_clock``
+   * - F4
+     - nine loaded nodes put 35 units on odd nodes and 28 on even ones, so the high time
+       drifts with the code
+     - 22 loaded nodes, an even count, so consecutive codes alternate sense at every wrap
+     - built
+   * - F5
+     - the even/odd row stays open without the duty-cycle loop
+     - the row stays in signoff/pending with its figures until the loop is built
+     - pending: ``erdwin:spec:even_odd_skew``, ``ckamp_dcc``
+   * - F6
+     - ckamp's stage-2 resize with 12.5 kohm loads stage 1b
+     - kept 50 kohm with 40 fF (ckamp's own skew sigma halves); ckd's nominal high time is
+       then 2.6 ps short at ss_hot (doc/notes/ckamp-high-time-rf.md)
+     - built
+   * - F7
+     - ckamp's target measured ckdb, which now drives only a dummy
+     - ckamp_seeds.py and the clock bench print ckd's high-time error and the ckd-to-ckm
+       skew (0.47 ps worst over twenty seeds at ss_hot)
+     - built
+   * - F8
+     - the match scales with the whole delay at the code, not with the insertion alone
+     - 29-fin drivers gave 3.66 ps worst at code 63 over twenty seeds; drivers doubled to
+       58 fins (doc/notes/dline-onechain-match.md): 2.48 ps worst at ss_hot (tb_dline)
+     - built; guard ``dline_match`` in the clock bench
+   * - F9
+     - enables switch at any phase, and a unit turned on while its node is high dumps its
+       charge into the edge in flight
+     - no edge lost or added, but an edge moved 7.7 ps against a 3.7 ps step
+       (doc/notes/dline-onechain-midedge-turn-on.md); a gate of 7 kohm onto 25 fF meets the
+       target (0.75 step) but needs codes held 630 ps, longer than the clock bench and the
+       model's decks hold them (doc/notes/dline-onechain-turn-on-attempts.md)
+     - pending: ``dline_turn_on``
+   * - F10
+     - the lines' energy at high codes was not checked
+     - two lines take 81 / 245 fJ/bit at codes 0 / 63 at tt against the plan's 190; the
+       lane's total is 0.347 pJ/bit at tt against 0.9
+     - pending: ``dline_plan_targets``

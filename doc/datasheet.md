@@ -46,7 +46,7 @@ doc/interfaces.md.
 | slicer trim | −42.7 mV (code 0) to +49.4 mV (code 63), mean step 1.46 mV; zero offset at code 30 with no mismatch | tb_slicer, tt |
 | slicer capacitance on the pad | 0.71 fF each | tb_slicer, tt |
 | R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.99 mV | cal_slicer, tt |
-| refdac range, both ladders (rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal; \|dref − mref\| printed) | the README's results table (blocks bench, five corners) | blocks bench's DAC deck, seed 1 |
+| refdac range, both ladders (rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal; \|dref − mref\| printed) | the README's results table (ladder bench, five corners) | the ladder bench's DAC deck, seed 1 |
 | refdac tree | slvt switches in levels 0 to 3, lvt in levels 4 and 5 (their leakage at ff_hot had made code 32 read below code 31: doc/notes/refdac-leakage-ff-hot.md) | cells/refdac.sp |
 | refdac settling, 0 → 63 | 1.35 mV from final after 20 ns (tt); 4.72 mV (ss_hot), 4.27 mV (ss_cold) with the slvt tree, 4.76 mV at ss_hot with the lvt tree; against 1.75 mV (pending refdac_settling_ss) | tb_refdac (doc/crossed_corners.md), a settling deck (doc/notes/refdac-leakage-ff-hot.md) |
 | R4: slicer + demux4 first stage, worst | setup 50.6 ps, hold 53.0 ps (ss_hot); 51.1 / 60.8 ps (ff_cold) | margin_rx (doc/margins_rx.md) |
@@ -88,29 +88,22 @@ lines) × vdd at 16 Gb/s.
 The new path's nominal skew is above the 3 ps of even_odd_skew before any mismatch
 (doc/notes/rxclk-onechain-skew.md). Every corner's skews and currents: doc/rxclk.md.
 
-**Block rows over the mismatch seeds** (schematic). The blocks bench prints every block
-row at the five corners; in CI it runs seeds 1 and 2 (doc/blocks_rows.md: each row per
-corner as worst, mean and sigma, drawn by `make blocks-table` from the CI run it names).
-Twenty seeds cost about 90 CPU minutes a corner, so they run outside CI (`make
-blocks-seeds`; not yet run whole). The module runs over twenty seeds so far, each outside
-CI with its command in the note:
-
-| row (limit) | ss_hot | ss_cold | tt | ff_hot | ff_cold | run |
-|---|---|---|---|---|---|---|
-| slicer_offset (≤ 10 mV) | 13.09 mV (the monitor at 200 mV, seed 11; even and odd within 2.7 and 5.2) | 8.55 | 6.07 (seeds 1 to 3) | 6.17 | 3.75 (seeds 1 to 5) | blocks_offset.py at 1f00c08 (ss_hot) and 82f71a4, 20 seeds unless named (doc/notes/blocks-offset-monitor.md, blocks-offset-cost.md) |
-| dline_span (≥ 75 ps) | 88.22 ps | 107.38 | 106.52 | 110.90 | 104.84 | blocks_dline.py, doc/notes/blocks-dline-corners.md (20 seeds at ss; 4 at tt and ff_hot, 5 at ff_cold) |
-| dline_step (≤ 4 ps) | 17.78 ps | 3.09 | 2.77 | 2.80 | 2.85 | the same |
-| dline_monotonic (0) | 66 | 0 | 0 | 0 | 0 | the same |
-| dline_match (≤ 3 ps) | 32.45 ps | 14.14 | 3.15 | 2.97 | 3.61 | the same |
-| even_odd_skew (≤ 3 ps) | 41.59 ps | 9.32 | 6.66 | 6.48 | 4.49 | the same |
-| lost line pulses (project row, 0) | 18 (seed 14) | 0 | 0 | 0 | 0 | the same |
-| scan_disturb_time (≤ 0.5 ps), seed 1 | 0.052 ps | 0.033 | 0.031 | 0.040 | 0.042 | blocks_scan.py at d6ddb32 (doc/notes/blocks-scan-ref-bounce.md) |
-| scan_disturb_ref (≤ 0.5 mV), seed 1 | 0.64 mV | 0.86 | 1.54 | 2.27 | 2.90 | the same |
-| monitor_slips (0), seed 1 | 0 | 0 | 0 | 0 | 0 | the same |
-
-The lines' failures at ss_hot come from ckamp's skew (4.6 ps sigma) and a short half that
-does not settle at high codes; the scan's disturbance of vref_d is the RX die moving on its
-bumps (design review B1 to B6).
+**Block rows over the mismatch seeds** (schematic). Four benches print the block rows at
+the five corners: `ladder` (the DAC deck at seed 1), `offset` (seeds 1 and 2 in CI),
+`clock` (seeds 1 to 10 in CI) and `scan` (seed 1); doc/blocks_rows.md gives each row per
+corner as worst, mean and sigma from the CI run it names (`make blocks-table`). The clock
+rows over the twenty seeds at ss_hot and ss_cold are in doc/blocks_seeds.md (run of
+03818d5, `python3 benches/bench.py clock --all-seeds`): span 211.95 / 196.32 ps, largest
+step 3.88 / 3.77 ps, no reversal, line against line 2.82 / 2.39 ps, no lost pulse, no
+monitor slip, narrowest half period 57.98 / 58.64 ps; even/odd skew 4.57 / 3.11 ps fails
+until the duty-cycle loop is built. The CK pad carries the TX clock lane's budgeted 5 ps of
+duty error, its sign alternating by seed. With the two-chain line the same rows read 32.45
+ps of mismatch, 41.59 ps of skew, 66 reversals and 18 lost pulses at ss_hot (doc/notes/
+blocks-dline-corners.md). Offsets over twenty seeds (blocks_offset.py at 1f00c08 and
+82f71a4): 13.09 mV at ss_hot (the monitor at 200 mV, seed 11), 8.55 at ss_cold, 6.17 at
+ff_hot (doc/notes/blocks-offset-monitor.md). The scan's disturbance of vref_d at seed 1:
+0.033 to 0.052 ps and 0.64 to 2.90 mV (blocks_scan.py at d6ddb32, doc/notes/blocks-scan-
+ref-bounce.md).
 
 **Clock amplifier (cells/ckamp.sp).** The pad's clock is compared with its own RC mean by
 two PMOS pairs, then AC coupled (40 fF) into self-biased inverters with a 50 k feedback
