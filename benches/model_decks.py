@@ -73,7 +73,7 @@ T_SETTLE = 2.6e-9
 STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
-START_EDGES = 14                         # lane's start window: pad edges past the arrival (start_end)
+START_EDGES = 24                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 # trim bit weights of the even slicer (tt, seed 0, first run of these decks), mV; a search
@@ -727,9 +727,10 @@ def start_end(params_dir, ddly, mdly):
         e_arrive = e
     if e_arrive is None:
         raise DeckError(f"{replay}: no pad clock on the grid of t_ck0")
-    # a divider's first traced rise came 2 to 5 pad edges after the arrival (tt, ss_cold,
-    # ss_hot at code 63); START_EDGES leaves two or more traced rises a divider after that,
-    # which model_params needs
+    # ckamp's AC-coupled stage 2 starts toggling up to 1.2 ns after the pad clock arrives
+    # (ss_hot), so a divider's first traced rise comes up to about 14 pad edges after the
+    # arrival; START_EDGES leaves two or more traced rises a divider after that, which
+    # model_params needs (with 14, ss_hot traced one ck2g_mon rise: doc/notes/lane-start-window-ckamp.md)
     return t_ck0 + (e_arrive + START_EDGES) * PERIOD + late + 50e-12
 
 

@@ -245,7 +245,7 @@ Xlsu dqt_su ckt_su n1t_su n2t_su n3t_su n4t_su n5t_su n6t_su n7t_su dqr_su ckr_s
 .save v(ckr_q) v(ckr_s) v(ckr_qi) v(ckr_si) v(ckr_qu) v(ckr_su)
 .save v(dck_q) v(dckb_q) v(dck_s) v(dckb_s)
 .save v(vddq_q) v(vssq_q) v(vddq_s) v(vssq_s)
-.save v(xcq.ckd) v(xcq.xline.na6) v(xcq.xline.na12) v(xcq.xline.na18)
+.save v(xcq.ckd) v(xcq.xline.n7) v(xcq.xline.n13) v(xcq.xline.n19)
 .tran 2p {tstop} 0 2p uic
 
 .control
@@ -257,13 +257,13 @@ meas tran ck_mean avg v(ckr_q) from=$&tw0 to=$&tw1 > /dev/null
 let thr = ck_mean
 let vh = vddv/2
 
-* insertion, whole: a CK pad rise in the window, then hop by hop (ckamp's output, every
-* sixth line node, dck), each hop shorter than a clock period
+* insertion, whole: a CK pad rise in the window, then hop by hop (ckamp's output, line
+* nodes n7, n13 and n19, which rise with the pad, dck), each hop shorter than a clock period
 meas tran pad_rise when v(ckr_q)=$&thr rise=1 td=$&tw0 > /dev/null
 meas tran hop1 when v(xcq.ckd)=$&vh rise=1 td=$&pad_rise > /dev/null
-meas tran hop2 when v(xcq.xline.na6)=$&vh rise=1 td=$&hop1 > /dev/null
-meas tran hop3 when v(xcq.xline.na12)=$&vh rise=1 td=$&hop2 > /dev/null
-meas tran hop4 when v(xcq.xline.na18)=$&vh rise=1 td=$&hop3 > /dev/null
+meas tran hop2 when v(xcq.xline.n7)=$&vh rise=1 td=$&hop1 > /dev/null
+meas tran hop3 when v(xcq.xline.n13)=$&vh rise=1 td=$&hop2 > /dev/null
+meas tran hop4 when v(xcq.xline.n19)=$&vh rise=1 td=$&hop3 > /dev/null
 meas tran hop5 when v(dck_q)=$&vh rise=1 td=$&hop4 > /dev/null
 let ins = hop5 - pad_rise
 

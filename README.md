@@ -146,7 +146,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
   the transistor lane on the trained codes). None reads another's results.
   `python3 benches/bench.py ladder|offset|clock|scan|model|lane --corner ss_hot` runs one
   outside signoff, into build/run/<bench>/<corner>.
-- `make lane`: the lane bench at tt (about 45 CPU minutes); prints its figures and draws
+- `make lane`: the lane bench at tt (about 22 CPU minutes); prints its figures and draws
   its eye into build/plots/eye_tt.png.
 - `make doc-plots RUN=DIR`: redraws the README's four plots in doc/ from one sign-off run's
   lane and model folders at tt (DIR is that run's build/signoff/erdwin/spec); each plot's
@@ -165,10 +165,11 @@ parameter comes from block decks run in the same bench run at that corner and mi
   seeds at each corner of BLOCK_CORNERS (default ss_hot ss_cold), into doc/blocks_seeds.md.
   `make blocks-table RUN=DIR`: the block rows per corner (worst, mean, sigma over the
   seeds) from one sign-off run's ladder, offset, clock and scan logs into doc/blocks_rows.md.
-- `make model-seeds` (outside CI, about 3.3 CPU hours and 40 minutes): the model bench's
-  decks and training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
+- `make model-seeds` (outside CI, about 80 CPU minutes): the model bench's decks and
+  training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
   (benches/model_seeds.py; results in doc/model_seeds.md); `--train-only` retrains the
-  logic on the kept parameter folders.
+  logic on the kept parameter folders. `benches/clock_halves.py SEED` reads the narrowest
+  half periods of the kept clock decks, for comparison with the clock bench.
 - `benches/lane.py --corner tt --ddly 20 --dref 28 ...` runs the transistor lane on codes
   given on the command line; `benches/run_deck.sh DECK CORNER OUTDIR` runs one deck.
 
@@ -207,7 +208,8 @@ Documents: doc/datasheet.md (blocks, logic, model and their figures), doc/interf
 (ports, the timing contract, the logic's ports and registers, the model's parameters),
 doc/registers.md (generated from rtl/erdwin.rdl), doc/design_review.rst (the one review
 table: the plan's findings R1 to R15, the second review's cases, the first lane's review,
-the review of the delay line's redesign and the duty-cycle loop, and what guards each),
+the review of the delay line's redesign and the duty-cycle loop, the reviews of the block
+benches and of the RX clock path's rebuild, and what guards each),
 doc/channel.md, doc/margins_tx.md and doc/margins_rx.md (R4), doc/crossed_corners.md (each
 block's own deck at the crossed corners), doc/notes/ (each design failure, its cause and
 fix).
