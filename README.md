@@ -23,8 +23,7 @@ Every figure below names its run. Transistor figures are from the schematic (ASA
 BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
 tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
 jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a clean clone
-of commit 34fc12c (`signoff run`), at each corner (the lane, model and sso figures are the
-same to the last digit as those of the run of 30deda1). It ended SIGNOFF OPEN: every item that
+of commit 751e266 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
 failed is on signoff/pending.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
@@ -34,17 +33,17 @@ the data codes):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
-| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 568 | 0 errors, ≥ 508 bits |
-| eye height at the RX pad, mV: transistors (model) | 158.1 (159.0) | 130.1 (132.9) | 136.0 (137.7) | 168.4 (169.1) | 172.4 (173.7) | ≥ 90 at ss; model within 20 % |
-| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.884 (0.908) | 0.908 (0.884) | 0.912 (0.936) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
-| model error, height / width, % | 0.56 / 0.87 | 2.13 / 2.71 | 1.18 / 2.64 | 0.42 / 2.63 | 0.76 / 1.32 | ≤ 20 |
-| even slicer's clock against the pad clock, ps: transistors (model) | −11.01 (−10.45) | −10.08 (−8.43) | −11.16 (−10.36) | −6.10 (−5.20) | −10.20 (−9.25) | |
-| model error of that clock edge, ps | 0.56 | 1.65 | 0.80 | 0.90 | 0.95 | ≤ 3 (own row) |
-| energy, pJ/bit (lane's own rails) | 0.175 | 0.144 | 0.141 | 0.227 | 0.222 | ≤ 0.9 at tt |
-| trained codes: ddly, dref, trim e / o, bit slip | 18, 22, 36 / 38, 3 | 36, 22, 35 / 37, 5 | 20, 22, 35 / 37, 0 | 38, 23, 36 / 39, 3 | 48, 24, 36 / 38, 3 | from the logic |
-| latency compared (model), bits | 19 | 13 | 16 | 19 | 19 | no search |
-| CPU seconds a simulated bit (benches sharing 8 cores) | 4.08 | 3.61 | 3.90 | 4.31 | 4.51 | (R14) |
-| CPU minutes, lane bench (decks, training, lane) | 57.0 | 51.0 | 54.8 | 59.6 | 62.0 | |
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 567 | 0 / 567 | 0 errors, ≥ 508 bits |
+| eye height at the RX pad, mV: transistors (model) | 156.4 (159.0) | 130.4 (132.9) | 136.4 (137.7) | 168.0 (169.1) | 171.2 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.912 (0.908) | 0.888 (0.908) | 0.908 (0.884) | 0.908 (0.936) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 1.66 / 0.44 | 1.89 / 2.25 | 0.91 / 2.64 | 0.67 / 3.08 | 1.43 / 1.32 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −8.50 (−7.82) | −10.80 (−9.02) | −9.38 (−7.07) | −1.89 (−1.35) | −10.89 (−9.52) | |
+| model error of that clock edge, ps | 0.68 | 1.78 | 2.31 | 0.54 | 1.37 | ≤ 3 (own row) |
+| energy, pJ/bit (lane's own rails) | 0.347 | 0.297 | 0.307 | 0.371 | 0.366 | ≤ 0.9 at tt |
+| trained codes: ddly, dref, trim e / o, bit slip | 34, 23, 36 / 38, 0 | 28, 21, 35 / 37, 31 | 36, 22, 35 / 37, 3 | 16, 23, 36 / 39, 5 | 20, 24, 36 / 38, 31 | from the logic |
+| latency compared (model), bits | 10 | 3 | 3 | 15 | 15 | no search |
+| CPU seconds a simulated bit (benches sharing 8 cores) | 1.70 | 1.54 | 1.63 | 1.83 | 1.98 | (R14) |
+| CPU minutes, lane bench (decks, training, lane) | 23.0 | 20.9 | 22.1 | 24.4 | 26.2 | |
 
 Model bench (the model's block decks at seed 1, then the logic trained on the model and
 PRBS-31 under live scanning; model estimates):
@@ -52,43 +51,45 @@ PRBS-31 under live scanning; model estimates):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
-| trained ddly; its room to the nearer code end, ps (`centre_room_ps`) | 18; 30.9 | 36; 46.2 | 20; 35.5 | 38; 44.2 | 48; 24.7 | |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
+| trained ddly; its room to the nearer code end, ps (`centre_room_ps`) | 34; 62.8 | 28; 88.4 | 36; 88.8 | 16; 20.3 | 20; 23.8 | |
 | status after the run (no `retrain`, no `code_end`) | 0x00019 | 0x00019 | 0x00019 | 0x00019 | 0x00019 | |
-| scanned eye width, UI | 0.906 | 0.881 | 0.875 | 0.902 | 0.857 | (stretch ≥ 0.45 at wscale 2) |
-| timing margin at 1e-12, worse phase, UI | 0.732 | 0.395 | 0.603 | 0.671 | 0.648 | stretch ≥ 0.3 |
-| CPU minutes | 15.2 | 14.2 | 14.6 | 13.4 | 13.8 | |
+| scanned eye width, UI | 0.874 | 0.878 | 0.839 | 0.701 | 0.859 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.683 | 0.689 | 0.529 | 0.543 | 0.688 | stretch ≥ 0.3 |
+| CPU minutes | 4.6 | 4.2 | 4.6 | 5.2 | 5.2 | |
 
 At wscale = 2 the model bench's decks give no parameter folder yet at either slow corner
 (signoff/pending, wide_wires_decks), so the two stretch rows are not measured.
 
-Blocks bench (schematic; the ladders at seed 1, offsets, lines and skew at seeds 1 and 2,
-the scan decks at seed 1; twenty seeds run outside CI, doc/datasheet.md; per corner with
-mean and sigma in doc/blocks_rows.md):
+Block benches (schematic; `ladder` and `scan` at seed 1, `offset` at seeds 1 and 2,
+`clock` at seeds 1 to 10, the CK pad carrying the TX clock's 5 ps duty error with its
+sign alternating by seed; each row per corner with mean and sigma in doc/blocks_rows.md,
+the clock rows over twenty seeds at ss_hot and ss_cold in doc/blocks_seeds.md):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | monitor ladder: code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
 | \|dref − mref\| at equal code, largest, mV | 0.001 | 0.013 | 0.001 | 0.022 | 0.001 | (R2) |
 | slicer offset after offcal's trim, largest, mV | 3.63 | 4.87 | 4.75 | 3.05 | 3.68 | ≤ 10, 20 seeds |
-| delay line span / largest step, ps; reversals | 107.9 / 2.76; 0 | 110.4 / 3.96; 13 | 110.3 / 2.91; 0 | 112.0 / 2.79; 0 | 105.9 / 2.67; 0 | ≥ 75 / ≤ 4; 0 |
-| data line against monitor line / even-odd skew, ps | 1.28 / 1.19 | 3.99 / 18.20 | 1.84 / 2.59 | 0.88 / 1.56 | 1.12 / 0.74 | ≤ 3 / ≤ 3 |
-| scan disturbance: dck and dckb, ps / vref_d, mV | 0.031 / 1.54 | 0.052 / 0.64 | 0.033 / 0.86 | 0.040 / 2.27 | 0.042 / 2.90 | ≤ 0.5 / ≤ 0.5 |
-| monitor divider slips, mdly 0 → 63 → 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| CPU minutes (three modules side by side, 8 benches sharing the cores) | 18.9 | 16.4 | 17.5 | 19.6 | 20.2 | |
+| delay line span / largest step, ps; reversals | 129.5 / 2.54; 0 | 212.0 / 3.88; 0 | 196.3 / 3.75; 0 | 87.0 / 1.73; 0 | 79.1 / 1.64; 0 | ≥ 75 / ≤ 4; 0 |
+| data line against monitor line / even-odd skew, ps | 1.63 / 3.26 | 2.67 / 4.57 | 2.37 / 3.11 | 1.13 / 4.00 | 1.09 / 3.51 | ≤ 3 / ≤ 3 |
+| lost line pulses; narrowest half period, ps; monitor divider slips | 0; 59.8; 0 | 0; 58.9; 0 | 0; 59.3; 0 | 0; 59.0; 0 | 0; 59.5; 0 | 0; —; 0 |
+| scan disturbance: dck and dckb, ps / vref_d, mV | 0.027 / 1.66 | 0.039 / 1.31 | 0.032 / 1.18 | 0.042 / 2.38 | 0.028 / 3.03 | ≤ 0.5 / ≤ 0.5 |
+| CPU minutes: ladder / offset / clock / scan (benches sharing 8 cores) | 0.2 / 2.0 / 17.0 / 1.2 | 0.2 / 1.4 / 15.7 / 1.1 | 0.2 / 1.6 / 16.2 / 1.0 | 0.2 / 2.3 / 16.0 / 1.1 | 0.2 / 2.3 / 16.7 / 1.2 | |
 
 Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
 lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
-neighbours quiet against all seven in phase; ngspice's analysis time 933 s and 979 s):
+neighbours quiet against all seven in phase; ngspice's analysis time 345 s and 333 s):
 
 | figure, ps | ss_hot | ss_cold | row |
 |---|---|---|---|
 | data-to-clock shift at the RX pads | 2.25 | 2.31 | ≤ 4 (dq_ck_bounce) |
-| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.19 / 1.41 | 1.10 / 1.50 | (R9) |
-| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 4.15 / 2.28 | 2.80 / 2.29 | (L4; pending sso_slicer_shift) |
+| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.20 / 1.40 | 1.15 / 1.50 | (R9) |
+| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 3.15 / 2.28 | 2.78 / 2.30 | (L4; pending sso_slicer_shift) |
 
 Logic bench (Verilated logic around the model, the five corners' measured tables from the
-circuits of eea1a9e with synthetic pad waveforms, 24 cases): 0 failures, among them the
+circuits of eea1a9e, the two-chain line, not yet remade (pending model_corners_stale), with
+synthetic pad waveforms, 24 cases): 0 failures, among them the
 lane trained at one ss corner and ramped to the other with a 35 mV droop at eight phases
 each way (no error; `retrain` first wherever the centre neared a code end or tracking fell
 behind), the 8- and 1,024-word scans and the first 413,000 cycles of a 65,535-word one,
@@ -181,16 +182,16 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of commit 34fc12c, with an empty HOME and a read-only copy
-of shared/ beside it and nothing else on the machine, took 100.5 minutes of wall time and
-661.0 CPU minutes on eight cores (.ci/run's ci_wall_min and ci_cpu_min; benches 75.7
-minutes, planted faults 22.2) and ended SIGNOFF OPEN with every failing item on
+`bash .ci/run` on a clean clone of commit 751e266, with an empty HOME and a read-only copy
+of shared/ beside it and nothing else on the machine, took 40.6 minutes of wall time and
+288.6 CPU minutes on eight cores (.ci/run's ci_wall_min and ci_cpu_min; signoff's spec
+stage 34.3 minutes, planted faults 5.1) and ended SIGNOFF OPEN with every failing item on
 signoff/pending; all three planted faults were caught. CPU minutes as the benches printed
-them: lanes 284 (51 to 62 each), model bench 71 at the five corners, blocks bench 92 at
-the five corners (16.4 to 20.2 each: offsets, lines and scan decks at two seeds), logic
-11.7 (24 cases). CI is over the 60 minutes allowed: the attempts are recorded in
-doc/notes/ci-time.md and the item stays on signoff/pending (ci_time). On a two-core
-machine expect about three times as long.
+them: lanes 116.6 (20.9 to 26.2 each), clock 81.7 (15.7 to 17.0 a corner at ten seeds),
+model bench 23.8 at the five corners, offset 9.7, scan 5.5, ladder 0.9, logic 4.3. The
+one-chain delay line cut the lane to 1.5 to 2.0 CPU s a bit. On a two-core machine expect
+about three times as long; the CPU minutes stay over the 240 that two cores give in 120
+minutes (signoff/pending, ci_time; attempts in doc/notes/ci-time.md).
 
 ## What is where
 

@@ -76,3 +76,13 @@ scan decks at two seeds, 16.4 to 20.2 CPU minutes a corner beside the other benc
 to 16.2 alone), at five corners and again for the blocks fault; their three modules start
 six ngspice processes at once beside the lanes, whose CPU a bit stayed at 3.6 to 4.5 s.
 The twenty seeds (about 90 CPU minutes a corner) run only in make blocks-seeds.
+
+**Run of 751e266.** 40.6 minutes of wall time, 288.6 CPU minutes (signoff's spec stage
+34.3, faults 5.1; nothing else on the machine). The one-chain delay line (127 transistors
+a line against 222) and ckamp's one buffer pair a line took the lanes to 1.5 to 2.0 CPU s
+a bit, 20.9 to 26.2 CPU minutes each; the block benches split by what they measure, so
+the ladder fault reruns only the DAC deck (0.2 CPU minutes a corner) instead of the whole
+blocks bench; the clock bench at ten seeds is 15.7 to 17.0 CPU minutes a corner. The run
+of 7c53fb0 before it (38.8 minutes) failed on the lane's start window at ss_hot and the
+sso deck's old node names (doc/notes/lane-start-window-ckamp.md). What is left over two
+cores' 240 CPU minutes: the lanes (117) and the clock bench (82).
