@@ -65,6 +65,7 @@ import sys
 
 import numpy as np
 
+import lane  # the line's node counts
 import model_decks  # deck folders, ngspice runs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -73,8 +74,8 @@ CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
 # the line: nodes of its one chain, and the nodes that carry units (n1 .. n22; n23 carries none)
-NODES = 23
-LOADED_NODES = 22
+NODES = lane.LINE_NODES
+LOADED_NODES = lane.LOADED_NODES
 LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm", "mck", "mckb")}
 OUTPUTS = ("dck", "dckb", "mck", "mckb")
 # output -> (line, edge of the line's input it follows: True = rising)

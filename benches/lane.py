@@ -50,8 +50,8 @@ T_C2_FIRST = T_I0 + 142.9e-12  # first rising edge of ck2g_tx from the .ic start
 T_NB = 5.9e-12        # neighbour data edges after the I edges, to meet the victim's at the TX pads
 
 # The delay line's chain (cells/dline.sp): nodes n1 .. n_last, unit k on
-# n((k mod LOADED_NODES) + 1), the last node unit-free; tools/model_params.cpp holds the
-# same two counts
+# n((k mod LOADED_NODES) + 1), the last node unit-free; benches/blocks_dline.py reads
+# them from here and tools/model_params.cpp holds the same two counts
 LINE_NODES = 23
 LOADED_NODES = 22
 
