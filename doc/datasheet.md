@@ -119,7 +119,7 @@ driven by slvt inverters of 36 P + 22 N fins; 63 units, each a 5.4 fF capacitor 
 24-fin nmos_slvt switch to ground, with unit k on n((k mod 22) + 1), so 22 nodes carry
 about three units each and n23 none. Code c switches on units 0 to c − 1, so the line is
 monotonic by construction. 22 loaded nodes keep each node's swing inside half a period
-(27.9 ps from 10 to 90 % at ss_hot, code 63); the 24-fin switch charges its unit well
+(27.9 ps from 10 to 90 % at ss_hot, code 63, tb_dline nominal, schematic); the 24-fin switch charges its unit well
 inside the edge, so the steps stay even over the codes; the drivers were doubled from
 18 + 11 fins for the line-to-line match. A splitter after n23 gives y through two
 inverters and yb through an always-on transmission gate and one inverter, tied by a
