@@ -51,15 +51,21 @@ T_DQ_EDGE = 20e-12      # dq traffic edges
 RAMP = 20e-12           # code edges from the logic's flops
 # scan deck: the monitor's start codes, then one update every SCAN_DT from SCAN_T0 (the
 # clock path's first 0.9 ns from uic are its start, the same in both copies)
-MDLY0, MREF0 = 24, 28
+# mdly 18 -> 21 crosses ddly 20: the monitor's clock passes over the data slicers' sampling
+# instant (about 3.5 ps a unit at ss_hot), where its kickback on the shared pad counts
+MDLY0, MREF0 = 18, 28
 DREF = 28               # the data codes are in benches/blocks_scan.sp: ddly 20, dref 28, trims 32
 SCAN_T0 = 1.1e-9
 SCAN_DT = 130e-12       # 1.04 clock periods: the updates land at spread phases
 SCAN_TAIL = 0.6e-9      # past the last update: the bumps' ring (1.2 GHz) peaks within it
 # mref walks as the scan's threshold does (31 -> 32 turns all six bits), jumps to a
 # column's seed (33 -> 27: four bits), and mdly steps one unit between points
-SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 25),
-              ("mref", 33), ("mref", 27), ("mdly", 26), ("mref", 26), ("mdly", 27)]
+# and mref's band (mref[5:4]) selects the monitor's trim as the logic does (rtl/erdwin_logic.sv)
+SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 19),
+              ("mref", 33), ("mref", 27), ("mdly", 20), ("mref", 26), ("mdly", 21)]
+# The band trims straddle mid scale, so the band change at mref 31 -> 32 turns all six trim
+# bits in the same update as all six mref bits: the worst case of the scan's code edges
+BAND_TRIMS = (30, 31, 32, 33)
 # slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.618 periods puts the 126
 # updates at phases frac(0.618 i) of the pad clock, spread evenly over its period. From uic ckamp toggles from about 1.4 ns at ss_hot and its
 # duty settles within 1 ns (stage 2's 40 fF and 50 kohm), so the updates and the count start
@@ -81,7 +87,8 @@ def ref_of(vdd, code):
     return vdd * (20 + 35 * code) / 7000.0
 
 
-def mref_pts(vdd, codes, times, bit):
+def bit_pts(vdd, codes, times, bit):
+    """One bit of a code series as pwl points: each change ramps over RAMP from its update."""
     pts = [(0.0, vdd * ((codes[0] >> bit) & 1))]
     for c_prev, c, t in zip(codes, codes[1:], times):
         a, b = (c_prev >> bit) & 1, (c >> bit) & 1
@@ -164,8 +171,8 @@ class Run:
         times, _, _ = self.scan_schedule()
         t_stop = times[-1] + SCAN_TAIL
         d = self.common(t_stop, SEED)
-        # the monitor's codes: the pins a scan moves come from the logic's flops, here the
-        # kit's buffer on its own ideal supply, in both copies; the others are tied
+        # the monitor's codes: the pins a scan moves come from the logic's flops on the RX
+        # rail, here the kit's buffer on each copy's own die rails; the others are tied to them
         steps = [] if frozen_both else list(zip(SCAN_STEPS, times))
         en_t, code = {}, MDLY0
         mref_codes, mref_times = [MREF0], []
@@ -179,23 +186,28 @@ class Run:
                 mref_times.append(t)
         d.append(f"* monitor codes: copy f frozen at mdly {MDLY0}, mref {MREF0}; copy s "
                  + ("frozen too (the floor)" if frozen_both else "stepping"))
-        d.append(f"Vdd_logic vdd_logic 0 {vdd}")
+        d.append(f"* band trims {', '.join(map(str, BAND_TRIMS))}, the one of mref's band applied with mref")
         for tag in ("f", "s"):
             moving = tag == "s" and not frozen_both
+            vdd_die, vss_die = f"{tag}_vdd", f"{tag}_vss"
             for k in range(63):
                 if k in en_t:
                     t, up = en_t[k]
                     lv = [(0.0, vdd * (k < MDLY0))]
                     if moving:
                         lv += [(t, vdd * (not up)), (t + RAMP, vdd * up)]
-                    d.append(model_decks.bpwl(f"{tag}_meni{k}", f"{tag}_meni{k}", lv))
-                    d.append(f"X{tag}_bmen{k} 0 vdd_logic {tag}_meni{k} {tag}_men{k} {lane.KIT_BUF}")
+                    d.append(model_decks.bpwl(f"{tag}_meni{k}", f"{tag}_meni{k}", lv, vss_die))
+                    d.append(f"X{tag}_bmen{k} {vss_die} {vdd_die} {tag}_meni{k} {tag}_men{k} {lane.KIT_BUF}")
                 else:
-                    d.append(f"R{tag}_men{k} {tag}_men{k} {'vdd_logic' if k < MDLY0 else '0'} 1")
-            for bit in range(6):
-                lv = mref_pts(vdd, mref_codes, mref_times, bit) if moving else [(0.0, vdd * ((MREF0 >> bit) & 1))]
-                d.append(model_decks.bpwl(f"{tag}_mrefi{bit}", f"{tag}_mrefi{bit}", lv))
-                d.append(f"X{tag}_bmref{bit} 0 vdd_logic {tag}_mrefi{bit} {tag}_mref{bit} {lane.KIT_BUF}")
+                    d.append(f"R{tag}_men{k} {tag}_men{k} {vdd_die if k < MDLY0 else vss_die} 1")
+            codes = mref_codes if moving else [MREF0]
+            trims = [BAND_TRIMS[c >> 4] for c in codes]
+            for name, series in (("mref", codes), ("trimm", trims)):
+                for bit in range(6):
+                    lv = bit_pts(vdd, series, mref_times, bit) if moving else [(0.0, vdd * ((series[0] >> bit) & 1))]
+                    d.append(model_decks.bpwl(f"{tag}_{name}i{bit}", f"{tag}_{name}i{bit}", lv, vss_die))
+                    d.append(f"X{tag}_b{name}{bit} {vss_die} {vdd_die} {tag}_{name}i{bit} {tag}_{name}{bit} "
+                             f"{lane.KIT_BUF}")
         # start state, as the lane's (lane.ic_lines) on both copies
         for tag in ("f", "s"):
             x = f"x{tag}"
@@ -311,7 +323,7 @@ def scan_figures(cols, vdd, t_from, tag):
     t_from; both copies share the time points, so the reference is compared point by point."""
     t = cols[0]
     names = ["dck_f", "dck_s", "dckb_f", "dckb_s", "vref_f", "vref_s", "vdd_f", "vdd_s", "vss_f", "vss_s",
-             "dq_f", "dq_s", "mck_f", "mck_s", "vref_m_s"]
+             "dq_f", "dq_s", "mck_f", "mck_s", "vref_m_s", "ckne_f", "ckno_f"]
     if len(cols) != len(names) + 1:
         raise ScanError(f"scan.dat: {len(cols) - 1} vectors, not {len(names)}")
     c = dict(zip(names, cols[1:]))
@@ -340,15 +352,38 @@ def scan_figures(cols, vdd, t_from, tag):
         fig[f"{clk}_edges"] = n
         fig[f"{clk}_shift_ps"] = shift * 1e12
         worst = max(worst, shift)
+    # the data slicers' input dq - vref_d at their sampling instants, both copies read at the
+    # frozen copy's: ckn falling inside the even slicer (on dck) and the odd (on dckb), one
+    # inverter after the clock's rise (cells/slicer.sp); also at the clocks' own crossings
+    def inp(tag, x):
+        return value_at(t, c[f"dq_{tag}"], x) - value_at(t, c[f"vref_{tag}"], x)
+
+    def worst_at(instants):
+        w, at = 0.0, 0.0
+        for x in instants:
+            if x >= t_from and abs(inp("s", x) - inp("f", x)) > w:
+                w, at = abs(inp("s", x) - inp("f", x)), x
+        return w, at
+    sampled, at = 0.0, 0.0
+    for name, clk in (("even", "ckne"), ("odd", "ckno")):
+        w, x = worst_at(crossings(t, c[f"{clk}_f"], vdd / 2, rising=False))
+        fig[f"input_{name}_mv"] = w * 1e3
+        if w > sampled:
+            sampled, at = w, x
+    fig["input_at_clock_mv"] = max(worst_at(crossings(t, c[f"{clk}_f"], vdd / 2))[0]
+                                   for clk in ("dck", "dckb")) * 1e3
+    fig["input_sampled_mv"] = sampled * 1e3
+    fig["input_at_ns"] = at * 1e9
     i0 = bisect.bisect_left(t, t_from)
     dv = lambda a, b: max(abs(c[a][i] - c[b][i]) for i in range(i0, len(t)))
-    fig["vref_mv"] = dv("vref_s", "vref_f") * 1e3
+    # v(vref_d) against the bench's ground, point by point (the row's former figure)
+    fig["vref_gnd_mv"] = dv("vref_s", "vref_f") * 1e3
     i_w = max(range(i0, len(t)), key=lambda i: abs(c["vref_s"][i] - c["vref_f"][i]))
     fig["vref_at_ns"] = t[i_w] * 1e9
     fig["vdd_mv"] = dv("vdd_s", "vdd_f") * 1e3
     fig["vss_mv"] = dv("vss_s", "vss_f") * 1e3
     fig["dq_mv"] = dv("dq_s", "dq_f") * 1e3
-    # vref_d against its own die's vss, and the data slicers' input (dq - vref_d)
+    # vref_d against its own die's vss, and the slicers' input at every time point
     fig["vref_vss_mv"] = max(abs((c["vref_s"][i] - c["vss_s"][i]) - (c["vref_f"][i] - c["vss_f"][i]))
                              for i in range(i0, len(t))) * 1e3
     fig["input_mv"] = max(abs((c["dq_s"][i] - c["vref_s"][i]) - (c["dq_f"][i] - c["vref_f"][i]))
@@ -517,16 +552,17 @@ def main():
             print(f"scan_seed = {SEED}")
             fig = scan_figures(cols["scan"], vdd, SCAN_T0, "scan")
             print(f"scan_disturb_ps = {fig['ps']:.4f}")
-            print(f"scan_disturb_mv = {fig['vref_mv']:.4f}")
-            for k in ("dck_shift_ps", "dckb_shift_ps", "dck_edges", "dckb_edges", "vdd_mv", "vss_mv", "dq_mv",
-                      "vref_vss_mv", "input_mv", "vref_at_ns"):
+            print(f"scan_disturb_mv = {fig['input_sampled_mv']:.4f}")
+            for k in ("input_even_mv", "input_odd_mv", "input_at_ns", "input_at_clock_mv", "vref_gnd_mv", "vref_at_ns", "dck_shift_ps",
+                      "dckb_shift_ps", "dck_edges", "dckb_edges", "vdd_mv", "vss_mv", "dq_mv", "vref_vss_mv",
+                      "input_mv"):
                 v = fig[k]
                 print(f"scan_{k} = {v}" if isinstance(v, int) else f"scan_{k} = {v:.4f}")
             print(f"scan_updates = {len(SCAN_STEPS)}")
         if "floor" in cols:
             fl = scan_figures(cols["floor"], vdd, SCAN_T0, "floor")
             print(f"scan_floor_ps = {fl['ps']:.6f}")
-            print(f"scan_floor_mv = {fl['vref_mv']:.6f}")
+            print(f"scan_floor_mv = {fl['input_sampled_mv']:.6f}")
             print(f"scan_floor_vdd_mv = {fl['vdd_mv']:.6f}")
         if slip_seeds:
             ups = r.slip_schedule()
