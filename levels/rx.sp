@@ -64,10 +64,7 @@ Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac
 * slicers: even and odd on the data reference, the monitor on its own
 Xse dq vref_d dck trime0 trime1 trime2 trime3 trime4 trime5 cale qe qeb vdd vss slicer
 Xso dq vref_d dckb trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 calo qo qob vdd vss slicer
-* monitor branch: a series resistor from the pad spreads the monitor slicer's kickback
-* over its input's RC before it reaches the pad the data slicers share
-Rmon dq dqm {3000*rscale}  $ isolation; adds about 3 ps to the monitor's input RC
-Xsm dqm vref_m mck trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 calm qm qmb vdd vss slicer
+Xsm dq vref_m mck trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 calm qm qmb vdd vss slicer
 * qb loads: the demux's d pin (4 fins of gate, about 0.25 fF) on the unused side, so the
 * slicers' SR latches see equal loads on q and qb (cells/slicer.sp)
 Cqeb qeb vss {0.25f*cscale}
