@@ -6,13 +6,14 @@
 
 SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two decks:
   scan   at the model's seed, 1 (SEEDS_DIR/s1): benches/blocks_scan.sp, two copies of the rx
-         level behind their own RX bumps in
-         one transient, one with the monitor's codes frozen, one stepping them as a scan
-         does (mref walking and jumping, mdly one unit between points, each update as the
-         logic makes it, through the kit's buffer); the largest shift of dck's and dckb's
-         rising edges and the largest change of v(vref_d) between them (rows
-         scan_disturb_ps, scan_disturb_mv), with the die's rails, vref_d against its own
-         vss and the slicers' input dq - vref_d as detail figures (the `scan` bench)
+         level behind their own RX bumps in one transient, one with the monitor's codes
+         frozen, one stepping them as a scan does (mref walking and jumping with the band
+         trim of its band, mdly one unit between points across ddly), every monitor pin
+         driven by the kit's buffer on its copy's RX rails; the largest shift of dck's and
+         dckb's rising edges (scan_disturb_ps) and the largest change of the data slicers'
+         input dq - vref_d at their sampling instants (scan_disturb_mv), with v(vref_d)
+         against the bench's ground (scan_vref_gnd_mv, the row's former figure), the die's
+         rails and the input at every time point as detail figures (the `scan` bench)
   slips  at every seed of SEEDS_DIR: benches/blocks_slips.sp, the monitor's clock path, mdly
          stepped 0 -> 63 -> 0 one unit an update, the updates spread over the pad clock's
          period, the pad clock carrying the seed's duty error as in benches/blocks_dline.py
@@ -20,9 +21,8 @@ SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two 
          pulses on mck (after ckm's rise) and mckb (after ckm's fall) (row mdly_slips, summed
          over the seeds; mdly_slips_lost joins the clock bench's dline_lost_pulses)
 --floor also runs the scan deck with both copies frozen: the comparison's numerical floor
-(the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
-at ss_hot, d6ddb32). Cost: scan deck 2.4 CPU minutes at ss_hot, 2.7 to 3.3 at the other
-corners (doc/notes/blocks-scan-cost.md); the slips deck's in doc/notes/blocks-clock-bench.md.
+(the copies share every time point, so they agree to the last digit). Cost of the scan
+deck: doc/notes/scan-disturb-attempts.md; the slips deck's in doc/notes/blocks-clock-bench.md.
 The scan deck's rows are about coupling through the shared rail, not about matching, so
 one seed serves.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
