@@ -74,35 +74,29 @@ Ru24 t24 t23 {35*rscale}
 Ru16 t16 t15 {35*rscale}
 Ru8 t8 t7 {35*rscale}
 Rbot t0 vss {20*rscale}  $ puts t0 at 2 mV
-* select lines: two inverters give both senses, each through a resistor onto its switch
+* select lines: the code pin and its inverter, each through a resistor onto its switch
 * gates. The gates take their charge from the RX rail; the resistor with those gates
 * stretches each select edge to about 500 ps (10-90 %), so a code step draws no fast
 * current through the RX bumps. The benches wait 20 ns after a code step.
 * Resistors set for a falling edge of 0.45 to 0.65 ns at ss_hot and ff_cold; a rising edge
 * takes up to twice that (the gates' charge grows as the switches turn on).
 Xi0 code0 code0n vdd vss refdac_inverter
-Xj0 code0n code0p vdd vss refdac_inverter
-Rs0 code0p sel0 {2500*rscale}  $ 1536 gate fins a line
+Rs0 code0 sel0 {2500*rscale}  $ 1536 gate fins a line
 Rs0b code0n sel0b {2500*rscale}
 Xi1 code1 code1n vdd vss refdac_inverter
-Xj1 code1n code1p vdd vss refdac_inverter
-Rs1 code1p sel1 {4000*rscale}  $ 1152 gate fins a line
+Rs1 code1 sel1 {4000*rscale}  $ 1152 gate fins a line
 Rs1b code1n sel1b {4000*rscale}
 Xi2 code2 code2n vdd vss refdac_inverter
-Xj2 code2n code2p vdd vss refdac_inverter
-Rs2 code2p sel2 {7000*rscale}  $ 768 gate fins a line
+Rs2 code2 sel2 {7000*rscale}  $ 768 gate fins a line
 Rs2b code2n sel2b {7000*rscale}
 Xi3 code3 code3n vdd vss refdac_inverter
-Xj3 code3n code3p vdd vss refdac_inverter
-Rs3 code3p sel3 {10000*rscale}  $ 576 gate fins a line
+Rs3 code3 sel3 {10000*rscale}  $ 576 gate fins a line
 Rs3b code3n sel3b {10000*rscale}
 Xi4 code4 code4n vdd vss refdac_inverter
-Xj4 code4n code4p vdd vss refdac_inverter
-Rs4 code4p sel4 {20000*rscale}  $ 384 gate fins a line
+Rs4 code4 sel4 {20000*rscale}  $ 384 gate fins a line
 Rs4b code4n sel4b {20000*rscale}
 Xi5 code5 code5n vdd vss refdac_inverter
-Xj5 code5n code5p vdd vss refdac_inverter
-Rs5 code5p sel5 {25000*rscale}  $ 288 gate fins a line
+Rs5 code5 sel5 {25000*rscale}  $ 288 gate fins a line
 Rs5b code5n sel5b {25000*rscale}
 * segments: taps 8j to 8j+7 onto b(2j) and b(2j+1)
 Xs0 t0 t7 sel0 sel0b sel1 sel1b b0 b1 vss refdac_segment
