@@ -78,14 +78,15 @@ Rbot t0 vss {20*rscale}  $ puts t0 at 2 mV
 * gates. The gates take their charge from the RX rail; the resistor with those gates
 * stretches each select edge to about 500 ps (10-90 %), so a code step draws no fast
 * current through the RX bumps. The benches wait 20 ns after a code step.
-* Resistors set for a falling edge of 0.45 to 0.65 ns at ss_hot and ff_cold; a rising edge
-* takes up to twice that (the gates' charge grows as the switches turn on).
+* Resistors set for a falling edge of 0.4 to 0.5 ns at ss_hot and ff_cold. A rising edge
+* takes 0.75 to 2.1 ns, as the gates' charge grows while the switches turn on, so the old
+* switch opens before the new one closes and ref holds on its decap meanwhile.
 Xi0 code0 code0n vdd vss refdac_inverter
-Rs0 code0 sel0 {2500*rscale}  $ 1536 gate fins a line
-Rs0b code0n sel0b {2500*rscale}
+Rs0 code0 sel0 {4000*rscale}  $ 1536 gate fins a line
+Rs0b code0n sel0b {4000*rscale}
 Xi1 code1 code1n vdd vss refdac_inverter
-Rs1 code1 sel1 {4000*rscale}  $ 1152 gate fins a line
-Rs1b code1n sel1b {4000*rscale}
+Rs1 code1 sel1 {5000*rscale}  $ 1152 gate fins a line
+Rs1b code1n sel1b {5000*rscale}
 Xi2 code2 code2n vdd vss refdac_inverter
 Rs2 code2 sel2 {7000*rscale}  $ 768 gate fins a line
 Rs2b code2n sel2b {7000*rscale}
