@@ -56,7 +56,7 @@ Xa3 t6 t7 code0 code0b a3 vss refdac_pair48
 Xb0 a0 a1 code1 code1b b0 vss refdac_pair72
 Xb1 a2 a3 code1 code1b b1 vss refdac_pair72
 .ends refdac_segment
-* ---- code inverter: 4 + 4 fins, drives one select line through its edge resistor
+* ---- code inverter: 4 + 4 fins drive ~0.1 pF of static switch gates
 .subckt refdac_inverter in out vdd vss
 Np out in vdd vdd pmos_lvt l=20n nfin=4
 Nn out in vss vss nmos_lvt l=20n nfin=4
@@ -74,58 +74,40 @@ Ru24 t24 t23 {35*rscale}
 Ru16 t16 t15 {35*rscale}
 Ru8 t8 t7 {35*rscale}
 Rbot t0 vss {20*rscale}  $ puts t0 at 2 mV
-* select lines: the code pin and its inverter, each through a resistor onto its switch
-* gates. The gates take their charge from the RX rail; the resistor with those gates
-* stretches each select edge to about 500 ps (10-90 %), so a code step draws no fast
-* current through the RX bumps. The benches wait 20 ns after a code step.
-* Resistors set for a falling edge of 0.4 to 0.5 ns at ss_hot and ff_cold. A rising edge
-* takes 0.75 to 2.1 ns, as the gates' charge grows while the switches turn on, so the old
-* switch opens before the new one closes and ref holds on its decap meanwhile.
-Xi0 code0 code0n vdd vss refdac_inverter
-Rs0 code0 sel0 {4000*rscale}  $ 1536 gate fins a line
-Rs0b code0n sel0b {4000*rscale}
-Xi1 code1 code1n vdd vss refdac_inverter
-Rs1 code1 sel1 {5000*rscale}  $ 1152 gate fins a line
-Rs1b code1n sel1b {5000*rscale}
-Xi2 code2 code2n vdd vss refdac_inverter
-Rs2 code2 sel2 {7000*rscale}  $ 768 gate fins a line
-Rs2b code2n sel2b {7000*rscale}
-Xi3 code3 code3n vdd vss refdac_inverter
-Rs3 code3 sel3 {10000*rscale}  $ 576 gate fins a line
-Rs3b code3n sel3b {10000*rscale}
-Xi4 code4 code4n vdd vss refdac_inverter
-Rs4 code4 sel4 {20000*rscale}  $ 384 gate fins a line
-Rs4b code4n sel4b {20000*rscale}
-Xi5 code5 code5n vdd vss refdac_inverter
-Rs5 code5 sel5 {25000*rscale}  $ 288 gate fins a line
-Rs5b code5n sel5b {25000*rscale}
+* inverted codes
+Xi0 code0 code0b vdd vss refdac_inverter
+Xi1 code1 code1b vdd vss refdac_inverter
+Xi2 code2 code2b vdd vss refdac_inverter
+Xi3 code3 code3b vdd vss refdac_inverter
+Xi4 code4 code4b vdd vss refdac_inverter
+Xi5 code5 code5b vdd vss refdac_inverter
 * segments: taps 8j to 8j+7 onto b(2j) and b(2j+1)
-Xs0 t0 t7 sel0 sel0b sel1 sel1b b0 b1 vss refdac_segment
-Xs1 t8 t15 sel0 sel0b sel1 sel1b b2 b3 vss refdac_segment
-Xs2 t16 t23 sel0 sel0b sel1 sel1b b4 b5 vss refdac_segment
-Xs3 t24 t31 sel0 sel0b sel1 sel1b b6 b7 vss refdac_segment
-Xs4 t32 t39 sel0 sel0b sel1 sel1b b8 b9 vss refdac_segment
-Xs5 t40 t47 sel0 sel0b sel1 sel1b b10 b11 vss refdac_segment
-Xs6 t48 t55 sel0 sel0b sel1 sel1b b12 b13 vss refdac_segment
-Xs7 t56 t63 sel0 sel0b sel1 sel1b b14 b15 vss refdac_segment
+Xs0 t0 t7 code0 code0b code1 code1b b0 b1 vss refdac_segment
+Xs1 t8 t15 code0 code0b code1 code1b b2 b3 vss refdac_segment
+Xs2 t16 t23 code0 code0b code1 code1b b4 b5 vss refdac_segment
+Xs3 t24 t31 code0 code0b code1 code1b b6 b7 vss refdac_segment
+Xs4 t32 t39 code0 code0b code1 code1b b8 b9 vss refdac_segment
+Xs5 t40 t47 code0 code0b code1 code1b b10 b11 vss refdac_segment
+Xs6 t48 t55 code0 code0b code1 code1b b12 b13 vss refdac_segment
+Xs7 t56 t63 code0 code0b code1 code1b b14 b15 vss refdac_segment
 * level 2
-Xc0 b0 b1 sel2 sel2b c0 vss refdac_pair96
-Xc1 b2 b3 sel2 sel2b c1 vss refdac_pair96
-Xc2 b4 b5 sel2 sel2b c2 vss refdac_pair96
-Xc3 b6 b7 sel2 sel2b c3 vss refdac_pair96
-Xc4 b8 b9 sel2 sel2b c4 vss refdac_pair96
-Xc5 b10 b11 sel2 sel2b c5 vss refdac_pair96
-Xc6 b12 b13 sel2 sel2b c6 vss refdac_pair96
-Xc7 b14 b15 sel2 sel2b c7 vss refdac_pair96
+Xc0 b0 b1 code2 code2b c0 vss refdac_pair96
+Xc1 b2 b3 code2 code2b c1 vss refdac_pair96
+Xc2 b4 b5 code2 code2b c2 vss refdac_pair96
+Xc3 b6 b7 code2 code2b c3 vss refdac_pair96
+Xc4 b8 b9 code2 code2b c4 vss refdac_pair96
+Xc5 b10 b11 code2 code2b c5 vss refdac_pair96
+Xc6 b12 b13 code2 code2b c6 vss refdac_pair96
+Xc7 b14 b15 code2 code2b c7 vss refdac_pair96
 * level 3
-Xd0 c0 c1 sel3 sel3b d0 vss refdac_pair144
-Xd1 c2 c3 sel3 sel3b d1 vss refdac_pair144
-Xd2 c4 c5 sel3 sel3b d2 vss refdac_pair144
-Xd3 c6 c7 sel3 sel3b d3 vss refdac_pair144
+Xd0 c0 c1 code3 code3b d0 vss refdac_pair144
+Xd1 c2 c3 code3 code3b d1 vss refdac_pair144
+Xd2 c4 c5 code3 code3b d2 vss refdac_pair144
+Xd3 c6 c7 code3 code3b d3 vss refdac_pair144
 * level 4
-Xe0 d0 d1 sel4 sel4b e0 vss refdac_pair192
-Xe1 d2 d3 sel4 sel4b e1 vss refdac_pair192
+Xe0 d0 d1 code4 code4b e0 vss refdac_pair192
+Xe1 d2 d3 code4 code4b e1 vss refdac_pair192
 * level 5
-Xref e0 e1 sel5 sel5b ref vss refdac_pair288
+Xref e0 e1 code5 code5b ref vss refdac_pair288
 Cdec ref vss {2p*cscale}  $ holds ref against the slicers' kickback (R2); 1.7 pF at the ff corners
 .ends refdac
