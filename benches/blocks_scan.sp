@@ -16,6 +16,10 @@
 * run lines: every one is the output of the kit's BUFx2 on its copy's RX rails, as the
 * logic's flops drive them in the product, so each code edge's charge returns through that
 * copy's RX bumps. The moving ones switch only in copy s.
+* Floor of the comparison, ss_hot, seed 1 (schematic): both copies frozen agree to
+* 0.000000 mV and ps (benches/blocks_scan.py --floor, doc/notes/scan-disturb-attempts.md).
+* One seed serves: these rows are about coupling through the shared rail and pad and about
+* timing, not about matching, so the model's seed 1 stands for the twenty.
 * ---- run lines
 * ---- supply: the RX rail outside the bumps
 Vdd_rx vdd_ext 0 {vdd}

@@ -1,5 +1,10 @@
 # Blocks: the scan moves vref_d with the whole RX die (scan_disturb_mv open)
 
+Superseded reading: since ebe3cbc the row reads the data slicers' input at their sampling
+instants with the codes on the RX rail (doc/notes/scan-disturb-reading.md); the figures
+below are v(vref_d) against the bench's ground, now printed as scan_vref_gnd_mv. Attempts
+against the new reading: doc/notes/scan-disturb-attempts.md.
+
 **What failed.** The locked row scan_disturb_ref (0.5 mV at most) fails at every corner.
 Figures from the schematic: `benches/blocks_scan.py --corner C --jobs 2` at d6ddb32, seed
 1, two copies of the rx level in one transient (benches/blocks_scan.sp), ten scan updates

@@ -1,0 +1,87 @@
+# Scan disturbance of the data slicers: three attempts, row open at the ff corners
+
+**What fails.** scan_disturb_ref (0.5 mV at most) fails at ff_hot and ff_cold. The row is
+read as it is defined (doc/notes/scan-disturb-reading.md). The circuits are those of
+ebe3cbc, which are also those of 008c4b6. Schematic, `python3 benches/bench.py scan
+--corner C`, seed 1, run at ebe3cbc (ss_hot, ff_cold) and at 008c4b6 (tt, ss_cold, ff_hot):
+
+| figure | ss_hot | tt | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| scan_disturb_mv | 0.399 | 0.451 | 0.402 | 0.504 | 0.585 |
+| scan_input_odd_mv | 0.245 | 0.220 | 0.254 | 0.167 | 0.191 |
+| scan_input_at_clock_mv | 0.061 | 0.038 | 0.044 | 0.111 | 0.112 |
+| scan_vref_gnd_mv (former figure) | 0.304 | 0.490 | 0.429 | 0.666 | 0.847 |
+| scan_disturb_ps (row 0.5 ps) | 0.025 | 0.022 | 0.021 | 0.019 | 0.022 |
+| cpu_min_scan (budget 5) | 1.42 | 1.30 | 1.15 | 1.24 | 1.74 |
+
+At every corner the largest change is at the even slicer. At ff_cold the monitor's clock
+is then 3 to 6 ps ahead of that slicer's sampling instant. With both copies frozen the two agree to 0.000000 mV and ps. That was run with
+`benches/blocks_scan.py --corner ss_hot --only scan --floor` on the header and seed netlist
+of a 6833b4d run; that tree differs only in the ladder's select resistors.
+
+**Why.** Not the codes. With the codes on the RX rail, their edges' charge stays on the die.
+A scan of mref and the band trims alone (mdly held, the same ten updates) gives 0.045 mV at
+ff_cold. That run used a copy of blocks_scan.py with only its schedule changed, on the
+netlist of 06feb50, and the copy was not committed. What is left follows mdly:
+
+- The monitor slicer's kickback on the shared pad. A slicer alone on a pad like DQ's
+  (120 fF, 25 ohm) kicks it +0.6 mV for about 12 ps after its tail turns on, and -1.0 mV
+  when it resets, at ff_cold. Moving the monitor's clock 3 ps changes the pad by up to
+  0.66 mV at ff_cold and 0.31 mV at tt, at some instant. In the scan deck this is
+  about -0.45 mV of dq at the even slicer's instant, when mck moves from 6 to 3 ps ahead.
+- The die's common mode. vss swings about 5 mV against the interposer at each clock edge
+  (frozen copy, ff_cold). The cause is most likely the pad clock's termination current,
+  which returns through the RX vss bump. Moving the
+  monitor's current pulses by a few ps moves the die's rails by up to ±0.9 mV. dq follows vss
+  only partly. At the ff_cold worst instant this part is +0.38 mV of vref_d against -0.22 mV
+  of dq.
+
+**Attempt 1: slow select edges in the ladder** (06feb50 to a80ab22, taken out in 008c4b6;
+doc/notes/refdac-select-edges.md). The scan figure was 0.402 mV at ss_hot and 0.598 mV at
+ff_cold (06feb50), against 0.399 and 0.585 mV without the slow edges. At 6833b4d it was
+0.394, 0.465, 0.405, 0.521 and 0.554 mV (ss_hot, tt, ss_cold, ff_hot, ff_cold). That is
+within 0.031 mV of the figures without the slow edges, in both directions. The edges cost
+settling: 0.17 mV at tt and 0.4 mV at ss_hot after 20 ns.
+Not done: the Gray-ordered tree. With the codes' share at 0.045 mV it cannot move the figure,
+and it would add five XOR gates to each ladder.
+
+**Attempt 2: a series resistor on the monitor's branch** (333dc63, on attempt 1's ladder;
+levels/rx.sp: 3 kohm from the DQ pad to the monitor slicer's in pin). Scan figures, same
+bench: ss_hot 0.263, tt 0.260, ss_cold 0.248, ff_hot 0.280, ff_cold 0.351 mV. Read from 6 ps
+before to 10 ps after the sampling instant, the worst is 0.47 mV at ff_cold. With 1.5 kohm
+(the tree of 333dc63 with the resistor changed) the figure is 0.436 mV at ff_cold and
+0.321 mV at ss_hot, and 0.58 mV 4 ps after the instant. Rejected and reverted (c672690):
+
+| with the resistor | 1.5 kohm | 3 kohm |
+|---|---|---|
+| monitor's toggle point against a slicer on the pad, tt | -21.9 mV | -38.1 mV |
+| same, ff_cold | | -42.5 mV |
+| monitor input bandwidth, tt, evaluating (data slicer 96 GHz) | | 29 GHz |
+| monitor input delay at 8 GHz against a data slicer, tt | | +3.6 ps |
+
+The input takes a +33 mV kick when the tail turns on, and the resistor holds that kick on
+the monitor's input for as long as the decision takes. That is an offset, and calibration does not see it,
+because cal shorts inp to ref behind the series gate. With the trim's ±47 mV reach and
+about 21 mV of 3-sigma mismatch, even 1.5 kohm leaves little room. Toggle points are from
+a slicer ramped 0.625 mV a decision on its own pad, next to one behind the resistor. The
+bandwidth and delay are from an ac deck of the two slicers' inp nodes. Build decks, not
+committed.
+
+**Attempt 3: a neutralizing charge on the pad.** Small deck, not the product. An inverter
+from the monitor's clock (as the slicer's own ckn) drives 0.2 to 0.5 fF into 1 fF that reaches
+the pad through 1.6 kohm, a replica of the kickback path in opposite phase. The largest
+change of the pad for a 3 ps move of the clock went from 0.311 to 0.212 mV at tt (0.3 fF) and
+from 0.664 to 0.427 mV at ff_cold (0.5 fF). No one value serves both corners, and at 0.5 fF tt
+gains nothing (0.314 mV). The edge of an ideal complementary clock instead of the inverter
+made ff_cold worse at every value (0.70 to 0.73 mV). Not put in levels/rx.sp.
+
+**Best figure.** 0.585 mV at ff_cold with the design kept (ebe3cbc circuits), and 0.351 mV
+with the rejected 3 kohm.
+
+**Fix (open, outside these files).** The kickback has to be held inside the monitor slicer.
+One way is a cascode between the input pair and its drains, or a smaller input pair for the
+monitor. The other is an isolating resistor with the calibration shunt on its pad side, so
+that calibration sees what operation sees. That is the arrangement V4 asks for the series
+gate. With it, attempt 2's resistor could come back at about 1.5 kohm if the trim covers the
+-22 mV. The common-mode part would shrink with a second RX vdd/vss bump pair
+(doc/notes/blocks-scan-ref-bounce.md). That is a package change and was not simulated.
