@@ -186,7 +186,7 @@ class Run:
                 mref_times.append(t)
         d.append(f"* monitor codes: copy f frozen at mdly {MDLY0}, mref {MREF0}; copy s "
                  + ("frozen too (the floor)" if frozen_both else "stepping"))
-        d.append(f"* band trims {', '.join(map(str, BAND_TRIMS))}, the one of mref's band applied with mref")
+        d.append(f"* band trims {', '.join(map(str, BAND_TRIMS))}: the one of mref's band, applied with mref")
         for tag in ("f", "s"):
             moving = tag == "s" and not frozen_both
             vdd_die, vss_die = f"{tag}_vdd", f"{tag}_vss"
@@ -204,7 +204,8 @@ class Run:
             trims = [BAND_TRIMS[c >> 4] for c in codes]
             for name, series in (("mref", codes), ("trimm", trims)):
                 for bit in range(6):
-                    lv = bit_pts(vdd, series, mref_times, bit) if moving else [(0.0, vdd * ((series[0] >> bit) & 1))]
+                    lv = (bit_pts(vdd, series, mref_times, bit) if moving
+                          else [(0.0, vdd * ((series[0] >> bit) & 1))])
                     d.append(model_decks.bpwl(f"{tag}_{name}i{bit}", f"{tag}_{name}i{bit}", lv, vss_die))
                     d.append(f"X{tag}_b{name}{bit} {vss_die} {vdd_die} {tag}_{name}i{bit} {tag}_{name}{bit} "
                              f"{lane.KIT_BUF}")
@@ -366,7 +367,11 @@ def scan_figures(cols, vdd, t_from, tag):
         return w, at
     sampled, at = 0.0, 0.0
     for name, clk in (("even", "ckne"), ("odd", "ckno")):
-        w, x = worst_at(crossings(t, c[f"{clk}_f"], vdd / 2, rising=False))
+        instants = [x for x in crossings(t, c[f"{clk}_f"], vdd / 2, rising=False) if x >= t_from]
+        if len(instants) < 8:
+            raise ScanError(f"{tag}: only {len(instants)} sampling instants of the {name} slicer "
+                            f"after {t_from:.3e} s")
+        w, x = worst_at(instants)
         fig[f"input_{name}_mv"] = w * 1e3
         if w > sampled:
             sampled, at = w, x
@@ -553,9 +558,9 @@ def main():
             fig = scan_figures(cols["scan"], vdd, SCAN_T0, "scan")
             print(f"scan_disturb_ps = {fig['ps']:.4f}")
             print(f"scan_disturb_mv = {fig['input_sampled_mv']:.4f}")
-            for k in ("input_even_mv", "input_odd_mv", "input_at_ns", "input_at_clock_mv", "vref_gnd_mv", "vref_at_ns", "dck_shift_ps",
-                      "dckb_shift_ps", "dck_edges", "dckb_edges", "vdd_mv", "vss_mv", "dq_mv", "vref_vss_mv",
-                      "input_mv"):
+            for k in ("input_even_mv", "input_odd_mv", "input_at_ns", "input_at_clock_mv", "vref_gnd_mv",
+                      "vref_at_ns", "dck_shift_ps", "dckb_shift_ps", "dck_edges", "dckb_edges", "vdd_mv",
+                      "vss_mv", "dq_mv", "vref_vss_mv", "input_mv"):
                 v = fig[k]
                 print(f"scan_{k} = {v}" if isinstance(v, int) else f"scan_{k} = {v:.4f}")
             print(f"scan_updates = {len(SCAN_STEPS)}")
