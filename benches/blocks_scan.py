@@ -52,7 +52,7 @@ RAMP = 20e-12           # code edges from the logic's flops
 # scan deck: the monitor's start codes, then one update every SCAN_DT from SCAN_T0 (the
 # clock path's first 0.9 ns from uic are its start, the same in both copies)
 # mdly 18 -> 21 crosses ddly 20: the monitor's clock passes over the data slicers' sampling
-# instant (about 3.5 ps a unit at ss_hot), where its kickback on the shared pad counts
+# instant (about 3 ps a unit at ss_hot), where its kickback on the shared pad counts
 MDLY0, MREF0 = 18, 28
 DREF = 28               # the data codes are in benches/blocks_scan.sp: ddly 20, dref 28, trims 32
 SCAN_T0 = 1.1e-9

@@ -18,7 +18,7 @@ includes instants at which no slicer samples.
 | monitor pins (men, mref) | kit BUFx2 on an ideal supply, input on the bench's ground | kit BUFx2 on each copy's RX rails, input on that copy's vss |
 | band trims (trimm) | tied to 32 | kit BUFx2 on the RX rails; 30, 31, 32, 33 for bands 0 to 3, switched with mref as rtl/erdwin_logic.sv does |
 | data codes, data trims, cal | tied to the ideal code supply and ground | tied to each copy's vdd and vss |
-| mdly steps | 24 -> 27, the monitor 12 to 22 ps after dck (ss_hot) | 18 -> 21 across ddly 20: mck from 9 ps before dck to 1 ps after (ss_hot), 3 ps before to 0.5 ps after (ff_cold) |
+| mdly steps | 24 -> 27, the monitor 12 to 22 ps after dck (ss_hot) | 18 -> 21 across ddly 20: mck from 7 ps before dck to 2 ps after (ss_hot), 3 ps before to 0.5 ps after (ff_cold) |
 | scan_disturb_mv | max of v(vref_d), s against f, every point | max of dq - vref_d, s against f, at ckn falling inside the even and odd data slicers (one inverter after dck and dckb rise) of the frozen copy |
 | former figure | scan_disturb_mv | scan_vref_gnd_mv (printed, not a row) |
 
