@@ -32,7 +32,7 @@ pad a few ps after its clock, and with mck just before dck it lands in the data 
 aperture. scan_input_at_clock_mv prints the reading at the clocks' crossings for comparison.
 
 **Figures of the new reading, design of ebe3cbc** (schematic; `python3 benches/bench.py scan
---corner C` at ebe3cbc, seed 1):
+--corner C` at ebe3cbc, seed 1; the same figures again at 4429802):
 
 | figure | ss_hot | ff_cold |
 |---|---|---|
