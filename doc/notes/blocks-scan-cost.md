@@ -27,6 +27,6 @@ largest figure at every corner (blocks-scan-ref-bounce.md). A 1 ps maximum step 
 scan figures by 0.0003 ps and 0.016 mV at ss_hot, so 2 ps stays; a larger step was not
 tried, since a 4 ps step aborts ASAP7 decks (blocks-decks.md, entry 3).
 
-Since ebe3cbc (codes from buffers on the RX rails) the scan deck alone costs 1.29 to 1.63
-CPU minutes a corner at 6833b4d (cpu_min_scan, doc/notes/scan-disturb-attempts.md), within
-the plan's 5.
+Since ebe3cbc the codes come from buffers on the RX rails. The scan deck alone now costs
+1.27 to 1.50 CPU minutes a corner at e395d52 (cpu_min_scan,
+doc/notes/scan-disturb-attempts.md), inside the plan's 5.
