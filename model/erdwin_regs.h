@@ -40,6 +40,10 @@ extern "C" {
 #define ERDWIN_REGS__CTRL__CLEAR_COUNTS_bp 8
 #define ERDWIN_REGS__CTRL__CLEAR_COUNTS_bw 1
 #define ERDWIN_REGS__CTRL__CLEAR_COUNTS_reset 0x0
+#define ERDWIN_REGS__CTRL__DCC_EN_bm 0x200
+#define ERDWIN_REGS__CTRL__DCC_EN_bp 9
+#define ERDWIN_REGS__CTRL__DCC_EN_bw 1
+#define ERDWIN_REGS__CTRL__DCC_EN_reset 0x1
 
 // reg - erdwin_regs::STATUS
 #define ERDWIN_REGS__STATUS__STATE_bm 0xf
@@ -84,6 +88,12 @@ extern "C" {
 #define ERDWIN_REGS__STATUS__RETRAIN_bm 0x80000
 #define ERDWIN_REGS__STATUS__RETRAIN_bp 19
 #define ERDWIN_REGS__STATUS__RETRAIN_bw 1
+#define ERDWIN_REGS__STATUS__DCC_FAIL_bm 0x100000
+#define ERDWIN_REGS__STATUS__DCC_FAIL_bp 20
+#define ERDWIN_REGS__STATUS__DCC_FAIL_bw 1
+#define ERDWIN_REGS__STATUS__DCC_DONE_bm 0x200000
+#define ERDWIN_REGS__STATUS__DCC_DONE_bp 21
+#define ERDWIN_REGS__STATUS__DCC_DONE_bw 1
 
 // reg - erdwin_regs::CODES
 #define ERDWIN_REGS__CODES__DDLY_bm 0x3f
@@ -198,6 +208,12 @@ extern "C" {
 #define ERDWIN_REGS__CENTRE__THRESHOLD_bp 8
 #define ERDWIN_REGS__CENTRE__THRESHOLD_bw 6
 
+// reg - erdwin_regs::DCC
+#define ERDWIN_REGS__DCC__CODE_bm 0x1f
+#define ERDWIN_REGS__DCC__CODE_bp 0
+#define ERDWIN_REGS__DCC__CODE_bw 5
+#define ERDWIN_REGS__DCC__CODE_reset 0x10
+
 // addrmap - erdwin_regs
 typedef struct __attribute__ ((__packed__)) {
     uint32_t CTRL;
@@ -214,10 +230,11 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t MAP_DATA;
     uint32_t SCANS;
     uint32_t CENTRE;
+    uint32_t DCC;
 } erdwin_regs_t;
 
 
-static_assert(sizeof(erdwin_regs_t) == 0x38, "Packing error");
+static_assert(sizeof(erdwin_regs_t) == 0x3c, "Packing error");
 
 #ifdef __cplusplus
 }

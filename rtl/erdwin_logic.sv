@@ -1,4 +1,4 @@
-// erdwin-scan logic. Bring-up runs on CTRL.start: offset calibration, placement of the
+// erdwin-scan logic. Bring-up runs on CTRL.start: the duty-cycle loop, offset calibration, placement of the
 // data slicer, monitor alignment, eye scan, centring, word alignment on the training
 // word, then scanning under live traffic. Every code output comes from its own clk500
 // flop; the delay lines move one enable per update, and the DAC, trim and cal codes
@@ -7,6 +7,7 @@
 // Bring-up time at the reset settings (scan_words 8, open_max 0), clk500 cycles of 2 ns, as
 // the loopback smoke test measured it (tests/logic_reset/tb_loopback.sv: ideal lane, 3 ps a
 // delay code, eye 0.8 UI wide and 36 reference codes high, five lanes):
+//   dcc          from code 16, 92 cycles a step               92 to 1,564 (the smoke test runs without it)
 //   cal          6 walks from trim 32, 22 cycles a step       610 (1,282 with one slicer failing)
 //   place        strides of 4 codes to the first 3 clean, 38 cycles each, then their middle   164 to 322
 //   mon align    mdly walk to ddly, 6 cycles an offset tried   272 to 342
@@ -41,6 +42,9 @@ module erdwin_logic import erdwin_pkg::*; #(
   output logic          cal_e_o,
   output logic          cal_o_o,
   output logic          cal_m_o,
+  output logic [4:0]    dcc_o,
+  output logic          dcc_ck_o,
+  input  logic          dcc_up_i,
 
   input  logic [7:0]    reg_addr_i,
   input  logic [31:0]   reg_wdata_i,
@@ -62,14 +66,14 @@ module erdwin_logic import erdwin_pkg::*; #(
   rst_sync u_rstmon (.clk_i(ck2g_mon_i), .rst_ni(rst_ni), .rst_no(rst_mon_n));
 
   // ---- registers
-  logic             start, track_en, live_en, chk_mode, override_en, clear_counts;
+  logic             start, dcc_en, track_en, live_en, chk_mode, override_en, clear_counts;
   tx_src_e          tx_mode;
-  logic             codes_we, trims_we, trims_m_we;
+  logic             codes_we, trims_we, trims_m_we, dcc_we;
   logic [15:0]      scan_words;
   logic [7:0]       open_max;
   logic [CodeW-1:0] retrain_room;
   logic [CodeW-1:0] map_sel;
-  logic [31:0]      status_word, codes_word, trims_word, trims_m_word, map_word, centre_word;
+  logic [31:0]      status_word, codes_word, trims_word, trims_m_word, map_word, centre_word, dcc_word;
 
   // ---- sequencer outputs
   seq_state_e       state;
@@ -107,6 +111,7 @@ module erdwin_logic import erdwin_pkg::*; #(
     .rdata_o       (reg_rdata_o),
     .rvalid_o      (reg_rvalid_o),
     .start_o       (start),
+    .dcc_en_o      (dcc_en),
     .track_en_o    (track_en),
     .live_en_o     (live_en),
     .tx_mode_o     (tx_mode),
@@ -120,6 +125,8 @@ module erdwin_logic import erdwin_pkg::*; #(
     .codes_we_o    (codes_we),
     .trims_we_o    (trims_we),
     .trims_m_we_o  (trims_m_we),
+    .dcc_i         (dcc_word),
+    .dcc_we_o      (dcc_we),
     .slip_i        (slip),
     .err_even_i    (err_even),
     .err_odd_i     (err_odd),
@@ -305,11 +312,36 @@ module erdwin_logic import erdwin_pkg::*; #(
     .widest_o      (widest)
   );
 
+  // ---- duty-cycle loop: bring-up walk, then tracking once the lane is up
+  logic            dcc_run, dcc_done, dcc_fail, dcc_track;
+  logic [DccW-1:0] dcc_code, ovr_dcc_q;
+
+  assign dcc_track = dcc_en && seq_done && !sel_ovr &&
+                     (state == StLiveScan || state == StLiveTrack || state == StDone);
+
+  dcc u_dcc (
+    .clk_i      (clk500_i),
+    .rst_ni     (rst500_n),
+    .clear_i    (start),
+    .run_i      (dcc_run),
+    .track_i    (dcc_track),
+    .load_i     (sel_ovr),
+    .load_code_i(ovr_dcc_q),
+    .strobe_o   (dcc_ck_o),
+    .up_i       (dcc_up_i),
+    .code_o     (dcc_code),
+    .done_o     (dcc_done),
+    .fail_o     (dcc_fail)
+  );
+
+  assign dcc_o = dcc_code;
+
   // ---- sequencer
   seq u_seq (
     .clk_i            (clk500_i),
     .rst_ni           (rst500_n),
     .start_i          (start),
+    .dcc_en_i         (dcc_en),
     .track_en_i       (track_en),
     .live_en_i        (live_en),
     .tx_mode_i        (tx_mode),
@@ -325,6 +357,8 @@ module erdwin_logic import erdwin_pkg::*; #(
     .ovr_dref_i       (ovr_dref_q),
     .ovr_mdly_i       (ovr_mdly_q),
     .ovr_mref_i       (ovr_mref_q),
+    .dcc_run_o        (dcc_run),
+    .dcc_done_i       (dcc_done),
     .cal_run_o        (cal_run),
     .cal_done_i       (cal_done),
     .cal_mref_i       (cal_mref),
@@ -457,6 +491,12 @@ module erdwin_logic import erdwin_pkg::*; #(
 
   // override targets: follow the codes until override holds with the sequencer idle
   always_ff @(posedge clk500_i or negedge rst500_n) begin
+    if (!rst500_n) ovr_dcc_q <= DccMid;
+    else if (!sel_ovr) ovr_dcc_q <= dcc_code;
+    else if (dcc_we) ovr_dcc_q <= reg_wdata_i[4:0];
+  end
+
+  always_ff @(posedge clk500_i or negedge rst500_n) begin
     if (!rst500_n) begin
       ovr_ddly_q <= '0;
       ovr_dref_q <= DrefMid;
@@ -489,8 +529,16 @@ module erdwin_logic import erdwin_pkg::*; #(
   logic              data_pending, mon_pending;
   logic [BlankW-1:0] data_blank_q, mon_blank_q;
 
+  logic [DccW-1:0] dcc_prev_q;
+  always_ff @(posedge clk500_i or negedge rst500_n) begin
+    if (!rst500_n) dcc_prev_q <= DccMid;
+    else           dcc_prev_q <= dcc_code;
+  end
+
+  // a dcc step moves the odd slicer's clock
   assign data_pending = (ddly_req != ddly_code) || (dref_d != dref_q) || (trim_e_d != trim_e_q) ||
-                        (trim_o_d != trim_o_q) || (cal_e_d != cal_e_q) || (cal_o_d != cal_o_q);
+                        (trim_o_d != trim_o_q) || (cal_e_d != cal_e_q) || (cal_o_d != cal_o_q) ||
+                        (dcc_code != dcc_prev_q);
   assign mon_pending  = (mdly_req != mdly_code) || (mref_d != mref_q) || (trim_m_d != trim_m_q) ||
                         (cal_m_d != cal_m_q);
 
@@ -510,7 +558,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   assign mon_settled  = !mon_pending && (mon_blank_q == '0);
 
   // ---- read-back words
-  assign status_word  = {12'b0, retrain, mon_align_fail, mon_realign, code_end, drift, align_fail,
+  assign status_word  = {10'b0, dcc_done, dcc_fail, retrain, mon_align_fail, mon_realign, code_end, drift, align_fail,
                          centre_fail, scan_fail, place_fail, cal_fail_m, cal_fail_o, cal_fail_e,
                          seq_done, state};
   assign codes_word   = {2'b0, mref_q, 2'b0, mdly_code, 2'b0, dref_q, 2'b0, ddly_code};
@@ -518,6 +566,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   assign trims_m_word = {2'b0, band_q[3], 2'b0, band_q[2], 2'b0, band_q[1], 2'b0, band_q[0]};
   assign map_word     = {14'b0, map_valid, map_open, 2'b0, map_hi, 2'b0, map_lo};
   assign centre_word  = {18'b0, centre_thr, 2'b0, centre_phase};
+  assign dcc_word     = {27'b0, dcc_code};
 
   logic unused;
   assign unused = ^{seq_idle, reg_wdata_i[31:30], reg_wdata_i[23:22], reg_wdata_i[15:14],

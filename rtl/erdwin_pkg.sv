@@ -8,6 +8,11 @@ package erdwin_pkg;
   localparam logic [CodeW-1:0] DrefMid  = 6'd28;  // 100 mV, mid-swing
   localparam logic [CodeW-1:0] TrimMid  = 6'd32;
 
+  // duty-cycle trim on the data line's dckb path, offset-binary
+  localparam int unsigned    DccW   = 5;
+  localparam logic [DccW-1:0] DccMid = 5'd16;
+  localparam logic [DccW-1:0] DccMax = 5'd31;
+
   // monitor comparisons: the data bits -2 .. +2 UI from the aligned even bit
   localparam int unsigned Neighbours = 5;
   localparam int unsigned Aligned    = 2;
@@ -37,7 +42,8 @@ package erdwin_pkg;
     StLiveScan  = 4'd9,
     StLiveTrack = 4'd10,
     StDone      = 4'd11,
-    StFail      = 4'd12
+    StFail      = 4'd12,
+    StDcc       = 4'd13
   } seq_state_e;
 
 

@@ -1,6 +1,6 @@
 // Register block, written directly from erdwin.rdl, not generated (PeakRDL-regblock's output does not
 // pass Verilator -Wall: doc/notes/rtl-regs.md). Byte addresses, one access a cycle; read
-// data is valid the cycle after reg_re. CODES, TRIMS and TRIMS_M read the codes driven;
+// data is valid the cycle after reg_re. CODES, TRIMS, TRIMS_M and DCC read the codes driven;
 // their writes go out as strobes that the top accepts only with override set and the
 // sequencer idle.
 module regs import erdwin_pkg::*; (
@@ -16,6 +16,7 @@ module regs import erdwin_pkg::*; (
 
   // CTRL
   output logic        start_o,
+  output logic        dcc_en_o,
   output logic        track_en_o,
   output logic        live_en_o,
   output tx_src_e     tx_mode_o,
@@ -31,6 +32,8 @@ module regs import erdwin_pkg::*; (
   output logic        codes_we_o,
   output logic        trims_we_o,
   output logic        trims_m_we_o,
+  input  logic [31:0] dcc_i,
+  output logic        dcc_we_o,
   input  logic [4:0]  slip_i,
   input  logic [31:0] err_even_i,
   input  logic [31:0] err_odd_i,
@@ -58,8 +61,9 @@ module regs import erdwin_pkg::*; (
   localparam logic [7:0] AddrMapData = 8'h2C;
   localparam logic [7:0] AddrScans   = 8'h30;
   localparam logic [7:0] AddrCentre  = 8'h34;
+  localparam logic [7:0] AddrDcc     = 8'h38;
 
-  logic        start_q, clear_q, track_q, live_q, chk_q, override_q;
+  logic        start_q, clear_q, track_q, live_q, chk_q, override_q, dcc_en_q;
   tx_src_e     tx_mode_q;
   logic [15:0] scan_words_q;
   logic [7:0]  open_max_q;
@@ -77,6 +81,7 @@ module regs import erdwin_pkg::*; (
       tx_mode_q    <= TxPrbs31;
       chk_q        <= 1'b1;
       override_q   <= 1'b0;
+      dcc_en_q     <= 1'b1;
       scan_words_q <= 16'd8;
       open_max_q   <= 8'd0;
       retrain_room_q <= 6'd8;
@@ -94,6 +99,7 @@ module regs import erdwin_pkg::*; (
             chk_q      <= wdata_i[6];
             override_q <= wdata_i[7];
             clear_q    <= wdata_i[8];
+            dcc_en_q   <= wdata_i[9];
           end
           AddrScanCfg: begin
             scan_words_q <= wdata_i[15:0];
@@ -110,12 +116,13 @@ module regs import erdwin_pkg::*; (
   assign codes_we_o   = we_i && (addr_i == AddrCodes);
   assign trims_we_o   = we_i && (addr_i == AddrTrims);
   assign trims_m_we_o = we_i && (addr_i == AddrTrimsM);
+  assign dcc_we_o     = we_i && (addr_i == AddrDcc);
 
   // read
   logic [31:0] rvalue;
   always_comb begin
     unique case (addr_i)
-      AddrCtrl:    rvalue = {23'b0, 1'b0, override_q, chk_q, tx_mode_q, 1'b0, live_q, track_q, 1'b0};
+      AddrCtrl:    rvalue = {22'b0, dcc_en_q, 1'b0, override_q, chk_q, tx_mode_q, 1'b0, live_q, track_q, 1'b0};
       AddrStatus:  rvalue = status_i;
       AddrCodes:   rvalue = codes_i;
       AddrTrims:   rvalue = trims_i;
@@ -129,6 +136,7 @@ module regs import erdwin_pkg::*; (
       AddrMapData: rvalue = map_data_i;
       AddrScans:   rvalue = {16'b0, scans_i};
       AddrCentre:  rvalue = centre_i;
+      AddrDcc:     rvalue = dcc_i;
       default:     rvalue = '0;
     endcase
   end
@@ -149,6 +157,7 @@ module regs import erdwin_pkg::*; (
   assign rdata_o        = rdata_q;
   assign rvalid_o       = rvalid_q;
   assign start_o        = start_q;
+  assign dcc_en_o       = dcc_en_q;
   assign clear_counts_o = clear_q;
   assign track_en_o     = track_q;
   assign live_en_o      = live_q;

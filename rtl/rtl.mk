@@ -8,7 +8,7 @@
 RTL_VENV  := build/venv
 RTL_FILES := rtl/erdwin_pkg.sv rtl/sync_2ff.sv rtl/rst_sync.sv rtl/gray_fifo.sv rtl/pack_cdc.sv rtl/dly_therm.sv \
              rtl/tx_path.sv rtl/prbs_check.sv rtl/rx_path.sv rtl/monitor.sv rtl/offcal.sv \
-             rtl/eyescan.sv rtl/centre.sv rtl/seq.sv rtl/regs.sv rtl/erdwin_logic.sv
+             rtl/eyescan.sv rtl/centre.sv rtl/dcc.sv rtl/seq.sv rtl/regs.sv rtl/erdwin_logic.sv
 RTL_SMOKE_CASES := "" "+phase=0.45" "+toggle_e=70" "+lat_data=40 +lat_mon=50" "+lat_data=13 +lat_mon=33 +phase=0.7"
 
 .PHONY: regs regs-check rtl-lint logic-reset logic-smoke

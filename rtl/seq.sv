@@ -1,6 +1,7 @@
-// Bring-up sequencer: cal -> place -> monitor align -> scan -> centre (rescanning while no
-// run is found, at most MaxScans scans) -> set codes -> monitor align -> word alignment on
-// the training word -> live scanning. Each step has a time-out and its own status bit. It
+// Bring-up sequencer: duty-cycle loop (with CTRL.dcc_en) -> cal -> place -> monitor align ->
+// scan -> centre (rescanning while no run is found, at most MaxScans scans) -> set codes ->
+// monitor align -> word alignment on the training word -> live scanning. Each step has a
+// time-out (the loop's is its own step limit) and its own status bit. It
 // chooses the TX source and checker mode in training, drives the code requests of each
 // step, and in live mode tracks the mapped centre one ddly code a scan, raising drift and
 // code_end. Retrain rises before the lane runs out of margin: the centre within
@@ -24,6 +25,7 @@ module seq import erdwin_pkg::*; #(
 
   // control
   input  logic             start_i,
+  input  logic             dcc_en_i,
   input  logic             track_en_i,
   input  logic             live_en_i,
   input  tx_src_e          tx_mode_i,
@@ -43,6 +45,10 @@ module seq import erdwin_pkg::*; #(
   input  logic [CodeW-1:0] ovr_dref_i,
   input  logic [CodeW-1:0] ovr_mdly_i,
   input  logic [CodeW-1:0] ovr_mref_i,
+
+  // duty-cycle loop
+  output logic             dcc_run_o,
+  input  logic             dcc_done_i,
 
   // offcal
   output logic             cal_run_o,
@@ -203,6 +209,8 @@ module seq import erdwin_pkg::*; #(
     unique case (st_q)
       StIdle, StDone, StFail: ;
 
+      StDcc: if (dcc_done_i) st_d = StCal;
+
       StCal: if (cal_done_i) st_d = StPlace;
 
       StPlace: begin
@@ -338,7 +346,7 @@ module seq import erdwin_pkg::*; #(
 
     // start: from any state, all status cleared
     if (start_i) begin
-      st_d             = StCal;
+      st_d             = dcc_en_i ? StDcc : StCal;
       final_d          = 1'b0;
       park_d           = 1'b0;
       scan_n_d         = '0;
@@ -419,6 +427,7 @@ module seq import erdwin_pkg::*; #(
   end
 
   // ---- engines
+  assign dcc_run_o   = (st_q == StDcc);
   assign cal_run_o   = (st_q == StCal);
   assign place_run_o = (st_q == StPlace);
   assign find_run_o  = (st_q == StCentre) || (st_q == StLiveTrack);

@@ -32,6 +32,8 @@ module tb_loopback;
   logic [62:0] ddly_en, mdly_en;
   logic [5:0]  dref, mref, trim_e, trim_o, trim_m;
   logic        cal_e, cal_o, cal_m, reg_rvalid;
+  logic [4:0]  dcc;
+  logic        dcc_ck;
 
   always #1000 clk500 = ~clk500;
   initial begin #37  forever #250 ck2g_tx  = ~ck2g_tx;  end
@@ -59,6 +61,9 @@ module tb_loopback;
     .cal_e_o     (cal_e),
     .cal_o_o     (cal_o),
     .cal_m_o     (cal_m),
+    .dcc_o       (dcc),
+    .dcc_ck_o    (dcc_ck),
+    .dcc_up_i    (1'b0),
     .reg_addr_i  (reg_addr),
     .reg_wdata_i (reg_wdata),
     .reg_we_i    (reg_we),

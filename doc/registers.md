@@ -10,7 +10,7 @@ Don't override. Generated from: erdwin_regs
 
 - Absolute Address: 0x0
 - Base Offset: 0x0
-- Size: 0x38
+- Size: 0x3C
 
 |Offset|Identifier|  Name  |
 |------|----------|--------|
@@ -28,6 +28,7 @@ Don't override. Generated from: erdwin_regs
 | 0x2C | MAP_DATA |MAP_DATA|
 | 0x30 |   SCANS  |  SCANS |
 | 0x34 |  CENTRE  | CENTRE |
+| 0x38 |    DCC   |   DCC  |
 
 ### CTRL register
 
@@ -46,6 +47,7 @@ Don't override. Generated from: erdwin_regs
 |  6 |  chk_mode  |  rw  | 0x1 |  — |
 |  7 |  override  |  rw  | 0x0 |  — |
 |  8 |clear_counts|  rw  | 0x0 |  — |
+|  9 |   dcc_en   |  rw  | 0x1 |  — |
 
 #### start field
 
@@ -69,11 +71,15 @@ Don't override. Generated from: erdwin_regs
 
 #### override field
 
-<p>Codes from CODES, TRIMS and TRIMS_M while the sequencer is idle.</p>
+<p>Codes from CODES, TRIMS, TRIMS_M and DCC while the sequencer is idle.</p>
 
 #### clear_counts field
 
 <p>Write 1: clear ERR_EVEN, ERR_ODD and BITS.</p>
+
+#### dcc_en field
+
+<p>Duty-cycle loop: its bring-up walk before calibration, then tracking. A CTRL write that leaves this bit 0 turns the loop off.</p>
 
 ### STATUS register
 
@@ -99,10 +105,12 @@ Don't override. Generated from: erdwin_regs
 | 17 |  mon_realign |   r  |  —  |  — |
 | 18 |mon_align_fail|   r  |  —  |  — |
 | 19 |    retrain   |   r  |  —  |  — |
+| 20 |   dcc_fail   |   r  |  —  |  — |
+| 21 |   dcc_done   |   r  |  —  |  — |
 
 #### state field
 
-<p>Sequencer state: 0 idle, 1 cal, 2 place, 3 monitor align, 4 scan, 5 centre, 7 set codes, 8 word align, 9 live scan, 10 live track, 11 done, 12 fail (6 unused).</p>
+<p>Sequencer state: 0 idle, 1 cal, 2 place, 3 monitor align, 4 scan, 5 centre, 7 set codes, 8 word align, 9 live scan, 10 live track, 11 done, 12 fail, 13 duty-cycle loop (6 unused).</p>
 
 #### done field
 
@@ -155,6 +163,14 @@ Don't override. Generated from: erdwin_regs
 #### retrain field
 
 <p>Sticky: retrain before the margin runs out. A live centre came within SCAN_CFG.retrain_room codes of a code end or 6 codes from ddly, the data code's eye left the map, or 16 live scans in a row were starved or timed out.</p>
+
+#### dcc_fail field
+
+<p>Sticky: the duty-cycle loop pushed past a code end (0 or 31) or walked 40 steps; DCC.code is left at the end it reached and bring-up goes on.</p>
+
+#### dcc_done field
+
+<p>The duty-cycle loop's bring-up walk ended (settled, or failed with dcc_fail).</p>
 
 ### CODES register
 
@@ -384,3 +400,19 @@ Don't override. Generated from: erdwin_regs
 |----|----------|------|-----|----|
 | 5:0|   phase  |   r  |  —  |  — |
 |13:8| threshold|   r  |  —  |  — |
+
+### DCC register
+
+- Absolute Address: 0x38
+- Base Offset: 0x38
+- Size: 0x4
+
+<p>Duty-cycle trim on the data line's dckb path; rw as CODES.</p>
+
+|Bits|Identifier|Access|Reset|Name|
+|----|----------|------|-----|----|
+| 4:0|   code   |  rw  | 0x10|  — |
+
+#### code field
+
+<p>Trim code, offset-binary: 16 nominal, a larger code makes dckb later (about 1 ps a code).</p>
