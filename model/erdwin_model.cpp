@@ -1,6 +1,7 @@
 // erdwin_model: the link model of erdwin-scan, bit by bit around the Verilated logic.
 //   erdwin_model train --params DIR [--bits N] [--seed S] [--noise-mv 1] [--jitter-ps 0.5] [--out DIR]
-//   erdwin_model lane --params DIR --ddly D --dref R --mdly M --mref F --trim-e A --trim-o B --trim-m C [--words 76]
+//   erdwin_model lane --params DIR --ddly D --dref R --mdly M --mref F --trim-e A --trim-o B --trim-m C --dcc K
+//                      [--words 76]
 #include <cstdio>
 #include <exception>
 #include <string>

@@ -256,7 +256,7 @@ Edge Lane::edge(long e) {
     ed.pad = pad_edge(e);
     double base = ed.pad + shift_;
     ed.dck = base + p_.ins_dck[codes_.ddly] + sigma_t * rng_.normal();
-    ed.dckb = base + p_.ins_dckb[codes_.ddly] + sigma_t * rng_.normal();
+    ed.dckb = base + p_.ins_dckb[codes_.ddly] + dcc_shift() + sigma_t * rng_.normal();
     ed.mck = base + p_.ins_mck[codes_.mdly] + sigma_t * rng_.normal();
     ed.mckb = base + p_.ins_mckb[codes_.mdly] + sigma_t * rng_.normal();
     return ed;
@@ -267,9 +267,25 @@ void Lane::set_codes(const Codes& c, double t) {
     Codes n = c;
     n.ddly = clamp(n.ddly), n.mdly = clamp(n.mdly), n.dref = clamp(n.dref), n.mref = clamp(n.mref);
     n.trim_e = clamp(n.trim_e), n.trim_o = clamp(n.trim_o), n.trim_m = clamp(n.trim_m);
+    n.dcc = std::min(31, std::max(0, n.dcc));
     if (n.dref != codes_.dref) dref_ = Lag{dref_.at(t, kRefTau), p_.dref_v[n.dref], t};
     if (n.mref != codes_.mref) mref_ = Lag{mref_.at(t, kRefTau), p_.mref_v[n.mref], t};
     codes_ = n;
+}
+
+double Lane::even_odd_spacing() const { return p_.ins_dckb[codes_.ddly] - p_.ins_dck[codes_.ddly] + dcc_shift(); }
+
+// The sensor averages many periods, so its decision sees the mean spacing, not the edges'
+// jitter; the comparator's noise is the model's sigma_v, one draw a decision.
+int Lane::dcc_up() {
+    switch (dcc_comparator_) {
+        case DccComparator::StuckHigh: return 1;
+        case DccComparator::StuckLow: return 0;
+        case DccComparator::Alternate: return dcc_last_ = !dcc_last_;
+        case DccComparator::Model: break;
+    }
+    double v = p_.vdd * (even_odd_spacing() + p_.dcc_offset) / (2 * p_.ui) + sigma_v * rng_.normal();
+    return v < p_.vdd / 2;
 }
 
 double Lane::reference(int slicer, double t) const {

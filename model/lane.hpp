@@ -4,6 +4,10 @@
 //   v_ck(t) = C(t - t_ck0 mod 2 ui) + sum_n b_n Pck_par(n)(t - n ui) + sum_m a_m A_ck(t - m ui)
 //   pad edge e: v_ck(t) = ck_level rising, near t_ck0 + 2 ui e
 //   dck(e) = pad(e) + ins_dck[ddly] + shift + sigma_t N    (dckb, mck, mckb alike)
+//   dckb(e) also moves (dcc - 16) dcc_step: the duty-cycle trim on the yb path
+//   up = vdd (spacing + dcc_offset) / 2 ui + sigma_v N < vdd / 2,
+//        spacing = ins_dckb[ddly] - ins_dck[ddly] + (dcc - 16) dcc_step
+//   (the sensor's phase latch is high for the spacing, RC-averaged: vdd a period)
 //   q = v_dq(t_clk + t_aperture) averaged over w_aperture - ref(t) - toggle[trim] - offset + sigma_v N > 0
 //   q = -(toggle[trim] + cal_shift + offset) + sigma_v N > 0     while cal is high
 //   ref(t) = first-order lag of 4 ns toward the ladder's voltage at the code
@@ -25,10 +29,12 @@ enum Slicer { EVEN = 0, ODD = 1, MONITOR = 2 };
 struct Codes {  // as the logic drives them
     int ddly = 0, mdly = 0, dref = 28, mref = 28;
     int trim_e = 32, trim_o = 32, trim_m = 32;
+    int dcc = 16;
     bool cal_e = false, cal_o = false, cal_m = false;
     bool operator==(const Codes& o) const {
         return ddly == o.ddly && mdly == o.mdly && dref == o.dref && mref == o.mref && trim_e == o.trim_e &&
-               trim_o == o.trim_o && trim_m == o.trim_m && cal_e == o.cal_e && cal_o == o.cal_o && cal_m == o.cal_m;
+               trim_o == o.trim_o && trim_m == o.trim_m && dcc == o.dcc && cal_e == o.cal_e && cal_o == o.cal_o &&
+               cal_m == o.cal_m;
     }
     bool operator!=(const Codes& o) const { return !(*this == o); }
 };
@@ -46,6 +52,9 @@ struct Decision {
     double threshold = 0;  // ref + toggle + offset at t
     long bit = 0;          // wire bit nearest the sampling instant
 };
+
+// the duty-cycle sensor's comparator: the model's, or a fault held by a bench
+enum class DccComparator { Model, StuckHigh, StuckLow, Alternate };
 
 // PRBS-7, x^7 + x^6 + 1, Fibonacci form, first bit out first (as the lane bench's)
 std::vector<int> prbs7(uint32_t seed, long n);
@@ -73,6 +82,7 @@ public:
     void set_clock_shift(double seconds) { shift_ = seconds; }
     double clock_shift() const { return shift_; }
     void set_force_idle(bool idle) { idle_ = idle; }  // bits sent from now on are 0
+    void set_dcc_comparator(DccComparator c) { dcc_comparator_ = c; }
     bool force_idle() const { return idle_; }
     double sigma_v, sigma_t;
 
@@ -84,6 +94,9 @@ public:
     double pad_edge(long e) const;
     Edge edge(long e);                         // current codes, jitter and shift
     Decision decide(int slicer, const Edge& ed);
+    double dcc_shift() const { return (codes_.dcc - 16) * p_.dcc_step; }  // dckb's trim
+    double even_odd_spacing() const;  // dck rise to dckb rise, mean, at the live codes
+    int dcc_up();                     // one comparator decision
     double reference(int slicer, double t) const;
     double toggle(int slicer) const;           // at the current trim, with the offset hook
     long nearest_bit(double t) const { return std::lround((t - t_peak_) / p_.ui); }
@@ -127,6 +140,8 @@ private:
     std::array<double, 3> offset_{};
     double shift_ = 0;
     bool idle_ = false;
+    DccComparator dcc_comparator_ = DccComparator::Model;
+    int dcc_last_ = 0;
 };
 
 }  // namespace model

@@ -35,6 +35,7 @@ Link::Link(const Params& p, const LinkOptions& o)
     top_->rst_ni = 0;
     top_->clk500_i = top_->ck2g_tx_i = top_->ck2g_rx_i = top_->ck2g_mon_i = 0;
     top_->reg_we_i = top_->reg_re_i = 0;
+    top_->dcc_up_i = 0;
     top_->eval();
     read_codes();
 }
@@ -183,6 +184,11 @@ void Link::clk500_event() {
     top_->eval();
     if (rise) ++rises_;
     read_codes();
+    if (top_->dcc_ck_o && !dcc_ck_) {
+        top_->dcc_up_i = lane.dcc_up();
+        top_->eval();
+    }
+    dcc_ck_ = top_->dcc_ck_o;
 }
 
 void Link::read_codes() {
@@ -196,6 +202,7 @@ void Link::read_codes() {
     c.trim_e = top_->trim_e_o;
     c.trim_o = top_->trim_o_o;
     c.trim_m = top_->trim_m_o;
+    c.dcc = top_->dcc_o;
     c.cal_e = top_->cal_e_o;
     c.cal_o = top_->cal_o_o;
     c.cal_m = top_->cal_m_o;

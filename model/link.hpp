@@ -7,6 +7,7 @@
 //   ck2g_mon rise    at mckb(e) + t_c2_mon, e = mon_first_edge + 4k: rxm[j] = M(e + a_mon + j)
 //   ck2g_tx rise     at t_word0 - 30 ps + 8 ui w: txd_o after it is word w on the wire
 //   clk500           2 ns from a fixed phase; the codes act from the edge that sets them
+//   dcc_ck rise      the duty-cycle comparator decides and holds dcc_up_i until the next rise
 // The ck2g clocks fall 250 ps after they rise.
 #pragma once
 #include <cstddef>
@@ -33,7 +34,8 @@ const uint32_t CTRL = offsetof(erdwin_regs_t, CTRL), STATUS = offsetof(erdwin_re
                ERR_EVEN = offsetof(erdwin_regs_t, ERR_EVEN), ERR_ODD = offsetof(erdwin_regs_t, ERR_ODD),
                BITS = offsetof(erdwin_regs_t, BITS), SCAN_CFG = offsetof(erdwin_regs_t, SCAN_CFG),
                MAP_SEL = offsetof(erdwin_regs_t, MAP_SEL), MAP_DATA = offsetof(erdwin_regs_t, MAP_DATA),
-               SCANS = offsetof(erdwin_regs_t, SCANS), CENTRE = offsetof(erdwin_regs_t, CENTRE);
+               SCANS = offsetof(erdwin_regs_t, SCANS), CENTRE = offsetof(erdwin_regs_t, CENTRE),
+               DCC = offsetof(erdwin_regs_t, DCC);
 }
 
 struct LinkOptions {
@@ -104,7 +106,7 @@ private:
     std::vector<uint8_t> decisions_[3];
     long next_sample_[3] = {0, 0, 0};
     long rx_k_ = 0, mon_k_ = 0, tx_w_ = 0, clk_n_ = 0;
-    bool rx_high_ = false, mon_high_ = false, tx_high_ = false, clk_high_ = false;
+    bool rx_high_ = false, mon_high_ = false, tx_high_ = false, clk_high_ = false, dcc_ck_ = false;
     double rx_fall_ = 0, mon_fall_ = 0;
     double clk_phase_;
     long rises_ = 0;

@@ -189,6 +189,8 @@ Params read_params(const std::string& dir) {
     r.t_aperture_o = p.real("t_aperture_o");
     r.t_aperture_m = p.real("t_aperture_m");
     r.w_aperture = p.real("w_aperture");
+    r.dcc_step = p.real("dcc_step_ps") * 1e-12;
+    r.dcc_offset = p.real("dcc_offset_ps") * 1e-12;
     r.pulse_even = read_dat(dir + "/pulse_even.dat");
     r.pulse_odd = read_dat(dir + "/pulse_odd.dat");
     r.pulse_even_ck = read_dat(dir + "/pulse_even_ck.dat");
@@ -207,6 +209,8 @@ Params read_params(const std::string& dir) {
     if (((r.rx_first_edge - r.rx_phase) % 4 + 4) % 4 != 0) fail(f + "rx_first_edge and rx_phase disagree (mod 4)");
     if (((r.mon_first_edge - r.mon_phase) % 4 + 4) % 4 != 0) fail(f + "mon_first_edge and mon_phase disagree (mod 4)");
     if (!(r.w_aperture >= 0 && r.w_aperture < r.ui)) fail(f + "w_aperture is outside 0..ui");
+    if (!(r.dcc_step > 0 && r.dcc_step < 5e-12)) fail(f + "dcc_step_ps is outside 0..5 ps (a larger code makes dckb later)");
+    if (!(std::fabs(r.dcc_offset) < r.ui / 2)) fail(f + "dcc_offset_ps is beyond a quarter period");
     double span = r.ck_period.t.back() - r.ck_period.t.front();
     if (std::fabs(span - 2 * r.ui) > 0.05 * r.ui) fail(dir + "/ck_period.dat: does not span one clock period (2 ui)");
     return r;
@@ -252,6 +256,8 @@ Params blend(const Params& a, const Params& b, double f) {
     r.t_aperture_o = mix(a.t_aperture_o, b.t_aperture_o, f);
     r.t_aperture_m = mix(a.t_aperture_m, b.t_aperture_m, f);
     r.w_aperture = mix(a.w_aperture, b.w_aperture, f);
+    r.dcc_step = mix(a.dcc_step, b.dcc_step, f);
+    r.dcc_offset = mix(a.dcc_offset, b.dcc_offset, f);
     return r;
 }
 

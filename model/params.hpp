@@ -35,6 +35,7 @@ struct Params {
     double cal_shift_e = 0, cal_shift_o = 0;
     std::array<double, 4> cal_shift_m{};
     double t_aperture_e = 0, t_aperture_o = 0, t_aperture_m = 0, w_aperture = 0;
+    double dcc_step = 0, dcc_offset = 0;  // duty-cycle trim's delay a code, sensor's offset
 };
 
 // reads DIR/params.txt and the .dat files beside it; throws std::runtime_error naming

@@ -54,13 +54,13 @@ def main():
         raise SystemExit("plot_model: training.csv is empty")
     t = [float(r["time_us"]) for r in tr]
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for key in ("ddly", "dref", "mdly", "mref"):
+    for key in ("ddly", "dref", "mdly", "mref", "dcc"):
         ax.step(t, [int(r[key]) for r in tr], where="post", label=key, lw=0.8)
     ax.set_xlabel("time, us")
     ax.set_ylabel("code")
     ax.set_ylim(-2, 65)
     ax.set_title(textwrap.fill(f"training trace, {a.run}", 76), fontsize=8)
-    ax.legend(fontsize=7, ncol=4, loc="upper right")
+    ax.legend(fontsize=7, ncol=5, loc="upper right")
     fig.tight_layout()
     fig.savefig(f"{a.out_dir}/training_{a.corner}.png")
 

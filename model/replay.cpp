@@ -27,7 +27,7 @@ const double kLaunch = 30e-12;  // lane.py T_LAUNCH
 }  // namespace
 
 int lane_command(int argc, char** argv) {
-    Args a(argc, argv, 2, {"params", "ddly", "dref", "mdly", "mref", "trim-e", "trim-o", "trim-m", "words", "out"});
+    Args a(argc, argv, 2, {"params", "ddly", "dref", "mdly", "mref", "trim-e", "trim-o", "trim-m", "dcc", "words", "out"});
     Params p = read_params(a.text("params"));
     Codes c;
     c.ddly = (int)a.required_integer("ddly");
@@ -37,8 +37,10 @@ int lane_command(int argc, char** argv) {
     c.trim_e = (int)a.required_integer("trim-e");
     c.trim_o = (int)a.required_integer("trim-o");
     c.trim_m = (int)a.required_integer("trim-m");
+    c.dcc = (int)a.required_integer("dcc");
     for (int x : {c.ddly, c.dref, c.mdly, c.mref, c.trim_e, c.trim_o, c.trim_m})
         if (x < 0 || x > 63) throw std::runtime_error("codes are 0..63");
+    if (c.dcc < 0 || c.dcc > 31) throw std::runtime_error("the dcc code is 0..31");
     long words = a.integer("words", 76);
     if (words < 8) throw std::runtime_error("--words must be at least 8");
     std::string out = a.text("out", ".");
@@ -115,6 +117,7 @@ int lane_command(int argc, char** argv) {
     std::printf("model_lane_errors = %ld\n", al.errors);
     std::printf("model_lane_bits_compared = %ld\n", al.compared);
     std::printf("model_dck_vs_pad_clock_ps = %.2f\n", s * 1e12);
+    std::printf("model_even_odd_skew_ps = %.2f\n", (lane.even_odd_spacing() - ui) * 1e12);
     std::printf("model_eye_height_mv = %.2f\n", ey.open() ? ey.height * 1e3 : 0.0);
     std::printf("model_eye_width_ui = %.4f\n", ey.open() ? ey.width / ui : 0.0);
     std::printf("model_eye_centre_ps = %.2f\n", ey.open() ? ey.centre * 1e12 : 0.0);

@@ -4,7 +4,7 @@
 namespace model {
 
 // erdwin_model lane --params DIR --ddly D --dref R --mdly M --mref F --trim-e A --trim-o B
-//                   --trim-m C [--words 76] [--out DIR]
+//                   --trim-m C --dcc K [--words 76] [--out DIR]
 int lane_command(int argc, char** argv);
 
 }  // namespace model

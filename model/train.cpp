@@ -22,12 +22,14 @@ namespace {
 // CTRL and STATUS fields, from the generated register header
 const uint32_t kStart = ERDWIN_REGS__CTRL__START_bm, kTrack = ERDWIN_REGS__CTRL__TRACK_EN_bm,
                kLive = ERDWIN_REGS__CTRL__LIVE_EN_bm, kTxPrbs31 = 2u << ERDWIN_REGS__CTRL__TX_MODE_bp,
-               kChkPrbs31 = ERDWIN_REGS__CTRL__CHK_MODE_bm, kClear = ERDWIN_REGS__CTRL__CLEAR_COUNTS_bm;
+               kChkPrbs31 = ERDWIN_REGS__CTRL__CHK_MODE_bm, kClear = ERDWIN_REGS__CTRL__CLEAR_COUNTS_bm,
+               kDccEn = ERDWIN_REGS__CTRL__DCC_EN_bm;
 const uint32_t kDone = ERDWIN_REGS__STATUS__DONE_bm,
                kFail = ERDWIN_REGS__STATUS__CAL_FAIL_E_bm | ERDWIN_REGS__STATUS__CAL_FAIL_O_bm |
                        ERDWIN_REGS__STATUS__CAL_FAIL_M_bm | ERDWIN_REGS__STATUS__PLACE_FAIL_bm |
                        ERDWIN_REGS__STATUS__SCAN_FAIL_bm | ERDWIN_REGS__STATUS__CENTRE_FAIL_bm |
-                       ERDWIN_REGS__STATUS__ALIGN_FAIL_bm | ERDWIN_REGS__STATUS__MON_ALIGN_FAIL_bm;
+                       ERDWIN_REGS__STATUS__ALIGN_FAIL_bm | ERDWIN_REGS__STATUS__MON_ALIGN_FAIL_bm |
+                       ERDWIN_REGS__STATUS__DCC_FAIL_bm;
 
 FILE* open_out(const std::string& dir, const std::string& name) {
     std::string path = dir + "/" + name;
@@ -60,17 +62,17 @@ int train_command(int argc, char** argv) {
     FILE* trace = open_out(out, "training.csv");
     std::fprintf(trace, "# training trace: codes driven by the logic, corner %s, seed %llu\n", p.corner.c_str(),
                  (unsigned long long)o.seed);
-    std::fprintf(trace, "time_us,state,ddly,dref,mdly,mref,trim_e,trim_o,trim_m,cal_e,cal_o,cal_m\n");
+    std::fprintf(trace, "time_us,state,ddly,dref,mdly,mref,trim_e,trim_o,trim_m,cal_e,cal_o,cal_m,dcc\n");
     link.on_codes = [&](double t, const Codes& c) {
-        std::fprintf(trace, "%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", t * 1e6, state, c.ddly, c.dref, c.mdly, c.mref,
-                     c.trim_e, c.trim_o, c.trim_m, c.cal_e, c.cal_o, c.cal_m);
+        std::fprintf(trace, "%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", t * 1e6, state, c.ddly, c.dref, c.mdly,
+                     c.mref, c.trim_e, c.trim_o, c.trim_m, c.cal_e, c.cal_o, c.cal_m, c.dcc);
     };
 
     // bring-up
     link.reset(8);
     link.run_cycles(16);
     double t_start = link.now();
-    link.write_reg(reg::CTRL, kStart | kTrack | kLive | kTxPrbs31 | kChkPrbs31);
+    link.write_reg(reg::CTRL, kStart | kDccEn | kTrack | kLive | kTxPrbs31 | kChkPrbs31);
     uint32_t status = 0;
     long cycles = 0;
     while (cycles < timeout) {
@@ -86,11 +88,13 @@ int train_command(int argc, char** argv) {
         std::fprintf(stderr, "erdwin_model train: no done or fail bit within %ld clk500 cycles\n", timeout);
     uint32_t codes = link.read_reg(reg::CODES), trims = link.read_reg(reg::TRIMS);
     uint32_t trims_m = link.read_reg(reg::TRIMS_M), slip = link.read_reg(reg::SLIP);
+    uint32_t dcc_bringup = link.read_reg(reg::DCC) & 0x1F;
+    double skew_bringup = link.lane.even_odd_spacing() - p.ui;
 
     // PRBS-31 under live scanning
-    link.write_reg(reg::CTRL, kTrack | kLive | kTxPrbs31 | kChkPrbs31);
+    link.write_reg(reg::CTRL, kDccEn | kTrack | kLive | kTxPrbs31 | kChkPrbs31);
     link.run_cycles(256);
-    link.write_reg(reg::CTRL, kTrack | kLive | kTxPrbs31 | kChkPrbs31 | kClear);
+    link.write_reg(reg::CTRL, kDccEn | kTrack | kLive | kTxPrbs31 | kChkPrbs31 | kClear);
     link.count_direct(true, link.lane.sent());
     Bathtub even(40e-12, 1e-12), odd(40e-12, 1e-12);
     link.collect_bathtub(&even, &odd, (int)a.integer("bathtub-every", 128));
@@ -100,6 +104,11 @@ int train_command(int argc, char** argv) {
     link.count_direct(false);
     link.flush_bathtub();
     uint32_t status_end = link.read_reg(reg::STATUS);
+    // the duty-cycle loop at the live codes, after tracking through the PRBS-31 run
+    uint32_t dcc = link.read_reg(reg::DCC) & 0x1F;
+    double skew = link.lane.even_odd_spacing() - p.ui;
+    int live_ddly = link.driven_codes().ddly;
+    double skew_open = p.ins_dckb[live_ddly] - p.ins_dck[live_ddly] - p.ui;
 
     // the scanned map
     std::vector<int> open(64, 0);
@@ -140,6 +149,14 @@ int train_command(int argc, char** argv) {
     std::printf("model_trim_e = %u\nmodel_trim_o = %u\n", trims & 0x3F, (trims >> 8) & 0x3F);
     for (int b = 0; b < 4; ++b) std::printf("model_trim_m%d = %u\n", b, (trims_m >> (8 * b)) & 0x3F);
     std::printf("model_slip = %u\n", slip & 0x1F);
+    // the lane is set to model_dcc, the code tracked at the live data code; the walk's own
+    // code (at ddly 0, before placement) is model_dcc_bringup
+    std::printf("model_dcc = %u\n", dcc);
+    std::printf("model_dcc_bringup = %u\n", dcc_bringup);
+    std::printf("model_dcc_fail = %d\n", (status_end & ERDWIN_REGS__STATUS__DCC_FAIL_bm) ? 1 : 0);
+    std::printf("model_dcc_skew_ps = %.2f\n", skew * 1e12);
+    std::printf("model_dcc_skew_bringup_ps = %.2f\n", skew_bringup * 1e12);
+    std::printf("model_dcc_skew_open_ps = %.2f\n", skew_open * 1e12);
     std::printf("model_status = 0x%05x\n", status);
     std::printf("model_status_end = 0x%05x\n", status_end);
     std::printf("model_train_us = %.3f\n", (t_done - t_start) * 1e6);
