@@ -9,8 +9,11 @@
 //   model_params aperture DIR --vdd V   sampling instant and aperture width of each slicer
 //   model_params build RUN OUT --corner C --seed S --vdd V --vddq V --t-word0 T --t-nb0 T
 //       --n-even N --n-odd N --m-aggr M --t-quiet T --t-steady T --t-settle T
+//       --dcc-step-ps P --dcc-offset-ps P
 //       (--t-settle: the clock decks' insertion and word fit count edges after T only; the
-//       clock decks' trims.txt must hold each slicer's trim code)
+//       clock decks' trims.txt must hold each slicer's trim code. --dcc-step-ps, the
+//       duty-cycle trim's delay a code, and --dcc-offset-ps, its sensor's offset, pass to
+//       params.txt as given until a deck measures them; neither has a default)
 //   model_params start DIR --vdd V --vddq V --t-ck0 T
 //       first divider edges of the lane's start window (both lines at one code each)
 //   model_params edges LO_DIR HI_DIR --vdd V --vddq V --t-ck0 T
@@ -953,6 +956,9 @@ int cmd_build(int argc, char** argv) {
     double vdd = o.num("vdd"), vddq = o.num("vddq"), t_word0 = o.num("t-word0"), t_nb0 = o.num("t-nb0");
     double t_quiet = o.num("t-quiet"), t_steady = o.num("t-steady"), t_settle = o.num("t-settle");
     int n_even = int(o.num("n-even")), n_odd = int(o.num("n-odd")), m_aggr = int(o.num("m-aggr"));
+    double dcc_step = o.num("dcc-step-ps"), dcc_offset = o.num("dcc-offset-ps");
+    if (!(dcc_step > 0 && dcc_step < 5)) fail("--dcc-step-ps is outside 0..5 ps (a larger code makes dckb later)");
+    if (!(std::fabs(dcc_offset) < 31.25)) fail("--dcc-offset-ps is beyond a quarter period");
     std::vector<std::pair<std::string, std::string>> P;
     auto put = [&](const std::string& k, const std::string& v) { P.push_back({k, v}); };
     auto putd = [&](const std::string& k, double v) {
@@ -1075,6 +1081,10 @@ int cmd_build(int argc, char** argv) {
         }
         putd("w_aperture", A.w_max);
     }
+
+    // ---- duty-cycle loop: the trim's delay a code and the sensor's offset, as given
+    putd("dcc_step_ps", dcc_step);
+    putd("dcc_offset_ps", dcc_offset);
 
     // ---- clock decks: codes 0..31 with the demuxes (start state, words), 32..63 without
     for (auto deck : {"clock_lo", "clock_hi"}) clock_trims(run + "/" + deck, tg);

@@ -19,7 +19,8 @@
 # slicers swapped or a word's bits rotated. The clock decks' trims must be each toggle
 # table's code nearest zero, within 3 mV of it. The lines' outputs: every half-period is
 # 62.5 ps (printed as the narrowest); when a line loses a pulse or stops, the insertion or
-# divider check that then fails names it, its time and code.
+# divider check that then fails names it, its time and code. The duty-cycle trim's step and
+# its sensor's offset pass to params.txt as given; without either, the build refuses.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${1:-$root/build/run/tools/model_params_test}
@@ -420,7 +421,7 @@ mkrun() {   # RUN LO_ARGS HI_ARGS
 mkrun "$b/a" "0 1 0.4e-12" "1 1 0.7e-12"
 mkrun "$b/b" "1 0 0.7e-12" "0 0 0.4e-12"
 bopts=(--corner tt --seed 1 --vdd 0.7 --vddq 0.4 --t-word0 2.5e-9 --t-nb0 3.5e-9 --n-even 4 --n-odd 9 --m-aggr 2
-       --t-quiet 2.35e-9 --t-steady 0.95e-9 --t-settle 1.1e-9)
+       --t-quiet 2.35e-9 --t-steady 0.95e-9 --t-settle 1.1e-9 --dcc-step-ps 1.1 --dcc-offset-ps -0.4)
 "$mp" build "$b/a" "$b/a/out" "${bopts[@]}" > "$b/a.out" 2> "$b/a.err"; rc_a=$?
 "$mp" build "$b/b" "$b/b/out" "${bopts[@]}" > "$b/b.out" 2> "$b/b.err"; rc_b=$?
 # NAME = VALUE from a build's output (printed) or params.txt
@@ -465,6 +466,14 @@ for kv in t_aperture_e:8.5e-12 t_aperture_o:12.5e-12 t_aperture_m:4.5e-12 w_aper
     v=$(bp "${kv%%:*}" "$b/a"); within "$v" "${kv#*:}" 0.3e-12 || why="$why ${kv%%:*} = ${v:-none} (${kv#*:});"
 done
 bcase build_aperture_known $rc_a "$why"
+
+# the duty-cycle figures pass as given; without either, or with a step that is not positive,
+# the build refuses
+why=""
+for kv in dcc_step_ps:1.1 dcc_offset_ps:-0.4; do
+    v=$(bp "${kv%%:*}" "$b/a"); within "$v" "${kv#*:}" 1e-9 || why="$why ${kv%%:*} = ${v:-none} (${kv#*:});"
+done
+bcase build_dcc_known $rc_a "$why"
 
 # the four insertion tables, every code, within 0.01 ps
 for r in a b; do
@@ -516,6 +525,13 @@ refuses_for build_chains_garbled "chains.dat:1500: not a number" "$mp" build "$b
 # an insertion window that would start before the first word compared
 mkdir -p "$b/a/out_settle"
 refuses_for build_settle_early "t-settle is before" "$mp" build "$b/a" "$b/a/out_settle" "${bopts[@]}" --t-settle 0.5e-9
+mkdir -p "$b/a/out_dcc"
+refuses_for build_dcc_step_missing "option --dcc-step-ps is required" "$mp" build "$b/a" "$b/a/out_dcc" \
+    "${bopts[@]:0:${#bopts[@]}-4}" --dcc-offset-ps -0.4
+refuses_for build_dcc_offset_missing "option --dcc-offset-ps is required" "$mp" build "$b/a" "$b/a/out_dcc" \
+    "${bopts[@]:0:${#bopts[@]}-4}" --dcc-step-ps 1.1
+refuses_for build_dcc_step_sign "dcc-step-ps is outside" "$mp" build "$b/a" "$b/a/out_dcc" "${bopts[@]}" \
+    --dcc-step-ps -1.0
 
 # the word fit. Pad edge 0's dckb edge comes at 1.125 ns and samples 12 ps into its bit:
 # with its odd decision inverted in its word, the fit from --t-settle 1.2 ns must still
