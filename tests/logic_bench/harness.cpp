@@ -200,10 +200,11 @@ bool Harness::wait_scans(int scans, long limit, const std::function<void(long)>&
 
 std::string Harness::codes_text() {
     uint32_t c = read(model::reg::CODES), t = read(model::reg::TRIMS), m = read(model::reg::TRIMS_M);
+    uint32_t d = read(model::reg::DCC);
     char s[200];
-    std::snprintf(s, sizeof s, "ddly %u dref %u mdly %u mref %u trim_e %u trim_o %u trim_m %u %u %u %u", c & 63,
+    std::snprintf(s, sizeof s, "ddly %u dref %u mdly %u mref %u trim_e %u trim_o %u trim_m %u %u %u %u dcc %u", c & 63,
                   (c >> 8) & 63, (c >> 16) & 63, (c >> 24) & 63, t & 63, (t >> 8) & 63, m & 63, (m >> 8) & 63,
-                  (m >> 16) & 63, (m >> 24) & 63);
+                  (m >> 16) & 63, (m >> 24) & 63, d & 31);
     return s;
 }
 

@@ -15,21 +15,24 @@ class Verdwin_logic;
 namespace bench {
 
 // CTRL fields
-const uint32_t kStart = 1u << 0, kTrack = 1u << 1, kLive = 1u << 2, kChkPrbs31 = 1u << 6, kClear = 1u << 8;
+const uint32_t kStart = 1u << 0, kTrack = 1u << 1, kLive = 1u << 2, kChkPrbs31 = 1u << 6, kClear = 1u << 8,
+               kDccEn = 1u << 9;
 const uint32_t kTxBench = 0u << 4, kTxPrbs31 = 2u << 4;
-const uint32_t kRun31 = kTrack | kLive | kTxPrbs31 | kChkPrbs31;      // live scanning on PRBS-31
-const uint32_t kRunBench = kTrack | kLive | kTxBench | kChkPrbs31;    // live scanning on the bench word
+const uint32_t kRun31 = kDccEn | kTrack | kLive | kTxPrbs31 | kChkPrbs31;    // live scanning on PRBS-31
+const uint32_t kRunBench = kDccEn | kTrack | kLive | kTxBench | kChkPrbs31;  // live scanning on the bench word
 
 // STATUS fields
 const uint32_t kDone = 1u << 4, kCalFailE = 1u << 5, kCalFailO = 1u << 6, kCalFailM = 0xFu << 7,
                kPlaceFail = 1u << 11, kScanFail = 1u << 12, kCentreFail = 1u << 13, kAlignFail = 1u << 14,
                kDrift = 1u << 15, kCodeEnd = 1u << 16, kMonRealign = 1u << 17, kMonAlignFail = 1u << 18,
-               kRetrain = 1u << 19;
-const uint32_t kFail = (0x3FFu << 5) | kMonAlignFail;  // cal, place, scan, centre, align, monitor align
+               kRetrain = 1u << 19, kDccFail = 1u << 20, kDccDone = 1u << 21;
+// cal, place, scan, centre, align, monitor align, duty-cycle loop
+const uint32_t kFail = (0x3FFu << 5) | kMonAlignFail | kDccFail;
 
 // STATUS.state
 enum State { StIdle = 0, StCal = 1, StPlace = 2, StMonAlign = 3, StScan = 4, StCentre = 5,  // 6 unused
-             StSetCodes = 7, StWordAlign = 8, StLiveScan = 9, StLiveTrack = 10, StDone = 11, StFail = 12 };
+             StSetCodes = 7, StWordAlign = 8, StLiveScan = 9, StLiveTrack = 10, StDone = 11, StFail = 12,
+             StDcc = 13 };
 
 const long kTimeoutCycles = 150000;  // bring-up limit, as the model allows (300 us)
 const double kCycle = 2e-9;          // clk500

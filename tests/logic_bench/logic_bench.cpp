@@ -66,7 +66,7 @@ std::string fail_names(const bench::Status& s) {
     static const std::pair<uint32_t, const char*> names[] = {
         {bench::kCalFailE, "cal_fail_e"},   {bench::kCalFailO, "cal_fail_o"},   {bench::kCalFailM, "cal_fail_m"},
         {bench::kPlaceFail, "place_fail"},  {bench::kScanFail, "scan_fail"},    {bench::kCentreFail, "centre_fail"},
-        {bench::kAlignFail, "align_fail"},  {bench::kMonAlignFail, "mon_align_fail"}};
+        {bench::kAlignFail, "align_fail"},  {bench::kMonAlignFail, "mon_align_fail"}, {bench::kDccFail, "dcc_fail"}};
     std::string r;
     for (auto& n : names)
         if (s.has(n.first)) r += (r.empty() ? "" : " ") + std::string(n.second);
@@ -145,7 +145,8 @@ std::string offset_beyond_trim(const std::string& name, uint64_t seed) {
         bool silent = false;
         auto b = h.bring_up((bench::kFail & ~all_cal) | bench::kDone, 16, [&](const bench::Status& st, long cyc) {
             if (seen < 0 && (st.word & cal_bits[s]) == cal_bits[s]) seen = cyc;
-            if (seen < 0 && st.state() != bench::StCal && st.state() != bench::StIdle) silent = true;
+            if (seen < 0 && st.state() != bench::StCal && st.state() != bench::StIdle && st.state() != bench::StDcc)
+                silent = true;
             return silent;
         });
         uint32_t trims = h.read(reg::TRIMS), trims_m = h.read(reg::TRIMS_M);
@@ -876,6 +877,110 @@ std::string fast_drift(const std::string& name, uint64_t seed) {
     return "";
 }
 
+// ---- 17. duty-cycle loop: the bring-up walk from code 16 settles on the code nearest the
+// sensor's crossing, one case below 16 and one above; the sensor's offset places the crossing
+// 0.3 code from a code at ddly 0, where the walk runs
+std::string dcc_settles(const std::string& name, uint64_t seed) {
+    Params base;
+    std::string why;
+    if (!corner("tt", base, why)) return why;
+    Failures fail;
+    for (double crossing : {10.3, 21.7}) {
+        Params p = base;
+        double s0 = p.ins_dckb[0] - p.ins_dck[0];
+        p.dcc_offset = p.ui - s0 - (crossing - 16) * p.dcc_step;
+        int want = (int)std::lround(crossing);
+        Harness h(p, seed);
+        int walked = -1;
+        uint32_t at_walk = 0;
+        auto b = h.bring_up(bench::kDone | bench::kFail, 16, [&](const bench::Status& st, long) {
+            if (walked < 0 && st.has(bench::kDccDone)) {
+                walked = (int)(h.read(reg::DCC) & 31);
+                at_walk = st.word;
+            }
+            return false;
+        });
+        info(name, "crossing at code %.1f (sensor offset %.2f ps), seed %llu: walk ended at code %d, status 0x%05x; "
+                   "bring-up status 0x%05x, %s", crossing, p.dcc_offset * 1e12, (unsigned long long)seed, walked,
+             at_walk, b.status.word, h.codes_text().c_str());
+        std::string c = fmt("crossing %.1f: ", crossing);
+        if (walked < 0) fail.add(c + "no dcc_done");
+        else if (at_walk & bench::kDccFail) fail.add(c + "dcc_fail");
+        else if (walked != want) fail.add(c + fmt("walk kept code %d, not %d", walked, want));
+        if (!b.ok()) fail.add(c + bring_up_failure(b));
+    }
+    return fail.text;
+}
+
+// ---- 18. duty-cycle comparator stuck at 1 and at 0: the walk pushes to the range end, sets
+// dcc_fail and leaves the code there, and bring-up goes on to done
+std::string dcc_stuck(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Failures fail;
+    for (int stuck : {1, 0}) {
+        Harness h(p, seed + stuck);
+        h.link.lane.set_dcc_comparator(stuck ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
+        int walked = -1;
+        auto b = h.bring_up(bench::kDone | (bench::kFail & ~bench::kDccFail), 16, [&](const bench::Status& st, long) {
+            if (walked < 0 && st.has(bench::kDccDone)) walked = (int)(h.read(reg::DCC) & 31);
+            return false;
+        });
+        int end = stuck ? 31 : 0;
+        h.cycles(20000);  // tracking in operation, still pushed past the end
+        bench::Status st = h.status();
+        int held = (int)(h.read(reg::DCC) & 31);
+        info(name, "comparator stuck at %d, seed %llu: walk ended at code %d, bring-up status 0x%05x (fail bits %s) "
+                   "at %ld cycles; 20,000 cycles later code %d, status 0x%05x", stuck,
+             (unsigned long long)(seed + stuck), walked, b.status.word, fail_names(b.status).c_str(), b.cycles, held,
+             st.word);
+        std::string c = fmt("stuck at %d: ", stuck);
+        if (walked != end) fail.add(c + fmt("walk ended at code %d, not %d", walked, end));
+        if (!b.status.has(bench::kDccFail)) fail.add(c + "no dcc_fail");
+        if (b.timed_out || !b.status.has(bench::kDone)) fail.add(c + "bring-up did not go on to done: " + bring_up_failure(b));
+        else if (b.status.word & bench::kFail & ~bench::kDccFail) fail.add(c + "fail bits " + fail_names(b.status));
+        if (held != end) fail.add(c + fmt("tracking left the end: code %d", held));
+        if (!st.has(bench::kDccFail)) fail.add(c + "dcc_fail cleared in operation");
+    }
+    return fail.text;
+}
+
+// ---- 19. tracking's dead band: alternating decisions hold the code; decisions all one way
+// step it (a step back the way the last step came waits the hold)
+std::string dcc_dead_band(const std::string& name, uint64_t seed) {
+    Params p;
+    std::string why;
+    if (!corner("tt", p, why)) return why;
+    Harness h(p, seed);
+    auto b = h.bring_up();
+    if (!b.ok()) return bring_up_failure(b);
+    h.start_prbs31();
+    h.cycles(20000);
+    int c0 = (int)(h.read(reg::DCC) & 31), lo = c0, hi = c0;
+    h.link.lane.set_dcc_comparator(model::DccComparator::Alternate);
+    h.cycles(80000, [&](long) {
+        int c = h.link.driven_codes().dcc;
+        lo = std::min(lo, c), hi = std::max(hi, c);
+    });
+    int c1 = (int)(h.read(reg::DCC) & 31);
+    h.link.lane.set_dcc_comparator(c1 < 31 ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
+    long moved = -1;
+    for (long k = 0; k < 40000 && moved < 0; ++k) {
+        h.cycles(1);
+        if (h.link.driven_codes().dcc != c1) moved = k;
+    }
+    h.link.lane.set_dcc_comparator(model::DccComparator::Model);  // before it reaches a range end
+    auto n = h.read_counts31();
+    info(name, "seed %llu: code %d, alternating decisions over 80,000 cycles: codes %d..%d; one-sided: first step "
+               "after %ld cycles, code %d; PRBS-31 %s", (unsigned long long)seed, c0, lo, hi, moved,
+         h.link.driven_codes().dcc, n.text().c_str());
+    if (lo != c0 || hi != c0) return fmt("code moved %d..%d under alternating decisions", lo, hi);
+    if (moved < 0) return "no step under one-sided decisions in 40,000 cycles";
+    if (h.status().has(bench::kDccFail)) return "dcc_fail";
+    return "";
+}
+
 struct Case {
     std::string name;
     uint64_t seed;
@@ -965,6 +1070,9 @@ int main(int argc, char** argv) {
         cases.push_back({"dead_lane", 1401, dead_lane});
         cases.push_back({"paired_traffic", 1501, paired_traffic});
         cases.push_back({"fast_drift", 1601, fast_drift});
+        cases.push_back({"dcc_settles", 1701, dcc_settles});
+        cases.push_back({"dcc_stuck", 1801, dcc_stuck});
+        cases.push_back({"dcc_dead_band", 1901, dcc_dead_band});
     }
 
     int failures = 0, ran = 0, crashed = 0;
@@ -992,7 +1100,7 @@ int main(int argc, char** argv) {
         report(c.name, why);
     }
 
-    // ---- 17. every code change of every case
+    // ---- 20. every code change of every case
     const auto& g = bench::g_checks;
     std::printf("therm_checks = %ld\n", g.changes);
     std::printf("therm_violations = %ld\n", g.violations);
