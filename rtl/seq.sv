@@ -346,7 +346,8 @@ module seq import erdwin_pkg::*; #(
 
     // start: from any state, all status cleared
     if (start_i) begin
-      st_d             = dcc_en_i ? StDcc : StCal;
+      if (dcc_en_i) st_d = StDcc;
+      else          st_d = StCal;
       final_d          = 1'b0;
       park_d           = 1'b0;
       scan_n_d         = '0;
