@@ -1,4 +1,4 @@
-// Data slicer placement and eye centring. Placement walks ddly from 0 in four-code
+// Data slicer placement and eye centring. Placement walks ddly from 0 in two-code
 // strides, checking the even-bit checker over a window at each, and stops in the middle of
 // the first MinStrides or more clean strides in a row (R1, second review case 4): the data
 // slicers, the monitor's reference during the scan, then sit inside an eye, not on the
@@ -13,8 +13,10 @@
 // open range at the centre column.
 module centre import erdwin_pkg::*; #(
   parameter int unsigned PlaceWords  = 16,
-  parameter int unsigned Stride      = 4,
-  parameter int unsigned MinStrides  = 3,
+  // A stride wider than the closed gap between two eyes (2 to 3 codes of the one-chain line
+  // at ss_hot) can step over it, and the middle of the merged run is a bit boundary.
+  parameter int unsigned Stride      = 2,
+  parameter int unsigned MinStrides  = 5,  // a run of at least 8 codes
   parameter int unsigned MinRunWidth = 3,
   parameter int unsigned MinEyeWidth = 8
 ) (
@@ -76,7 +78,7 @@ module centre import erdwin_pkg::*; #(
 
   // middle of the clean strides: start + (len - 1) * Stride / 2
   function automatic logic [CodeW-1:0] run_mid(logic [CodeW-1:0] start, logic [3:0] len);
-    logic [CodeW-1:0] half_span;   // at most 15 strides: 30 codes
+    logic [CodeW-1:0] half_span;   // at most 15 strides: 28 codes
     half_span = CodeW'(((CodeW+4)'(len - 1'b1) * (CodeW+4)'(Stride)) >> 1);
     return start + half_span;
   endfunction

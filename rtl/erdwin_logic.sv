@@ -9,12 +9,12 @@
 // delay code, eye 0.8 UI wide and 36 reference codes high, five lanes):
 //   dcc          from code 16, 92 cycles a step               92 to 1,564 (the smoke test runs without it)
 //   cal          6 walks from trim 32, 22 cycles a step       610 (1,282 with one slicer failing)
-//   place        strides of 4 codes to the first 3 clean, 38 cycles each, then their middle   164 to 322
+//   place        strides of 2 codes to the first 5 clean, 38 cycles each, then their middle   230 to 528
 //   mon align    mdly walk to ddly, 6 cycles an offset tried   272 to 342
 //   scan         64 columns, every eye in the range            10,374 to 11,582
 //   centre       two 64-cycle passes over the map              130
 //   set codes, final mon align, word align                     36 to 86 each
-// Total 11,813 to 13,117 cycles (24 to 26 us), under the 150,000 cycles (300 us) that the
+// Total 11,879 to 13,291 cycles (24 to 27 us), under the 150,000 cycles (300 us) that the
 // model allows. A scan takes about points x (scan_words + 26) cycles.
 module erdwin_logic import erdwin_pkg::*; #(
   parameter int unsigned SettleCycles = 18,   // 20 ns DAC settling + 8 cycles from slicer to word
