@@ -13,3 +13,9 @@ slip reads a named 64-bit pair; trims and bands are packed arrays; the assertion
 nets in the top only.
 **Run.** `make rtl-lint` (0 warnings, read_slang 0 errors), `make logic-reset` and
 `make logic-smoke` after the changes.
+
+**Later.** The sequencer's start state written as `st_d = dcc_en_i ? StDcc : StCal` passed
+Verilator and read_slang, but Icarus 13 stopped the reset test's elaboration ("This
+assignment requires an explicit cast"), so `make logic-bench` ran its cases and then failed
+in the reset test. Fix: an if and else, each assigning one enum constant (0d91e54);
+`make logic-reset` prints reset_unknown_bits = 0 again.
