@@ -1,6 +1,6 @@
-// Duty-cycle loop stepping: the 5-bit trim on the data line's dckb path, from the sensor's
+// Duty-cycle loop stepping: the 6-bit trim on the data line's dckb path, from the sensor's
 // up decisions (up = 1: dck-rise to dckb-rise short of half a period, code must go up).
-// In bring-up it walks from code 16 one code a step, four decisions a step after the
+// In bring-up it walks from code 32 one code a step, four decisions a step after the
 // sensor's settle time, until the majority reverses or ties; of the two codes around a
 // reversal it keeps the one whose majority was weaker (nearer the crossing), the later one
 // on equal majorities. A walk past either end or longer than MaxSteps stops at the end it
@@ -12,6 +12,9 @@ module dcc import erdwin_pkg::*; #(
   parameter int unsigned HighCycles   = 4,   // strobe high, up read at its end
   parameter int unsigned LowCycles    = 4,   // comparator reset between decisions
   parameter int unsigned Votes        = 4,   // decisions a bring-up step
+  // A walk ends at its first reversal, so from 32 it meets an end within 32 steps (63
+  // after 31, 0 after 32) and the limit is a backstop above that. Longest walk: 33
+  // steps' decisions at 92 cycles, 3,036 cycles (6.1 us).
   parameter int unsigned MaxSteps     = 40,
   parameter int unsigned Window       = 16,  // decisions a tracking window
   parameter int unsigned DeadBand     = 8,
@@ -180,7 +183,7 @@ module dcc import erdwin_pkg::*; #(
       default: phase_d = DccIdle;
     endcase
 
-    // a walk starts from code 16; tracking starts a fresh window after a settle
+    // a walk starts from code 32; tracking starts a fresh window after a settle
     if (run_i && !run_q) begin
       code_d     = DccMid;
       phase_d    = DccSettle;

@@ -82,7 +82,7 @@ SystemVerilog, one module a file. All code outputs come from flops clocked by `c
 | `dref_o[5:0]`, `mref_o[5:0]` | out | clk500 | reference ladder codes (2 mV + 3.5 mV per code; 28 = 100 mV, mid-swing) |
 | `trim_e_o[5:0]`, `trim_o_o[5:0]`, `trim_m_o[5:0]` | out | clk500 | slicer trims, offset-binary, mid-scale 32; `trim_m_o` is the trim of the band that `mref_o` lies in |
 | `cal_e_o`, `cal_o_o`, `cal_m_o` | out | clk500 | calibration: slicer input shorted to its reference while high |
-| `dcc_o[4:0]` | out | clk500 | duty-cycle trim on the data line's dckb path, offset-binary: 16 nominal, a larger code makes dckb later (about 1 ps a code); one step per update |
+| `dcc_o[5:0]` | out | clk500 | duty-cycle trim on the data line's dckb path (`dcc0..dcc5`, dcc5 the MSB), offset-binary: 32 nominal, a larger code makes dckb later (about 1.5 ps a code at ss_hot, 0.56 ps at ff_cold); one step per update |
 | `dcc_ck_o` | out | clk500 | the duty-cycle comparator's strobe, from its own flop: high 4 cycles (8 ns), then low at least 4 cycles; the comparator decides on its rising edge |
 | `dcc_up_i` | in | async | the comparator's decision, 1 when the dck-rise to dckb-rise spacing is short of half a period; valid within 4 ns of `dcc_ck_o` rising and held while it is high; read through two flops at the strobe's last cycle |
 | `reg_addr_i[7:0]`, `reg_wdata_i[31:0]`, `reg_we_i`, `reg_re_i` | in | clk500 | register bus, byte addresses, one access a cycle |
@@ -109,21 +109,23 @@ Registers (SystemRDL in rtl/erdwin.rdl; the generated table is doc/registers.md)
 | 0x2C | MAP_DATA | lo [5:0]; hi [13:8]; open [16]; valid [17]; all ro, for the phase in MAP_SEL |
 | 0x30 | SCANS | completed scans [15:0] ro |
 | 0x34 | CENTRE | phase [5:0]; threshold [13:8]; ro: the last mapped centre |
-| 0x38 | DCC | code [4:0] rw 16 (rw as CODES) |
+| 0x38 | DCC | code [5:0] rw 32 (rw as CODES) |
 
 Duty-cycle loop (rtl/dcc.sv), with CTRL.dcc_en, as the first bring-up step (state 13) from
-code 16. A step waits the sensor's settle time, 64 clk500 cycles (128 ns), then takes four
+code 32. A step waits the sensor's settle time, 64 clk500 cycles (128 ns), then takes four
 decisions (8 cycles each) and moves the code one way by their majority. The walk ends when
 the majority reverses: of the two codes around the reversal it keeps the one whose majority
 was weaker, since that one lies nearer the crossing, and the later one on equal majorities;
-a 2-to-2 tie keeps the present code. A walk that pushes past code 0 or 31, or takes 40
+a 2-to-2 tie keeps the present code. A walk that pushes past code 0 or 63, or takes 40
 steps, sets dcc_fail and leaves the code at the end it reached; bring-up goes on. Once
 bring-up is done (live scanning, or done with live_en off), and without override, the loop
 tracks: a step only when a window of 16 decisions holds 8 more of one sign than the other,
 and a step back the way the last step came only 1,024 decisions (about 16 us) after that
 step, so the code does not cycle between the two codes around the crossing. Tracking that
-pushes past an end sets dcc_fail as well. Bring-up's walk takes 92 cycles a step and ends
-within 17 steps' decisions (1,564 cycles, 3.1 us).
+pushes past an end sets dcc_fail as well. Bring-up's walk takes 92 cycles a step; it ends at
+its first reversal, so from 32 it meets an end within 32 steps and the 40-step limit is a
+backstop. The longest walk, a comparator stuck at 0, is 33 steps' decisions (3,036 cycles,
+6.1 us).
 
 ## Model parameters (the blocks decks write them, model/ reads them)
 

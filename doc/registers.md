@@ -166,7 +166,7 @@ Don't override. Generated from: erdwin_regs
 
 #### dcc_fail field
 
-<p>Sticky: the duty-cycle loop pushed past a code end (0 or 31) or walked 40 steps; DCC.code is left at the end it reached and bring-up goes on.</p>
+<p>Sticky: the duty-cycle loop pushed past a code end (0 or 63) or walked 40 steps; DCC.code is left at the end it reached and bring-up goes on.</p>
 
 #### dcc_done field
 
@@ -411,8 +411,8 @@ Don't override. Generated from: erdwin_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-| 4:0|   code   |  rw  | 0x10|  — |
+| 5:0|   code   |  rw  | 0x20|  — |
 
 #### code field
 
-<p>Trim code, offset-binary: 16 nominal, a larger code makes dckb later (about 1 ps a code).</p>
+<p>Trim code, offset-binary: 32 nominal, a larger code makes dckb later (0.56 to 1.5 ps a code).</p>
