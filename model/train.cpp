@@ -88,7 +88,7 @@ int train_command(int argc, char** argv) {
         std::fprintf(stderr, "erdwin_model train: no done or fail bit within %ld clk500 cycles\n", timeout);
     uint32_t codes = link.read_reg(reg::CODES), trims = link.read_reg(reg::TRIMS);
     uint32_t trims_m = link.read_reg(reg::TRIMS_M), slip = link.read_reg(reg::SLIP);
-    uint32_t dcc_bringup = link.read_reg(reg::DCC) & 0x1F;
+    uint32_t dcc_bringup = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
     double skew_bringup = link.lane.even_odd_spacing() - p.ui;
 
     // PRBS-31 under live scanning
@@ -105,7 +105,7 @@ int train_command(int argc, char** argv) {
     link.flush_bathtub();
     uint32_t status_end = link.read_reg(reg::STATUS);
     // the duty-cycle loop at the live codes, after tracking through the PRBS-31 run
-    uint32_t dcc = link.read_reg(reg::DCC) & 0x1F;
+    uint32_t dcc = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
     double skew = link.lane.even_odd_spacing() - p.ui;
     int live_ddly = link.driven_codes().ddly;
     double skew_open = p.ins_dckb[live_ddly] - p.ins_dck[live_ddly] - p.ui;
