@@ -204,7 +204,7 @@ std::string Harness::codes_text() {
     char s[200];
     std::snprintf(s, sizeof s, "ddly %u dref %u mdly %u mref %u trim_e %u trim_o %u trim_m %u %u %u %u dcc %u", c & 63,
                   (c >> 8) & 63, (c >> 16) & 63, (c >> 24) & 63, t & 63, (t >> 8) & 63, m & 63, (m >> 8) & 63,
-                  (m >> 16) & 63, (m >> 24) & 63, d & 31);
+                  (m >> 16) & 63, (m >> 24) & 63, d & 63);
     return s;
 }
 

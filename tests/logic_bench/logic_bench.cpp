@@ -877,25 +877,25 @@ std::string fast_drift(const std::string& name, uint64_t seed) {
     return "";
 }
 
-// ---- 17. duty-cycle loop: the bring-up walk from code 16 settles on the code nearest the
-// sensor's crossing, one case below 16 and one above; the sensor's offset places the crossing
+// ---- 17. duty-cycle loop: the bring-up walk from code 32 settles on the code nearest the
+// sensor's crossing, one case below 32 and one above; the sensor's offset places the crossing
 // 0.3 code from a code at ddly 0, where the walk runs
 std::string dcc_settles(const std::string& name, uint64_t seed) {
     Params base;
     std::string why;
     if (!corner("tt", base, why)) return why;
     Failures fail;
-    for (double crossing : {10.3, 21.7}) {
+    for (double crossing : {20.3, 43.7}) {
         Params p = base;
         double s0 = p.ins_dckb[0] - p.ins_dck[0];
-        p.dcc_offset = p.ui - s0 - (crossing - 16) * p.dcc_step;
+        p.dcc_offset = p.ui - s0 - (crossing - 32) * p.dcc_step;
         int want = (int)std::lround(crossing);
         Harness h(p, seed);
         int walked = -1;
         uint32_t at_walk = 0;
         auto b = h.bring_up(bench::kDone | bench::kFail, 16, [&](const bench::Status& st, long) {
             if (walked < 0 && st.has(bench::kDccDone)) {
-                walked = (int)(h.read(reg::DCC) & 31);
+                walked = (int)(h.read(reg::DCC) & 63);
                 at_walk = st.word;
             }
             return false;
@@ -924,13 +924,13 @@ std::string dcc_stuck(const std::string& name, uint64_t seed) {
         h.link.lane.set_dcc_comparator(stuck ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
         int walked = -1;
         auto b = h.bring_up(bench::kDone | (bench::kFail & ~bench::kDccFail), 16, [&](const bench::Status& st, long) {
-            if (walked < 0 && st.has(bench::kDccDone)) walked = (int)(h.read(reg::DCC) & 31);
+            if (walked < 0 && st.has(bench::kDccDone)) walked = (int)(h.read(reg::DCC) & 63);
             return false;
         });
-        int end = stuck ? 31 : 0;
+        int end = stuck ? 63 : 0;
         h.cycles(20000);  // tracking in operation, still pushed past the end
         bench::Status st = h.status();
-        int held = (int)(h.read(reg::DCC) & 31);
+        int held = (int)(h.read(reg::DCC) & 63);
         info(name, "comparator stuck at %d, seed %llu: walk ended at code %d, bring-up status 0x%05x (fail bits %s) "
                    "at %ld cycles; 20,000 cycles later code %d, status 0x%05x", stuck,
              (unsigned long long)(seed + stuck), walked, b.status.word, fail_names(b.status).c_str(), b.cycles, held,
@@ -957,14 +957,14 @@ std::string dcc_dead_band(const std::string& name, uint64_t seed) {
     if (!b.ok()) return bring_up_failure(b);
     h.start_prbs31();
     h.cycles(20000);
-    int c0 = (int)(h.read(reg::DCC) & 31), lo = c0, hi = c0;
+    int c0 = (int)(h.read(reg::DCC) & 63), lo = c0, hi = c0;
     h.link.lane.set_dcc_comparator(model::DccComparator::Alternate);
     h.cycles(80000, [&](long) {
         int c = h.link.driven_codes().dcc;
         lo = std::min(lo, c), hi = std::max(hi, c);
     });
-    int c1 = (int)(h.read(reg::DCC) & 31);
-    h.link.lane.set_dcc_comparator(c1 < 31 ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
+    int c1 = (int)(h.read(reg::DCC) & 63);
+    h.link.lane.set_dcc_comparator(c1 < 63 ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
     long moved = -1;
     for (long k = 0; k < 40000 && moved < 0; ++k) {
         h.cycles(1);
