@@ -913,7 +913,9 @@ std::string dcc_settles(const std::string& name, uint64_t seed) {
 }
 
 // ---- 18. duty-cycle comparator stuck at 1 and at 0: the walk pushes to the range end, sets
-// dcc_fail and leaves the code there, and bring-up goes on to done
+// dcc_fail and leaves the code there, and bring-up goes on to done. The walk to 0 is the
+// longest, 33 steps' decisions of 92 cycles; the bound adds one poll and the start.
+const long kDccWalkMax = 33 * 92 + 16 + 8;
 std::string dcc_stuck(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
@@ -923,20 +925,25 @@ std::string dcc_stuck(const std::string& name, uint64_t seed) {
         Harness h(p, seed + stuck);
         h.link.lane.set_dcc_comparator(stuck ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
         int walked = -1;
-        auto b = h.bring_up(bench::kDone | (bench::kFail & ~bench::kDccFail), 16, [&](const bench::Status& st, long) {
-            if (walked < 0 && st.has(bench::kDccDone)) walked = (int)(h.read(reg::DCC) & 63);
+        long walk_cycles = -1;
+        auto b = h.bring_up(bench::kDone | (bench::kFail & ~bench::kDccFail), 16, [&](const bench::Status& st, long k) {
+            if (walked < 0 && st.has(bench::kDccDone)) {
+                walked = (int)(h.read(reg::DCC) & 63);
+                walk_cycles = k;
+            }
             return false;
         });
         int end = stuck ? 63 : 0;
         h.cycles(20000);  // tracking in operation, still pushed past the end
         bench::Status st = h.status();
         int held = (int)(h.read(reg::DCC) & 63);
-        info(name, "comparator stuck at %d, seed %llu: walk ended at code %d, bring-up status 0x%05x (fail bits %s) "
-                   "at %ld cycles; 20,000 cycles later code %d, status 0x%05x", stuck,
-             (unsigned long long)(seed + stuck), walked, b.status.word, fail_names(b.status).c_str(), b.cycles, held,
-             st.word);
+        info(name, "comparator stuck at %d, seed %llu: walk ended at code %d by cycle %ld, bring-up status 0x%05x "
+                   "(fail bits %s) at %ld cycles; 20,000 cycles later code %d, status 0x%05x", stuck,
+             (unsigned long long)(seed + stuck), walked, walk_cycles, b.status.word, fail_names(b.status).c_str(),
+             b.cycles, held, st.word);
         std::string c = fmt("stuck at %d: ", stuck);
         if (walked != end) fail.add(c + fmt("walk ended at code %d, not %d", walked, end));
+        if (walk_cycles > kDccWalkMax) fail.add(c + fmt("walk took %ld cycles, over %ld", walk_cycles, kDccWalkMax));
         if (!b.status.has(bench::kDccFail)) fail.add(c + "no dcc_fail");
         if (b.timed_out || !b.status.has(bench::kDone)) fail.add(c + "bring-up did not go on to done: " + bring_up_failure(b));
         else if (b.status.word & bench::kFail & ~bench::kDccFail) fail.add(c + "fail bits " + fail_names(b.status));
