@@ -1,0 +1,80 @@
+* dcc: duty-cycle sensor on dck/dckb, rising-edge phase latch, two-pole RC mean, StrongARM
+* ---- low pulse at each rise of ck: ck and its third inversion into a NAND, about 15 ps wide
+.subckt dcc_pulse ck sb vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2     $ 2 + 2: the whole load on the slicers' clock pin with the NAND
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Np2 d2 d1 vdd vdd pmos_lvt l=20n nfin=2
+Nn2 d2 d1 vss vss nmos_lvt l=20n nfin=2
+Np3 d3 d2 vdd vdd pmos_lvt l=20n nfin=2
+Nn3 d3 d2 vss vss nmos_lvt l=20n nfin=2
+Nap sb ck vdd vdd pmos_lvt l=20n nfin=2     $ NAND 2 + 2 and 4 + 4 stacked
+Nbp sb d3 vdd vdd pmos_lvt l=20n nfin=2
+Nan sb ck m vss nmos_lvt l=20n nfin=4
+Nbn m d3 vss vss nmos_lvt l=20n nfin=4
+Cw1 d1 vss {0.1f*wscale*cscale}
+Cw2 d2 vss {0.1f*wscale*cscale}
+Cw3 d3 vss {0.1f*wscale*cscale}
+Cws sb vss {0.1f*wscale*cscale}
+.ends dcc_pulse
+* ---- two-input NAND for the latches
+.subckt dcc_nand a b z vdd vss
+Nap z a vdd vdd pmos_lvt l=20n nfin=4       $ 4 + 4 and 8 + 8 stacked: drives 20k and the other NAND
+Nbp z b vdd vdd pmos_lvt l=20n nfin=4
+Nan z a m vss nmos_lvt l=20n nfin=8
+Nbn m b vss vss nmos_lvt l=20n nfin=8
+Cw z vss {0.15f*wscale*cscale}
+.ends dcc_nand
+* ---- two-input NOR for the output latch
+.subckt dcc_nor a b z vdd vss
+Nap m a vdd vdd pmos_lvt l=20n nfin=8       $ 8 + 8 stacked and 4 + 4: drives up's wire and the other NOR
+Nbp z b m vdd pmos_lvt l=20n nfin=8
+Nan z a vss vss nmos_lvt l=20n nfin=4
+Nbn z b vss vss nmos_lvt l=20n nfin=4
+Cw z vss {0.15f*wscale*cscale}
+.ends dcc_nor
+* ---- the sensor: q high from dck rise to dckb rise, qb from dckb rise to dck rise
+* Each output rises through one NAND and falls through two, on q and qb alike, so the latch's
+* own delays cancel in avg(q) - avg(qb) = vdd (2 spacing / period - 1), 10.6 mV a ps at ss.
+.subckt dccsense dck dckb dcc_ck up vdd vss
+Xps dck sb vdd vss dcc_pulse
+Xpr dckb rb vdd vss dcc_pulse
+Xlq sb qb q vdd vss dcc_nand
+Xlqb rb q qb vdd vss dcc_nand
+* mean: two RC sections a side, 20k and 50f (1 ns each); ripple at 8 GHz about 30 uV (0.003 ps),
+* slow pole 2.6 ns, settled to 0.05 ps 15 ns after a 2.5 ps step
+Rq1 q aq1 {20k*rscale}
+Cq1 aq1 vss {50f*cscale}
+Rq2 aq1 aq {20k*rscale}
+Cq2 aq vss {50f*cscale}
+Rb1 qb ab1 {20k*rscale}
+Cb1 ab1 vss {50f*cscale}
+Rb2 ab1 ab {20k*rscale}
+Cb2 ab vss {50f*cscale}
+* StrongARM on dcc_ck rise: the side over the higher mean falls; inputs near vdd/2
+Nt tail dcc_ck vss vss nmos_lvt l=20n nfin=16      $ tail 16 fins: decides in under 100 ps at ss_hot
+Ni1 dq aq tail vss nmos_slvt l=20n nfin=64          $ 64 fins: 1.9 mV a device, about 0.25 ps for the pair
+Ni2 db ab tail vss nmos_slvt l=20n nfin=64
+Nl1 xq xb dq vss nmos_lvt l=20n nfin=8              $ latch 8 + 8: its offset is divided by the pair's gain
+Nl2 xb xq db vss nmos_lvt l=20n nfin=8
+Nk1 xq xb vdd vdd pmos_lvt l=20n nfin=8
+Nk2 xb xq vdd vdd pmos_lvt l=20n nfin=8
+Nr1 xq dcc_ck vdd vdd pmos_lvt l=20n nfin=4         $ resets, 4 fins: back high inside the strobe's low half
+Nr2 xb dcc_ck vdd vdd pmos_lvt l=20n nfin=4
+Nr3 dq dcc_ck vdd vdd pmos_lvt l=20n nfin=4
+Nr4 db dcc_ck vdd vdd pmos_lvt l=20n nfin=4
+Cwxq xq vss {0.15f*wscale*cscale}
+Cwxb xb vss {0.15f*wscale*cscale}
+* output latch behind one inverter a side: both inverters sit in the same state before each
+* decision. Driving the latch's NAND gates from xq and xb directly loaded them by the held
+* state, and up kept its old value against 11 mV (doc/notes/dcc-sensor-hysteresis.md).
+Nsqp sq xq vdd vdd pmos_lvt l=20n nfin=2            $ 2 + 2: small and equal loads on xq and xb
+Nsqn sq xq vss vss nmos_lvt l=20n nfin=2
+Nsbp sb2 xb vdd vdd pmos_lvt l=20n nfin=2
+Nsbn sb2 xb vss vss nmos_lvt l=20n nfin=2
+Cwsq sq vss {0.1f*wscale*cscale}
+Cwsb sb2 vss {0.1f*wscale*cscale}
+* NOR latch: sb2 high (avg(qb) above avg(q), spacing short of half a period) sets up
+Xo1 sb2 up upb vdd vss dcc_nor
+Xo2 sq upb up vdd vss dcc_nor
+Cwu up vss {0.5f*wscale*cscale}
+.ends dccsense
