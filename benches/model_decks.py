@@ -73,6 +73,7 @@ T_SETTLE = 2.6e-9
 STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
+DCC_CODE = 16                           # data line's yb trim: the nominal, until the logic gives a code
 START_EDGES = 24                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -642,7 +643,7 @@ Xrxb vdd_rx_ext 0 vdd_rx vss_rx rxbumps""")
         conns = (["dqr", "ckr", "ibias"] + en + code(DREF, 6) + code(MREF, 6) + sum((code(c, 6) for _, c in trims), [])
                  + ["0", "0", "0"] + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
                  + ["ck2g_rx", "ck2g_mon", "vdd_rx", "vss_rx"])
-        d.append(wrap(" ".join(conns) + f" rx_{name}", "Xrx"))
+        d.append(wrap(" ".join(conns) + f" rx_{name} dcc={DCC_CODE}", "Xrx"))
         for nn in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_rx", "ck2g_mon"]:
             d.append(f"Cl_{nn} {nn} 0 0.5f")
         # the lane's start state for rx, on this deck's node names
