@@ -114,6 +114,14 @@ Cw ckn vss {0.15f*wscale*cscale}
 Ndp vdd ck vdd vdd pmos_lvt l=20n nfin=4
 Ndn vss ck vss vss nmos_lvt l=20n nfin=4
 .ends divider_clock
+* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 4)
+.subckt sense_clock ck vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nan vss ck vss vss nmos_lvt l=20n nfin=4
+Cw d1 vss {0.1f*wscale*cscale}
+.ends sense_clock
 * dck: even slicer, the odd demux's latch enable (two 2-fin NMOS gates), the data divider's ckb
 Xlse dck vdd 0 slicer_clock
 Nlle1 0 dck 0 0 nmos_lvt l=20n nfin=2
@@ -130,6 +138,11 @@ Xldivmb mck vdd 0 divider_clock
 * mckb: the monitor divider's ck, the dummy of the monitor slicer's clock
 Xldivm mckb vdd 0 divider_clock
 Xldsm mckb vdd 0 slicer_clock
+* the duty-cycle sensor on dck and dckb, its dummies on mck and mckb
+Xlsnd dck vdd 0 sense_clock
+Xlsndb dckb vdd 0 sense_clock
+Xlsnm mck vdd 0 sense_clock
+Xlsnmb mckb vdd 0 sense_clock
 * ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns), which the duty
 * error moves by (thigh / period - 0.5) of the swing
 .ic v(xckamp.vref)={padlo + (padhi - padlo) * thigh / period}

@@ -165,6 +165,17 @@ Nle1 0 dck 0 0 nmos_lvt l=20n nfin=2
 Nle2 0 dck 0 0 nmos_lvt l=20n nfin=2
 Ndle1 0 dckb 0 0 nmos_lvt l=20n nfin=2
 Ndle2 0 dckb 0 0 nmos_lvt l=20n nfin=2
+* the duty-cycle sensor's clock pins on dck and dckb (dcc_pulse's first inverter and NAND gates)
+Nsndp snd dck vdd vdd pmos_lvt l=20n nfin=2
+Nsndn snd dck 0 0 nmos_lvt l=20n nfin=2
+Nsndap vdd dck vdd vdd pmos_lvt l=20n nfin=2
+Nsndan 0 dck 0 0 nmos_lvt l=20n nfin=4
+Nsnbp snb dckb vdd vdd pmos_lvt l=20n nfin=2
+Nsnbn snb dckb 0 0 nmos_lvt l=20n nfin=2
+Nsnbap vdd dckb vdd vdd pmos_lvt l=20n nfin=2
+Nsnban 0 dckb 0 0 nmos_lvt l=20n nfin=4
+Cwsnd snd 0 {0.1f*wscale*cscale}
+Cwsnb snb 0 {0.1f*wscale*cscale}
 * data divider (ck = dckb, ckb = dck); its outputs carry the two demux4s' clock gates
 Xdiv dckb dck c4 c4b c2 c2b vdd 0 rxclkdiv
 Cc4 c4 0 {0.6f*cscale}     $ 12 fins

@@ -107,6 +107,14 @@ Cw ckn vss {0.15f*wscale*cscale}
 Ndp vdd ck vdd vdd pmos_lvt l=20n nfin=4
 Ndn vss ck vss vss nmos_lvt l=20n nfin=4
 .ends tb_divider_clock
+* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 4)
+.subckt tb_sense_clock ck vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nan vss ck vss vss nmos_lvt l=20n nfin=4
+Cw d1 vss {0.1f*wscale*cscale}
+.ends tb_sense_clock
 * y (dck): even slicer, the odd demux's latch enable (two 2-fin NMOS gates), the divider's ckb
 Xlse y vdd 0 tb_slicer_clock
 Nlle1 0 y 0 0 nmos_lvt l=20n nfin=2
@@ -117,6 +125,9 @@ Xlso yb vdd 0 tb_slicer_clock
 Xldiv yb vdd 0 tb_divider_clock
 Nldle1 0 yb 0 0 nmos_lvt l=20n nfin=2
 Nldle2 0 yb 0 0 nmos_lvt l=20n nfin=2
+* the duty-cycle sensor on y and yb
+Xlsny y vdd 0 tb_sense_clock
+Xlsnyb yb vdd 0 tb_sense_clock
 .option method=trap
 .tran 0.5p 2.4n 0 0.5p uic
 * ---- delay a rise -> y rise: the first edge from the quiet start fixes the whole periods,

@@ -101,6 +101,19 @@ Clmck smck 0 {0.15f*wscale*cscale}
 Nlmckbp smckb mckb vdd vdd pmos_lvt l=20n nfin=10
 Nlmckbn smckb mckb 0 0 nmos_lvt l=20n nfin=10
 Clmckb smckb 0 {0.15f*wscale*cscale}
+* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 4)
+.subckt tb_sense_clock ck vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nan vss ck vss vss nmos_lvt l=20n nfin=4
+Cw d1 vss {0.1f*wscale*cscale}
+.ends tb_sense_clock
+* the duty-cycle sensor on dck and dckb, its dummies on mck and mckb (levels/rx.sp)
+Xsnd dck vdd 0 tb_sense_clock
+Xsndb dckb vdd 0 tb_sense_clock
+Xsnm mck vdd 0 tb_sense_clock
+Xsnmb mckb vdd 0 tb_sense_clock
 * odd demux4 latch enable on dck
 Nlep le dck vdd vdd pmos_lvt l=20n nfin=2
 Nlen le dck 0 0 nmos_lvt l=20n nfin=2
