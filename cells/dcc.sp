@@ -40,8 +40,8 @@ Xps dck sb vdd vss dcc_pulse
 Xpr dckb rb vdd vss dcc_pulse
 Xlq sb qb q vdd vss dcc_nand
 Xlqb rb q qb vdd vss dcc_nand
-* mean: two RC sections a side, 20k and 50f (1 ns each); ripple at 8 GHz about 30 uV (0.003 ps),
-* slow pole 2.6 ns, settled to 0.05 ps 15 ns after a 2.5 ps step
+* mean: two RC sections a side, 20k and 50f (1 ns each); ripple at 8 GHz about 0.2 mV a side
+* (0.03 ps); slow pole 2.6 ns (3.5 ns at ss), settled to 0.05 ps 16 ns after a 2.9 ps step
 Rq1 q aq1 {20k*rscale}
 Cq1 aq1 vss {50f*cscale}
 Rq2 aq1 aq {20k*rscale}
