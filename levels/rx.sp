@@ -37,11 +37,11 @@ Xbias ibias nbias pbias vdd vss bias
 Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd vss ckamp
 * the data line's yb trim takes rx's parameter dcc (offset binary, 16 the nominal); its bits
 * follow the local supply. The monitor line's trim is tied at 16, so the two lines stay equal.
-Bdcc0 dccd0 vss V = {floor(dcc) - 2*floor(dcc/2)} * v(vdd, vss)
-Bdcc1 dccd1 vss V = {floor(dcc/2) - 2*floor(dcc/4)} * v(vdd, vss)
-Bdcc2 dccd2 vss V = {floor(dcc/4) - 2*floor(dcc/8)} * v(vdd, vss)
-Bdcc3 dccd3 vss V = {floor(dcc/8) - 2*floor(dcc/16)} * v(vdd, vss)
-Bdcc4 dccd4 vss V = {floor(dcc/16) - 2*floor(dcc/32)} * v(vdd, vss)
+Edcc0 dccd0 vss vdd vss {floor(dcc) - 2*floor(dcc/2)}
+Edcc1 dccd1 vss vdd vss {floor(dcc/2) - 2*floor(dcc/4)}
+Edcc2 dccd2 vss vdd vss {floor(dcc/4) - 2*floor(dcc/8)}
+Edcc3 dccd3 vss vdd vss {floor(dcc/8) - 2*floor(dcc/16)}
+Edcc4 dccd4 vss vdd vss {floor(dcc/16) - 2*floor(dcc/32)}
 Xddly ckd ckdb dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
 + dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23 dlyd24
 + dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36 dlyd37
