@@ -4,7 +4,8 @@
     benches/dcc_runs.py trim CORNER [wscale=2]   yb's delay against dcc at line codes 0 and 63
     benches/dcc_runs.py sense CORNER             up against the spacing error, 0.25 ps steps
     benches/dcc_runs.py seeds                    sensor offset over seeds 1 to 20 at ss_hot
-    benches/dcc_runs.py loop                     rx clock path with the sensor stepping dcc, ss_hot
+    benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
+                                                 (16 unless given), ss_hot
 
 Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
 at most two ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
@@ -170,11 +171,11 @@ def seeds():
     print(f"sense_seeds = {len(offs)}")
 
 
-def loop(start=16, steps=6):
+def loop(start=16, steps=8):
     corner = "ss_hot"
-    base = os.path.join(ROOT, "build", "run", "dcc", "loop")
+    base = os.path.join(ROOT, "build", "run", "dcc", f"loop_{start}")
     dcc, seen = start, []
-    print(f"* loop at {corner}: pad high time half a period + 5 ps, data line code 0, monitor 32")
+    print(f"* loop at {corner} from dcc {start}: pad high time half a period + 5 ps, data line code 0, monitor 32")
     for k in range(steps):
         r = run(os.path.join(base, f"r{k}_d{dcc}"), corner,
                 {"part": 3, "code": 0, "dcc": dcc, "err": 0, "dpad": "5p"})
@@ -208,7 +209,7 @@ def main():
     elif mode == "seeds":
         seeds()
     elif mode == "loop":
-        loop()
+        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 16)
     else:
         sys.exit(__doc__)
 
