@@ -1,4 +1,4 @@
-* tb_dcc: yb trim against code, the sensor on ideal clocks, and (loop=1) the rx clock path with the sensor
+* tb_dcc: yb trim against code (part 1), the sensor on ideal clocks (2), the rx clock path with the sensor (3)
 * (a) part 1: the data line as in tb_dline.sp (8 GHz source, 12 ps edges, 200 ohm into ckamp's 8 + 8
 * line buffers, rx.sp's loads on y and yb) at line code `code` and trim code `dcc`: y and yb
 * edges against a, and their swings. (b) part 2: dccsense on ideal clocks ck/ckb (15 ps edges, ckb
