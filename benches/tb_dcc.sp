@@ -5,7 +5,7 @@
 * rising half a period plus err after ck): its `up` on strobes after its mean has settled.
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
-* code 32 and trim 16) with a second dccsense on its dck/dckb; benches/dcc_loop.py steps dcc
+* code 32 and trim 16) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
 * from its decisions. Runs over codes are driven from outside (benches/dcc_runs.py).
 .param part=1 code=0 dcc=16 err=0 dpad=5p
 .param tck0=600p tk=1.35n

@@ -18,7 +18,8 @@ edge of `dcc_ck`, is held in a NOR latch as `up`.
 
 `up` = 1 when avg(q) < avg(qb), that is when dck rise to dckb rise is short of half a period:
 the code must go up. The means settle with a slow pole of 2.6 ns (3.5 ns at ss); after one
-code step (3 ps at ss_hot) they are within 0.05 ps in 16 ns. The logic waits at least 20 ns
+code step (3 ps at ss_hot) they are within 0.05 ps in 16 ns (from the two poles; the
+settling was not simulated as a step). The logic waits at least 20 ns
 between strobes (160 periods of the 8 GHz clock; at most 50 MHz). Ripple at 8 GHz is about
 0.2 mV a side (0.03 ps), against a comparator sigma of about 0.25 ps.
 
@@ -26,7 +27,7 @@ between strobes (160 periods of the 8 GHz clock; at most 50 MHz). Ripple at 8 GH
 
 Run with `benches/dcc_runs.py trim CORNER [wscale=2]` (tb_dcc.sp part 1, schematic,
 commit 9119dc2): dck rise to dckb rise at dcc 0, 8, 16, 24, 31, line codes 0 and 63 (the two
-agree within 0.06 ps). dck does not move with dcc (0.004 ps at most).
+agree within 0.1 ps). dck does not move with dcc (0.004 ps at most).
 
 | corner | step, ps/code | below 16, ps | above 16, ps | rise − fall shift, ps | dck, dckb swing, V |
 |---|---|---|---|---|---|
