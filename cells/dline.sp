@@ -19,32 +19,37 @@ Np out in vdd vdd pmos_slvt l=20n nfin=16  $ 16 + 12: drives the first chain dri
 Nn out in vss vss nmos_slvt l=20n nfin=12
 Cw out vss {0.15f*wscale*cscale}
 .ends dline_input
-* ---- trim capacitors: C to x, switch from x to vss; weights 1, 2, 4 of cu = 0.83 fF
+* ---- trim capacitors: C to x, switch from x to vss; weights 1, 2, 4, 8 of cu = 0.415 fF
 .subckt dline_tcap1 node en vss
-Cu node x {0.83f*cscale}                    $ one code: 1.1 ps at ff_cold on a 6 + 6 node
-Ns x en vss vss nmos_lvt l=20n nfin=4       $ 4 fins a code: Cu charges inside the edge at every weight
+Cu node x {0.415f*cscale}                   $ one code: 0.56 ps at ff_cold on a 6 + 6 node
+Ns x en vss vss nmos_lvt l=20n nfin=2       $ 2 fins a code: Cu charges inside the edge at every weight
 Cw x vss {0.05f*wscale*cscale}
 .ends dline_tcap1
 .subckt dline_tcap2 node en vss
-Cu node x {1.66f*cscale}
-Ns x en vss vss nmos_lvt l=20n nfin=8
+Cu node x {0.83f*cscale}
+Ns x en vss vss nmos_lvt l=20n nfin=4
 Cw x vss {0.05f*wscale*cscale}
 .ends dline_tcap2
 .subckt dline_tcap4 node en vss
+Cu node x {1.66f*cscale}
+Ns x en vss vss nmos_lvt l=20n nfin=8
+Cw x vss {0.05f*wscale*cscale}
+.ends dline_tcap4
+.subckt dline_tcap8 node en vss
 Cu node x {3.32f*cscale}
 Ns x en vss vss nmos_lvt l=20n nfin=16
 Cw x vss {0.1f*wscale*cscale}
-.ends dline_tcap4
+.ends dline_tcap8
 * ---- trim inverter and its node
 .subckt dline_tinv in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=6     $ 6 + 6: the units' 0.83 fF give 1.1 ps a code at ff_cold
+Np out in vdd vdd pmos_lvt l=20n nfin=6     $ 6 + 6: the units' 0.415 fF give 0.56 ps a code at ff_cold
 Nn out in vss vss nmos_lvt l=20n nfin=6
 Cw out vss {0.15f*wscale*cscale}
 .ends dline_tinv
-* ---- trim: eight inverters, at most four units a node (1 + 2, 4, then bit 3 on two nodes
-* and bit 4 on four). A node carries about 10 ps of trim at ss_hot; four nodes of eight
-* units left qt and pt at 0.1 to 0.6 V at ss_hot, wscale 2 (doc/notes/dcc-trim-swing.md).
-.subckt dline_trim in out c0 c1 c2 c3 c4 vdd vss
+* ---- trim: eight inverters, at most eight units of 0.415 fF a node (1 + 2 + 4, 8, then bit 4
+* on two nodes and bit 5 on four). A node carries about 10 ps of trim at ss_hot; four nodes
+* of 16 units left qt and pt at 0.1 to 0.6 V at ss_hot, wscale 2 (doc/notes/dcc-trim-swing.md).
+.subckt dline_trim in out c0 c1 c2 c3 c4 c5 vdd vss
 X1 in t1 vdd vss dline_tinv
 X2 t1 t2 vdd vss dline_tinv
 X3 t2 t3 vdd vss dline_tinv
@@ -55,17 +60,18 @@ X7 t6 t7 vdd vss dline_tinv
 X8 t7 out vdd vss dline_tinv
 Xc0 t1 c0 vss dline_tcap1
 Xc1 t1 c1 vss dline_tcap2
-Xc2 t2 c2 vss dline_tcap4
-Xc3a t3 c3 vss dline_tcap4
-Xc3b t4 c3 vss dline_tcap4
-Xc4a t5 c4 vss dline_tcap4
-Xc4b t6 c4 vss dline_tcap4
-Xc4c t7 c4 vss dline_tcap4
-Xc4d out c4 vss dline_tcap4
+Xc2 t1 c2 vss dline_tcap4
+Xc3 t2 c3 vss dline_tcap8
+Xc4a t3 c4 vss dline_tcap8
+Xc4b t4 c4 vss dline_tcap8
+Xc5a t5 c5 vss dline_tcap8
+Xc5b t6 c5 vss dline_tcap8
+Xc5c t7 c5 vss dline_tcap8
+Xc5d out c5 vss dline_tcap8
 .ends dline_trim
-* ---- splitter: y = n23 through an inverter, the trim at code 16 and an inverter; yb = not
+* ---- splitter: y = n23 through an inverter, the trim at code 32 and an inverter; yb = not
 * n23 through a transmission gate, the trim at code dcc and an inverter
-.subckt dline_split in c0 c1 c2 c3 c4 y yb vdd vss
+.subckt dline_split in c0 c1 c2 c3 c4 c5 y yb vdd vss
 Nqp q in vdd vdd pmos_lvt l=20n nfin=4      $ y's first inverter, 4 + 4
 Nqn q in vss vss nmos_lvt l=20n nfin=4
 Cwq q vss {0.15f*wscale*cscale}
@@ -76,9 +82,9 @@ Nxpp p q vdd vdd pmos_lvt l=20n nfin=2      $ weak cross-coupled pair, 2 + 2: al
 Nxpn p q vss vss nmos_lvt l=20n nfin=2
 Nxqp q p vdd vdd pmos_lvt l=20n nfin=2
 Nxqn q p vss vss nmos_lvt l=20n nfin=2
-* y's trim is the same cell held at code 16, so y and yb match at the nominal code
-Xty q qt vss vss vss vss vdd vdd vss dline_trim
-Xtb p pt c0 c1 c2 c3 c4 vdd vss dline_trim
+* y's trim is the same cell held at code 32, so y and yb match at the nominal code
+Xty q qt vss vss vss vss vss vdd vdd vss dline_trim
+Xtb p pt c0 c1 c2 c3 c4 c5 vdd vss dline_trim
 Nyp y qt vdd vdd pmos_lvt l=20n nfin=8      $ outputs 8 + 8: slicer, divider and latch enable (~3 fF) and the wire
 Nyn y qt vss vss nmos_lvt l=20n nfin=8
 Cwy y vss {2f*wscale*cscale}
@@ -90,7 +96,7 @@ Cwb yb vss {2f*wscale*cscale}
 .subckt dline a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33
 + en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51
-+ en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss
++ en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss
 Xin a nin vdd vss dline_input
 * dummy on ab: the input stage and the first driver's gates, so ckamp's two outputs carry equal loads
 Xdin ab nind vdd vss dline_input
@@ -188,6 +194,6 @@ Xu59 n16 en59 vss dline_unit
 Xu60 n17 en60 vss dline_unit
 Xu61 n18 en61 vss dline_unit
 Xu62 n19 en62 vss dline_unit
-* dcc0 .. dcc4: yb's delay trim, offset binary, code 16 nominal, about 1 ps a code
-Xs n23 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss dline_split
+* dcc0 .. dcc5: yb's delay trim, offset binary, code 32 nominal, about 0.5 ps a code
+Xs n23 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss dline_split
 .ends dline

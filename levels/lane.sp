@@ -23,7 +23,7 @@
 + trimo3 trimo4 trimo5 trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 cale calo calm rxd0 rxd1
 + rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxm0 rxm1 rxm2 rxm3 ck2g_tx ck2g_rx ck2g_mon n1t n2t n3t n4t
 + n1r n2r n3r n4r dqt dqr ckt ckr vdd_tx vdd_txq vddq_die vssq_die vddq_ext vssq_ext
-+ vdd_rx_ext vss_rx_ext gnd dcc=16
++ vdd_rx_ext vss_rx_ext gnd dcc=32
 Xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 cki ckib ckq ckqb dqt ckt ck2g_tx vdd_tx gnd
 + vdd_txq vssq_die tx
 * TX bumps: VDDQ and VSSQ shared by the eight data drivers and the clock driver, on-die decap
