@@ -2,10 +2,11 @@
 """dcc_runs: runs of benches/tb_dcc.sp for the duty-cycle loop's trim and sensor, one corner a call.
 
     benches/dcc_runs.py trim CORNER [wscale=2]   yb's delay against dcc at line codes 0 and 63
-    benches/dcc_runs.py sense CORNER             up against the spacing error, 0.25 ps steps
-    benches/dcc_runs.py seeds                    sensor offset over seeds 1 to 20 at ss_hot
+    benches/dcc_runs.py sense CORNER             the sensor's settled flip point on ideal clocks
+    benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
+    benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
     benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
-                                                 (16 unless given), ss_hot
+                                                 (32 unless given), ss_hot
 
 Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
 at most two ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
@@ -22,10 +23,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = os.path.join(ROOT, "benches", "tb_dcc.sp")
-PARAM_LINE = ".param part=1 code=0 dcc=16 err=0 dpad=5p"
+PARAM_LINE = ".param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p"
+DEFAULTS = {"part": 1, "code": 0, "dcc": 32, "err": 0, "vlat": 0, "dpad": "5p"}
 WORKERS = int(os.environ.get("DCC_WORKERS", "2"))   # ngspice processes at a time
-DCC_CODES = (0, 8, 16, 24, 31)
-ERR_STEP = 0.25                       # ps
+DCC_CODES = (0, 16, 32, 48, 63)
 SEEDS = range(1, 21)
 
 
@@ -34,35 +35,41 @@ def cells_text():
                    for f in sorted(os.listdir(os.path.join(ROOT, "cells"))) if f.endswith(".sp"))
 
 
-def run(folder, corner, params, wscale=None, extra="", rename=None):
-    """One ngspice run of tb_dcc.sp; returns its measures as {name: float}."""
+def run(folder, corner, params, wscale=None, extra="", rename=None, includes=None):
+    """One ngspice run of tb_dcc.sp; returns its measures as {name: float} and its CPU seconds.
+    includes: the header and netlist lines to use instead of header.py's and cells/*.sp."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-    head = [sys.executable, os.path.join(ROOT, "benches", "header.py"), corner]
-    if wscale:
-        head.append(f"wscale={wscale}")
-    header = subprocess.run(head, check=True, capture_output=True, text=True).stdout
+    if includes is None:
+        head = [sys.executable, os.path.join(ROOT, "benches", "header.py"), corner]
+        if wscale:
+            head.append(f"wscale={wscale}")
+        includes = [subprocess.run(head, check=True, capture_output=True, text=True).stdout, cells_text()]
     text = open(DECK).read()
     if PARAM_LINE not in text:
         sys.exit("dcc_runs: tb_dcc.sp's .param line changed")
-    line = ".param " + " ".join(f"{k}={v}" for k, v in params.items())
+    line = ".param " + " ".join(f"{k}={v}" for k, v in {**DEFAULTS, **params}.items())
     text = text.replace(PARAM_LINE, line)
     if rename:
         text = re.sub(rf"\b{rename[0]}$", rename[1], text, flags=re.M)
     title, body = text.split("\n", 1)
     with open(os.path.join(folder, "run.sp"), "w") as f:
-        f.write("\n".join([title, header, cells_text(), extra, body]))
+        f.write("\n".join([title] + list(includes) + [extra, body]))
     with open(os.path.join(folder, "run.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
     out = open(os.path.join(folder, "run.log")).read()
     bad = re.search(r"^(error|fatal)|simulation interrupted|timestep too small|=\s*failed", out,
                     re.M | re.I)
     if rc or bad or "Total analysis time" not in out and "Total elapsed time" not in out:
         sys.exit(f"dcc_runs: run failed: {folder}/run.log")
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    res = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    res["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return res
 
 
 def pool_map(fn, items):
@@ -88,9 +95,10 @@ def trim(corner, wscale=None):
         dly = [r[d]["dly_y_ps"] for d in DCC_CODES]
         lo = min(min(r[d][k] for d in DCC_CODES) for k in ("y_hi", "yb_hi"))
         hi = max(max(r[d][k] for d in DCC_CODES) for k in ("y_lo", "yb_lo"))
-        print(f"trim_step_{code}_ps = {(rise[-1] - rise[0]) / 31:.3f}")
-        print(f"trim_below_16_{code}_ps = {rise[2] - rise[0]:.2f}")
-        print(f"trim_above_16_{code}_ps = {rise[-1] - rise[2]:.2f}")
+        print(f"trim_step_{code}_ps = {(rise[-1] - rise[0]) / 63:.3f}")
+        print(f"trim_step_mid_{code}_ps = {(rise[3] - rise[1]) / 32:.3f}")
+        print(f"trim_below_32_{code}_ps = {rise[2] - rise[0]:.2f}")
+        print(f"trim_above_32_{code}_ps = {rise[-1] - rise[2]:.2f}")
         print(f"trim_rise_fall_diff_{code}_ps = "
               f"{max(abs((a - rise[0]) - (b - fall[0])) for a, b in zip(rise, fall)):.2f}")
         print(f"dck_moved_{code}_ps = {max(dly) - min(dly):.3f}")
@@ -98,37 +106,66 @@ def trim(corner, wscale=None):
         print(f"swing_low_max_{code}_v = {hi:.4f}")
 
 
-def sense_up(folder, corner, err_ps, extra="", rename=None, strict=True):
-    """up at the second strobe; strict: the first must agree (the nominal sweep)."""
-    r = run(folder, corner, {"part": 2, "code": 0, "dcc": 16, "err": f"{err_ps:.4f}p", "dpad": "5p"},
-            extra=extra, rename=rename)
-    vdd = float(subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
-                               check=True, capture_output=True, text=True).stdout.split(".param vdd=")[1].split()[0])
-    ups = [r["up1"] > vdd / 2, r["up2"] > vdd / 2]
-    if strict and ups[0] != ups[1]:
-        sys.exit(f"dcc_runs: decisions differ at err {err_ps} ps, {corner}: not settled")
-    return ups[1], r["mean_diff_mv"]
+def corner_vdd(corner):
+    head = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
+                          check=True, capture_output=True, text=True).stdout
+    return float(head.split(".param vdd=")[1].split()[0])
+
+
+def trim_step(folder, corner, rename=None, includes=None, vdd=None):
+    """yb's trim step at line code 32 (ps a code), from dcc 16 to 48 (tb_dcc.sp part 1)."""
+    space = {d: run(os.path.join(folder, f"d{d}"), corner, {"part": 1, "code": 32, "dcc": d},
+                    rename=rename, includes=includes)["space_rise_ps"] for d in (16, 32, 48)}
+    return (space[48] - space[16]) / 32, space
+
+
+def sense_offset(folder, corner, extra="", rename=None, includes=None, vdd=None):
+    """The settled sensor's flip point (ps) on ideal clocks: one run at err 0 gives the phase
+    latch's own mean difference vlat; then five one-strobe runs, means started at their settled
+    values, bisect err inside +-1 ps of -vlat / slope to 0.0625 ps. The flip point is where the
+    settled difference (slope err + vlat) meets the comparator's threshold, read as the means'
+    difference at the strobe halfway between the last up and the last down run (the runs'
+    start leaves the means a few tenths of a mV off their settled values)."""
+    vdd = vdd or corner_vdd(corner)
+    slope = 2e3 * vdd / 125.0                          # mV a ps: vdd (2 spacing / period - 1)
+    cpu = 0.0
+
+    def one(err, vlat):
+        nonlocal cpu
+        r = run(os.path.join(folder, f"e{err:+.4f}"), corner,
+                {"part": 2, "err": f"{err:.4f}p", "vlat": f"{vlat:.4f}"}, extra=extra, rename=rename,
+                includes=includes)
+        cpu += r["cpu_s"]
+        return r
+
+    r0 = one(0.0, 0.0)
+    vlat = r0["vlat_mv"]
+    centre = -vlat / slope
+    lo, hi = centre - 1.0, centre + 1.0
+    md = {}
+    for _ in range(5):
+        mid = (lo + hi) / 2
+        r = one(mid, vlat)
+        md[mid] = r["mean_diff_mv"]
+        lo, hi = (mid, hi) if r["up1"] > vdd / 2 else (lo, mid)
+    if lo == centre - 1.0 or hi == centre + 1.0:
+        sys.exit(f"dcc_runs: flip point outside +-1 ps of the phase latch's at {folder}")
+    threshold = (md[lo] + md[hi]) / 2
+    return {"offset_ps": (threshold - vlat) / slope, "vlat_ps": vlat / slope,
+            "ck_load_ff": r0["ck_load_ff"], "cpu_s": cpu}
 
 
 def sense(corner):
-    base = os.path.join(ROOT, "build", "run", "dcc", "sense", corner)
-    errs = [ERR_STEP * k for k in range(-4, 5)]
-    res = pool_map(lambda e: sense_up(os.path.join(base, f"e{e:+.2f}"), corner, e), errs)
-    print(f"* sensor at {corner}: up against the spacing error (dckb rise - dck rise - 62.5 ps)")
-    for e, (up, mv) in zip(errs, res):
-        print(f"  err {e:+5.2f} ps: up {int(up)}  mean difference {mv:+7.2f} mV")
-    flips = [i for i in range(len(errs) - 1) if res[i][0] != res[i + 1][0]]
-    if len(flips) != 1 or not res[0][0] or res[-1][0]:
-        sys.exit(f"dcc_runs: sensor at {corner} is not one clean step from up 1 to up 0")
-    i = flips[0]
-    print(f"sense_offset_ps = {(errs[i] + errs[i + 1]) / 2:.3f}")
-    print(f"sense_mv_per_ps = {(res[-1][1] - res[0][1]) / (errs[-1] - errs[0]):.2f}")
+    r = sense_offset(os.path.join(ROOT, "build", "run", "dcc", "sense", corner), corner)
+    print(f"* sensor at {corner} on ideal clocks: flip point (dckb rise - dck rise - 62.5 ps)")
+    print(f"sense_offset_ps = {r['offset_ps']:.3f}")
+    print(f"sense_latch_ps = {r['vlat_ps']:.3f}")
+    print(f"sense_ck_load_ff = {r['ck_load_ff']:.3f}")
+    print(f"sense_cpu_s = {r['cpu_s']:.1f}")
 
 
-def seeds():
-    corner = "ss_hot"
-    base = os.path.join(ROOT, "build", "run", "dcc", "seeds")
-    os.makedirs(base, exist_ok=True)
+def seed_copies(base, seed):
+    """The sensor's subcircuits at a seed, as benches/mismatch.py offsets rx.xdcc."""
     levels = os.path.join(base, "levels")
     os.makedirs(levels, exist_ok=True)
     with open(os.path.join(levels, "rx.sp"), "w") as f:
@@ -137,41 +174,57 @@ def seeds():
     cells = os.path.join(base, "cells.sp")
     with open(cells, "w") as f:
         f.write(cells_text())
+    folder = os.path.join(base, f"s{seed}")
+    subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), cells, levels,
+                    str(seed), folder], check=True, capture_output=True)
+    text = open(os.path.join(folder, "netlist.sp")).read()
+    copies = re.findall(r"^\.subckt (\w+__xdcc\w*).*?^\.ends \1", text, re.M | re.S)
+    extra = "\n".join(re.search(rf"^\.subckt {c}\b.*?^\.ends {c}\b", text, re.M | re.S).group(0)
+                      for c in copies)
+    n_dev = sum(1 for line in extra.splitlines() if "delvtrand=" in line.lower())
+    return folder, extra, n_dev
+
+
+def seeds(corner="ss_hot"):
+    base = os.path.join(ROOT, "build", "run", "dcc", "seeds", corner)
 
     def one(seed):
-        folder = os.path.join(base, f"s{seed}")
-        subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), cells, levels,
-                        str(seed), folder], check=True, capture_output=True)
-        text = open(os.path.join(folder, "netlist.sp")).read()
-        copies = re.findall(r"^\.subckt (\w+__xdcc\w*).*?^\.ends \1", text, re.M | re.S)
-        extra = "\n".join(re.search(rf"^\.subckt {c}\b.*?^\.ends {c}\b", text, re.M | re.S).group(0)
-                          for c in copies)
-        n_dev = sum(1 for l in extra.splitlines() if "delvtrand=" in l.lower())
-        # bisection inside +-2 ps to 0.25 ps (an offset outside shows as +-1.875), on the second
-        # decision: the means start at the ideal values and the seed's own offset in the phase
-        # latch has settled to 90 % by then
-        lo, hi = -2.0, 2.0                          # ps
-        while hi - lo > 0.26:
-            mid = (lo + hi) / 2
-            up, _ = sense_up(os.path.join(folder, f"m{mid:+.3f}"), corner, mid, extra,
-                             ("dccsense", "dccsense__xdcc"), strict=False)
-            lo, hi = (mid, hi) if up else (lo, mid)
-        return (lo + hi) / 2, n_dev
+        folder, extra, n_dev = seed_copies(base, seed)
+        return sense_offset(folder, corner, extra, ("dccsense", "dccsense__xdcc")), n_dev
 
     res = pool_map(one, list(SEEDS))
-    print(f"* sensor offset at {corner} over seeds {SEEDS[0]} to {SEEDS[-1]} (bisection to 0.25 ps, midpoints)")
-    for s, (off, n) in zip(SEEDS, res):
-        print(f"  seed {s:2d}: offset {off:+6.3f} ps  ({n} devices offset)")
-    offs = [o for o, _ in res]
+    print(f"* settled sensor offset at {corner} over seeds {SEEDS[0]} to {SEEDS[-1]}")
+    for s, (r, n) in zip(SEEDS, res):
+        print(f"  seed {s:2d}: offset {r['offset_ps']:+6.3f} ps  phase latch {r['vlat_ps']:+6.3f} ps"
+              f"  ({n} devices offset, {r['cpu_s']:.1f} CPU s)")
+    offs = [r["offset_ps"] for r, _ in res]
     mean = sum(offs) / len(offs)
     sd = (sum((o - mean) ** 2 for o in offs) / (len(offs) - 1)) ** 0.5
     print(f"sense_seed_offset_max_ps = {max(abs(o) for o in offs):.3f}")
     print(f"sense_seed_offset_mean_ps = {mean:.3f}")
     print(f"sense_seed_offset_sigma_ps = {sd:.3f}")
+    print(f"sense_seed_cpu_s_max = {max(r['cpu_s'] for r, _ in res):.1f}")
     print(f"sense_seeds = {len(offs)}")
 
 
-def loop(start=16, steps=8):
+def settle(seed, corner="ss_hot"):
+    """The check of sense_offset at one seed: means from the ideal values, strobes at 20 and
+    22 ns (settled to 99.7 %), bisection inside +-2 ps to 0.0625 ps on the second decision."""
+    base = os.path.join(ROOT, "build", "run", "dcc", "settle", corner)
+    folder, extra, _ = seed_copies(base, seed)
+    fast = sense_offset(folder + "_fast", corner, extra, ("dccsense", "dccsense__xdcc"))
+    lo, hi = -2.0, 2.0
+    while hi - lo > 0.07:
+        mid = (lo + hi) / 2
+        r = run(os.path.join(folder, f"m{mid:+.4f}"), corner, {"part": 4, "err": f"{mid:.4f}p"},
+                extra=extra, rename=("dccsense", "dccsense__xdcc"))
+        lo, hi = (mid, hi) if r["up2"] > corner_vdd(corner) / 2 else (lo, mid)
+    print(f"* seed {seed} at {corner}: settled bisection against the one-strobe runs")
+    print(f"settle_offset_ps = {(lo + hi) / 2:.3f}")
+    print(f"fast_offset_ps = {fast['offset_ps']:.3f}")
+
+
+def loop(start=32, steps=8):
     corner = "ss_hot"
     base = os.path.join(ROOT, "build", "run", "dcc", f"loop_{start}")
     dcc, seen = start, []
@@ -190,7 +243,7 @@ def loop(start=16, steps=8):
             print(f"loop_skew_before_ps = {r['skew_ps']:.2f}")
         if len(seen) >= 2 and seen[-1][2] != seen[-2][2]:
             break
-        dcc = min(31, max(0, dcc + (1 if up else -1)))
+        dcc = min(63, max(0, dcc + (1 if up else -1)))
     a, b = seen[-2], seen[-1]
     print(f"loop_code = {min((a, b), key=lambda s: s[1])[0]}")
     print(f"loop_skew_after_ps = {min(a[1], b[1]):.2f}")
@@ -207,9 +260,11 @@ def main():
     elif mode == "sense":
         sense(sys.argv[2])
     elif mode == "seeds":
-        seeds()
+        seeds(sys.argv[2] if len(sys.argv) > 2 else "ss_hot")
+    elif mode == "settle":
+        settle(int(sys.argv[2]))
     elif mode == "loop":
-        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 16)
+        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 32)
     else:
         sys.exit(__doc__)
 

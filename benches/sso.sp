@@ -169,11 +169,11 @@ Ndle2 0 dckb 0 0 nmos_lvt l=20n nfin=2
 Nsndp snd dck vdd vdd pmos_lvt l=20n nfin=2
 Nsndn snd dck 0 0 nmos_lvt l=20n nfin=2
 Nsndap vdd dck vdd vdd pmos_lvt l=20n nfin=2
-Nsndan 0 dck 0 0 nmos_lvt l=20n nfin=4
+Nsndan 0 dck 0 0 nmos_lvt l=20n nfin=12
 Nsnbp snb dckb vdd vdd pmos_lvt l=20n nfin=2
 Nsnbn snb dckb 0 0 nmos_lvt l=20n nfin=2
 Nsnbap vdd dckb vdd vdd pmos_lvt l=20n nfin=2
-Nsnban 0 dckb 0 0 nmos_lvt l=20n nfin=4
+Nsnban 0 dckb 0 0 nmos_lvt l=20n nfin=12
 Cwsnd snd 0 {0.1f*wscale*cscale}
 Cwsnb snb 0 {0.1f*wscale*cscale}
 * data divider (ck = dckb, ckb = dck); its outputs carry the two demux4s' clock gates

@@ -5,9 +5,9 @@
 * rising half a period plus err after ck): its `up` on strobes after its mean has settled.
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
-* code 32 and trim 16) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
+* code 32 and trim 32) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
 * from its decisions. Runs over codes are driven from outside (benches/dcc_runs.py).
-.param part=1 code=0 dcc=16 err=0 dpad=5p
+.param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p
 .param tck0=600p tk=1.35n
 Vdd vdd 0 {vdd}
 Vdl vddl 0 {vdd}
@@ -17,6 +17,7 @@ Vd1 dcc1 0 {vdd*(floor(dcc/2) - 2*floor(dcc/4))}
 Vd2 dcc2 0 {vdd*(floor(dcc/4) - 2*floor(dcc/8))}
 Vd3 dcc3 0 {vdd*(floor(dcc/8) - 2*floor(dcc/16))}
 Vd4 dcc4 0 {vdd*(floor(dcc/16) - 2*floor(dcc/32))}
+Vd5 dcc5 0 {vdd*(floor(dcc/32) - 2*floor(dcc/64))}
 Vhi hi 0 {vdd}
 * loads: slicer clock pin, divider clock pin, the sensor's clock pin
 .subckt tb_slicer_clock ck vdd vss
@@ -30,12 +31,12 @@ Cw ckn vss {0.15f*wscale*cscale}
 Ndp vdd ck vdd vdd pmos_lvt l=20n nfin=4
 Ndn vss ck vss vss nmos_lvt l=20n nfin=4
 .ends tb_divider_clock
-* the sensor's pins: dcc_pulse's first inverter and NAND input (2 + 2 and 2 + 4 fins)
+* the sensor's pins: dcc_pulse's first inverter and NAND input (2 + 2 and 2 + 12 fins)
 .subckt tb_sense_clock ck vdd vss
 Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
 Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
 Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
-Nan vss ck vss vss nmos_lvt l=20n nfin=4
+Nan vss ck vss vss nmos_lvt l=20n nfin=12
 Cw d1 vss {0.1f*wscale*cscale}
 .ends tb_sense_clock
 * ---- (a) the data line from an ideal clock through ckamp's line buffers
@@ -115,7 +116,7 @@ Ven60 en60 0 {vdd*(code>60.5)}
 Ven61 en61 0 {vdd*(code>61.5)}
 Ven62 en62 0 {vdd*(code>62.5)}
 Xdl a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 y yb vddl 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vddl 0 dline
 * loads of levels/rx.sp as in tb_dline.sp, and the sensor's pins
 Xlse y vdd 0 tb_slicer_clock
 Nlle1 0 y 0 0 nmos_lvt l=20n nfin=2
@@ -128,17 +129,23 @@ Nldle1 0 yb 0 0 nmos_lvt l=20n nfin=2
 Nldle2 0 yb 0 0 nmos_lvt l=20n nfin=2
 Xlsyb yb vdd 0 tb_sense_clock
 .endif
-* ---- (b) the sensor on ideal clocks; strobes every 2 ns from 6 ns
+* ---- (b) the sensor on ideal clocks, one strobe at 1 ns; part 4 strobes at 20 and 22 ns
 .if (part == 2)
+Vstb stb 0 PULSE(0 {vdd} 1n 20p 20p 1n 2n)
+.endif
+.if (part == 4)
+Vstl stb 0 PULSE(0 {vdd} 20n 20p 20p 1n 2n)
+.endif
+.if (part == 2 || part == 4)
 Vsck sck 0 PULSE(0 {vdd} 20p 15p 15p 47.5p 125p)
 Vsckb sckb 0 PULSE(0 {vdd} {20p + 62.5p + err} 15p 15p 47.5p 125p)
-Vstb stb 0 PULSE(0 {vdd} 6n 20p 20p 1n 2n)
 Xsen sck sckb stb up vdd 0 dccsense
-* the means start at their ideal values for err (vdd/2 +- vdd err / period) and the latch
-* low (ck low), so that a short run settles: what is left is the sensor's own offset, settled
-* to 82 % at the first strobe and 90 % at the second (slow pole 3.5 ns at ss_hot)
-.ic v(xsen.aq)={vdd/2 + vdd*err/125p} v(xsen.aq1)={vdd/2 + vdd*err/125p} v(xsen.q)=0
-.ic v(xsen.ab)={vdd/2 - vdd*err/125p} v(xsen.ab1)={vdd/2 - vdd*err/125p} v(xsen.qb)={vdd}
+* The means start at their settled values: the ideal vdd/2 +- vdd err / period plus half
+* the phase latch's own difference vlat (mV, from a first run at err = 0), so one strobe at
+* 1 ns reads the settled sensor. Part 4 takes vlat = 0 and lets the means settle (slow pole
+* 3.5 ns at ss_hot, 99.7 % by 20 ns) to check it.
+.ic v(xsen.aq)={vdd/2 + vdd*err/125p + vlat/2000} v(xsen.aq1)={vdd/2 + vdd*err/125p + vlat/2000} v(xsen.q)=0
+.ic v(xsen.ab)={vdd/2 - vdd*err/125p - vlat/2000} v(xsen.ab1)={vdd/2 - vdd*err/125p - vlat/2000} v(xsen.qb)={vdd}
 .endif
 * ---- (c) the rx clock path with the sensor, as in tb_rxclk.sp
 .if (part == 3)
@@ -150,9 +157,9 @@ Ib vdd ibias 25u
 Xb ibias nbias pbias vdd 0 bias
 Xa pad nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
 Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dck dckb vdd 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dck dckb vdd 0 dline
 Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
 Xrse dck vdd 0 tb_slicer_clock
 Xrso dckb vdd 0 tb_slicer_clock
 Xrsm mck vdd 0 tb_slicer_clock
@@ -184,11 +191,22 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran yb_lo min v(yb) from=tk to={tk + 250p}
 .endif
 .if (part == 2)
-.tran 1p 8.6n 0 1p uic
-* ---- (b) decisions read 0.5 ns after the strobes at 6 and 8 ns
-.meas tran up1 find v(up) at=6.5n
-.meas tran up2 find v(up) at=8.5n
-.meas tran mean_diff_mv find par('1e3*(v(xsen.aq) - v(xsen.ab))') at=8n
+.tran 1p 1.5n 0 1p uic
+* ---- (b) the phase latch's mean difference over eight periods less the ideal, its load on
+* sck (charge of one rising edge over vdd), and the decision 0.45 ns after the strobe
+.meas tran q_avg avg v(xsen.q) from=0.27n to=1.27n
+.meas tran qb_avg avg v(xsen.qb) from=0.27n to=1.27n
+.meas tran vlat_mv param='1e3*(q_avg - qb_avg) - 2e3*vdd*err/125p'
+.meas tran q_ck integ i(vsck) from=0.645n to=0.7n
+.meas tran ck_load_ff param='-1e15*q_ck/vdd'
+.meas tran up1 find v(up) at=1.45n
+.meas tran mean_diff_mv find par('1e3*(v(xsen.aq) - v(xsen.ab))') at=0.99n
+.endif
+.if (part == 4)
+.tran 1p 22.6n 0 1p uic
+.meas tran up1 find v(up) at=20.5n
+.meas tran up2 find v(up) at=22.5n
+.meas tran mean_diff_mv find par('1e3*(v(xsen.aq) - v(xsen.ab))') at=22n
 .endif
 .if (part == 3)
 .tran 0.5p 23n 0 1p uic

@@ -1,16 +1,16 @@
 * dcc: duty-cycle sensor on dck/dckb, rising-edge phase latch, two-pole RC mean, StrongARM
 * ---- low pulse at each rise of ck: ck and its third inversion into a NAND, about 15 ps wide
 .subckt dcc_pulse ck sb vdd vss
-Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2     $ 2 + 2: the whole load on the slicers' clock pin with the NAND
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2     $ 2 + 2: sets only the pulse's end, not its timing
 Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
 Np2 d2 d1 vdd vdd pmos_lvt l=20n nfin=2
 Nn2 d2 d1 vss vss nmos_lvt l=20n nfin=2
-Np3 d3 d2 vdd vdd pmos_lvt l=20n nfin=2
-Nn3 d3 d2 vss vss nmos_lvt l=20n nfin=2
-Nap sb ck vdd vdd pmos_lvt l=20n nfin=2     $ NAND 2 + 2 and 4 + 4 stacked
+Np3 d3 d2 vdd vdd pmos_lvt l=20n nfin=4     $ 4 + 4: drives the 12-fin stack device
+Nn3 d3 d2 vss vss nmos_lvt l=20n nfin=4
+Nap sb ck vdd vdd pmos_lvt l=20n nfin=2     $ pull-ups 2: only restore sb after the pulse
 Nbp sb d3 vdd vdd pmos_lvt l=20n nfin=2
-Nan sb ck m vss nmos_lvt l=20n nfin=4
-Nbn m d3 vss vss nmos_lvt l=20n nfin=4
+Nan sb ck m vss nmos_lvt l=20n nfin=12      $ stack 12 + 12: sb's fall times q's edges, 7.5 to 4.3 mV a device
+Nbn m d3 vss vss nmos_lvt l=20n nfin=12
 Cw1 d1 vss {0.1f*wscale*cscale}
 Cw2 d2 vss {0.1f*wscale*cscale}
 Cw3 d3 vss {0.1f*wscale*cscale}
@@ -18,10 +18,10 @@ Cws sb vss {0.1f*wscale*cscale}
 .ends dcc_pulse
 * ---- two-input NAND for the latches
 .subckt dcc_nand a b z vdd vss
-Nap z a vdd vdd pmos_lvt l=20n nfin=4       $ 4 + 4 and 8 + 8 stacked: drives 20k and the other NAND
-Nbp z b vdd vdd pmos_lvt l=20n nfin=4
-Nan z a m vss nmos_lvt l=20n nfin=8
-Nbn m b vss vss nmos_lvt l=20n nfin=8
+Nap z a vdd vdd pmos_lvt l=20n nfin=12      $ 12: the pull-up times q's rise, 7.5 to 4.3 mV a device
+Nbp z b vdd vdd pmos_lvt l=20n nfin=12
+Nan z a m vss nmos_lvt l=20n nfin=16        $ stack 16 + 16: times the fall (half weight in the offset)
+Nbn m b vss vss nmos_lvt l=20n nfin=16
 Cw z vss {0.15f*wscale*cscale}
 .ends dcc_nand
 * ---- two-input NOR for the output latch
@@ -51,17 +51,17 @@ Cb1 ab1 vss {50f*cscale}
 Rb2 ab1 ab {20k*rscale}
 Cb2 ab vss {50f*cscale}
 * StrongARM on dcc_ck rise: the side over the higher mean falls; inputs near vdd/2
-Nt tail dcc_ck vss vss nmos_lvt l=20n nfin=16      $ tail 16 fins: decides in under 100 ps at ss_hot
-Ni1 dq aq tail vss nmos_slvt l=20n nfin=64          $ 64 fins: 1.9 mV a device, about 0.25 ps for the pair
-Ni2 db ab tail vss nmos_slvt l=20n nfin=64
+Nt tail dcc_ck vss vss nmos_lvt l=20n nfin=32      $ tail 32 fins: decides in under 100 ps at ss_hot
+Ni1 dq aq tail vss nmos_slvt l=20n nfin=128         $ 128 fins: 1.3 mV a device, about 0.18 ps for the pair
+Ni2 db ab tail vss nmos_slvt l=20n nfin=128
 Nl1 xq xb dq vss nmos_lvt l=20n nfin=8              $ latch 8 + 8: its offset is divided by the pair's gain
 Nl2 xb xq db vss nmos_lvt l=20n nfin=8
 Nk1 xq xb vdd vdd pmos_lvt l=20n nfin=8
 Nk2 xb xq vdd vdd pmos_lvt l=20n nfin=8
 Nr1 xq dcc_ck vdd vdd pmos_lvt l=20n nfin=4         $ resets, 4 fins: back high inside the strobe's low half
 Nr2 xb dcc_ck vdd vdd pmos_lvt l=20n nfin=4
-Nr3 dq dcc_ck vdd vdd pmos_lvt l=20n nfin=4
-Nr4 db dcc_ck vdd vdd pmos_lvt l=20n nfin=4
+Nr3 dq dcc_ck vdd vdd pmos_lvt l=20n nfin=8          $ 8 on the pair's drains: twice the pair
+Nr4 db dcc_ck vdd vdd pmos_lvt l=20n nfin=8
 Cwxq xq vss {0.15f*wscale*cscale}
 Cwxb xb vss {0.15f*wscale*cscale}
 * output latch behind one inverter a side: both inverters sit in the same state before each

@@ -61,16 +61,16 @@ Xmdly ckm ckmb dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym1
 Xdcc dck dckb dcc_ck dcc_up vdd vss dccsense
 Vdcc_ck dcc_ck vss 0
 * dummies so dck/dckb and mck/mckb carry equal loads (even/odd skew)
-* mck, mckb: the sensor's clock pins (dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 4)
+* mck, mckb: the sensor's clock pins (dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
 Ndsmp dsm mck vdd vdd pmos_lvt l=20n nfin=2
 Ndsmn dsm mck vss vss nmos_lvt l=20n nfin=2
 Ndsmap vdd mck vdd vdd pmos_lvt l=20n nfin=2
-Ndsman vss mck vss vss nmos_lvt l=20n nfin=4
+Ndsman vss mck vss vss nmos_lvt l=20n nfin=12
 Cw_dsm dsm vss {0.1f*wscale*cscale}
 Ndsbp dsb mckb vdd vdd pmos_lvt l=20n nfin=2
 Ndsbn dsb mckb vss vss nmos_lvt l=20n nfin=2
 Ndsbap vdd mckb vdd vdd pmos_lvt l=20n nfin=2
-Ndsban vss mckb vss vss nmos_lvt l=20n nfin=4
+Ndsban vss mckb vss vss nmos_lvt l=20n nfin=12
 Cw_dsb dsb vss {0.1f*wscale*cscale}
 * dckb: the odd demux's le load on dck (two 2-fin NMOS gates in its input latch)
 Ndle1 vss dckb vss vss nmos_lvt l=20n nfin=2
