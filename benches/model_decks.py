@@ -31,6 +31,9 @@ dac deck alone and prints both ladders' rows (model_params dac), with no paramet
               (the monitor's band 1, MREF's), so its decisions are the dq bits; insertion,
               decisions and words read from edges after T_SETTLE
   clock_hi    the same from code 32 to 63, the demuxes replaced by their loads on the clocks
+  dcc         yb's trim step and the sensor's settled offset on this seed's copies
+              (dcc_figures, after the others), for model_params build's --dcc-step-ps and
+              --dcc-offset-ps
 The clock decks start once the pulse deck and the toggle decks of those slicers are done
 (toggle_eo and toggle_m01 end before the pulse deck).
 build/bin/model_params turns their waveforms into params.txt and the .dat files (the
@@ -55,6 +58,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane  # noqa: E402  (the lane's time axis, sources and start state)
+import dcc_runs  # noqa: E402  (tb_dcc.sp's trim and sensor runs)
 
 UI, PERIOD, WORD = lane.UI, lane.PERIOD, lane.WORD
 T_WORD0 = lane.T_C2_FIRST + lane.T_LAUNCH
@@ -73,7 +77,7 @@ T_SETTLE = 2.6e-9
 STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
-DCC_CODE = 16                           # data line's yb trim: the nominal, until the logic gives a code
+DCC_CODE = 32                           # data line's yb trim: the nominal, until the logic gives a code
 START_EDGES = 24                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -673,6 +677,25 @@ quit
         return d
 
 
+def dcc_figures(dk):
+    """The duty-cycle loop's figures at the corner and the model's seed, on this seed's copies
+    dline__xddly and dccsense__xdcc: yb's trim step at line code 32 from dcc 16 to 48 (ps a
+    code) and the settled sensor's flip point on ideal clocks (ps), run with tb_dcc.sp parts
+    1 and 2 (benches/dcc_runs.py), nine short runs one after another."""
+    includes = dk.includes(channel=False)
+    folder = os.path.join(dk.run, "dcc")
+    cpu0 = os.times().children_user + os.times().children_system
+    step, _ = dcc_runs.trim_step(os.path.join(folder, "trim"), dk.corner, ("dline", "dline__xddly"),
+                                 includes, dk.p["vdd"])
+    sense = dcc_runs.sense_offset(os.path.join(folder, "sense"), dk.corner, rename=("dccsense", "dccsense__xdcc"),
+                                  includes=includes, vdd=dk.p["vdd"])
+    dk.cpu["dcc"] = os.times().children_user + os.times().children_system - cpu0
+    print(f"dcc_step_ps = {step:.3f}")
+    print(f"dcc_offset_ps = {sense['offset_ps']:.3f}")
+    print(f"cpu_s_dcc = {dk.cpu['dcc']:.1f}", flush=True)
+    return step, sense["offset_ps"]
+
+
 def tool_run(args, what):
     r = subprocess.run(args, capture_output=True, text=True)
     if r.returncode != 0:
@@ -900,12 +923,14 @@ def main():
         pool.shutdown(cancel_futures=True)
         sys.exit(f"model_decks: {e}")
     pool.shutdown()
+    dcc_step, dcc_offset = dcc_figures(dk)
     out = dk.params_dir
     os.makedirs(out, exist_ok=True)
     cmd = [tool, "build", run, out, "--corner", dk.corner, "--seed", str(dk.seed), "--vdd", str(vdd),
            "--vddq", str(vddq), "--t-word0", f"{T_WORD0:.6e}", "--t-nb0", f"{T_NB0:.6e}",
            "--n-even", str(N_EVEN), "--n-odd", str(N_ODD), "--m-aggr", str(M_AGGR),
-           "--t-quiet", f"{T_QUIET:.6e}", "--t-steady", f"{T_STEADY:.6e}", "--t-settle", f"{T_SETTLE:.6e}"]
+           "--t-quiet", f"{T_QUIET:.6e}", "--t-steady", f"{T_STEADY:.6e}", "--t-settle", f"{T_SETTLE:.6e}",
+           "--dcc-step-ps", f"{dcc_step:.3f}", "--dcc-offset-ps", f"{dcc_offset:.3f}"]
     r = subprocess.run(cmd, capture_output=True, text=True)
     sys.stdout.write(r.stdout)
     sys.stderr.write(r.stderr)
