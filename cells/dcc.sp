@@ -54,12 +54,12 @@ Cb2 ab vss {50f*cscale}
 Nt tail dcc_ck vss vss nmos_lvt l=20n nfin=32      $ tail 32 fins: decides in under 100 ps at ss_hot
 Ni1 dq aq tail vss nmos_slvt l=20n nfin=128         $ 128 fins: 1.3 mV a device, about 0.18 ps for the pair
 Ni2 db ab tail vss nmos_slvt l=20n nfin=128
-Nl1 xq xb dq vss nmos_lvt l=20n nfin=8              $ latch 8 + 8: its offset is divided by the pair's gain
-Nl2 xb xq db vss nmos_lvt l=20n nfin=8
-Nk1 xq xb vdd vdd pmos_lvt l=20n nfin=8
-Nk2 xb xq vdd vdd pmos_lvt l=20n nfin=8
-Nr1 xq dcc_ck vdd vdd pmos_lvt l=20n nfin=4         $ resets, 4 fins: back high inside the strobe's low half
-Nr2 xb dcc_ck vdd vdd pmos_lvt l=20n nfin=4
+Nl1 xq xb dq vss nmos_lvt l=20n nfin=24             $ latch 24 + 24: at 8 + 8 it set most of the offset
+Nl2 xb xq db vss nmos_lvt l=20n nfin=24
+Nk1 xq xb vdd vdd pmos_lvt l=20n nfin=24
+Nk2 xb xq vdd vdd pmos_lvt l=20n nfin=24
+Nr1 xq dcc_ck vdd vdd pmos_lvt l=20n nfin=8         $ resets, 8 fins: back high inside the strobe's low half
+Nr2 xb dcc_ck vdd vdd pmos_lvt l=20n nfin=8
 Nr3 dq dcc_ck vdd vdd pmos_lvt l=20n nfin=8          $ 8 on the pair's drains: twice the pair
 Nr4 db dcc_ck vdd vdd pmos_lvt l=20n nfin=8
 Cwxq xq vss {0.15f*wscale*cscale}
