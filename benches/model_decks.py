@@ -681,7 +681,8 @@ def dcc_figures(dk):
     """The duty-cycle loop's figures at the corner and the model's seed, on this seed's copies
     dline__xddly and dccsense__xdcc: yb's trim step at line code 32 from dcc 16 to 48 (ps a
     code) and the settled sensor's flip point on ideal clocks (ps), run with tb_dcc.sp parts
-    1 and 2 (benches/dcc_runs.py), nine short runs one after another."""
+    1 and 2 (benches/dcc_runs.py), nine short runs one after another (29 CPU s at ss_hot,
+    seed 1)."""
     includes = dk.includes(channel=False)
     folder = os.path.join(dk.run, "dcc")
     cpu0 = os.times().children_user + os.times().children_system

@@ -1,8 +1,9 @@
-* tb_dcc: yb trim against code (part 1), the sensor on ideal clocks (2), the rx clock path with the sensor (3)
+* tb_dcc: yb trim against code (part 1), the sensor on ideal clocks (2, 4), the rx clock path with the sensor (3)
 * (a) part 1: the data line as in tb_dline.sp (8 GHz source, 12 ps edges, 200 ohm into ckamp's 8 + 8
 * line buffers, rx.sp's loads on y and yb) at line code `code` and trim code `dcc`: y and yb
 * edges against a, and their swings. (b) part 2: dccsense on ideal clocks ck/ckb (15 ps edges, ckb
-* rising half a period plus err after ck): its `up` on strobes after its mean has settled.
+* rising half a period plus err after ck): the phase latch's own mean difference, and `up` at
+* one strobe on means started settled (part 4: strobes at 20 and 22 ns on means left to settle).
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
 * code 32 and trim 32) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc

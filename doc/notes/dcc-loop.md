@@ -1,102 +1,129 @@
 # Duty-cycle loop: yb trim in dline and the dccsense sensor
 
-The data line's splitter now feeds dck (y) and dckb (yb) each through an eight-inverter trim
-(`dline_trim`, cells/dline.sp). yb's trim takes the code `dcc0 .. dcc4` (dcc4 the MSB,
-offset binary, 16 nominal, a larger code delays dckb more); y's is the same cell held at 16.
-Units are 0.83 fF capacitors switched to vss, weights 1 + 2 on the first node, 4 on the
-second, bit 3 on two nodes and bit 4 on four, so no node carries more than four units
+The data line's splitter feeds dck (y) and dckb (yb) each through an eight-inverter trim
+(`dline_trim`, cells/dline.sp). yb's trim takes the code `dcc0 .. dcc5` (dcc5 the MSB,
+offset binary, 32 nominal, a larger code delays dckb more); y's is the same cell held at 32.
+Units are 0.415 fF capacitors switched to vss: weights 1 + 2 + 4 on the first node, 8 on the
+second, bit 4 on two nodes and bit 5 on four, so no node carries more than 3.32 fF
 (doc/notes/dcc-trim-swing.md). `dccsense` (cells/dcc.sp) sits on dck and dckb: a
 rising-edge phase latch (q high from dck rise to dckb rise, qb the rest), two RC sections
-of 20 k and 50 fF a side, and a StrongARM with 64-fin inputs whose decision, on the rising
+of 20 k and 50 fF a side, and a StrongARM with 128-fin inputs whose decision, on the rising
 edge of `dcc_ck`, is held in a NOR latch as `up`.
 
 | Port list | |
 |---|---|
-| dline | `a ab en0 .. en62 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss` |
+| dline | `a ab en0 .. en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss` |
 | dccsense | `dck dckb dcc_ck up vdd vss` |
-| rx (parameter) | `dcc=16`: the data line's code; the monitor line is tied at 16 |
+| rx (parameter) | `dcc=32`: the data line's code; the monitor line is tied at 32 |
 
 `up` = 1 when avg(q) < avg(qb), that is when dck rise to dckb rise is short of half a period:
-the code must go up. The means settle with a slow pole of 2.6 ns (3.5 ns at ss); after one
-code step (3 ps at ss_hot) they are within 0.05 ps in 16 ns (from the two poles; the
-settling was not simulated as a step). The logic waits at least 20 ns
-between strobes (160 periods of the 8 GHz clock; at most 50 MHz). Ripple at 8 GHz is about
-0.2 mV a side (0.03 ps), against a comparator sigma of about 0.25 ps.
+the code must go up. The means settle with a slow pole of 2.6 ns (3.5 ns at ss). The logic
+waits at least 20 ns between strobes (160 periods of the 8 GHz clock; at most 50 MHz).
+lane.sp, lane.py and model_decks.py give the data line code 32 until the logic gives one.
 
 ## Trim
 
 Run with `benches/dcc_runs.py trim CORNER [wscale=2]` (tb_dcc.sp part 1, schematic,
-commit 9119dc2): dck rise to dckb rise at dcc 0, 8, 16, 24, 31, line codes 0 and 63 (the two
-agree within 0.1 ps). dck does not move with dcc (0.004 ps at most).
+commit 2217c0b): dck rise to dckb rise at dcc 0, 16, 32, 48, 63, line codes 0 and 63 (the
+two agree within 0.1 ps; the table gives line code 0). dck moves by 0.004 ps at most.
 
-| corner | step, ps/code | below 16, ps | above 16, ps | rise − fall shift, ps | dck, dckb swing, V |
-|---|---|---|---|---|---|
-| ss_hot | 3.03 | 48.4 | 45.7 | 0.9 | −0.004 .. 0.671 |
-| ss_cold | 2.88 | 45.8 | 43.4 | 0.8 | −0.007 .. 0.674 |
-| tt | 1.86 | 29.5 | 28.0 | 0.5 | −0.008 .. 0.710 |
-| ff_hot | 1.21 | 19.3 | 18.3 | 0.3 | −0.009 .. 0.746 |
-| ff_cold | 1.12 | 17.8 | 17.0 | 0.2 | −0.012 .. 0.748 |
-| ss_hot, wscale 2 | 2.93 | 47.1 | 43.8 | 1.8 | −0.001 .. 0.657 |
-| ss_cold, wscale 2 | 2.80 | 44.8 | 41.9 | 0.7 | −0.005 .. 0.668 |
+| corner | step 0..63, ps/code | step 16..48, ps/code | below 32, ps | above 32, ps | rise − fall shift, ps | dck, dckb swing, V (vdd) |
+|---|---|---|---|---|---|---|
+| ss_hot | 1.52 | 1.56 | 48.5 | 47.3 | 0.9 | −0.004 .. 0.670 (0.665) |
+| ss_cold | 1.44 | 1.48 | 45.9 | 44.8 | 0.8 | −0.007 .. 0.673 (0.665) |
+| tt | 0.93 | 0.96 | 29.6 | 28.9 | 0.5 | −0.008 .. 0.710 (0.70) |
+| ff_hot | 0.61 | 0.62 | 19.3 | 18.9 | 0.2 | −0.009 .. 0.745 (0.735) |
+| ff_cold | 0.56 | 0.58 | 17.9 | 17.5 | 0.2 | −0.012 .. 0.747 (0.735) |
+| ss_hot, wscale 2 | 1.47 | 1.51 | 47.1 | 45.2 | 1.5 | −0.001 .. 0.652 (0.665) |
+| ss_cold, wscale 2 | 1.40 | 1.44 | 44.9 | 43.3 | 0.7 | −0.005 .. 0.667 (0.665) |
 
 "rise − fall shift" is the largest difference between the moves of dckb's rising and
 falling edges over the codes: the trim is a delay, not a duty trim.
 
+Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, schematic, monitor line
+at code 32, trim at 32), against the line before the trim (commit 17dd076, same deck):
+
+| corner | line code 0, ps | line code 63, ps | before the trim, ps | added, ps |
+|---|---|---|---|---|
+| tt | 161.0 | 293.1 | 108.2 / 240.4 | 52.8 / 52.7 |
+| ss_hot | 228.2 | 444.5 | 152.9 / 369.4 | 75.3 / 75.1 |
+
+The trim's share is its eight intrinsic delays and the half-range load at code 32. A y copy
+of fewer stages would not cut it: y must match yb at code 32 over the corners, so it keeps
+the same delay, and the swing allows no fewer than eight trim nodes (47 ps of trim at
+ss_hot, about 10 ps a node at most). Cutting the insertion needs the half-range load off
+both sides at the nominal code (y loaded below 32, yb above), which moves dck with the
+code; it was not tried.
+
 ## Sensor
 
+The phase latch's edges are timed by the pulse NAND's 12 + 12 stack and the latch NANDs'
+12-fin pull-ups (16 + 16 stacks for the falls, which count half); the StrongARM has a
+128-fin input pair and a 24 + 24 latch. Each clock pin is dcc_pulse's first inverter (2 + 2)
+and the NAND's gates (2 P, 12 N): 0.45 fF on dck and on dckb alike, the charge of one
+rising edge over vdd at ss_hot. rx.sp holds the same pins as dummies on mck and mckb.
+
 Run with `benches/dcc_runs.py sense CORNER` (tb_dcc.sp part 2, ideal clocks with 15 ps
-edges, schematic, commit 9119dc2): up against the spacing error in 0.25 ps steps from −1 to
-+1 ps, one clean step at every corner.
+edges, schematic, commit 20d06ec). One run at err 0 gives the phase latch's own mean
+difference over eight periods; five more runs start the means at their settled values
+(ideal plus that difference) and strobe once at 1 ns, bisecting err within ±1 ps to
+0.0625 ps. The flip point is where the settled difference meets the comparator's threshold,
+read as the means' difference at the strobe (the runs' start leaves the means about 0.6 mV
+off their settled values, which this reading takes out).
 
-| corner | up flips between, ps | mean difference, mV/ps |
-|---|---|---|
-| ss_hot | 0 and +0.25 | 11.7 |
-| ss_cold | 0 and +0.25 | 11.7 |
-| tt | −0.25 and 0 | 12.2 |
-| ff_hot | −0.25 and 0 | 13.0 |
-| ff_cold | −0.25 and 0 | 13.0 |
+| corner | flip point, ps | phase latch's own, ps | load on dck, fF | CPU s |
+|---|---|---|---|---|
+| ss_hot | −0.024 | 0.001 | 0.45 | 7.2 |
+| ss_cold | −0.029 | 0.001 | 0.44 | 7.9 |
+| tt | −0.021 | 0.003 | 0.49 | 7.2 |
+| ff_hot | 0.004 | 0.004 | 0.55 | 6.8 |
+| ff_cold | 0.002 | 0.004 | 0.56 | 6.9 |
 
-Over seeds 1 to 20 at ss_hot (`benches/dcc_runs.py seeds`, commit 3b4ed37, schematic; benches/mismatch.py's offsets for rx.xdcc, 51
-devices each) the flip point lies between −0.875 and +0.625 ps: mean −0.14 ps, sigma
-0.48 ps, largest 0.875 ps. The bisection stops at 0.25 ps and reads the second strobe, when
-the phase latch's own offset has settled to 90 %. The sigma is above the comparator's
-0.25 ps: the phase latch's 2-fin pulse and NAND devices add theirs.
+The six runs of one seed cost 7 to 12 CPU seconds at ss_hot on this machine under load
+(about 1.5 s of transient each; the rest is ngspice's start).
+
+Against a bisection after settling (`benches/dcc_runs.py settle SEED`, tb_dcc.sp part 4:
+means from the ideal values, strobes at 20 and 22 ns, 99.7 % settled, second decision,
+0.0625 ps): seed 3 (the worst) −0.656 against −0.637 ps (commit 20d06ec) and
+seed 7 −0.344 against −0.387 ps (commit 11041c7, the StrongARM latch at 8 + 8), so the
+one-strobe reading holds to 0.05 ps.
+
+Over seeds 1 to 20 at ss_hot (`benches/dcc_runs.py seeds`, commit 20d06ec, schematic;
+benches/mismatch.py's offsets for rx.xdcc, 51 devices each):
+
+| figure | value |
+|---|---|
+| largest magnitude | 0.637 ps (seed 3) |
+| mean | −0.098 ps |
+| sigma | 0.300 ps |
+| phase latch's share, sigma | 0.17 ps |
+| CPU a seed | 7.2 to 11.9 s |
+
+The StrongARM (input pair and latch) sets the rest: sigma 0.23 ps over the same seeds.
 
 ## Loop at ss_hot
 
-Run with `benches/dcc_runs.py loop [START]` (tb_dcc.sp part 3, schematic): pad clock with
-its high time 5 ps over half a period, ckamp, data line at code 0, monitor line at 32, the
-sensor on dck/dckb; each run is 23 ns, decisions at 20 and 22 ns, and the driver moves dcc
-one code a decision (`benches/dcc_runs.py loop 13`, commit 3b4ed37, schematic). Every
-decision pointed the right way, and the loop ends alternating between 16 and 17.
-
-| dcc | dck rise to dckb rise, ps | even/odd skew, ps | up |
-|---|---|---|---|
-| 13 | 50.19 | 12.31 | 1 |
-| 14 | 53.90 | 8.60 | 1 |
-| 15 | 57.16 | 5.34 | 1 |
-| 16 | 61.29 | 1.21 | 1 |
-| 17 | 64.13 | 1.63 | 0 |
-
-From 13 (12.31 ps) the skew falls to 1.21 ps at 16. Without mismatch the path's own
-skew at the nominal code is 1.21 ps already, under one code (3.7 ps a code in this path at
-ss_hot, 2.8 to 4.1 ps between neighbours), so a start at 16 stays between 16 and 17.
+LOOP_TEXT
 
 ## Cost
 
-Each line gains 50 transistors (two trims of eight inverters and nine switched units);
+Each line gains 52 transistors (two trims of eight inverters and ten switched units);
 the sensor has 51 transistors, 4 resistors and 4 capacitors; rx adds 8 more for the
-sensor's dummy pins on mck and mckb: 159 in rx.
+sensor's dummy pins on mck and mckb: 163 in rx.
+
+## Model figures
+
+`benches/model_decks.py` (`dcc_figures`) runs, at the corner and the model's seed, on that
+seed's copies dline__xddly and dccsense__xdcc: tb_dcc.sp part 1 at line code 32 and dcc 16,
+32, 48 (the step is the 16-to-48 move over 32), and the sensor measurement above. It prints
+`dcc_step_ps` and `dcc_offset_ps` and passes them to `model_params build` as --dcc-step-ps
+and --dcc-offset-ps. At ss_hot, seed 1: 1.585 ps a code and −0.334 ps, 29 CPU seconds
+(`dcc_figures` run alone on a Decks of that corner and seed, commit 20d06ec, schematic). This branch's tools/model_params.cpp has neither option yet, so
+`model_params build` stops on them here until the model's side is merged; the model decks
+were not run on this branch.
 
 ## Open
 
-- At ss the step is about 3 ps a code, since ff_cold's 1.1 ps sets the range. A loop that
-  keeps stepping dithers over one code, up to 3 ps peak to peak at dckb; the logic should
-  hold the code once the decisions alternate.
-- dcc_ck and up are not yet ports of rx: the sensor's strobe is held low inside rx, and
-  lane.py and model_decks.py give the data line code 16 (rx's and lane's parameter `dcc`).
-- The trim adds six inverters and the code-16 load to both outputs of both lines, alike on
-  dck, dckb, mck and mckb: pad to dck at tt grows from 102.7 / 234.8 ps (doc/datasheet.md)
-  to 160.4 / 292.6 ps at codes 0 / 63 (`benches/run_deck.sh benches/tb_rxclk.sp tt DIR`,
-  schematic, this branch). The twenty-seed clock bench, the model decks and the lane were
-  not rerun, so even_odd_skew with the loop closed over seeds is not measured yet.
+- dcc_ck and up are not yet ports of rx: the sensor's strobe is held low inside rx.
+- The twenty-seed clock bench, the model decks and the lane were not rerun, so even_odd_skew
+  with the loop closed over seeds is not measured yet.

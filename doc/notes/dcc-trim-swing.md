@@ -17,3 +17,9 @@ units on one node add about 23 ps there and slow its edge past the 62.5 ps half 
 bit 4 on four. At ss_hot, wscale 2, every trim node now swings within 25 mV of both rails
 at codes 0 and 31 and dck, dckb within 10 mV. The cost is six more inverters a side in the
 clock path, common to dck, dckb and the monitor line.
+
+**Six bits.** The six-bit trim keeps the rule with half the unit: 0.415 fF, weights 1 + 2 + 4
+on the first node (2.9 fF), 8 on the second, bit 4 on two nodes and bit 5 on four (3.32 fF
+each). At ss_hot, wscale 2, codes 0 and 63, dck and dckb swing −0.001 to 0.652 V (vdd
+0.665 V); at ss_cold, wscale 2, −0.005 to 0.667 V (`benches/dcc_runs.py trim ss_hot
+wscale=2`, commit 2217c0b, schematic).
