@@ -24,7 +24,7 @@ lane.sp, lane.py and model_decks.py give the data line code 32 until the logic g
 ## Trim
 
 Run with `benches/dcc_runs.py trim CORNER [wscale=2]` (tb_dcc.sp part 1, schematic,
-commit 2217c0b): dck rise to dckb rise at dcc 0, 16, 32, 48, 63, line codes 0 and 63 (the
+commit 11041c7): dck rise to dckb rise at dcc 0, 16, 32, 48, 63, line codes 0 and 63 (the
 two agree within 0.1 ps; the table gives line code 0). dck moves by 0.004 ps at most.
 
 | corner | step 0..63, ps/code | step 16..48, ps/code | below 32, ps | above 32, ps | rise − fall shift, ps | dck, dckb swing, V (vdd) |
@@ -40,7 +40,7 @@ two agree within 0.1 ps; the table gives line code 0). dck moves by 0.004 ps at 
 "rise − fall shift" is the largest difference between the moves of dckb's rising and
 falling edges over the codes: the trim is a delay, not a duty trim.
 
-Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, schematic, monitor line
+Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, commit 11041c7, schematic, monitor line
 at code 32, trim at 32), against the line before the trim (commit 17dd076, same deck):
 
 | corner | line code 0, ps | line code 63, ps | before the trim, ps | added, ps |

@@ -22,4 +22,4 @@ clock path, common to dck, dckb and the monitor line.
 on the first node (2.9 fF), 8 on the second, bit 4 on two nodes and bit 5 on four (3.32 fF
 each). At ss_hot, wscale 2, codes 0 and 63, dck and dckb swing −0.001 to 0.652 V (vdd
 0.665 V); at ss_cold, wscale 2, −0.005 to 0.667 V (`benches/dcc_runs.py trim ss_hot
-wscale=2`, commit 2217c0b, schematic).
+wscale=2`, commit 11041c7, schematic).
