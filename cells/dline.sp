@@ -194,6 +194,6 @@ Xu59 n16 en59 vss dline_unit
 Xu60 n17 en60 vss dline_unit
 Xu61 n18 en61 vss dline_unit
 Xu62 n19 en62 vss dline_unit
-* dcc0 .. dcc5: yb's delay trim, offset binary, code 32 nominal, about 0.5 ps a code
+* dcc0 .. dcc5: yb's delay trim, offset binary, code 32 nominal, 0.56 (ff_cold) to 1.52 ps (ss_hot) a code
 Xs n23 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss dline_split
 .ends dline

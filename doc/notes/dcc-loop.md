@@ -40,8 +40,9 @@ two agree within 0.1 ps; the table gives line code 0). dck moves by 0.004 ps at 
 "rise − fall shift" is the largest difference between the moves of dckb's rising and
 falling edges over the codes: the trim is a delay, not a duty trim.
 
-Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, commit 11041c7, schematic, monitor line
-at code 32, trim at 32), against the line before the trim (commit 17dd076, same deck):
+Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, commit 11041c7,
+schematic, monitor line at code 32, trim at 32), against the line before the trim (the same
+command on commit 17dd076, its own tb_rxclk.sp without the trim and the sensor's pins):
 
 | corner | line code 0, ps | line code 63, ps | before the trim, ps | added, ps |
 |---|---|---|---|---|
