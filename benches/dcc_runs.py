@@ -12,11 +12,11 @@ Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>
 at most two ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
 the sensor instance rx.xdcc (a level file holding only that instance), so a seed here
 draws what the rx level's sensor draws at that seed. Exits non-zero when a run fails.
+benches/model_decks.py calls trim_step and sense_offset on the model seed's netlist.
 """
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 
