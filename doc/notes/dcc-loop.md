@@ -104,7 +104,19 @@ The StrongARM (input pair and latch) sets the rest: sigma 0.23 ps over the same 
 
 ## Loop at ss_hot
 
-LOOP_TEXT
+Run with `benches/dcc_runs.py loop 32` (tb_dcc.sp part 3, commit 20d06ec, schematic): pad
+clock with its high time 5 ps over half a period, ckamp, data line at code 0, monitor line
+at 32, the sensor on dck/dckb; each run is 23 ns, decisions at 20 and 22 ns, and the driver
+moves dcc one code a decision. Both decisions pointed the right way, and the loop ends
+alternating between 32 and 33.
+
+| dcc | dck rise to dckb rise, ps | even/odd skew, ps | up |
+|---|---|---|---|
+| 32 | 61.30 | 1.20 | 1 |
+| 33 | 62.61 | 0.11 | 0 |
+
+A code is 1.31 ps in this path at ss_hot here, so a loop that keeps stepping dithers by
+that much at dckb; the logic holds the code once the decisions alternate.
 
 ## Cost
 
