@@ -51,10 +51,23 @@ command on commit 17dd076, its own tb_rxclk.sp without the trim and the sensor's
 
 The trim's share is its eight intrinsic delays and the half-range load at code 32. A y copy
 of fewer stages would not cut it: y must match yb at code 32 over the corners, so it keeps
-the same delay, and the swing allows no fewer than eight trim nodes (47 ps of trim at
-ss_hot, about 10 ps a node at most). Cutting the insertion needs the half-range load off
-both sides at the nominal code (y loaded below 32, yb above), which moves dck with the
-code; it was not tried.
+the same delay. Fewer trim stages were tried once: six inverters with the 26 fF of units
+spread 4.6, 5.0, 5.0, 5.0, 3.3 and 3.3 fF over the nodes (bit 5 split in eight 1.66 fF
+pieces), both sides alike (`benches/dcc_runs.py trim CORNER` and the tb_rxclk.sp command on
+a copy of commit ddf640f with that trim, schematic, not committed):
+
+| figure | eight stages | six stages |
+|---|---|---|
+| pad to dck at tt, line code 0 / 63, ps | 161.0 / 293.1 | 155.1 / 287.2 |
+| below / above 32 at ss_hot, wscale 2, ps | 47.1 / 45.2 | 47.2 / 40.1 |
+| rise − fall shift at ss_hot, wscale 2, ps | 1.5 | 4.0 |
+| below / above 32 at ff_cold, ps | 17.9 / 17.5 | 17.7 / 17.9 |
+| dck, dckb swing at ss_hot, wscale 2, V | −0.001 .. 0.652 | 0.002 .. 0.653 |
+
+It saves 6 ps of the 53 at tt but the 5 fF nodes at ss_hot shorten the upper range by 5 ps
+and move dckb's falling edge 4 ps against its rising edge over the codes, so it was not
+kept. Cutting more needs the half-range load off both sides at the nominal code (y loaded
+below 32, yb above), which moves dck with the code; it was not tried.
 
 ## Sensor
 
