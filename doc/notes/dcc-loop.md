@@ -54,7 +54,7 @@ of fewer stages would not cut it: y must match yb at code 32 over the corners, s
 the same delay. Fewer trim stages were tried once: six inverters with the 26 fF of units
 spread 4.6, 5.0, 5.0, 5.0, 3.3 and 3.3 fF over the nodes (bit 5 split in eight 1.66 fF
 pieces), both sides alike (`benches/dcc_runs.py trim CORNER` and the tb_rxclk.sp command on
-a copy of commit ddf640f with that trim, schematic, not committed):
+a copy of commit 35d9813 with that trim, schematic, not committed):
 
 | figure | eight stages | six stages |
 |---|---|---|
