@@ -98,9 +98,9 @@ The six runs of one seed cost 7 to 12 CPU seconds at ss_hot on this machine unde
 
 Against a bisection after settling (`benches/dcc_runs.py settle SEED`, tb_dcc.sp part 4:
 means from the ideal values, strobes at 20 and 22 ns, 99.7 % settled, second decision,
-0.0625 ps): seed 3 (the worst) −0.656 against −0.637 ps (commit 20d06ec) and
-seed 7 −0.344 against −0.387 ps (commit 11041c7, the StrongARM latch at 8 + 8), so the
-one-strobe reading holds to 0.05 ps.
+0.0625 ps), settled against one-strobe: seed 3 (the worst) −0.656 against −0.637 ps
+(commit 20d06ec), seed 7 −0.344 against −0.387 ps (commit 11041c7, the StrongARM latch at
+8 + 8), so the one-strobe reading holds to 0.05 ps.
 
 Over seeds 1 to 20 at ss_hot (`benches/dcc_runs.py seeds`, commit 20d06ec, schematic;
 benches/mismatch.py's offsets for rx.xdcc, 51 devices each):
@@ -143,10 +143,11 @@ sensor's dummy pins on mck and mckb: 163 in rx.
 seed's copies dline__xddly and dccsense__xdcc: tb_dcc.sp part 1 at line code 32 and dcc 16,
 32, 48 (the step is the 16-to-48 move over 32), and the sensor measurement above. It prints
 `dcc_step_ps` and `dcc_offset_ps` and passes them to `model_params build` as --dcc-step-ps
-and --dcc-offset-ps. At ss_hot, seed 1: 1.585 ps a code and −0.334 ps, 29 CPU seconds
-(`dcc_figures` run alone on a Decks of that corner and seed, commit 20d06ec, schematic). This branch's tools/model_params.cpp has neither option yet, so
-`model_params build` stops on them here until the model's side is merged; the model decks
-were not run on this branch.
+and --dcc-offset-ps. At ss_hot, seed 1: 1.585 ps a code and −0.334 ps (the seeds run's
+seed 1, as the instance paths agree), 29 CPU seconds (`dcc_figures` run alone on a Decks of
+that corner and seed, commit 20d06ec, schematic). This branch's tools/model_params.cpp has
+neither option yet, so `model_params build` stops on them here until the model's side is
+merged; the model decks were not run on this branch.
 
 ## Open
 
