@@ -141,7 +141,7 @@ Xbias ibias nbias pbias vdd 0 bias
 Xamp ck nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
 Xline ckd ckdb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 dck dckb vdd 0 dline
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd dck dckb vdd 0 dline
 * the monitor line's input stage on ckm and its dummy on ckmb (slvt, 8 P + 6 N fins)
 Nmap ma ckm vdd vdd pmos_slvt l=20n nfin=8
 Nman ma ckm 0 0 nmos_slvt l=20n nfin=6
@@ -165,6 +165,17 @@ Nle1 0 dck 0 0 nmos_lvt l=20n nfin=2
 Nle2 0 dck 0 0 nmos_lvt l=20n nfin=2
 Ndle1 0 dckb 0 0 nmos_lvt l=20n nfin=2
 Ndle2 0 dckb 0 0 nmos_lvt l=20n nfin=2
+* the duty-cycle sensor's clock pins on dck and dckb (dcc_pulse's first inverter and NAND gates)
+Nsndp snd dck vdd vdd pmos_lvt l=20n nfin=2
+Nsndn snd dck 0 0 nmos_lvt l=20n nfin=2
+Nsndap vdd dck vdd vdd pmos_lvt l=20n nfin=2
+Nsndan 0 dck 0 0 nmos_lvt l=20n nfin=12
+Nsnbp snb dckb vdd vdd pmos_lvt l=20n nfin=2
+Nsnbn snb dckb 0 0 nmos_lvt l=20n nfin=2
+Nsnbap vdd dckb vdd vdd pmos_lvt l=20n nfin=2
+Nsnban 0 dckb 0 0 nmos_lvt l=20n nfin=12
+Cwsnd snd 0 {0.1f*wscale*cscale}
+Cwsnb snb 0 {0.1f*wscale*cscale}
 * data divider (ck = dckb, ckb = dck); its outputs carry the two demux4s' clock gates
 Xdiv dckb dck c4 c4b c2 c2b vdd 0 rxclkdiv
 Cc4 c4 0 {0.6f*cscale}     $ 12 fins

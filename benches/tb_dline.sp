@@ -89,7 +89,9 @@ Ben62 en62 0 V = {vdd*(code>62.5)} + {vdd*(abs(swk-62)<0.5)*(1-2*(code>62.5))} *
 Xdl a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
 + en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35
 + en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53
-+ en54 en55 en56 en57 en58 en59 en60 en61 en62 y yb vddl 0 dline
++ en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 dcc5 y yb vddl 0 dline
+* yb trim at the nominal code 32
+Vdcc5 dcc5 0 {vdd}
 .ic v(xdl.xu0.x)={xpre} v(xdl.xu55.x)={xpre} v(xdl.xu62.x)={xpre}
 * ---- loads of levels/rx.sp; the 2 fF clock wire of y and yb is inside dline
 * slicer clock pin: its clock inverter (6 + 6 fins) driving ckn (tail 10 P fins, resets 10 N fins)
@@ -105,6 +107,14 @@ Cw ckn vss {0.15f*wscale*cscale}
 Ndp vdd ck vdd vdd pmos_lvt l=20n nfin=4
 Ndn vss ck vss vss nmos_lvt l=20n nfin=4
 .ends tb_divider_clock
+* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
+.subckt tb_sense_clock ck vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nan vss ck vss vss nmos_lvt l=20n nfin=12
+Cw d1 vss {0.1f*wscale*cscale}
+.ends tb_sense_clock
 * y (dck): even slicer, the odd demux's latch enable (two 2-fin NMOS gates), the divider's ckb
 Xlse y vdd 0 tb_slicer_clock
 Nlle1 0 y 0 0 nmos_lvt l=20n nfin=2
@@ -115,6 +125,9 @@ Xlso yb vdd 0 tb_slicer_clock
 Xldiv yb vdd 0 tb_divider_clock
 Nldle1 0 yb 0 0 nmos_lvt l=20n nfin=2
 Nldle2 0 yb 0 0 nmos_lvt l=20n nfin=2
+* the duty-cycle sensor on y and yb
+Xlsny y vdd 0 tb_sense_clock
+Xlsnyb yb vdd 0 tb_sense_clock
 .option method=trap
 .tran 0.5p 2.4n 0 0.5p uic
 * ---- delay a rise -> y rise: the first edge from the quiet start fixes the whole periods,

@@ -86,8 +86,8 @@ Ven59 en59 0 {vdd*(code>59)}
 Ven60 en60 0 {vdd*(code>60)}
 Ven61 en61 0 {vdd*(code>61)}
 Ven62 en62 0 {vdd*(code>62)}
-Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dck dckb vddr 0 dline
-Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mck mckb vddr 0 dline
+Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 hi dck dckb vddr 0 dline
+Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vddr 0 dline
 * slicer clock inputs, ~1 fF each
 Nldckp sdck dck vdd vdd pmos_lvt l=20n nfin=10
 Nldckn sdck dck 0 0 nmos_lvt l=20n nfin=10
@@ -101,6 +101,19 @@ Clmck smck 0 {0.15f*wscale*cscale}
 Nlmckbp smckb mckb vdd vdd pmos_lvt l=20n nfin=10
 Nlmckbn smckb mckb 0 0 nmos_lvt l=20n nfin=10
 Clmckb smckb 0 {0.15f*wscale*cscale}
+* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
+.subckt tb_sense_clock ck vdd vss
+Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
+Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2
+Nap vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nan vss ck vss vss nmos_lvt l=20n nfin=12
+Cw d1 vss {0.1f*wscale*cscale}
+.ends tb_sense_clock
+* the duty-cycle sensor on dck and dckb, its dummies on mck and mckb (levels/rx.sp)
+Xsnd dck vdd 0 tb_sense_clock
+Xsndb dckb vdd 0 tb_sense_clock
+Xsnm mck vdd 0 tb_sense_clock
+Xsnmb mckb vdd 0 tb_sense_clock
 * odd demux4 latch enable on dck
 Nlep le dck vdd vdd pmos_lvt l=20n nfin=2
 Nlen le dck 0 0 nmos_lvt l=20n nfin=2

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""dcc_runs: runs of benches/tb_dcc.sp for the duty-cycle loop's trim and sensor, one corner a call.
+
+    benches/dcc_runs.py trim CORNER [wscale=2]   yb's delay against dcc at line codes 0 and 63
+    benches/dcc_runs.py sense CORNER             the sensor's settled flip point on ideal clocks
+    benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
+    benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
+    benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
+                                                 (32 unless given), ss_hot
+
+Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
+at most two ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
+the sensor instance rx.xdcc (a level file holding only that instance), so a seed here
+draws what the rx level's sensor draws at that seed. Exits non-zero when a run fails.
+benches/model_decks.py calls trim_step and sense_offset on the model seed's netlist.
+"""
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+DECK = os.path.join(ROOT, "benches", "tb_dcc.sp")
+PARAM_LINE = ".param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p"
+DEFAULTS = {"part": 1, "code": 0, "dcc": 32, "err": 0, "vlat": 0, "dpad": "5p"}
+WORKERS = int(os.environ.get("DCC_WORKERS", "2"))   # ngspice processes at a time
+DCC_CODES = (0, 16, 32, 48, 63)
+SEEDS = range(1, 21)
+
+
+def cells_text():
+    return "".join(open(os.path.join(ROOT, "cells", f)).read()
+                   for f in sorted(os.listdir(os.path.join(ROOT, "cells"))) if f.endswith(".sp"))
+
+
+def run(folder, corner, params, wscale=None, extra="", rename=None, includes=None):
+    """One ngspice run of tb_dcc.sp; returns its measures as {name: float} and its CPU seconds.
+    includes: the header and netlist lines to use instead of header.py's and cells/*.sp."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    if includes is None:
+        head = [sys.executable, os.path.join(ROOT, "benches", "header.py"), corner]
+        if wscale:
+            head.append(f"wscale={wscale}")
+        includes = [subprocess.run(head, check=True, capture_output=True, text=True).stdout, cells_text()]
+    text = open(DECK).read()
+    if PARAM_LINE not in text:
+        sys.exit("dcc_runs: tb_dcc.sp's .param line changed")
+    line = ".param " + " ".join(f"{k}={v}" for k, v in {**DEFAULTS, **params}.items())
+    text = text.replace(PARAM_LINE, line)
+    if rename:
+        text = re.sub(rf"\b{rename[0]}$", rename[1], text, flags=re.M)
+    title, body = text.split("\n", 1)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write("\n".join([title] + list(includes) + [extra, body]))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    out = open(os.path.join(folder, "run.log")).read()
+    bad = re.search(r"^(error|fatal)|simulation interrupted|timestep too small|=\s*failed", out,
+                    re.M | re.I)
+    if rc or bad or "Total analysis time" not in out and "Total elapsed time" not in out:
+        sys.exit(f"dcc_runs: run failed: {folder}/run.log")
+    res = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    res["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return res
+
+
+def pool_map(fn, items):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(fn, items))
+
+
+def trim(corner, wscale=None):
+    base = os.path.join(ROOT, "build", "run", "dcc", "trim", corner + (f"_w{wscale}" if wscale else ""))
+    jobs = [(code, dcc) for code in (0, 63) for dcc in DCC_CODES]
+    res = dict(zip(jobs, pool_map(lambda j: run(os.path.join(base, f"c{j[0]}_d{j[1]}"), corner,
+               {"part": 1, "code": j[0], "dcc": j[1], "err": 0, "dpad": "5p"}, wscale), jobs)))
+    tag = corner + (f" wscale {wscale}" if wscale else "")
+    print(f"* trim at {tag}: dck rise -> dckb rise (rise) and fall -> fall (fall), ps")
+    for code in (0, 63):
+        r = {d: res[(code, d)] for d in DCC_CODES}
+        print(f"line_code = {code}")
+        for d in DCC_CODES:
+            print(f"  dcc {d:2d}: rise {r[d]['space_rise_ps']:7.2f}  fall {r[d]['space_fall_ps']:7.2f}"
+                  f"  dck delay {r[d]['dly_y_ps']:7.2f}")
+        rise = [r[d]["space_rise_ps"] for d in DCC_CODES]
+        fall = [r[d]["space_fall_ps"] for d in DCC_CODES]
+        dly = [r[d]["dly_y_ps"] for d in DCC_CODES]
+        lo = min(min(r[d][k] for d in DCC_CODES) for k in ("y_hi", "yb_hi"))
+        hi = max(max(r[d][k] for d in DCC_CODES) for k in ("y_lo", "yb_lo"))
+        print(f"trim_step_{code}_ps = {(rise[-1] - rise[0]) / 63:.3f}")
+        print(f"trim_step_mid_{code}_ps = {(rise[3] - rise[1]) / 32:.3f}")
+        print(f"trim_below_32_{code}_ps = {rise[2] - rise[0]:.2f}")
+        print(f"trim_above_32_{code}_ps = {rise[-1] - rise[2]:.2f}")
+        print(f"trim_rise_fall_diff_{code}_ps = "
+              f"{max(abs((a - rise[0]) - (b - fall[0])) for a, b in zip(rise, fall)):.2f}")
+        print(f"dck_moved_{code}_ps = {max(dly) - min(dly):.3f}")
+        print(f"swing_high_min_{code}_v = {lo:.4f}")
+        print(f"swing_low_max_{code}_v = {hi:.4f}")
+
+
+def corner_vdd(corner):
+    head = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
+                          check=True, capture_output=True, text=True).stdout
+    return float(head.split(".param vdd=")[1].split()[0])
+
+
+def trim_step(folder, corner, rename=None, includes=None, vdd=None):
+    """yb's trim step at line code 32 (ps a code), from dcc 16 to 48 (tb_dcc.sp part 1)."""
+    space = {d: run(os.path.join(folder, f"d{d}"), corner, {"part": 1, "code": 32, "dcc": d},
+                    rename=rename, includes=includes)["space_rise_ps"] for d in (16, 32, 48)}
+    return (space[48] - space[16]) / 32, space
+
+
+def sense_offset(folder, corner, extra="", rename=None, includes=None, vdd=None):
+    """The settled sensor's flip point (ps) on ideal clocks: one run at err 0 gives the phase
+    latch's own mean difference vlat; then five one-strobe runs, means started at their settled
+    values, bisect err inside +-1 ps of -vlat / slope to 0.0625 ps. The flip point is where the
+    settled difference (slope err + vlat) meets the comparator's threshold, read as the means'
+    difference at the strobe halfway between the last up and the last down run (the runs'
+    start leaves the means a few tenths of a mV off their settled values)."""
+    vdd = vdd or corner_vdd(corner)
+    slope = 2e3 * vdd / 125.0                          # mV a ps: vdd (2 spacing / period - 1)
+    cpu = 0.0
+
+    def one(err, vlat):
+        nonlocal cpu
+        r = run(os.path.join(folder, f"e{err:+.4f}"), corner,
+                {"part": 2, "err": f"{err:.4f}p", "vlat": f"{vlat:.4f}"}, extra=extra, rename=rename,
+                includes=includes)
+        cpu += r["cpu_s"]
+        return r
+
+    r0 = one(0.0, 0.0)
+    vlat = r0["vlat_mv"]
+    centre = -vlat / slope
+    lo, hi = centre - 1.0, centre + 1.0
+    md = {}
+    for _ in range(5):
+        mid = (lo + hi) / 2
+        r = one(mid, vlat)
+        md[mid] = r["mean_diff_mv"]
+        lo, hi = (mid, hi) if r["up1"] > vdd / 2 else (lo, mid)
+    if lo == centre - 1.0 or hi == centre + 1.0:
+        sys.exit(f"dcc_runs: flip point outside +-1 ps of the phase latch's at {folder}")
+    threshold = (md[lo] + md[hi]) / 2
+    return {"offset_ps": (threshold - vlat) / slope, "vlat_ps": vlat / slope,
+            "ck_load_ff": r0["ck_load_ff"], "cpu_s": cpu}
+
+
+def sense(corner):
+    r = sense_offset(os.path.join(ROOT, "build", "run", "dcc", "sense", corner), corner)
+    print(f"* sensor at {corner} on ideal clocks: flip point (dckb rise - dck rise - 62.5 ps)")
+    print(f"sense_offset_ps = {r['offset_ps']:.3f}")
+    print(f"sense_latch_ps = {r['vlat_ps']:.3f}")
+    print(f"sense_ck_load_ff = {r['ck_load_ff']:.3f}")
+    print(f"sense_cpu_s = {r['cpu_s']:.1f}")
+
+
+def seed_copies(base, seed):
+    """The sensor's subcircuits at a seed, as benches/mismatch.py offsets rx.xdcc."""
+    levels = os.path.join(base, "levels")
+    os.makedirs(levels, exist_ok=True)
+    with open(os.path.join(levels, "rx.sp"), "w") as f:
+        f.write(".subckt rx dck dckb dcc_ck up vdd vss\nXdcc dck dckb dcc_ck up vdd vss dccsense\n.ends rx\n"
+                ".subckt tx vdd vss\n.ends tx\n")
+    cells = os.path.join(base, "cells.sp")
+    with open(cells, "w") as f:
+        f.write(cells_text())
+    folder = os.path.join(base, f"s{seed}")
+    subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mismatch.py"), cells, levels,
+                    str(seed), folder], check=True, capture_output=True)
+    text = open(os.path.join(folder, "netlist.sp")).read()
+    copies = re.findall(r"^\.subckt (\w+__xdcc\w*).*?^\.ends \1", text, re.M | re.S)
+    extra = "\n".join(re.search(rf"^\.subckt {c}\b.*?^\.ends {c}\b", text, re.M | re.S).group(0)
+                      for c in copies)
+    n_dev = sum(1 for line in extra.splitlines() if "delvtrand=" in line.lower())
+    return folder, extra, n_dev
+
+
+def seeds(corner="ss_hot"):
+    base = os.path.join(ROOT, "build", "run", "dcc", "seeds", corner)
+
+    def one(seed):
+        folder, extra, n_dev = seed_copies(base, seed)
+        return sense_offset(folder, corner, extra, ("dccsense", "dccsense__xdcc")), n_dev
+
+    res = pool_map(one, list(SEEDS))
+    print(f"* settled sensor offset at {corner} over seeds {SEEDS[0]} to {SEEDS[-1]}")
+    for s, (r, n) in zip(SEEDS, res):
+        print(f"  seed {s:2d}: offset {r['offset_ps']:+6.3f} ps  phase latch {r['vlat_ps']:+6.3f} ps"
+              f"  ({n} devices offset, {r['cpu_s']:.1f} CPU s)")
+    offs = [r["offset_ps"] for r, _ in res]
+    mean = sum(offs) / len(offs)
+    sd = (sum((o - mean) ** 2 for o in offs) / (len(offs) - 1)) ** 0.5
+    print(f"sense_seed_offset_max_ps = {max(abs(o) for o in offs):.3f}")
+    print(f"sense_seed_offset_mean_ps = {mean:.3f}")
+    print(f"sense_seed_offset_sigma_ps = {sd:.3f}")
+    print(f"sense_seed_cpu_s_max = {max(r['cpu_s'] for r, _ in res):.1f}")
+    print(f"sense_seeds = {len(offs)}")
+
+
+def settle(seed, corner="ss_hot"):
+    """The check of sense_offset at one seed: means from the ideal values, strobes at 20 and
+    22 ns (settled to 99.7 %), bisection inside +-2 ps to 0.0625 ps on the second decision."""
+    base = os.path.join(ROOT, "build", "run", "dcc", "settle", corner)
+    folder, extra, _ = seed_copies(base, seed)
+    fast = sense_offset(folder + "_fast", corner, extra, ("dccsense", "dccsense__xdcc"))
+    lo, hi = -2.0, 2.0
+    while hi - lo > 0.07:
+        mid = (lo + hi) / 2
+        r = run(os.path.join(folder, f"m{mid:+.4f}"), corner, {"part": 4, "err": f"{mid:.4f}p"},
+                extra=extra, rename=("dccsense", "dccsense__xdcc"))
+        lo, hi = (mid, hi) if r["up2"] > corner_vdd(corner) / 2 else (lo, mid)
+    print(f"* seed {seed} at {corner}: settled bisection against the one-strobe runs")
+    print(f"settle_offset_ps = {(lo + hi) / 2:.3f}")
+    print(f"fast_offset_ps = {fast['offset_ps']:.3f}")
+
+
+def loop(start=32, steps=8):
+    corner = "ss_hot"
+    base = os.path.join(ROOT, "build", "run", "dcc", f"loop_{start}")
+    dcc, seen = start, []
+    print(f"* loop at {corner} from dcc {start}: pad high time half a period + 5 ps, data line code 0, monitor 32")
+    for k in range(steps):
+        r = run(os.path.join(base, f"r{k}_d{dcc}"), corner,
+                {"part": 3, "code": 0, "dcc": dcc, "err": 0, "dpad": "5p"})
+        up = r["lup1"] > 0.33 and r["lup2"] > 0.33
+        down = r["lup1"] < 0.33 and r["lup2"] < 0.33
+        if not (up or down):
+            sys.exit(f"dcc_runs: loop decisions differ at dcc {dcc}")
+        print(f"  step {k}: dcc {dcc:2d}  spacing {r['spacing_ps']:6.2f} ps  skew {r['skew_ps']:5.2f} ps"
+              f"  up {int(up)}")
+        seen.append((dcc, r["skew_ps"], up))
+        if k == 0:
+            print(f"loop_skew_before_ps = {r['skew_ps']:.2f}")
+        if len(seen) >= 2 and seen[-1][2] != seen[-2][2]:
+            break
+        dcc = min(63, max(0, dcc + (1 if up else -1)))
+    a, b = seen[-2], seen[-1]
+    print(f"loop_code = {min((a, b), key=lambda s: s[1])[0]}")
+    print(f"loop_skew_after_ps = {min(a[1], b[1]):.2f}")
+    print(f"loop_dither_skew_ps = {max(a[1], b[1]):.2f}")
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit(__doc__)
+    mode = sys.argv[1]
+    if mode == "trim":
+        ws = sys.argv[3].split("=")[1] if len(sys.argv) > 3 else None
+        trim(sys.argv[2], ws)
+    elif mode == "sense":
+        sense(sys.argv[2])
+    elif mode == "seeds":
+        seeds(sys.argv[2] if len(sys.argv) > 2 else "ss_hot")
+    elif mode == "settle":
+        settle(int(sys.argv[2]))
+    elif mode == "loop":
+        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 32)
+    else:
+        sys.exit(__doc__)
+
+
+if __name__ == "__main__":
+    main()
