@@ -271,7 +271,8 @@ def lane(run, corner, header, netlist):
     mref = dref + MON_REF_OFFSET
     band = mref // 16
     codes = dict(ddly=ddly, dref=dref, mdly=mdly, mref=mref, trim_e=int(fig["model_trim_e"]),
-                 trim_o=int(fig["model_trim_o"]), trim_m=int(fig[f"model_trim_m{band}"]))
+                 trim_o=int(fig["model_trim_o"]), trim_m=int(fig[f"model_trim_m{band}"]),
+                 dcc=int(fig["model_dcc"]))
     # the transistor lane, same seed, trained codes (mismatch.py's netlist holds the cells and
     # the levels, rx and tx uniquified per instance); it also writes its rx clock path
     lane_run = os.path.join(run, "lane")
@@ -298,6 +299,7 @@ def lane(run, corner, header, netlist):
                                "--ddly", str(ddly), "--dref", str(dref), "--mdly", str(mdly),
                                "--mref", str(mref), "--trim-e", str(codes["trim_e"]),
                                "--trim-o", str(codes["trim_o"]), "--trim-m", str(codes["trim_m"]),
+                               "--dcc", str(codes["dcc"]),
                                "--words", str(lanebench.N_WORDS)], mrun, os.path.join(run, "model_lane.log"))
     latency = int(mfig["model_latency_bits"])
     print(f"model_latency_bits = {latency}")

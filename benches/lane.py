@@ -299,8 +299,8 @@ Vmeter_q vddq_die vdd_txq 0""")
              + ["ck2g_tx", "ck2g_rx", "ck2g_mon",
                 "n1t", "n2t", "n3t", "n4t", "n1r", "n2r", "n3r", "n4r", "dqt", "dqr", "ckt", "ckr",
                 "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"])
-    # the data line's yb trim code; 32, the nominal, stands until the logic gives a code
-    d.append(wrap(" ".join(conns) + f" lane dcc={codes.get('dcc', 32)}", "Xlane"))
+    # the data line's yb trim code, trained by the logic's duty-cycle loop on the model
+    d.append(wrap(" ".join(conns) + f" lane dcc={codes['dcc']}", "Xlane"))
     # the RTL's capture loads on the outputs
     for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
         d.append(f"Cl_{n} {n} 0 0.5f")

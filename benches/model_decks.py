@@ -77,7 +77,7 @@ T_SETTLE = 2.6e-9
 STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
-DCC_CODE = 32                           # data line's yb trim: the nominal, until the logic gives a code
+DCC_CODE = 32                           # data line's yb trim at nominal: the model moves dckb by (code - 32) x dcc_step_ps
 START_EDGES = 24                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
