@@ -2,7 +2,7 @@
 """blocks_dline: ckamp and both one-chain delay lines over the mismatch seeds, one corner.
 
     benches/blocks_dline.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
-                            [--only 1,8] [--periods-per-code K]
+                            [--only 1,8] [--halves-per-code H]
 
 Each seed's deck (benches/blocks_dline.sp) holds that seed's own copies from
 SEEDS_DIR/s<N>/netlist.sp: bias__xbias and ckamp__xckamp on the CK pad (pad and term),
@@ -21,22 +21,25 @@ pad's mean, which the duty moves by 4 % of the swing: a sign changed within one 
 would leave the reference at the mean of a 50 % clock that the TX never sends, and both
 signs at every seed would double the deck.
 
-Both lines step together through codes 0 to 63, K pad periods a code (default 2), after
-SETTLE_PERIODS at code 0. A line is one chain of NODES nodes (unit k on node
+Both lines step together through codes 0 to 63, H pad half periods a code (default 3: one
+edge of history, then the two measured edges, rise before fall on even codes and fall
+before rise on odd ones), after SETTLE_PERIODS at code 0; H = 4 is the earlier schedule of
+two periods a code. A line is one chain of NODES nodes (unit k on node
 (k mod LOADED_NODES) + 1, the last node unit-free); the deck fails when a seed's netlist
 holds another line. Unit k turns on in the quiet gap at its node after the previous code's
-last measured edge (ckd's fall) has passed it, so every measured edge, and with K = 2 the
-period before it, crosses each node with that node's unit settled at the code. The run
-checks that placement from its own waveforms and fails when an enable ramp came within
-SWITCH_MARGIN of any crossing at its node, in either line.
+last measured edge has passed it, so every measured edge, and the edge before it, crosses
+each node with that node's unit settled at the code. The run checks that placement from
+its own waveforms and fails when an enable ramp came within SWITCH_MARGIN of any crossing
+at its node, in either line.
 
 Measured per seed, code and output at vdd/2: dck's edge follows ckd's rise node by node
 through the data line's one chain, dckb's follows ckd's fall through the same nodes, and
 mck and mckb alike from ckm. The delay of each is from its line's input edge (ckd or ckm),
 so ckamp's own drift stays out of the line's steps; the insertion at code 0 is from the
 pad's mid-swing crossing. The even/odd skew is |t(dckb) - t(dck) - 62.5 ps| of the dckb edge
-that follows each measured dck edge, the pad's duty error included (the duty-cycle loop is
-not built); even_odd_skew_vs_pad takes the pad's own high time out. An edge that does not
+that follows each measured dck edge (a dckb edge measured before it stands for its twin one
+period later), the pad's duty error included (the duty-cycle loop is not built);
+even_odd_skew_vs_pad takes the pad's own high time out. An edge that does not
 reach the output, an output period with no rising edge or with two, or an output that stops
 counts as a lost pulse (dline_lost_pulses); the narrowest high or low half at each output
 is printed (dline_half_min_ps and per output).
@@ -83,8 +86,12 @@ SOURCE = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", Tru
 # the TX clock lane's duty error at the pad: serializer and mux DCD 3 ps + driver rise/fall 2 ps
 DUTY_ERROR = 5e-12
 T_CK0 = 50e-12            # first pad rise starts
-SETTLE_PERIODS = 28       # code 0 held this long before its measured edges: ckamp's duty settles over ~3 ns
-PER_CODE = 2              # pad periods a code: the measured period and one period of history before it
+# code 0 held this long before its measured edges: from the pad held at its mean, ckamp's
+# duty settles within 0.05 ps in 12 periods (from the pad held low it took 22, ss_hot seed 1)
+SETTLE_PERIODS = 16
+# pad half periods a code: one edge of history after the switch, then the two measured edges
+# (rise then fall, or fall then rise on every other code)
+HALVES_PER_CODE = 3
 RAMP = 10e-12             # enable ramps
 SWITCH_MARGIN = 4e-12     # an enable ramp keeps this far from every crossing at its node
 T_STEP = 2e-12            # maximum step (trap): 1 ps moved the old line's delays by 0.1 ps, 4 ps by 2 ps
@@ -129,27 +136,33 @@ class Schedule:
     """Pad edges, measured edges and enable times of one run (one duty sign). cal: the
     placement run's crossing times at codes 0 and 63 (Waves.calibration)."""
 
-    def __init__(self, corner, per_code, sign, cal):
-        self.per_code = per_code
+    def __init__(self, corner, halves, sign, cal):
+        self.halves = halves
         self.tpr = PAD[corner][2] * 1e-12
         self.thigh = HALF + sign * DUTY_ERROR
         self.cal = cal
         self.j0 = SETTLE_PERIODS
-        last = self.pad_edge(self.j_meas(CODES - 1), False) + cal[(False, "out", 63)]
+        h = self.h_meas(CODES - 1)[1]
+        last = self.half_edge(h) + cal[(h % 2 == 0, "out", 63)]
         self.t_stop = T_CK0 + (math.ceil((last - T_CK0) / PERIOD) + 2) * PERIOD
         self.ton = []
         for k in range(63):
             c = k + 1
             n = node_of(k)
-            # midway between the previous code's measured fall and the next rise at node n
-            j = self.j_meas(c - 1)
-            t_fall = self.pad_edge(j, False) + self.passage(n, c - 1, False)
-            t_rise = self.pad_edge(j + 1, True) + self.passage(n, c - 1, True)
-            self.ton.append((t_fall + t_rise) / 2 - RAMP / 2)
+            # midway between the previous code's last measured edge and the next edge at node n
+            h = self.h_meas(c - 1)[1]
+            t_last = self.half_edge(h) + self.passage(n, c - 1, h % 2 == 0)
+            t_next = self.half_edge(h + 1) + self.passage(n, c - 1, h % 2 == 1)
+            self.ton.append((t_last + t_next) / 2 - RAMP / 2)
 
-    def j_meas(self, c):
-        """Pad period of code c's measured edges: the last of the code."""
-        return self.j0 + c * self.per_code + self.per_code - 1
+    def h_meas(self, c):
+        """Pad half periods of code c's two measured edges, the last two of the code (even:
+        a rise, odd: a fall)."""
+        h = 2 * self.j0 + (c + 1) * self.halves
+        return h - 2, h - 1
+
+    def half_edge(self, h):
+        return self.pad_edge(h // 2, h % 2 == 0)
 
     def pad_edge(self, j, rising):
         """The pad's mid-swing crossing of period j."""
@@ -298,7 +311,7 @@ def run_placement(args, seed):
 
 
 def run_seed(args, seed, cal):
-    sched = Schedule(args.corner, args.periods_per_code, duty_sign(seed), cal)
+    sched = Schedule(args.corner, args.halves_per_code, duty_sign(seed), cal)
     w, cpu, op = simulate(args, seed, sched, f"s{seed}")
     return measure(seed, w, sched, args.vdd) | {"op": op}, cpu
 
@@ -400,12 +413,16 @@ def measure(seed, w, sched, vdd):
     node_x, out_x = wv.node_x, wv.out_x
     delay = {o: [None] * CODES for o in OUTPUTS}
     t_out = {o: [None] * CODES for o in OUTPUTS}
-    ins0, amp_skew, buf_diff, pad_high = {}, [], [], []
+    ins0, amp_skew, buf_diff, pad_high, wrap = {}, [], [], [], []
     unmeasured = 0
     for c in range(CODES):
-        j = sched.j_meas(c)
-        t_pad = {r: wv.pad_edge(j, r) for r in (True, False)}
-        pad_high.append(t_pad[False] - t_pad[True])
+        ha, hb = sched.h_meas(c)
+        h_rise, h_fall = (ha, hb) if ha % 2 == 0 else (hb, ha)
+        t_pad = {True: wv.pad_edge(h_rise // 2, True), False: wv.pad_edge(h_fall // 2, False)}
+        # a fall measured before the rise stands for the fall one period later (the pad is
+        # periodic and the line holds its code)
+        wrap.append(PERIOD if h_fall < h_rise else 0.0)
+        pad_high.append(t_pad[False] - t_pad[True] + wrap[-1])
         t_in = {(line, r): wv.line_input(line, r, t_pad[r]) for line in LINES for r in (True, False)}
         amp_skew.append((t_in[("data", False)] - t_in[("data", True)]) - (t_pad[False] - t_pad[True]))
         buf_diff.append(t_in[("monitor", True)] - t_in[("data", True)])
@@ -452,7 +469,7 @@ def measure(seed, w, sched, vdd):
                 margin, where = min(gaps), (k, line)
     return dict(delay=delay, t_out=t_out, ins0=ins0, lost=lost, unmeasured=unmeasured, halves=halves,
                 margin=margin, margin_at=where, pad_mid=wv.pmid, amp_skew=amp_skew, buf_diff=buf_diff,
-                pad_high=pad_high, sign=duty_sign(seed))
+                pad_high=pad_high, wrap=wrap, sign=duty_sign(seed))
 
 
 def seed_figures(m):
@@ -479,8 +496,9 @@ def seed_figures(m):
     td, tb = m["t_out"]["dck"], m["t_out"]["dckb"]
     for c in range(CODES):
         if td[c] is not None and tb[c] is not None:
-            skew.append((c, tb[c] - td[c] - HALF))
-            skew_pad.append((c, tb[c] - td[c] - m["pad_high"][c]))
+            high = tb[c] - td[c] + m["wrap"][c]
+            skew.append((c, high - HALF))
+            skew_pad.append((c, high - m["pad_high"][c]))
     span_line = {}
     for line, outs in (("data", ("dck", "dckb")), ("monitor", ("mck", "mckb"))):
         v = [s for o, s in spans if o in outs]
@@ -513,7 +531,8 @@ def main():
     ap.add_argument("--run", required=True)
     ap.add_argument("--jobs", type=int, required=True)
     ap.add_argument("--only", help="a comma list of seeds instead of the folder's (the rows then cover only these)")
-    ap.add_argument("--periods-per-code", type=int, default=PER_CODE, choices=(1, 2, 3, 4))
+    ap.add_argument("--halves-per-code", type=int, default=HALVES_PER_CODE, choices=(2, 3, 4),
+                    help="pad half periods a code (4: a period of history, the earlier schedule)")
     ap.add_argument("--op", choices=("auto", "optran"), default="auto",
                     help="optran: the operating point from the transient alone (a design run's check of that path)")
     args = ap.parse_args()
@@ -560,16 +579,16 @@ def main():
         sys.exit(f"blocks_dline: {e}")
     pool.shutdown()
     print(f"dline_placement_runs = {len(cal)}")
-    report(seeds, results, args.periods_per_code, cpu)
+    report(seeds, results, args.halves_per_code, cpu)
 
 
-def report(seeds, results, per_code, cpu):
+def report(seeds, results, halves, cpu):
     """Print the figures; exits non-zero when the schedule did not hold the codes."""
     ps = lambda x: x * 1e12
     figs = {s: seed_figures(results[s]) for s in seeds}
     print(f"dline_seeds = {len(seeds)}")
     print(f"dline_codes = {CODES}")
-    print(f"dline_periods_per_code = {per_code}")
+    print(f"dline_periods_per_code = {halves / 2:g}")
     print(f"dline_nodes = {NODES}")
     print(f"dline_loaded_nodes = {LOADED_NODES}")
     print(f"dline_pad_duty_error_ps = {ps(DUTY_ERROR):.2f}")

@@ -17,11 +17,15 @@ Xbias ibias nbias pbias vdd 0 bias__xbias
 * high for thigh between its mid-swing crossings (the TX clock's duty error: never 50 %),
 * behind the driver's 50 ohm and the line's 16.4 ohm x rscale into the pad and its 50 ohm
 * termination; the source is scaled so the pad itself swings from padlo to padhi. A B
-* source sets no breakpoints (a pulse source cuts the step at each of its corners)
+* source sets no breakpoints (a pulse source cuts the step at each of its corners).
+* The pad sits at its mean until the first rise passes it, so ckamp's operating point has
+* its coupling capacitors near their running charge: from the pad held low its duty took
+* 22 periods to settle within 0.05 ps, from the mean 12 (ss_hot, seed 1)
 .param rsrc={50 + 16.4*rscale} gpad={(50 + 16.4*rscale + 50*rscale) / (50*rscale)}
-Bck cks 0 V = {gpad} * ({padlo} + ({padhi} - {padlo}) * (time >= tck0) * max(0, min(1,
+.param tstart={tck0 + tpr * thigh / period}
+Bck cks 0 V = {gpad} * ({padlo} + ({padhi} - {padlo}) * (time < tstart ? thigh / period : max(0, min(1,
 + min((time - tck0 - period * floor((time - tck0) / period)) / tpr,
-+ (thigh + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf))))
++ (thigh + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf)))))
 Rck cks ck {rsrc}
 Xpad ck 0 pad
 Xterm ck 0 term
@@ -133,7 +137,7 @@ Xldsm mckb vdd 0 slicer_clock
 * ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns), which the duty
 * error moves by (thigh / period - 0.5) of the swing
 .ic v(xckamp.vref)={padlo + (padhi - padlo) * thigh / period}
-.save v(ck) v(ckd) v(ckdb) v(ckm) v(ckmb) v(dck) v(dckb) v(mck) v(mckb)
+.save v(ck) v(ckd) v(ckm) v(dck) v(dckb) v(mck) v(mckb)
 * ---- chain nodes
 .option klu method=trap abstol=1e-10 vntol=1e-5
 * from an operating point: from uic ckamp stayed still for 1.8 ns. Where gmin and source
