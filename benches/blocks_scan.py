@@ -22,7 +22,7 @@ SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's copies, one a seed). Two 
 --floor also runs the scan deck with both copies frozen: the comparison's numerical floor
 (the copies share every time point, so they agree to the last digit: 0.000000 ps and mV
 at ss_hot, d6ddb32). Cost: scan deck 2.4 CPU minutes at ss_hot, 2.7 to 3.3 at the other
-corners (doc/notes/blocks-scan-cost.md); the slips deck's in doc/notes/blocks-clock-bench.md.
+corners (doc/notes/blocks-scan-cost.md); the slips deck's in doc/notes/clock-bench-cost-twenty.md.
 The scan deck's rows are about coupling through the shared rail, not about matching, so
 one seed serves.
 Prints `name = value` figures and cpu_min_blocks_scan (this module and its ngspice runs);
@@ -60,13 +60,15 @@ SCAN_TAIL = 0.6e-9      # past the last update: the bumps' ring (1.2 GHz) peaks 
 # column's seed (33 -> 27: four bits), and mdly steps one unit between points
 SCAN_STEPS = [("mref", 29), ("mref", 30), ("mref", 31), ("mref", 32), ("mdly", 25),
               ("mref", 33), ("mref", 27), ("mdly", 26), ("mref", 26), ("mdly", 27)]
-# slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.618 periods puts the 126
-# updates at phases frac(0.618 i) of the pad clock, spread evenly over its period. From uic ckamp toggles from about 1.4 ns at ss_hot and its
-# duty settles within 1 ns (stage 2's 40 fF and 50 kohm), so the updates and the count start
-# at 2.4 ns: from 1.4 ns the first mckb pulse read as a 42 ps runt (doc/notes/blocks-clock-bench.md)
-SLIP_T0 = 2.4e-9
+# slips deck: update i at SLIP_T0 + i SLIP_DT; SLIP_DT = 0.382 periods puts the 126
+# updates at phases frac(0.382 i) of the pad clock, spread evenly over its period (the same
+# phases as 0.618 periods, mirrored, in 62 % of the time). From its operating point ckamp
+# toggles at once and ckm's high time is within 1 ps of its final value from 0.9 ns at
+# ss_hot; the first mckb pulse, a 40 ps runt at 0.24 ns, falls before the count, which
+# starts two periods before the first update
+SLIP_T0 = 1.2e-9
 GOLDEN = (math.sqrt(5) - 1) / 2
-SLIP_DT = GOLDEN * PERIOD
+SLIP_DT = (1 - GOLDEN) * PERIOD
 SLIP_TAIL = 0.4e-9
 PHASE_BINS = 16
 DIV_TOL = 5e-12         # a divider transition this far off its polarity's median delay is a slip
@@ -221,7 +223,6 @@ class Run:
         ups = self.slip_schedule()
         t_stop = ups[-1][0] + SLIP_TAIL
         d = self.common(t_stop, seed, blocks_dline.duty_sign(seed) * blocks_dline.DUTY_ERROR)
-        d.append(f".param v_mref={ref_of(vdd, MREF0):.6f}")
         d.append("* enables: unit k on at its update on the way up, off on the way down")
         ev = {k: [] for k in range(63)}
         for t, k, on in ups:
@@ -231,7 +232,7 @@ class Run:
             for t, on in ev[k]:
                 pts += [(t, vdd * (not on)), (t + RAMP, vdd * on)]
             d.append(model_decks.bpwl(f"men{k}", f"men{k}", pts))
-        d.append(f".ic v(vdd)={vdd} v(vss)=0 v(vref_m)={ref_of(vdd, MREF0):.5f} v(xckamp.vref)={self.ck_mean:.5f}")
+        d.append(f".ic v(vdd)={vdd} v(vss)=0 v(xckamp.vref)={self.ck_mean:.5f}")
         d += self.divider_ic("xdivm", "c4m", "c4mb", "ck2g_mon", "c2mb")
         return d, t_stop
 
@@ -251,8 +252,11 @@ class Run:
         log_path = os.path.join(folder, "deck.log")
         t0 = time.time()
         rc, self.cpu[name], text = model_decks.run_ngspice(folder)
-        bad = [l.strip() for l in text.splitlines() if model_decks.BAD.search(l)]
-        if rc != 0 or bad or "DECK-COMPLETE" not in text:
+        # the slips deck starts from an operating point: gmin and source stepping's messages
+        # are steps on the way to it, as in the line deck, and its transient must have started
+        slips = name.startswith("slips")
+        bad = [l.strip() for l in text.splitlines() if (blocks_dline.BAD if slips else model_decks.BAD).search(l)]
+        if rc != 0 or bad or "DECK-COMPLETE" not in text or (slips and "Initial Transient Solution" not in text):
             raise ScanError(f"{name}: ngspice failed (exit {rc}) {bad[:3]}; see {log_path}")
         path = os.path.join(folder, data)
         if not os.path.isfile(path):
@@ -379,9 +383,9 @@ def pulses(t, v, vdd, t_from):
 def slip_figures(cols, vdd, ups):
     """Slips of the monitor's clock path from slips.dat (ckm, ckmb, mck, mckb, c4m, ck2g_mon)."""
     t = cols[0]
-    if len(cols) != 9:
-        raise ScanError(f"slips.dat: {len(cols) - 1} vectors, not 8")
-    ckm, _, mck, mckb, c4m, c2, _, _ = cols[1:]
+    if len(cols) != 6:
+        raise ScanError(f"slips.dat: {len(cols) - 1} vectors, not 5")
+    ckm, mck, mckb, c4m, c2 = cols[1:]
     t_from = ups[0][0] - 2 * PERIOD
     t_to = ups[-1][0] + SLIP_TAIL - PERIOD
     fig = {"lost": 0, "runt": 0, "divider": 0, "phase": 0}

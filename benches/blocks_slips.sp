@@ -1,24 +1,24 @@
 * blocks_slips: the monitor's delay line and divider while mdly steps 0 -> 63 -> 0 (R6)
-* The monitor's clock path of the rx level of one seed (levels/rx.sp with mismatch.py's
-* offsets): CK pad and termination, bias, ckamp, the monitor line dline__xmdly, the
-* monitor slicer on mck with dq traffic, mckb's dummy load, the monitor's divider
-* rxclkdiv__xdivm (clocked by mckb) and demux demux4__xdmm, behind the RX bumps.
+* The monitor's clock path of one seed (mismatch.py's copies of the cells): CK pad and
+* termination, bias, ckamp, the monitor line dline__xmdly and the monitor's divider
+* rxclkdiv__xdivm (clocked by mckb), behind the RX bumps, in the loads of levels/rx.sp.
 * benches/blocks_scan.py writes the run lines below (corner header, the seed's netlist, the
-* bumps, the clock, traffic and enable sources, vref_m, the start state, the stop time and
-* the fixed maximum step) and counts slips from mck, mckb, c4m and ck2g_mon against ckm
-* (mck follows ckm's rise through the line's one chain, mckb its fall). The pad clock
-* carries the seed's duty error, as in the line deck (benches/blocks_dline.py).
-* The enables step one unit an update with 20 ps edges, 0.618 clock periods apart, so the
-* 126 updates land at phases spread evenly over the pad clock's period. That is faster
-* than the logic (one update per 2 ns at most) and up to two units change between two
+* bumps, the clock, traffic and enable sources, the start state and the stop time) and
+* counts slips from mck, mckb, c4m and ck2g_mon against ckm (mck follows ckm's rise
+* through the line's one chain, mckb its fall). The pad clock carries the seed's duty
+* error, as in the line deck (benches/blocks_dline.py).
+* The enables step one unit an update with 20 ps edges, 0.382 clock periods apart, so the
+* 126 updates land at phases spread evenly over the pad clock's period. That is far faster
+* than the logic (one update per 2 ns at most) and up to three units change between two
 * edges of a chain, a harder case for the divider; each edge still meets at most one
 * unit switching at its own node, which is the hazard.
 * The clock bench runs it at each of its seeds: a seed whose line output has a narrow half
 * period may lose a pulse only there.
-* Stand-ins, none on the clock path: the data line's input stage and its dummy on ckd and
-* ckdb and
-* mckb's slicer-clock dummy as MOS gate loads, and the monitor ladder as its code's
-* voltage behind 1.2 kohm and 2 pF (it loads no clock).
+* Loads, none with mismatch: the data line's input stage and its dummy on ckd and ckdb, the
+* monitor slicer's clock inverter with its ckn load on mck and its dummy on mckb, and the
+* monitor demux's clock pins on the divider's outputs, all as MOS gate loads. The slicer,
+* demux and ladder are left out: they are downstream of every node the count reads. The
+* traffic from the run lines ends in the DQ pad and its termination.
 * ---- run lines
 * ---- supply: the RX rail outside its bumps
 Vdd_rx vdd_ext 0 {vdd}
@@ -52,31 +52,45 @@ Ndckn mckd mckb vss vss nmos_lvt l=20n nfin=6
 Ndcklp vdd mckd vdd vdd pmos_lvt l=20n nfin=10
 Ndckln vss mckd vss vss nmos_lvt l=20n nfin=10
 Cw_mckd mckd vss {0.15f*wscale*cscale}
-* ---- monitor reference: the ladder's code voltage v_mref behind its output (run lines)
-Vmref vmref_s vss {v_mref}
-Rmref vmref_s vref_m {1.2k*rscale}
-Cmref vref_m vss {2p*cscale}
-* ---- monitor slicer (trim 32, cal off), divider and demux
-Vtrim vtrim 0 {vdd}
-Xsm dq vref_m mck 0 0 0 0 0 vtrim 0 qm qmb vdd vss slicer__xsm
-Cqmb qmb vss {0.25f*cscale}
+* ---- monitor divider
 Xdivm mckb mck c4m c4mb ck2g_mon c2mb vdd vss rxclkdiv__xdivm
-Xdmm qm vdd c4m c4mb ck2g_mon c2mb rxm0 rxm1 rxm2 rxm3 vdd vss demux4__xdmm
-* the logic's capture loads
-Cl_rxm0 rxm0 0 0.5f
-Cl_rxm1 rxm1 0 0.5f
-Cl_rxm2 rxm2 0 0.5f
-Cl_rxm3 rxm3 0 0.5f
 Cl_ck2g_mon ck2g_mon 0 0.5f
+* ---- loads
+* mck: the monitor slicer's clock inverter (6 + 6 fins) with its ckn load, as on mckb
+Nmckp mckn mck vdd vdd pmos_lvt l=20n nfin=6
+Nmckn mckn mck vss vss nmos_lvt l=20n nfin=6
+Nmcklp vdd mckn vdd vdd pmos_lvt l=20n nfin=10
+Nmckln vss mckn vss vss nmos_lvt l=20n nfin=10
+Cw_mckn mckn vss {0.15f*cscale*wscale}
+* the monitor demux's clock pins as MOS gate loads: the fins of its clocked gates
+* c4m: one flop (2 P + 2 N of 2 fins)
+Nc4p vdd c4m vdd vdd pmos_lvt l=20n nfin=4
+Nc4n vss c4m vss vss nmos_lvt l=20n nfin=4
+* c4mb: one flop and one latch (2 N of 2 fins)
+Nc4bp vdd c4mb vdd vdd pmos_lvt l=20n nfin=4
+Nc4bn vss c4mb vss vss nmos_lvt l=20n nfin=8
+* ck2g_mon: two flops
+Nc2p vdd ck2g_mon vdd vdd pmos_lvt l=20n nfin=8
+Nc2n vss ck2g_mon vss vss nmos_lvt l=20n nfin=8
+* c2mb: two output latches (2 + 3 N fins each) and two output flops (2 + 2 P, 2 + 3 N each)
+Nc2bp vdd c2mb vdd vdd pmos_lvt l=20n nfin=8
+Nc2bn vss c2mb vss vss nmos_lvt l=20n nfin=20
 * ---- what the count reads
-.save v(ckm) v(ckmb) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
-* Gear, abstol 100 pA and vntol 10 uV as in the lane (doc/notes/lane-simulation-speed.md)
+.save v(ckm) v(mck) v(mckb) v(c4m) v(ck2g_mon)
+* Gear, abstol 100 pA and vntol 10 uV as in the lane (doc/notes/lane-simulation-speed.md).
+* Steps of 3 ps, not the run lines' t_max: against 2 ps the pulse widths moved by 0.3 ps
+* at most and the counts not at all (ss_hot, seeds 1 and 2,
+* doc/notes/clock-bench-cost-twenty.md)
+.param t_slip=3p
 .option klu method=gear abstol=1e-10 vntol=1e-5
-.tran {t_max} {t_stop} 0 {t_max} uic
+* from an operating point, with the line deck's fallback (optran): from uic ckamp stayed
+* still for 1.4 ns
+.tran {t_slip} {t_stop} 0 {t_slip}
 .control
+optran 1 1 1 1p 2n 0
 run
 set wr_singlescale
-wrdata slips.dat v(ckm) v(ckmb) v(mck) v(mckb) v(c4m) v(ck2g_mon) v(vdd) v(vss)
+wrdata slips.dat v(ckm) v(mck) v(mckb) v(c4m) v(ck2g_mon)
 echo DECK-COMPLETE
 quit
 .endc
