@@ -18,7 +18,7 @@ ladder: the netlist copy with the mismatch of MODEL_SEED (benches/mismatch.py), 
 DAC deck alone (benches/model_decks.py --ladders): mdac_*, dref_* and dac_match_max_mv.
 offset: a mismatch copy for each of OFFSET_SEEDS (the twenty with --all-seeds), then
 benches/blocks_offset.py (offsets after offcal's trim, the pad carrying PRBS).
-clock: a copy for each of CLOCK_SEEDS (the twenty with --all-seeds), then side by side
+clock: a copy for each of CLOCK_SEEDS (the twenty), then one after the other
 benches/blocks_dline.py (ckamp and both one-chain lines held at each code, even/odd skew,
 the narrowest half period at each output) and blocks_scan.py's slips deck (mdly stepped
 0 -> 63 -> 0 at spread phases) over the same seeds, the CK pad carrying the TX clock's
@@ -39,7 +39,6 @@ against the transistors. Prints `name = value` and the bench's CPU minutes
 (cpu_min_<bench>); exits non-zero when a step fails.
 """
 import argparse
-import concurrent.futures
 import os
 import re
 import resource
@@ -57,13 +56,11 @@ ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
 # offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
-# clock: the seeds that fit 20 CPU minutes a corner. With the one-chain line of 23 nodes
-# and the four-output ckamp, two seeds at ss_hot cost 3.05 CPU minutes: the two placement
-# runs, then about 0.9 a seed for the line deck and 0.5 for the slips deck
-# (doc/notes/blocks-clock-bench.md); ten seeds, 15 minutes, leave room for the dearer
-# corners (ff_cold cost 16 % more than ss_hot with the old line) and for CI's load
+# clock: the twenty, within 13 of the plan's 20 CPU minutes a corner; the rest is kept for
+# the data line's second pass at the duty-cycle loop's trim codes
+# (doc/notes/clock-bench-cost-twenty.md)
 OFFSET_SEEDS = [1, 2]
-CLOCK_SEEDS = list(range(1, 11))
+CLOCK_SEEDS = ALL_SEEDS
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
 # ngspice processes of a block bench
@@ -198,18 +195,17 @@ def offset(run, corner, header, netlist, seeds):
 
 def clock(run, corner, header, netlist, seeds):
     """ckamp, both delay lines held at each code (blocks_dline.py) and the monitor's divider
-    while mdly steps (blocks_scan.py's slips deck), side by side, one ngspice process each,
-    over the seeds (CLOCK_SEEDS in CI)."""
+    while mdly steps (blocks_scan.py's slips deck), one after the other, each with
+    BLOCK_JOBS processes, over the seeds (CLOCK_SEEDS in CI)."""
     folder = seed_netlists(run, netlist, seeds)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        fd = pool.submit(block_module, run, corner, header, folder, "blocks_dline",
-                         ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
-                          "even_odd_skew_ps", "dline_lost_pulses", "dline_half_min_ps", "dline_seeds"),
-                         BLOCK_JOBS // 2)
-        fs = pool.submit(block_module, run, corner, header, folder, "blocks_scan",
-                         ("mdly_slips", "mdly_slips_lost", "slips_seeds"), BLOCK_JOBS - BLOCK_JOBS // 2,
-                         ("--only", "slips"), "blocks_slips")
-        dfig, sfig = fd.result(), fs.result()
+    # one module after the other: side by side, the slips decks (a third of the line decks'
+    # time) left one process idle for most of the run
+    sfig = block_module(run, corner, header, folder, "blocks_scan", ("mdly_slips", "mdly_slips_lost", "slips_seeds"),
+                        BLOCK_JOBS, ("--only", "slips"), "blocks_slips")
+    dfig = block_module(run, corner, header, folder, "blocks_dline",
+                        ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
+                         "even_odd_skew_ps", "dline_lost_pulses", "dline_half_min_ps", "dline_seeds"),
+                        BLOCK_JOBS)
     for name, fig in (("blocks_dline", dfig), ("blocks_slips", sfig)):
         n = int(fig["dline_seeds" if name == "blocks_dline" else "slips_seeds"])
         if n != len(seeds):
