@@ -78,14 +78,12 @@ Nc2bn vss c2mb vss vss nmos_lvt l=20n nfin=20
 * ---- what the count reads
 .save v(ckm) v(mck) v(mckb) v(c4m) v(ck2g_mon)
 * Gear, abstol 100 pA and vntol 10 uV as in the lane (doc/notes/lane-simulation-speed.md).
-* Steps of 3 ps, not the run lines' t_max: against 2 ps the pulse widths moved by 0.3 ps
-* at most and the counts not at all (ss_hot, seeds 1 and 2,
-* doc/notes/clock-bench-cost-twenty.md)
-.param t_slip=3p
+* Keep the 2 ps step: at 3 ps 18 of 20 seeds stopped on "timestep too small" at the
+* bumps' node xrxb.bv at ff_cold (doc/notes/clock-bench-cost-twenty.md)
 .option klu method=gear abstol=1e-10 vntol=1e-5
 * from an operating point, with the line deck's fallback (optran): from uic ckamp stayed
 * still for 1.4 ns
-.tran {t_slip} {t_stop} 0 {t_slip}
+.tran {t_max} {t_stop} 0 {t_max}
 .control
 optran 1 1 1 1p 2n 0
 run
