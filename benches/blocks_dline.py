@@ -2,7 +2,7 @@
 """blocks_dline: ckamp and both one-chain delay lines over the mismatch seeds, one corner.
 
     benches/blocks_dline.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
-                            [--only 1,8] [--halves-per-code H]
+                            [--only 1,8] [--halves-per-code H] [--line data [--trims FILE]]
 
 Each seed's deck (benches/blocks_dline.sp) holds that seed's own copies from
 SEEDS_DIR/s<N>/netlist.sp: bias__xbias and ckamp__xckamp on the CK pad (pad and term),
@@ -57,6 +57,14 @@ sigma of each over the seeds, per-seed detail (duty sign, insertion at code 0, c
 skew and its data-to-monitor buffer difference), dline_seeds and cpu_min_blocks_dline; exits
 non-zero with a message when a deck or a check fails. --only runs a list of seeds instead
 of the folder's (the rows then cover only those).
+
+--line data is the second pass over the data line at the duty-cycle loop's trim codes:
+benches/blocks_dline_data.sp, ckamp and the data line in its loads (the monitor line's
+input stage and dummy on ckm and ckmb), the same schedule from a placement run of its own,
+each code at its trim code from --trims (code 0 first; DCC_MID each without it), the trim
+switched at the line's output between the code's edges. It prints the data line's figures
+(no dline_mismatch) and cpu_min_blocks_dline_data. The trim's pins (DCC_PINS) join both
+decks' line instances once cells/dline.sp has them; until then its sources drive open nets.
 """
 import argparse
 import concurrent.futures
@@ -72,17 +80,27 @@ import lane  # the line's node counts
 import model_decks  # deck folders, ngspice runs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "benches", "blocks_dline.sp")
+# both lines (the rows), or the data line alone at the duty-cycle loop's trim codes
+TEMPLATES = {"both": os.path.join(ROOT, "benches", "blocks_dline.sp"),
+             "data": os.path.join(ROOT, "benches", "blocks_dline_data.sp")}
 CODES = 64
 PERIOD = 125e-12
 HALF = PERIOD / 2
 # the line: nodes of its one chain, and the nodes that carry units (n1 .. n22; n23 carries none)
 NODES = lane.LINE_NODES
 LOADED_NODES = lane.LOADED_NODES
-LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm", "mck", "mckb")}
-OUTPUTS = ("dck", "dckb", "mck", "mckb")
+ALL_LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm", "mck", "mckb")}
 # output -> (line, edge of the line's input it follows: True = rising)
-SOURCE = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", True), "mckb": ("monitor", False)}
+ALL_SOURCES = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", True), "mckb": ("monitor", False)}
+# the lines of this run (use_lines)
+LINES, OUTPUTS, SOURCE = ALL_LINES, tuple(ALL_SOURCES), ALL_SOURCES
+# the duty-cycle loop's trim on the data line's yb path: DCC_BITS pins after en62, at
+# DCC_MID wherever the loop sets none (the monitor line, the first pass, the placement runs)
+DCC_BITS = 5
+DCC_MID = 16
+# the trim pins of cells/dline.sp: none until the trim is in the cell, then
+# tuple(f"dcc{b}" for b in range(DCC_BITS)); both decks take them from here
+DCC_PINS = ()
 # the TX clock lane's duty error at the pad: serializer and mux DCD 3 ps + driver rise/fall 2 ps
 DUTY_ERROR = 5e-12
 T_CK0 = 50e-12            # first pad rise starts
@@ -116,6 +134,14 @@ BAD = re.compile(r"^(error|fatal)|simulation interrupted|timestep too small|abor
 
 class DlineError(Exception):
     pass
+
+
+def use_lines(names):
+    """Run these lines (a subset of ALL_LINES) and their outputs."""
+    global LINES, OUTPUTS, SOURCE
+    LINES = {n: ALL_LINES[n] for n in names}
+    SOURCE = {o: v for o, v in ALL_SOURCES.items() if v[0] in LINES}
+    OUTPUTS = tuple(SOURCE)
 
 
 def node_of(k):
@@ -163,6 +189,16 @@ class Schedule:
 
     def half_edge(self, h):
         return self.pad_edge(h // 2, h % 2 == 0)
+
+    def t_trim(self, c):
+        """Start of code c's trim ramp: midway between the previous code's last measured
+        edge and the next edge at the line's output (the trim is on the yb path)."""
+        h = self.h_meas(c - 1)[1]
+        out = {r: self.cal[(r, "out", 0)] + (self.cal[(r, "out", 63)] - self.cal[(r, "out", 0)]) * (c - 1) / 63
+               for r in (True, False)}
+        t_last = self.half_edge(h) + out[h % 2 == 0]
+        t_next = self.half_edge(h + 1) + out[h % 2 == 1]
+        return (t_last + t_next) / 2 - RAMP / 2
 
     def pad_edge(self, j, rising):
         """The pad's mid-swing crossing of period j."""
@@ -256,8 +292,26 @@ def check_line(netlist, seed):
                              f"n((k mod {LOADED_NODES}) + 1) that this bench holds (NODES, LOADED_NODES)")
 
 
-def deck_text(corner, header, netlist, sched):
-    tmpl = open(TEMPLATE).read().splitlines()
+def trim_lines(sched, trims, vdd):
+    """Sources of the trim nets dcc0 .. dcc4: trims[c] from code c's trim time on (DCC_MID
+    throughout when trims is None)."""
+    out = []
+    for b in range(DCC_BITS):
+        bits = [(t >> b) & 1 for t in (trims or [DCC_MID] * CODES)]
+        if len(set(bits)) == 1:
+            out.append(f"Vdcc{b} dcc{b} 0 {vdd * bits[0]:g}")
+            continue
+        pts = [(0.0, vdd * bits[0])]
+        for c in range(1, CODES):
+            if bits[c] != bits[c - 1]:
+                t = sched.t_trim(c)
+                pts += [(t, vdd * bits[c - 1]), (t + RAMP, vdd * bits[c])]
+        out.append(model_decks.bpwl(f"dcc{b}", f"dcc{b}", pts))
+    return out
+
+
+def deck_text(corner, header, netlist, sched, template, trims, vdd):
+    tmpl = open(template).read().splitlines()
     lo, hi, ramp_rise, ramp_fall = PAD[corner]
     lines = [tmpl[0], f".include {header}", f".include {netlist}",
              f".param tck0={T_CK0:.4e} tstop={sched.t_stop:.4e} tmax={T_STEP:.3e} tramp={RAMP:.3e}",
@@ -266,13 +320,21 @@ def deck_text(corner, header, netlist, sched):
     for k in range(0, 63, 7):
         lines.append(".param " + " ".join(f"ton{j}={sched.ton[j]:.6e}" for j in range(k, min(k + 7, 63))))
     body = tmpl[1:]
-    mark = [i for i, l in enumerate(body) if l.strip() == "* ---- chain nodes"]
-    if len(mark) != 1:
-        raise DlineError("benches/blocks_dline.sp has no single '* ---- chain nodes' mark")
     saves = [".save " + " ".join(f"v({inst}.n{n})" for n in range(1, NODES + 1))
              for inst, _, _, _ in LINES.values()]
-    body = body[:mark[0] + 1] + saves + body[mark[0] + 1:]
-    return "\n".join(lines + body) + "\n"
+    for name, add in (("* ---- trim", trim_lines(sched, trims, vdd)), ("* ---- chain nodes", saves)):
+        mark = [i for i, l in enumerate(body) if l.strip() == name]
+        if len(mark) != 1:
+            raise DlineError(f"{template} has no single '{name}' mark")
+        body = body[:mark[0] + 1] + add + body[mark[0] + 1:]
+    text = "\n".join(lines + body) + "\n"
+    if DCC_PINS:
+        for inst, _, out, outb in LINES.values():
+            tail = f"en62 {out} {outb} vdd 0 dline__{inst}"
+            if text.count(tail) != 1:
+                raise DlineError(f"{template}: no single '{tail}' to take the trim pins")
+            text = text.replace(tail, f"en62 {' '.join(DCC_PINS)} {out} {outb} vdd 0 dline__{inst}")
+    return text
 
 
 def simulate(args, seed, sched, name):
@@ -282,7 +344,9 @@ def simulate(args, seed, sched, name):
     if not os.path.isfile(netlist):
         raise DlineError(f"no {netlist}")
     check_line(netlist, seed)
-    text = deck_text(args.corner, os.path.abspath(args.header), netlist, sched)
+    trims = args.trims if isinstance(sched, Schedule) else None
+    text = deck_text(args.corner, os.path.abspath(args.header), netlist, sched, TEMPLATES[args.line], trims,
+                     args.vdd)
     if args.op == "optran":
         text = text.replace("optran 1 1 1 1p 2n 0", "optran 0 0 0 1p 2n 0")
     with open(os.path.join(folder, "deck.sp"), "w") as f:
@@ -425,7 +489,8 @@ def measure(seed, w, sched, vdd):
         pad_high.append(t_pad[False] - t_pad[True] + wrap[-1])
         t_in = {(line, r): wv.line_input(line, r, t_pad[r]) for line in LINES for r in (True, False)}
         amp_skew.append((t_in[("data", False)] - t_in[("data", True)]) - (t_pad[False] - t_pad[True]))
-        buf_diff.append(t_in[("monitor", True)] - t_in[("data", True)])
+        if "monitor" in LINES:
+            buf_diff.append(t_in[("monitor", True)] - t_in[("data", True)])
         for o in OUTPUTS:
             line, rising = SOURCE[o]
             path, x = wv.follow(o, t_in[(line, rising)])
@@ -489,7 +554,7 @@ def seed_figures(m):
                 if s < 0:
                     revs += 1
     for a, b in (("dck", "mck"), ("dckb", "mckb")):
-        for c in range(CODES):
+        for c in range(CODES if b in d else 0):
             if d[a][c] is not None and d[b][c] is not None:
                 mis.append((a, c, abs(d[a][c] - d[b][c])))
     skew, skew_pad = [], []
@@ -500,11 +565,11 @@ def seed_figures(m):
             skew.append((c, high - HALF))
             skew_pad.append((c, high - m["pad_high"][c]))
     span_line = {}
-    for line, outs in (("data", ("dck", "dckb")), ("monitor", ("mck", "mckb"))):
-        v = [s for o, s in spans if o in outs]
+    for line, (_, _, out, outb) in LINES.items():
+        v = [s for o, s in spans if o in (out, outb)]
         span_line[line] = min(v) if len(v) == 2 else None
     f["span"] = min(span_line.values()) if all(v is not None for v in span_line.values()) else None
-    f["span_data"], f["span_monitor"] = span_line["data"], span_line["monitor"]
+    f["span_data"], f["span_monitor"] = span_line["data"], span_line.get("monitor")
     f["step_max"] = max(steps, key=lambda s: s[2]) if steps else None
     f["step_min"] = min(steps, key=lambda s: s[2]) if steps else None
     f["reversals"] = revs
@@ -533,6 +598,9 @@ def main():
     ap.add_argument("--only", help="a comma list of seeds instead of the folder's (the rows then cover only these)")
     ap.add_argument("--halves-per-code", type=int, default=HALVES_PER_CODE, choices=(2, 3, 4),
                     help="pad half periods a code (4: a period of history, the earlier schedule)")
+    ap.add_argument("--line", choices=tuple(TEMPLATES), default="both",
+                    help="data: the data line alone (blocks_dline_data.sp), each code at its trim code")
+    ap.add_argument("--trims", help=f"--line data: a file of {CODES} trim codes, code 0 first (default {DCC_MID} each)")
     ap.add_argument("--op", choices=("auto", "optran"), default="auto",
                     help="optran: the operating point from the transient alone (a design run's check of that path)")
     args = ap.parse_args()
@@ -550,6 +618,17 @@ def main():
     if "vdd" not in hp:
         sys.exit(f"blocks_dline: no .param vdd in {args.header}")
     args.vdd = hp["vdd"]
+    use_lines(("data",) if args.line == "data" else tuple(ALL_LINES))
+    if args.trims:
+        if args.line != "data":
+            sys.exit("blocks_dline: --trims is for --line data")
+        try:
+            trims = [int(w) for w in open(args.trims).read().split()]
+        except ValueError:
+            sys.exit(f"blocks_dline: {args.trims} holds something other than trim codes")
+        if len(trims) != CODES or any(not 0 <= t < 2 ** DCC_BITS for t in trims):
+            sys.exit(f"blocks_dline: {args.trims} needs {CODES} trim codes of 0 .. {2 ** DCC_BITS - 1}")
+        args.trims = trims
     seeds = sorted(int(m.group(1)) for m in (re.fullmatch(r"s(\d+)", n) for n in os.listdir(args.seeds))
                    if m and os.path.isfile(os.path.join(args.seeds, m.group(0), "netlist.sp")))
     if args.only:
@@ -579,6 +658,12 @@ def main():
         sys.exit(f"blocks_dline: {e}")
     pool.shutdown()
     print(f"dline_placement_runs = {len(cal)}")
+    print(f"dline_pass = {args.line}")
+    print(f"dline_dcc_pins = {len(DCC_PINS)}")
+    if args.line == "data":
+        t = args.trims or [DCC_MID] * CODES
+        print(f"dline_trim_min = {min(t)}")
+        print(f"dline_trim_max = {max(t)}")
     report(seeds, results, args.halves_per_code, cpu)
 
 
@@ -601,7 +686,7 @@ def report(seeds, results, halves, cpu):
         print(f"dline_pad_high_s{s}_ps = {ps(float(np.mean(m['pad_high']))):.2f}")
         print(f"dline_op_s{s} = {m['op']}")
         print(f"dline_switch_margin_s{s}_ps = {ps(m['margin']):.2f}")
-        for key, val in (("span", f["span"]), ("span_data", f["span_data"]), ("span_monitor", f["span_monitor"])):
+        for key, val in [("span", f["span"])] + [(f"span_{line}", f[f"span_{line}"]) for line in LINES]:
             print(f"dline_{key}_s{s}_ps = {ps(val):.2f}" if val is not None else f"dline_{key}_s{s}_ps = not_measured")
         if f["step_max"]:
             o, c, v = f["step_max"]
@@ -626,7 +711,8 @@ def report(seeds, results, halves, cpu):
             c, v = f["skew_pad"]
             print(f"even_odd_skew_vs_pad_s{s}_ps = {ps(v):.2f}")
         print(f"ckamp_skew_s{s}_ps = {ps(float(np.mean(m['amp_skew']))):.2f}")
-        print(f"ckamp_buffer_mismatch_s{s}_ps = {ps(float(np.mean(m['buf_diff']))):.2f}")
+        if m["buf_diff"]:
+            print(f"ckamp_buffer_mismatch_s{s}_ps = {ps(float(np.mean(m['buf_diff']))):.2f}")
         for o in OUTPUTS:
             if o in m["ins0"]:
                 print(f"dline_ins0_{o}_s{s}_ps = {ps(m['ins0'][o]):.2f}")
@@ -641,8 +727,9 @@ def report(seeds, results, halves, cpu):
         "even_odd_skew_vs_pad": ([abs(figs[s]["skew_pad"][1]) if figs[s]["skew_pad"] else None for s in seeds], max),
         "dline_half_min": ([figs[s]["half_min"] for s in seeds], min),
         "ckamp_skew": ([abs(float(np.mean(results[s]["amp_skew"]))) for s in seeds], max),
-        "ckamp_buffer_mismatch": ([abs(float(np.mean(results[s]["buf_diff"]))) for s in seeds], max),
     }
+    if "monitor" in LINES:
+        table["ckamp_buffer_mismatch"] = ([abs(float(np.mean(results[s]["buf_diff"]))) for s in seeds], max)
     for name, (vals, worst) in table.items():
         got = [v for v in vals if v is not None]
         if got:
@@ -679,11 +766,12 @@ def report(seeds, results, halves, cpu):
     row("dline_span_ps", "dline_span", min)
     row("dline_step_max_ps", "dline_step_max", max)
     print(f"dline_reversals = {sum(rv)}")
-    row("dline_mismatch_ps", "dline_mismatch", max)
+    if "monitor" in LINES:
+        row("dline_mismatch_ps", "dline_mismatch", max)
     row("even_odd_skew_ps", "even_odd_skew", max)
     row("dline_half_min_ps", "dline_half_min", min)
     r = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_min_blocks_dline = {(cpu + r.ru_utime + r.ru_stime) / 60:.2f}")
+    print(f"cpu_min_blocks_dline{'' if 'monitor' in LINES else '_data'} = {(cpu + r.ru_utime + r.ru_stime) / 60:.2f}")
     if missing:
         sys.exit("blocks_dline: not measured (edges lost): " + "; ".join(missing))
     if margin < SWITCH_MARGIN:

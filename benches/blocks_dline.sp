@@ -3,8 +3,9 @@
 * netlist from benches/mismatch.py (bias__xbias, ckamp__xckamp, dline__xddly, dline__xmdly
 * carry that seed's DELVTRAND), and .param tck0 (first pad rise), tstop, tmax, tramp, the
 * pad clock (padlo, padhi, tpr, tpf, thigh) and ton0 .. ton62: unit k of both lines turns
-* on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; and below the
-* circuit the .save lines of the chain nodes.
+* on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; below the
+* trim mark the trim's sources (both lines at trim 16) and below the chain mark the .save
+* lines of the chain nodes.
 * Ideal vdd, no bumps. The loads are equivalent gate loads of levels/rx.sp's cells, without
 * mismatch (below).
 .param period=125p
@@ -134,6 +135,7 @@ Xldivmb mck vdd 0 divider_clock
 * mckb: the monitor divider's ck, the dummy of the monitor slicer's clock
 Xldivm mckb vdd 0 divider_clock
 Xldsm mckb vdd 0 slicer_clock
+* ---- trim
 * ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns), which the duty
 * error moves by (thigh / period - 0.5) of the swing
 .ic v(xckamp.vref)={padlo + (padhi - padlo) * thigh / period}
