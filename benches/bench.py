@@ -56,9 +56,8 @@ ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
 # offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
-# clock: the twenty, within 13 of the plan's 20 CPU minutes a corner; the rest is kept for
-# the data line's second pass at the duty-cycle loop's trim codes
-# (doc/notes/clock-bench-cost-twenty.md)
+# clock: the twenty, 21.4 CPU minutes at ss_hot on a loaded machine, 45 % of the bench
+# before them on the same machine (doc/notes/clock-bench-cost-twenty.md)
 OFFSET_SEEDS = [1, 2]
 CLOCK_SEEDS = ALL_SEEDS
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs

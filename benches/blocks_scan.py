@@ -381,7 +381,7 @@ def pulses(t, v, vdd, t_from):
 
 
 def slip_figures(cols, vdd, ups):
-    """Slips of the monitor's clock path from slips.dat (ckm, ckmb, mck, mckb, c4m, ck2g_mon)."""
+    """Slips of the monitor's clock path from slips.dat (ckm, mck, mckb, c4m, ck2g_mon)."""
     t = cols[0]
     if len(cols) != 6:
         raise ScanError(f"slips.dat: {len(cols) - 1} vectors, not 5")
