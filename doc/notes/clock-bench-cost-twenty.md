@@ -73,7 +73,8 @@ passed at 58adbfc.
 
 `python3 benches/bench.py clock --corner ss_hot` and `--corner ff_cold` at 58adbfc
 (schematic, CLOCK_SEEDS = the twenty, one run after the other, two ngspice processes, load
-average about 8 on the 8 cores). Each cell: worst over the seeds (mean, sigma).
+average about 8 on the 8 cores). Each cell: worst over the seeds (mean, sigma). Every row
+is within 0.05 ps of the run before at the same seeds.
 
 | figure | ss_hot | ss_hot, 03818d5 (doc/blocks_seeds.md) | ff_cold | ff_cold, seeds 1 to 10: this run / CI at 751e266 (doc/blocks_rows.md) |
 |---|---|---|---|---|
@@ -93,11 +94,27 @@ A seed now costs 48.4 s in the line deck and 16.7 s in the slips deck at ss_hot 
 corners, as before: nothing corrects ckamp's own skew (up to 6.59 ps at ss_hot) until the
 duty-cycle loop is built.
 
-The printed 21.38 is not the 13 aimed at, on this machine at this load. Against the run of
+The printed 19.3 to 22.4 at the five corners are not the 13 aimed at, on this machine at
+this load. Against the run of
 ee960a1 the same hour (84.7 s and 56.6 s a seed, placement runs 21 s), the twenty would
 have cost 47.8 CPU minutes here, so the bench now takes 45 % of it; on the load of the
 earlier notes (26.5 minutes at ss_hot) that is 11.9 minutes. That figure is a scaling, not
 a run: the bench was not run on an idle machine.
+
+At the other corners (`bench.py clock --corner C`, ss_cold at 58adbfc, tt and ff_hot at
+8c53e3e, which changes only comments; schematic, same machine):
+
+| figure | ss_cold | ss_cold, 03818d5 | tt | tt, seeds 1 to 10: this run / CI at 751e266 | ff_hot | ff_hot, seeds 1 to 10: this run / CI at 751e266 |
+|---|---|---|---|---|---|---|
+| dline_span_ps | 196.33 (197.13, 0.46) | 196.32 (197.12, 0.46) | 129.46 (129.93, 0.25) | 129.46 / 129.46 | 87.02 (87.25, 0.14) | 87.02 / 87.01 |
+| dline_step_max_ps | 3.77 (3.75, 0.01) | 3.77 (3.74, 0.01) | 2.55 (2.52, 0.02) | 2.54 / 2.54 | 1.74 (1.71, 0.02) | 1.73 / 1.73 |
+| dline_reversals | 0 | 0 | 0 | 0 / 0 | 0 | 0 / 0 |
+| dline_mismatch_ps | 2.39 (1.24, 0.69) | 2.39 (1.24, 0.69) | 1.63 (0.83, 0.43) | 1.63 / 1.63 | 1.13 (0.60, 0.28) | 1.13 / 1.13 |
+| even_odd_skew_ps | 3.10 (1.69, 0.75) | 3.11 (1.69, 0.77) | 3.29 (1.73, 0.72) | 3.29 / 3.26 | 3.98 (2.12, 1.09) | 3.98 / 4.00 |
+| dline_lost_pulses | 0 | 0 | 0 | 0 / 0 | 0 | 0 / 0 |
+| dline_half_min_ps | 58.64 (60.28, 0.76) | 58.64 (60.26, 0.74) | 59.77 (60.47, 0.54) | 59.83 / 59.83 | 58.95 (59.98, 0.51) | 58.95 / 58.95 |
+| mdly_slips | 0 | 0 | 0 | 0 / 0 | 0 | 0 / 0 |
+| cpu_min_clock | 20.83 (line 15.15, slips 5.65) | 27.4 | 19.26 (line 13.74, slips 5.49) | | 20.84 (line 15.61, slips 5.20) | |
 
 ## Second pass: the data line at its trim codes
 
