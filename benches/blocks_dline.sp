@@ -3,8 +3,9 @@
 * netlist from benches/mismatch.py (bias__xbias, ckamp__xckamp, dline__xddly, dline__xmdly
 * carry that seed's DELVTRAND), and .param tck0 (first pad rise), tstop, tmax, tramp, the
 * pad clock (padlo, padhi, tpr, tpf, thigh) and ton0 .. ton62: unit k of both lines turns
-* on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; and below the
-* circuit the .save lines of the chain nodes.
+* on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; below the
+* trim mark the trim's sources (both lines at trim 16) and below the chain mark the .save
+* lines of the chain nodes.
 * Ideal vdd, no bumps. The loads are equivalent gate loads of levels/rx.sp's cells, without
 * mismatch (below).
 .param period=125p
@@ -17,11 +18,15 @@ Xbias ibias nbias pbias vdd 0 bias__xbias
 * high for thigh between its mid-swing crossings (the TX clock's duty error: never 50 %),
 * behind the driver's 50 ohm and the line's 16.4 ohm x rscale into the pad and its 50 ohm
 * termination; the source is scaled so the pad itself swings from padlo to padhi. A B
-* source sets no breakpoints (a pulse source cuts the step at each of its corners)
+* source sets no breakpoints (a pulse source cuts the step at each of its corners).
+* The pad sits at its mean until the first rise passes it, so ckamp's operating point has
+* its coupling capacitors near their running charge: from the pad held low its duty took
+* 22 periods to settle within 0.05 ps, from the mean 12 (ss_hot, seed 1)
 .param rsrc={50 + 16.4*rscale} gpad={(50 + 16.4*rscale + 50*rscale) / (50*rscale)}
-Bck cks 0 V = {gpad} * ({padlo} + ({padhi} - {padlo}) * (time >= tck0) * max(0, min(1,
+.param tstart={tck0 + tpr * thigh / period}
+Bck cks 0 V = {gpad} * ({padlo} + ({padhi} - {padlo}) * (time < tstart ? thigh / period : max(0, min(1,
 + min((time - tck0 - period * floor((time - tck0) / period)) / tpr,
-+ (thigh + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf))))
++ (thigh + tpr / 2 + tpf / 2 - (time - tck0 - period * floor((time - tck0) / period))) / tpf)))))
 Rck cks ck {rsrc}
 Xpad ck 0 pad
 Xterm ck 0 term
@@ -143,10 +148,11 @@ Xlsnd dck vdd 0 sense_clock
 Xlsndb dckb vdd 0 sense_clock
 Xlsnm mck vdd 0 sense_clock
 Xlsnmb mckb vdd 0 sense_clock
+* ---- trim
 * ckamp's RC-mean reference starts at the pad clock's mean (tau is 10 ns), which the duty
 * error moves by (thigh / period - 0.5) of the swing
 .ic v(xckamp.vref)={padlo + (padhi - padlo) * thigh / period}
-.save v(ck) v(ckd) v(ckdb) v(ckm) v(ckmb) v(dck) v(dckb) v(mck) v(mckb)
+.save v(ck) v(ckd) v(ckm) v(dck) v(dckb) v(mck) v(mckb)
 * ---- chain nodes
 .option klu method=trap abstol=1e-10 vntol=1e-5
 * from an operating point: from uic ckamp stayed still for 1.8 ns. Where gmin and source
