@@ -6,15 +6,20 @@
 
 SEEDS_DIR holds s<N>/netlist.sp (benches/mismatch.py's output, one a seed); each seed's own
 slicer copies slicer__xse (even, dck), slicer__xso (odd, dckb) and slicer__xsm (monitor,
-mck) are used. Two decks a seed, both benches/blocks_offset.sp:
-  cal       the three slicers on one DQ pad (pad and term cells) driven through 25 ohm with
-            PRBS-7 at 16 Gb/s, 0 to 200 mV at the pad; rtl/offcal.sv itself runs in the loop
-            (d_cosim with Icarus, wrapper offcal_bench below): even and odd at dref's
-            DrefMid, then the monitor at mref 8, 24, 40 and 56, each walk from TrimMid as the
-            logic walks it. offcal's clock runs one edge a decision at the phase of the
-            slicer under calibration, so a code takes two decisions: the first after a trim
-            change is not read (offcal's settle state), the second is (CalWords = W,
-            default 1, where the logic reads 4 words of 16). The run stops at offcal's done.
+mck) are used. Four decks a seed, all benches/blocks_offset.sp:
+  cal_even, cal_odd, cal_monitor
+            one DQ pad (pad and term cells) driven through 25 ohm with PRBS-7 at 16 Gb/s,
+            0 to 200 mV at the pad, the three slicers on it: the one under calibration as
+            transistors with its clock and q loads, the other two as their input capacitance
+            on the pad and on their reference. rtl/offcal.sv itself runs in the loop (d_cosim
+            with Icarus, wrapper offcal_bench below) with CalWords = W (default 4, the
+            logic's), one decision a word: even and odd at dref's DrefMid, then the monitor
+            at mref 8, 24, 40 and 56, each walk from TrimMid as the logic walks it, one slicer
+            at a time. offcal enters each deck at its first slicer (the logic's state on
+            entering that walk) and the deck stops when offcal leaves its last. offcal's clock
+            runs one edge a decision at the phase of the slicer under calibration; after a
+            trim change one decision is not read (offcal's settle state), and after a change
+            of cal or mref one more (the logic's blank).
   residual  cal off, pad quiet, each case a copy of its slicer on its own pad: even and odd
             at dref's mid-swing voltage (code 28 on the ladder's nominal transfer
             vdd x (20 + 35 code) / 7000) with their trims, the monitor at 10, 100 and 200 mV
@@ -30,8 +35,7 @@ offset_trimmed_mv (largest |offset| over seeds and cases), offset_seeds and
 cpu_min_blocks_offset. Exits non-zero when a deck fails, offcal does not finish, or a search
 does not bracket its toggle. --jobs ngspice processes at once (1 or 2). A deck that stops on
 "timestep too small" at the 2 ps step runs again at 1 ps (decks_at_1ps counts them; tt needs
-it: doc/notes/blocks-offset-cosim.md). Cost at ss_hot, twenty seeds: 32.5 CPU minutes
-(doc/notes/blocks-offset-cost.md).
+it: doc/notes/blocks-offset-cosim.md). Cost: doc/notes/offset-bench-cost.md.
 """
 import argparse
 import concurrent.futures
@@ -62,64 +66,66 @@ SEARCH_STEPS = 10          # 16 mV, halving
 SEARCH_FIRST = 16e-3
 RESOLUTION = 0.25e-3
 T_CAL_MAX = 120e-9         # offcal's 6 walks of at most 64 codes end well before this
+# calibration decks: name, offcal's first and last slicer (0 even, 1 odd, 2..5 monitor bands);
+# the deck's phase is its index
+CAL_DECKS = (("cal_even", 0, 0), ("cal_odd", 1, 1), ("cal_monitor", 2, 5))
+# offcal's edge after each deck's slicer clock: even, odd half a period later, monitor 20 ps
+PHASES = (0.0, PERIOD / 2, 20e-12)
+# a slicer not under calibration: its capacitance on the pad and on its reference (cells/slicer.sp)
+CIN_SLICER = 0.71e-15
 BAD = re.compile(r"^(error|fatal)|timestep too small|aborted|singular matrix|no convergence"
                  r"|gmin stepping failed|^\s*\w+\s*=\s*failed", re.I)
 
 # offcal in the loop. Each bit of a word carries the one decision sampled before the edge;
 # the monitor takes its band's trim as rtl/erdwin_logic.sv gives it; a change of cal or
-# mref holds settled low for Blank edges (the logic's blank, 20 ns there).
+# mref holds settled low for one edge (the logic's blank, 20 ns there).
 OFFCAL_BENCH = r"""`timescale 1ps/1fs
-// offcal_bench: rtl/offcal.sv driving the offset bench's three slicers (d_cosim). Its
-// edges and reset come from the deck's sources, so the simulator schedules every event.
+// offcal_bench: rtl/offcal.sv driving the offset bench's slicer under calibration (d_cosim).
+// Its edges and reset come from the deck's sources, so the simulator schedules every event.
+// offcal starts its walks at slicer First (its state on entering that walk: the slicer
+// index set once, trims at TrimMid) and the run ends when it leaves slicer Last.
 module offcal_bench import erdwin_pkg::*; #(
-  parameter int CalWords = 1, parameter int Blank = 0
+  parameter int CalWords = 4, parameter int First = 0, parameter int Last = 5
 ) (
-  input  wire               ck_e, ck_o, ck_m, rst_n, qe, qo, qm,
+  input  wire               clk, rst_n, q,
   output logic              cal_e, cal_o, cal_m,
   output logic [CodeW-1:0]  trim_e, trim_o, trim_m, mref,
   output logic              mref_load, done
 );
-  logic run = 0, qe_s, qo_s, qm_s;
+  logic run = 0, done_c, fail_e, fail_o, ended = 0, done_seen = 0;
   initial $timeformat(-12, 0, "", 0);
-  always @(posedge ck_e or negedge rst_n) run <= rst_n;
-  // q is steady from about 70 ps after its slicer's clock to 40 ps after the next
-  assign qe_s = qe;
-  assign qo_s = qo;
-  assign qm_s = qm;
+  always @(posedge clk or negedge rst_n) run <= rst_n;
 
-  logic cal_e_c, cal_o_c, cal_m_c, done_c, fail_e, fail_o, clk, settled;
+  logic cal_e_c, cal_o_c, cal_m_c;
   logic [CodeW-1:0] trim_e_c, trim_o_c, mref_c, mref_q;
   logic [3:0][CodeW-1:0] band_c;
   logic [3:0] fail_m;
-  logic [31:0] raw;
-  logic [2:0] blank_q;
-  logic cal_e_q, cal_o_q, cal_m_q, done_seen = 0;
-  // offcal's edge at the phase of the slicer under calibration
-  assign clk = cal_o_c ? ck_o : (cal_m_c ? ck_m : ck_e);
-  always_comb for (int i = 0; i < 16; i++) begin
-    raw[2*i+1] = qe_s;
-    raw[2*i]   = qo_s;
-  end
+  logic cal_e_q, cal_o_q, cal_m_q, settled;
 
+  // q feeds every bit of both words; offcal reads only the slicer it calibrates
   offcal #(.CalWords(CalWords)) u_offcal (
     .clk_i(clk), .rst_ni(rst_n), .run_i(run),
-    .raw_i(raw), .raw_valid_i(1'b1), .mon_i({16{qm_s}}), .mon_valid_i(1'b1),
+    .raw_i({32{q}}), .raw_valid_i(1'b1), .mon_i({16{q}}), .mon_valid_i(1'b1),
     .data_settled_i(settled), .mon_settled_i(settled),
     .trim_e_o(trim_e_c), .trim_o_o(trim_o_c), .trim_band_o(band_c),
     .cal_e_o(cal_e_c), .cal_o_o(cal_o_c), .cal_m_o(cal_m_c), .mref_o(mref_c),
     .fail_e_o(fail_e), .fail_o_o(fail_o), .fail_m_o(fail_m), .done_o(done_c));
 
+  // enter slicer First's walk: set offcal's slicer index once, before its first read
+  initial if (First != 0) begin
+    wait (u_offcal.st_q == u_offcal.CalSettle);
+    #1 force u_offcal.slicer_q = 3'(First);
+    #1 release u_offcal.slicer_q;
+  end
+
+  // settled one edge after a change of cal or mref (the logic blanks 20 ns)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      blank_q <= 3'(Blank); cal_e_q <= 0; cal_o_q <= 0; cal_m_q <= 0; mref_q <= DrefMid;
+      cal_e_q <= 0; cal_o_q <= 0; cal_m_q <= 0; mref_q <= DrefMid;
     end else begin
       cal_e_q <= cal_e_c; cal_o_q <= cal_o_c; cal_m_q <= cal_m_c; mref_q <= mref_c;
-      if ({cal_e_c, cal_o_c, cal_m_c, mref_c} != {cal_e_q, cal_o_q, cal_m_q, mref_q})
-        blank_q <= 3'(Blank);
-      else if (blank_q != 0) blank_q <= blank_q - 1'b1;
     end
-  assign settled = (blank_q == 0) &&
-                   ({cal_e_c, cal_o_c, cal_m_c, mref_c} == {cal_e_q, cal_o_q, cal_m_q, mref_q});
+  assign settled = ({cal_e_c, cal_o_c, cal_m_c, mref_c} == {cal_e_q, cal_o_q, cal_m_q, mref_q});
 
   assign cal_e = cal_e_c;
   assign cal_o = cal_o_c;
@@ -129,18 +135,20 @@ module offcal_bench import erdwin_pkg::*; #(
   assign mref = mref_c;
   assign trim_m = band_c[mref_c[CodeW-1 -: 2]];
   assign mref_load = (mref_c != mref_q);
-  assign done = done_seen;   // after the result line below
+  assign done = done_seen;   // one edge after the result line below
 
   always @(posedge clk)
     if (rst_n && u_offcal.st_q == u_offcal.CalObserve && u_offcal.words_q == 3'(CalWords - 1))
       $display("offcal_read t=%0t slicer=%0d trim=%0d q=%0d", $time, u_offcal.slicer_q,
                u_offcal.trim_q[u_offcal.slicer_q], u_offcal.obs_bits[0]);
-  always @(posedge clk)
-    if (done_c && !done_seen) begin
-      done_seen <= 1;
+  always @(posedge clk) begin
+    if (ended) done_seen <= 1;
+    if (!ended && rst_n && (done_c || (u_offcal.st_q == u_offcal.CalSettle && int'(u_offcal.slicer_q) > Last))) begin
+      ended <= 1;
       $display("offcal_done t=%0t trim_e=%0d trim_o=%0d band0=%0d band1=%0d band2=%0d band3=%0d fail_e=%0d fail_o=%0d fail_m=%0d",
                $time, trim_e_c, trim_o_c, band_c[0], band_c[1], band_c[2], band_c[3], fail_e, fail_o, fail_m);
     end
+  end
 endmodule
 """
 
@@ -166,19 +174,20 @@ def bpwl(name, node, pts):
 
 
 def compile_offcal(run, words):
-    """offcal_bench.vvp in run: the wrapper with rtl/offcal.sv."""
+    """offcal_bench_<deck>.vvp in run: the wrapper with rtl/offcal.sv, one for each deck."""
     src = os.path.join(run, "offcal_bench.sv")
     with open(src, "w") as f:
         f.write(OFFCAL_BENCH)
-    params = {"CalWords": words, "Blank": 0}
-    cmd = ["iverilog", "-g2012", "-gsupported-assertions", "-I", RTL, "-s", "offcal_bench",
-           "-o", os.path.join(run, "offcal_bench.vvp")]
-    cmd += [f"-Poffcal_bench.{k}={v}" for k, v in params.items()]
-    cmd += [os.path.join(RTL, "erdwin_pkg.sv"), os.path.join(RTL, "offcal.sv"), src]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    errs = [l for l in (r.stdout + r.stderr).splitlines() if "unique/unique0 qualities are ignored" not in l]
-    if r.returncode != 0 or errs:
-        raise OffsetError(f"iverilog on rtl/offcal.sv failed: {' '.join(errs)[:300]}")
+    for name, first, last in CAL_DECKS:
+        params = {"CalWords": words, "First": first, "Last": last}
+        cmd = ["iverilog", "-g2012", "-gsupported-assertions", "-I", RTL, "-s", "offcal_bench",
+               "-o", os.path.join(run, f"offcal_bench_{name}.vvp")]
+        cmd += [f"-Poffcal_bench.{k}={v}" for k, v in params.items()]
+        cmd += [os.path.join(RTL, "erdwin_pkg.sv"), os.path.join(RTL, "offcal.sv"), src]
+        r = subprocess.run(cmd, capture_output=True, text=True)
+        errs = [l for l in (r.stdout + r.stderr).splitlines() if "unique/unique0 qualities are ignored" not in l]
+        if r.returncode != 0 or errs:
+            raise OffsetError(f"iverilog on rtl/offcal.sv failed: {' '.join(errs)[:300]}")
 
 
 class Seed:
@@ -192,7 +201,9 @@ class Seed:
 
     def params(self, phase, trims):
         vdd = self.hp["vdd"]
-        p = {"phase": phase, "t_dck": f"{T_DCK:.4e}", "t_edge": f"{T_DCK + EDGE:.4e}",
+        p = {"phase": phase, "t_phase": f"{(PHASES[phase] if phase < 3 else 0.0):.4e}",
+             "cin_slicer": f"{CIN_SLICER * self.hp['cscale']:.4e}",
+             "t_dck": f"{T_DCK:.4e}", "t_edge": f"{T_DCK + EDGE:.4e}",
              "t_start": f"{T_START:.4e}", "vdref": f"{ladder(vdd, DREF_CODE):.6f}",
              "vmref0": f"{ladder(vdd, DREF_CODE):.6f}"}
         for c in CASES:
@@ -232,30 +243,42 @@ class Seed:
             if bits[k] != bits[k - 1]:
                 t = T_START + k * PERIOD / 2
                 pts += [(t, high * bits[k - 1]), (t + lane.T_EDGE, high * bits[k])]
-        d = self.folder("cal")
-        vvp = os.path.join(self.dir, "cal", "offcal_bench.vvp")
-        if not os.path.exists(vvp):
-            os.symlink(os.path.join(self.args.run, "offcal_bench.vvp"), vvp)
-        lines = [f"blocks_offset cal: corner {self.args.corner}, seed {self.n}",
-                 f".include {self.args.header}", f".include {self.netlist}",
-                 self.params(0, {}), f".include {self.args.deck}", bpwl("prbs", "prbs", pts),
-                 ".save v(done) v(dq)",
-                 ".option klu method=gear abstol=1e-10 vntol=1e-5",
-                 ".control", f"stop when v(done) > {vdd / 2:.4f}", f"tran 2p {T_CAL_MAX:.4e} uic",
-                 "echo DECK-COMPLETE", "quit", ".endc", ".end"]
-        d, text = self.run_deck("cal", lines, True)
-        reads = [tuple(int(x) for x in m.groups()) for m in
-                 re.finditer(r"offcal_read t=(\d+) slicer=(\d+) trim=(\d+) q=(\d+)", text)]
-        m = re.search(r"offcal_done t=(\d+) trim_e=(\d+) trim_o=(\d+) band0=(\d+) band1=(\d+) "
-                      r"band2=(\d+) band3=(\d+) fail_e=(\d+) fail_o=(\d+) fail_m=(\d+)", text)
-        if not m:
-            raise OffsetError(f"seed {self.n}: offcal did not finish within {T_CAL_MAX * 1e9:.0f} ns; "
-                              f"see {os.path.join(d, 'deck.log')}")
-        g = [int(x) for x in m.groups()]
-        self.t_cal = g[0] * 1e-12
-        self.trims = {"e": g[1], "o": g[2], "band": g[3:7]}
-        self.fails = {"e": g[7], "o": g[8], "m": [(g[9] >> b) & 1 for b in range(4)]}
-        self.reads = reads
+        self.trims = {"e": 32, "o": 32, "band": [32] * 4}
+        self.fails = {"e": 0, "o": 0, "m": [0] * 4}
+        self.t_cal, self.reads = 0.0, []
+        for phase, (name, first, last) in enumerate(CAL_DECKS):
+            d = self.folder(name)
+            vvp = os.path.join(d, "offcal_bench.vvp")
+            if not os.path.exists(vvp):
+                os.symlink(os.path.join(self.args.run, f"offcal_bench_{name}.vvp"), vvp)
+            lines = [f"blocks_offset {name}: corner {self.args.corner}, seed {self.n}",
+                     f".include {self.args.header}", f".include {self.netlist}",
+                     self.params(phase, {}), f".include {self.args.deck}", bpwl("prbs", "prbs", pts),
+                     ".save v(done) v(dq)",
+                     ".option klu method=gear abstol=1e-10 vntol=1e-5 xtrtol=7",
+                     ".control", f"stop when v(done) > {vdd / 2:.4f}", f"tran 2p {T_CAL_MAX:.4e} uic",
+                     "echo DECK-COMPLETE", "quit", ".endc", ".end"]
+            d, text = self.run_deck(name, lines, True)
+            reads = [tuple(int(x) for x in m.groups()) for m in
+                     re.finditer(r"offcal_read t=(\d+) slicer=(\d+) trim=(\d+) q=(\d+)", text)]
+            m = re.search(r"offcal_done t=(\d+) trim_e=(\d+) trim_o=(\d+) band0=(\d+) band1=(\d+) "
+                          r"band2=(\d+) band3=(\d+) fail_e=(\d+) fail_o=(\d+) fail_m=(\d+)", text)
+            if not m:
+                raise OffsetError(f"seed {self.n} {name}: offcal did not finish within {T_CAL_MAX * 1e9:.0f} ns; "
+                                  f"see {os.path.join(d, 'deck.log')}")
+            g = [int(x) for x in m.groups()]
+            self.t_cal += g[0] * 1e-12
+            if first == 0:
+                self.trims["e"], self.fails["e"] = g[1], g[7]
+            if first <= 1 <= last:
+                self.trims["o"], self.fails["o"] = g[2], g[8]
+            for b in range(4):
+                if first <= b + 2 <= last:
+                    self.trims["band"][b], self.fails["m"][b] = g[3 + b], (g[9] >> b) & 1
+            if any(not first <= sl <= last for _, sl, _, _ in reads):
+                raise OffsetError(f"seed {self.n} {name}: offcal read a slicer outside {first}..{last}")
+            self.reads += reads
+        reads = self.reads
         # each walk as offcal.sv makes it, re-checked from the reads: start 32, first q sets
         # the direction, kept code the lowest read 0
         for s in range(6):
@@ -282,7 +305,7 @@ class Seed:
         t_stop = T_DCK + (n_dec + 1) * PERIOD
         lines = [f"blocks_offset residual: corner {self.args.corner}, seed {self.n}",
                  f".include {self.args.header}", f".include {self.netlist}",
-                 self.params(1, trims), f".include {self.args.deck}"]
+                 self.params(3, trims), f".include {self.args.deck}"]
         for node, shift in (("ge", 0.0), ("go", PERIOD / 2), ("gm", 20e-12)):
             pts = [(0.0, 0.0)]
             for i in range(SEARCH_STEPS):
@@ -355,7 +378,7 @@ def main():
     ap.add_argument("--seeds", required=True)
     ap.add_argument("--run", required=True)
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--words", type=int, default=1, help="offcal's CalWords, one decision a word")
+    ap.add_argument("--words", type=int, default=4, help="offcal's CalWords, one decision a word")
     args = ap.parse_args()
     args.run = os.path.abspath(args.run)
     args.header = os.path.abspath(args.header)
@@ -418,8 +441,8 @@ def main():
     print(f"offset_trimmed_mv = {max(abs(s.offsets[c]) for s in done for c in CASES) * 1e3:.3f}")
     print(f"offset_seeds = {len(done)}")
     print(f"decks_at_1ps = {sum(len(s.rerun) for s in done)}")
-    for name in ("cal", "residual"):
-        print(f"cpu_min_{name} = {sum(s.cpu[name] for s in done) / 60:.2f}")
+    print(f"cpu_min_cal = {sum(s.cpu[n] for s in done for n, _, _ in CAL_DECKS) / 60:.2f}")
+    print(f"cpu_min_residual = {sum(s.cpu['residual'] for s in done) / 60:.2f}")
     t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (t1.ru_utime + t1.ru_stime - t0.ru_utime - t0.ru_stime)
     print(f"cpu_min_blocks_offset = {cpu / 60:.2f}")

@@ -2,11 +2,15 @@
 * Run by benches/blocks_offset.py, which writes the deck around this file: the corner header,
 * the seed's netlist (benches/mismatch.py: slicer__xse, slicer__xso, slicer__xsm carry the
 * seed's offsets), the stimulus (PRBS or search pulses), .param lines and the control block.
-* phase = 0, calibration: the three slicers on one DQ pad (cells' pad and term as in
-* levels/rx.sp) driven through 25 ohm with PRBS-7 at 16 Gb/s; rtl/offcal.sv runs in the loop
-* (d_cosim, Icarus) one edge a decision and sets cal, trims and mref (offcal_bench in
-* benches/blocks_offset.py). dref stays at DrefMid, mref follows offcal.
-* phase = 1, residual: cal off, pad quiet, each case on its own pad copy: even and odd at
+* phase = 0, 1, 2, calibration of the even, odd or monitor slicer: the three slicers on one
+* DQ pad (cells' pad and term as in levels/rx.sp) driven through 25 ohm with PRBS-7 at
+* 16 Gb/s; rtl/offcal.sv runs in the loop (d_cosim, Icarus) one edge a decision and sets
+* cal, trims and mref (offcal_bench in benches/blocks_offset.py). The slicer under
+* calibration is transistors with its clock and q loads; the other two are on the pad and
+* their reference as their input capacitance, since with cal on the pad reaches the slicer
+* under calibration only through its open isolation gate (doc/notes/offset-bench-cost.md).
+* dref stays at DrefMid, mref follows offcal.
+* phase = 3, residual: cal off, pad quiet, each case on its own pad copy: even and odd at
 * dref's mid-swing voltage with their trims, the monitor at 10, 100 and 200 mV with the trim
 * of the band each lies in. A search per case drives its pad to ref + x, x stepped down
 * after q = 1 and up after q = 0, halving each decision.
@@ -14,28 +18,42 @@
 * (1.5 kohm: tap ~1.1 kohm, tree ~0.4 kohm, as benches/cal_slicer.sp; tb_refdac holds the
 * ladder): the offset is input-referred to the slicer's ref pin, read between the pad and that pin.
 * Loads: q drives a demux4 d pin (its input latch's 2-fin PMOS and 2-fin NMOS gates), qb
-* 0.25 fF as in levels/rx.sp. Clocks: pulse sources through 200 ohm and two inverters, one a slicer,
-* dckb half a period after dck, mck 20 ps after dck (benches/cal_slicer.sp).
+* 0.25 fF as in levels/rx.sp. Clocks: a trapezoid through 200 ohm and two inverters, one a
+* slicer, dckb half a period after dck, mck 20 ps after dck (benches/cal_slicer.sp).
+* Periodic sources are B sources of time: a pulse source's corners are breakpoints, and
+* 24 of them a period held ngspice's step near 1 ps (doc/notes/offset-bench-cost.md).
 .param rth={1.5k*rscale}
 Vdd vdd 0 {vdd}
 Vlo lo 0 0
-* ---- clock buffer: pulse source through 200 ohm and two inverters, 2 fF of wire
-.subckt offset_clock ck vdd delay=0
-Vs s 0 pulse(0 {vdd} {delay} 15p 15p 47.5p 125p)
+* ---- periodic trapezoid of time, 125 ps period, no breakpoints
+.func offset_trap(t, d, rise, high, fall) {u(t-d)*max(0, min(1, min((t-d-125p*floor((t-d)/125p))/rise, (rise+high+fall-(t-d-125p*floor((t-d)/125p)))/fall)))}
+* ---- clock buffer: 15 ps edges through 200 ohm and two inverters, 2 fF of wire
+.subckt offset_buffer s ck vdd
 Rs s c0 200
 N1p c1 c0 vdd vdd pmos_lvt l=20n nfin=4
 N1n c1 c0 0 0 nmos_lvt l=20n nfin=4
 N2p ck c1 vdd vdd pmos_lvt l=20n nfin=8
 N2n ck c1 0 0 nmos_lvt l=20n nfin=8
 Cw ck 0 {2f*wscale*cscale}
+.ends offset_buffer
+* calibration: the edge from a B source
+.subckt offset_clock ck vdd delay=0
+Bs s 0 V = {vdd}*offset_trap(time, {delay}, 15p, 47.5p, 15p)
+Xb s ck vdd offset_buffer
 .ends offset_clock
+* residual: the edge from a pulse source. The search's charge pulses have 1 ps ramps, and
+* with the B source's longer steps across them the search missed its 0.25 mV bracket
+.subckt offset_clock_pulse ck vdd delay=0
+Vs s 0 pulse(0 {vdd} {delay} 15p 15p 47.5p 125p)
+Xb s ck vdd offset_buffer
+.ends offset_clock_pulse
 * ---- q loads: a demux4 d pin on q, 0.25 fF on qb
 .subckt offset_qload q qb vdd
 Np lq q vdd vdd pmos_lvt l=20n nfin=2
 Nn lq q 0 0 nmos_lvt l=20n nfin=2
 Cqb qb 0 {0.25f*cscale}
 .ends offset_qload
-* ---- trim and cal pins from a code (phase 1)
+* ---- trim pins from a code (phase 3)
 .subckt offset_code t0 t1 t2 t3 t4 t5 code=32
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -45,8 +63,8 @@ Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 .ends offset_code
 
-.if (phase == 0)
-* ======== calibration
+.if (phase < 3)
+* ======== calibration, common: pad, references, offcal
 * pad: cells' pad and term; the source swings 0 .. vprbs behind 25 ohm (stimulus file)
 Rs prbs dq 25
 Xpad dq 0 pad
@@ -62,27 +80,15 @@ Rmr mrs mref {rth}
 Cmr mref 0 {2p*cscale}
 Smr mrs mref mload 0 offset_reload
 .model offset_reload sw vt={vdd/2} vh=0 ron=5 roff=1e12
-* slicers: even on dck, odd on dckb, monitor on mck, all on dq
-Xcke dck vdd offset_clock delay={t_dck}
-Xcko dckb vdd offset_clock delay={t_dck+62.5p}
-Xckm mck vdd offset_clock delay={t_dck+20p}
-Xse dq dref dck te0 te1 te2 te3 te4 te5 cale qe qeb vdd 0 slicer__xse
-Xso dq dref dckb to0 to1 to2 to3 to4 to5 calo qo qob vdd 0 slicer__xso
-Xsm dq mref mck tm0 tm1 tm2 tm3 tm4 tm5 calm qm qmb vdd 0 slicer__xsm
-Xle qe qeb vdd offset_qload
-Xlo qo qob vdd offset_qload
-Xlm qm qmb vdd offset_qload
-* offcal in the loop: its edges at each slicer's phase 108 ps after that slicer's clock (q
-* steady) and its reset from pulse sources, q through threshold bridges; cal, trims and mref
-* back through bridges with 5 ps edges (the logic's flops). XSPICE's bridges default to 1 ns
-* of delay (doc/notes/blocks-offset-cosim.md)
-Vpe pe 0 pulse(0 {vdd} {t_edge} 1p 1p 10p 125p)
-Vpo po 0 pulse(0 {vdd} {t_edge+62.5p} 1p 1p 10p 125p)
-Vpm pm 0 pulse(0 {vdd} {t_edge+20p} 1p 1p 10p 125p)
+* offcal in the loop: its edge 108 ps after the clock of the slicer under calibration (q
+* steady) and its reset from sources, q through a threshold bridge; cal, trims and mref back
+* through bridges with 5 ps edges (the logic's flops). XSPICE's bridges default to 1 ns of
+* delay (doc/notes/blocks-offset-cosim.md)
+Bedge edge 0 V = {vdd}*offset_trap(time, {t_edge+t_phase}, 1p, 10p, 1p)
 Vrst rst 0 pwl(0 0 {t_start} 0 {t_start+1p} {vdd})
-aq [pe po pm rst qe qo qm] [dpe dpo dpm drst dqe dqo dqm] offset_sample
+aq [edge rst q] [dedge drst dq_] offset_sample
 .model offset_sample adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-acal [dpe dpo dpm drst dqe dqo dqm]
+acal [dedge drst dq_]
 + [dcale dcalo dcalm dte5 dte4 dte3 dte2 dte1 dte0 dto5 dto4 dto3 dto2 dto1 dto0
 + dtm5 dtm4 dtm3 dtm2 dtm1 dtm0 dmr5 dmr4 dmr3 dmr2 dmr1 dmr0 dmload ddone] offcal_bench
 .model offcal_bench d_cosim simulation="ivlng" sim_args=["offcal_bench.vvp"] delay=1e-12
@@ -91,9 +97,39 @@ apin [dcale dcalo dcalm dte5 dte4 dte3 dte2 dte1 dte0 dto5 dto4 dto3 dto2 dto1 d
 + [cale calo calm te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0
 + tm5 tm4 tm3 tm2 tm1 tm0 mr5 mr4 mr3 mr2 mr1 mr0 mload done] offset_pin
 .model offset_pin dac_bridge out_low=0 out_high={vdd} t_rise=5e-12 t_fall=5e-12
+* a slicer not under calibration: its capacitance on the pad and on its reference
+.subckt offset_inload in ref
+Cin in 0 {cin_slicer}
+Cref ref 0 {cin_slicer}
+.ends offset_inload
 .ic v(dref)={vdref} v(mref)={vmref0}
+.endif
+.if (phase == 0)
+* even slicer on dck
+Xck dck vdd offset_clock delay={t_dck}
+Xse dq dref dck te0 te1 te2 te3 te4 te5 cale q qb vdd 0 slicer__xse
+Xlq q qb vdd offset_qload
+Xlo dq dref offset_inload
+Xlm dq mref offset_inload
+.endif
+.if (phase == 1)
+* odd slicer on dckb
+Xck dckb vdd offset_clock delay={t_dck+62.5p}
+Xso dq dref dckb to0 to1 to2 to3 to4 to5 calo q qb vdd 0 slicer__xso
+Xlq q qb vdd offset_qload
+Xle dq dref offset_inload
+Xlm dq mref offset_inload
+.endif
+.if (phase == 2)
+* monitor slicer on mck, its four bands
+Xck mck vdd offset_clock delay={t_dck+20p}
+Xsm dq mref mck tm0 tm1 tm2 tm3 tm4 tm5 calm q qb vdd 0 slicer__xsm
+Xlq q qb vdd offset_qload
+Xle dq dref offset_inload
+Xlo dq dref offset_inload
+.endif
 
-.else
+.if (phase == 3)
 * ======== residual: one pad copy a case, cal off
 * search front: pad and term driven through 25 ohm to ref + x; x (1 pF) charged by g
 * (stimulus file: one pulse a decision, halving) down after q = 1, up after q = 0
@@ -118,11 +154,11 @@ Xco to0 to1 to2 to3 to4 to5 offset_code code={trim_o}
 Xc10 ta0 ta1 ta2 ta3 ta4 ta5 offset_code code={trim_m10}
 Xc100 tb0 tb1 tb2 tb3 tb4 tb5 offset_code code={trim_m100}
 Xc200 tc0 tc1 tc2 tc3 tc4 tc5 offset_code code={trim_m200}
-Xcke ck_e vdd offset_clock delay={t_dck}
-Xcko ck_o vdd offset_clock delay={t_dck+62.5p}
-Xck10 ck_m10 vdd offset_clock delay={t_dck+20p}
-Xck100 ck_m100 vdd offset_clock delay={t_dck+20p}
-Xck200 ck_m200 vdd offset_clock delay={t_dck+20p}
+Xcke ck_e vdd offset_clock_pulse delay={t_dck}
+Xcko ck_o vdd offset_clock_pulse delay={t_dck+62.5p}
+Xck10 ck_m10 vdd offset_clock_pulse delay={t_dck+20p}
+Xck100 ck_m100 vdd offset_clock_pulse delay={t_dck+20p}
+Xck200 ck_m200 vdd offset_clock_pulse delay={t_dck+20p}
 Xse in_e ref_e ck_e te0 te1 te2 te3 te4 te5 lo q_e qb_e vdd 0 slicer__xse
 Xso in_o ref_o ck_o to0 to1 to2 to3 to4 to5 lo q_o qb_o vdd 0 slicer__xso
 Xs10 in_m10 ref_m10 ck_m10 ta0 ta1 ta2 ta3 ta4 ta5 lo q_m10 qb_m10 vdd 0 slicer__xsm
