@@ -56,13 +56,14 @@ BIN = os.path.join(ROOT, "build", "bin")
 ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
-# offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
+# offset: the twenty seeds, offcal with the logic's four words a decision; the cost a corner
+# is in doc/notes/offset-bench-cost.md.
 # clock: the seeds that fit 20 CPU minutes a corner. With the one-chain line of 23 nodes
 # and the four-output ckamp, two seeds at ss_hot cost 3.05 CPU minutes: the two placement
 # runs, then about 0.9 a seed for the line deck and 0.5 for the slips deck
 # (doc/notes/blocks-clock-bench.md); ten seeds, 15 minutes, leave room for the dearer
 # corners (ff_cold cost 16 % more than ss_hot with the old line) and for CI's load
-OFFSET_SEEDS = [1, 2]
+OFFSET_SEEDS = ALL_SEEDS
 CLOCK_SEEDS = list(range(1, 11))
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
