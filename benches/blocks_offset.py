@@ -71,8 +71,9 @@ T_CAL_MAX = 120e-9         # offcal's 6 walks of at most 64 codes end well befor
 CAL_DECKS = (("cal_even", 0, 0), ("cal_odd", 1, 1), ("cal_monitor", 2, 5))
 # offcal's edge after each deck's slicer clock: even, odd half a period later, monitor 20 ps
 PHASES = (0.0, PERIOD / 2, 20e-12)
-# a slicer not under calibration: its capacitance on the pad and on its reference (cells/slicer.sp)
-CIN_SLICER = 0.71e-15
+# a slicer not under calibration: its capacitance on the pad and on its reference (tb_slicer at
+# tt, cells/slicer.sp), times cscale
+CIN_SLICER = 1.12e-15
 BAD = re.compile(r"^(error|fatal)|timestep too small|aborted|singular matrix|no convergence"
                  r"|gmin stepping failed|^\s*\w+\s*=\s*failed", re.I)
 
