@@ -140,8 +140,10 @@ module offcal_bench import erdwin_pkg::*; #(
 
   always @(posedge clk)
     if (rst_n && u_offcal.st_q == u_offcal.CalObserve && u_offcal.words_q == 3'(CalWords - 1))
+      // the decision as offcal makes it: at least half the bits of its words are 1
       $display("offcal_read t=%0t slicer=%0d trim=%0d q=%0d", $time, u_offcal.slicer_q,
-               u_offcal.trim_q[u_offcal.slicer_q], u_offcal.obs_bits[0]);
+               u_offcal.trim_q[u_offcal.slicer_q],
+               int'(u_offcal.ones_q) + $countones(u_offcal.obs_bits) >= CalWords * 8);
   always @(posedge clk) begin
     if (ended) done_seen <= 1;
     if (!ended && rst_n && (done_c || (u_offcal.st_q == u_offcal.CalSettle && int'(u_offcal.slicer_q) > Last))) begin
