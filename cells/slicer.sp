@@ -11,10 +11,11 @@
 * cal = 1 opens the isolation gate (the pad is isolated) and ties the series gate's pad side
 * to ref, so the pair's in gate reaches ref through the same series gate it uses in operation.
 * The sampling instant is ck rising plus one inverter (~4 ps, ckn falling).
-* At tt (benches/tb_slicer.sp): ck-to-q 44 ps at 2 mV overdrive, 29..36 ps at 50 mV;
-* capacitance on the pad 0.71 fF (series gate and pair, averaged over the clock);
-* zero-offset code without mismatch 30 (cal_slicer finds 30 and leaves +0.99 mV;
-* code 31 sits at +1.44 mV, code 32 at +1.88 mV).
+* At tt (benches/tb_slicer.sp): ck-to-q 44 ps at 2 mV overdrive, 30..36 ps at 50 mV;
+* capacitance on the pad 1.12 fF (isolation and series gates and pair, averaged over the
+* clock); zero-offset code without mismatch 30 (cal_slicer finds 30 and leaves +0.78 mV;
+* code 31 sits at +1.44 mV, code 32 at +1.36 mV: the 31 -> 32 carry is flat within the
+* bench's 0.25 mV, doc/notes/slicer-cal-through-series.md).
 * Loads: ck sees the clock inverter (6 + 6 fins, ~0.6 fF); q and qb need equal loads.
 * Transistors: 46 (budget 45, exceeded by the ref side's second gate). Resistors: 14 (ideal, in the trim).
 .subckt slicer in ref ck trim0 trim1 trim2 trim3 trim4 trim5 cal q qb vdd vss

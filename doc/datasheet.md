@@ -43,9 +43,9 @@ doc/interfaces.md.
 | figure | value | deck, corner |
 |---|---|---|
 | slicer ck-to-q | 44 ps at 2 mV, 29 to 36 ps at 50 mV (tt); 61 ps at 2 mV (ss_hot): the 40 ps target at ss is not met | tb_slicer tt, margin_rx ss_hot |
-| slicer trim | −42.7 mV (code 0) to +49.4 mV (code 63), mean step 1.46 mV; zero offset at code 30 with no mismatch | tb_slicer, tt |
-| slicer capacitance on the pad | 0.71 fF each | tb_slicer, tt |
-| R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.99 mV | cal_slicer, tt |
+| slicer trim | −47.7 mV (code 0) to +53.9 mV (code 63), mean step 1.61 mV; zero offset at code 31 with no mismatch; the 31 → 32 carry flat within 0.25 mV | tb_slicer, tt |
+| slicer capacitance on the pad | 1.12 fF each (isolation gate, series gate and pair) | tb_slicer, tt |
+| R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.78 mV | cal_slicer, tt |
 | refdac range, both ladders (rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal; \|dref − mref\| printed) | the README's results table (ladder bench, five corners) | the ladder bench's DAC deck, seed 1 |
 | refdac tree | slvt switches in levels 0 to 3, lvt in levels 4 and 5 (their leakage at ff_hot had made code 32 read below code 31: doc/notes/refdac-leakage-ff-hot.md) | cells/refdac.sp |
 | refdac settling, 0 → 63 | 1.35 mV from final after 20 ns (tt); 4.72 mV (ss_hot), 4.27 mV (ss_cold) with the slvt tree, 4.76 mV at ss_hot with the lvt tree; against 1.75 mV (pending refdac_settling_ss) | tb_refdac (doc/crossed_corners.md), a settling deck (doc/notes/refdac-leakage-ff-hot.md) |
