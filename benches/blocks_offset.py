@@ -34,8 +34,8 @@ found no toggle: offcal's fail bits), per case worst, mean and sigma over the se
 offset_trimmed_mv (largest |offset| over seeds and cases), offset_seeds and
 cpu_min_blocks_offset. Exits non-zero when a deck fails, offcal does not finish, or a search
 does not bracket its toggle. --jobs ngspice processes at once (1 or 2). A deck that stops on
-"timestep too small" at the 2 ps step runs again with rshunt (decks_rshunt counts them), and
-one that stops again at 1 ps (decks_at_1ps). Cost: doc/notes/offset-bench-cost.md.
+"timestep too small" at the 2 ps step runs again at 1 ps (decks_at_1ps counts them; tt needs
+it: doc/notes/blocks-offset-cosim.md). Cost: doc/notes/offset-bench-cost.md.
 """
 import argparse
 import concurrent.futures
@@ -66,8 +66,6 @@ SEARCH_STEPS = 10          # 16 mV, halving
 SEARCH_FIRST = 16e-3
 RESOLUTION = 0.25e-3
 T_CAL_MAX = 120e-9         # offcal's 6 walks of at most 64 codes end well before this
-# a deck's runs: the step, then what a run after "timestep too small" adds
-RUNS = (("2p", ""), ("2p", "rshunt=1e10 "), ("1p", ""))
 # calibration decks: name, offcal's first and last slicer (0 even, 1 odd, 2..5 monitor bands);
 # the deck's phase is its index
 CAL_DECKS = (("cal_even", 0, 0), ("cal_odd", 1, 1), ("cal_monitor", 2, 5))
@@ -219,20 +217,18 @@ class Seed:
 
     def run_deck(self, name, lines, stop_done):
         """Run a deck; one that stops on "timestep too small" at the 2 ps step is run again at
-        2 ps with 10 Gohm from every node to ground (rshunt), then at 1 ps (toolchain: ASAP7
-        may need 1 ps; at tt and ff_cold the decks stopped as a q edge crossed,
-        doc/notes/blocks-offset-cosim.md, offset-bench-cost.md); self.rerun counts them."""
+        1 ps (toolchain: ASAP7 may need 1 ps; at tt the calibration deck stopped as a q edge
+        crossed, doc/notes/blocks-offset-cosim.md), and counted in self.rerun."""
         d = self.folder(name)
-        for tmax, extra in RUNS:
+        for tmax in ("2p", "1p"):
             with open(os.path.join(d, "deck.sp"), "w") as f:
-                f.write("\n".join(l.replace("tran 2p ", f"tran {tmax} ").replace(
-                    ".option klu ", f".option klu {extra}") for l in lines) + "\n")
+                f.write("\n".join(l.replace("tran 2p ", f"tran {tmax} ") for l in lines) + "\n")
             log_path = os.path.join(d, "deck.log")
             rc, cpu, text = model_decks.run_ngspice(d)
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu
             bad = [l.strip() for l in text.splitlines() if BAD.search(l)]
-            if (tmax, extra) != RUNS[-1] and rc == 0 and any("timestep too small" in l.lower() for l in bad):
-                self.rerun.append((name, RUNS.index((tmax, extra)) + 1))
+            if tmax == "2p" and rc == 0 and any("timestep too small" in l.lower() for l in bad):
+                self.rerun.append(name)
                 continue
             break
         # the calibration deck is halted by `stop when` at offcal's done: that is its end
@@ -447,8 +443,7 @@ def main():
     print(f"cal_fails = {fails}")
     print(f"offset_trimmed_mv = {max(abs(s.offsets[c]) for s in done for c in CASES) * 1e3:.3f}")
     print(f"offset_seeds = {len(done)}")
-    print(f"decks_rshunt = {sum(1 for s in done for _, k in s.rerun if k == 1)}")
-    print(f"decks_at_1ps = {sum(1 for s in done for _, k in s.rerun if k == 2)}")
+    print(f"decks_at_1ps = {sum(len(s.rerun) for s in done)}")
     print(f"cpu_min_cal = {sum(s.cpu[n] for s in done for n, _, _ in CAL_DECKS) / 60:.2f}")
     print(f"cpu_min_residual = {sum(s.cpu['residual'] for s in done) / 60:.2f}")
     t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
