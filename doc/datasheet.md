@@ -99,9 +99,10 @@ monitor slip, narrowest half period 57.98 / 58.64 ps; even/odd skew 4.57 / 3.11 
 until the duty-cycle loop is built. The CK pad carries the TX clock lane's budgeted 5 ps of
 duty error, its sign alternating by seed. With the two-chain line the same rows read 32.45
 ps of mismatch, 41.59 ps of skew, 66 reversals and 18 lost pulses at ss_hot (doc/notes/
-blocks-dline-corners.md). Offsets over twenty seeds (blocks_offset.py at 1f00c08 and
-82f71a4): 13.09 mV at ss_hot (the monitor at 200 mV, seed 11), 8.55 at ss_cold, 6.17 at
-ff_hot (doc/notes/blocks-offset-monitor.md). The scan's disturbance of vref_d at seed 1:
+blocks-dline-corners.md). Offsets over twenty seeds (bench.py offset, offcal with four words
+a decision, c8be72f to e0a2a93): 7.12 mV at ss_hot (the monitor at 100 mV, seed 6), 5.55
+at ss_cold, 6.91 at ff_hot, 5.38 at ff_cold, 6.86 at tt (doc/notes/slicer-cal-through-
+series.md). The scan's disturbance of vref_d at seed 1:
 0.033 to 0.052 ps and 0.64 to 2.90 mV (blocks_scan.py at d6ddb32, doc/notes/blocks-scan-
 ref-bounce.md).
 
