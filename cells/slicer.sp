@@ -22,7 +22,7 @@
 * ---- input gates (R3). Calibration and use both pass the series gate Nms: the isolation
 * gate Nmi from the pad and the shunt Nmsh from ref meet on its pad side (mid), so the pair's
 * in gate sees Nms in both modes, and only Nmi against Nmsh differs between them. Both are
-* slvt, a third of Nms's resistance, so their mismatch moves the toggle point little
+* slvt for a lower resistance than Nms's lvt at the same gate voltage
 * (doc/notes/slicer-cal-through-series.md)
 * cal inverter, 2+2 fins: drives only the isolation gate (4 fins), static in operation
 Nmpc calb cal vdd vdd pmos_lvt l=20n nfin=2

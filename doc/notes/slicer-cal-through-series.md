@@ -8,8 +8,8 @@ toggle point between the two modes, which the trim cannot see.
 
 **Change (commit 849cb03).** An isolation gate Nmi (slvt, 4 fins) from the pad and the shunt
 Nmsh (slvt, 4 fins) from ref meet on the pad side of Nms, now always on. The pair's in gate
-reaches its source through Nms in both modes; only Nmi against Nmsh differs, each about a
-third of Nms's resistance. The ref side carries the same two gates in series (Nmri slvt,
+reaches its source through Nms in both modes; only Nmi against Nmsh differs, both slvt for
+a lower resistance than Nms's lvt (not measured apart). The ref side carries the same two gates in series (Nmri slvt,
 Nmsr lvt). 46 transistors, two more than before (the cell's budget line said 45).
 
 **Failure on the way: a one-sided series gate.** The first version had Nmi and Nmsh but the
