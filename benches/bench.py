@@ -55,10 +55,11 @@ BIN = os.path.join(ROOT, "build", "bin")
 ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
-# offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
+# offset: the twenty seeds, offcal with the logic's four words a decision; the cost a corner
+# is in doc/notes/offset-bench-cost.md.
 # clock: the twenty, 21.4 CPU minutes at ss_hot on a loaded machine, 45 % of the bench
 # before them on the same machine (doc/notes/clock-bench-cost-twenty.md)
-OFFSET_SEEDS = [1, 2]
+OFFSET_SEEDS = ALL_SEEDS
 CLOCK_SEEDS = ALL_SEEDS
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
 DECK_JOBS = 3
