@@ -73,7 +73,7 @@ CAL_DECKS = (("cal_even", 0, 0), ("cal_odd", 1, 1), ("cal_monitor", 2, 5))
 PHASES = (0.0, PERIOD / 2, 20e-12)
 # a slicer not under calibration: its capacitance on the pad and on its reference (tb_slicer at
 # tt, cells/slicer.sp), times cscale
-CIN_SLICER = 1.12e-15
+CIN_SLICER = 0.71e-15
 BAD = re.compile(r"^(error|fatal)|timestep too small|aborted|singular matrix|no convergence"
                  r"|gmin stepping failed|^\s*\w+\s*=\s*failed", re.I)
 

@@ -1,5 +1,5 @@
 * slicer: PMOS-input StrongARM deciding in - ref on ck rising, 6-bit tail-current trim,
-* isolation gate and calibration shunt ahead of the series gate (R3, V4), NAND SR latch.
+* series gate from the pad with the calibration shunt to ref behind it (R3), NAND SR latch.
 * in and ref sit at 0..222 mV, so the input pair is PMOS (Vsg ~ 0.5 V). Reset while ck is low
 * (di, dr, oa, ob pulled to vss), evaluates while ck is high; the side with more current
 * (the lower gate) rises first, so ob (ref side) wins when in > ref: q = 1 when in > ref,
@@ -8,37 +8,30 @@
 * (code - 31.5) x 1.5 mV, code 0 ~ -47 mV, code 63 ~ +47 mV. Bit k = 0 steers 2^k unit
 * currents from the tail into the ref side (dr) through a PMOS switch and a resistor; a
 * fixed 31.5 units feed the in side (di). Unit: 1.5 mV x gm of one input device.
-* cal = 1 opens the isolation gate (the pad is isolated) and ties the series gate's pad side
-* to ref, so the pair's in gate reaches ref through the same series gate it uses in operation.
+* cal = 1 opens the series gate (the pad is isolated) and shorts the pair's in gate to ref.
 * The sampling instant is ck rising plus one inverter (~4 ps, ckn falling).
-* At tt (benches/tb_slicer.sp): ck-to-q 44 ps at 2 mV overdrive, 30..36 ps at 50 mV;
-* capacitance on the pad 1.12 fF (isolation and series gates and pair, averaged over the
-* clock); zero-offset code without mismatch 30 (cal_slicer finds 30 and leaves +0.78 mV;
-* code 31 sits at +1.44 mV, code 32 at +1.36 mV: the 31 -> 32 carry is flat within the
-* bench's 0.25 mV, doc/notes/slicer-cal-through-series.md).
+* At tt (benches/tb_slicer.sp): ck-to-q 44 ps at 2 mV overdrive, 29..36 ps at 50 mV;
+* capacitance on the pad 0.71 fF (series gate and pair, averaged over the clock);
+* zero-offset code without mismatch 30 (cal_slicer finds 30 and leaves +0.99 mV;
+* code 31 sits at +1.44 mV, code 32 at +1.88 mV).
 * Loads: ck sees the clock inverter (6 + 6 fins, ~0.6 fF); q and qb need equal loads.
-* Transistors: 46 (budget 45, exceeded by the ref side's second gate). Resistors: 14 (ideal, in the trim).
+* Transistors: 44 (budget 45). Resistors: 14 (ideal, in the trim).
 .subckt slicer in ref ck trim0 trim1 trim2 trim3 trim4 trim5 cal q qb vdd vss
-* ---- input gates (R3). Calibration and use both pass the series gate Nms: the isolation
-* gate Nmi from the pad and the shunt Nmsh from ref meet on its pad side (mid), so the pair's
-* in gate sees Nms in both modes, and only Nmi against Nmsh differs between them. Both are
-* slvt for a lower resistance than Nms's lvt at the same gate voltage
-* (doc/notes/slicer-cal-through-series.md)
-* cal inverter, 2+2 fins: drives only the isolation gate (4 fins), static in operation
+* ---- input gates (R3)
+* cal inverter, 2+2 fins: drives only the series gate (4 fins), static in operation
 Nmpc calb cal vdd vdd pmos_lvt l=20n nfin=2
 Nmnc calb cal vss vss nmos_lvt l=20n nfin=2
-* isolation gate pad -> mid, on while cal = 0: slvt 4 fins, Vgs >= 0.45 V at 222 mV
-Nmi in calb mid vss nmos_slvt l=20n nfin=4
-* calibration shunt mid -> ref, on while cal = 1: the same slvt 4 fins as Nmi
-Nmsh mid cal ref vss nmos_slvt l=20n nfin=4
-* series gate mid -> inp, always on: 4 fins, Ron ~ 1.6 kohm at 0.2 V; with ~1 fF on inp the
-* RC is ~2 ps, well inside the 62.5 ps UI
-Nms mid vdd inp vss nmos_lvt l=20n nfin=4
-* ref side, always on: the same two gates in series as the in side (slvt 4, lvt 4), equal
-* kickback path on both gates of the pair. Without Nmri the walks kept codes 36 to 56 at
-* seed 11 (ss_hot): ~15 mV of the trim's reach lost
-Nmri ref vdd refm vss nmos_slvt l=20n nfin=4
-Nmsr refm vdd refp vss nmos_lvt l=20n nfin=4
+* series gate pad -> inp, on while cal = 0: 4 fins, Ron ~ 1.6 kohm at 0.2 V; with ~1 fF on
+* inp the RC is ~2 ps, well inside the 62.5 ps UI; NMOS passes 0..222 mV with Vgs >= 0.45 V
+Nms in calb inp vss nmos_lvt l=20n nfin=4
+* calibration shunt inp -> ref, on while cal = 1: 4 fins, the same as the series gates, so
+* in calibration both gates of the pair see the same source resistance to ref and the
+* kickback leaves them alike (a 2-fin shunt moved the toggle point in cal by > 9 mV:
+* doc/notes/slicer-cal-shunt.md)
+Nmsh inp cal ref vss nmos_lvt l=20n nfin=4
+* always-on dummy series gate on the ref side, same 4 fins: equal source impedance and
+* equal kickback path on both gates of the pair
+Nmsr ref vdd refp vss nmos_lvt l=20n nfin=4
 * ---- clock: one inverter makes ckn (low while ck high) for the tail and the resets
 * 6+6 fins: drives the tail gate (10 fins) and four reset gates (10 fins), ~1.1 fF: ~4 ps
 Nmpk ckn ck vdd vdd pmos_lvt l=20n nfin=6
@@ -119,9 +112,7 @@ Nnb1 qb na nb2 vss nmos_lvt l=20n nfin=4
 Nnb2 nb2 q vss vss nmos_lvt l=20n nfin=4
 * ---- local wire loads
 Cw_calb calb vss {0.15f*wscale*cscale}
-Cw_mid mid vss {0.15f*wscale*cscale}
 Cw_inp inp vss {0.15f*wscale*cscale}
-Cw_refm refm vss {0.15f*wscale*cscale}
 Cw_refp refp vss {0.15f*wscale*cscale}
 Cw_ckn ckn vss {0.15f*wscale*cscale}
 Cw_tail tail vss {0.15f*wscale*cscale}

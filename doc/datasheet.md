@@ -43,9 +43,9 @@ doc/interfaces.md.
 | figure | value | deck, corner |
 |---|---|---|
 | slicer ck-to-q | 44 ps at 2 mV, 29 to 36 ps at 50 mV (tt); 61 ps at 2 mV (ss_hot): the 40 ps target at ss is not met | tb_slicer tt, margin_rx ss_hot |
-| slicer trim | −47.7 mV (code 0) to +53.9 mV (code 63), mean step 1.61 mV; zero offset at code 31 with no mismatch; the 31 → 32 carry flat within 0.25 mV | tb_slicer, tt |
-| slicer capacitance on the pad | 1.12 fF each (isolation gate, series gate and pair) | tb_slicer, tt |
-| R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.78 mV | cal_slicer, tt |
+| slicer trim | −42.7 mV (code 0) to +49.4 mV (code 63), mean step 1.46 mV; zero offset at code 30 with no mismatch | tb_slicer, tt |
+| slicer capacitance on the pad | 0.71 fF each | tb_slicer, tt |
+| R3: calibration with PRBS on the pad, three slicers attached | walk finds code 30, leaves +0.99 mV | cal_slicer, tt |
 | refdac range, both ladders (rows mdac_low ≤ 10, mdac_high ≥ 200, mdac_step ≤ 4 mV, no reversal; \|dref − mref\| printed) | the README's results table (ladder bench, five corners) | the ladder bench's DAC deck, seed 1 |
 | refdac tree | slvt switches in levels 0 to 3, lvt in levels 4 and 5 (their leakage at ff_hot had made code 32 read below code 31: doc/notes/refdac-leakage-ff-hot.md) | cells/refdac.sp |
 | refdac settling, 0 → 63 | 1.35 mV from final after 20 ns (tt); 4.72 mV (ss_hot), 4.27 mV (ss_cold) with the slvt tree, 4.76 mV at ss_hot with the lvt tree; against 1.75 mV (pending refdac_settling_ss) | tb_refdac (doc/crossed_corners.md), a settling deck (doc/notes/refdac-leakage-ff-hot.md) |
@@ -99,10 +99,9 @@ monitor slip, narrowest half period 57.98 / 58.64 ps; even/odd skew 4.57 / 3.11 
 until the duty-cycle loop is built. The CK pad carries the TX clock lane's budgeted 5 ps of
 duty error, its sign alternating by seed. With the two-chain line the same rows read 32.45
 ps of mismatch, 41.59 ps of skew, 66 reversals and 18 lost pulses at ss_hot (doc/notes/
-blocks-dline-corners.md). Offsets over twenty seeds (bench.py offset, offcal with four words
-a decision, c8be72f to e0a2a93): 7.12 mV at ss_hot (the monitor at 100 mV, seed 6), 5.55
-at ss_cold, 6.91 at ff_hot, 5.38 at ff_cold, 6.86 at tt (doc/notes/slicer-cal-through-
-series.md). The scan's disturbance of vref_d at seed 1:
+blocks-dline-corners.md). Offsets over twenty seeds at ss_hot (bench.py offset, offcal with
+four words a decision, the slicer's input as drawn): 6.80 mV worst (the monitor at 100 mV;
+doc/notes/slicer-cal-through-series.md). The scan's disturbance of vref_d at seed 1:
 0.033 to 0.052 ps and 0.64 to 2.90 mV (blocks_scan.py at d6ddb32, doc/notes/blocks-scan-
 ref-bounce.md).
 

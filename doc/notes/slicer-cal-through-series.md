@@ -88,3 +88,12 @@ the new input costs: 0.41 fF more on the pad for each slicer, two transistors, a
 31 -> 32 carry at tt. Keeping it or going back to the old input (a revert of 849cb03 and a
 rerun of the offset bench, the cell benches and the model's pad load in
 benches/model_decks.py) is open.
+
+**Not kept.** Over the twenty seeds at ss_hot (`python3 benches/bench.py offset --corner
+ss_hot`, four words a decision, schematic) the input through the series gate left worst
+offsets of 4.23 / 6.66 mV (even / odd) and 4.77 / 7.12 / 5.55 mV (monitor at 10 / 100 /
+200 mV), against 2.74 / 5.16 and 5.55 / 6.80 / 3.49 mV with the input as drawn before, and it
+added 0.41 fF a slicer on the pad and two transistors. The 13.1 mV of seed 11 came from the
+bench's one decision a code: at four words the same seed's band 3 stops at code 38 and
+leaves 3.23 mV with the input as drawn. So cells/slicer.sp keeps its shunt behind the series
+gate, and the offset bench loads the pad with 0.71 fF a slicer not under calibration.
