@@ -122,3 +122,13 @@ cell on its own pad, so its monitor cases do not have the two resistors yet. The
 block decks do not have them either. The common-mode part of the figure, about 0.1 to 0.4 mV
 of vref_d against dq at ff_cold, would shrink with a second RX vdd/vss bump pair
 (doc/notes/blocks-scan-ref-bounce.md). That is a package change and was not simulated.
+
+**The data slicers behind the same front.** With the resistors on the monitor alone, the
+monitor saw the eye about 3.6 ps later than the data slicers (table above), and the scan's
+centre, which the logic carries over to ddly as a code, would have put the data slicers'
+sampling 3.6 ps off the middle of the eye. Now all three slicers sit behind 3 kohm on both
+inputs (levels/rx.sp): the three see the same view, and the bias is gone by construction.
+`python3 benches/bench.py scan --corner ff_cold` on that circuit (schematic, seed 1):
+scan_disturb_mv 0.190 (0.355 with the monitor's front alone), scan_disturb_ps 0.028. The
+data slicers lose about 0.35 dB at 8 GHz, as the monitor does; the lane's eye is read at the
+pad and is not changed by it.
