@@ -105,11 +105,11 @@ Cref ref 0 {cin_slicer}
 .ic v(dref)={vdref} v(mref)={vmref0}
 .endif
 .if (phase == 0)
-* each slicer behind its 3 kohm front resistors on both inputs, as in levels/rx.sp
+* each slicer behind its 1 kohm front resistors on both inputs, as in levels/rx.sp
 * even slicer on dck
 Xck dck vdd offset_clock delay={t_dck}
-Rfei dq fie {3000*rscale}
-Rfer dref fre {3000*rscale}
+Rfei dq fie {1000*rscale}
+Rfer dref fre {1000*rscale}
 Xse fie fre dck te0 te1 te2 te3 te4 te5 cale q qb vdd 0 slicer__xse
 Xlq q qb vdd offset_qload
 Xlo dq dref offset_inload
@@ -118,8 +118,8 @@ Xlm dq mref offset_inload
 .if (phase == 1)
 * odd slicer on dckb
 Xck dckb vdd offset_clock delay={t_dck+62.5p}
-Rfoi dq fio {3000*rscale}
-Rfor dref fro {3000*rscale}
+Rfoi dq fio {1000*rscale}
+Rfor dref fro {1000*rscale}
 Xso fio fro dckb to0 to1 to2 to3 to4 to5 calo q qb vdd 0 slicer__xso
 Xlq q qb vdd offset_qload
 Xle dq dref offset_inload
@@ -128,8 +128,8 @@ Xlm dq mref offset_inload
 .if (phase == 2)
 * monitor slicer on mck, its four bands
 Xck mck vdd offset_clock delay={t_dck+20p}
-Rfmi dq fim {3000*rscale}
-Rfmr mref frm {3000*rscale}
+Rfmi dq fim {1000*rscale}
+Rfmr mref frm {1000*rscale}
 Xsm fim frm mck tm0 tm1 tm2 tm3 tm4 tm5 calm q qb vdd 0 slicer__xsm
 Xlq q qb vdd offset_qload
 Xle dq dref offset_inload
@@ -166,20 +166,20 @@ Xcko ck_o vdd offset_clock_pulse delay={t_dck+62.5p}
 Xck10 ck_m10 vdd offset_clock_pulse delay={t_dck+20p}
 Xck100 ck_m100 vdd offset_clock_pulse delay={t_dck+20p}
 Xck200 ck_m200 vdd offset_clock_pulse delay={t_dck+20p}
-Rfei in_e fie {3000*rscale}
-Rfer ref_e fre {3000*rscale}
+Rfei in_e fie {1000*rscale}
+Rfer ref_e fre {1000*rscale}
 Xse fie fre ck_e te0 te1 te2 te3 te4 te5 lo q_e qb_e vdd 0 slicer__xse
-Rfoi in_o fio {3000*rscale}
-Rfor ref_o fro {3000*rscale}
+Rfoi in_o fio {1000*rscale}
+Rfor ref_o fro {1000*rscale}
 Xso fio fro ck_o to0 to1 to2 to3 to4 to5 lo q_o qb_o vdd 0 slicer__xso
-Rfm10i in_m10 fim10 {3000*rscale}
-Rfm10r ref_m10 frm10 {3000*rscale}
+Rfm10i in_m10 fim10 {1000*rscale}
+Rfm10r ref_m10 frm10 {1000*rscale}
 Xs10 fim10 frm10 ck_m10 ta0 ta1 ta2 ta3 ta4 ta5 lo q_m10 qb_m10 vdd 0 slicer__xsm
-Rfm100i in_m100 fim100 {3000*rscale}
-Rfm100r ref_m100 frm100 {3000*rscale}
+Rfm100i in_m100 fim100 {1000*rscale}
+Rfm100r ref_m100 frm100 {1000*rscale}
 Xs100 fim100 frm100 ck_m100 tb0 tb1 tb2 tb3 tb4 tb5 lo q_m100 qb_m100 vdd 0 slicer__xsm
-Rfm200i in_m200 fim200 {3000*rscale}
-Rfm200r ref_m200 frm200 {3000*rscale}
+Rfm200i in_m200 fim200 {1000*rscale}
+Rfm200r ref_m200 frm200 {1000*rscale}
 Xs200 fim200 frm200 ck_m200 tc0 tc1 tc2 tc3 tc4 tc5 lo q_m200 qb_m200 vdd 0 slicer__xsm
 Xle q_e qb_e vdd offset_qload
 Xlo q_o qb_o vdd offset_qload

@@ -87,19 +87,20 @@ Xdref dref0 dref1 dref2 dref3 dref4 dref5 vref_d vdd vss refdac
 Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac
 * slicers: even and odd on the data reference, the monitor on its own
 * Every slicer sits behind equal resistors on both inputs. Its kickback reaches the shared
-* pad spread over about 3 ps instead of at once, and both inputs hold the same kick, so it
-* does not become an offset that calibration cannot see (with a resistor on the pad side
-* alone the toggle point moved by -38 mV at tt). The data slicers carry the same front end
-* as the monitor so that the scan sees the eye as they do: the resistors delay the view by
-* about 3.6 ps, alike for all three, and the scan's centre carries over to ddly unbiased.
-Rse_dq dq dqe {3000*rscale}      $ 3 kohm: the monitor's kickback on the pad within 0.5 mV
-Rse_ref vref_d vrefe {3000*rscale}
+* pad spread out instead of at once, and both inputs hold the same kick, so it does not
+* become an offset that calibration cannot see (with a resistor on the pad side alone the
+* toggle point moved by -38 mV at tt). The data slicers carry the same front end as the
+* monitor, so the scan sees the eye as they do and its centre carries over to ddly unbiased.
+* 1 kohm: 3 kohm held the kick better but left the monitor 9.1 mV off at 10 mV after trim
+* (ss_hot), since calibration shorts the pair behind the front and does not see it
+Rse_dq dq dqe {1000*rscale}
+Rse_ref vref_d vrefe {1000*rscale}
 Xse dqe vrefe dck trime0 trime1 trime2 trime3 trime4 trime5 cale qe qeb vdd vss slicer
-Rso_dq dq dqo {3000*rscale}
-Rso_ref vref_d vrefo {3000*rscale}
+Rso_dq dq dqo {1000*rscale}
+Rso_ref vref_d vrefo {1000*rscale}
 Xso dqo vrefo dckb trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 calo qo qob vdd vss slicer
-Rmon_dq dq dqm {3000*rscale}
-Rmon_ref vref_m vrefm {3000*rscale}
+Rmon_dq dq dqm {1000*rscale}
+Rmon_ref vref_m vrefm {1000*rscale}
 Xsm dqm vrefm mck trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 calm qm qmb vdd vss slicer
 * qb loads: the demux's d pin (4 fins of gate, about 0.25 fF) on the unused side, so the
 * slicers' SR latches see equal loads on q and qb (cells/slicer.sp)

@@ -123,12 +123,16 @@ block decks do not have them either. The common-mode part of the figure, about 0
 of vref_d against dq at ff_cold, would shrink with a second RX vdd/vss bump pair
 (doc/notes/blocks-scan-ref-bounce.md). That is a package change and was not simulated.
 
-**The data slicers behind the same front.** With the resistors on the monitor alone, the
-monitor saw the eye about 3.6 ps later than the data slicers (table above), and the scan's
-centre, which the logic carries over to ddly as a code, would have put the data slicers'
-sampling 3.6 ps off the middle of the eye. Now all three slicers sit behind 3 kohm on both
-inputs (levels/rx.sp): the three see the same view, and the bias is gone by construction.
-`python3 benches/bench.py scan --corner ff_cold` on that circuit (schematic, seed 1):
-scan_disturb_mv 0.190 (0.355 with the monitor's front alone), scan_disturb_ps 0.028. The
-data slicers lose about 0.35 dB at 8 GHz, as the monitor does; the lane's eye is read at the
-pad and is not changed by it.
+**The data slicers behind the same front, at 1 kohm.** With the resistors on the monitor
+alone, the monitor saw the eye about 3.6 ps later than the data slicers (table above), and
+the scan's centre, which the logic carries over to ddly as a code, would have put the data
+slicers' sampling 3.6 ps off the middle of the eye. Now all three slicers sit behind equal
+resistors on both inputs (levels/rx.sp), so the three see the same view. At 3 kohm on all
+three, the offset bench with the slicers behind their fronts (`python3 benches/bench.py
+offset --corner ss_hot`, twenty seeds, schematic) left the monitor 9.15 mV off at 10 mV
+(sigma 4.6 mV), against 5.55 without the fronts: calibration shorts the pair's gates behind
+the front, where the two kicks meet on one node, while in operation each input kicks into
+its own resistor, so the resistor turns the pair's mismatch into an offset that calibration
+does not see. At 1 kohm the same bench gave 7.21 mV worst (m10), and the scan bench at
+ff_cold, the worst corner, 0.274 mV (`python3 benches/bench.py scan --corner ff_cold`; 0.190
+at 3 kohm on all three, 0.355 with 3 kohm on the monitor alone). The fronts stay at 1 kohm.
