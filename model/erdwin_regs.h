@@ -209,10 +209,10 @@ extern "C" {
 #define ERDWIN_REGS__CENTRE__THRESHOLD_bw 6
 
 // reg - erdwin_regs::DCC
-#define ERDWIN_REGS__DCC__CODE_bm 0x3f
+#define ERDWIN_REGS__DCC__CODE_bm 0x1f
 #define ERDWIN_REGS__DCC__CODE_bp 0
-#define ERDWIN_REGS__DCC__CODE_bw 6
-#define ERDWIN_REGS__DCC__CODE_reset 0x20
+#define ERDWIN_REGS__DCC__CODE_bw 5
+#define ERDWIN_REGS__DCC__CODE_reset 0x10
 
 // addrmap - erdwin_regs
 typedef struct __attribute__ ((__packed__)) {

@@ -1,19 +1,19 @@
-// erdwin-scan logic. Bring-up runs on CTRL.start: the duty-cycle loop, offset calibration, placement of the
-// data slicer, monitor alignment, eye scan, centring, word alignment on the training
-// word, then scanning under live traffic. Every code output comes from its own clk500
-// flop; the delay lines move one enable per update, and the DAC, trim and cal codes
-// start a settling blank of SettleCycles before any count that depends on them.
+// erdwin-scan logic. Bring-up runs on CTRL.start: offset calibration, placement of the data
+// slicer, monitor alignment, eye scan, centring, the duty-cycle loop at the trained ddly, word
+// alignment on the training word, then scanning under live traffic. Every code output comes
+// from its own clk500 flop; the delay lines move one enable per update, and the DAC, trim
+// and cal codes start a settling blank of SettleCycles before any count that depends on them.
 //
 // Bring-up time at the reset settings (scan_words 8, open_max 0), clk500 cycles of 2 ns, as
 // the loopback smoke test measured it (tests/logic_reset/tb_loopback.sv: ideal lane, 3 ps a
 // delay code, eye 0.8 UI wide and 36 reference codes high, five lanes):
-//   dcc          from code 32, 92 cycles a step               92 to 3,036 (the smoke test runs without it)
 //   cal          6 walks from trim 32, 22 cycles a step       610 (1,282 with one slicer failing)
 //   place        strides of 2 codes to the first 5 clean, 38 cycles each, then their middle   230 to 528
 //   mon align    mdly walk to ddly, 6 cycles an offset tried   272 to 342
 //   scan         64 columns, every eye in the range            10,374 to 11,582
 //   centre       two 64-cycle passes over the map              130
 //   set codes, final mon align, word align                     36 to 86 each
+//   dcc          from code 16, 92 cycles a step                92 to 1,564 (the smoke test runs without it)
 // Total 11,879 to 13,291 cycles (24 to 27 us), under the 150,000 cycles (300 us) that the
 // model allows. A scan takes about points x (scan_words + 26) cycles.
 module erdwin_logic import erdwin_pkg::*; #(
@@ -42,7 +42,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   output logic          cal_e_o,
   output logic          cal_o_o,
   output logic          cal_m_o,
-  output logic [5:0]    dcc_o,
+  output logic [4:0]    dcc_o,
   output logic          dcc_ck_o,
   input  logic          dcc_up_i,
 
@@ -312,19 +312,15 @@ module erdwin_logic import erdwin_pkg::*; #(
     .widest_o      (widest)
   );
 
-  // ---- duty-cycle loop: bring-up walk, then tracking once the lane is up
-  logic            dcc_run, dcc_done, dcc_fail, dcc_track;
+  // ---- duty-cycle loop: one walk in bring-up at the trained ddly, then the code holds
+  logic            dcc_run, dcc_done, dcc_fail;
   logic [DccW-1:0] dcc_code, ovr_dcc_q;
-
-  assign dcc_track = dcc_en && seq_done && !sel_ovr &&
-                     (state == StLiveScan || state == StLiveTrack || state == StDone);
 
   dcc u_dcc (
     .clk_i      (clk500_i),
     .rst_ni     (rst500_n),
     .clear_i    (start),
     .run_i      (dcc_run),
-    .track_i    (dcc_track),
     .load_i     (sel_ovr),
     .load_code_i(ovr_dcc_q),
     .strobe_o   (dcc_ck_o),
@@ -493,7 +489,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   always_ff @(posedge clk500_i or negedge rst500_n) begin
     if (!rst500_n) ovr_dcc_q <= DccMid;
     else if (!sel_ovr) ovr_dcc_q <= dcc_code;
-    else if (dcc_we) ovr_dcc_q <= reg_wdata_i[5:0];
+    else if (dcc_we) ovr_dcc_q <= reg_wdata_i[4:0];
   end
 
   always_ff @(posedge clk500_i or negedge rst500_n) begin
@@ -566,7 +562,7 @@ module erdwin_logic import erdwin_pkg::*; #(
   assign trims_m_word = {2'b0, band_q[3], 2'b0, band_q[2], 2'b0, band_q[1], 2'b0, band_q[0]};
   assign map_word     = {14'b0, map_valid, map_open, 2'b0, map_hi, 2'b0, map_lo};
   assign centre_word  = {18'b0, centre_thr, 2'b0, centre_phase};
-  assign dcc_word     = {26'b0, dcc_code};
+  assign dcc_word     = {27'b0, dcc_code};
 
   logic unused;
   assign unused = ^{seq_idle, reg_wdata_i[31:30], reg_wdata_i[23:22], reg_wdata_i[15:14],

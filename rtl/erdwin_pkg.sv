@@ -9,9 +9,9 @@ package erdwin_pkg;
   localparam logic [CodeW-1:0] TrimMid  = 6'd32;
 
   // duty-cycle trim on the data line's dckb path, offset-binary
-  localparam int unsigned    DccW   = 6;
-  localparam logic [DccW-1:0] DccMid = 6'd32;
-  localparam logic [DccW-1:0] DccMax = 6'd63;
+  localparam int unsigned    DccW   = 5;
+  localparam logic [DccW-1:0] DccMid = 5'd16;
+  localparam logic [DccW-1:0] DccMax = 5'd31;
 
   // monitor comparisons: the data bits -2 .. +2 UI from the aligned even bit
   localparam int unsigned Neighbours = 5;

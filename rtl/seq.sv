@@ -1,5 +1,5 @@
-// Bring-up sequencer: duty-cycle loop (with CTRL.dcc_en) -> cal -> place -> monitor align ->
-// scan -> centre (rescanning while no run is found, at most MaxScans scans) -> set codes ->
+// Bring-up sequencer: cal -> place -> monitor align -> scan -> centre (rescanning while no
+// run is found, at most MaxScans scans) -> set codes -> duty-cycle loop (with CTRL.dcc_en) ->
 // monitor align -> word alignment on the training word -> live scanning. Each step has a
 // time-out (the loop's is its own step limit) and its own status bit. It
 // chooses the TX source and checker mode in training, drives the code requests of each
@@ -209,7 +209,8 @@ module seq import erdwin_pkg::*; #(
     unique case (st_q)
       StIdle, StDone, StFail: ;
 
-      StDcc: if (dcc_done_i) st_d = StCal;
+      // the trained ddly is set: the loop's code is the one for it
+      StDcc: if (dcc_done_i) st_d = StMonAlign;
 
       StCal: if (cal_done_i) st_d = StPlace;
 
@@ -273,7 +274,7 @@ module seq import erdwin_pkg::*; #(
         centre_thr_d = chosen_thr_q;
         if (ddly_i == chosen_c_q && dref_i == chosen_thr_q && data_settled_i) begin
           final_d = 1'b1;
-          st_d    = StMonAlign;
+          st_d    = dcc_en_i ? StDcc : StMonAlign;
         end else if (timed_out) begin
           centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail;
         end
@@ -346,8 +347,7 @@ module seq import erdwin_pkg::*; #(
 
     // start: from any state, all status cleared
     if (start_i) begin
-      if (dcc_en_i) st_d = StDcc;
-      else          st_d = StCal;
+      st_d             = StCal;
       final_d          = 1'b0;
       park_d           = 1'b0;
       scan_n_d         = '0;

@@ -32,7 +32,7 @@ module tb_loopback;
   logic [62:0] ddly_en, mdly_en;
   logic [5:0]  dref, mref, trim_e, trim_o, trim_m;
   logic        cal_e, cal_o, cal_m, reg_rvalid;
-  logic [5:0]  dcc;
+  logic [4:0]  dcc;
   logic        dcc_ck;
 
   always #1000 clk500 = ~clk500;

@@ -18,7 +18,7 @@ module tb_reset;
   logic [62:0] ddly_en, mdly_en;
   logic [5:0]  dref, mref, trim_e, trim_o, trim_m;
   logic        cal_e, cal_o, cal_m, reg_rvalid;
-  logic [5:0]  dcc;
+  logic [4:0]  dcc;
   logic        dcc_ck;
 
   // 2 ns and 0.5 ns periods, phases unrelated
@@ -80,7 +80,7 @@ module tb_reset;
         unknown_bits(256'(dref), 6) + unknown_bits(256'(mref), 6) +
         unknown_bits(256'(trim_e), 6) + unknown_bits(256'(trim_o), 6) +
         unknown_bits(256'(trim_m), 6) + unknown_bits(256'({cal_e, cal_o, cal_m}), 3) +
-        unknown_bits(256'(dcc), 6) + unknown_bits(256'(dcc_ck), 1) +
+        unknown_bits(256'(dcc), 5) + unknown_bits(256'(dcc_ck), 1) +
         unknown_bits(256'(reg_rdata), 32) + unknown_bits(256'(reg_rvalid), 1);
     $display("check %-24s t = %0d ns: %0d unknown output bits", where, $time / 1000, n);
     total  += n;

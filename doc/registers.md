@@ -79,7 +79,7 @@ Don't override. Generated from: erdwin_regs
 
 #### dcc_en field
 
-<p>Duty-cycle loop: its bring-up walk before calibration, then tracking. A CTRL write that leaves this bit 0 turns the loop off.</p>
+<p>Duty-cycle loop: one walk in bring-up after the codes are set to the trained centre, then the code holds. With this bit 0 a start leaves DCC.code at 16.</p>
 
 ### STATUS register
 
@@ -166,11 +166,11 @@ Don't override. Generated from: erdwin_regs
 
 #### dcc_fail field
 
-<p>Sticky: the duty-cycle loop pushed past a code end (0 or 63) or walked 40 steps; DCC.code is left at the end it reached and bring-up goes on.</p>
+<p>Sticky: the duty-cycle loop pushed past a code end (0 or 31) or walked 20 steps; DCC.code is restored to 16 and bring-up goes on.</p>
 
 #### dcc_done field
 
-<p>The duty-cycle loop's bring-up walk ended (settled, or failed with dcc_fail).</p>
+<p>The duty-cycle loop's walk ended (settled, or failed with dcc_fail).</p>
 
 ### CODES register
 
@@ -411,8 +411,8 @@ Don't override. Generated from: erdwin_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-| 5:0|   code   |  rw  | 0x20|  — |
+| 4:0|   code   |  rw  | 0x10|  — |
 
 #### code field
 
-<p>Trim code, offset-binary: 32 nominal, a larger code makes dckb later (0.56 to 1.5 ps a code).</p>
+<p>Trim code, offset-binary: 16 nominal, a larger code makes dckb later (0.37 to 1.0 ps a code).</p>
