@@ -267,7 +267,7 @@ void Lane::set_codes(const Codes& c, double t) {
     Codes n = c;
     n.ddly = clamp(n.ddly), n.mdly = clamp(n.mdly), n.dref = clamp(n.dref), n.mref = clamp(n.mref);
     n.trim_e = clamp(n.trim_e), n.trim_o = clamp(n.trim_o), n.trim_m = clamp(n.trim_m);
-    n.dcc = clamp(n.dcc);
+    n.dcc = std::min(31, std::max(0, n.dcc));
     if (n.dref != codes_.dref) dref_ = Lag{dref_.at(t, kRefTau), p_.dref_v[n.dref], t};
     if (n.mref != codes_.mref) mref_ = Lag{mref_.at(t, kRefTau), p_.mref_v[n.mref], t};
     codes_ = n;

@@ -4,9 +4,9 @@
 //   v_ck(t) = C(t - t_ck0 mod 2 ui) + sum_n b_n Pck_par(n)(t - n ui) + sum_m a_m A_ck(t - m ui)
 //   pad edge e: v_ck(t) = ck_level rising, near t_ck0 + 2 ui e
 //   dck(e) = pad(e) + ins_dck[ddly] + shift + sigma_t N    (dckb, mck, mckb alike)
-//   dckb(e) also moves (dcc - 32) dcc_step: the duty-cycle trim on the yb path
+//   dckb(e) also moves (dcc - 16) dcc_step: the duty-cycle trim on the yb path, 31 equal units
 //   up = vdd (spacing + dcc_offset) / 2 ui + sigma_v N < vdd / 2,
-//        spacing = ins_dckb[ddly] - ins_dck[ddly] + (dcc - 32) dcc_step
+//        spacing = ins_dckb[ddly] - ins_dck[ddly] + (dcc - 16) dcc_step
 //   (the sensor's phase latch is high for the spacing, RC-averaged: vdd a period)
 //   q = v_dq(t_clk + t_aperture) averaged over w_aperture - ref(t) - toggle[trim] - offset + sigma_v N > 0
 //   q = -(toggle[trim] + cal_shift + offset) + sigma_v N > 0     while cal is high
@@ -29,7 +29,7 @@ enum Slicer { EVEN = 0, ODD = 1, MONITOR = 2 };
 struct Codes {  // as the logic drives them
     int ddly = 0, mdly = 0, dref = 28, mref = 28;
     int trim_e = 32, trim_o = 32, trim_m = 32;
-    int dcc = 32;
+    int dcc = 16;
     bool cal_e = false, cal_o = false, cal_m = false;
     bool operator==(const Codes& o) const {
         return ddly == o.ddly && mdly == o.mdly && dref == o.dref && mref == o.mref && trim_e == o.trim_e &&
@@ -94,7 +94,7 @@ public:
     double pad_edge(long e) const;
     Edge edge(long e);                         // current codes, jitter and shift
     Decision decide(int slicer, const Edge& ed);
-    double dcc_shift() const { return (codes_.dcc - 32) * p_.dcc_step; }  // dckb's trim
+    double dcc_shift() const { return (codes_.dcc - 16) * p_.dcc_step; }  // dckb's trim
     double even_odd_spacing() const;  // dck rise to dckb rise, mean, at the live codes
     int dcc_up();                     // one comparator decision
     double reference(int slicer, double t) const;

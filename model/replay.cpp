@@ -38,8 +38,9 @@ int lane_command(int argc, char** argv) {
     c.trim_o = (int)a.required_integer("trim-o");
     c.trim_m = (int)a.required_integer("trim-m");
     c.dcc = (int)a.required_integer("dcc");
-    for (int x : {c.ddly, c.dref, c.mdly, c.mref, c.trim_e, c.trim_o, c.trim_m, c.dcc})
+    for (int x : {c.ddly, c.dref, c.mdly, c.mref, c.trim_e, c.trim_o, c.trim_m})
         if (x < 0 || x > 63) throw std::runtime_error("codes are 0..63");
+    if (c.dcc < 0 || c.dcc > 31) throw std::runtime_error("--dcc is 0..31");
     long words = a.integer("words", 76);
     if (words < 8) throw std::runtime_error("--words must be at least 8");
     std::string out = a.text("out", ".");

@@ -63,7 +63,10 @@ int train_command(int argc, char** argv) {
     std::fprintf(trace, "# training trace: codes driven by the logic, corner %s, seed %llu\n", p.corner.c_str(),
                  (unsigned long long)o.seed);
     std::fprintf(trace, "time_us,state,ddly,dref,mdly,mref,trim_e,trim_o,trim_m,cal_e,cal_o,cal_m,dcc\n");
+    bool up = false;
+    int dcc_held = -1, dcc_changes = 0;  // the loop's code after bring-up, and its changes since
     link.on_codes = [&](double t, const Codes& c) {
+        if (up && c.dcc != dcc_held) ++dcc_changes, dcc_held = c.dcc;
         std::fprintf(trace, "%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", t * 1e6, state, c.ddly, c.dref, c.mdly,
                      c.mref, c.trim_e, c.trim_o, c.trim_m, c.cal_e, c.cal_o, c.cal_m, c.dcc);
     };
@@ -88,8 +91,20 @@ int train_command(int argc, char** argv) {
         std::fprintf(stderr, "erdwin_model train: no done or fail bit within %ld clk500 cycles\n", timeout);
     uint32_t codes = link.read_reg(reg::CODES), trims = link.read_reg(reg::TRIMS);
     uint32_t trims_m = link.read_reg(reg::TRIMS_M), slip = link.read_reg(reg::SLIP);
-    uint32_t dcc_bringup = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
-    double skew_bringup = link.lane.even_odd_spacing() - p.ui;
+    // the loop walked at the trained ddly and holds its code from here
+    uint32_t dcc = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
+    int trained_ddly = link.driven_codes().ddly;
+    double skew = link.lane.even_odd_spacing() - p.ui;
+    double skew_open = p.ins_dckb[trained_ddly] - p.ins_dck[trained_ddly] - p.ui;
+    // the same dcc code at the data code where the spacing is furthest from one UI
+    int worst_ddly = 0;
+    double skew_worst = 0;
+    for (int d = 0; d < 64; ++d) {
+        double s = p.ins_dckb[d] - p.ins_dck[d] + ((int)dcc - 16) * p.dcc_step - p.ui;
+        if (std::fabs(s) > std::fabs(skew_worst)) skew_worst = s, worst_ddly = d;
+    }
+    dcc_held = (int)dcc;
+    up = true;
 
     // PRBS-31 under live scanning
     link.write_reg(reg::CTRL, kDccEn | kTrack | kLive | kTxPrbs31 | kChkPrbs31);
@@ -104,11 +119,7 @@ int train_command(int argc, char** argv) {
     link.count_direct(false);
     link.flush_bathtub();
     uint32_t status_end = link.read_reg(reg::STATUS);
-    // the duty-cycle loop at the live codes, after tracking through the PRBS-31 run
-    uint32_t dcc = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
-    double skew = link.lane.even_odd_spacing() - p.ui;
-    int live_ddly = link.driven_codes().ddly;
-    double skew_open = p.ins_dckb[live_ddly] - p.ins_dck[live_ddly] - p.ui;
+    uint32_t dcc_end = link.read_reg(reg::DCC) & ERDWIN_REGS__DCC__CODE_bm;
 
     // the scanned map
     std::vector<int> open(64, 0);
@@ -149,14 +160,16 @@ int train_command(int argc, char** argv) {
     std::printf("model_trim_e = %u\nmodel_trim_o = %u\n", trims & 0x3F, (trims >> 8) & 0x3F);
     for (int b = 0; b < 4; ++b) std::printf("model_trim_m%d = %u\n", b, (trims_m >> (8 * b)) & 0x3F);
     std::printf("model_slip = %u\n", slip & 0x1F);
-    // the lane is set to model_dcc, the code tracked at the live data code; the walk's own
-    // code (at ddly 0, before placement) is model_dcc_bringup
+    // skew: dck-rise to dckb-rise less one UI; residual at the trained ddly and model_dcc,
+    // open at code 16, worst at model_dcc over the data codes (informative)
     std::printf("model_dcc = %u\n", dcc);
-    std::printf("model_dcc_bringup = %u\n", dcc_bringup);
+    std::printf("model_dcc_end = %u\n", dcc_end);
+    std::printf("model_dcc_changes_live = %d\n", dcc_changes);
     std::printf("model_dcc_fail = %d\n", (status_end & ERDWIN_REGS__STATUS__DCC_FAIL_bm) ? 1 : 0);
     std::printf("model_dcc_skew_ps = %.2f\n", skew * 1e12);
-    std::printf("model_dcc_skew_bringup_ps = %.2f\n", skew_bringup * 1e12);
     std::printf("model_dcc_skew_open_ps = %.2f\n", skew_open * 1e12);
+    std::printf("model_dcc_skew_worst_ps = %.2f\n", skew_worst * 1e12);
+    std::printf("model_dcc_worst_ddly = %d\n", worst_ddly);
     std::printf("model_status = 0x%05x\n", status);
     std::printf("model_status_end = 0x%05x\n", status_end);
     std::printf("model_train_us = %.3f\n", (t_done - t_start) * 1e6);

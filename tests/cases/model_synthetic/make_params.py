@@ -6,8 +6,8 @@
 Physically plausible figures, not measured: a 190 mV pulse at vddq = 0.4 V with a few
 percent of ISI from a slow tail, far-end crosstalk and bounce of a few mV, insertion 200
 to 307 ps at 1.7 ps a code, trims (code - 31.5) x 1.5 mV plus a fixed offset per slicer,
-ladders 2 mV + 3.5 mV x code, a duty-cycle trim of 0.5 ps a code with a 0.3 ps sensor
-offset. With --table (a corner's params.txt from the block decks, tests/cases/model_corners/),
+ladders 2 mV + 3.5 mV x code, a five-bit duty-cycle trim of 0.6 ps a code (1.0 at the ss
+corners, 0.37 at the ff corners with --table) with a 0.3 ps sensor offset. With --table (a corner's params.txt from the block decks, tests/cases/model_corners/),
 the clock path, dividers, demux mapping, ladders, slicers and supplies are that corner's
 measured tables, and the synthetic pulses scale with its vddq; the pad waveforms and the
 duty-cycle figures stay synthetic until a deck measures them. The model's tests and the logic bench write their folders
@@ -145,7 +145,9 @@ def main():
     lines += ["cal_shift_e = 0.3e-3", "cal_shift_o = -0.2e-3"]
     lines += [f"cal_shift_m{b} = {s}" for b, s in enumerate((0.2e-3, 0.1e-3, -0.1e-3, 0.3e-3))]
     lines += ["t_aperture_e = 8e-12", "t_aperture_o = 8e-12", "t_aperture_m = 8e-12", "w_aperture = 10e-12"]
-    lines += ["dcc_step_ps = 0.5", "dcc_offset_ps = 0.3"]
+    corner = measured.get("corner", "")
+    dcc_step = 1.0 if corner.startswith("ss") else 0.37 if corner.startswith("ff") else 0.6
+    lines += [f"dcc_step_ps = {dcc_step}", "dcc_offset_ps = 0.3"]
     if measured:
         keep = {l.split("=")[0].strip() for l in lines[1:]} - MEASURED
         lines = [HEAD.strip() + f"; measured tables from {table_file}"] + \

@@ -52,7 +52,7 @@ refuse dcc_step_sign    "sed -i 's/^dcc_step_ps = .*/dcc_step_ps = -1.0/' params
 
 # lane replay on the synthetic folder: ddly 25 samples the eye's centre, ddly 43 its edge
 lane() { "$work/model_lane" lane --params "$syn" --ddly "$1" --dref 28 --mdly 40 --mref 40 --trim-e 30 --trim-o 33 \
-         --trim-m 31 --dcc 32 --out "$work"; }
+         --trim-m 31 --dcc 16 --out "$work"; }
 fig() { awk -v n="$1" '$1 == n {print $3}' "$2"; }
 lane 25 > "$work/lane25.out" 2> "$work/lane25.err"
 if [[ $? -eq 0 && $(fig model_lane_errors "$work/lane25.out") == 0 && -n $(fig model_latency_bits "$work/lane25.out") ]]
@@ -68,9 +68,9 @@ e45=$(fig model_lane_errors "$work/lane45.out")
 [[ -n $e45 && $e45 -gt 0 ]] && ok "lane_edge_has_errors ($e45)" || bad lane_edge_has_errors "errors ${e45:-none}"
 "$work/model_lane" lane --params "$syn" --ddly 25 > /dev/null 2>&1 && bad lane_missing_code "accepted" || ok lane_missing_code
 "$work/model_lane" lane --params "$syn" --ddly 64 --dref 28 --mdly 0 --mref 0 --trim-e 0 --trim-o 0 --trim-m 0 \
-    --dcc 32 > /dev/null 2>&1 && bad lane_code_range "accepted" || ok lane_code_range
+    --dcc 16 > /dev/null 2>&1 && bad lane_code_range "accepted" || ok lane_code_range
 "$work/model_lane" lane --params "$syn" --ddly 25 --dref 28 --mdly 40 --mref 40 --trim-e 30 --trim-o 33 --trim-m 31 \
-    --dcc 64 > /dev/null 2>&1 && bad lane_dcc_range "accepted" || ok lane_dcc_range
+    --dcc 32 > /dev/null 2>&1 && bad lane_dcc_range "accepted" || ok lane_dcc_range
 
 echo "$pass passed, $fail failed"
 [[ $fail -eq 0 ]]
