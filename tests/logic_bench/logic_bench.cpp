@@ -877,45 +877,64 @@ std::string fast_drift(const std::string& name, uint64_t seed) {
     return "";
 }
 
-// ---- 17. duty-cycle loop: the bring-up walk from code 32 settles on the code nearest the
-// sensor's crossing, one case below 32 and one above; the sensor's offset places the crossing
-// 0.3 code from a code at ddly 0, where the walk runs
+// ---- 17. duty-cycle loop: the walk from code 16 at the trained ddly settles on the code
+// nearest the sensor's crossing, one case below 16 and one above. A first bring-up finds the
+// trained ddly (centring runs at code 16, so the sensor's offset does not move it); the
+// second places the crossing 0.3 code from a code there.
+struct DccWalk {
+    int code = -1, ddly = -1;      // at dcc_done
+    long start = -1, end = -1;     // cycles: state 13 first seen, dcc_done first seen
+    uint32_t at_walk = 0;
+    bench::Harness::BringUp b;
+};
+
+DccWalk dcc_walk(const Params& p, uint64_t seed, model::DccComparator comparator, uint32_t stop_mask) {
+    DccWalk w;
+    Harness h(p, seed);
+    h.link.lane.set_dcc_comparator(comparator);
+    w.b = h.bring_up(stop_mask, 16, [&](const bench::Status& st, long k) {
+        if (w.start < 0 && st.state() == bench::StDcc) w.start = k;
+        if (w.code < 0 && st.has(bench::kDccDone)) {
+            w.code = (int)(h.read(reg::DCC) & 31);
+            w.ddly = (int)(h.read(reg::CODES) & 63);
+            w.end = k;
+            w.at_walk = st.word;
+        }
+        return false;
+    });
+    return w;
+}
+
 std::string dcc_settles(const std::string& name, uint64_t seed) {
     Params base;
     std::string why;
     if (!corner("tt", base, why)) return why;
+    DccWalk first = dcc_walk(base, seed, model::DccComparator::Model, bench::kDone | bench::kFail);
+    if (first.ddly < 0) return "no dcc_done in the first bring-up: " + bring_up_failure(first.b);
     Failures fail;
-    for (double crossing : {20.3, 43.7}) {
+    for (double crossing : {10.3, 21.7}) {
         Params p = base;
-        double s0 = p.ins_dckb[0] - p.ins_dck[0];
-        p.dcc_offset = p.ui - s0 - (crossing - 32) * p.dcc_step;
+        double s = p.ins_dckb[first.ddly] - p.ins_dck[first.ddly];
+        p.dcc_offset = p.ui - s - (crossing - 16) * p.dcc_step;
         int want = (int)std::lround(crossing);
-        Harness h(p, seed);
-        int walked = -1;
-        uint32_t at_walk = 0;
-        auto b = h.bring_up(bench::kDone | bench::kFail, 16, [&](const bench::Status& st, long) {
-            if (walked < 0 && st.has(bench::kDccDone)) {
-                walked = (int)(h.read(reg::DCC) & 63);
-                at_walk = st.word;
-            }
-            return false;
-        });
-        info(name, "crossing at code %.1f (sensor offset %.2f ps), seed %llu: walk ended at code %d, status 0x%05x; "
-                   "bring-up status 0x%05x, %s", crossing, p.dcc_offset * 1e12, (unsigned long long)seed, walked,
-             at_walk, b.status.word, h.codes_text().c_str());
+        DccWalk w = dcc_walk(p, seed, model::DccComparator::Model, bench::kDone | bench::kFail);
+        info(name, "crossing at code %.1f at ddly %d (sensor offset %.2f ps), seed %llu: walk at ddly %d ended at "
+                   "code %d, status 0x%05x; bring-up status 0x%05x", crossing, first.ddly, p.dcc_offset * 1e12,
+             (unsigned long long)seed, w.ddly, w.code, w.at_walk, w.b.status.word);
         std::string c = fmt("crossing %.1f: ", crossing);
-        if (walked < 0) fail.add(c + "no dcc_done");
-        else if (at_walk & bench::kDccFail) fail.add(c + "dcc_fail");
-        else if (walked != want) fail.add(c + fmt("walk kept code %d, not %d", walked, want));
-        if (!b.ok()) fail.add(c + bring_up_failure(b));
+        if (w.code < 0) fail.add(c + "no dcc_done");
+        else if (w.ddly != first.ddly) fail.add(c + fmt("walk at ddly %d, not the trained %d", w.ddly, first.ddly));
+        else if (w.at_walk & bench::kDccFail) fail.add(c + "dcc_fail");
+        else if (w.code != want) fail.add(c + fmt("walk kept code %d, not %d", w.code, want));
+        if (!w.b.ok()) fail.add(c + bring_up_failure(w.b));
     }
     return fail.text;
 }
 
-// ---- 18. duty-cycle comparator stuck at 1 and at 0: the walk pushes to the range end, sets
-// dcc_fail and leaves the code there, and bring-up goes on to done. The walk to 0 is the
-// longest, 33 steps' decisions of 92 cycles; the bound adds one poll and the start.
-const long kDccWalkMax = 33 * 92 + 16 + 8;
+// ---- 18. duty-cycle comparator stuck at 1 and at 0: the walk pushes past the range end, sets
+// dcc_fail and restores code 16, and bring-up goes on to done. The walk to 0 is the longest,
+// 17 steps' decisions of 92 cycles; the bound adds two polls.
+const long kDccWalkMax = 17 * 92 + 2 * 16;
 std::string dcc_stuck(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
@@ -924,66 +943,93 @@ std::string dcc_stuck(const std::string& name, uint64_t seed) {
     for (int stuck : {1, 0}) {
         Harness h(p, seed + stuck);
         h.link.lane.set_dcc_comparator(stuck ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
-        int walked = -1;
-        long walk_cycles = -1;
+        int walked = -1, lo = 31, hi = 0;
+        long start = -1, end = -1;
         auto b = h.bring_up(bench::kDone | (bench::kFail & ~bench::kDccFail), 16, [&](const bench::Status& st, long k) {
+            int c = h.link.driven_codes().dcc;
+            lo = std::min(lo, c), hi = std::max(hi, c);
+            if (start < 0 && st.state() == bench::StDcc) start = k;
             if (walked < 0 && st.has(bench::kDccDone)) {
-                walked = (int)(h.read(reg::DCC) & 63);
-                walk_cycles = k;
+                walked = (int)(h.read(reg::DCC) & 31);
+                end = k;
             }
             return false;
         });
-        int end = stuck ? 63 : 0;
-        h.cycles(20000);  // tracking in operation, still pushed past the end
+        int reached = stuck ? 31 : 0;
+        h.cycles(20000);  // operation: the code holds
         bench::Status st = h.status();
-        int held = (int)(h.read(reg::DCC) & 63);
-        info(name, "comparator stuck at %d, seed %llu: walk ended at code %d by cycle %ld, bring-up status 0x%05x "
-                   "(fail bits %s) at %ld cycles; 20,000 cycles later code %d, status 0x%05x", stuck,
-             (unsigned long long)(seed + stuck), walked, walk_cycles, b.status.word, fail_names(b.status).c_str(),
-             b.cycles, held, st.word);
+        int held = (int)(h.read(reg::DCC) & 31);
+        long walk_cycles = (start < 0 || end < 0) ? -1 : end - start;
+        info(name, "comparator stuck at %d, seed %llu: walk over cycles %ld..%ld (%ld), codes polled %d..%d, code at "
+                   "dcc_done %d, bring-up status 0x%05x (fail bits %s) at %ld cycles; 20,000 cycles later code %d, "
+                   "status 0x%05x", stuck, (unsigned long long)(seed + stuck), start, end, walk_cycles, lo, hi,
+             walked, b.status.word, fail_names(b.status).c_str(), b.cycles, held, st.word);
         std::string c = fmt("stuck at %d: ", stuck);
-        if (walked != end) fail.add(c + fmt("walk ended at code %d, not %d", walked, end));
-        if (walk_cycles > kDccWalkMax) fail.add(c + fmt("walk took %ld cycles, over %ld", walk_cycles, kDccWalkMax));
+        if (walked != 16) fail.add(c + fmt("code %d at dcc_done, not the restored 16", walked));
+        if ((stuck ? hi : lo) != reached) fail.add(c + fmt("walk did not reach code %d", reached));
+        if (walk_cycles < 0 || walk_cycles > kDccWalkMax)
+            fail.add(c + fmt("walk took %ld cycles, bound %ld", walk_cycles, kDccWalkMax));
         if (!b.status.has(bench::kDccFail)) fail.add(c + "no dcc_fail");
         if (b.timed_out || !b.status.has(bench::kDone)) fail.add(c + "bring-up did not go on to done: " + bring_up_failure(b));
         else if (b.status.word & bench::kFail & ~bench::kDccFail) fail.add(c + "fail bits " + fail_names(b.status));
-        if (held != end) fail.add(c + fmt("tracking left the end: code %d", held));
+        if (held != 16) fail.add(c + fmt("code %d in operation, not 16", held));
         if (!st.has(bench::kDccFail)) fail.add(c + "dcc_fail cleared in operation");
     }
     return fail.text;
 }
 
-// ---- 19. tracking's dead band: alternating decisions hold the code; decisions all one way
-// step it (a step back the way the last step came waits the hold)
-std::string dcc_dead_band(const std::string& name, uint64_t seed) {
+// ---- 19. ddly moves in centring: the odd line's spacing puts the sensor's crossing at code
+// 26 at ddly 0 and at code 10.3 at the trained ddly, falling in a line between and held
+// beyond; the loop keeps 10, the code for the trained ddly
+std::string dcc_trained_ddly(const std::string& name, uint64_t seed) {
+    Params base;
+    std::string why;
+    if (!corner("tt", base, why)) return why;
+    DccWalk first = dcc_walk(base, seed, model::DccComparator::Model, bench::kDone | bench::kFail);
+    if (first.ddly < 1) return fmt("trained ddly %d: no room for a move from 0", first.ddly);
+    Params p = base;
+    for (int d = 0; d < 64; ++d) {
+        double crossing = d < first.ddly ? 26 - (26 - 10.3) * d / first.ddly : 10.3;
+        p.ins_dckb[d] = p.ins_dck[d] + p.ui - p.dcc_offset - (crossing - 16) * p.dcc_step;
+    }
+    DccWalk w = dcc_walk(p, seed, model::DccComparator::Model, bench::kDone | bench::kFail);
+    info(name, "crossing at code 26 at ddly 0 and 10.3 at the trained ddly %d, seed %llu: walk at ddly %d ended at "
+               "code %d, status 0x%05x; bring-up status 0x%05x", first.ddly, (unsigned long long)seed, w.ddly, w.code,
+         w.at_walk, w.b.status.word);
+    if (w.code < 0) return "no dcc_done: " + bring_up_failure(w.b);
+    if (w.ddly != first.ddly) return fmt("walk at ddly %d, not the trained %d", w.ddly, first.ddly);
+    if (w.at_walk & bench::kDccFail) return "dcc_fail";
+    if (w.code != 10) return fmt("walk kept code %d, not 10", w.code);
+    if (!w.b.ok()) return bring_up_failure(w.b);
+    return "";
+}
+
+// ---- 20. the code holds in operation: a comparator stuck at 1 through live scanning on
+// PRBS-31 moves no code, and the strobe stays low
+std::string dcc_holds(const std::string& name, uint64_t seed) {
     Params p;
     std::string why;
     if (!corner("tt", p, why)) return why;
     Harness h(p, seed);
     auto b = h.bring_up();
     if (!b.ok()) return bring_up_failure(b);
+    int c0 = (int)(h.read(reg::DCC) & 31), lo = c0, hi = c0;
+    h.link.lane.set_dcc_comparator(model::DccComparator::StuckHigh);
+    long strobes = 0;
+    bool strobe = false;
     h.start_prbs31();
-    h.cycles(20000);
-    int c0 = (int)(h.read(reg::DCC) & 63), lo = c0, hi = c0;
-    h.link.lane.set_dcc_comparator(model::DccComparator::Alternate);
     h.cycles(80000, [&](long) {
         int c = h.link.driven_codes().dcc;
         lo = std::min(lo, c), hi = std::max(hi, c);
+        bool s = h.top().dcc_ck_o;
+        if (s && !strobe) ++strobes;
+        strobe = s;
     });
-    int c1 = (int)(h.read(reg::DCC) & 63);
-    h.link.lane.set_dcc_comparator(c1 < 63 ? model::DccComparator::StuckHigh : model::DccComparator::StuckLow);
-    long moved = -1;
-    for (long k = 0; k < 40000 && moved < 0; ++k) {
-        h.cycles(1);
-        if (h.link.driven_codes().dcc != c1) moved = k;
-    }
-    h.link.lane.set_dcc_comparator(model::DccComparator::Model);  // before it reaches a range end
     auto n = h.read_counts31();
-    info(name, "seed %llu: code %d, alternating decisions over 80,000 cycles: codes %d..%d; one-sided: first step "
-               "after %ld cycles, code %d; PRBS-31 %s", (unsigned long long)seed, c0, lo, hi, moved,
-         h.link.driven_codes().dcc, n.text().c_str());
-    if (lo != c0 || hi != c0) return fmt("code moved %d..%d under alternating decisions", lo, hi);
-    if (moved < 0) return "no step under one-sided decisions in 40,000 cycles";
+    info(name, "seed %llu: code %d after bring-up; comparator stuck at 1 over 80,000 cycles of live scanning: codes "
+               "%d..%d, %ld strobes; PRBS-31 %s", (unsigned long long)seed, c0, lo, hi, strobes, n.text().c_str());
+    if (lo != c0 || hi != c0) return fmt("code moved %d..%d in operation", lo, hi);
+    if (strobes != 0) return fmt("%ld strobes in operation", strobes);
     if (h.status().has(bench::kDccFail)) return "dcc_fail";
     return "";
 }
@@ -1079,7 +1125,8 @@ int main(int argc, char** argv) {
         cases.push_back({"fast_drift", 1601, fast_drift});
         cases.push_back({"dcc_settles", 1701, dcc_settles});
         cases.push_back({"dcc_stuck", 1801, dcc_stuck});
-        cases.push_back({"dcc_dead_band", 1901, dcc_dead_band});
+        cases.push_back({"dcc_trained_ddly", 1901, dcc_trained_ddly});
+        cases.push_back({"dcc_holds", 2001, dcc_holds});
     }
 
     int failures = 0, ran = 0, crashed = 0;
@@ -1107,7 +1154,7 @@ int main(int argc, char** argv) {
         report(c.name, why);
     }
 
-    // ---- 20. every code change of every case
+    // ---- 21. every code change of every case
     const auto& g = bench::g_checks;
     std::printf("therm_checks = %ld\n", g.changes);
     std::printf("therm_violations = %ld\n", g.violations);
