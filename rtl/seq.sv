@@ -274,7 +274,8 @@ module seq import erdwin_pkg::*; #(
         centre_thr_d = chosen_thr_q;
         if (ddly_i == chosen_c_q && dref_i == chosen_thr_q && data_settled_i) begin
           final_d = 1'b1;
-          st_d    = dcc_en_i ? StDcc : StMonAlign;
+          if (dcc_en_i) st_d = StDcc;
+          else          st_d = StMonAlign;
         end else if (timed_out) begin
           centre_fail_d = 1'b1; park_d = 1'b1; st_d = StFail;
         end
