@@ -82,7 +82,7 @@ SystemVerilog, one module a file. All code outputs come from flops clocked by `c
 | `dref_o[5:0]`, `mref_o[5:0]` | out | clk500 | reference ladder codes (2 mV + 3.5 mV per code; 28 = 100 mV, mid-swing) |
 | `trim_e_o[5:0]`, `trim_o_o[5:0]`, `trim_m_o[5:0]` | out | clk500 | slicer trims, offset-binary, mid-scale 32; `trim_m_o` is the trim of the band that `mref_o` lies in |
 | `cal_e_o`, `cal_o_o`, `cal_m_o` | out | clk500 | calibration: slicer input shorted to its reference while high |
-| `dcc_o[5:0]` | out | clk500 | duty-cycle trim on the data line's dckb path (`dcc0..dcc5`, dcc5 the MSB), offset-binary: 32 nominal, a larger code makes dckb later (about 1.5 ps a code at ss_hot, 0.56 ps at ff_cold); one step per update |
+| `dcc_o[4:0]` | out | clk500 | duty-cycle trim on the data line's dckb path (`dcc0..dcc4`, dcc4 the MSB), offset-binary: 16 nominal, a larger code makes dckb later (about 1.0 ps a code at ss_hot, 0.37 ps at ff_cold); changes only in bring-up, one step per update, except the loads of 16 at start and on dcc_fail |
 | `dcc_ck_o` | out | clk500 | the duty-cycle comparator's strobe, from its own flop: high 4 cycles (8 ns), then low at least 4 cycles; the comparator decides on its rising edge |
 | `dcc_up_i` | in | async | the comparator's decision, 1 when the dck-rise to dckb-rise spacing is short of half a period; valid within 4 ns of `dcc_ck_o` rising and held while it is high; read through two flops at the strobe's last cycle |
 | `reg_addr_i[7:0]`, `reg_wdata_i[31:0]`, `reg_we_i`, `reg_re_i` | in | clk500 | register bus, byte addresses, one access a cycle |
@@ -95,7 +95,7 @@ Registers (SystemRDL in rtl/erdwin.rdl; the generated table is doc/registers.md)
 
 | offset | name | fields (bits, access, reset) |
 |---|---|---|
-| 0x00 | CTRL | start [0] w1 pulse; track_en [1] rw 1; live_en [2] rw 1; tx_mode [5:4] rw 2 (live TX source: 0 bench word, 1 PRBS-7, 2 PRBS-31, 3 training word); chk_mode [6] rw 1 (checkers: 0 PRBS-7, 1 PRBS-31); override [7] rw 0 (codes from CODES/TRIMS/TRIMS_M/DCC while the sequencer is idle); clear_counts [8] w1 pulse; dcc_en [9] rw 1 (duty-cycle loop; a CTRL write without it turns the loop off) |
+| 0x00 | CTRL | start [0] w1 pulse; track_en [1] rw 1; live_en [2] rw 1; tx_mode [5:4] rw 2 (live TX source: 0 bench word, 1 PRBS-7, 2 PRBS-31, 3 training word); chk_mode [6] rw 1 (checkers: 0 PRBS-7, 1 PRBS-31); override [7] rw 0 (codes from CODES/TRIMS/TRIMS_M/DCC while the sequencer is idle); clear_counts [8] w1 pulse; dcc_en [9] rw 1 (duty-cycle loop in bring-up; with it 0 the code stays at 16) |
 | 0x04 | STATUS | state [3:0] (13: duty-cycle loop); done [4]; cal_fail_e [5]; cal_fail_o [6]; cal_fail_m [10:7] (one a band); place_fail [11]; scan_fail [12]; centre_fail [13]; align_fail [14]; drift [15]; code_end [16] (sticky); mon_realign [17] (sticky); mon_align_fail [18]; retrain [19] (sticky); dcc_fail [20] (sticky); dcc_done [21]; all ro |
 | 0x08 | CODES | ddly [5:0]; dref [13:8]; mdly [21:16]; mref [29:24] (rw; writes act only with override set and the sequencer idle; reads give the codes driven) |
 | 0x0C | TRIMS | trim_e [5:0]; trim_o [13:8] (rw as CODES) |
@@ -109,23 +109,22 @@ Registers (SystemRDL in rtl/erdwin.rdl; the generated table is doc/registers.md)
 | 0x2C | MAP_DATA | lo [5:0]; hi [13:8]; open [16]; valid [17]; all ro, for the phase in MAP_SEL |
 | 0x30 | SCANS | completed scans [15:0] ro |
 | 0x34 | CENTRE | phase [5:0]; threshold [13:8]; ro: the last mapped centre |
-| 0x38 | DCC | code [5:0] rw 32 (rw as CODES) |
+| 0x38 | DCC | code [4:0] rw 16 (rw as CODES) |
 
-Duty-cycle loop (rtl/dcc.sv), with CTRL.dcc_en, as the first bring-up step (state 13) from
-code 32. A step waits the sensor's settle time, 64 clk500 cycles (128 ns), then takes four
-decisions (8 cycles each) and moves the code one way by their majority. The walk ends when
-the majority reverses: of the two codes around the reversal it keeps the one whose majority
-was weaker, since that one lies nearer the crossing, and the later one on equal majorities;
-a 2-to-2 tie keeps the present code. A walk that pushes past code 0 or 63, or takes 40
-steps, sets dcc_fail and leaves the code at the end it reached; bring-up goes on. Once
-bring-up is done (live scanning, or done with live_en off), and without override, the loop
-tracks: a step only when a window of 16 decisions holds 8 more of one sign than the other,
-and a step back the way the last step came only 1,024 decisions (about 16 us) after that
-step, so the code does not cycle between the two codes around the crossing. Tracking that
-pushes past an end sets dcc_fail as well. Bring-up's walk takes 92 cycles a step; it ends at
-its first reversal, so from 32 it meets an end within 32 steps and the 40-step limit is a
-backstop. The longest walk, a comparator stuck at 0, is 33 steps' decisions (3,036 cycles,
-6.1 us).
+Duty-cycle loop (rtl/dcc.sv), with CTRL.dcc_en, runs once in bring-up (state 13): after set
+codes has put ddly and dref at the trained centre, and before the last monitor alignment and
+word alignment, so its code is the one for the trained ddly and its code changes cannot cost
+a word. CTRL.start loads code 16, so calibration, scan and centring run at the nominal trim.
+The walk starts from 16. A step waits the sensor's settle time, 64 clk500 cycles (128 ns),
+then takes four decisions (8 cycles each) and moves the code one way by their majority. The
+walk ends at the first reversal: of the two codes around it the loop keeps the one whose
+majority was weaker, since that one lies nearer the crossing, and the later one on equal
+majorities; a 2-to-2 tie keeps the present code. A walk that pushes past code 0 or 31, or
+takes 20 steps, sets dcc_fail and restores code 16; bring-up goes on. After the walk the code
+holds and `dcc_ck_o` stays low: there is no stepping in live mode, and a retrain reruns the
+walk with the rest of bring-up. A step takes 92 cycles; from 16 the walk meets an end within
+16 steps, so the 20-step limit is a backstop. The longest walk, a comparator stuck at 0, is
+17 steps' decisions (1,564 cycles, 3.1 us).
 
 ## Model parameters (the blocks decks write them, model/ reads them)
 

@@ -19,3 +19,7 @@ Verilator and read_slang, but Icarus 13 stopped the reset test's elaboration ("T
 assignment requires an explicit cast"), so `make logic-bench` ran its cases and then failed
 in the reset test. Fix: an if and else, each assigning one enum constant (0d91e54);
 `make logic-reset` prints reset_unknown_bits = 0 again.
+The same mistake came back when the duty-cycle loop moved after set codes
+(`st_d = dcc_en_i ? StDcc : StMonAlign`, c5e0935): the reset test failed to elaborate
+again, with the same message. Fix: an if and else (6f894a0). No enum in rtl/ is now
+assigned from a conditional.
