@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """dcc_runs: runs of benches/tb_dcc.sp for the duty-cycle loop's trim and sensor, one corner a call.
 
-    benches/dcc_runs.py trim CORNER [wscale=2]   yb's delay against dcc at line codes 0 and 63
+    benches/dcc_runs.py trim CORNER [wscale=2] [ends]
+                                                 yb's delay against dcc 0 to 31 (ends: 0, 16, 31)
+                                                 at line code 0
     benches/dcc_runs.py sense CORNER             the sensor's settled flip point on ideal clocks
     benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
     benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
     benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
-                                                 (32 unless given), ss_hot
+                                                 (16 unless given), ss_hot
 
 Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
-at most two ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
+at most three ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
 the sensor instance rx.xdcc (a level file holding only that instance), so a seed here
 draws what the rx level's sensor draws at that seed. Exits non-zero when a run fails.
 benches/model_decks.py calls trim_step and sense_offset on the model seed's netlist.
@@ -23,10 +25,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = os.path.join(ROOT, "benches", "tb_dcc.sp")
-PARAM_LINE = ".param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p"
-DEFAULTS = {"part": 1, "code": 0, "dcc": 32, "err": 0, "vlat": 0, "dpad": "5p"}
-WORKERS = int(os.environ.get("DCC_WORKERS", "2"))   # ngspice processes at a time
-DCC_CODES = (0, 16, 32, 48, 63)
+PARAM_LINE = ".param part=1 code=0 dcc=16 err=0 vlat=0 dpad=5p"
+DEFAULTS = {"part": 1, "code": 0, "dcc": 16, "err": 0, "vlat": 0, "dpad": "5p"}
+WORKERS = int(os.environ.get("DCC_WORKERS", "3"))   # ngspice processes at a time
+DCC_CODES = tuple(range(32))
+DCC_ENDS = (0, 16, 31)
 SEEDS = range(1, 21)
 
 
@@ -77,33 +80,41 @@ def pool_map(fn, items):
         return list(pool.map(fn, items))
 
 
-def trim(corner, wscale=None):
+def trim(corner, wscale=None, codes=DCC_CODES):
     base = os.path.join(ROOT, "build", "run", "dcc", "trim", corner + (f"_w{wscale}" if wscale else ""))
-    jobs = [(code, dcc) for code in (0, 63) for dcc in DCC_CODES]
-    res = dict(zip(jobs, pool_map(lambda j: run(os.path.join(base, f"c{j[0]}_d{j[1]}"), corner,
-               {"part": 1, "code": j[0], "dcc": j[1], "err": 0, "dpad": "5p"}, wscale), jobs)))
+    res = dict(zip(codes, pool_map(lambda d: run(os.path.join(base, f"c0_d{d}"), corner,
+               {"part": 1, "code": 0, "dcc": d, "err": 0, "dpad": "5p"}, wscale), codes)))
     tag = corner + (f" wscale {wscale}" if wscale else "")
-    print(f"* trim at {tag}: dck rise -> dckb rise (rise) and fall -> fall (fall), ps")
-    for code in (0, 63):
-        r = {d: res[(code, d)] for d in DCC_CODES}
-        print(f"line_code = {code}")
-        for d in DCC_CODES:
-            print(f"  dcc {d:2d}: rise {r[d]['space_rise_ps']:7.2f}  fall {r[d]['space_fall_ps']:7.2f}"
-                  f"  dck delay {r[d]['dly_y_ps']:7.2f}")
-        rise = [r[d]["space_rise_ps"] for d in DCC_CODES]
-        fall = [r[d]["space_fall_ps"] for d in DCC_CODES]
-        dly = [r[d]["dly_y_ps"] for d in DCC_CODES]
-        lo = min(min(r[d][k] for d in DCC_CODES) for k in ("y_hi", "yb_hi"))
-        hi = max(max(r[d][k] for d in DCC_CODES) for k in ("y_lo", "yb_lo"))
-        print(f"trim_step_{code}_ps = {(rise[-1] - rise[0]) / 63:.3f}")
-        print(f"trim_step_mid_{code}_ps = {(rise[3] - rise[1]) / 32:.3f}")
-        print(f"trim_below_32_{code}_ps = {rise[2] - rise[0]:.2f}")
-        print(f"trim_above_32_{code}_ps = {rise[-1] - rise[2]:.2f}")
-        print(f"trim_rise_fall_diff_{code}_ps = "
-              f"{max(abs((a - rise[0]) - (b - fall[0])) for a, b in zip(rise, fall)):.2f}")
-        print(f"dck_moved_{code}_ps = {max(dly) - min(dly):.3f}")
-        print(f"swing_high_min_{code}_v = {lo:.4f}")
-        print(f"swing_low_max_{code}_v = {hi:.4f}")
+    print(f"* trim at {tag}, line code 0: dck rise -> dckb rise (rise) and fall -> fall (fall), ps")
+    for d in codes:
+        r = res[d]
+        print(f"  dcc {d:2d}: rise {r['space_rise_ps']:7.2f}  fall {r['space_fall_ps']:7.2f}"
+              f"  dck delay {r['dly_y_ps']:7.2f}")
+    rise = [res[d]["space_rise_ps"] for d in codes]
+    fall = [res[d]["space_fall_ps"] for d in codes]
+    dly = [res[d]["dly_y_ps"] for d in codes]
+    mid = codes.index(16)
+    step = (rise[-1] - rise[0]) / (codes[-1] - codes[0])
+    print(f"trim_step_ps = {step:.3f}")
+    print(f"trim_below_16_ps = {rise[mid] - rise[0]:.2f}")
+    print(f"trim_above_16_ps = {rise[-1] - rise[mid]:.2f}")
+    if list(codes) == list(range(codes[0], codes[-1] + 1)):
+        for name, t in (("rise", rise), ("fall", fall)):
+            steps = [b - a for a, b in zip(t, t[1:])]
+            tstep = (t[-1] - t[0]) / (len(t) - 1)
+            inl = [t[k] - t[0] - k * tstep for k in range(len(t))]
+            k_max = max(range(len(steps)), key=lambda k: steps[k])
+            k_min = min(range(len(steps)), key=lambda k: steps[k])
+            k_inl = max(range(len(inl)), key=lambda k: abs(inl[k]))
+            print(f"trim_{name}_step_max_ps = {steps[k_max]:.3f}  ({codes[k_max]} -> {codes[k_max] + 1})")
+            print(f"trim_{name}_step_min_ps = {steps[k_min]:.3f}  ({codes[k_min]} -> {codes[k_min] + 1})")
+            print(f"trim_{name}_inl_ps = {inl[k_inl]:.3f}  (code {codes[k_inl]})")
+    diff = [(a - rise[0]) - (b - fall[0]) for a, b in zip(rise, fall)]
+    k_diff = max(range(len(diff)), key=lambda k: abs(diff[k]))
+    print(f"trim_rise_fall_diff_ps = {diff[k_diff]:.3f}  (code {codes[k_diff]})")
+    print(f"dck_moved_ps = {max(dly) - min(dly):.3f}")
+    print(f"swing_high_min_v = {min(min(res[d][k] for d in codes) for k in ('y_hi', 'yb_hi')):.4f}")
+    print(f"swing_low_max_v = {max(max(res[d][k] for d in codes) for k in ('y_lo', 'yb_lo')):.4f}")
 
 
 def corner_vdd(corner):
@@ -113,10 +124,10 @@ def corner_vdd(corner):
 
 
 def trim_step(folder, corner, rename=None, includes=None, vdd=None):
-    """yb's trim step at line code 32 (ps a code), from dcc 16 to 48 (tb_dcc.sp part 1)."""
+    """yb's trim step at line code 32 (ps a code), from dcc 0 to 31 (tb_dcc.sp part 1)."""
     space = {d: run(os.path.join(folder, f"d{d}"), corner, {"part": 1, "code": 32, "dcc": d},
-                    rename=rename, includes=includes)["space_rise_ps"] for d in (16, 32, 48)}
-    return (space[48] - space[16]) / 32, space
+                    rename=rename, includes=includes)["space_rise_ps"] for d in DCC_ENDS}
+    return (space[31] - space[0]) / 31, space
 
 
 def sense_offset(folder, corner, extra="", rename=None, includes=None, vdd=None):
@@ -224,11 +235,11 @@ def settle(seed, corner="ss_hot"):
     print(f"fast_offset_ps = {fast['offset_ps']:.3f}")
 
 
-def loop(start=32, steps=8):
+def loop(start=16, steps=8):
     corner = "ss_hot"
     base = os.path.join(ROOT, "build", "run", "dcc", f"loop_{start}")
     dcc, seen = start, []
-    print(f"* loop at {corner} from dcc {start}: pad high time half a period + 5 ps, data line code 0, monitor 32")
+    print(f"* loop at {corner} from dcc {start}: pad high time half a period + 5 ps, data line code 0, monitor trim 16")
     for k in range(steps):
         r = run(os.path.join(base, f"r{k}_d{dcc}"), corner,
                 {"part": 3, "code": 0, "dcc": dcc, "err": 0, "dpad": "5p"})
@@ -243,7 +254,7 @@ def loop(start=32, steps=8):
             print(f"loop_skew_before_ps = {r['skew_ps']:.2f}")
         if len(seen) >= 2 and seen[-1][2] != seen[-2][2]:
             break
-        dcc = min(63, max(0, dcc + (1 if up else -1)))
+        dcc = min(31, max(0, dcc + (1 if up else -1)))
     a, b = seen[-2], seen[-1]
     print(f"loop_code = {min((a, b), key=lambda s: s[1])[0]}")
     print(f"loop_skew_after_ps = {min(a[1], b[1]):.2f}")
@@ -255,8 +266,8 @@ def main():
         sys.exit(__doc__)
     mode = sys.argv[1]
     if mode == "trim":
-        ws = sys.argv[3].split("=")[1] if len(sys.argv) > 3 else None
-        trim(sys.argv[2], ws)
+        ws = next((a.split("=")[1] for a in sys.argv[3:] if a.startswith("wscale=")), None)
+        trim(sys.argv[2], ws, DCC_ENDS if "ends" in sys.argv[3:] else DCC_CODES)
     elif mode == "sense":
         sense(sys.argv[2])
     elif mode == "seeds":
@@ -264,7 +275,7 @@ def main():
     elif mode == "settle":
         settle(int(sys.argv[2]))
     elif mode == "loop":
-        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 32)
+        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 16)
     else:
         sys.exit(__doc__)
 

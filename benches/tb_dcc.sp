@@ -6,9 +6,9 @@
 * one strobe on means started settled (part 4: strobes at 20 and 22 ns on means left to settle).
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
-* code 32 and trim 32) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
+* code 32 and trim 16) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
 * from its decisions. Runs over codes are driven from outside (benches/dcc_runs.py).
-.param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p
+.param part=1 code=0 dcc=16 err=0 vlat=0 dpad=5p
 .param tck0=600p tk=1.35n
 Vdd vdd 0 {vdd}
 Vdl vddl 0 {vdd}
@@ -18,7 +18,6 @@ Vd1 dcc1 0 {vdd*(floor(dcc/2) - 2*floor(dcc/4))}
 Vd2 dcc2 0 {vdd*(floor(dcc/4) - 2*floor(dcc/8))}
 Vd3 dcc3 0 {vdd*(floor(dcc/8) - 2*floor(dcc/16))}
 Vd4 dcc4 0 {vdd*(floor(dcc/16) - 2*floor(dcc/32))}
-Vd5 dcc5 0 {vdd*(floor(dcc/32) - 2*floor(dcc/64))}
 Vhi hi 0 {vdd}
 * loads: slicer clock pin, divider clock pin, the sensor's clock pin
 .subckt tb_slicer_clock ck vdd vss
@@ -117,7 +116,7 @@ Ven60 en60 0 {vdd*(code>60.5)}
 Ven61 en61 0 {vdd*(code>61.5)}
 Ven62 en62 0 {vdd*(code>62.5)}
 Xdl a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vddl 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 y yb vddl 0 dline
 * loads of levels/rx.sp as in tb_dline.sp, and the sensor's pins
 Xlse y vdd 0 tb_slicer_clock
 Nlle1 0 y 0 0 nmos_lvt l=20n nfin=2
@@ -158,9 +157,9 @@ Ib vdd ibias 25u
 Xb ibias nbias pbias vdd 0 bias
 Xa pad nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
 Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dck dckb vdd 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 dck dckb vdd 0 dline
 Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
 Xrse dck vdd 0 tb_slicer_clock
 Xrso dckb vdd 0 tb_slicer_clock
 Xrsm mck vdd 0 tb_slicer_clock

@@ -1,4 +1,4 @@
-* dline: 6-bit switched-capacitor delay line, one chain of 23 nodes, 63 thermometer units, yb trim
+* dline: 6-bit switched-capacitor delay line, one chain of 23 nodes, 63 thermometer units, 5-bit yb trim
 * ---- stage: one chain driver and its node's wire
 .subckt dline_stage in out vdd vss
 Np out in vdd vdd pmos_slvt l=20n nfin=36  $ 36 P over 22 N: a unit slows rising and falling nodes alike at ss_hot
@@ -19,59 +19,75 @@ Np out in vdd vdd pmos_slvt l=20n nfin=16  $ 16 + 12: drives the first chain dri
 Nn out in vss vss nmos_slvt l=20n nfin=12
 Cw out vss {0.15f*wscale*cscale}
 .ends dline_input
-* ---- trim capacitors: C to x, switch from x to vss; weights 1, 2, 4, 8 of cu = 0.415 fF
-.subckt dline_tcap1 node en vss
-Cu node x {0.415f*cscale}                   $ one code: 0.56 ps at ff_cold on a 6 + 6 node
-Ns x en vss vss nmos_lvt l=20n nfin=2       $ 2 fins a code: Cu charges inside the edge at every weight
-Cw x vss {0.05f*wscale*cscale}
-.ends dline_tcap1
-.subckt dline_tcap2 node en vss
-Cu node x {0.83f*cscale}
-Ns x en vss vss nmos_lvt l=20n nfin=4
-Cw x vss {0.05f*wscale*cscale}
-.ends dline_tcap2
-.subckt dline_tcap4 node en vss
-Cu node x {1.66f*cscale}
-Ns x en vss vss nmos_lvt l=20n nfin=8
-Cw x vss {0.05f*wscale*cscale}
-.ends dline_tcap4
-.subckt dline_tcap8 node en vss
-Cu node x {3.32f*cscale}
-Ns x en vss vss nmos_lvt l=20n nfin=16
-Cw x vss {0.1f*wscale*cscale}
-.ends dline_tcap8
-* ---- trim inverter and its node
+* ---- trim units: switch on the node side, capacitor to vss, so an off unit's plate is held
+* by its own capacitor and the node sees only the switch's drain. One code is a unit on each of
+* the trim's two nodes; a bit's units are one switch and one capacitor of that many units.
+.subckt dline_tunit1 node en vss
+Ns node en x vss nmos_slvt l=20n nfin=2      $ slvt, 2 fins: an NMOS passes a rising node to vdd - vt only; slvt keeps it high
+Cu x vss {0.38f*cscale}                     $ 0.38 fF, one on each node a code: 1 ps a code at ss_hot
+Cw x vss {0.02f*wscale*cscale}
+.ends dline_tunit1
+.subckt dline_tunit2 node en vss
+Ns node en x vss nmos_slvt l=20n nfin=4
+Cu x vss {0.76f*cscale}
+Cw x vss {0.04f*wscale*cscale}
+.ends dline_tunit2
+.subckt dline_tunit4 node en vss
+Ns node en x vss nmos_slvt l=20n nfin=8
+Cu x vss {1.52f*cscale}
+Cw x vss {0.08f*wscale*cscale}
+.ends dline_tunit4
+.subckt dline_tunit8 node en vss
+Ns node en x vss nmos_slvt l=20n nfin=16
+Cu x vss {3.04f*cscale}
+Cw x vss {0.16f*wscale*cscale}
+.ends dline_tunit8
+.subckt dline_tunit16 node en vss
+Ns node en x vss nmos_slvt l=20n nfin=32
+Cu x vss {6.08f*cscale}
+Cw x vss {0.32f*wscale*cscale}
+.ends dline_tunit16
+* ---- trim stage
 .subckt dline_tinv in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=6     $ 6 + 6: the units' 0.415 fF give 0.56 ps a code at ff_cold
-Nn out in vss vss nmos_lvt l=20n nfin=6
+Np out in vdd vdd pmos_lvt l=20n nfin=16    $ 16 + 16: sets the step and the lines' matching
+Nn out in vss vss nmos_lvt l=20n nfin=16
 Cw out vss {0.15f*wscale*cscale}
 .ends dline_tinv
-* ---- trim: eight inverters, at most eight units of 0.415 fF a node (1 + 2 + 4, 8, then bit 4
-* on two nodes and bit 5 on four). A node carries about 10 ps of trim at ss_hot; four nodes
-* of 16 units left qt and pt at 0.1 to 0.6 V at ss_hot, wscale 2 (doc/notes/dcc-trim-swing.md).
-.subckt dline_trim in out c0 c1 c2 c3 c4 c5 vdd vss
+* ---- yb's trim: two stages; bit k switches 2^k units on t1 and 2^k on t2. t1 and t2 move in
+* opposite senses, so each bit slows a rising and a falling node alike and yb's edges move together.
+.subckt dline_trim in out c0 c1 c2 c3 c4 vdd vss
 X1 in t1 vdd vss dline_tinv
-X2 t1 t2 vdd vss dline_tinv
-X3 t2 t3 vdd vss dline_tinv
-X4 t3 t4 vdd vss dline_tinv
-X5 t4 t5 vdd vss dline_tinv
-X6 t5 t6 vdd vss dline_tinv
-X7 t6 t7 vdd vss dline_tinv
-X8 t7 out vdd vss dline_tinv
-Xc0 t1 c0 vss dline_tcap1
-Xc1 t1 c1 vss dline_tcap2
-Xc2 t1 c2 vss dline_tcap4
-Xc3 t2 c3 vss dline_tcap8
-Xc4a t3 c4 vss dline_tcap8
-Xc4b t4 c4 vss dline_tcap8
-Xc5a t5 c5 vss dline_tcap8
-Xc5b t6 c5 vss dline_tcap8
-Xc5c t7 c5 vss dline_tcap8
-Xc5d out c5 vss dline_tcap8
+X2 t1 out vdd vss dline_tinv
+Xa0 t1 c0 vss dline_tunit1
+Xa1 t1 c1 vss dline_tunit2
+Xa2 t1 c2 vss dline_tunit4
+Xa3 t1 c3 vss dline_tunit8
+Xa4 t1 c4 vss dline_tunit16
+Xb0 out c0 vss dline_tunit1
+Xb1 out c1 vss dline_tunit2
+Xb2 out c2 vss dline_tunit4
+Xb3 out c3 vss dline_tunit8
+Xb4 out c4 vss dline_tunit16
 .ends dline_trim
-* ---- splitter: y = n23 through an inverter, the trim at code 32 and an inverter; yb = not
-* n23 through a transmission gate, the trim at code dcc and an inverter
-.subckt dline_split in c0 c1 c2 c3 c4 c5 y yb vdd vss
+* ---- y's trim: the same stages with yb's load at code 16 on each node, 16 units on and 15
+* off as one switch each (32 and 30 fins), so y matches yb at 16 with few, large devices
+.subckt dline_tfix node vdd vss
+Non node vdd xon vss nmos_slvt l=20n nfin=32
+Con xon vss {6.08f*cscale}
+Cwon xon vss {0.32f*wscale*cscale}
+Noff node vss xoff vss nmos_slvt l=20n nfin=30
+Coff xoff vss {5.70f*cscale}
+Cwoff xoff vss {0.30f*wscale*cscale}
+.ends dline_tfix
+.subckt dline_tref in out vdd vss
+X1 in t1 vdd vss dline_tinv
+X2 t1 out vdd vss dline_tinv
+Xf1 t1 vdd vss dline_tfix
+Xf2 out vdd vss dline_tfix
+.ends dline_tref
+* ---- splitter: y = n23 through an inverter, y's trim and an inverter; yb = not n23 through a
+* transmission gate, yb's trim at code dcc and an inverter
+.subckt dline_split in c0 c1 c2 c3 c4 y yb vdd vss
 Nqp q in vdd vdd pmos_lvt l=20n nfin=4      $ y's first inverter, 4 + 4
 Nqn q in vss vss nmos_lvt l=20n nfin=4
 Cwq q vss {0.15f*wscale*cscale}
@@ -82,9 +98,8 @@ Nxpp p q vdd vdd pmos_lvt l=20n nfin=2      $ weak cross-coupled pair, 2 + 2: al
 Nxpn p q vss vss nmos_lvt l=20n nfin=2
 Nxqp q p vdd vdd pmos_lvt l=20n nfin=2
 Nxqn q p vss vss nmos_lvt l=20n nfin=2
-* y's trim is the same cell held at code 32, so y and yb match at the nominal code
-Xty q qt vss vss vss vss vss vdd vdd vss dline_trim
-Xtb p pt c0 c1 c2 c3 c4 c5 vdd vss dline_trim
+Xty q qt vdd vss dline_tref
+Xtb p pt c0 c1 c2 c3 c4 vdd vss dline_trim
 Nyp y qt vdd vdd pmos_lvt l=20n nfin=8      $ outputs 8 + 8: slicer, divider and latch enable (~3 fF) and the wire
 Nyn y qt vss vss nmos_lvt l=20n nfin=8
 Cwy y vss {2f*wscale*cscale}
@@ -96,7 +111,7 @@ Cwb yb vss {2f*wscale*cscale}
 .subckt dline a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33
 + en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51
-+ en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss
++ en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss
 Xin a nin vdd vss dline_input
 * dummy on ab: the input stage and the first driver's gates, so ckamp's two outputs carry equal loads
 Xdin ab nind vdd vss dline_input
@@ -194,6 +209,6 @@ Xu59 n16 en59 vss dline_unit
 Xu60 n17 en60 vss dline_unit
 Xu61 n18 en61 vss dline_unit
 Xu62 n19 en62 vss dline_unit
-* dcc0 .. dcc5: yb's delay trim, offset binary, code 32 nominal, 0.56 (ff_cold) to 1.52 ps (ss_hot) a code
-Xs n23 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss dline_split
+* dcc0 .. dcc4: yb's delay trim, offset binary, code 16 nominal
+Xs n23 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss dline_split
 .ends dline
