@@ -94,11 +94,11 @@ Ben62 en62 0 V = {vdd} * min(1, max(0, (time - ton62) / tramp))
 Xddly ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
-+ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 vdd dck dckb vdd 0 dline__xddly
++ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 vdd dck dckb vdd 0 dline__xddly
 Xmdly ckm ckmb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
-+ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 vdd mck mckb vdd 0 dline__xmdly
++ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 vdd mck mckb vdd 0 dline__xmdly
 * ---- loads as in levels/rx.sp; the 2 fF clock wire of each output is inside dline, those
 * of ckd, ckdb, ckm and ckmb inside ckamp
 * slicer clock pin: its clock inverter (6 + 6 fins) driving ckn (tail 10 P fins, resets 10 N fins)

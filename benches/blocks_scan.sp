@@ -45,7 +45,7 @@ Xf f_dq f_ck f_ibias vcode vcode vcode vcode vcode vcode vcode vcode vcode vcode
 + f_men45 f_men46 f_men47 f_men48 f_men49 f_men50 f_men51 f_men52 f_men53 f_men54 f_men55 f_men56
 + f_men57 f_men58 f_men59 f_men60 f_men61 f_men62 0 0 vcode vcode vcode 0 f_mref0 f_mref1 f_mref2
 + f_mref3 f_mref4 f_mref5 0 0 0 0 0 vcode 0 0 0 0 0 vcode 0 0 0 0 0 vcode 0 0 0 f_rxd0 f_rxd1 f_rxd2
-+ f_rxd3 f_rxd4 f_rxd5 f_rxd6 f_rxd7 f_rxm0 f_rxm1 f_rxm2 f_rxm3 f_ck2g_rx f_ck2g_mon f_vdd f_vss rx
++ f_rxd3 f_rxd4 f_rxd5 f_rxd6 f_rxd7 f_rxm0 f_rxm1 f_rxm2 f_rxm3 f_ck2g_rx f_ck2g_mon 0 0 0 0 f_vdd 0 f_up f_vdd f_vss rx
 Cl_f_rxd0 f_rxd0 0 0.5f
 Cl_f_rxd1 f_rxd1 0 0.5f
 Cl_f_rxd2 f_rxd2 0 0.5f
@@ -69,7 +69,7 @@ Xs s_dq s_ck s_ibias vcode vcode vcode vcode vcode vcode vcode vcode vcode vcode
 + s_men45 s_men46 s_men47 s_men48 s_men49 s_men50 s_men51 s_men52 s_men53 s_men54 s_men55 s_men56
 + s_men57 s_men58 s_men59 s_men60 s_men61 s_men62 0 0 vcode vcode vcode 0 s_mref0 s_mref1 s_mref2
 + s_mref3 s_mref4 s_mref5 0 0 0 0 0 vcode 0 0 0 0 0 vcode 0 0 0 0 0 vcode 0 0 0 s_rxd0 s_rxd1 s_rxd2
-+ s_rxd3 s_rxd4 s_rxd5 s_rxd6 s_rxd7 s_rxm0 s_rxm1 s_rxm2 s_rxm3 s_ck2g_rx s_ck2g_mon s_vdd s_vss rx
++ s_rxd3 s_rxd4 s_rxd5 s_rxd6 s_rxd7 s_rxm0 s_rxm1 s_rxm2 s_rxm3 s_ck2g_rx s_ck2g_mon 0 0 0 0 s_vdd 0 s_up s_vdd s_vss rx
 Cl_s_rxd0 s_rxd0 0 0.5f
 Cl_s_rxd1 s_rxd1 0 0.5f
 Cl_s_rxd2 s_rxd2 0 0.5f

@@ -40,7 +40,7 @@ Xmdly ckm ckmb men0 men1 men2 men3 men4 men5 men6 men7 men8 men9 men10 men11 men
 + men16 men17 men18 men19 men20 men21 men22 men23 men24 men25 men26 men27 men28 men29 men30 men31
 + men32 men33 men34 men35 men36 men37 men38 men39 men40 men41 men42 men43 men44 men45 men46 men47
 + men48 men49 men50 men51 men52 men53 men54 men55 men56 men57 men58 men59 men60 men61 men62 vss vss
-+ vss vss vss vdd mck mckb vdd vss dline__xmdly
++ vss vss vdd mck mckb vdd vss dline__xmdly
 * the data line's input stage on ckd and its dummy on ckdb (dline_input: 16 P and 12 N slvt fins each)
 Ndap vdd ckd vdd vdd pmos_slvt l=20n nfin=16
 Ndan vss ckd vss vss nmos_slvt l=20n nfin=12

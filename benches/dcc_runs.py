@@ -7,6 +7,8 @@
     benches/dcc_runs.py sense CORNER             the sensor's settled flip point on ideal clocks
     benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
     benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
+    benches/dcc_runs.py zero [CODES]             the sensor's zero on the rx clock path at ss_hot
+                                                 (dcc 15, 16, 17 unless given)
     benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
                                                  (16 unless given), ss_hot
 
@@ -261,6 +263,26 @@ def loop(start=16, steps=8):
     print(f"loop_dither_skew_ps = {max(a[1], b[1]):.2f}")
 
 
+def zero(codes=(15, 16, 17), corner="ss_hot"):
+    """The sensor's zero on the rx clock path (tb_dcc.sp part 3): the spacing at which the
+    means' difference at the strobe crosses the comparator's threshold on ideal clocks
+    (sense_offset's flip point), interpolated between the codes' runs."""
+    base = os.path.join(ROOT, "build", "run", "dcc", "zero", corner)
+    slope = 2e3 * corner_vdd(corner) / 125.0
+    res = pool_map(lambda d: run(os.path.join(base, f"d{d}"), corner,
+                                 {"part": 3, "code": 0, "dcc": d, "err": 0, "dpad": "5p"}), codes)
+    print(f"* sensor on the rx clock path at {corner}, data line code 0, monitor trim 16")
+    for d, r in zip(codes, res):
+        print(f"  dcc {d:2d}: spacing {r['spacing_ps']:6.2f} ps  mean difference {r['mean_diff_mv']:+7.3f} mV"
+              f"  ({r['mean_diff_mv'] / slope:+6.3f} ps)  dck edge {r['dck_edge_ps']:5.2f} ps"
+              f"  dckb edge {r['dckb_edge_ps']:5.2f} ps  pulses {r['sb_min']:.3f} / {r['rb_min']:.3f} V")
+    pts = [(r["spacing_ps"], r["mean_diff_mv"]) for r in res]
+    (s0, m0), (s1, m1) = min(zip(pts, pts[1:]), key=lambda p: abs(p[0][1]) + abs(p[1][1]))
+    cross = s0 - m0 * (s1 - s0) / (m1 - m0)
+    print(f"sense_zero_path_ps = {cross - 62.5:.3f}")
+    print(f"sense_path_slope_mv_ps = {(m1 - m0) / (s1 - s0):.3f}")
+
+
 def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
@@ -274,6 +296,8 @@ def main():
         seeds(sys.argv[2] if len(sys.argv) > 2 else "ss_hot")
     elif mode == "settle":
         settle(int(sys.argv[2]))
+    elif mode == "zero":
+        zero(tuple(int(c) for c in sys.argv[2:]) or (15, 16, 17))
     elif mode == "loop":
         loop(int(sys.argv[2]) if len(sys.argv) > 2 else 16)
     else:

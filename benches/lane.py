@@ -298,11 +298,13 @@ Vmeter_q vddq_die vdd_txq 0""")
              + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
              + ["ck2g_tx", "ck2g_rx", "ck2g_mon",
                 "n1t", "n2t", "n3t", "n4t", "n1r", "n2r", "n3r", "n4r", "dqt", "dqr", "ckt", "ckr",
-                "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"])
-    # the data line's yb trim code; 32, the nominal, stands until the logic gives a code
-    d.append(wrap(" ".join(conns) + f" lane dcc={codes.get('dcc', 32)}", "Xlane"))
-    # the RTL's capture loads on the outputs
-    for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
+                "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"]
+             + code_nodes(codes.get("dcc", 16), 5) + ["0", "dcc_up"])
+    # dcc0 .. dcc4: the data line's yb trim, 16 (nominal) until the logic gives a code; the
+    # sensor's strobe dcc_ck held low
+    d.append(wrap(" ".join(conns) + " lane", "Xlane"))
+    # the RTL's capture loads on the outputs and the sensor's decision
+    for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon", "dcc_up"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
     d.extend(ic_lines(vdd, vddq, params["rscale"], dref, mref))
     t0m = T_SETTLE

@@ -77,7 +77,7 @@ T_SETTLE = 2.6e-9
 STEP = 190e-12                           # then one unit more every STEP (see clock_deck)
 RAMP = 20e-12                            # code edges
 DREF = MREF = 28
-DCC_CODE = 32                           # data line's yb trim: the nominal, until the logic gives a code
+DCC_CODE = 16                           # data line's yb trim: the nominal, until the logic gives a code
 START_EDGES = 24                         # lane's start window: pad edges past the arrival (start_end)
 CK_R0 = 100e-12                          # slicer decks: the clock source rises at CK_R0 + k PERIOD
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -646,9 +646,9 @@ Xrxb vdd_rx_ext 0 vdd_rx vss_rx rxbumps""")
         code = lambda v, nb: ["vcode" if (v >> b) & 1 else "0" for b in range(nb)]
         conns = (["dqr", "ckr", "ibias"] + en + code(DREF, 6) + code(MREF, 6) + sum((code(c, 6) for _, c in trims), [])
                  + ["0", "0", "0"] + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
-                 + ["ck2g_rx", "ck2g_mon", "vdd_rx", "vss_rx"])
-        d.append(wrap(" ".join(conns) + f" rx_{name} dcc={DCC_CODE}", "Xrx"))
-        for nn in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_rx", "ck2g_mon"]:
+                 + ["ck2g_rx", "ck2g_mon"] + code(DCC_CODE, 5) + ["0", "dcc_up", "vdd_rx", "vss_rx"])
+        d.append(wrap(" ".join(conns) + f" rx_{name}", "Xrx"))
+        for nn in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_rx", "ck2g_mon", "dcc_up"]:
             d.append(f"Cl_{nn} {nn} 0 0.5f")
         # the lane's start state for rx, on this deck's node names
         for line in lane.ic_lines(vdd, vddq, rscale, DREF, MREF):
@@ -679,7 +679,7 @@ quit
 
 def dcc_figures(dk):
     """The duty-cycle loop's figures at the corner and the model's seed, on this seed's copies
-    dline__xddly and dccsense__xdcc: yb's trim step at line code 32 from dcc 16 to 48 (ps a
+    dline__xddly and dccsense__xdcc: yb's trim step at line code 32 from dcc 0 to 31 (ps a
     code) and the settled sensor's flip point on ideal clocks (ps), run with tb_dcc.sp parts
     1 and 2 (benches/dcc_runs.py), nine short runs one after another (29 CPU s at ss_hot,
     seed 1)."""

@@ -141,7 +141,7 @@ Xbias ibias nbias pbias vdd 0 bias
 Xamp ck nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
 Xline ckd ckdb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd dck dckb vdd 0 dline
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd dck dckb vdd 0 dline
 * the monitor line's input stage on ckm and its dummy on ckmb (slvt, 8 P + 6 N fins)
 Nmap ma ckm vdd vdd pmos_slvt l=20n nfin=8
 Nman ma ckm 0 0 nmos_slvt l=20n nfin=6

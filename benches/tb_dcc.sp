@@ -219,5 +219,14 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran spacing_ps param='1e12*((td2 - td1) - 125p*floor((td2 - td1)/125p))'
 .meas tran skew_ps param='abs(spacing_ps - 62.5)'
 .meas tran mean_diff_mv find par('1e3*(v(xlsen.aq) - v(xlsen.ab))') at=20n
+* edges at the sensor's pins (20 to 80 %) and the depth of its two set pulses
+.meas tran dck_r1 when v(dck)={0.2*vdd} rise=1 td=19n
+.meas tran dck_r2 when v(dck)={0.8*vdd} rise=1 td=19n
+.meas tran dckb_r1 when v(dckb)={0.2*vdd} rise=1 td=19n
+.meas tran dckb_r2 when v(dckb)={0.8*vdd} rise=1 td=19n
+.meas tran dck_edge_ps param='1e12*(dck_r2 - dck_r1)'
+.meas tran dckb_edge_ps param='1e12*(dckb_r2 - dckb_r1)'
+.meas tran sb_min min v(xlsen.xps.sb) from=19n to=19.5n
+.meas tran rb_min min v(xlsen.xpr.sb) from=19n to=19.5n
 .endif
 .end

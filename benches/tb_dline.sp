@@ -89,9 +89,9 @@ Ben62 en62 0 V = {vdd*(code>62.5)} + {vdd*(abs(swk-62)<0.5)*(1-2*(code>62.5))} *
 Xdl a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17
 + en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35
 + en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53
-+ en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 dcc5 y yb vddl 0 dline
-* yb trim at the nominal code 32
-Vdcc5 dcc5 0 {vdd}
++ en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 dcc4 y yb vddl 0 dline
+* yb trim at the nominal code 16
+Vdcc4 dcc4 0 {vdd}
 .ic v(xdl.xu0.x)={xpre} v(xdl.xu55.x)={xpre} v(xdl.xu62.x)={xpre}
 * ---- loads of levels/rx.sp; the 2 fF clock wire of y and yb is inside dline
 * slicer clock pin: its clock inverter (6 + 6 fins) driving ckn (tail 10 P fins, resets 10 N fins)

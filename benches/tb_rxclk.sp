@@ -86,8 +86,8 @@ Ven59 en59 0 {vdd*(code>59)}
 Ven60 en60 0 {vdd*(code>60)}
 Ven61 en61 0 {vdd*(code>61)}
 Ven62 en62 0 {vdd*(code>62)}
-Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 hi dck dckb vddr 0 dline
-Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vddr 0 dline
+Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 hi dck dckb vddr 0 dline
+Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vddr 0 dline
 * slicer clock inputs, ~1 fF each
 Nldckp sdck dck vdd vdd pmos_lvt l=20n nfin=10
 Nldckn sdck dck 0 0 nmos_lvt l=20n nfin=10

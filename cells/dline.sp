@@ -24,27 +24,27 @@ Cw out vss {0.15f*wscale*cscale}
 * the trim's two nodes; a bit's units are one switch and one capacitor of that many units.
 .subckt dline_tunit1 node en vss
 Ns node en x vss nmos_slvt l=20n nfin=2      $ slvt, 2 fins: an NMOS passes a rising node to vdd - vt only; slvt keeps it high
-Cu x vss {0.38f*cscale}                     $ 0.38 fF, one on each node a code: 1 ps a code at ss_hot
+Cu x vss {0.36f*cscale}                     $ 0.36 fF, one on each node a code: 1 ps a code at ss_hot
 Cw x vss {0.02f*wscale*cscale}
 .ends dline_tunit1
 .subckt dline_tunit2 node en vss
 Ns node en x vss nmos_slvt l=20n nfin=4
-Cu x vss {0.76f*cscale}
+Cu x vss {0.72f*cscale}
 Cw x vss {0.04f*wscale*cscale}
 .ends dline_tunit2
 .subckt dline_tunit4 node en vss
 Ns node en x vss nmos_slvt l=20n nfin=8
-Cu x vss {1.52f*cscale}
+Cu x vss {1.44f*cscale}
 Cw x vss {0.08f*wscale*cscale}
 .ends dline_tunit4
 .subckt dline_tunit8 node en vss
 Ns node en x vss nmos_slvt l=20n nfin=16
-Cu x vss {3.04f*cscale}
+Cu x vss {2.88f*cscale}
 Cw x vss {0.16f*wscale*cscale}
 .ends dline_tunit8
 .subckt dline_tunit16 node en vss
 Ns node en x vss nmos_slvt l=20n nfin=32
-Cu x vss {6.08f*cscale}
+Cu x vss {5.76f*cscale}
 Cw x vss {0.32f*wscale*cscale}
 .ends dline_tunit16
 * ---- trim stage
@@ -73,10 +73,10 @@ Xb4 out c4 vss dline_tunit16
 * off as one switch each (32 and 30 fins), so y matches yb at 16 with few, large devices
 .subckt dline_tfix node vdd vss
 Non node vdd xon vss nmos_slvt l=20n nfin=32
-Con xon vss {6.08f*cscale}
+Con xon vss {5.76f*cscale}
 Cwon xon vss {0.32f*wscale*cscale}
 Noff node vss xoff vss nmos_slvt l=20n nfin=30
-Coff xoff vss {5.70f*cscale}
+Coff xoff vss {5.40f*cscale}
 Cwoff xoff vss {0.30f*wscale*cscale}
 .ends dline_tfix
 .subckt dline_tref in out vdd vss

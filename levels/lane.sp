@@ -23,7 +23,7 @@
 + trimo3 trimo4 trimo5 trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 cale calo calm rxd0 rxd1
 + rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxm0 rxm1 rxm2 rxm3 ck2g_tx ck2g_rx ck2g_mon n1t n2t n3t n4t
 + n1r n2r n3r n4r dqt dqr ckt ckr vdd_tx vdd_txq vddq_die vssq_die vddq_ext vssq_ext
-+ vdd_rx_ext vss_rx_ext gnd dcc=32
++ vdd_rx_ext vss_rx_ext gnd dcc0 dcc1 dcc2 dcc3 dcc4 dcc_ck up
 Xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 cki ckib ckq ckqb dqt ckt ck2g_tx vdd_tx gnd
 + vdd_txq vssq_die tx
 * TX bumps: VDDQ and VSSQ shared by the eight data drivers and the clock driver, on-die decap
@@ -46,5 +46,5 @@ Xrx dqr ckr ibias dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dl
 + dref4 dref5 mref0 mref1 mref2 mref3 mref4 mref5 trime0 trime1 trime2 trime3 trime4 trime5
 + trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimm0 trimm1 trimm2 trimm3 trimm4 trimm5 cale
 + calo calm rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxm0 rxm1 rxm2 rxm3 ck2g_rx ck2g_mon
-+ vdd_rx vss_rx rx dcc={dcc}
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc_ck up vdd_rx vss_rx rx
 .ends lane

@@ -24,7 +24,7 @@
 + dref3 dref4 dref5 mref0 mref1 mref2 mref3 mref4 mref5 trime0 trime1 trime2 trime3 trime4
 + trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 trimm0 trimm1 trimm2 trimm3 trimm4 trimm5
 + cale calo calm rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxm0 rxm1 rxm2 rxm3 ck2g_rx
-+ ck2g_mon vdd vss dcc=32
++ ck2g_mon dcc0 dcc1 dcc2 dcc3 dcc4 dcc_ck up vdd vss
 * pads: pad and ESD capacitance, and the 50 ohm termination, on the RX ground
 Xpad_dq dq vss pad
 Xterm_dq dq vss term
@@ -35,31 +35,22 @@ Xbias ibias nbias pbias vdd vss bias
 * ckd/ckdb/ckm/ckmb and dck/dckb/mck/mckb carry no wire capacitor here: ckamp and dline
 * already hold their own 2 fF clock wires on these nets
 Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd vss ckamp
-* the data line's yb trim takes rx's parameter dcc (offset binary, 32 the nominal); its bits
-* follow the local supply. The monitor line's trim is tied at 32, so the two lines stay equal.
-Edcc0 dccd0 vss vdd vss {floor(dcc) - 2*floor(dcc/2)}
-Edcc1 dccd1 vss vdd vss {floor(dcc/2) - 2*floor(dcc/4)}
-Edcc2 dccd2 vss vdd vss {floor(dcc/4) - 2*floor(dcc/8)}
-Edcc3 dccd3 vss vdd vss {floor(dcc/8) - 2*floor(dcc/16)}
-Edcc4 dccd4 vss vdd vss {floor(dcc/16) - 2*floor(dcc/32)}
-Edcc5 dccd5 vss vdd vss {floor(dcc/32) - 2*floor(dcc/64)}
+* the data line's yb trim takes dcc0 .. dcc4 (offset binary, 16 nominal); the monitor line's
+* is tied at 16, so the two lines stay equal
 Xddly ckd ckdb dlyd0 dlyd1 dlyd2 dlyd3 dlyd4 dlyd5 dlyd6 dlyd7 dlyd8 dlyd9 dlyd10 dlyd11
 + dlyd12 dlyd13 dlyd14 dlyd15 dlyd16 dlyd17 dlyd18 dlyd19 dlyd20 dlyd21 dlyd22 dlyd23 dlyd24
 + dlyd25 dlyd26 dlyd27 dlyd28 dlyd29 dlyd30 dlyd31 dlyd32 dlyd33 dlyd34 dlyd35 dlyd36 dlyd37
 + dlyd38 dlyd39 dlyd40 dlyd41 dlyd42 dlyd43 dlyd44 dlyd45 dlyd46 dlyd47 dlyd48 dlyd49 dlyd50
-+ dlyd51 dlyd52 dlyd53 dlyd54 dlyd55 dlyd56 dlyd57 dlyd58 dlyd59 dlyd60 dlyd61 dlyd62 dccd0
-+ dccd1 dccd2 dccd3 dccd4 dccd5 dck dckb vdd vss dline
++ dlyd51 dlyd52 dlyd53 dlyd54 dlyd55 dlyd56 dlyd57 dlyd58 dlyd59 dlyd60 dlyd61 dlyd62 dcc0
++ dcc1 dcc2 dcc3 dcc4 dck dckb vdd vss dline
 Xmdly ckm ckmb dlym0 dlym1 dlym2 dlym3 dlym4 dlym5 dlym6 dlym7 dlym8 dlym9 dlym10 dlym11
 + dlym12 dlym13 dlym14 dlym15 dlym16 dlym17 dlym18 dlym19 dlym20 dlym21 dlym22 dlym23 dlym24
 + dlym25 dlym26 dlym27 dlym28 dlym29 dlym30 dlym31 dlym32 dlym33 dlym34 dlym35 dlym36 dlym37
 + dlym38 dlym39 dlym40 dlym41 dlym42 dlym43 dlym44 dlym45 dlym46 dlym47 dlym48 dlym49 dlym50
 + dlym51 dlym52 dlym53 dlym54 dlym55 dlym56 dlym57 dlym58 dlym59 dlym60 dlym61 dlym62 vss
-+ vss vss vss vss vdd mck mckb vdd vss dline
-* duty-cycle sensor on the data slicers' clock pins. Its strobe is held low and its decision
-* left inside rx until the loop's logic brings dcc_ck and up to rx's ports: it loads dck and dckb
-* as it will then.
-Xdcc dck dckb dcc_ck dcc_up vdd vss dccsense
-Vdcc_ck dcc_ck vss 0
++ vss vss vss vdd mck mckb vdd vss dline
+* duty-cycle sensor on the data slicers' clock pins: strobe dcc_ck, decision up
+Xdcc dck dckb dcc_ck up vdd vss dccsense
 * dummies so dck/dckb and mck/mckb carry equal loads (even/odd skew)
 * mck, mckb: the sensor's clock pins (dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
 Ndsmp dsm mck vdd vdd pmos_lvt l=20n nfin=2
