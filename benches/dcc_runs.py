@@ -273,10 +273,11 @@ def zero(codes=(15, 16, 17), corner="ss_hot"):
                                  {"part": 3, "code": 0, "dcc": d, "err": 0, "dpad": "5p"}), codes)
     print(f"* sensor on the rx clock path at {corner}, data line code 0, monitor trim 16")
     for d, r in zip(codes, res):
-        print(f"  dcc {d:2d}: spacing {r['spacing_ps']:6.2f} ps  mean difference {r['mean_diff_mv']:+7.3f} mV"
+        print(f"  dcc {d:2d}: spacing {r['spacing_ps']:6.2f} ps, over four periods {r['spacing4_ps']:6.2f} ps"
+              f"  mean difference {r['mean_diff_mv']:+7.3f} mV"
               f"  ({r['mean_diff_mv'] / slope:+6.3f} ps)  dck edge {r['dck_edge_ps']:5.2f} ps"
               f"  dckb edge {r['dckb_edge_ps']:5.2f} ps  pulses {r['sb_min']:.3f} / {r['rb_min']:.3f} V")
-    pts = [(r["spacing_ps"], r["mean_diff_mv"]) for r in res]
+    pts = [(r["spacing4_ps"], r["mean_diff_mv"]) for r in res]
     (s0, m0), (s1, m1) = min(zip(pts, pts[1:]), key=lambda p: abs(p[0][1]) + abs(p[1][1]))
     cross = s0 - m0 * (s1 - s0) / (m1 - m0)
     print(f"sense_zero_path_ps = {cross - 62.5:.3f}")

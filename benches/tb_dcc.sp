@@ -219,6 +219,15 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran spacing_ps param='1e12*((td2 - td1) - 125p*floor((td2 - td1)/125p))'
 .meas tran skew_ps param='abs(spacing_ps - 62.5)'
 .meas tran mean_diff_mv find par('1e3*(v(xlsen.aq) - v(xlsen.ab))') at=20n
+* the spacing over four periods: the dividers load dck and dckb by the period's parity
+.meas tran ta1 when v(dck)={vdd/2} rise=2 td=19n
+.meas tran ta2 when v(dck)={vdd/2} rise=3 td=19n
+.meas tran ta3 when v(dck)={vdd/2} rise=4 td=19n
+.meas tran tb1 when v(dckb)={vdd/2} rise=2 td=19n
+.meas tran tb2 when v(dckb)={vdd/2} rise=3 td=19n
+.meas tran tb3 when v(dckb)={vdd/2} rise=4 td=19n
+.meas tran tb0 when v(dckb)={vdd/2} rise=1 td=19n
+.meas tran spacing4_ps param='1e12*((tb0 + tb1 + tb2 + tb3 - td1 - ta1 - ta2 - ta3)/4 - 125p*floor((tb0 - td1)/125p))'
 * edges at the sensor's pins (20 to 80 %) and the depth of its two set pulses
 .meas tran dck_r1 when v(dck)={0.2*vdd} rise=1 td=19n
 .meas tran dck_r2 when v(dck)={0.8*vdd} rise=1 td=19n
@@ -226,7 +235,7 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran dckb_r2 when v(dckb)={0.8*vdd} rise=1 td=19n
 .meas tran dck_edge_ps param='1e12*(dck_r2 - dck_r1)'
 .meas tran dckb_edge_ps param='1e12*(dckb_r2 - dckb_r1)'
-.meas tran sb_min min v(xlsen.xps.sb) from=19n to=19.5n
-.meas tran rb_min min v(xlsen.xpr.sb) from=19n to=19.5n
+.meas tran sb_min min v(xlsen.sb) from=19n to=19.5n
+.meas tran rb_min min v(xlsen.rb) from=19n to=19.5n
 .endif
 .end
