@@ -53,7 +53,7 @@ Np out in vdd vdd pmos_lvt l=20n nfin=16    $ 16 + 16: sets the step and the lin
 Nn out in vss vss nmos_lvt l=20n nfin=16
 Cw out vss {0.15f*wscale*cscale}
 .ends dline_tinv
-* ---- yb's trim: two stages; bit k switches 2^k units on t1 and 2^k on t2. t1 and t2 move in
+* ---- yb's trim: two stages; bit k switches 2^k units on t1 and 2^k on out. t1 and out move in
 * opposite senses, so each bit slows a rising and a falling node alike and yb's edges move together.
 .subckt dline_trim in out c0 c1 c2 c3 c4 vdd vss
 X1 in t1 vdd vss dline_tinv
@@ -72,10 +72,10 @@ Xb4 out c4 vss dline_tunit16
 * ---- y's trim: the same stages with yb's load at code 16 on each node, 16 units on and 15
 * off as one switch each (32 and 30 fins), so y matches yb at 16 with few, large devices
 .subckt dline_tfix node vdd vss
-Non node vdd xon vss nmos_slvt l=20n nfin=32
+Non node vdd xon vss nmos_slvt l=20n nfin=32   $ 16 units on
 Con xon vss {5.76f*cscale}
 Cwon xon vss {0.32f*wscale*cscale}
-Noff node vss xoff vss nmos_slvt l=20n nfin=30
+Noff node vss xoff vss nmos_slvt l=20n nfin=30  $ 15 units off: their drains load yb's nodes too
 Coff xoff vss {5.40f*cscale}
 Cwoff xoff vss {0.30f*wscale*cscale}
 .ends dline_tfix
@@ -86,7 +86,7 @@ Xf1 t1 vdd vss dline_tfix
 Xf2 out vdd vss dline_tfix
 .ends dline_tref
 * ---- splitter: y = n23 through an inverter, y's trim and an inverter; yb = not n23 through a
-* transmission gate, yb's trim at code dcc and an inverter
+* transmission gate, yb's trim at dcc0 .. dcc4 and an inverter
 .subckt dline_split in c0 c1 c2 c3 c4 y yb vdd vss
 Nqp q in vdd vdd pmos_lvt l=20n nfin=4      $ y's first inverter, 4 + 4
 Nqn q in vss vss nmos_lvt l=20n nfin=4

@@ -1,73 +1,72 @@
 # Duty-cycle loop: yb trim in dline and the dccsense sensor
 
-The data line's splitter feeds dck (y) and dckb (yb) each through an eight-inverter trim
-(`dline_trim`, cells/dline.sp). yb's trim takes the code `dcc0 .. dcc5` (dcc5 the MSB,
-offset binary, 32 nominal, a larger code delays dckb more); y's is the same cell held at 32.
-Units are 0.415 fF capacitors switched to vss: weights 1 + 2 + 4 on the first node, 8 on the
-second, bit 4 on two nodes and bit 5 on four, so no node carries more than 3.32 fF
-(doc/notes/dcc-trim-swing.md). `dccsense` (cells/dcc.sp) sits on dck and dckb: a
-rising-edge phase latch (q high from dck rise to dckb rise, qb the rest), two RC sections
-of 20 k and 50 fF a side, and a StrongARM with 128-fin inputs whose decision, on the rising
-edge of `dcc_ck`, is held in a NOR latch as `up`.
+The data line's splitter feeds dck (y) and dckb (yb) each through two 16 + 16 trim stages
+(cells/dline.sp). yb's stages (`dline_trim`) take the code `dcc0 .. dcc4` (dcc4 the MSB,
+offset binary, 16 nominal, a larger code delays dckb more). Each of the two trim nodes, of
+opposite sense, carries 31 equal units of 0.36 fF and bit k switches 2^k of them on both, so
+a code is one unit on each node. A unit's 2-fin slvt switch sits between the node and its
+capacitor, so an off unit loads the node by the switch's drain alone
+(doc/notes/dcc-trim-linearity.md). y's stages (`dline_tref`) carry code 16's load on each
+node as one on switch of 32 fins and one off switch of 30 fins with their capacitors.
+`dccsense` (cells/dcc.sp) sits on dck and dckb: a rising-edge phase latch (q high from dck
+rise to dckb rise, qb the rest), two RC sections of 20 k and 50 fF a side, and a StrongARM
+with 128-fin inputs whose decision, on the rising edge of `dcc_ck`, is held in a NOR latch
+as `up`.
 
 | Port list | |
 |---|---|
-| dline | `a ab en0 .. en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vdd vss` |
+| dline | `a ab en0 .. en62 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss` |
 | dccsense | `dck dckb dcc_ck up vdd vss` |
-| rx (parameter) | `dcc=32`: the data line's code; the monitor line is tied at 32 |
+| rx | `... rxm0 .. rxm3 ck2g_rx ck2g_mon dcc0 dcc1 dcc2 dcc3 dcc4 dcc_ck up vdd vss` |
+| lane | `... vdd_rx_ext vss_rx_ext gnd dcc0 dcc1 dcc2 dcc3 dcc4 dcc_ck up` |
 
+rx's `dcc0 .. dcc4` drive the data line's trim; the monitor line's trim is tied at 16.
 `up` = 1 when avg(q) < avg(qb), that is when dck rise to dckb rise is short of half a period:
 the code must go up. The means settle with a slow pole of 2.6 ns (3.5 ns at ss). The logic
-waits at least 20 ns between strobes (160 periods of the 8 GHz clock; at most 50 MHz).
-lane.sp, lane.py and model_decks.py give the data line code 32 until the logic gives one.
+runs the loop once, after centring and before word alignment, waiting at least 20 ns between
+strobes (160 periods of the 8 GHz clock), and then holds the code. lane.py and
+model_decks.py tie the pins at code 16, dcc_ck low and up on 0.5 fF, until the logic gives a code.
 
 ## Trim
 
-Run with `benches/dcc_runs.py trim CORNER [wscale=2]` (tb_dcc.sp part 1, schematic,
-commit 11041c7): dck rise to dckb rise at dcc 0, 16, 32, 48, 63, line codes 0 and 63 (the
-two agree within 0.1 ps; the table gives line code 0). dck moves by 0.004 ps at most.
+Run with `benches/dcc_runs.py trim CORNER [wscale=2] [ends]` (tb_dcc.sp part 1, schematic,
+commit 3a33769): dck rise to dckb rise (rise) and dck fall to dckb fall (fall) at line code
+0, every dcc from 0 to 31 (`ends`: 0, 16 and 31). A step is the move from one code to the
+next; INL is against the line from code 0 to 31; "rise − fall" is the largest difference
+between the two edges' moves from code 0. dck moves by 0.02 ps at most.
 
-| corner | step 0..63, ps/code | step 16..48, ps/code | below 32, ps | above 32, ps | rise − fall shift, ps | dck, dckb swing, V (vdd) |
-|---|---|---|---|---|---|---|
-| ss_hot | 1.52 | 1.56 | 48.5 | 47.3 | 0.9 | −0.004 .. 0.670 (0.665) |
-| ss_cold | 1.44 | 1.48 | 45.9 | 44.8 | 0.8 | −0.007 .. 0.673 (0.665) |
-| tt | 0.93 | 0.96 | 29.6 | 28.9 | 0.5 | −0.008 .. 0.710 (0.70) |
-| ff_hot | 0.61 | 0.62 | 19.3 | 18.9 | 0.2 | −0.009 .. 0.745 (0.735) |
-| ff_cold | 0.56 | 0.58 | 17.9 | 17.5 | 0.2 | −0.012 .. 0.747 (0.735) |
-| ss_hot, wscale 2 | 1.47 | 1.51 | 47.1 | 45.2 | 1.5 | −0.001 .. 0.652 (0.665) |
-| ss_cold, wscale 2 | 1.40 | 1.44 | 44.9 | 43.3 | 0.7 | −0.005 .. 0.667 (0.665) |
+| corner | step 0..31, ps | rise step max / min, ps | fall step max / min, ps | INL rise / fall, ps | rise − fall, ps |
+|---|---|---|---|---|---|
+| ss_hot | 1.023 | 1.060 / 0.943 | 1.111 / 0.897 | −0.25 / 0.42 | −1.13 (code 28) |
+| ss_cold | 0.896 | 0.922 / 0.820 | 0.977 / 0.770 | −0.23 / −0.40 | −1.49 (code 31) |
+| ss_hot, wscale 2 | 1.083 | 1.129 / 1.002 | 1.172 / 0.970 | 0.34 / 0.55 | −0.99 (code 28) |
+| ss_cold, wscale 2 | 0.960 | 0.992 / 0.876 | 1.028 / 0.837 | −0.24 / −0.35 | −1.00 (code 31) |
+| ff_cold | 0.463 | 0.481 / 0.428 | 0.502 / 0.425 | −0.07 / −0.16 | −0.79 (code 31) |
 
-"rise − fall shift" is the largest difference between the moves of dckb's rising and
-falling edges over the codes: the trim is a delay, not a duty trim.
+| corner | below 16, ps | above 16, ps | dck, dckb: highest low .. lowest high, V (vdd) |
+|---|---|---|---|
+| ss_hot | 16.39 | 15.32 | −0.006 .. 0.669 (0.665) |
+| ss_cold | 14.31 | 13.47 | −0.010 .. 0.671 (0.665) |
+| tt | 10.61 | 10.09 | −0.010 .. 0.707 (0.70) |
+| ff_hot | 8.46 | 8.00 | −0.010 .. 0.742 (0.735) |
+| ff_cold | 7.40 | 6.95 | −0.014 .. 0.744 (0.735) |
+| ss_hot, wscale 2 | 17.52 | 16.05 | 0.004 .. 0.657 (0.665) |
+| ss_cold, wscale 2 | 15.37 | 14.39 | −0.006 .. 0.667 (0.665) |
 
-Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER DIR`, commit 11041c7,
-schematic, monitor line at code 32, trim at 32), against the line before the trim (the same
-command on commit 17dd076, its own tb_rxclk.sp without the trim and the sensor's pins):
+The open-loop even/odd error over twenty seeds is at most 4.6 ps at ss_hot and 3.5 ps at
+ff_cold (doc/blocks_seeds.md): the range covers it by 10.7 ps at ss_hot and 3.4 ps at
+ff_cold. tt and ff_hot were run at codes 0, 16 and 31 only.
+
+Pad to dck (`benches/run_deck.sh benches/tb_rxclk.sp CORNER`, commit a8e5029, schematic,
+both trims at 16), against the line before the trim (the same command on commit 17dd076):
 
 | corner | line code 0, ps | line code 63, ps | before the trim, ps | added, ps |
 |---|---|---|---|---|
-| tt | 161.0 | 293.1 | 108.2 / 240.4 | 52.8 / 52.7 |
-| ss_hot | 228.2 | 444.5 | 152.9 / 369.4 | 75.3 / 75.1 |
+| tt | 122.9 | 255.1 | 108.2 / 240.4 | 14.7 / 14.7 |
+| ss_hot | 168.9 | 385.3 | 152.9 / 369.4 | 16.0 / 15.9 |
 
-The trim's share is its eight intrinsic delays and the half-range load at code 32. A y copy
-of fewer stages would not cut it: y must match yb at code 32 over the corners, so it keeps
-the same delay. Fewer trim stages were tried once: six inverters with the 26 fF of units
-spread 4.6, 5.0, 5.0, 5.0, 3.3 and 3.3 fF over the nodes (bit 5 split in eight 1.66 fF
-pieces), both sides alike (`benches/dcc_runs.py trim CORNER` and the tb_rxclk.sp command on
-a copy of commit 35d9813 with that trim, schematic, not committed):
-
-| figure | eight stages | six stages |
-|---|---|---|
-| pad to dck at tt, line code 0 / 63, ps | 161.0 / 293.1 | 155.1 / 287.2 |
-| below / above 32 at ss_hot, wscale 2, ps | 47.1 / 45.2 | 47.2 / 40.1 |
-| rise − fall shift at ss_hot, wscale 2, ps | 1.5 | 4.0 |
-| below / above 32 at ff_cold, ps | 17.9 / 17.5 | 17.7 / 17.9 |
-| dck, dckb swing at ss_hot, wscale 2, V | −0.001 .. 0.652 | 0.002 .. 0.653 |
-
-It saves 6 ps of the 53 at tt but the 5 fF nodes at ss_hot shorten the upper range by 5 ps
-and move dckb's falling edge 4 ps against its rising edge over the codes, so it was not
-kept. Cutting more needs the half-range load off both sides at the nominal code (y loaded
-below 32, yb above), which moves dck with the code; it was not tried.
+The added delay is the two stages and code 16's load, the same on y and yb; the six-bit trim of eight
+stages added 75.3 ps at ss_hot (commit 11041c7; doc/notes/dcc-trim-insertion.md).
 
 ## Sensor
 
@@ -115,42 +114,49 @@ benches/mismatch.py's offsets for rx.xdcc, 51 devices each):
 
 The StrongARM (input pair and latch) sets the rest: sigma 0.23 ps over the same seeds.
 
-## Loop at ss_hot
+## Sensor on the rx clock path
 
-Run with `benches/dcc_runs.py loop 32` (tb_dcc.sp part 3, commit 20d06ec, schematic): pad
-clock with its high time 5 ps over half a period, ckamp, data line at code 0, monitor line
-at 32, the sensor on dck/dckb; each run is 23 ns, decisions at 20 and 22 ns, and the driver
-moves dcc one code a decision. Both decisions pointed the right way, and the loop ends
-alternating between 32 and 33.
+Run with `benches/dcc_runs.py zero 16 18` (tb_dcc.sp part 3, commit a8e5029, schematic):
+pad clock with its high time 5 ps over half a period, ckamp, data line at code 0, monitor
+line at trim 16, the sensor on dck/dckb; each run is 23 ns. The zero is the dck-to-dckb
+spacing, averaged over four periods from 19 ns, at which the means' difference at 20 ns
+crosses zero, interpolated between the two codes.
 
-| dcc | dck rise to dckb rise, ps | even/odd skew, ps | up |
-|---|---|---|---|
-| 32 | 61.30 | 1.20 | 1 |
-| 33 | 62.61 | 0.11 | 0 |
+| dcc | spacing, ps | means' difference, mV | dck / dckb edge 20-80 %, ps | set pulses' low, V |
+|---|---|---|---|---|
+| 16 | 61.06 | −15.63 | 16.0 / 15.5 | 0.006 / 0.004 |
+| 18 | 63.18 | +8.14 | 16.0 / 15.8 | 0.005 / 0.005 |
 
-A code is 1.31 ps in this path at ss_hot here, so a loop that keeps stepping dithers by
-that much at dckb; the logic holds the code once the decisions alternate.
+| figure | value |
+|---|---|
+| zero, spacing less 62.5 ps | −0.044 ps |
+| slope on the path | 11.2 mV a ps (10.6 on ideal clocks) |
+| CPU a run | about 230 s |
+
+The comparator's own flip point (−0.024 ps at ss_hot, above) adds to this. The edges at the
+sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit the
+latch at ss_hot.
+
 
 ## Cost
 
-Each line gains 52 transistors (two trims of eight inverters and ten switched units);
-the sensor has 51 transistors, 4 resistors and 4 capacitors; rx adds 8 more for the
-sensor's dummy pins on mck and mckb: 163 in rx.
+Each line has 22 transistors in its trims: two 16 + 16 stages and ten switches on yb's side,
+two stages and four switches on y's (52 before, with eight stages a side). The sensor has
+51 transistors, 4 resistors and 4 capacitors; rx adds 8 for the sensor's dummy pins on mck
+and mckb: 103 in rx for the loop.
 
 ## Model figures
 
 `benches/model_decks.py` (`dcc_figures`) runs, at the corner and the model's seed, on that
-seed's copies dline__xddly and dccsense__xdcc: tb_dcc.sp part 1 at line code 32 and dcc 16,
-32, 48 (the step is the 16-to-48 move over 32), and the sensor measurement above. It prints
-`dcc_step_ps` and `dcc_offset_ps` and passes them to `model_params build` as --dcc-step-ps
-and --dcc-offset-ps. At ss_hot, seed 1: 1.585 ps a code and −0.334 ps (the seeds run's
-seed 1, as the instance paths agree), 29 CPU seconds (`dcc_figures` run alone on a Decks of
-that corner and seed, commit 20d06ec, schematic). This branch's tools/model_params.cpp has
-neither option yet, so `model_params build` stops on them here until the model's side is
-merged; the model decks were not run on this branch.
+seed's copies dline__xddly and dccsense__xdcc: tb_dcc.sp part 1 at line code 32 and dcc 0,
+16 and 31 (the step is the 0-to-31 move over 31), and the sensor measurement above. It
+prints `dcc_step_ps` and `dcc_offset_ps` and passes them to `model_params build` as
+--dcc-step-ps and --dcc-offset-ps. This branch's tools/model_params.cpp has neither option
+yet, so `model_params build` stops on them here until the model's side is merged; the model
+decks were not run on this branch.
 
 ## Open
 
-- dcc_ck and up are not yet ports of rx: the sensor's strobe is held low inside rx.
-- The twenty-seed clock bench, the model decks and the lane were not rerun, so even_odd_skew
-  with the loop closed over seeds is not measured yet.
+- The stepped loop (`benches/dcc_runs.py loop`) was not rerun on the five-bit trim.
+- The twenty-seed clock bench (line-to-line mismatch with the new trims), the model decks and
+  the lane were not rerun.

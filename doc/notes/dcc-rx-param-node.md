@@ -13,3 +13,6 @@ header's `vdd`) is read as that parameter. The whole rx sat on a floating node.
 (dcc 20). The instances that pass `dcc` (levels/lane.sp's Xrx, benches/lane.py's Xlane,
 benches/model_decks.py's Xrx) connect no node named vdd, vddq, rscale, cscale or wscale;
 a deck that adds `dcc=` to an instance must keep it so.
+
+rx no longer takes the code as a parameter: `dcc0 .. dcc4` are ports of rx and lane, and
+the decks drive them as levels.

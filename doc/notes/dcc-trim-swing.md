@@ -23,3 +23,9 @@ on the first node (2.9 fF), 8 on the second, bit 4 on two nodes and bit 5 on fou
 each). At ss_hot, wscale 2, codes 0 and 63, dck and dckb swing −0.001 to 0.652 V (vdd
 0.665 V); at ss_cold, wscale 2, −0.005 to 0.667 V (`benches/dcc_runs.py trim ss_hot
 wscale=2`, commit 11041c7, schematic).
+
+**Two stages.** The five-bit trim of two 16 + 16 stages carries about 16 ps of switched delay
+a node at ss_hot (31 units of 0.36 fF on each of two nodes, 31.7 ps across both from code 0
+to 31); the 16-fin stages keep the nodes' edges inside the half period. At ss_hot, wscale 2, over codes 0 to 31, dck and dckb swing from at most 4 mV to at
+least 0.657 V (vdd 0.665 V; `benches/dcc_runs.py trim ss_hot wscale=2`, commit 3a33769,
+schematic).
