@@ -64,8 +64,10 @@ both trims at 16), against the line before the trim (the same command on commit 
 |---|---|---|---|---|
 | tt | 122.9 | 255.1 | 108.2 / 240.4 | 14.7 / 14.7 |
 | ss_hot | 168.9 | 385.3 | 152.9 / 369.4 | 16.0 / 15.9 |
+| ss_cold | 150.8 | 350.6 | 134.2 / 334.0 | 16.6 / 16.6 |
 
-The added delay is the two stages and code 16's load, the same on y and yb; the six-bit trim of eight
+The added delay is the two stages and code 16's load, the same on y and yb. It moves the
+hot-to-cold drift at ss by −0.6 ps (18.1 ps at line code 0 against 18.7 before); the six-bit trim of eight
 stages added 75.3 ps at ss_hot (commit 11041c7; doc/notes/dcc-trim-insertion.md).
 
 ## Sensor
@@ -133,7 +135,8 @@ crosses zero, interpolated between the two codes.
 | slope on the path | 11.2 mV a ps (10.6 on ideal clocks) |
 | CPU a run | about 230 s |
 
-The comparator's own flip point (−0.024 ps at ss_hot, above) adds to this. The edges at the
+The sensor's decision pointed the right way at both strobes (20 and 22 ns): up = 1 at 16,
+0 at 18. The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at the
 sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit the
 latch at ss_hot.
 

@@ -14,6 +14,6 @@ delay in both y and yb, whatever the code.
 **Fix.** Two 16 + 16 stages a side and 31 units on each of their two nodes: the delay of
 two inverters and the load of code 16. y's side carries the same stages with code 16's load as
 one on switch (32 fins) and one off switch (30 fins) a node. Pad to dck now gains 16.0 ps at
-ss_hot and 14.7 ps at tt over the line without a trim (same command, commit a8e5029,
-schematic); at ss_hot, wscale 2, over all codes, dck and dckb still swing to within 10 mV of
+ss_hot, 16.6 ps at ss_cold and 14.7 ps at tt over the line without a trim, and the hot-to-cold
+drift moves by −0.6 ps (same command, commit a8e5029, schematic); at ss_hot, wscale 2, over all codes, dck and dckb still swing to within 10 mV of
 both rails. Results in doc/notes/dcc-loop.md.
