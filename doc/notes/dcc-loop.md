@@ -135,6 +135,14 @@ crosses zero, interpolated between the two codes.
 | slope on the path | 11.2 mV a ps (10.6 on ideal clocks) |
 | CPU a run | about 230 s |
 
+The same runs with commit 87d79d8's trim (its cells/dline.sp in this tree, codes 15 and 16,
+`benches/dcc_runs.py zero 15 16`, schematic) give −0.02 ps interpolated. Read from one code
+with the ideal slope, its zero is +0.06 ps at code 16 and +0.30 ps at code 15, where dckb's
+edge is 12.7 ps against dck's 16.4 ps: the set pulses' NMOS turn on below vdd/2, so unequal
+edges at the two pins move the zero, about 0.08 ps a ps of edge difference. The +1.17 ps
+seen on that trim at codes 15 and 16 was not reproduced with this bench; the five-bit trim
+here keeps dckb's edge within 0.5 ps of dck's at codes 16 to 18.
+
 The sensor's decision pointed the right way at both strobes (20 and 22 ns): up = 1 at 16,
 0 at 18. The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at the
 sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit the
