@@ -267,6 +267,8 @@ def zero(codes=(15, 16, 17), corner="ss_hot"):
     """The sensor's zero on the rx clock path (tb_dcc.sp part 3): the spacing at which the
     means' difference at the strobe crosses the comparator's threshold on ideal clocks
     (sense_offset's flip point), interpolated between the codes' runs."""
+    if len(codes) < 2:
+        sys.exit("dcc_runs: zero takes two codes or more")
     base = os.path.join(ROOT, "build", "run", "dcc", "zero", corner)
     slope = 2e3 * corner_vdd(corner) / 125.0
     res = pool_map(lambda d: run(os.path.join(base, f"d{d}"), corner,

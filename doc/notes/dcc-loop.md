@@ -127,6 +127,7 @@ crosses zero, interpolated between the two codes.
 | dcc | spacing, ps | means' difference, mV | dck / dckb edge 20-80 %, ps | set pulses' low, V |
 |---|---|---|---|---|
 | 16 | 61.06 | −15.63 | 16.0 / 15.5 | 0.006 / 0.004 |
+| 17 | 62.13 | −3.71 | 16.0 / 15.7 | 0.005 / 0.004 |
 | 18 | 63.18 | +8.14 | 16.0 / 15.8 | 0.005 / 0.005 |
 
 | figure | value |
@@ -143,8 +144,10 @@ edges at the two pins move the zero, about 0.08 ps a ps of edge difference. The 
 seen on that trim at codes 15 and 16 was not reproduced with this bench; the five-bit trim
 here keeps dckb's edge within 0.5 ps of dck's at codes 16 to 18.
 
-The sensor's decision pointed the right way at both strobes (20 and 22 ns): up = 1 at 16,
-0 at 18. The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at the
+Code 17 (`benches/dcc_runs.py zero 17 18`, run alone at 17, same commit) reads −0.02 ps
+from its own point. The sensor's decision pointed the right way at both strobes (20 and 22
+ns): up = 1 at 16 and 17, 0 at 18, so a loop from 16 ends on 17 and 18, 0.37 and 0.68 ps
+from half a period. The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at the
 sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit the
 latch at ss_hot.
 
