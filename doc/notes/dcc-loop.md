@@ -118,11 +118,11 @@ The StrongARM (input pair and latch) sets the rest: sigma 0.23 ps over the same 
 
 ## Sensor on the rx clock path
 
-Run with `benches/dcc_runs.py zero 16 18` (tb_dcc.sp part 3, commit a8e5029, schematic):
+Run with `benches/dcc_runs.py zero 16 17 18` (tb_dcc.sp part 3, commit 1fd15d4, schematic):
 pad clock with its high time 5 ps over half a period, ckamp, data line at code 0, monitor
 line at trim 16, the sensor on dck/dckb; each run is 23 ns. The zero is the dck-to-dckb
 spacing, averaged over four periods from 19 ns, at which the means' difference at 20 ns
-crosses zero, interpolated between the two codes.
+crosses zero, interpolated between the two codes nearest it (17 and 18).
 
 | dcc | spacing, ps | means' difference, mV | dck / dckb edge 20-80 %, ps | set pulses' low, V |
 |---|---|---|---|---|
@@ -133,10 +133,10 @@ crosses zero, interpolated between the two codes.
 | figure | value |
 |---|---|
 | zero, spacing less 62.5 ps | −0.044 ps |
-| slope on the path | 11.2 mV a ps (10.6 on ideal clocks) |
+| slope on the path, 17 to 18 | 11.2 mV a ps (10.6 on ideal clocks) |
 | CPU a run | about 230 s |
 
-The same runs with commit 87d79d8's trim (its cells/dline.sp in this tree, codes 15 and 16,
+The same runs with commit 87d79d8's trim (its cells/dline.sp in commit a8e5029's tree, codes 15 and 16,
 `benches/dcc_runs.py zero 15 16`, schematic) give −0.02 ps interpolated. Read from one code
 with the ideal slope, its zero is +0.06 ps at code 16 and +0.30 ps at code 15, where dckb's
 edge is 12.7 ps against dck's 16.4 ps: the set pulses' NMOS turn on below vdd/2, so unequal
@@ -144,13 +144,11 @@ edges at the two pins move the zero, about 0.08 ps a ps of edge difference. The 
 seen on that trim at codes 15 and 16 was not reproduced with this bench; the five-bit trim
 here keeps dckb's edge within 0.5 ps of dck's at codes 16 to 18.
 
-Code 17 (`benches/dcc_runs.py zero 17 18`, run alone at 17, same commit) reads −0.02 ps
-from its own point. The sensor's decision pointed the right way at both strobes (20 and 22
-ns): up = 1 at 16 and 17, 0 at 18, so a loop from 16 ends on 17 and 18, 0.37 and 0.68 ps
-from half a period. The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at the
-sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit the
-latch at ss_hot.
-
+The sensor's decision pointed the right way at both strobes (20 and 22 ns): up = 1 at 16
+and 17, 0 at 18, so a loop from 16 ends on 17 and 18, 0.37 and 0.68 ps from half a period.
+The comparator's own flip point (−0.024 ps at ss_hot, above) adds to the zero. The edges at
+the sensor's pins are 16 ps and its set pulses reach vss, so the pulse width does not limit
+the latch at ss_hot.
 
 ## Cost
 
