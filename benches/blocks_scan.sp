@@ -49,7 +49,10 @@ Xf f_dq f_ck f_ibias f_vdd f_vdd f_vdd f_vdd f_vdd f_vdd f_vdd f_vdd f_vdd f_vdd
 + f_vdd f_vdd f_vdd f_vss f_mref0 f_mref1 f_mref2 f_mref3 f_mref4 f_mref5 f_vss f_vss f_vss
 + f_vss f_vss f_vdd f_vss f_vss f_vss f_vss f_vss f_vdd f_trimm0 f_trimm1 f_trimm2 f_trimm3
 + f_trimm4 f_trimm5 f_vss f_vss f_vss f_rxd0 f_rxd1 f_rxd2 f_rxd3 f_rxd4 f_rxd5 f_rxd6 f_rxd7
-+ f_rxm0 f_rxm1 f_rxm2 f_rxm3 f_ck2g_rx f_ck2g_mon f_vdd f_vss rx
++ f_rxm0 f_rxm1 f_rxm2 f_rxm3 f_ck2g_rx f_ck2g_mon f_vss f_vss f_vss f_vss f_vdd
++ f_vss f_up f_vdd f_vss rx
+* dcc0 .. dcc4 at 16 and dcc_ck low on the die's rails, up loaded as in the lane
+Cl_f_up f_up 0 0.5f
 Cl_f_rxd0 f_rxd0 0 0.5f
 Cl_f_rxd1 f_rxd1 0 0.5f
 Cl_f_rxd2 f_rxd2 0 0.5f
@@ -77,7 +80,9 @@ Xs s_dq s_ck s_ibias s_vdd s_vdd s_vdd s_vdd s_vdd s_vdd s_vdd s_vdd s_vdd s_vdd
 + s_vdd s_vdd s_vdd s_vss s_mref0 s_mref1 s_mref2 s_mref3 s_mref4 s_mref5 s_vss s_vss s_vss
 + s_vss s_vss s_vdd s_vss s_vss s_vss s_vss s_vss s_vdd s_trimm0 s_trimm1 s_trimm2 s_trimm3
 + s_trimm4 s_trimm5 s_vss s_vss s_vss s_rxd0 s_rxd1 s_rxd2 s_rxd3 s_rxd4 s_rxd5 s_rxd6 s_rxd7
-+ s_rxm0 s_rxm1 s_rxm2 s_rxm3 s_ck2g_rx s_ck2g_mon s_vdd s_vss rx
++ s_rxm0 s_rxm1 s_rxm2 s_rxm3 s_ck2g_rx s_ck2g_mon s_vss s_vss s_vss s_vss s_vdd
++ s_vss s_up s_vdd s_vss rx
+Cl_s_up s_up 0 0.5f
 Cl_s_rxd0 s_rxd0 0 0.5f
 Cl_s_rxd1 s_rxd1 0 0.5f
 Cl_s_rxd2 s_rxd2 0 0.5f

@@ -298,11 +298,13 @@ Vmeter_q vddq_die vdd_txq 0""")
              + [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)]
              + ["ck2g_tx", "ck2g_rx", "ck2g_mon",
                 "n1t", "n2t", "n3t", "n4t", "n1r", "n2r", "n3r", "n4r", "dqt", "dqr", "ckt", "ckr",
-                "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"])
-    # the data line's yb trim code, trained by the logic's duty-cycle loop on the model
-    d.append(wrap(" ".join(conns) + f" lane dcc={codes['dcc']}", "Xlane"))
-    # the RTL's capture loads on the outputs
-    for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon"]:
+                "vdd_tx", "vdd_txq", "vddq_die", "vssq_die", "vddq_ext", "0", "vdd_rx_ext", "0", "0"]
+             + code_nodes(codes["dcc"], 5) + ["0", "dcc_up"])
+    # dcc0 .. dcc4: the data line's yb trim, the code the logic's duty-cycle loop trained on
+    # the model; the sensor's strobe dcc_ck held low
+    d.append(wrap(" ".join(conns) + " lane", "Xlane"))
+    # the RTL's capture loads on the outputs and the sensor's decision
+    for n in [f"rxd{j}" for j in range(8)] + [f"rxm{j}" for j in range(4)] + ["ck2g_tx", "ck2g_rx", "ck2g_mon", "dcc_up"]:
         d.append(f"Cl_{n} {n} 0 0.5f")
     d.extend(ic_lines(vdd, vddq, params["rscale"], dref, mref))
     t0m = T_SETTLE

@@ -6,9 +6,9 @@
 * one strobe on means started settled (part 4: strobes at 20 and 22 ns on means left to settle).
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
-* code 32 and trim 32) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
+* code 32 and trim 16) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
 * from its decisions. Runs over codes are driven from outside (benches/dcc_runs.py).
-.param part=1 code=0 dcc=32 err=0 vlat=0 dpad=5p
+.param part=1 code=0 dcc=16 err=0 vlat=0 dpad=5p
 .param tck0=600p tk=1.35n
 Vdd vdd 0 {vdd}
 Vdl vddl 0 {vdd}
@@ -18,7 +18,6 @@ Vd1 dcc1 0 {vdd*(floor(dcc/2) - 2*floor(dcc/4))}
 Vd2 dcc2 0 {vdd*(floor(dcc/4) - 2*floor(dcc/8))}
 Vd3 dcc3 0 {vdd*(floor(dcc/8) - 2*floor(dcc/16))}
 Vd4 dcc4 0 {vdd*(floor(dcc/16) - 2*floor(dcc/32))}
-Vd5 dcc5 0 {vdd*(floor(dcc/32) - 2*floor(dcc/64))}
 Vhi hi 0 {vdd}
 * loads: slicer clock pin, divider clock pin, the sensor's clock pin
 .subckt tb_slicer_clock ck vdd vss
@@ -117,7 +116,7 @@ Ven60 en60 0 {vdd*(code>60.5)}
 Ven61 en61 0 {vdd*(code>61.5)}
 Ven62 en62 0 {vdd*(code>62.5)}
 Xdl a ab en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 y yb vddl 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 y yb vddl 0 dline
 * loads of levels/rx.sp as in tb_dline.sp, and the sensor's pins
 Xlse y vdd 0 tb_slicer_clock
 Nlle1 0 y 0 0 nmos_lvt l=20n nfin=2
@@ -158,9 +157,9 @@ Ib vdd ibias 25u
 Xb ibias nbias pbias vdd 0 bias
 Xa pad nbias pbias ckd ckdb ckm ckmb vdd 0 ckamp
 Xdd ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dck dckb vdd 0 dline
++ dcc0 dcc1 dcc2 dcc3 dcc4 dck dckb vdd 0 dline
 Xdm ckm ckmb hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi mck mckb vdd 0 dline
 Xrse dck vdd 0 tb_slicer_clock
 Xrso dckb vdd 0 tb_slicer_clock
 Xrsm mck vdd 0 tb_slicer_clock
@@ -220,5 +219,23 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran spacing_ps param='1e12*((td2 - td1) - 125p*floor((td2 - td1)/125p))'
 .meas tran skew_ps param='abs(spacing_ps - 62.5)'
 .meas tran mean_diff_mv find par('1e3*(v(xlsen.aq) - v(xlsen.ab))') at=20n
+* the spacing over four periods: the dividers load dck and dckb by the period's parity
+.meas tran ta1 when v(dck)={vdd/2} rise=2 td=19n
+.meas tran ta2 when v(dck)={vdd/2} rise=3 td=19n
+.meas tran ta3 when v(dck)={vdd/2} rise=4 td=19n
+.meas tran tb1 when v(dckb)={vdd/2} rise=2 td=19n
+.meas tran tb2 when v(dckb)={vdd/2} rise=3 td=19n
+.meas tran tb3 when v(dckb)={vdd/2} rise=4 td=19n
+.meas tran tb0 when v(dckb)={vdd/2} rise=1 td=19n
+.meas tran spacing4_ps param='1e12*((tb0 + tb1 + tb2 + tb3 - td1 - ta1 - ta2 - ta3)/4 - 125p*floor((tb0 - td1)/125p))'
+* edges at the sensor's pins (20 to 80 %) and the depth of its two set pulses
+.meas tran dck_r1 when v(dck)={0.2*vdd} rise=1 td=19n
+.meas tran dck_r2 when v(dck)={0.8*vdd} rise=1 td=19n
+.meas tran dckb_r1 when v(dckb)={0.2*vdd} rise=1 td=19n
+.meas tran dckb_r2 when v(dckb)={0.8*vdd} rise=1 td=19n
+.meas tran dck_edge_ps param='1e12*(dck_r2 - dck_r1)'
+.meas tran dckb_edge_ps param='1e12*(dckb_r2 - dckb_r1)'
+.meas tran sb_min min v(xlsen.sb) from=19n to=19.5n
+.meas tran rb_min min v(xlsen.rb) from=19n to=19.5n
 .endif
 .end
