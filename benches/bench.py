@@ -19,11 +19,19 @@ DAC deck alone (benches/model_decks.py --ladders): mdac_*, dref_* and dac_match_
 offset: a mismatch copy for each of OFFSET_SEEDS (the twenty with --all-seeds), then
 benches/blocks_offset.py (offsets after offcal's trim, the pad carrying PRBS).
 clock: a copy for each of CLOCK_SEEDS (the twenty), then one after the other
-benches/blocks_dline.py (ckamp and both one-chain lines held at each code, even/odd skew,
-the narrowest half period at each output) and blocks_scan.py's slips deck (mdly stepped
-0 -> 63 -> 0 at spread phases) over the same seeds, the CK pad carrying the TX clock's
-duty error with its sign alternating by seed; lost pulses from both add up in
-dline_lost_pulses, and clock_seeds is the seeds run. scan: the copy at MODEL_SEED and blocks_scan.py's
+blocks_scan.py's slips deck (mdly stepped 0 -> 63 -> 0 at spread phases) and
+benches/blocks_dline.py (ckamp and both one-chain lines held at each code with the data
+line's trim at 32: the rows, the narrowest half period at each output, and the open
+even/odd skew, even_odd_skew_open_ps), the CK pad carrying the TX clock's duty error with
+its sign alternating by seed. Then the duty-cycle loop settled: each seed's sensor offset
+on its own dccsense copy and the trim's step below and above 32 on MODEL_SEED's line
+(benches/dcc_runs.py), from which each data code's settled trim code is the one nearer
+the sensor's crossing (rtl/dcc.sv), clamped to 0 .. 63 and counted in dcc_range_ends; the
+skew computed there at every code; and the data line alone held at CHECKED_CODES at their
+settled trim codes (blocks_dline.py --line data), which measures it. even_odd_skew_ps is
+the worse of the computed and the measured over the seeds. Lost pulses from every deck
+add up in dline_lost_pulses, and clock_seeds is the seeds run; cpu_min_clock_* give the
+pieces. scan: the copy at MODEL_SEED and blocks_scan.py's
 scan deck (the rx level twice in one transient, one monitor scanning, one frozen).
 model: the same netlist copy, the block decks that give
 the model its parameters at this corner and seed (benches/model_decks.py: pulse responses,
@@ -39,12 +47,15 @@ against the transistors. Prints `name = value` and the bench's CPU minutes
 (cpu_min_<bench>); exits non-zero when a step fails.
 """
 import argparse
+import concurrent.futures
+import json
 import os
 import re
 import resource
 import subprocess
 import sys
 
+import dcc_runs
 import lane as lanebench
 import model_decks
 
@@ -56,8 +67,7 @@ ALL_SEEDS = list(range(1, 21))
 MODEL_SEED = 1
 # CI's seeds of the twenty-seed benches; `make blocks-seeds` runs the twenty (--all-seeds).
 # offset: seeds 1 and 2, 2.9 to 4.9 CPU minutes a corner (doc/notes/blocks-offset-cost.md).
-# clock: the twenty, 21.4 CPU minutes at ss_hot on a loaded machine, 45 % of the bench
-# before them on the same machine (doc/notes/clock-bench-cost-twenty.md)
+# clock: the twenty, with the loop settled (doc/notes/clock-bench-dcc-settled.md)
 OFFSET_SEEDS = [1, 2]
 CLOCK_SEEDS = ALL_SEEDS
 # ngspice processes of the model's decks: a fixed count, whatever else the machine runs
@@ -193,29 +203,177 @@ def offset(run, corner, header, netlist, seeds):
 
 
 def clock(run, corner, header, netlist, seeds):
-    """ckamp, both delay lines held at each code (blocks_dline.py) and the monitor's divider
-    while mdly steps (blocks_scan.py's slips deck), one after the other, each with
-    BLOCK_JOBS processes, over the seeds (CLOCK_SEEDS in CI)."""
+    """ckamp, both delay lines held at each code with the trim at 32 (blocks_dline.py) and the
+    monitor's divider while mdly steps (blocks_scan.py's slips deck), one after the other,
+    each with BLOCK_JOBS processes, over the seeds (CLOCK_SEEDS in CI); then the duty-cycle
+    loop settled: each seed's sensor offset, the trim's step, the settled trim code at every
+    data code, and the data line alone at those codes (blocks_dline.py --line data)."""
     folder = seed_netlists(run, netlist, seeds)
     # one module after the other: side by side, the slips decks (a third of the line decks'
     # time) left one process idle for most of the run
+    t0 = cpu_children()
     sfig = block_module(run, corner, header, folder, "blocks_scan", ("mdly_slips", "mdly_slips_lost", "slips_seeds"),
                         BLOCK_JOBS, ("--only", "slips"), "blocks_slips")
-    dfig = block_module(run, corner, header, folder, "blocks_dline",
-                        ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps",
-                         "even_odd_skew_ps", "dline_lost_pulses", "dline_half_min_ps", "dline_seeds"),
-                        BLOCK_JOBS)
-    for name, fig in (("blocks_dline", dfig), ("blocks_slips", sfig)):
-        n = int(fig["dline_seeds" if name == "blocks_dline" else "slips_seeds"])
+    t1 = cpu_children()
+    rows = ("dline_span_ps", "dline_step_max_ps", "dline_reversals", "dline_mismatch_ps", "even_odd_skew_ps",
+            "dline_lost_pulses", "dline_half_min_ps", "dline_seeds")
+    open_file = os.path.join(run, "skew_open.json")
+    dfig = block_module(run, corner, header, folder, "blocks_dline", rows, BLOCK_JOBS, ("--skew-file", open_file))
+    t2 = cpu_children()
+    offsets, weights = dcc_seed_figures(run, corner, header, folder, seeds)
+    t3 = cpu_children()
+    open_skew = {int(k): v["skew_ps"] for k, v in json.load(open(open_file)).items()}
+    settled, computed, ends = {}, {}, 0
+    for s in seeds:
+        settled[s], computed[s] = [], []
+        for c, e in enumerate(open_skew[s]):
+            if e is None:
+                raise BenchError(f"blocks_dline gave no even/odd skew at seed {s}, code {c}")
+            code, at_end = settled_code(e, offsets[s], weights)
+            ends += at_end
+            settled[s].append(code)
+            computed[s].append(e + trim_shift(code, weights))
+    trims = os.path.join(run, "dcc_settled.txt")
+    with open(trims, "w") as f:
+        for s in seeds:
+            f.write(f"s{s} " + " ".join(str(settled[s][c]) for c in CHECKED_CODES) + "\n")
+    data_file = os.path.join(run, "skew_settled.json")
+    gfig = block_module(run, corner, header, folder, "blocks_dline",
+                        [r for r in rows if r != "dline_mismatch_ps"], BLOCK_JOBS,
+                        ("--line", "data", "--codes", ",".join(str(c) for c in CHECKED_CODES), "--trims", trims,
+                         "--halves-per-code", str(CHECKED_HALVES),
+                         "--skew-file", data_file), "blocks_dline_data")
+    t4 = cpu_children()
+    for name, fig in (("blocks_dline", dfig), ("blocks_dline_data", gfig), ("blocks_slips", sfig)):
+        n = int(fig["dline_seeds" if name.startswith("blocks_dline") else "slips_seeds"])
         if n != len(seeds):
             raise BenchError(f"{name} ran {n} seeds, not {len(seeds)}")
-    print_figures(dfig, skip=("dline_lost_pulses",))
+    data = {int(k): v for k, v in json.load(open(data_file)).items()}
+    measured, error = {}, 0.0
+    for s in seeds:
+        if data[s]["codes"] != CHECKED_CODES:
+            raise BenchError(f"the second pass held codes {data[s]['codes']} at seed {s}, not {CHECKED_CODES}")
+        m = dict(zip(CHECKED_CODES, data[s]["skew_ps"]))
+        if any(v is None for v in m.values()):
+            raise BenchError(f"the second pass gave no even/odd skew at seed {s}, codes "
+                             + ", ".join(str(c) for c, v in m.items() if v is None))
+        measured[s] = m
+        error = max(error, max(abs(computed[s][c] - v) for c, v in m.items()))
+    worst_computed = max(abs(v) for s in seeds for v in computed[s])
+    worst_measured = max(abs(v) for s in seeds for v in measured[s].values())
+    print_figures(dfig, skip=("dline_lost_pulses", "even_odd_skew_ps"))
     print_figures(sfig)
-    # pulses lost with each code held and while mdly steps at spread phases
-    print(f"dline_lost_pulses_held = {dfig['dline_lost_pulses']}")
+    for s in seeds:
+        c = max(CHECKED_CODES, key=lambda k: abs(measured[s][k]))
+        print(f"dcc_sense_offset_s{s}_ps = {offsets[s]:.3f}")
+        print(f"dcc_settled_s{s}_min = {min(settled[s])}")
+        print(f"dcc_settled_s{s}_max = {max(settled[s])}")
+        print(f"even_odd_skew_computed_s{s}_ps = {max(abs(v) for v in computed[s]):.2f}")
+        print(f"even_odd_skew_measured_s{s}_ps = {abs(measured[s][c]):.2f}")
+        print(f"even_odd_skew_measured_s{s}_code = {c}")
+        for o, v in data[s]["half_min_ps"].items():
+            print(f"dline_data_half_min_{o}_s{s}_ps = {v:.2f}")
+    for k in ("dline_span_ps", "dline_half_min_ps",
+              "dline_half_min_dck_ps", "dline_half_min_dckb_ps", "dline_switch_margin_ps", "dline_lost_pulses",
+              "dline_trim_min", "dline_trim_max"):
+        if k in gfig:
+            print(f"{k.replace('dline_', 'dline_data_', 1)} = {gfig[k]}")
+    for d in TRIM_POINTS:
+        print(f"dcc_trim_{d}_ps = {trim_shift(d, weights):.3f}")
+    print(f"dcc_trim_step_below_32_ps = {-trim_shift(0, weights) / 32:.3f}")
+    print(f"dcc_trim_step_above_32_ps = {trim_shift(63, weights) / 31:.3f}")
+    print(f"dcc_trim_31_32_ps = {-trim_shift(31, weights):.3f}")
+    offs = [offsets[s] for s in seeds]
+    mean = sum(offs) / len(offs)
+    sigma = (sum((o - mean) ** 2 for o in offs) / (len(offs) - 1)) ** 0.5 if len(offs) > 1 else 0.0
+    print(f"dcc_sense_offset_worst_ps = {max(offs, key=abs):.3f}")
+    print(f"dcc_sense_offset_mean_ps = {mean:.3f}")
+    print(f"dcc_sense_offset_sigma_ps = {sigma:.3f}")
+    print(f"dcc_settled_min = {min(min(v) for v in settled.values())}")
+    print(f"dcc_settled_max = {max(max(v) for v in settled.values())}")
+    print(f"dcc_range_ends = {ends}")
+    print(f"even_odd_skew_open_ps = {dfig['even_odd_skew_ps']}")
+    print(f"even_odd_skew_computed_ps = {worst_computed:.2f}")
+    print(f"even_odd_skew_measured_ps = {worst_measured:.2f}")
+    print(f"even_odd_skew_measured_codes = {','.join(str(c) for c in CHECKED_CODES)}")
+    print(f"even_odd_skew_computed_vs_measured_ps = {error:.2f}")
+    print(f"even_odd_skew_ps = {max(worst_computed, worst_measured):.2f}")
+    # pulses lost with each code held (both passes) and while mdly steps at spread phases
+    held = int(dfig["dline_lost_pulses"]) + int(gfig["dline_lost_pulses"])
+    print(f"dline_lost_pulses_held = {held}")
     print(f"dline_lost_pulses_stepping = {sfig['mdly_slips_lost']}")
-    print(f"dline_lost_pulses = {int(dfig['dline_lost_pulses']) + int(sfig['mdly_slips_lost'])}")
+    print(f"dline_lost_pulses = {held + int(sfig['mdly_slips_lost'])}")
     print(f"clock_seeds = {len(seeds)}")
+    for name, a, b in (("slips", t0, t1), ("line", t1, t2), ("dcc", t2, t3), ("line_data", t3, t4)):
+        print(f"cpu_min_clock_{name} = {(b - a) / 60:.2f}")
+
+
+# the data line's codes, and the duty-cycle loop's trim codes (cells/dline.sp, rtl/dcc.sv)
+CODES = 64
+DCC_CODES = 64
+DCC_MID = 32
+# trim codes measured, denser at the carries near 32 where the loop settles: a line through
+# 16 and 48 read 1.6 ps a code at 31, where the major carry moves 2.8 (ss_hot, seed 1), and
+# the bits weighed alone from 0 summed to 6.7
+TRIM_POINTS = [0, 16, 24, 28, 30, 31, 32, 33, 34, 36, 40, 48, 63]
+# the data codes the second pass holds at their settled trim codes
+CHECKED_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
+# pad half periods a checked code: with 3 a code after a trim switch read 0.4 ps off the
+# same code held 7.5 periods (ss_hot, seed 1), with 7 within 0.03 ps
+CHECKED_HALVES = 7
+
+
+def trim_shift(code, space):
+    """The move of dck rise to dckb rise from trim code 32 to code (ps), interpolated between
+    the TRIM_POINTS' spacings."""
+    if code in space:
+        return space[code] - space[DCC_MID]
+    lo = max(d for d in space if d < code)
+    hi = min(d for d in space if d > code)
+    return space[lo] + (space[hi] - space[lo]) * (code - lo) / (hi - lo) - space[DCC_MID]
+
+
+def settled_code(e, offset, weights):
+    """The trim code the loop settles to where the spacing error at code 32 is e and the
+    sensor flips at offset (both ps, spacing less half a period): of the codes around the
+    sensor's crossing, the one nearer it (rtl/dcc.sv); returns (code, 1 at a range end)."""
+    miss = [e + trim_shift(d, weights) - offset for d in range(DCC_CODES)]
+    code = min(range(DCC_CODES), key=lambda d: abs(miss[d]))
+    # the crossing outside the range: up at 63 or down at 0
+    at_end = int(miss[-1] < 0 or miss[0] > 0)
+    return code, at_end
+
+
+def dcc_seed_figures(run, corner, header, folder, seeds):
+    """Each seed's sensor offset on its own dccsense__xdcc and the trim's spacings at
+    TRIM_POINTS on the model seed's dline__xddly, BLOCK_JOBS ngspice runs at a time (tb_dcc.sp
+    parts 1 and 2 through benches/dcc_runs.py)."""
+    vdd = lanebench.header_params(header)["vdd"]
+    base = os.path.join(run, "dcc")
+
+    def includes(s):
+        return [f".include {os.path.abspath(header)}",
+                f".include {os.path.abspath(os.path.join(folder, f's{s}', 'netlist.sp'))}"]
+
+    def sense(s):
+        return dcc_runs.sense_offset(os.path.join(base, f"sense_s{s}"), corner, rename=("dccsense", "dccsense__xdcc"),
+                                     includes=includes(s), vdd=vdd)["offset_ps"]
+
+    seed = MODEL_SEED if MODEL_SEED in seeds else seeds[0]
+
+    def point(d):
+        return dcc_runs.trim_point(os.path.join(base, f"trim_s{seed}"), corner, d, ("dline", "dline__xddly"),
+                                   includes(seed))
+
+    try:
+        with concurrent.futures.ThreadPoolExecutor(BLOCK_JOBS) as pool:
+            points = {d: pool.submit(point, d) for d in TRIM_POINTS}
+            futures = {s: pool.submit(sense, s) for s in seeds}
+            offsets = {s: f.result() for s, f in futures.items()}
+            weights = {d: f.result() for d, f in points.items()}
+    except SystemExit as e:
+        raise BenchError(f"duty-cycle runs: {e}")
+    return offsets, weights
 
 
 def scan(run, corner, header, netlist):

@@ -68,6 +68,7 @@ decks' line instances once cells/dline.sp has them; until then its sources drive
 """
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -84,6 +85,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATES = {"both": os.path.join(ROOT, "benches", "blocks_dline.sp"),
              "data": os.path.join(ROOT, "benches", "blocks_dline_data.sp")}
 CODES = 64
+# the codes a run holds in turn (--codes)
+HELD = list(range(CODES))
 PERIOD = 125e-12
 HALF = PERIOD / 2
 # the line: nodes of its one chain, and the nodes that carry units (n1 .. n22; n23 carries none)
@@ -94,13 +97,12 @@ ALL_LINES = {"data": ("xddly", "ckd", "dck", "dckb"), "monitor": ("xmdly", "ckm"
 ALL_SOURCES = {"dck": ("data", True), "dckb": ("data", False), "mck": ("monitor", True), "mckb": ("monitor", False)}
 # the lines of this run (use_lines)
 LINES, OUTPUTS, SOURCE = ALL_LINES, tuple(ALL_SOURCES), ALL_SOURCES
-# the duty-cycle loop's trim on the data line's yb path: DCC_BITS pins after en62, at
-# DCC_MID wherever the loop sets none (the monitor line, the first pass, the placement runs)
-DCC_BITS = 5
-DCC_MID = 16
-# the trim pins of cells/dline.sp: none until the trim is in the cell, then
-# tuple(f"dcc{b}" for b in range(DCC_BITS)); both decks take them from here
-DCC_PINS = ()
+# the duty-cycle loop's trim on the data line's yb path: DCC_BITS pins after en62 (dcc5 the
+# MSB), at DCC_MID wherever the loop sets none (the first pass, the placement runs); the
+# monitor line's pins are tied at DCC_MID in the decks, as in levels/rx.sp
+DCC_BITS = 6
+DCC_MID = 32
+DCC_PINS = tuple(f"dcc{b}" for b in range(DCC_BITS))
 # the TX clock lane's duty error at the pad: serializer and mux DCD 3 ps + driver rise/fall 2 ps
 DUTY_ERROR = 5e-12
 T_CK0 = 50e-12            # first pad rise starts
@@ -114,6 +116,9 @@ RAMP = 10e-12             # enable ramps
 SWITCH_MARGIN = 4e-12     # an enable ramp keeps this far from every crossing at its node
 T_STEP = 2e-12            # maximum step (trap): 1 ps moved the old line's delays by 0.1 ps, 4 ps by 2 ps
 HOP_MAX = 90e-12          # an edge that takes longer than this from one node to the next is lost
+# the last hop, n23 to the output through the splitter and the trim's eight inverters: 105 ps
+# at ss_hot, code 0 (75 of them the trim's); the next period's edge comes 125 ps later
+OUT_HOP_MAX = 160e-12
 # a node may cross vdd/2 before the node that drives it: the drivers' P/N ratio puts their
 # trip point off vdd/2, so a fast stage's output crosses first (placement run, ss_hot, code 0)
 HOP_BACK = 15e-12
@@ -124,8 +129,11 @@ HOP_BACK = 15e-12
 PAD = {"tt": (4.1, 166.1, 17.6, 18.3), "ss_hot": (7.4, 145.9, 22.2, 23.5), "ss_cold": (6.5, 148.8, 20.7, 23.7),
        "ff_hot": (3.6, 177.1, 15.7, 15.3), "ff_cold": (3.2, 181.5, 14.8, 14.6)}
 # placement run: code 0 for SETTLE_PERIODS, every unit on at once, code 63 measured
-# CAL_PERIODS later (its edges take up to 3 periods from the pad to the outputs at ss_hot)
+# CAL_PERIODS later (its edges take up to 3.6 periods from the pad to the outputs at ss_hot)
 CAL_PERIODS = 4
+# periods run after code 63's pad edge: with the trim its dckb edge reaches the output 4.1
+# periods later at ss_hot (pad to n23 350 ps, n23 to dckb 101 ps, the fall 67.5 ps after the rise)
+CAL_TAIL = 6
 # A deck passes when its transient started and ran to its end: "gmin stepping failed" and
 # "source stepping failed" are steps on the way to the operating point (optran follows)
 BAD = re.compile(r"^(error|fatal)|simulation interrupted|timestep too small|aborted"
@@ -160,7 +168,9 @@ def duty_sign(seed):
 
 class Schedule:
     """Pad edges, measured edges and enable times of one run (one duty sign). cal: the
-    placement run's crossing times at codes 0 and 63 (Waves.calibration)."""
+    placement run's crossing times at codes 0 and 63 (Waves.calibration). The run holds
+    the codes of HELD in turn; a step over several codes turns their units on together,
+    each in the quiet gap at its node after the code before."""
 
     def __init__(self, corner, halves, sign, cal):
         self.halves = halves
@@ -168,37 +178,44 @@ class Schedule:
         self.thigh = HALF + sign * DUTY_ERROR
         self.cal = cal
         self.j0 = SETTLE_PERIODS
-        h = self.h_meas(CODES - 1)[1]
+        h = self.h_meas(len(HELD) - 1)[1]
         last = self.half_edge(h) + cal[(h % 2 == 0, "out", 63)]
         self.t_stop = T_CK0 + (math.ceil((last - T_CK0) / PERIOD) + 2) * PERIOD
         self.ton = []
         for k in range(63):
-            c = k + 1
+            # unit k turns on for the first held code above k; units above the last stay off
+            i = next((i for i, c in enumerate(HELD) if c > k), None)
+            if i is None:
+                self.ton.append(self.t_stop + PERIOD)
+                continue
             n = node_of(k)
             # midway between the previous code's last measured edge and the next edge at node n
-            h = self.h_meas(c - 1)[1]
-            t_last = self.half_edge(h) + self.passage(n, c - 1, h % 2 == 0)
-            t_next = self.half_edge(h + 1) + self.passage(n, c - 1, h % 2 == 1)
+            h = self.h_meas(i - 1)[1]
+            t_last = self.half_edge(h) + self.passage(n, HELD[i - 1], h % 2 == 0)
+            t_next = self.half_edge(h + 1) + self.passage(n, HELD[i - 1], h % 2 == 1)
             self.ton.append((t_last + t_next) / 2 - RAMP / 2)
 
-    def h_meas(self, c):
-        """Pad half periods of code c's two measured edges, the last two of the code (even:
-        a rise, odd: a fall)."""
-        h = 2 * self.j0 + (c + 1) * self.halves
+    def h_meas(self, i):
+        """Pad half periods of the two measured edges of HELD[i], the last two of the code
+        (even: a rise, odd: a fall)."""
+        h = 2 * self.j0 + (i + 1) * self.halves
         return h - 2, h - 1
 
     def half_edge(self, h):
         return self.pad_edge(h // 2, h % 2 == 0)
 
-    def t_trim(self, c):
-        """Start of code c's trim ramp: midway between the previous code's last measured
-        edge and the next edge at the line's output (the trim is on the yb path)."""
-        h = self.h_meas(c - 1)[1]
-        out = {r: self.cal[(r, "out", 0)] + (self.cal[(r, "out", 63)] - self.cal[(r, "out", 0)]) * (c - 1) / 63
-               for r in (True, False)}
-        t_last = self.half_edge(h) + out[h % 2 == 0]
-        t_next = self.half_edge(h + 1) + out[h % 2 == 1]
-        return (t_last + t_next) / 2 - RAMP / 2
+    def t_trim(self, i):
+        """Start of the trim ramp of HELD[i]: SWITCH_MARGIN after the previous code's last
+        measured edge reaches the line's output (the trim is on the yb path). The trim's
+        stages hold 75 ps of yb at ss_hot, so a switch midway to the next output edge caught
+        the first measured edge as it entered them (ss_hot, seed 1: 1.1 and 2.6 ps of skew);
+        from here the next edge but one is still 20 ps short of the trim's input when the
+        ramp ends, and the edge between them is the code's history."""
+        h = self.h_meas(i - 1)[1]
+        c = HELD[i - 1]
+        out = self.cal[(h % 2 == 0, "out", 0)] \
+            + (self.cal[(h % 2 == 0, "out", 63)] - self.cal[(h % 2 == 0, "out", 0)]) * c / 63
+        return self.half_edge(h) + out + SWITCH_MARGIN
 
     def pad_edge(self, j, rising):
         """The pad's mid-swing crossing of period j."""
@@ -222,11 +239,11 @@ class Placement:
         self.j0 = SETTLE_PERIODS
         t_on = T_CK0 + (self.j0 + 0.5) * PERIOD
         self.ton = [t_on] * 63
-        # code 0 read 3.5 periods before the units switch: its edges take up to 1.5 periods
+        # code 0 read 3.5 periods before the units switch: its edges take up to 1.9 periods
         # from the pad to the outputs at ss_hot
         self.j00 = self.j0 - 3
         self.j63 = self.j0 + CAL_PERIODS
-        self.t_stop = T_CK0 + (self.j63 + 4) * PERIOD
+        self.t_stop = T_CK0 + (self.j63 + CAL_TAIL) * PERIOD
 
     def pad_edge(self, j, rising):
         return T_CK0 + j * PERIOD + self.tpr / 2 + (0 if rising else self.thigh)
@@ -275,6 +292,10 @@ def check_line(netlist, seed):
         m = re.search(rf"^\.subckt\s+dline__{inst}\b(.*?)^\.ends", text, re.M | re.S | re.I)
         if not m:
             raise DlineError(f"seed {seed}: no subcircuit dline__{inst} in {netlist}")
+        pins = m.group(1).splitlines()[0].split()
+        if pins[-(DCC_BITS + 4):-4] != list(DCC_PINS) or pins[-(DCC_BITS + 5)] != "en62":
+            raise DlineError(f"seed {seed}: dline__{inst} does not take the trim pins {' '.join(DCC_PINS)} "
+                             f"after en62 (DCC_PINS)")
         nodes, units = set(), {}
         for line in m.group(1).splitlines():
             words = line.split()
@@ -293,16 +314,16 @@ def check_line(netlist, seed):
 
 
 def trim_lines(sched, trims, vdd):
-    """Sources of the trim nets dcc0 .. dcc4: trims[c] from code c's trim time on (DCC_MID
+    """Sources of the trim nets dcc0 .. dcc5: trims[c] from code c's trim time on (DCC_MID
     throughout when trims is None)."""
     out = []
     for b in range(DCC_BITS):
-        bits = [(t >> b) & 1 for t in (trims or [DCC_MID] * CODES)]
+        bits = [(t >> b) & 1 for t in (trims or [DCC_MID] * len(HELD))]
         if len(set(bits)) == 1:
             out.append(f"Vdcc{b} dcc{b} 0 {vdd * bits[0]:g}")
             continue
         pts = [(0.0, vdd * bits[0])]
-        for c in range(1, CODES):
+        for c in range(1, len(HELD)):
             if bits[c] != bits[c - 1]:
                 t = sched.t_trim(c)
                 pts += [(t, vdd * bits[c - 1]), (t + RAMP, vdd * bits[c])]
@@ -328,12 +349,9 @@ def deck_text(corner, header, netlist, sched, template, trims, vdd):
             raise DlineError(f"{template} has no single '{name}' mark")
         body = body[:mark[0] + 1] + add + body[mark[0] + 1:]
     text = "\n".join(lines + body) + "\n"
-    if DCC_PINS:
-        for inst, _, out, outb in LINES.values():
-            tail = f"en62 {out} {outb} vdd 0 dline__{inst}"
-            if text.count(tail) != 1:
-                raise DlineError(f"{template}: no single '{tail}' to take the trim pins")
-            text = text.replace(tail, f"en62 {' '.join(DCC_PINS)} {out} {outb} vdd 0 dline__{inst}")
+    tail = f"en62 {' '.join(DCC_PINS)} dck dckb vdd 0 dline__xddly"
+    if text.count(tail) != 1:
+        raise DlineError(f"{template}: the data line does not take the trim pins {' '.join(DCC_PINS)} after en62")
     return text
 
 
@@ -344,7 +362,7 @@ def simulate(args, seed, sched, name):
     if not os.path.isfile(netlist):
         raise DlineError(f"no {netlist}")
     check_line(netlist, seed)
-    trims = args.trims if isinstance(sched, Schedule) else None
+    trims = args.trims(seed) if args.trims and isinstance(sched, Schedule) else None
     text = deck_text(args.corner, os.path.abspath(args.header), netlist, sched, TEMPLATES[args.line], trims,
                      args.vdd)
     if args.op == "optran":
@@ -448,7 +466,7 @@ class Waves:
             if tc is None:
                 return path, None
             path.append(tc)
-        return path, first_after(self.out_x[o], tc - HOP_BACK, HOP_MAX + HOP_BACK)
+        return path, first_after(self.out_x[o], tc - HOP_BACK, OUT_HOP_MAX + HOP_BACK)
 
     def calibration(self):
         """Pad edge to each node's crossing and to the output, rise and fall, at codes 0
@@ -475,11 +493,11 @@ def measure(seed, w, sched, vdd):
     wv = Waves(seed, w, sched=sched, vdd=vdd)
     t, vh = wv.t, wv.vh
     node_x, out_x = wv.node_x, wv.out_x
-    delay = {o: [None] * CODES for o in OUTPUTS}
-    t_out = {o: [None] * CODES for o in OUTPUTS}
+    delay = {o: [None] * len(HELD) for o in OUTPUTS}
+    t_out = {o: [None] * len(HELD) for o in OUTPUTS}
     ins0, amp_skew, buf_diff, pad_high, wrap = {}, [], [], [], []
     unmeasured = 0
-    for c in range(CODES):
+    for c in range(len(HELD)):
         ha, hb = sched.h_meas(c)
         h_rise, h_fall = (ha, hb) if ha % 2 == 0 else (hb, ha)
         t_pad = {True: wv.pad_edge(h_rise // 2, True), False: wv.pad_edge(h_fall // 2, False)}
@@ -545,25 +563,26 @@ def seed_figures(m):
     for o in OUTPUTS:
         dl = d[o]
         unmeasured += sum(1 for x in dl if x is None)
-        if dl[0] is not None and dl[63] is not None:
-            spans.append((o, dl[63] - dl[0]))
-        for c in range(63):
-            if dl[c] is not None and dl[c + 1] is not None:
-                s = dl[c + 1] - dl[c]
-                steps.append((o, c, s))
+        if dl[0] is not None and dl[-1] is not None:
+            spans.append((o, dl[-1] - dl[0]))
+        # a step a code; over several held codes, their mean
+        for i in range(len(HELD) - 1):
+            if dl[i] is not None and dl[i + 1] is not None:
+                s = (dl[i + 1] - dl[i]) / (HELD[i + 1] - HELD[i])
+                steps.append((o, HELD[i], s))
                 if s < 0:
                     revs += 1
     for a, b in (("dck", "mck"), ("dckb", "mckb")):
-        for c in range(CODES if b in d else 0):
-            if d[a][c] is not None and d[b][c] is not None:
-                mis.append((a, c, abs(d[a][c] - d[b][c])))
+        for i in range(len(HELD) if b in d else 0):
+            if d[a][i] is not None and d[b][i] is not None:
+                mis.append((a, HELD[i], abs(d[a][i] - d[b][i])))
     skew, skew_pad = [], []
     td, tb = m["t_out"]["dck"], m["t_out"]["dckb"]
-    for c in range(CODES):
-        if td[c] is not None and tb[c] is not None:
-            high = tb[c] - td[c] + m["wrap"][c]
+    for i, c in enumerate(HELD):
+        if td[i] is not None and tb[i] is not None:
+            high = tb[i] - td[i] + m["wrap"][i]
             skew.append((c, high - HALF))
-            skew_pad.append((c, high - m["pad_high"][c]))
+            skew_pad.append((c, high - m["pad_high"][i]))
     span_line = {}
     for line, (_, _, out, outb) in LINES.items():
         v = [s for o, s in spans if o in (out, outb)]
@@ -596,11 +615,15 @@ def main():
     ap.add_argument("--run", required=True)
     ap.add_argument("--jobs", type=int, required=True)
     ap.add_argument("--only", help="a comma list of seeds instead of the folder's (the rows then cover only these)")
-    ap.add_argument("--halves-per-code", type=int, default=HALVES_PER_CODE, choices=(2, 3, 4),
+    ap.add_argument("--halves-per-code", type=int, default=HALVES_PER_CODE, choices=range(2, 41),
                     help="pad half periods a code (4: a period of history, the earlier schedule)")
     ap.add_argument("--line", choices=tuple(TEMPLATES), default="both",
                     help="data: the data line alone (blocks_dline_data.sp), each code at its trim code")
-    ap.add_argument("--trims", help=f"--line data: a file of {CODES} trim codes, code 0 first (default {DCC_MID} each)")
+    ap.add_argument("--trims", help=f"--line data: a file of trim codes, one a held code, for every seed, or "
+                                    f"one line a seed 's<N> code0 .. code63' (default {DCC_MID} each)")
+    ap.add_argument("--codes", help="--line data: the codes held, a comma list from 0 to 63 (default every code)")
+    ap.add_argument("--skew-file", help="write each seed's signed even/odd skew at every code and its narrowest "
+                                        "halves (ps, json) to this file")
     ap.add_argument("--op", choices=("auto", "optran"), default="auto",
                     help="optran: the operating point from the transient alone (a design run's check of that path)")
     args = ap.parse_args()
@@ -619,22 +642,43 @@ def main():
         sys.exit(f"blocks_dline: no .param vdd in {args.header}")
     args.vdd = hp["vdd"]
     use_lines(("data",) if args.line == "data" else tuple(ALL_LINES))
+    global HELD
+    if args.codes:
+        if args.line != "data":
+            sys.exit("blocks_dline: --codes is for --line data")
+        HELD = [int(c) for c in args.codes.split(",")]
+        if HELD[0] != 0 or HELD[-1] != CODES - 1 or any(b <= a for a, b in zip(HELD, HELD[1:])):
+            sys.exit(f"blocks_dline: --codes must rise from 0 to {CODES - 1}")
     if args.trims:
         if args.line != "data":
             sys.exit("blocks_dline: --trims is for --line data")
-        try:
-            trims = [int(w) for w in open(args.trims).read().split()]
-        except ValueError:
-            sys.exit(f"blocks_dline: {args.trims} holds something other than trim codes")
-        if len(trims) != CODES or any(not 0 <= t < 2 ** DCC_BITS for t in trims):
-            sys.exit(f"blocks_dline: {args.trims} needs {CODES} trim codes of 0 .. {2 ** DCC_BITS - 1}")
-        args.trims = trims
+        table = {}
+        for line in open(args.trims):
+            words = line.split()
+            if not words:
+                continue
+            key = int(words.pop(0)[1:]) if words[0].startswith("s") else None
+            try:
+                table[key] = [int(w) for w in words]
+            except ValueError:
+                sys.exit(f"blocks_dline: {args.trims} holds something other than trim codes")
+        for key, trims in table.items():
+            if len(trims) != len(HELD) or any(not 0 <= t < 2 ** DCC_BITS for t in trims):
+                sys.exit(f"blocks_dline: {args.trims} needs {len(HELD)} trim codes of 0 .. {2 ** DCC_BITS - 1} "
+                         f"a line, one a held code")
+        if None in table and len(table) > 1:
+            sys.exit(f"blocks_dline: {args.trims} holds a line for every seed and lines of seeds")
+        args.trim_table = table
+        args.trims = lambda seed: table[None] if None in table else table[seed]
     seeds = sorted(int(m.group(1)) for m in (re.fullmatch(r"s(\d+)", n) for n in os.listdir(args.seeds))
                    if m and os.path.isfile(os.path.join(args.seeds, m.group(0), "netlist.sp")))
     if args.only:
         seeds = [int(s) for s in args.only.split(",")]
     if not seeds:
         sys.exit(f"blocks_dline: no s<N>/netlist.sp in {args.seeds}")
+    if args.trims and None not in args.trim_table and set(seeds) - set(args.trim_table):
+        sys.exit(f"blocks_dline: {args.trims} has no trim codes for seeds "
+                 + ", ".join(str(s) for s in sorted(set(seeds) - set(args.trim_table))))
     os.makedirs(args.run, exist_ok=True)
     args.run = os.path.abspath(args.run)
     results, cpu = {}, 0.0
@@ -661,10 +705,27 @@ def main():
     print(f"dline_pass = {args.line}")
     print(f"dline_dcc_pins = {len(DCC_PINS)}")
     if args.line == "data":
-        t = args.trims or [DCC_MID] * CODES
+        t = [c for s in seeds for c in (args.trims(s) if args.trims else [DCC_MID] * len(HELD))]
         print(f"dline_trim_min = {min(t)}")
         print(f"dline_trim_max = {max(t)}")
+    if args.skew_file:
+        write_skews(args.skew_file, seeds, results)
     report(seeds, results, args.halves_per_code, cpu)
+
+
+def write_skews(path, seeds, results):
+    """Each seed's signed even/odd skew at every code (None where an edge was lost) and
+    its narrowest half at each output, in ps."""
+    out = {}
+    for s in seeds:
+        m = results[s]
+        td, tb = m["t_out"]["dck"], m["t_out"]["dckb"]
+        out[s] = {"codes": HELD,
+                  "skew_ps": [(tb[i] - td[i] + m["wrap"][i] - HALF) * 1e12
+                              if td[i] is not None and tb[i] is not None else None for i in range(len(HELD))],
+                  "half_min_ps": {o: v * 1e12 for o, v in m["halves"].items()}}
+    with open(path, "w") as f:
+        json.dump(out, f, indent=1)
 
 
 def report(seeds, results, halves, cpu):
@@ -672,7 +733,8 @@ def report(seeds, results, halves, cpu):
     ps = lambda x: x * 1e12
     figs = {s: seed_figures(results[s]) for s in seeds}
     print(f"dline_seeds = {len(seeds)}")
-    print(f"dline_codes = {CODES}")
+    print(f"dline_codes = {len(HELD)}")
+    print(f"dline_held_codes = {','.join(str(c) for c in HELD)}")
     print(f"dline_periods_per_code = {halves / 2:g}")
     print(f"dline_nodes = {NODES}")
     print(f"dline_loaded_nodes = {LOADED_NODES}")
@@ -691,13 +753,13 @@ def report(seeds, results, halves, cpu):
         if f["step_max"]:
             o, c, v = f["step_max"]
             print(f"dline_step_max_s{s}_ps = {ps(v):.2f}")
-            print(f"dline_step_max_s{s}_at = {o}_{c}_{c + 1}")
+            print(f"dline_step_max_s{s}_at = {o}_{c}_{HELD[HELD.index(c) + 1]}")
             o, c, v = f["step_min"]
             print(f"dline_step_min_s{s}_ps = {ps(v):.2f}")
-            print(f"dline_step_min_s{s}_at = {o}_{c}_{c + 1}")
+            print(f"dline_step_min_s{s}_at = {o}_{c}_{HELD[HELD.index(c) + 1]}")
         print(f"dline_reversals_s{s} = {f['reversals']}")
         for o, c, v in f["rev_list"][:10]:
-            print(f"dline_reversal_s{s}_{o}_{c}_{c + 1}_ps = {ps(v):.2f}")
+            print(f"dline_reversal_s{s}_{o}_{c}_{HELD[HELD.index(c) + 1]}_ps = {ps(v):.2f}")
         if f["mismatch"]:
             o, c, v = f["mismatch"]
             print(f"dline_mismatch_s{s}_ps = {ps(v):.2f}")

@@ -4,8 +4,8 @@
 * carry that seed's DELVTRAND), and .param tck0 (first pad rise), tstop, tmax, tramp, the
 * pad clock (padlo, padhi, tpr, tpf, thigh) and ton0 .. ton62: unit k of both lines turns
 * on at ton_k and stays on, so the lines hold code c from ton_(c-1) to ton_c; below the
-* trim mark the trim's sources (both lines at trim 16) and below the chain mark the .save
-* lines of the chain nodes.
+* trim mark the sources of the data line's trim dcc0 .. dcc5 (32 in this pass) and below
+* the chain mark the .save lines of the chain nodes.
 * Ideal vdd, no bumps. The loads are equivalent gate loads of levels/rx.sp's cells, without
 * mismatch (below).
 .param period=125p
@@ -99,7 +99,8 @@ Ben62 en62 0 V = {vdd} * min(1, max(0, (time - ton62) / tramp))
 Xddly ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
-+ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 0 0 0 0 0 vdd dck dckb vdd 0 dline__xddly
++ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dck dckb vdd 0 dline__xddly
+* the monitor line's trim tied at 32 (dcc5 high), as in levels/rx.sp
 Xmdly ckm ckmb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52

@@ -94,11 +94,11 @@ Ben59 en59 0 V = {vdd} * min(1, max(0, (time - ton59) / tramp))
 Ben60 en60 0 V = {vdd} * min(1, max(0, (time - ton60) / tramp))
 Ben61 en61 0 V = {vdd} * min(1, max(0, (time - ton61) / tramp))
 Ben62 en62 0 V = {vdd} * min(1, max(0, (time - ton62) / tramp))
-* the data line; blocks_dline.py adds its trim pins (DCC_PINS) after en62
+* the data line, its trim on dcc0 .. dcc5
 Xddly ckd ckdb en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16
 + en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34
 + en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52
-+ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dck dckb vdd 0 dline__xddly
++ en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dck dckb vdd 0 dline__xddly
 * ckm, ckmb: the monitor line's input stage and its dummy (dline_input: 16 P and 12 N slvt fins each)
 Nmap vdd ckm vdd vdd pmos_slvt l=20n nfin=16
 Nman 0 ckm 0 0 nmos_slvt l=20n nfin=12

@@ -36,6 +36,7 @@ Xterm_ck ck vss term__xterm_ck
 * ---- clock amplifier and the monitor line
 Xbias ibias nbias pbias vdd vss bias__xbias
 Xckamp ck nbias pbias ckd ckdb ckm ckmb vdd vss ckamp__xckamp
+* the monitor line's trim tied at 32 (dcc5 high), as in levels/rx.sp
 Xmdly ckm ckmb men0 men1 men2 men3 men4 men5 men6 men7 men8 men9 men10 men11 men12 men13 men14 men15
 + men16 men17 men18 men19 men20 men21 men22 men23 men24 men25 men26 men27 men28 men29 men30 men31
 + men32 men33 men34 men35 men36 men37 men38 men39 men40 men41 men42 men43 men44 men45 men46 men47

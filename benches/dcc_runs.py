@@ -119,6 +119,12 @@ def trim_step(folder, corner, rename=None, includes=None, vdd=None):
     return (space[48] - space[16]) / 32, space
 
 
+def trim_point(folder, corner, dcc, rename=None, includes=None):
+    """dck rise to dckb rise (ps) at line code 32 and trim code dcc (tb_dcc.sp part 1)."""
+    return run(os.path.join(folder, f"d{dcc}"), corner, {"part": 1, "code": 32, "dcc": dcc},
+               rename=rename, includes=includes)["space_rise_ps"]
+
+
 def sense_offset(folder, corner, extra="", rename=None, includes=None, vdd=None):
     """The settled sensor's flip point (ps) on ideal clocks: one run at err 0 gives the phase
     latch's own mean difference vlat; then five one-strobe runs, means started at their settled
