@@ -2,13 +2,16 @@
 """blocks_dline: ckamp and both one-chain delay lines over the mismatch seeds, one corner.
 
     benches/blocks_dline.py --corner C --header HEADER --seeds SEEDS_DIR --run RUN_DIR --jobs N
-                            [--only 1,8] [--halves-per-code H] [--line data [--trims FILE]]
+                            [--only 1,8] [--halves-per-code H] [--skew-file FILE]
+                            [--line data [--codes 0,9,..,63] [--trims FILE]]
 
 Each seed's deck (benches/blocks_dline.sp) holds that seed's own copies from
 SEEDS_DIR/s<N>/netlist.sp: bias__xbias and ckamp__xckamp on the CK pad (pad and term),
 ckamp's ckd/ckdb driving dline__xddly (dck, dckb) and its ckm/ckmb driving dline__xmdly
 (mck, mckb), each output in equivalent gate loads of levels/rx.sp's cells (slicer clock
-inverters, the dividers' clock pins, the demux's latch enable and the dummies).
+inverters, the dividers' clock pins, the demux's latch enable, the duty-cycle sensor's
+pins and the dummies). The data line's trim pins dcc0 .. dcc5 are driven from the deck
+(32 in this pass); the monitor line's are tied at 32, as in rx.
 
 The pad clock is a trapezoid with the swing and mid-swing slopes of the model bench's
 v(ckr) at this corner, carrying the TX clock lane's duty error: high for 62.5 ps + or -
@@ -38,8 +41,9 @@ mck and mckb alike from ckm. The delay of each is from its line's input edge (ck
 so ckamp's own drift stays out of the line's steps; the insertion at code 0 is from the
 pad's mid-swing crossing. The even/odd skew is |t(dckb) - t(dck) - 62.5 ps| of the dckb edge
 that follows each measured dck edge (a dckb edge measured before it stands for its twin one
-period later), the pad's duty error included (the duty-cycle loop is not built);
-even_odd_skew_vs_pad takes the pad's own high time out. An edge that does not
+period later), the pad's duty error included, with the data line's trim at 32 (the loop open: benches/bench.py
+settles it); even_odd_skew_vs_pad takes the pad's own high time out. --skew-file writes
+each seed's signed skew at every code and its narrowest halves. An edge that does not
 reach the output, an output period with no rising edge or with two, or an output that stops
 counts as a lost pulse (dline_lost_pulses); the narrowest high or low half at each output
 is printed (dline_half_min_ps and per output).
@@ -60,11 +64,14 @@ of the folder's (the rows then cover only those).
 
 --line data is the second pass over the data line at the duty-cycle loop's trim codes:
 benches/blocks_dline_data.sp, ckamp and the data line in its loads (the monitor line's
-input stage and dummy on ckm and ckmb), the same schedule from a placement run of its own,
-each code at its trim code from --trims (code 0 first; DCC_MID each without it), the trim
-switched at the line's output between the code's edges. It prints the data line's figures
-(no dline_mismatch) and cpu_min_blocks_dline_data. The trim's pins (DCC_PINS) join both
-decks' line instances once cells/dline.sp has them; until then its sources drive open nets.
+input stage and dummy on ckm and ckmb), on a placement run of its own. It holds the codes
+of --codes in turn (every code without it; a step over several codes turns their units on
+together, each in the quiet gap at its node), each at its trim code from --trims (one a
+held code, for every seed or one line a seed; DCC_MID without it). The trim switches just
+after the previous code's last measured edge leaves the line's output, so the code's
+history edges, not its measured ones, cross the trim while it moves. It prints the data
+line's figures (no dline_mismatch; over sparse codes a step is the mean step between
+them) and cpu_min_blocks_dline_data.
 """
 import argparse
 import concurrent.futures
