@@ -1,5 +1,9 @@
 # Clock bench: the twenty seeds at under half the CPU time
 
+Since the data line's six-bit trim and the loop's settled skew (69c65de) the bench costs
+40.10 CPU minutes at ss_hot: doc/notes/clock-bench-dcc-settled.md. The figures below are
+those of the line before the trim.
+
 The clock bench (`benches/bench.py clock`) now runs the twenty seeds in CI (CLOCK_SEEDS):
 first blocks_scan.py's slips deck over the seeds, then blocks_dline.py's line deck, each
 module with BLOCK_JOBS (2) ngspice processes. Side by side, the slips module (a third of
