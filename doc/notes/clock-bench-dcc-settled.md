@@ -48,6 +48,26 @@ docstring), schematic, the twenty seeds, two ngspice processes, load average 3 t
 The sensor offsets are those of doc/notes/dcc-sensor-offset.md to the last digit, so the
 seeds' dccsense copies in the bench's netlists are the ones measured there.
 
+## Results at ss_cold
+
+`python3 benches/bench.py clock --corner ss_cold` at 1624d0a, schematic, the twenty seeds,
+the same machine, run after ss_hot. ff_cold was started after it and stopped unfinished.
+
+| figure | value | limit |
+|---|---|---|
+| even_odd_skew_ps | 2.48 (measured, seed 5, code 54; computed 1.92) | ≤ 3 |
+| even_odd_skew_open_ps | 3.91 | |
+| even_odd_skew_computed_vs_measured_ps | 1.33 | |
+| dcc_settled_min / max, dcc_range_ends | 30 / 35, 0 | |
+| dcc_sense_offset worst / mean / sigma, ps | −0.524 / −0.104 / 0.287 | |
+| trim step below / above 32, 31 to 32, ps | 1.451 / 1.456, 2.86 | |
+| dline_span_ps, dline_step_max_ps, dline_reversals | 196.22, 3.80, 0 | |
+| dline_mismatch_ps | **3.44** (seed 20, dckb at code 63) | ≤ 3 |
+| dline_lost_pulses, mdly_slips | 0, 0 (narrowest mck / mckb pulse 51.77 / 51.52 ps) | 0, 0 |
+| dline_half_min_ps, first / second pass | 56.24 / 49.74 ps (dckb, seed 17) | |
+| clock_seeds | 20 | ≥ 20 |
+| cpu_min_clock | **45.30** (slips 7.06, line 25.66, sensor and trim 6.32, second pass 6.23) | 20 |
+
 ## Cost
 
 | piece | CPU minutes |
