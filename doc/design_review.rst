@@ -63,7 +63,8 @@ Plan review (R1 to R15)
      - ckamp's reference is the RC mean of its own input; separate even and odd error
        counts in ``rx_path`` and even and odd bathtubs in the model; the duty-cycle
        correction loop and the ``even_odd_skew`` row over 20 seeds
-     - counts and bathtubs built; pending: ``ckamp_dcc``, ``erdwin:spec:even_odd_skew``
+     - built: counts, bathtubs and the duty-cycle loop (G1 to G10); even_odd_skew in the
+       clock bench with the loop settled
    * - R6
      - code changes on running clocks make runts
      - ``dline`` takes 63 thermometer enables; the logic drives each from its own flop and
@@ -201,8 +202,8 @@ Review of the first lane (L1 to L6) and its repairs
    * - L5
      - the planned duty-cycle loop has no headroom where it was to act
      - sense behind the data line, act through a differential current into ckamp's vref
-     - pending: ``ckamp_dcc``; the sketch was reviewed (D5 to D9, D11 below): sense the
-       rising-to-rising spacing and act on the yb path after the split instead
+     - built as reviewed (D5 to D9, D11 below; G1 to G10): the loop senses the
+       rising-to-rising spacing and acts on the yb path after the split
    * - L6
      - the clock path follows the RX supply (0.32 ps/mV)
      - track mode follows slow supply drift; logic-bench case ``supply_step`` (−35 mV,
@@ -245,70 +246,74 @@ Nothing below is built; cells/dline.sp and cells/ckamp.sp are unchanged.
        A follow-up exploration scaled every fin by 2, 3 and 4: 1.57, 1.23 and 1.05 ps at
        code 63, with one line at 22 to 88 fJ/bit at tt for 4 and ckamp driving about 8 fF
        (doc/notes/rxclk-dline-fin-scale.md)
-     - pending: ``dline_match_redesign``
+     - built with the one-chain line (F1 to F10): 58-fin drivers; guard: dline_match in
+       the clock bench over twenty seeds
    * - D2
      - at doubled wire load the chain runs out of speed near full code
      - ss_hot, wscale 2, code 63: the last node high for 47 ps, y swings to 0.57 V; with
        cscale 1.15 edges are lost; more driver bandwidth or fewer units a node, and a swing
        check (every node >= 90 % of the supply) at ss_hot, wscale 2, every code
-     - pending: ``dline_match_redesign``
+     - built with the one-chain line (F1, F2); the doubled-wire runs of the model's decks
+       are pending (``wide_wires_decks``)
    * - D3
      - the output stage is too weak for the doubled wire
      - wscale 2, code 0: y reaches 0.62 V; 8 + 8 fins or a taper, and the odd demux's
        latch-enable load as a dummy on yb
-     - pending: ``dline_match_redesign``
+     - built: 8 + 8 outputs and the latch-enable dummy on yb (cells/dline.sp,
+       levels/rx.sp); the trim keeps dck and dckb rail to rail at wscale 2 (G5)
    * - D4
      - the largest step has no margin
      - 3.59 ps at ss_hot against the plan's 3.5 ps; the span grows 12.6 % at wscale 2, so
        about 4.04 ps against the 4 ps row; fixed with D1 and D2, checked by a 64-code sweep
        at ss_hot, wscale 1 and 2, twenty seeds
-     - pending: ``dline_match_redesign``
+     - built; guard: dline_step in the clock bench over twenty seeds (wscale 1)
    * - D5
      - a sensor of dck's and dckb's duty cannot see every cause of even/odd skew
      - an equal delay on both edges of yb (the odd demux's latch-enable load on dck, about
        1 ps; the splitter's inverter against its transmission gate; units on the last
        node) is invisible to it; sense the rising-to-rising spacing (a latch set by dck and
        reset by dckb), balance the loads, keep the last node free of units
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D6
      - the loop's own offset eats the skew budget
      - a 4-fin pair: about 1.34 ps sigma; the mirror at 0.1 V carries 0.90 to 0.94 of its
        diode's current; about 60 fins a device, or vref driven from mid-supply through a
        resistor so both sides of the mirror sit alike, and the pair in the seeded runs
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D7
      - the correction range is far too wide, and a failed loop has no status
      - +-5 uA x 100 kohm = +-0.5 V: saturated at power-up or with a stopped clock, ckamp's
        threshold leaves the pad's swing; clamp to about +-100 mV, a range comparator that
        sets a status bit, the sequencer waits for the loop
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D8
      - correcting at ckamp moves the sampling edges that centring relies on
      - the input's rising edge moves with the data code, up to 1.7 ps nominally and 3.2 ps
        at the worst seed, so tracking can dither; act on the yb path after the split only,
        so the even and monitor edges stay where the scan saw them
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D9
      - the loop cannot be verified closed at CI's cost
      - a 400 ns sensor against a 40 ns lane; one stepped-code transient a seed and a
        seeded operating point of the pair, the settled skew computed and labelled so; the
        lane prints the loop state's drift over its run
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D10
      - ckamp's load grows and was not simulated
      - about 3.5 fF (6.1 fF at wscale 2, cscale 1.15) against 2.4 fF: with one line the input
        swung 0.004 to 0.633 V with a 57 ps high time; 8 + 8 fin outputs or a buffer a line
-     - pending: ``dline_match_redesign``
+     - built: one buffer pair for each line in ckamp (ckd/ckdb, ckm/ckmb)
    * - D11
      - stability and proportional residual
      - phase margin 63 degrees nominally, about 42 degrees at high gain with +15 % RC; at
        low gain the wscale-2 error leaves 0.8 to 1.6 ps; a Gm-C integrating loop
-     - pending: ``ckamp_dcc``
+     - built (G1 to G10)
    * - D12
      - the enable-switching test covers the easy case
      - untested: a unit on the most loaded node near full code at wscale 2; extend the
        mid-edge test to en55 and en62 at wscale 2, 16 phases, the far node preset both ways
-     - pending: ``dline_match_redesign``
+     - pending: ``dline_turn_on`` (a unit turned on mid-edge moves the edge by up to two
+       steps at ss_hot, wscale 2; F9)
    * - D13
      - wrong statements in the change's text
      - the sensor's ripple is about 55 uV; a continuous loop sensing behind the data line
@@ -561,7 +566,8 @@ name the runs); in CI the bench runs seeds 1 and 2.
        sigma, three times its comment's estimate, and the line widens it at high codes
      - ckamp's duty-cycle loop sensed behind the data line (R5, with 10 to 20 ps of range
        at ss_hot) and the line's redesign; guard: ``even_odd_skew``
-     - pending: ``ckamp_dcc``, ``dline_match_redesign`` (doc/notes/blocks-dline-even-odd-skew.md)
+     - built: the one-chain line and the duty-cycle loop (G1 to G10); guard: even_odd_skew
+       in the clock bench over twenty seeds
    * - B3
      - a line output loses its short half at high codes (seed 14 at ss_hot, from code 57),
        and the line rows, computed over the edges that arrived, would still pass such a seed
@@ -620,8 +626,8 @@ project built for it and the run that covers it.
        plan's 2: doc/notes/ckamp-matching-skew.md); the line's nodes settle 10 to 90 % in
        27.9 ps at ss_hot, code 63 (plan: 19), y's high time follows its input's with a
        slope of 1.00 to 1.41; the clock bench prints the narrowest half period at each output
-     - even/odd skew still fails without the duty-cycle loop (pending
-       ``erdwin:spec:even_odd_skew``, ``ckamp_dcc``); narrowest half period 59.33 ps at
+     - even/odd skew with the duty-cycle loop settled (G1 to G10) in the clock bench;
+       narrowest half period 59.33 ps at
        ss_cold over CI's seeds
    * - V3
      - the scan's reference disturbance was read on vref_d against the bench's ground, with
@@ -690,8 +696,8 @@ the rest are estimates.
      - built
    * - F5
      - the even/odd row stays open without the duty-cycle loop
-     - the row stays in signoff/pending with its figures until the loop is built
-     - pending: ``erdwin:spec:even_odd_skew``, ``ckamp_dcc``
+     - the loop is built (G1 to G10); the clock bench prints the row with the loop settled
+     - built
    * - F6
      - ckamp's stage-2 resize with 12.5 kohm loads stage 1b
      - kept 50 kohm with 40 fF (ckamp's own skew sigma halves); ckd's nominal high time is
@@ -720,3 +726,86 @@ the rest are estimates.
      - two lines take 81 / 245 fJ/bit at codes 0 / 63 at tt against the plan's 190; the
        lane's total is 0.347 pJ/bit at tt against 0.9
      - pending: ``dline_plan_targets``
+
+
+Review of the duty-cycle loop (G1 to G10)
+-----------------------------------------
+
+Held on the loop's first build (a 5-bit binary trim of eight inverters on each of y and yb,
+the sensor dccsense, the logic stepping it first in bring-up and tracking in service) and on
+the plan to go to 6 bits, by one fresh reviewer who read only the specification, the plan
+and the change, and ran scratch decks of the changed cells (schematic, ss_hot and ss_cold,
+fixed seeds). The loop was rebuilt on its findings before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - finding, in short
+     - failing case and what was done
+     - state
+   * - G1
+     - the binary trim was far from linear: an off unit's floating plate, pulled below vss
+       on its node's falling edge, turned its switch on; weights sat on nodes of unequal
+       drive
+     - all 32 codes at ss_hot: steps 0.29 to 4.85 ps, INL -3.2 ps, dckb's rise and fall
+       3.84 ps apart; now 31 equal units on each of two nodes, the switch on the node side of
+       its capacitor, bit k 2^k units on each node (doc/notes/dcc-trim-linearity.md): steps
+       0.90 to 1.11 ps, INL 0.42 ps at ss_hot, 1.17 ps largest at ss_hot with wscale 2
+       (``benches/dcc_runs.py trim``)
+     - built
+   * - G2
+     - a one-bit sensor far quieter than a step makes the loop end on either code around
+       the crossing, and tracking dithered between them
+     - a case with the crossing inside a 4.2 ps step sat at 5.21 ps half the time; the step
+       is now about 1 ps at the slow corners (at most 1.2), tracking is removed, and the
+       clock bench takes each code the walk would keep; the +1.17 ps sensor zero on the
+       real path was not reproduced on the rebuilt trim (-0.044 ps at ss_hot,
+       ``dcc_runs.py zero``; doc/notes/dcc-loop.md)
+     - built; guard: even_odd_skew in the clock bench
+   * - G3
+     - a code change in service glitched the odd clock (one dckb edge 46 ps early)
+     - the loop walks once in bring-up, after centring and before word alignment, and then
+       holds its code (rtl/dcc.sv, its assertion; logic bench case dcc_holds)
+     - built
+   * - G4
+     - a stopped clock saturated the sensor and walked the code silently to an end
+     - a walk past either end or 20 steps sets dcc_fail and restores 16 (logic bench
+       dcc_stuck at 1 and at 0); no stepping in service; the walk runs after centring,
+       which needs the clock
+     - built
+   * - G5
+     - the eight-inverter trims added 86 ps at ss_hot and 5.9 ps of drift
+     - two 16 + 16 stages: 16.0 ps added at ss_hot, 14.7 at tt, drift -0.6 ps
+       (tb_rxclk; doc/notes/dcc-trim-insertion.md)
+     - built
+   * - G6
+     - the y-side trim copy added line-to-line mismatch (2.74 ps over twenty seeds)
+     - y carries the same two stages with code 16's load as one large on switch and one off
+       switch (dline_tref, >= 30 fins)
+     - built; guard: dline_mismatch in the clock bench over twenty seeds
+   * - G7
+     - a code walked before centring goes stale once ddly moves
+     - the walk runs at the trained ddly (logic bench dcc_trained_ddly); the clock bench
+       settles the loop at every data code
+     - built
+   * - G8
+     - the model's (code - 16) x step is only as good as the trim's linearity
+     - with the rebuilt trim the INL is 0.25 to 0.55 ps at the slow corners; the step is
+       measured a corner on the model seed's own copy (model_decks.py dcc_figures)
+     - built
+   * - G9
+     - the loop could not be driven by a bench (E-sources, strobe held low) and the planned
+       check did not test it
+     - dcc0..dcc4, dcc_ck and up are rx and lane ports; the clock bench measures each
+       seed's sensor offset on its copy, computes the settled code at every data code and
+       holds a spread of codes at their settled trim codes in a second pass
+     - built
+   * - G10
+     - small pulse-generator devices set most of the sensor's offset, read before it
+       settled
+     - the phase latch's timing devices upsized, 128-fin pair, read settled: sigma 0.300 ps,
+       worst 0.637 ps over twenty seeds at ss_hot (``dcc_runs.py seeds``;
+       doc/notes/dcc-sensor-offset.md)
+     - built
