@@ -56,7 +56,7 @@ doc/interfaces.md.
 |---|---|---|
 | dline largest step (row: ≤ 4 ps; target ≤ 3.5 ps at ss) | 3.84 ps (ss_hot), 3.69 (ss_cold), 2.45 (tt); no reversal at any corner | tb_dline, one line (doc/rxclk.md) |
 | a unit switched while an edge passes | turned on, it moves the edge by up to 7.7 ps against a 3.7 ps step (ss_hot, wscale 2); turned off, by no more than the step; no edge added or lost at 16 phases | tb_dline (doc/notes/dline-onechain-midedge-turn-on.md) |
-| ckamp high time of ckd − 62.5 ps (target within 1 ps; the R5 loop is not built yet) | −1.42 ps (tt), −2.56 (ss_hot), −2.97 (ss_cold), −0.53 (ff_hot), −0.66 (ff_cold) | tb_ckamp at 9b116a4 (doc/notes/ckamp-high-time-rf.md) |
+| ckamp high time of ckd − 62.5 ps (target within 1 ps; the duty-cycle loop takes the rest) | −1.42 ps (tt), −2.56 (ss_hot), −2.97 (ss_cold), −0.53 (ff_hot), −0.66 (ff_cold) | tb_ckamp at 9b116a4 (doc/notes/ckamp-high-time-rf.md) |
 | rxclkdiv ck to c4 | 29.4 ps (tt), 42.5 ps (ss_hot) | tb_rxclkdiv |
 
 **RX clock path, old and new side by side** (tb_rxclk: CK pad → ckamp → data line at code 0
@@ -124,8 +124,35 @@ inside the edge, so the steps stay even over the codes; the drivers were doubled
 18 + 11 fins for the line-to-line match. A splitter after n23 gives y through two
 inverters and yb through an always-on transmission gate and one inverter, tied by a
 2 + 2 cross-coupled pair; 23 driven nodes make y rise with a. dck and dckb therefore come
-from one edge stream, so ckd's high time becomes the even/odd spacing; the duty-cycle
-loop that would correct it is not built yet. Figures per code: doc/rxclk.md.
+from one edge stream, so ckd's high time becomes the even/odd spacing, which the
+duty-cycle loop corrects on yb. Figures per code: doc/rxclk.md.
+
+**Duty-cycle loop (cells/dline.sp dline_trim and dline_tref, cells/dcc.sp, rtl/dcc.sv).**
+After the splitter, yb passes two 16 + 16 inverters whose two nodes each carry 31 equal
+0.36 fF units, each behind a 2-fin slvt switch on the node side (an off unit loads the
+node by its switch's drain alone); bit k of the code dcc0..dcc4 switches 2^k units on each
+node. Code 16 is nominal and a larger code delays dckb. y passes the same two stages with
+code 16's load, so y and yb match at 16. The sensor dccsense on dck and dckb is a
+rising-edge phase latch (q from dck rise to dckb rise, qb the rest), two RC sections a side
+and a StrongARM with 128-fin inputs, strobed by dcc_ck; up = 1 when the spacing is short of
+half a period. In bring-up, after the codes are set to the trained centre and before word
+alignment, the logic walks the code from 16, four decisions a step 64 cycles apart, to the
+first code past the sensor's crossing, and holds it; a walk past either end or 20 steps
+sets STATUS.dcc_fail and restores 16.
+
+| figure | value | run |
+|---|---|---|
+| trim step, every code 0 to 31 (target ≤ 1.2 ps at ss) | mean 1.02 ps, 0.90 to 1.11 (ss_hot); 0.90 (ss_cold); 1.08 and 0.96 at wscale 2; 0.46 (ff_cold); INL ≤ 0.55 ps | `benches/dcc_runs.py trim CORNER [wscale=2]` at 3a33769 |
+| range below / above 16 | 16.4 / 15.3 ps (ss_hot), 14.3 / 13.5 (ss_cold), 10.6 / 10.1 (tt), 8.5 / 8.0 (ff_hot), 7.4 / 7.0 (ff_cold) | the same runs |
+| clock path insertion added | 16.0 ps (ss_hot), 14.7 (tt), 16.6 (ss_cold); hot-to-cold drift −0.6 ps | tb_rxclk at a8e5029 against 17dd076 |
+| sensor offset over twenty seeds | sigma 0.300 ps, worst 0.637 ps (ss_hot); zero on the rx clock path −0.044 ps | `dcc_runs.py seeds` at 20d06ec, `dcc_runs.py zero` at 1fd15d4 |
+| sensor settling | slow pole 2.6 ns (3.5 ns at ss), within 0.05 ps in about 16 ns after a step, computed from its RC; the logic waits 128 ns | cells/dcc.sp |
+| walk time | at most 20 steps, 1,560 cycles of the 500 MHz clock (3.1 us) with a comparator stuck at 0 | logic bench, dcc_stuck |
+| devices | 22 transistors and 62 capacitors a trim, sensor 51 | cells/ |
+
+All figures schematic, nominal unless a seed count is given. The open-loop even/odd error
+the loop corrects reaches 4.6 ps at ss_hot and 3.5 ps at ff_cold over the twenty seeds,
+inside the range at every corner.
 
 **Reference ladders (cells/refdac.sp).** Two identical unbuffered ladders, dref and mref,
 share nothing (R2); with no buffer a ladder has no offset of its own, so two ladders at
