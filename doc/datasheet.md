@@ -128,10 +128,10 @@ from one edge stream, so ckd's high time becomes the even/odd spacing, which the
 duty-cycle loop corrects on yb. Figures per code: doc/rxclk.md.
 
 **Duty-cycle loop (cells/dline.sp dline_trim and dline_tref, cells/dcc.sp, rtl/dcc.sv).**
-After the splitter, yb passes two 16 + 16 inverters whose two nodes each carry 31 equal
-0.36 fF units, each behind a 2-fin slvt switch on the node side (an off unit loads the
-node by its switch's drain alone); bit k of the code dcc0..dcc4 switches 2^k units on each
-node. Code 16 is nominal and a larger code delays dckb. y passes the same two stages with
+After the splitter, yb passes two 16 + 16 inverters; bit k of the code dcc0..dcc4 switches
+2^k × 0.36 fF onto each of their two nodes through a 2^(k+1)-fin slvt switch on the node
+side, so an off bit loads the node by its switch's drain alone and every bit sees the same
+drive on both edge senses. Code 16 is nominal and a larger code delays dckb. y passes the same two stages with
 code 16's load, so y and yb match at 16. The sensor dccsense on dck and dckb is a
 rising-edge phase latch (q from dck rise to dckb rise, qb the rest), two RC sections a side
 and a StrongARM with 128-fin inputs, strobed by dcc_ck; up = 1 when the spacing is short of
@@ -148,7 +148,7 @@ sets STATUS.dcc_fail and restores 16.
 | sensor offset over twenty seeds | sigma 0.300 ps, worst 0.637 ps (ss_hot); zero on the rx clock path −0.044 ps | `dcc_runs.py seeds` at 20d06ec, `dcc_runs.py zero` at 1fd15d4 |
 | sensor settling | slow pole 2.6 ns (3.5 ns at ss), within 0.05 ps in about 16 ns after a step, computed from its RC; the logic waits 128 ns | cells/dcc.sp |
 | walk time | at most 20 steps, 1,560 cycles of the 500 MHz clock (3.1 us) with a comparator stuck at 0 | logic bench, dcc_stuck |
-| devices | 22 transistors and 62 capacitors a trim, sensor 51 | cells/ |
+| devices | 14 transistors in the yb trim (each bit one switch and capacitor a node, 2^k units wide), 8 in y's stages; sensor 51 | cells/ |
 
 All figures schematic, nominal unless a seed count is given. The open-loop even/odd error
 the loop corrects reaches 4.6 ps at ss_hot and 3.5 ps at ff_cold over the twenty seeds,
