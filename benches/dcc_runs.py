@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """dcc_runs: runs of benches/tb_dcc.sp for the duty-cycle loop's trim and sensor, one corner a call.
 
-    benches/dcc_runs.py trim CORNER [wscale=2] [ends]
+    benches/dcc_runs.py trim CORNER [wscale=2] [ends] [vdd=V vddq=V rscale=S cscale=S]
                                                  yb's delay against dcc 0 to 31 (ends: 0, 16, 31)
                                                  at line code 0
-    benches/dcc_runs.py sense CORNER             the sensor's settled flip point on ideal clocks
+    benches/dcc_runs.py sense CORNER [vdd=V vddq=V rscale=S cscale=S]
+                                                 the sensor's settled flip point on ideal clocks
     benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
     benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
     benches/dcc_runs.py zero [CODES]             the sensor's zero on the rx clock path at ss_hot
@@ -15,7 +16,9 @@
 Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
 at most three ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
 the sensor instance rx.xdcc (a level file holding only that instance), so a seed here
-draws what the rx level's sensor draws at that seed. Exits non-zero when a run fails.
+draws what the rx level's sensor draws at that seed. trim and sense take header.py's
+overrides (a crossing of the corner's ranges): the runs go to <corner>_<param><value>...
+Exits non-zero when a run fails.
 benches/model_decks.py calls trim_step and sense_offset on the model seed's netlist.
 """
 import concurrent.futures
@@ -33,6 +36,8 @@ WORKERS = int(os.environ.get("DCC_WORKERS", "3"))   # ngspice processes at a tim
 DCC_CODES = tuple(range(32))
 DCC_ENDS = (0, 16, 31)
 SEEDS = range(1, 21)
+OVERRIDE_KEYS = ("vdd", "vddq", "rscale", "cscale")
+overrides = []                                      # header.py's param=value pairs, trim and sense
 
 
 def cells_text():
@@ -47,7 +52,7 @@ def run(folder, corner, params, wscale=None, extra="", rename=None, includes=Non
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
     if includes is None:
-        head = [sys.executable, os.path.join(ROOT, "benches", "header.py"), corner]
+        head = [sys.executable, os.path.join(ROOT, "benches", "header.py"), corner] + overrides
         if wscale:
             head.append(f"wscale={wscale}")
         includes = [subprocess.run(head, check=True, capture_output=True, text=True).stdout, cells_text()]
@@ -83,10 +88,10 @@ def pool_map(fn, items):
 
 
 def trim(corner, wscale=None, codes=DCC_CODES):
-    base = os.path.join(ROOT, "build", "run", "dcc", "trim", corner + (f"_w{wscale}" if wscale else ""))
+    base = os.path.join(ROOT, "build", "run", "dcc", "trim", tagged(corner) + (f"_w{wscale}" if wscale else ""))
     res = dict(zip(codes, pool_map(lambda d: run(os.path.join(base, f"c0_d{d}"), corner,
                {"part": 1, "code": 0, "dcc": d, "err": 0, "dpad": "5p"}, wscale), codes)))
-    tag = corner + (f" wscale {wscale}" if wscale else "")
+    tag = " ".join([corner] + overrides) + (f" wscale {wscale}" if wscale else "")
     print(f"* trim at {tag}, line code 0: dck rise -> dckb rise (rise) and fall -> fall (fall), ps")
     for d in codes:
         r = res[d]
@@ -119,8 +124,13 @@ def trim(corner, wscale=None, codes=DCC_CODES):
     print(f"swing_low_max_v = {max(max(res[d][k] for d in codes) for k in ('y_lo', 'yb_lo')):.4f}")
 
 
+def tagged(corner):
+    """The run folder's name: the corner and its overrides."""
+    return "_".join([corner] + [kv.replace("=", "") for kv in overrides])
+
+
 def corner_vdd(corner):
-    head = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner],
+    head = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "header.py"), corner] + overrides,
                           check=True, capture_output=True, text=True).stdout
     return float(head.split(".param vdd=")[1].split()[0])
 
@@ -169,8 +179,8 @@ def sense_offset(folder, corner, extra="", rename=None, includes=None, vdd=None)
 
 
 def sense(corner):
-    r = sense_offset(os.path.join(ROOT, "build", "run", "dcc", "sense", corner), corner)
-    print(f"* sensor at {corner} on ideal clocks: flip point (dckb rise - dck rise - 62.5 ps)")
+    r = sense_offset(os.path.join(ROOT, "build", "run", "dcc", "sense", tagged(corner)), corner)
+    print(f"* sensor at {' '.join([corner] + overrides)} on ideal clocks: flip point (dckb rise - dck rise - 62.5 ps)")
     print(f"sense_offset_ps = {r['offset_ps']:.3f}")
     print(f"sense_latch_ps = {r['vlat_ps']:.3f}")
     print(f"sense_ck_load_ff = {r['ck_load_ff']:.3f}")
@@ -290,6 +300,8 @@ def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
     mode = sys.argv[1]
+    if mode in ("trim", "sense"):
+        overrides.extend(a for a in sys.argv[3:] if a.split("=")[0] in OVERRIDE_KEYS)
     if mode == "trim":
         ws = next((a.split("=")[1] for a in sys.argv[3:] if a.startswith("wscale=")), None)
         trim(sys.argv[2], ws, DCC_ENDS if "ends" in sys.argv[3:] else DCC_CODES)
