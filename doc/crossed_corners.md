@@ -39,7 +39,9 @@ ff_hot and ff_cold (32 runs, 3,356 CPU s) and margin_rx at ss_cold and ff_hot (5
 Bold: misses the target or row named in the first column. Locked: the five locked corners,
 from Receive clock path (its dline, ckamp and rxclkdiv tables), Transmit side: setup and
 hold margins (margin_tx), Slicer to demux4: setup and hold (margin_rx at ff_cold and
-ss_hot) and the runs above (the rest).
+ss_hot) and the runs above (the rest). The ckamp and dline rows are those cells before the
+RX clock path changed; RX clock path as changed, below, gives the present ckamp, line, trim
+and sensor.
 
 | block, deck: figure (target) | locked | ss_cold_vhigh | ff_hot_vlow | ss_hot_pfast | ss_cold_pfast | ff_hot_pslow | ff_cold_pslow | tt_vdd_high_vddq_low | tt_vdd_low_vddq_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -101,3 +103,125 @@ corners (at the model's seed), but a row at a crossing would rerun the blocks be
 (about 10 CPU minutes a run, and again under each circuit fault) while CI is over its time;
 each open case is listed in signoff/pending (crossed_rows and the rows named above). The
 ladder's case is mended in the cell.
+
+## RX clock path as changed
+
+Since the rows above, ckamp's stages after the input pairs were resized (one buffer pair a
+line), the delay line became one chain of 22 loaded nodes and one free with a splitter to
+y and yb, and the duty-cycle loop was added: yb's five-bit trim (`dline_trim`), y's matching
+load (`dline_tref`) and the sensor (`dccsense`), doc/notes/dcc-loop.md. This section gives
+those blocks at the same eight crossings. Every figure is schematic, wscale 1, no mismatch,
+on commit c6d5037 (cells as at 9b0e8cb), except ckamp's, which are commit ee960a1's
+(cells/ckamp.sp and benches/tb_ckamp.sp are unchanged since).
+
+| part | run with | runs |
+|---|---|---|
+| ckamp | `DECKS="tb_ckamp" benches/crossed_corners.sh`, the crossings and the five locked corners | 13 |
+| line, code 63 | `DECKS="tb_dline" JOBS=2 benches/crossed_corners.sh` | 8 |
+| line, codes 0 to 62 | `benches/run_deck.sh benches/tb_dline.sp CORNER DIR OVERRIDES`, the deck's `.param code` set for each code | 191 |
+| line, swing | the same at code 63, with max and min measures of y and yb from tk to the end added to the run's copy of the deck | 8 |
+| line, mid-edge | the same at code 55 with `swk=55`, tsw at eight phases of one period (1600 to 1709 ps), xpre = vdd (unit 55's x started high, the worst case of doc/notes/dline-onechain-midedge-turn-on.md); codes 55 and 56 unswitched as references; the locked ss_hot too | 90 |
+| trim | `benches/dcc_runs.py trim CORNER ends OVERRIDES` (codes 0, 16 and 31 at line code 0) | 24 |
+| sensor | `benches/dcc_runs.py sense CORNER OVERRIDES` (ideal clocks) | 48 |
+
+OVERRIDES are the crossing's, as in the first table (`vdd=0.735 vddq=0.42` and so on). In
+`make crossed`, tb_dline is now one run at code 63 (16 CPU s); the code sweeps above replace
+the 64-code sweeps the rows above were made with. The locked corners' line was rerun at
+codes 0 and 63 on the same commit (the swing run's copy of the deck): spans of 81.9 ps
+(ff_cold) to 215.4 ps (ss_hot) as in doc/rxclk.md, and an insertion 15 to 28 ps above its
+table, the trim stages'.
+
+### ckamp
+
+High is ckd's high time less 62.5 ps; skew is ckdb's rise against ckd's, less 62.5 ps; ins
+is the pad to ckd. Locked: −2.97 to −0.53 / −0.37 to 0.02 / 22.2 to 40.9 ps.
+
+| crossing | high, ps | skew, ps | ins, ps |
+|---|---|---|---|
+| ss_cold_vhigh | −2.61 | −0.05 | 30.6 |
+| ff_hot_vlow | −0.35 | −0.28 | 28.9 |
+| ss_hot_pfast | −0.05 | −0.12 | 43.4 |
+| ss_cold_pfast | −0.11 | −0.09 | 34.4 |
+| ff_hot_pslow | −1.76 | 0.05 | 27.0 |
+| ff_cold_pslow | −1.99 | −0.03 | 23.8 |
+| tt_vdd_high_vddq_low | −1.38 | −0.19 | 27.0 |
+| tt_vdd_low_vddq_high | −1.45 | −0.13 | 29.2 |
+
+Every run ended. The skew stays within 0.28 ps of nominal (target ≤ 2 ps at 3 sigma before
+correction). ckd's high time is short by up to 2.61 ps at ss_cold_vhigh and by 1.76 and
+1.99 ps at the ff crossings with slow passives, against 0.53 and 0.66 ps at the locked ff
+corners: the duty-cycle loop takes it (doc/notes/ckamp-high-time-rf.md), and its trim covers
+it at every crossing (below).
+
+### Delay line
+
+Span is code 63's delay less code 0's; step and reversals over the 64 codes where they were
+swept; settle is the slowest node's 10 to 90 % at code 63; half is the narrowest half period
+at y or yb at code 63; swing is y's and yb's lowest and highest level at code 63; mid-edge
+is the largest move of an edge by unit 55 turned on, against that edge's own step from code
+55 to 56, and the edges of the 80 that land outside the old and new codes' times (± 0.05 ps).
+Targets: span ≥ 75 ps at ff, step ≤ 4 ps at ss, no reversal, settle ≤ 19 ps at ss_hot,
+a mid-edge move within one step.
+
+| crossing | insertion, code 0, ps | span, ps | largest step, ps (codes) / reversals | settle, ps | half, ps | swing, V (vdd) | mid-edge: move / step, ps; outside |
+|---|---|---|---|---|---|---|---|
+| locked | 79.0 to 130.0 | 81.9 to 215.4 | 1.55 to 3.84 / 0 (doc/rxclk.md) | 13.1 to 27.9 | 57.6 to 59.9 | −0.009 .. 0.672 (0.665) at ss_hot | 6.85 / 3.26; 10 (ss_hot) |
+| ss_cold_vhigh | 107.8 | 180.5 | 3.38 (57 → 58) / 0 | **23.4** | 59.8 | −0.014 .. 0.744 (0.735) | **6.38 / 2.70**; 9 |
+| ff_hot_vlow | 93.4 | 97.7 | 1.77 (59 → 60) / 0 | 15.4 | 59.6 | −0.013 .. 0.675 (0.665) | **1.89 / 1.48**; 3 |
+| ss_hot_pfast | 122.4 | 158.7 | 2.82 (45 → 46) / 0 | **21.7** | 58.7 | −0.011 .. 0.674 (0.665) | **4.69 / 2.44**; 8 |
+| ss_cold_pfast | 110.4 | 146.6 | not run | **19.1** | 59.4 | −0.016 .. 0.676 (0.665) | **3.83 / 2.20**; 5 |
+| ff_hot_pslow | 91.8 | 121.8 | not run | 18.7 | 60.0 | −0.012 .. 0.744 (0.735) | **2.97 / 1.85**; 4 |
+| ff_cold_pslow | 83.0 | 111.6 | not run | 16.5 | 60.1 | −0.016 .. 0.746 (0.735) | **3.57 / 1.65**; 4 |
+| tt_vdd_high_vddq_low | 93.9 | 126.4 | not run | 18.0 | 59.9 | −0.015 .. 0.746 (0.735) | **2.88 / 1.89**; 5 |
+| tt_vdd_low_vddq_high | 101.4 | 139.2 | not run | 18.8 | 59.6 | −0.015 .. 0.675 (0.665) | **4.56 / 2.09**; 5 |
+
+### Trim and sensor
+
+Trim: dck rise to dckb rise at line code 0, from code 16 down to 0 and up to 31, the mean
+step from 0 to 31, the largest difference between the rise's and the fall's moves from code
+0, and dck's and dckb's highest low and lowest high over the three codes. Sensor: the flip
+point on ideal clocks (dckb rise − dck rise − 62.5 ps), the phase latch's own share and the
+load on dck. Locked: 7.40 / 6.95 ps (ff_cold) to 16.39 / 15.32 ps (ss_hot), steps 0.463 to
+1.023 ps, flip points −0.029 to 0.004 ps (doc/notes/dcc-loop.md).
+
+| crossing | below / above 16, ps | step, ps | rise − fall, ps | dck, dckb: low .. high, V (vdd) | flip point, ps | phase latch, ps | load, fF |
+|---|---|---|---|---|---|---|---|
+| ss_cold_vhigh | **12.86 / 12.48** | 0.817 | −1.26 | −0.010 .. 0.741 (0.735) | −0.017 | 0.003 | 0.44 |
+| ff_hot_vlow | **9.32 / 8.67** | 0.580 | −0.75 | −0.009 .. 0.672 (0.665) | −0.012 | 0.003 | 0.54 |
+| ss_hot_pfast | **13.25 / 12.46** | 0.829 | −1.04 | −0.008 .. 0.671 (0.665) | −0.033 | −0.001 | 0.45 |
+| ss_cold_pfast | **11.55 / 10.80** | 0.721 | −1.23 | −0.012 .. 0.673 (0.665) | −0.042 | −0.001 | 0.44 |
+| ff_hot_pslow | **10.33 / 9.92** | 0.653 | −0.71 | −0.008 .. 0.741 (0.735) | −0.002 | 0.004 | 0.55 |
+| ff_cold_pslow | **9.04 / 8.62** | 0.570 | −0.96 | −0.012 .. 0.743 (0.735) | −0.004 | 0.005 | 0.56 |
+| tt_vdd_high_vddq_low | **10.12 / 9.72** | 0.640 | −0.95 | −0.011 .. 0.742 (0.735) | −0.014 | 0.003 | 0.49 |
+| tt_vdd_low_vddq_high | **11.22 / 10.55** | 0.702 | −1.16 | −0.010 .. 0.672 (0.665) | −0.029 | 0.002 | 0.48 |
+
+Every run ended; dck moves by 0.015 ps at most with the trim, and dck and dckb swing rail
+to rail. Bold: the range is short of the architecture's ±15 ps at every crossing, as at
+every locked corner but ss_hot; 8.62 ps at ff_cold_pslow is the least. The cover the loop
+needs in the direction of a short ckd high time is about 4.9 ps there
+(doc/notes/dcc-trim-range-crossed.md), so the range holds it. The sensor's flip point stays
+within 0.042 ps of zero.
+
+### What stopped working or missed
+
+Nothing stopped working: every run ended, y, yb, dck and dckb swing rail to rail at every
+crossing, the spans at the ff crossings (97.7 ps at least) keep the 75 ps target, and no
+swept crossing reverses or steps over 4 ps. Three figures miss, none of them new at the
+crossings:
+
+| block | where | figure | cause and proposed mend | note (doc/notes) |
+|---|---|---|---|---|
+| dline | every crossing | unit 55 turned on under an edge moves it by 1.28 to 2.36 of its step (6.38 against 2.70 ps at ss_cold_vhigh), 3 to 9 of 80 edges outside the old and new codes; locked ss_hot 6.85 against 3.26 ps | an off unit's x carries charge into the edge; change each enable only in its node's quiet low phase (not built) | dline-midedge-turn-on-crossed.md |
+| dline | ss crossings | slowest node 23.4 (ss_cold_vhigh), 21.7 (ss_hot_pfast), 19.1 ps (ss_cold_pfast) from 10 to 90 % at code 63, against 19 ps; locked ss_hot 27.9 ps | 22 loaded nodes; about 40 would hold it, or the target becomes the half period's 35 ps | dline-settle-crossed.md |
+| yb trim | every crossing | 8.62 to 13.25 ps a side against about ±15 ps | fixed 0.36 fF units; the cover the loop needs (about 4.9 ps at ff_cold_pslow) holds, so the range target should be stated as that cover | dcc-trim-range-crossed.md |
+
+### Not run
+
+- The line's 64-code sweep (largest step and reversals) at ss_cold_pfast, ff_hot_pslow, ff_cold_pslow, tt_vdd_high_vddq_low, tt_vdd_low_vddq_high: the
+  column says "not run"; their spans are from codes 0 and 63.
+- Mid-edge cases other than unit 55 turned on with x high at eight phases: units 0 and 62,
+  turning off, x started low, sixteen phases, wscale 2.
+- The trim's 32 codes (steps and INL), the loop on the rx clock path (`benches/dcc_runs.py
+  zero` and `loop`, fixed at ss_hot) and the sensor over seeds, at any crossing.
+- The slicer and the reference ladder: rerun at all eight crossings on ee960a1, their figures
+  are not in this document.
