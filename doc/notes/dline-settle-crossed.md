@@ -9,7 +9,7 @@ ss_hot gives 27.9 ps and ss_cold 24.5 ps on the same commit; the ff and tt cross
 yb swing rail to rail at every crossing.
 
 **Why.** The cause of doc/notes/dline-onechain-node-count.md: a node's 10 to 90 % time grows
-with its share of the span, and 22 loaded nodes carry about 7 ps of span each at ss. The
+with its share of the span, and 22 loaded nodes carry 7 to 10 ps of span each at ss. The
 crossings are faster than the locked ss_hot, so they fall between its 27.9 ps and the
 plan's figure.
 
