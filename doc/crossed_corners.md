@@ -118,7 +118,7 @@ on commit c6d5037 (cells as at 9b0e8cb), except ckamp's, which are commit ee960a
 |---|---|---|
 | ckamp | `DECKS="tb_ckamp" benches/crossed_corners.sh`, the crossings and the five locked corners | 13 |
 | line, code 63 | `DECKS="tb_dline" JOBS=2 benches/crossed_corners.sh` | 8 |
-| line, codes 0 to 62 | `benches/run_deck.sh benches/tb_dline.sp CORNER DIR OVERRIDES`, the deck's `.param code` set for each code | 191 |
+| line, codes 0 to 62 | `benches/run_deck.sh benches/tb_dline.sp CORNER DIR OVERRIDES`, the deck's `.param code` set for each code | 374 |
 | line, swing | the same at code 63, with max and min measures of y and yb from tk to the end added to the run's copy of the deck | 8 |
 | line, mid-edge | the same at code 55 with `swk=55`, tsw at eight phases of one period (1600 to 1709 ps), xpre = vdd (unit 55's x started high, the worst case of doc/notes/dline-onechain-midedge-turn-on.md); codes 55 and 56 unswitched as references; the locked ss_hot too | 90 |
 | trim | `benches/dcc_runs.py trim CORNER ends OVERRIDES` (codes 0, 16 and 31 at line code 0) | 24 |
@@ -169,9 +169,9 @@ a mid-edge move within one step.
 | ss_cold_vhigh | 107.8 | 180.5 | 3.38 (57 → 58) / 0 | **23.4** | 59.8 | −0.014 .. 0.744 (0.735) | **6.38 / 2.70**; 9 |
 | ff_hot_vlow | 93.4 | 97.7 | 1.77 (59 → 60) / 0 | 15.4 | 59.6 | −0.013 .. 0.675 (0.665) | **1.89 / 1.48**; 3 |
 | ss_hot_pfast | 122.4 | 158.7 | 2.82 (45 → 46) / 0 | **21.7** | 58.7 | −0.011 .. 0.674 (0.665) | **4.69 / 2.44**; 8 |
-| ss_cold_pfast | 110.4 | 146.6 | not run | **19.1** | 59.4 | −0.016 .. 0.676 (0.665) | **3.83 / 2.20**; 5 |
-| ff_hot_pslow | 91.8 | 121.8 | not run | 18.7 | 60.0 | −0.012 .. 0.744 (0.735) | **2.97 / 1.85**; 4 |
-| ff_cold_pslow | 83.0 | 111.6 | not run | 16.5 | 60.1 | −0.016 .. 0.746 (0.735) | **3.57 / 1.65**; 4 |
+| ss_cold_pfast | 110.4 | 146.6 | 2.70 (51 → 52) / 0 | **19.1** | 59.4 | −0.016 .. 0.676 (0.665) | **3.83 / 2.20**; 5 |
+| ff_hot_pslow | 91.8 | 121.8 | 2.25 (45 → 46) / 0 | 18.7 | 60.0 | −0.012 .. 0.744 (0.735) | **2.97 / 1.85**; 4 |
+| ff_cold_pslow | 83.0 | 111.6 | 2.13 (61 → 62) / 0 | 16.5 | 60.1 | −0.016 .. 0.746 (0.735) | **3.57 / 1.65**; 4 |
 | tt_vdd_high_vddq_low | 93.9 | 126.4 | not run | 18.0 | 59.9 | −0.015 .. 0.746 (0.735) | **2.88 / 1.89**; 5 |
 | tt_vdd_low_vddq_high | 101.4 | 139.2 | not run | 18.8 | 59.6 | −0.015 .. 0.675 (0.665) | **4.56 / 2.09**; 5 |
 
@@ -217,8 +217,8 @@ crossings:
 
 ### Not run
 
-- The line's 64-code sweep (largest step and reversals) at ss_cold_pfast, ff_hot_pslow, ff_cold_pslow, tt_vdd_high_vddq_low, tt_vdd_low_vddq_high: the
-  column says "not run"; their spans are from codes 0 and 63.
+- The line's 64-code sweep (largest step and reversals) at the two tt crossings, stopped
+  for time: their spans are from codes 0 and 63 alone.
 - Mid-edge cases other than unit 55 turned on with x high at eight phases: units 0 and 62,
   turning off, x started low, sixteen phases, wscale 2.
 - The trim's 32 codes (steps and INL), the loop on the rx clock path (`benches/dcc_runs.py
