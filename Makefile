@@ -9,7 +9,7 @@
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
-#   make crossed  every block's own deck at the crossed corners (outside CI, ~7 CPU hours)
+#   make crossed  every block's own deck at the crossed corners (outside CI, about 3 CPU hours)
 #   make model-seeds  the model bench's decks and training at ss_hot for seeds 1..20, two side
 #                 by side, into build/model_seeds; results in doc/model_seeds.md (outside CI,
 #                 ~3.3 CPU hours, 40 minutes); benches/model_seeds.py --train-only retrains

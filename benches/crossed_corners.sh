@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Crossed corners: every block's own deck at the crossings the specification's ranges allow.
-# `make crossed`, outside CI: about 7 CPU hours, 2.6 h on three processes (doc/crossed_corners.md).
+# `make crossed`, outside CI: about 3 CPU hours (tb_dline now holds one code; doc/crossed_corners.md).
 #   benches/crossed_corners.sh [NAME ...]    NAME: a crossing below or a locked corner; default every crossing
 #   DECKS="tb_mux2 tb_txdrv" JOBS=2 benches/crossed_corners.sh ...    only those decks, two at once
 # Each run goes to build/run/crossed/<name>/<deck>, JOBS (3) ngspice at once. Prints each run's

@@ -160,7 +160,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
   ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` remakes the
   logic bench's corner tables (tests/cases/model_corners/) from the block decks of the
   committed circuits and writes that commit into each table.
-- `make crossed` (outside CI, about 7 CPU hours): every block's own deck at the crossed
+- `make crossed` (outside CI, about 3 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
 - `make blocks-seeds` (outside CI): the offset and clock benches over the twenty mismatch
   seeds at each corner of BLOCK_CORNERS (default ss_hot ss_cold), into doc/blocks_seeds.md.

@@ -32,7 +32,9 @@ sweep of the eight crossings (104 runs) took 25,365 CPU s, 14,624 of them in tb_
 64-code sweeps, 2 h 37 min on three processes. No run failed in ngspice. The locked
 corners of the decks that no document gave at every corner were run the same way: tt (12
 decks; tb_dline there was stopped half-way, Receive clock path gives it), ss_hot, ss_cold,
-ff_hot and ff_cold (32 runs, 3,356 CPU s) and margin_rx at ss_cold and ff_hot (555 CPU s).
+ff_hot and ff_cold (32 runs, 3,356 CPU s) and margin_rx at ss_cold and ff_hot (555 CPU s). tb_dline
+now holds one code (the one-chain line), 121 CPU s for the eight crossings, so a whole
+sweep is about 3 CPU hours.
 
 ## Results
 
@@ -223,5 +225,14 @@ crossings:
   turning off, x started low, sixteen phases, wscale 2.
 - The trim's 32 codes (steps and INL), the loop on the rx clock path (`benches/dcc_runs.py
   zero` and `loop`, fixed at ss_hot) and the sensor over seeds, at any crossing.
-- The slicer and the reference ladder: rerun at all eight crossings on ee960a1, their figures
-  are not in this document.
+
+### Slicer and reference ladder, rerun
+
+Their cells are unchanged since the rows above. Rerun at the eight crossings at ee960a1
+(`DECKS="tb_slicer tb_refdac" JOBS=2 benches/crossed_corners.sh`, 16 runs, 2,397 CPU s,
+schematic): every run ended. The slicer's ck-to-q at 2 mV is 35.3 (ff_cold_pslow) to 57.1
+ps (ss_hot_pfast), as in the rows above. The ladder is monotonic at every crossing now
+(smallest step 2.59 mV at ff_hot_vlow, largest 3.81 mV at ff_hot_pslow; the negative steps
+above predate the lvt levels 4 and 5); a 0 to 63 step is still 4.50, 4.09 and 3.82 mV from
+final after 20 ns at ss_cold_vhigh, ff_hot_pslow and ff_cold_pslow (0.26 to 1.39 mV
+elsewhere), pending refdac_settling_ss.
