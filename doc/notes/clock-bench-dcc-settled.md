@@ -1,24 +1,51 @@
 # Clock bench: even/odd skew with the duty-cycle loop settled
 
-The clock bench (`benches/bench.py clock`) now runs the data line's six-bit trim. The line
-decks take the pins dcc0 .. dcc5 on the data line's instance (driven from the deck) and
-tie the monitor line's at 32, as rx does; the slips deck ties them at 32 as well.
+The clock bench (`benches/bench.py clock`) runs the data line's five-bit trim. The line
+decks drive the pins dcc0 .. dcc4 on the data line's instance and tie the monitor line's at
+16, as rx does; the slips deck ties them at 16 as well. The bench was first built on the
+loop's first trim (six bits after eight inverters a side); its runs on that trim are kept
+below as the record that led to the two-stage trim.
 
 ## Method
 
 | step | deck or run | gives |
 |---|---|---|
-| first pass | blocks_dline.py, both lines, trim at 32, 64 codes | the rows; e(c), the spacing error at each data code c; even_odd_skew_open_ps |
+| first pass | blocks_dline.py, both lines, trim at 16, 64 codes | the rows; e(c), the spacing error at each data code c; even_odd_skew_open_ps |
 | sensor | dcc_runs.sense_offset on each seed's own dccsense__xdcc | the seed's flip point o |
-| trim | dcc_runs.trim_point at 13 trim codes (TRIM_POINTS) on MODEL_SEED's dline__xddly | the trim's shift t(d) from 32, interpolated between the points |
-| settled code | bench.py | d(c) = the code in 0 .. 63 with e(c) + t(d) nearest o (rtl/dcc.sv keeps the code nearer the crossing); a crossing outside the range counts in dcc_range_ends |
+| trim | dcc_runs.trim_point at 13 trim codes (TRIM_POINTS) on MODEL_SEED's dline__xddly | the trim's shift t(d) from 16, interpolated between the points |
+| settled code | bench.py | d(c) = the code rtl/dcc.sv's walk keeps: from 16 toward the sensor's crossing (up while e(c) + t(d) < o), the first code past it, since four decisions of a sensor far quieter than a step are unanimous; a walk past an end counts in dcc_range_ends and keeps 16, as the logic restores it |
 | computed | bench.py | e(c) + t(d(c)) at every code |
 | second pass | blocks_dline.py --line data, data line alone, codes 0, 9, 18, 27, 36, 45, 54, 63 at d(c), 3.5 periods a code | the skew measured at those codes |
 
 even_odd_skew_ps is the worse of the computed (every code) and the measured (the eight) over
 the seeds. Both passes print the narrowest half period at each output.
 
-## Results at ss_hot
+## Results at ss_hot, five-bit trim
+
+`python3 benches/bench.py clock --corner ss_hot` at 3e339b8, schematic, the twenty seeds,
+two ngspice processes beside the lane bench at tt and the crossed-corner runs.
+
+| figure | value | limit |
+|---|---|---|
+| even_odd_skew_ps | 1.77 (measured; computed 1.65) | ≤ 3 |
+| even_odd_skew_open_ps | 5.40 | |
+| even_odd_skew_computed_vs_measured_ps | 0.81 | |
+| dcc_settled_min / max, dcc_range_ends | 13 / 22, 0 | |
+| dcc_sense_offset worst / mean / sigma, ps | −0.637 / −0.098 / 0.300 | |
+| trim step below / above 16, 15 to 16, ps | 1.010 / 1.007, 1.019 | |
+| dline_span_ps, dline_step_max_ps, dline_reversals | 212.04, 3.89, 0 | ≥ 75, ≤ 4, 0 |
+| dline_mismatch_ps | 2.90 | ≤ 3 |
+| dline_lost_pulses, mdly_slips | 0, 0 | 0, 0 |
+| dline_half_min_ps, first / second pass | 56.79 / 56.51 ps | |
+| clock_seeds | 20 | ≥ 20 |
+| cpu_min_clock | **36.86** (slips 6.78, line 22.28, sensor and trim 3.92, second pass 3.85) | 20 |
+
+The two-stage trim took back the line-to-line match (2.90 against 4.07 ps) and the monitor's
+narrow pulses (no runt against four) that the eight-inverter trim had cost.
+
+## The six-bit, eight-inverter trim (superseded)
+
+### Results at ss_hot
 
 `python3 benches/bench.py clock --corner ss_hot` at 69c65de (1624d0a changes only a
 docstring), schematic, the twenty seeds, two ngspice processes, load average 3 to 6 on the
@@ -48,7 +75,7 @@ docstring), schematic, the twenty seeds, two ngspice processes, load average 3 t
 The sensor offsets are those of doc/notes/dcc-sensor-offset.md to the last digit, so the
 seeds' dccsense copies in the bench's netlists are the ones measured there.
 
-## Results at ss_cold
+### Results at ss_cold
 
 `python3 benches/bench.py clock --corner ss_cold` at 1624d0a, schematic, the twenty seeds,
 the same machine, run after ss_hot. ff_cold was started after it and stopped unfinished.
@@ -68,7 +95,7 @@ the same machine, run after ss_hot. ff_cold was started after it and stopped unf
 | clock_seeds | 20 | ≥ 20 |
 | cpu_min_clock | **45.30** (slips 7.06, line 25.66, sensor and trim 6.32, second pass 6.23) | 20 |
 
-## Cost
+### Cost
 
 | piece | CPU minutes |
 |---|---|
@@ -109,11 +136,9 @@ code 0 summed to 6.7 ps there, as the stages' delays do not add. *Fix:* the trim
 
 ## Open
 
-- dline_mismatch_ps is 4.07 ps against 3 (2.82 ps at 58adbfc), and mdly_slips counts 4
-  runts against the 50 ps limit (mck 49.09, mckb 49.49 ps; 52.88 and 53.00 ps at 58adbfc).
-  Both moved with the trim's merge into cells/dline.sp; the decks changed only in the
-  trim's pins. They are the cell's to answer.
-- A trim switch while an edge is in the trim shortens a dckb half: 52.02 ps in the second
-  pass against 54.56 ps with the trim held. In the lane the logic changes the code without
-  regard to dck, so a code change across a carry can land on an edge.
-- cpu_min_clock is twice the plan's 20.
+- On the six-bit trim, dline_mismatch_ps read 4.07 ps and mdly_slips 4 runts; on the
+  two-stage five-bit trim they read 2.90 ps and 0 at ss_hot (above).
+- A trim switch while an edge is in the trim shortens a dckb half (52.02 ps in the second
+  pass on the six-bit trim). In the product the code changes only in the loop's walk, after
+  centring and before word alignment, and then holds (rtl/dcc.sv), so no word is lost to it.
+- cpu_min_clock is 36.86 at ss_hot against the plan's 20 (pending blocks_cost).
