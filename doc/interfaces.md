@@ -40,7 +40,8 @@ even bit while i is high and the odd bit while i is low.
 |---|---|---|
 | bias | `ibias nbias pbias vdd vss` | mirrors the bench's 25 uA (into ibias) into gate voltages for ckamp |
 | ckamp | `in nbias pbias ckd ckdb ckm ckmb vdd vss` | CT PMOS-input amplifier; its fixed reference is the RC mean of `in` (τ ≥ 5 ns, node `vref`, which a bench may start with `.ic` at the pad's mean); CML to CMOS; one rail-to-rail buffer pair a line: ckd/ckdb to the data line's a/ab, ckm/ckmb to the monitor line's a/ab; ckd and ckm rise when the pad clock rises |
-| dline | `a ab en0 .. en62 y yb vdd vss` | a → y and ab → yb, one matched chain each; 63 equal switched-load unit cells, cell k loaded while en_k = 1; the logic drives each en_k from its own flop and changes one bit per update (thermometer, review case 1), so a step that lands mid-edge moves that edge by at most one unit. Span ≥ 105 ps at ff, step ≤ 3.5 ps at ss |
+| dline | `a ab en0 .. en62 dcc0 dcc1 dcc2 dcc3 dcc4 y yb vdd vss` | a → one chain of 23 nodes → splitter → y and yb (ab drives a dummy input stage); 63 equal switched-load unit cells, cell k loaded while en_k = 1; the logic drives each en_k from its own flop and changes one bit per update (thermometer, review case 1). yb passes the duty-cycle trim, dcc0..dcc4 offset binary (dcc4 the MSB, 16 nominal, a larger code delays yb, about 1 ps a code at ss), y the same stages at code 16's load |
+| dccsense | `dck dckb dcc_ck up vdd vss` | duty-cycle sensor on the data slicers' clock pins: a rising-edge phase latch, RC means, a StrongARM strobed on dcc_ck's rising edge; up = 1 (held until the next strobe) when dck rise to dckb rise is short of half a period; about 0.45 fF on dck and on dckb alike |
 | slicer | `in ref ck trim0 trim1 trim2 trim3 trim4 trim5 cal q qb vdd vss` | PMOS StrongARM deciding in − ref on ck rising; series gate from the pad, shunt to ref behind it while cal = 1 (R3); 6-bit tail trim, offset-binary (code 0 ≈ −47 mV, 63 ≈ +47 mV, step ≈ 1.5 mV); SR latch: q = 1 when in > ref, held until the next decision |
 | refdac | `code0 code1 code2 code3 code4 code5 ref vdd vss` | unbuffered 6-bit ladder from vdd, ≥ 2 pF at ref; 2 mV at code 0 to 222 mV at code 63 (3.5 mV steps); two identical instances (dref, mref) |
 | rxclkdiv | `ck ckb c4 c4b c2 c2b vdd vss` | TSPC ÷2, ÷4; c4 toggles on each rising edge of `ck`; c2 (= ck2g_rx or ck2g_mon) is c4 ÷ 2; comments give the `.ic` that starts it in a known state |
@@ -50,7 +51,11 @@ even bit while i is high and the odd bit while i is low.
 
 - CK pad → ckamp → ckd, ckdb → dline(ddly) → dck, dckb; ckamp → ckm, ckmb → dline(mdly) → mck, mckb.
 - Even slicer: ck = dck, ref = dref. Odd slicer: ck = dckb, ref = dref. Monitor slicer:
-  ck = mck, ref = mref. All three `in` on the DQ pad.
+  ck = mck, ref = mref. All three `in` on the DQ pad, each slicer behind 1 kohm on its in
+  and on its ref (the scan's kickback spread on the shared pad; the three see one view).
+- Duty-cycle loop: the data line's dcc0..dcc4 and the sensor's dcc_ck and up are rx's ports
+  (from and to the logic's `dcc_o` and `dcc_up_i`); the monitor line's trim is tied at 16,
+  and mck, mckb carry the sensor's pin load as dummies.
 - Data rxclkdiv: ck = dckb, ckb = dck, so c4's edges come half a clock period after each
   even decision (review case 5). Even demux4: le = vdd (always transparent). Odd demux4:
   le = dck, so the odd decision, made on dckb, is held across the divider's edges (review
