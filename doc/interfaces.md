@@ -54,7 +54,7 @@ even bit while i is high and the odd bit while i is low.
   ck = mck, ref = mref. All three `in` on the DQ pad, each slicer behind 1 kohm on its in
   and on its ref (the scan's kickback spread on the shared pad; the three see one view).
 - Duty-cycle loop: the data line's dcc0..dcc4 and the sensor's dcc_ck and up are rx's ports
-  (from and to the logic's `dcc_o` and `dcc_up_i`); the monitor line's trim is tied at 16,
+  (from and to the logic's `dcc_o`, `dcc_ck_o` and `dcc_up_i`); the monitor line's trim is tied at 16,
   and mck, mckb carry the sensor's pin load as dummies.
 - Data rxclkdiv: ck = dckb, ckb = dck, so c4's edges come half a clock period after each
   even decision (review case 5). Even demux4: le = vdd (always transparent). Odd demux4:
