@@ -616,8 +616,9 @@ project built for it and the run that covers it.
      - one chain a line (cells/dline.sp): 23 nodes, 22 loaded, 36 P + 22 N slvt drivers,
        5.4 fF units over 24-fin ground-side switches (F1, F2, F4, F8 below); guard:
        ``dline_match`` in the clock bench over its seeds at every corner
-     - built: 2.37 ps worst at ss_cold over CI's seeds 1 to 10; the twenty seeds at ss_hot
-       and ss_cold in doc/blocks_seeds.md; wscale 2 not run (pending ``wide_wires_decks``)
+     - built: 2.90 ps worst at ss_hot over the twenty seeds with the duty-cycle trim
+       (doc/notes/clock-bench-dcc-settled.md); CI runs the twenty at every corner; wscale 2
+       not run (pending ``wide_wires_decks``)
    * - V2
      - the line multiplied ckamp's duty error and remembered the previous half period;
        ckamp's later stages were minimum size
@@ -626,27 +627,35 @@ project built for it and the run that covers it.
        plan's 2: doc/notes/ckamp-matching-skew.md); the line's nodes settle 10 to 90 % in
        27.9 ps at ss_hot, code 63 (plan: 19), y's high time follows its input's with a
        slope of 1.00 to 1.41; the clock bench prints the narrowest half period at each output
-     - even/odd skew with the duty-cycle loop settled (G1 to G10) in the clock bench;
-       narrowest half period 59.33 ps at
-       ss_cold over CI's seeds
+     - built: even/odd skew 1.77 ps at ss_hot over the twenty seeds with the duty-cycle
+       loop settled (5.40 open; G1 to G10, doc/notes/clock-bench-dcc-settled.md);
+       narrowest half period 56.5 ps there
    * - V3
      - the scan's reference disturbance was read on vref_d against the bench's ground, with
        the codes driven from an ideal supply and the band trims tied
-     - the row now reads the slicers' input at their clock edges with codes and trims from
-       the RX rail; the scan bench is not yet changed to it
-     - pending: ``erdwin:spec:scan_disturb_ref``
+     - the scan bench reads pad minus vref_d at the data slicers' sampling instants, codes
+       and band trims from buffers on the RX rails, the band trim switched with the band
+       (doc/notes/scan-disturb-reading.md); the select edges slowed in the ladder moved no
+       figure and were taken out, so the tree was not reordered; each slicer sits behind
+       1 kohm on both inputs, which spreads the monitor's kickback on the shared pad
+       (doc/notes/scan-disturb-attempts.md)
+     - built: 0.274 mV at ff_cold, the worst corner (scan bench)
    * - V4
      - the monitor's offset after trim at 200 mV comes from the circuit (shunt and series
        gate differ)
-     - calibrate through the device in use; offset bench with four words a decision
-     - pending: ``blocks_twenty_seeds``, ``blocks_offset_reads``
+     - the offset bench runs offcal at four words a decision over the twenty seeds in CI:
+       seed 11's 13.1 mV came from one decision a code (3.23 mV at four words); an input
+       calibrated through the series gate was built and measured, and left larger offsets
+       over twenty seeds at ss_hot with 0.41 fF more on the pad, so the input stays as drawn
+       (doc/notes/slicer-cal-through-series.md)
+     - built: 7.21 mV worst at ss_hot with the slicers' front resistors (offset bench)
    * - V5
      - a line that stops could pass the line and slip rows
      - locked rows ``dline_lost_pulses``, ``monitor_slips`` and ``clock_seeds`` from the
        clock bench (benches/blocks_dline.py and the slips deck of blocks_scan.py at every
        clock seed; an output that stops counts each missing pulse)
-     - built: 0 lost pulses and 0 slips at ss_cold over seeds 1 to 10 and at ss_hot over
-       seeds 1 and 2; the twenty seeds at ss_hot and ss_cold in doc/blocks_seeds.md
+     - built: 0 lost pulses and 0 slips over the twenty seeds at ss_hot with the loop
+       settled (both passes and mdly stepping); CI runs the twenty at every corner
    * - V6
      - two benches of one line disagreed, and the block benches' pad clock had no duty error
      - the clock bench's CK pad carries the TX clock's budgeted 5 ps of duty error, its
