@@ -107,7 +107,7 @@ Cw ckn vss {0.15f*wscale*cscale}
 Ndp vdd ck vdd vdd pmos_lvt l=20n nfin=4
 Ndn vss ck vss vss nmos_lvt l=20n nfin=4
 .ends tb_divider_clock
-* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
+* duty-cycle sensor's clock pin (cells/dccsense.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
 .subckt tb_sense_clock ck vdd vss
 Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
 Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2

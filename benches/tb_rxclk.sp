@@ -101,7 +101,7 @@ Clmck smck 0 {0.15f*wscale*cscale}
 Nlmckbp smckb mckb vdd vdd pmos_lvt l=20n nfin=10
 Nlmckbn smckb mckb 0 0 nmos_lvt l=20n nfin=10
 Clmckb smckb 0 {0.15f*wscale*cscale}
-* duty-cycle sensor's clock pin (cells/dcc.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
+* duty-cycle sensor's clock pin (cells/dccsense.sp: dcc_pulse's first inverter, 2 + 2, and NAND gates, 2 + 12)
 .subckt tb_sense_clock ck vdd vss
 Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2
 Nn1 d1 ck vss vss nmos_lvt l=20n nfin=2

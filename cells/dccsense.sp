@@ -1,4 +1,4 @@
-* dcc: duty-cycle sensor on dck/dckb, rising-edge phase latch, two-pole RC mean, StrongARM
+* dccsense: duty-cycle sensor on dck/dckb, rising-edge phase latch, two-pole RC mean, StrongARM
 * ---- low pulse at each rise of ck: ck and its third inversion into a NAND, about 15 ps wide
 .subckt dcc_pulse ck sb vdd vss
 Np1 d1 ck vdd vdd pmos_lvt l=20n nfin=2     $ 2 + 2: sets only the pulse's end, not its timing

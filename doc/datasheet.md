@@ -127,7 +127,7 @@ inverters and yb through an always-on transmission gate and one inverter, tied b
 from one edge stream, so ckd's high time becomes the even/odd spacing, which the
 duty-cycle loop corrects on yb. Figures per code: doc/rxclk.md.
 
-**Duty-cycle loop (cells/dline.sp dline_trim and dline_tref, cells/dcc.sp, rtl/dcc.sv).**
+**Duty-cycle loop (cells/dline.sp dline_trim and dline_tref, cells/dccsense.sp, rtl/dcc.sv).**
 After the splitter, yb passes two 16 + 16 inverters; bit k of the code dcc0..dcc4 switches
 2^k × 0.36 fF onto each of their two nodes through a 2^(k+1)-fin slvt switch on the node
 side, so an off bit loads the node by its switch's drain alone and every bit sees the same
@@ -146,7 +146,7 @@ sets STATUS.dcc_fail and restores 16.
 | range below / above 16 | 16.4 / 15.3 ps (ss_hot), 14.3 / 13.5 (ss_cold), 10.6 / 10.1 (tt), 8.5 / 8.0 (ff_hot), 7.4 / 7.0 (ff_cold) | the same runs |
 | clock path insertion added | 16.0 ps (ss_hot), 14.7 (tt), 16.6 (ss_cold); hot-to-cold drift −0.6 ps | tb_rxclk at a8e5029 against 17dd076 |
 | sensor offset over twenty seeds | sigma 0.300 ps, worst 0.637 ps (ss_hot); zero on the rx clock path −0.044 ps | `dcc_runs.py seeds` at 20d06ec, `dcc_runs.py zero` at 1fd15d4 |
-| sensor settling | slow pole 2.6 ns (3.5 ns at ss), within 0.05 ps in about 16 ns after a step, computed from its RC; the logic waits 128 ns | cells/dcc.sp |
+| sensor settling | slow pole 2.6 ns (3.5 ns at ss), within 0.05 ps in about 16 ns after a step, computed from its RC; the logic waits 128 ns | cells/dccsense.sp |
 | walk time | at most 20 steps, 1,560 cycles of the 500 MHz clock (3.1 us) with a comparator stuck at 0 | logic bench, dcc_stuck |
 | devices | 14 transistors in the yb trim (each bit one switch and capacitor a node, 2^k units wide), 8 in y's stages; sensor 51 | cells/ |
 

@@ -8,7 +8,7 @@ a code is one unit on each node. A unit's 2-fin slvt switch sits between the nod
 capacitor, so an off unit loads the node by the switch's drain alone
 (doc/notes/dcc-trim-linearity.md). y's stages (`dline_tref`) carry code 16's load on each
 node as one on switch of 32 fins and one off switch of 30 fins with their capacitors.
-`dccsense` (cells/dcc.sp) sits on dck and dckb: a rising-edge phase latch (q high from dck
+`dccsense` (cells/dccsense.sp) sits on dck and dckb: a rising-edge phase latch (q high from dck
 rise to dckb rise, qb the rest), two RC sections of 20 k and 50 fF a side, and a StrongARM
 with 128-fin inputs whose decision, on the rising edge of `dcc_ck`, is held in a NOR latch
 as `up`.
