@@ -139,9 +139,9 @@ parameter comes from block decks run in the same bench run at that corner and mi
   sign-off, `signoff run signoff/erdwin.toml` (this is what CI runs, through .ci/run).
 - The sign-off's command benches, one corner a run, share benches/bench.py, each named by
   what it measures: `ladder` (both reference ladders from the DAC deck at seed 1),
-  `offset` (offsets after offcal's trim, seeds 1 and 2 in CI), `clock` (ckamp, both delay
-  lines held at each code, the even/odd skew and the monitor's divider while mdly steps,
-  the clock seeds in CI), `scan` (the scan's disturbance of the data path at seed 1),
+  `offset` (offsets after offcal's trim at four words a decision, twenty seeds), `clock`
+  (ckamp, both delay lines held at each code, the even/odd skew with the duty-cycle loop
+  settled and the monitor's divider while mdly steps, twenty seeds), `scan` (the scan's disturbance of the data path at seed 1),
   `model` (the model's block decks at the model's seed, then the logic trained on the model
   and PRBS-31 under live scanning: the `model.*` rows) and `lane` (what `model` does, then
   the transistor lane on the trained codes). None reads another's results.
@@ -163,8 +163,8 @@ parameter comes from block decks run in the same bench run at that corner and mi
 - `make crossed` (outside CI, about 3 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
 - `make blocks-seeds` (outside CI): the offset and clock benches over the twenty mismatch
-  seeds at each corner of BLOCK_CORNERS (default ss_hot ss_cold), into doc/blocks_seeds.md.
-  `make blocks-table RUN=DIR`: the block rows per corner (worst, mean, sigma over the
+  seeds (the seeds CI runs too) at each corner of BLOCK_CORNERS (default ss_hot ss_cold),
+  into doc/blocks_seeds.md. `make blocks-table RUN=DIR`: the block rows per corner (worst, mean, sigma over the
   seeds) from one sign-off run's ladder, offset, clock and scan logs into doc/blocks_rows.md.
 - `make model-seeds` (outside CI, about 80 CPU minutes): the model bench's decks and
   training at ss_hot for each of the twenty mismatch seeds, two seeds side by side
@@ -195,7 +195,7 @@ minutes (signoff/pending, ci_time; attempts in doc/notes/ci-time.md).
 
 ## What is where
 
-`cells/` the fourteen leaf cells, one hand-written subcircuit a file · `levels/` tx, rx
+`cells/` the fifteen leaf cells, one hand-written subcircuit a file · `levels/` tx, rx
 and lane · `channel/` the interposer lines and bumps (bench side) · `rtl/` the logic and
 its register description · `model/` the link model · `benches/` decks, the bench script
 (benches/bench.py), the block decks for the model, the mismatch tool, the transistor lane
