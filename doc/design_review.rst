@@ -648,7 +648,9 @@ project built for it and the run that covers it.
        calibrated through the series gate was built and measured, and left larger offsets
        over twenty seeds at ss_hot with 0.41 fF more on the pad, so the input stays as drawn
        (doc/notes/slicer-cal-through-series.md)
-     - built: 7.21 mV worst at ss_hot with the slicers' front resistors (offset bench)
+     - four words and twenty seeds built; with the slicers' 1 kohm fronts (V3) the monitor
+       at 10 mV leaves 10.98 mV at ff_cold: pending ``erdwin:spec:slicer_offset``
+       (doc/notes/slicer-front-offset.md)
    * - V5
      - a line that stops could pass the line and slip rows
      - locked rows ``dline_lost_pulses``, ``monitor_slips`` and ``clock_seeds`` from the

@@ -99,9 +99,10 @@ monitor slip, narrowest half period 57.98 / 58.64 ps; even/odd skew 4.57 / 3.11 
 until the duty-cycle loop is built. The CK pad carries the TX clock lane's budgeted 5 ps of
 duty error, its sign alternating by seed. With the two-chain line the same rows read 32.45
 ps of mismatch, 41.59 ps of skew, 66 reversals and 18 lost pulses at ss_hot (doc/notes/
-blocks-dline-corners.md). Offsets over twenty seeds at ss_hot (bench.py offset, offcal with
-four words a decision, the slicer's input as drawn): 6.80 mV worst (the monitor at 100 mV;
-doc/notes/slicer-cal-through-series.md). The scan's disturbance of vref_d at seed 1:
+blocks-dline-corners.md). Offsets over twenty seeds (bench.py offset, offcal with four words a
+decision, each slicer behind its 1 kohm front): 6.88 to 8.62 mV worst at tt, ss_hot,
+ss_cold and ff_hot, 10.98 mV at ff_cold (the monitor at 10 mV; `bash .ci/run` on 2b8b84e;
+doc/notes/slicer-front-offset.md). The scan's disturbance of vref_d at seed 1:
 0.033 to 0.052 ps and 0.64 to 2.90 mV (blocks_scan.py at d6ddb32, doc/notes/blocks-scan-
 ref-bounce.md).
 
