@@ -78,12 +78,12 @@ Xdref dref0 dref1 dref2 dref3 dref4 dref5 vref_d vdd vss refdac
 Xmref mref0 mref1 mref2 mref3 mref4 mref5 vref_m vdd vss refdac
 * slicers: even and odd on the data reference, the monitor on its own
 * Every slicer sits behind equal resistors on both inputs. Its kickback reaches the shared
-* pad spread out instead of at once, and both inputs hold the same kick, so it does not
-* become an offset that calibration cannot see (with a resistor on the pad side alone the
-* toggle point moved by -38 mV at tt). The data slicers carry the same front end as the
-* monitor, so the scan sees the eye as they do and its centre carries over to ddly unbiased.
-* 1 kohm: 3 kohm held the kick better but left the monitor 9.1 mV off at 10 mV after trim
-* (ss_hot), since calibration shorts the pair behind the front and does not see it
+* pad spread out instead of at once; both inputs hold the same kick (with a resistor on the
+* pad side alone the toggle point moved by -38 mV at tt). The data slicers carry the same
+* front end as the monitor, so the scan sees the eye as they do and its centre carries over
+* to ddly unbiased. Calibration shorts the pair behind the front and does not see the offset
+* the front makes with the pair's mismatch: 3 kohm left the monitor 9.1 mV off at 10 mV after
+* trim (ss_hot), 1 kohm 10.98 mV at ff_cold (doc/notes/slicer-front-offset.md)
 Rse_dq dq dqe {1000*rscale}
 Rse_ref vref_d vrefe {1000*rscale}
 Xse dqe vrefe dck trime0 trime1 trime2 trime3 trime4 trime5 cale qe qeb vdd vss slicer
