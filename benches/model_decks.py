@@ -144,7 +144,7 @@ class Decks:
             ROOT, "build", "run", "blocks", f"{self.corner}_s{self.seed}"))
         os.makedirs(self.run, exist_ok=True)
         self.params_dir = os.path.abspath(args.params or os.path.join(self.run, "params"))
-        self.cpu, self.wall = {}, {}
+        self.cpu, self.wall, self.rerun = {}, {}, []
         self.header, self.netlist = args.header, args.netlist
 
     # ---- setup
@@ -214,12 +214,23 @@ class Decks:
             raise DeckError(f"{name}: ngspice failed (exit {rc}) {bad[:3]}; see {log_path}")
 
     def simulate(self, name, deck_lines, outputs):
+        """Run a deck at the 2 ps step; one that stops on "timestep too small" runs again at
+        1.5 ps, then 1 ps (toolchain: ASAP7 may need 1 ps; clock_lo at ff_cold stopped at
+        2 ps and at 1 ps on the same slicer reset, and ran at 1.5 ps:
+        doc/notes/model-decks-timestep.md). Reruns are counted in self.rerun."""
         d = self.folder(name)
         log_path = os.path.join(d, "deck.log")
-        with open(os.path.join(d, "deck.sp"), "w") as f:
-            f.write("\n".join(deck_lines) + "\n")
         t0 = time.time()
-        rc, self.cpu[name], _ = run_ngspice(d)
+        self.cpu[name] = 0.0
+        for tmax in ("2p", "1.5p", "1p"):
+            with open(os.path.join(d, "deck.sp"), "w") as f:
+                f.write("\n".join(l.replace(".tran 2p ", f".tran {tmax} ") for l in deck_lines) + "\n")
+            rc, cpu, text = run_ngspice(d)
+            self.cpu[name] += cpu
+            if tmax != "1p" and rc == 0 and "timestep too small" in text.lower():
+                self.rerun.append(f"{name}@{tmax}")
+                continue
+            break
         self.wall[name] = time.time() - t0
         self.check_log(name, rc)
         for o in outputs:
@@ -937,6 +948,7 @@ def main():
     sys.stderr.write(r.stderr)
     if r.returncode != 0:
         sys.exit("model_decks: model_params build failed")
+    print(f"decks_rerun = {len(dk.rerun)}  ({' '.join(dk.rerun) or 'none'}: stopped at that step, ran again at a smaller one)")
     print(f"cpu_s_total = {sum(dk.cpu.values()):.1f}")
     print(f"wall_s_total = {time.time() - wall0:.0f}")
 
