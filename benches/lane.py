@@ -349,13 +349,26 @@ quit
 
 def simulate(run, corner, t_stop, last_file):
     """ngspice on run/lane.sp; the run must reach t_stop (last_file's last time: ngspice
-    can stop early and still run the control block). Returns the log's text and CPU s."""
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(run, "lane.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
-    logtext = open(os.path.join(run, "lane.log")).read()
+    can stop early and still run the control block). Returns the log's text and CPU s.
+    A run that stops on "timestep too small" at the 2 ps step runs again at 1.5 ps, then
+    1 ps (at ff_cold the lane stopped at 1.67 ns at 2 ps and ran on at 1.5 ps, for the same
+    CPU time: doc/notes/model-decks-timestep.md)."""
+    cpu = 0.0
+    deck = os.path.join(run, "lane.sp")
+    text = open(deck).read()
+    for tmax in ("2p", "1.5p", "1p"):
+        with open(deck, "w") as f:
+            f.write(re.sub(r"^\.tran \S+ ", f".tran {tmax} ", text, count=1, flags=re.M))
+        t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(os.path.join(run, "lane.log"), "w") as log:
+            rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+        t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu += (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+        logtext = open(os.path.join(run, "lane.log")).read()
+        if tmax != "1p" and rc == 0 and "timestep too small" in logtext.lower():
+            print(f"lane_rerun: lane.sp stopped on timestep too small at the {tmax} step; run again at a smaller one", flush=True)
+            continue
+        break
     bad = [l for l in logtext.splitlines()
            if re.search(r"^(error|fatal)|simulation interrupted|timestep too small|aborted|singular matrix",
                         l, re.I)]

@@ -17,3 +17,9 @@ not the circuit, decides it).
 decks it reran. `python3 benches/bench.py model --corner ff_cold` then trains with 0 errors
 in 1,000,000 PRBS-31 bits of the model (noise 1 mV, jitter 0.5 ps), margin_1e12 0.549 UI,
 decks_rerun 1 (clock_lo at 2 ps).
+
+**The lane too.** The transistor lane at ff_cold stopped the same way at 1.671 ns (trouble
+at ibias, singular matrix at an internal node of the monitor slicer's cross-coupled PMOS),
+with the monitor's front resistors or without them (1 ohm). At 1.5 ps it ran past that
+point, in 43.6 CPU s to 1.6 ns against 45.6 at 2 ps. benches/lane.py reruns the same way
+and prints a lane_rerun line.
