@@ -8,16 +8,19 @@
                                                  the sensor's settled flip point on ideal clocks
     benches/dcc_runs.py seeds [CORNER]           the same over seeds 1 to 20 (ss_hot unless given)
     benches/dcc_runs.py settle SEED              one seed at ss_hot read after 20 ns of settling
-    benches/dcc_runs.py zero [CODES]             the sensor's zero on the rx clock path at ss_hot
-                                                 (dcc 15, 16, 17 unless given)
-    benches/dcc_runs.py loop [START]             rx clock path with the sensor stepping dcc from START
-                                                 (16 unless given), ss_hot
+    benches/dcc_runs.py zero [CORNER] [CODES] [vdd=V vddq=V rscale=S cscale=S]
+                                                 the sensor's zero on the rx clock path
+                                                 (ss_hot and dcc 15, 16, 17 unless given)
+    benches/dcc_runs.py loop [CORNER] [START] [vdd=V vddq=V rscale=S cscale=S]
+                                                 rx clock path with the sensor stepping dcc from START
+                                                 as rtl/dcc.sv walks (ss_hot and 16 unless given)
 
 Each run is tb_dcc.sp with its .param line set, in build/run/dcc/<mode>/<corner>/<run>,
 at most three ngspice processes at a time. The seeds take benches/mismatch.py's offsets for
 the sensor instance rx.xdcc (a level file holding only that instance), so a seed here
-draws what the rx level's sensor draws at that seed. trim and sense take header.py's
-overrides (a crossing of the corner's ranges): the runs go to <corner>_<param><value>...
+draws what the rx level's sensor draws at that seed. trim, sense, zero and loop take
+header.py's overrides (a crossing of the corner's ranges): the runs go to
+<corner>_<param><value>...
 Exits non-zero when a run fails.
 benches/model_decks.py calls trim_step and sense_offset on the model seed's netlist.
 """
@@ -37,7 +40,8 @@ DCC_CODES = tuple(range(32))
 DCC_ENDS = (0, 16, 31)
 SEEDS = range(1, 21)
 OVERRIDE_KEYS = ("vdd", "vddq", "rscale", "cscale")
-overrides = []                                      # header.py's param=value pairs, trim and sense
+LOOP_MAX_STEPS = 20                                 # rtl/dcc.sv's MaxSteps
+overrides = []                                      # header.py's param=value pairs
 
 
 def cells_text():
@@ -253,53 +257,103 @@ def settle(seed, corner="ss_hot"):
     print(f"fast_offset_ps = {fast['offset_ps']:.3f}")
 
 
-def loop(start=16, steps=8):
-    corner = "ss_hot"
-    base = os.path.join(ROOT, "build", "run", "dcc", f"loop_{start}")
-    dcc, seen = start, []
-    print(f"* loop at {corner} from dcc {start}: pad high time half a period + 5 ps, data line code 0, monitor trim 16")
-    for k in range(steps):
+def loop(start=16, corner="ss_hot", max_steps=LOOP_MAX_STEPS):
+    """The walk of rtl/dcc.sv on the rx clock path (tb_dcc.sp part 3), one run a code: from
+    START one code a step until the decision reverses. A decision is the sensor's two
+    strobes (20 and 22 ns), which must agree, so every majority is unanimous and the logic
+    keeps the later of the two codes around the reversal (loop_kept_code); loop_code is the
+    one nearer half a period. Up at 31, down at 0 or max_steps steps without a reversal is
+    the logic's dcc_fail (code 16 restored): printed, and the exit is non-zero."""
+    base = os.path.join(ROOT, "build", "run", "dcc", "loop", tagged(corner), f"from{start}")
+    vdd = corner_vdd(corner)
+    dcc, seen, cpu, fail = start, [], 0.0, 0
+    print(f"* loop at {' '.join([corner] + overrides)} from dcc {start}: pad high time half a period + 5 ps,"
+          f" data line code 0, monitor trim 16")
+    for k in range(max_steps + 1):
         r = run(os.path.join(base, f"r{k}_d{dcc}"), corner,
                 {"part": 3, "code": 0, "dcc": dcc, "err": 0, "dpad": "5p"})
-        up = r["lup1"] > 0.33 and r["lup2"] > 0.33
-        down = r["lup1"] < 0.33 and r["lup2"] < 0.33
+        cpu += r["cpu_s"]
+        up = r["lup1"] > vdd / 2 and r["lup2"] > vdd / 2
+        down = r["lup1"] < vdd / 2 and r["lup2"] < vdd / 2
         if not (up or down):
             sys.exit(f"dcc_runs: loop decisions differ at dcc {dcc}")
         print(f"  step {k}: dcc {dcc:2d}  spacing {r['spacing_ps']:6.2f} ps  skew {r['skew_ps']:5.2f} ps"
-              f"  up {int(up)}")
+              f"  up {int(up)}  ({r['cpu_s']:.0f} CPU s)", flush=True)
         seen.append((dcc, r["skew_ps"], up))
         if k == 0:
             print(f"loop_skew_before_ps = {r['skew_ps']:.2f}")
         if len(seen) >= 2 and seen[-1][2] != seen[-2][2]:
             break
-        dcc = min(31, max(0, dcc + (1 if up else -1)))
+        if (up and dcc == 31) or (down and dcc == 0) or k == max_steps:
+            fail = 1
+            break
+        dcc += 1 if up else -1
+    print(f"loop_steps = {len(seen) - 1}")
+    print(f"loop_dcc_fail = {fail}")
+    print(f"loop_cpu_s = {cpu:.0f}")
+    if fail:
+        sys.exit(f"dcc_runs: the walk from {start} ended without a reversal at dcc {dcc} (dcc_fail)")
     a, b = seen[-2], seen[-1]
     print(f"loop_code = {min((a, b), key=lambda s: s[1])[0]}")
     print(f"loop_skew_after_ps = {min(a[1], b[1]):.2f}")
     print(f"loop_dither_skew_ps = {max(a[1], b[1]):.2f}")
+    print(f"loop_kept_code = {b[0]}")
+    print(f"loop_kept_skew_ps = {b[1]:.2f}")
 
 
 def zero(codes=(15, 16, 17), corner="ss_hot"):
     """The sensor's zero on the rx clock path (tb_dcc.sp part 3): the spacing at which the
     means' difference at the strobe crosses the comparator's threshold on ideal clocks
-    (sense_offset's flip point), interpolated between the codes' runs."""
+    (sense_offset's flip point), interpolated between the codes' runs, and the sensor's two
+    decisions at each code. sense_path_flip is the highest code read up below the lowest
+    read down (-1: the decisions do not flip once between neighbouring codes); a zero
+    that the codes do not bracket is extrapolated and says so."""
     if len(codes) < 2:
         sys.exit("dcc_runs: zero takes two codes or more")
-    base = os.path.join(ROOT, "build", "run", "dcc", "zero", corner)
-    slope = 2e3 * corner_vdd(corner) / 125.0
+    codes = tuple(sorted(codes))
+    base = os.path.join(ROOT, "build", "run", "dcc", "zero", tagged(corner))
+    vdd = corner_vdd(corner)
+    slope = 2e3 * vdd / 125.0
     res = pool_map(lambda d: run(os.path.join(base, f"d{d}"), corner,
                                  {"part": 3, "code": 0, "dcc": d, "err": 0, "dpad": "5p"}), codes)
-    print(f"* sensor on the rx clock path at {corner}, data line code 0, monitor trim 16")
+    print(f"* sensor on the rx clock path at {' '.join([corner] + overrides)}, data line code 0, monitor trim 16")
+    ups = []
     for d, r in zip(codes, res):
+        u = [int(r[k] > vdd / 2) for k in ("lup1", "lup2")]
+        ups.append(u)
         print(f"  dcc {d:2d}: spacing {r['spacing_ps']:6.2f} ps, over four periods {r['spacing4_ps']:6.2f} ps"
               f"  mean difference {r['mean_diff_mv']:+7.3f} mV"
               f"  ({r['mean_diff_mv'] / slope:+6.3f} ps)  dck edge {r['dck_edge_ps']:5.2f} ps"
-              f"  dckb edge {r['dckb_edge_ps']:5.2f} ps  pulses {r['sb_min']:.3f} / {r['rb_min']:.3f} V")
+              f"  dckb edge {r['dckb_edge_ps']:5.2f} ps  pulses {r['sb_min']:.3f} / {r['rb_min']:.3f} V"
+              f"  up {u[0]} {u[1]}")
     pts = [(r["spacing4_ps"], r["mean_diff_mv"]) for r in res]
     (s0, m0), (s1, m1) = min(zip(pts, pts[1:]), key=lambda p: abs(p[0][1]) + abs(p[1][1]))
     cross = s0 - m0 * (s1 - s0) / (m1 - m0)
-    print(f"sense_zero_path_ps = {cross - 62.5:.3f}")
+    note = "" if m0 * m1 <= 0 else "  (extrapolated: the codes do not bracket it)"
+    print(f"sense_zero_path_ps = {cross - 62.5:.3f}{note}")
     print(f"sense_path_slope_mv_ps = {(m1 - m0) / (s1 - s0):.3f}")
+    # one flip: unanimous ups up to a code, unanimous downs above it
+    agree = all(u[0] == u[1] for u in ups)
+    seq = [u[0] for u in ups]
+    flips = [k for k in range(len(seq) - 1) if seq[k] != seq[k + 1]]
+    one_flip = agree and len(flips) == 1 and seq[flips[0]] == 1 and codes[flips[0] + 1] == codes[flips[0]] + 1
+    print(f"sense_path_flip = {codes[flips[0]] if one_flip else -1}")
+    print(f"sense_path_cpu_s = {sum(r['cpu_s'] for r in res):.0f}")
+
+
+def corner_args(args, default="ss_hot"):
+    """zero's and loop's arguments: a corner name, integers, and header.py's overrides."""
+    corner, numbers = default, []
+    for a in args:
+        if "=" in a:
+            if a.split("=")[0] not in OVERRIDE_KEYS:
+                sys.exit(f"dcc_runs: unknown override '{a}'")
+            overrides.append(a)
+        elif re.fullmatch(r"-?\d+", a):
+            numbers.append(int(a))
+        else:
+            corner = a
+    return corner, numbers
 
 
 def main():
@@ -318,9 +372,13 @@ def main():
     elif mode == "settle":
         settle(int(sys.argv[2]))
     elif mode == "zero":
-        zero(tuple(int(c) for c in sys.argv[2:]) or (15, 16, 17))
+        corner, codes = corner_args(sys.argv[2:])
+        zero(tuple(codes) or (15, 16, 17), corner)
     elif mode == "loop":
-        loop(int(sys.argv[2]) if len(sys.argv) > 2 else 16)
+        corner, start = corner_args(sys.argv[2:])
+        if len(start) > 1:
+            sys.exit("dcc_runs: loop takes one START")
+        loop(start[0] if start else 16, corner)
     else:
         sys.exit(__doc__)
 

@@ -171,6 +171,17 @@ Xrm mckb mck m4 m4b m2 m2b vdd 0 rxclkdiv
 Xlsen dck dckb stb lup vdd 0 dccsense
 * ckamp's reference starts at the pad's mean, so the duty at dck does not drift in the run
 .ic v(xa.vref)={vddq/2*(62.5p + dpad)/125p} v(xlsen.aq)={vdd/2} v(xlsen.aq1)={vdd/2} v(xlsen.ab)={vdd/2} v(xlsen.ab1)={vdd/2}
+* Hold the sensor's four mean nodes at vdd/2 until 3 ns, then release them. The path's first
+* edges kick the means by far more than a step, and the slow pole left 1.8 mV (0.15 ps) of that
+* at 20 ns with R and C x 1.15. Released equal, they approach the settled difference without
+* crossing zero (doc/notes/tb-dcc-means-start.md).
+Vmid mid 0 {vdd/2}
+Vhold hold 0 PWL(0 {vdd} 3n {vdd} 3.02n 0)
+Shq1 xlsen.aq1 mid hold 0 swhold
+Shq xlsen.aq mid hold 0 swhold
+Shb1 xlsen.ab1 mid hold 0 swhold
+Shb xlsen.ab mid hold 0 swhold
+.model swhold sw vt={vdd/2} vh=0 ron=10 roff=1e12
 .endif
 .option method=trap
 .if (part == 1)
@@ -233,8 +244,9 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .meas tran dck_r2 when v(dck)={0.8*vdd} rise=1 td=19n
 .meas tran dckb_r1 when v(dckb)={0.2*vdd} rise=1 td=19n
 .meas tran dckb_r2 when v(dckb)={0.8*vdd} rise=1 td=19n
-.meas tran dck_edge_ps param='1e12*(dck_r2 - dck_r1)'
-.meas tran dckb_edge_ps param='1e12*(dckb_r2 - dckb_r1)'
+* modulo a period: an edge in flight at 19 ns gives its 80 % crossing before the next edge's 20 %
+.meas tran dck_edge_ps param='1e12*((dck_r2 - dck_r1) - 125p*floor((dck_r2 - dck_r1)/125p))'
+.meas tran dckb_edge_ps param='1e12*((dckb_r2 - dckb_r1) - 125p*floor((dckb_r2 - dckb_r1)/125p))'
 .meas tran sb_min min v(xlsen.sb) from=19n to=19.5n
 .meas tran rb_min min v(xlsen.rb) from=19n to=19.5n
 .endif
