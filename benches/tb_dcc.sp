@@ -6,8 +6,9 @@
 * one strobe on means started settled (part 4: strobes at 20 and 22 ns on means left to settle).
 * (c) part 3: the rx clock path of tb_rxclk.sp (pad clock 0 to vddq/2 with a high time of
 * half a period plus dpad, ckamp, data line at code `code` and trim `dcc`, monitor line at
-* code 32 and trim 16) with a second dccsense on its dck/dckb; `benches/dcc_runs.py loop` steps dcc
-* from its decisions. Runs over codes are driven from outside (benches/dcc_runs.py).
+* code 32 and trim 16) with a second dccsense on its dck/dckb, its means held at vdd/2 for the
+* first 3 ns; `benches/dcc_runs.py loop` steps dcc from its decisions. Runs over codes are
+* driven from outside (benches/dcc_runs.py).
 .param part=1 code=0 dcc=16 err=0 vlat=0 dpad=5p
 .param tck0=600p tk=1.35n
 Vdd vdd 0 {vdd}
@@ -173,8 +174,9 @@ Xlsen dck dckb stb lup vdd 0 dccsense
 .ic v(xa.vref)={vddq/2*(62.5p + dpad)/125p} v(xlsen.aq)={vdd/2} v(xlsen.aq1)={vdd/2} v(xlsen.ab)={vdd/2} v(xlsen.ab1)={vdd/2}
 * Hold the sensor's four mean nodes at vdd/2 until 3 ns, then release them. The path's first
 * edges kick the means by far more than a step, and the slow pole left 1.8 mV (0.15 ps) of that
-* at 20 ns with R and C x 1.15. Released equal, they approach the settled difference without
-* crossing zero (doc/notes/tb-dcc-means-start.md).
+* at 20 ns with R and C x 1.15. Released equal, they start within a few mV of their settled
+* difference and reach it by 20 ns (note "tb_dcc: the sensor's means had not settled at the
+* first strobe").
 Vmid mid 0 {vdd/2}
 Vhold hold 0 PWL(0 {vdd} 3n {vdd} 3.02n 0)
 Shq1 xlsen.aq1 mid hold 0 swhold

@@ -114,7 +114,8 @@ y and yb, and the duty-cycle loop was added: yb's five-bit trim (`dline_trim`), 
 load (`dline_tref`) and the sensor (`dccsense`), doc/notes/dcc-loop.md. This section gives
 those blocks at the same eight crossings. Every figure is schematic, wscale 1, no mismatch,
 on commit c6d5037 (cells as at 9b0e8cb), except ckamp's, which are commit ee960a1's
-(cells/ckamp.sp and benches/tb_ckamp.sp are unchanged since).
+(cells/ckamp.sp and benches/tb_ckamp.sp are unchanged since), and the loop's, which are
+commit d4c6b35's (cells as at 9b0e8cb).
 
 | part | run with | runs |
 |---|---|---|
@@ -125,6 +126,8 @@ on commit c6d5037 (cells as at 9b0e8cb), except ckamp's, which are commit ee960a
 | line, mid-edge | the same at code 55 with `swk=55`, tsw at eight phases of one period (1600 to 1709 ps), xpre = vdd (unit 55's x started high, the worst case of doc/notes/dline-onechain-midedge-turn-on.md); codes 55 and 56 unswitched as references; the locked ss_hot too | 90 |
 | trim | `benches/dcc_runs.py trim CORNER ends OVERRIDES` (codes 0, 16 and 31 at line code 0) | 24 |
 | sensor | `benches/dcc_runs.py sense CORNER OVERRIDES` (ideal clocks) | 48 |
+| sensor on the path | `benches/dcc_runs.py zero CORNER 15 16 17 OVERRIDES`, 18 added where 15 to 17 do not bracket the zero; `zero ss_hot 16 17 18` | 31 |
+| loop | `benches/dcc_runs.py loop CORNER 16 OVERRIDES` at ff_cold_pslow and ss_cold_vhigh | 5 |
 
 OVERRIDES are the crossing's, as in the first table (`vdd=0.735 vddq=0.42` and so on). In
 `make crossed`, tb_dline is now one run at code 63 (16 CPU s); the code sweeps above replace
@@ -204,6 +207,58 @@ needs in the direction of a short ckd high time is about 4.9 ps there
 (doc/notes/dcc-trim-range-crossed.md), so the range holds it. The sensor's flip point stays
 within 0.042 ps of zero.
 
+### Loop
+
+The sensor on the rx clock path, tb_dcc.sp part 3: the pad clock's high time 5 ps over half
+a period, ckamp, the data line at code 0 with its trim at dcc, the monitor line at trim 16,
+the sensor on dck and dckb, 23 ns a run with strobes at 20 and 22 ns. Spacing is dck rise
+to dckb rise over four periods from 19 ns; up is the decision at both strobes; the zero is
+the spacing less 62.5 ps at which the means' difference at 20 ns crosses zero, interpolated
+between the two codes around it.
+
+| crossing | spacing at dcc 15 / 16 / 17 / 18, ps | up at 15 / 16 / 17 / 18 | zero, ps | slope, mV a ps | CPU s |
+|---|---|---|---|---|---|
+| ss_hot (locked) | — / 61.06 / 62.13 / 63.18 | — / 1 / 1 / 0 | +0.126 | 11.17 | 540 |
+| ss_cold_vhigh | 60.72 / 61.56 / 62.40 / 63.25 | 1 / 1 / 1 / 0 | +0.127 | 12.21 | 733 |
+| ff_hot_vlow | 61.96 / **62.54** / 63.12 / — | 1 / 1 / 0 / — | +0.179 | 11.27 | 592 |
+| ss_hot_pfast | 60.32 / 61.17 / 62.00 / 62.85 | 1 / 1 / 1 / 0 | +0.114 | 11.52 | 686 |
+| ss_cold_pfast | 61.29 / 62.02 / 62.75 / — | 1 / 1 / 0 / — | +0.175 | 11.58 | 619 |
+| ff_hot_pslow | 61.18 / 61.85 / **62.52** / 63.18 | 1 / 1 / 1 / 0 | +0.094 | 12.13 | 720 |
+| ff_cold_pslow | 61.57 / 62.14 / 62.72 / — | 1 / 1 / 0 / — | +0.153 | 12.36 | 591 |
+| tt_vdd_high_vddq_low | 61.47 / 62.13 / 62.78 / — | 1 / 1 / 0 / — | +0.147 | 12.34 | 646 |
+| tt_vdd_low_vddq_high | 61.16 / 61.87 / **62.58** / 63.30 | 1 / 1 / 1 / 0 | +0.168 | 11.61 | 791 |
+
+The two strobes agree at every code, and the decision flips once, between the two codes
+around the sensor's zero on the path. That zero is +0.09 to +0.18 ps at the crossings and
++0.13 ps at ss_hot, against the comparator's own −0.04 to 0 ps on ideal clocks (above); the
+difference was not traced here. Bold: a code past half a period by less than the zero,
+which still reads up, so the flip is one code above the two codes that bracket zero skew. At the
+other five crossings the flip lies between those two codes, as at ss_hot.
+
+The walk from 16, as rtl/dcc.sv takes it (one code a step to the first reversal; up at 31,
+down at 0 or 20 steps would set dcc_fail). Skew is one period's spacing at 19 ns less
+62.5 ps.
+
+| crossing | dcc 16: skew, ps | walk | steps | kept by the logic: code, skew, ps | nearer code, skew, ps | dcc_fail | CPU s |
+|---|---|---|---|---|---|---|---|
+| ff_cold_pslow | 0.29 | 16 up, 17 down | 1 | 17, 0.28 | 17, 0.28 | 0 | 433 |
+| ss_cold_vhigh | 1.00 | 16 up, 17 up, 18 down | 2 | 18, 0.69 | 17, 0.16 | 0 | 536 |
+
+Both walks settle at the first reversal, 14 and 13 codes short of the top end, and dcc_fail
+stays clear. Each code's two decisions agree, so both majorities are unanimous and the
+logic keeps the later code: the residual stays within one step (0.57 and 0.82 ps), as the
+walk allows (note "Logic: duty-cycle tracking cycled between two codes; tracking removed").
+
+    benches/dcc_runs.py zero ss_cold 15 16 17 18 vdd=0.735 vddq=0.42    # and so on at each crossing
+    benches/dcc_runs.py loop ff_cold 16 rscale=1.15 cscale=1.15
+    benches/dcc_runs.py loop ss_cold 16 vdd=0.735 vddq=0.42
+
+Four commands at a time with DCC_WORKERS=1, beside other work (load average 13 to 20 on the
+eight cores): the 36 runs took 6,887 CPU s, 170 to 225 s a run, in 43 minutes. A first
+pass of the eight crossings' zeros and both walks on the deck before its mend (29 runs,
+4,840 CPU s) read the means before they had settled and is not used (note "tb_dcc: the
+sensor's means had not settled at the first strobe").
+
 ### What stopped working or missed
 
 Nothing stopped working: every run ended, y, yb, dck and dckb swing rail to rail at every
@@ -217,14 +272,26 @@ crossings:
 | dline | ss crossings | slowest node 23.4 (ss_cold_vhigh), 21.7 (ss_hot_pfast), 19.1 ps (ss_cold_pfast) from 10 to 90 % at code 63, against 19 ps; locked ss_hot 27.9 ps | 22 loaded nodes; about 40 would hold it, or the target becomes the half period's 35 ps | dline-settle-crossed.md |
 | yb trim | every crossing | 8.62 to 13.25 ps a side against about ±15 ps | fixed 0.36 fF units; the cover the loop needs (about 4.9 ps at ff_cold_pslow) holds, so the range target should be stated as that cover | dcc-trim-range-crossed.md |
 
+The loop on the rx clock path works at every crossing it was run at: the sensor's decisions
+flip once at each of the eight, and both walks settle off the range's ends. Two faults of
+tb_dcc.sp were met on the way and mended in the deck: the sensor's means had not settled at
+the first strobe with slow passives (at ff_hot_pslow, dcc 17 read down and then up), and
+dck's edge at the sensor's pin read one period off at ss_cold_vhigh and
+tt_vdd_low_vddq_high (notes "tb_dcc: the sensor's means had not settled at the first
+strobe" and "tb_dcc: the sensor's pin edge read one period off").
+
 ### Not run
 
 - The line's 64-code sweep (largest step and reversals) at the two tt crossings, stopped
   for time: their spans are from codes 0 and 63 alone.
 - Mid-edge cases other than unit 55 turned on with x high at eight phases: units 0 and 62,
   turning off, x started low, sixteen phases, wscale 2.
-- The trim's 32 codes (steps and INL), the loop on the rx clock path (`benches/dcc_runs.py
-  zero` and `loop`, fixed at ss_hot) and the sensor over seeds, at any crossing.
+- The trim's 32 codes (steps and INL) and the sensor over seeds, at any crossing.
+- The walk (`benches/dcc_runs.py loop`) at the six other crossings, from a start other
+  than 16, at data line codes other than 0, with mismatch or at wscale 2; the zero on the
+  path at wscale 2 or over seeds. The walk takes a code's two strobes 2 ns apart as its
+  decision: the logic's four decisions 16 ns apart, 128 ns after a step, were not simulated
+  on transistors.
 
 ### Slicer and reference ladder, rerun
 
