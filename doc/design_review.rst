@@ -772,8 +772,8 @@ fixed seeds). The loop was rebuilt on its findings before it was committed.
      - a case with the crossing inside a 4.2 ps step sat at 5.21 ps half the time; the step
        is now about 1 ps at the slow corners (at most 1.2), tracking is removed, and the
        clock bench takes each code the walk would keep; the +1.17 ps sensor zero on the
-       real path was not reproduced on the rebuilt trim (-0.044 ps at ss_hot,
-       ``dcc_runs.py zero``; doc/notes/dcc-loop.md)
+       real path was not reproduced on the rebuilt trim (+0.126 ps at ss_hot,
+       ``dcc_runs.py zero`` at d4c6b35; doc/notes/dcc-loop.md)
      - built; guard: even_odd_skew in the clock bench
    * - G3
      - a code change in service glitched the odd clock (one dckb edge 46 ps early)

@@ -146,7 +146,7 @@ sets STATUS.dcc_fail and restores 16.
 | trim step, every code 0 to 31 (target ≤ 1.2 ps at ss) | mean 1.02 ps, 0.90 to 1.11 (ss_hot); 0.90 (ss_cold); 1.08 and 0.96 at wscale 2; 0.46 (ff_cold); INL ≤ 0.55 ps | `benches/dcc_runs.py trim CORNER [wscale=2]` at 3a33769 |
 | range below / above 16 | 16.4 / 15.3 ps (ss_hot), 14.3 / 13.5 (ss_cold), 10.6 / 10.1 (tt), 8.5 / 8.0 (ff_hot), 7.4 / 7.0 (ff_cold) | the same runs |
 | clock path insertion added | 16.0 ps (ss_hot), 14.7 (tt), 16.6 (ss_cold); hot-to-cold drift −0.6 ps | tb_rxclk at a8e5029 against 17dd076 |
-| sensor offset over twenty seeds | sigma 0.300 ps, worst 0.637 ps (ss_hot); zero on the rx clock path −0.044 ps | `dcc_runs.py seeds` at 20d06ec, `dcc_runs.py zero` at 1fd15d4 |
+| sensor offset over twenty seeds | sigma 0.300 ps, worst 0.637 ps (ss_hot); zero on the rx clock path +0.126 ps (+0.09 to +0.18 at the eight crossings) | `dcc_runs.py seeds` at 20d06ec, `dcc_runs.py zero` at d4c6b35 (tb_dcc part 3 with the sensor's means held to 3 ns; −0.044 ps at 1fd15d4 on the deck before) |
 | sensor settling | slow pole 2.6 ns (3.5 ns at ss), within 0.05 ps in about 16 ns after a step, computed from its RC; the logic waits 128 ns | cells/dccsense.sp |
 | walk time | at most 20 steps, 1,560 cycles of the 500 MHz clock (3.1 us) with a comparator stuck at 0 | logic bench, dcc_stuck |
 | devices | 14 transistors in the yb trim (each bit one switch and capacitor a node, 2^k units wide), 8 in y's stages; sensor 51 | cells/ |

@@ -132,7 +132,7 @@ crosses zero, interpolated between the two codes nearest it (17 and 18).
 
 | figure | value |
 |---|---|
-| zero, spacing less 62.5 ps | −0.044 ps |
+| zero, spacing less 62.5 ps | −0.044 ps (this deck); +0.126 ps on tb_dcc part 3 with the sensor's means held to 3 ns (d4c6b35, doc/crossed_corners.md, Loop), the same decisions at 16, 17 and 18 |
 | slope on the path, 17 to 18 | 11.2 mV a ps (10.6 on ideal clocks) |
 | CPU a run | about 230 s |
 
