@@ -7,6 +7,8 @@
 #   make blocks-table  the block rows per corner from one signoff run's ladder, offset, clock
 #                 and scan logs (RUN=its spec folder) into doc/blocks_rows.md
 #   make check    builds, then runs the project's sign-off: signoff run signoff/erdwin.toml
+#   make flow     the logic through the kit's ORFS flow (flow/flow.sh) and each Liberty corner
+#                 timed alone, into build/run/flow; prints the flow bench's figures
 #   make channel  channel decks at tt (loss, pulse against FFT of S21, crosstalk), plot
 #   make margins  the R4 margin decks at ff_cold and ss_hot, results into build/margins
 #   make crossed  every block's own deck at the crossed corners (outside CI, about 3 CPU hours)
@@ -26,7 +28,7 @@ TOOLS    := $(patsubst tools/%.cpp,$(BIN)/%,$(wildcard tools/*.cpp))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: all setup tests lane doc-plots check channel margins crossed cells model-corners model-seeds blocks-seeds blocks-table clean
+.PHONY: all setup tests lane flow doc-plots check channel margins crossed cells model-corners model-seeds blocks-seeds blocks-table clean
 all: $(TOOLS) model
 
 $(BIN)/%: tools/%.cpp $(wildcard tools/*.hpp)
@@ -78,6 +80,9 @@ tests: all setup
 
 check: tests
 	signoff run signoff/erdwin.toml
+
+flow:
+	python3 benches/bench.py flow
 
 # channel: loss and Z0 (.ac), pulse against the FFT of S21, in-phase crosstalk, loss plot
 channel: all setup

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""bench: the ladder, offset, clock, scan, model and lane command benches of erdwin-scan, one corner a run.
+"""bench: the ladder, offset, clock, scan, model, lane and flow command benches of erdwin-scan, one corner a run.
 
     bench.py ladder [--corner C]                 both reference ladders at the model's seed
     bench.py offset [--corner C] [--all-seeds | --seeds 1,2]   slicer offsets after offcal's trim
@@ -7,6 +7,7 @@
     bench.py scan [--corner C]                   the scan's disturbance of the data path
     bench.py model [--corner C]      the model's block decks -> parameters -> logic trained on the model
     bench.py lane [--corner C]       the same as model, then the transistor lane on the trained codes
+    bench.py flow                    the logic through the kit's ORFS flow, each Liberty corner timed alone
 
 Under signoff it reads $SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR; run outside signoff it writes its own header and netlist into
@@ -43,8 +44,12 @@ state is read from its first nanoseconds (stray start-up rises depend on the cod
 the whole lane), the model predicts the lane's stimulus from it (build/bin/erdwin_model
 lane: eye at the pad, latency, sampling phase), the lane's words are compared at the latency
 that the model's dividers and the logic's bit slip give (no search), and the model is set
-against the transistors. Prints `name = value` and the bench's CPU minutes
-(cpu_min_<bench>); exits non-zero when a step fails.
+against the transistors. flow: flow/flow.sh in the run folder (the stock ORFS flow on
+erdwin_logic, then one timing session a Liberty corner), then the figures from the flow's
+own reports: worst setup and hold slack at each corner (timing_slow.rpt, timing_fast.rpt),
+the derate the SDC gives in them, and the markers of ORFS's detailed-route report. Prints
+`name = value` and the bench's CPU minutes (cpu_min_<bench>); exits non-zero when a step
+fails or a figure is missing from its report.
 """
 import argparse
 import concurrent.futures
@@ -488,9 +493,73 @@ def lane(run, corner, header, netlist):
     print(f"sampling_phase_model_error_ps = {phase:.2f}")
 
 
+def flow_slack(report, side):
+    """Worst setup (max) or hold (min) slack of one corner's report, in ns."""
+    text = open(report).read()
+    if not re.search(r"^\s*time 1ps\s*$", text, re.M):
+        raise BenchError(f"{report} gives no time unit of 1ps")
+    m = re.search(rf"^worst slack {side} (\S+)\s*$", text, re.M)
+    if not m:
+        raise BenchError(f"{report} has no worst {side} slack")
+    try:
+        return float(m.group(1)) / 1000
+    except ValueError:
+        raise BenchError(f"{report}: worst {side} slack '{m.group(1)}' is no number")
+
+
+def flow_derate(report):
+    """The smallest derate, in %, that the SDC in a corner's report sets early and late on
+    both cell and net delays; a side or a delay kind without one is an error."""
+    found = {}
+    for line in open(report):
+        if not line.startswith("sdc: set_timing_derate"):
+            continue
+        words = line.split()[2:]
+        side = "early" if "-early" in words else "late" if "-late" in words else None
+        kinds = [k for k in ("cell_delay", "net_delay") if f"-{k}" in words] or \
+            ([] if "-cell_check" in words else ["cell_delay", "net_delay"])
+        value = float(words[-1])
+        for k in kinds:
+            pct = (1 - value) * 100 if side == "early" else (value - 1) * 100
+            found[(side, k)] = min(found.get((side, k), pct), pct)
+    need = [(s, k) for s in ("early", "late") for k in ("cell_delay", "net_delay")]
+    missing = [f"{s} {k}" for s, k in need if (s, k) not in found]
+    if missing:
+        raise BenchError(f"{report}: the SDC sets no derate for {', '.join(missing)}")
+    return min(found[n] for n in need)
+
+
+def flow(run):
+    """flow/flow.sh in the run folder, then the figures from its reports."""
+    step("flow_script", ["bash", os.path.join(ROOT, "flow", "flow.sh"), run], run,
+         os.path.join(run, "flow_script.log"))
+    derate = []
+    for corner in ("slow", "fast"):
+        report = os.path.join(run, f"timing_{corner}.rpt")
+        if not os.path.isfile(report):
+            raise BenchError(f"no {report}")
+        print(f"setup_slack_{corner}_ns = {flow_slack(report, 'max'):.4f}")
+        print(f"hold_slack_{corner}_ns = {flow_slack(report, 'min'):.4f}")
+        derate.append(flow_derate(report))
+    print(f"derate_pct = {min(derate):.2f}")
+    # the detailed router's last count in ORFS's route log, against the markers of its report
+    base = os.path.join(run, "orfs", "{}", "asap7", "erdwin_logic", "base")
+    log, drc = os.path.join(base.format("logs"), "5_2_route.log"), os.path.join(base.format("reports"), "5_route_drc.rpt")
+    for f in (log, drc):
+        if not os.path.isfile(f):
+            raise BenchError(f"no {f}")
+    counts = re.findall(r"Number of violations = (\d+)", open(log).read())
+    if not counts:
+        raise BenchError(f"{log} gives no number of violations")
+    markers = sum(1 for line in open(drc) if re.match(r"\s*violation type:", line, re.I))
+    if markers != int(counts[-1]):
+        raise BenchError(f"{drc} holds {markers} markers, the router's log {counts[-1]}")
+    print(f"route_violations = {markers}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("bench", choices=("ladder", "offset", "clock", "scan", "model", "lane"))
+    ap.add_argument("bench", choices=("ladder", "offset", "clock", "scan", "model", "lane", "flow"))
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--all-seeds", action="store_true",
                     help="offset, clock: the twenty seeds instead of CI's (make blocks-seeds, outside CI)")
@@ -501,13 +570,19 @@ def main():
         sys.exit(f"bench {args.bench}: --all-seeds and --seeds are for offset and clock")
     if args.all_seeds and args.seeds:
         sys.exit(f"bench {args.bench}: --all-seeds or --seeds, not both")
-    run = args.run or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run", args.bench, args.corner)
+    # the flow has no transistor corner: one run folder, build/run/flow outside signoff
+    run = args.run or os.environ.get("SIGNOFF_DIR") or (os.path.join(ROOT, "build", "run", "flow")
+                                                         if args.bench == "flow" else
+                                                         os.path.join(ROOT, "build", "run", args.bench, args.corner))
     os.makedirs(run, exist_ok=True)
-    header, netlist = lanebench.corner_files(args.corner, run)
+    if args.bench != "flow":
+        header, netlist = lanebench.corner_files(args.corner, run)
     run_info(run, args.bench, args.corner)
     t0 = cpu_children()
     try:
-        if args.bench in ("offset", "clock"):
+        if args.bench == "flow":
+            flow(run)
+        elif args.bench in ("offset", "clock"):
             seeds = ALL_SEEDS if args.all_seeds else [int(x) for x in args.seeds.split(",")] if args.seeds \
                 else {"offset": OFFSET_SEEDS, "clock": CLOCK_SEEDS}[args.bench]
             {"offset": offset, "clock": clock}[args.bench](run, args.corner, header, netlist, seeds)
