@@ -152,7 +152,7 @@ parameter comes from block decks run in the same bench run at that corner and mi
 - `make doc-plots RUN=DIR`: redraws the README's four plots in doc/ from one sign-off run's
   lane and model folders at tt (DIR is that run's build/signoff/erdwin/spec); each plot's
   title names the run's command and commit.
-- `make logic-bench`: the logic's bench closed around the model (24 cases) and the Icarus
+- `make logic-bench`: the logic's bench closed around the model (28 cases) and the Icarus
   reset test. `make deep-scan` (outside CI, about an hour of one core): the whole
   65,535-word scan in training and live, into doc/deep_scan.md. `make model`, `make model-test`, `make rtl-lint`, `make regs` (regenerates
   model/erdwin_regs.h and doc/registers.md from rtl/erdwin.rdl with the pinned PeakRDL).
@@ -160,6 +160,12 @@ parameter comes from block decks run in the same bench run at that corner and mi
   ff_cold and ss_hot, and every cell's own deck at tt. `make model-corners` remakes the
   logic bench's corner tables (tests/cases/model_corners/) from the block decks of the
   committed circuits and writes that commit into each table.
+- `make flow` (outside CI for now, about 75 CPU minutes on two threads): the logic through the
+  kit's stock OpenROAD flow (flow/flow.sh, flow/config.mk, flow/erdwin_logic.sdc: LVT cells,
+  synthesis at the slow corner, repair at slow and fast, 5 % derate, the 2 GHz ports' delays
+  from the ser4 and demux4 benches), then each Liberty corner timed alone on the extracted
+  parasitics; prints the `flow` figures. The flow's `make lvs` fails as installed and is not
+  called. Not a CI bench yet (signoff/pending, flow rows).
 - `make crossed` (outside CI, about 3 CPU hours): every block's own deck at the crossed
   corners (benches/crossed_corners.sh; results in doc/crossed_corners.md).
 - `make blocks-seeds` (outside CI): the offset and clock benches over the twenty mismatch
