@@ -20,11 +20,11 @@ stopping or disturbing the data path.
 ## Results
 
 Every figure below names its run. Transistor figures are from the schematic (ASAP7
-BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of seed 1 on every device of the
-tx and rx levels); model figures are estimates with a stated noise of 1 mV and random
-jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a clean clone
-of commit 751e266 (`signoff run`), at each corner. It ended SIGNOFF OPEN: every item that
-failed is on signoff/pending.
+BSIM-CMG in ngspice 45, estimated wire loads, the mismatch of the seed named on every
+device of the tx and rx levels); model figures are estimates with a stated noise of 1 mV
+and random jitter of 0.5 ps. All come from one run of the sign-off: `bash .ci/run` on a
+clean clone of commit a4a25dc (`signoff run`), at each corner. It ended SIGNOFF OPEN: every
+item that failed is on signoff/pending.
 
 Lane (lane bench, schematic, seed 1, on the codes the logic trained on the model at the
 same corner and seed; 629 bits simulated, the bits compared after 4 ns at the model's
@@ -33,17 +33,20 @@ the data codes):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
-| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 567 | 0 / 567 | 0 errors, ≥ 508 bits |
-| eye height at the RX pad, mV: transistors (model) | 156.4 (159.0) | 130.4 (132.9) | 136.4 (137.7) | 168.0 (169.1) | 171.2 (173.7) | ≥ 90 at ss; model within 20 % |
-| eye width against the received clock, UI: transistors (model) | 0.912 (0.908) | 0.888 (0.908) | 0.908 (0.884) | 0.908 (0.936) | 0.912 (0.924) | ≥ 0.55 at ss; model within 20 % |
-| model error, height / width, % | 1.66 / 0.44 | 1.89 / 2.25 | 0.91 / 2.64 | 0.67 / 3.08 | 1.43 / 1.32 | ≤ 20 |
-| even slicer's clock against the pad clock, ps: transistors (model) | −8.50 (−7.82) | −10.80 (−9.02) | −9.38 (−7.07) | −1.89 (−1.35) | −10.89 (−9.52) | |
-| model error of that clock edge, ps | 0.68 | 1.78 | 2.31 | 0.54 | 1.37 | ≤ 3 (own row) |
-| energy, pJ/bit (lane's own rails) | 0.347 | 0.297 | 0.307 | 0.371 | 0.366 | ≤ 0.9 at tt |
-| trained codes: ddly, dref, trim e / o, bit slip | 34, 23, 36 / 38, 0 | 28, 21, 35 / 37, 31 | 36, 22, 35 / 37, 3 | 16, 23, 36 / 39, 5 | 20, 24, 36 / 38, 31 | from the logic |
-| latency compared (model), bits | 10 | 3 | 3 | 15 | 15 | no search |
-| CPU seconds a simulated bit (benches sharing 8 cores) | 1.70 | 1.54 | 1.63 | 1.83 | 1.98 | (R14) |
-| CPU minutes, lane bench (decks, training, lane) | 23.0 | 20.9 | 22.1 | 24.4 | 26.2 | |
+| PRBS-7 errors / bits compared | 0 / 568 | 0 / 568 | 0 / 568 | 0 / 560 | 0 / 567 | 0 errors, ≥ 508 bits |
+| eye height at the RX pad, mV: transistors (model) | 156.3 (159.0) | 129.2 (132.9) | 135.8 (137.7) | 167.4 (169.1) | 173.3 (173.7) | ≥ 90 at ss; model within 20 % |
+| eye width against the received clock, UI: transistors (model) | 0.916 (0.908) | 0.888 (0.908) | 0.900 (0.884) | 0.916 (0.936) | 0.916 (0.924) | ≥ 0.55 at ss; model within 20 % |
+| model error, height / width, % | 1.72 / 0.87 | 2.81 / 2.25 | 1.33 / 1.78 | 1.00 / 2.18 | 0.25 / 0.87 | ≤ 20 |
+| even slicer's clock against the pad clock, ps: transistors (model) | −12.95 (−12.50) | −8.03 (−7.10) | −10.18 (−8.97) | −7.79 (−6.13) | −2.18 (−1.89) | |
+| model error of that clock edge, ps | 0.45 | 0.93 | 1.21 | 1.66 | 0.29 | ≤ 3 (own row) |
+| energy, pJ/bit (lane's own rails) | 0.343 | 0.347 | 0.307 | 0.474 | 0.382 | ≤ 0.9 at tt |
+| trained codes: ddly, dref, trim e / o, dcc | 23, 23, 36 / 38, 19 | 38, 22, 35 / 37, 19 | 28, 22, 35 / 37, 19 | 45, 23, 36 / 39, 19 | 15, 24, 36 / 38, 19 | from the logic |
+| latency compared (model), bits | 10 | 0 | 3 | 14 | 15 | no search |
+| CPU seconds a simulated bit (benches sharing 8 cores) | 2.13 | 1.84 | 1.98 | 2.18 | 2.57 | (R14) |
+| CPU minutes, lane bench (decks, training, lane) | 28.5 | 25.1 | 26.8 | 29.1 | 33.9 | |
+
+At ff_cold the lane's transient stopped on "timestep too small" at 1.67 ns at the 2 ps
+step and ran whole at 1.5 ps (benches/lane.py reruns so; doc/notes/model-decks-timestep.md).
 
 Model bench (the model's block decks at seed 1, then the logic trained on the model and
 PRBS-31 under live scanning; model estimates):
@@ -51,50 +54,55 @@ PRBS-31 under live scanning; model estimates):
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | trained (done, no fail bit) | 1 | 1 | 1 | 1 | 1 | 1 |
-| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0, ≥ 1e6 |
-| trained ddly; its room to the nearer code end, ps (`centre_room_ps`) | 34; 62.8 | 28; 88.4 | 36; 88.8 | 16; 20.3 | 20; 23.8 | |
-| status after the run (no `retrain`, no `code_end`) | 0x00019 | 0x00019 | 0x00019 | 0x00019 | 0x00019 | |
-| scanned eye width, UI | 0.874 | 0.878 | 0.839 | 0.701 | 0.859 | (stretch ≥ 0.45 at wscale 2) |
-| timing margin at 1e-12, worse phase, UI | 0.683 | 0.689 | 0.529 | 0.543 | 0.688 | stretch ≥ 0.3 |
-| CPU minutes | 4.6 | 4.2 | 4.6 | 5.2 | 5.2 | |
+| PRBS-31 errors / bits (logic's counters; the model's own comparison also 0) | 0 / 1,000,000 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,032 | 0 / 1,000,000 | 0, ≥ 1e6 |
+| trained ddly; its room to the nearer code end, ps (`centre_room_ps`) | 23; 43.3 | 38; 88.1 | 28; 82.0 | 45; 26.9 | 15; 17.3 | |
+| duty-cycle loop: code, residual even/odd skew, ps (open loop) | 19, 0.72 (−1.26) | 19, 0.89 (−2.13) | 19, 0.75 (−1.90) | 19, 0.23 (−1.34) | 19, 0.56 (−0.81) | dcc_fail 0 |
+| status after the run (no `retrain`, no `code_end`) | 0x200019 | 0x200019 | 0x200019 | 0x200019 | 0x200019 | |
+| scanned eye width, UI | 0.914 | 0.835 | 0.922 | 0.883 | 0.618 | (stretch ≥ 0.45 at wscale 2) |
+| timing margin at 1e-12, worse phase, UI | 0.662 | 0.570 | 0.557 | 0.699 | 0.549 | stretch ≥ 0.3 |
+| CPU minutes | 6.4 | 5.9 | 5.8 | 5.9 | 6.7 | |
 
 At wscale = 2 the model bench's decks give no parameter folder yet at either slow corner
 (signoff/pending, wide_wires_decks), so the two stretch rows are not measured.
 
-Block benches (schematic; `ladder` and `scan` at seed 1, `offset` at seeds 1 and 2,
-`clock` at seeds 1 to 10, the CK pad carrying the TX clock's 5 ps duty error with its
-sign alternating by seed; each row per corner with mean and sigma in doc/blocks_rows.md,
-the clock rows over twenty seeds at ss_hot and ss_cold in doc/blocks_seeds.md):
+Block benches (schematic; `ladder` and `scan` at seed 1, `offset` and `clock` at the
+twenty seeds 1 to 20, the clock bench with the duty-cycle loop settled at each seed and the
+CK pad carrying the TX clock's 5 ps duty error with its sign alternating by seed; each row
+per corner as worst, mean and sigma over the seeds in doc/blocks_rows.md):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | row |
 |---|---|---|---|---|---|---|
 | monitor ladder: code 0 / code 63 / largest step, mV; reversals | 2.04 / 222.49 / 3.51; 0 | 2.25 / 211.25 / 3.38; 0 | 1.91 / 211.37 / 3.33; 0 | 2.68 / 233.43 / 3.78; 0 | 2.12 / 233.62 / 3.68; 0 | ≤ 10 / ≥ 200 / ≤ 4; 0 |
 | \|dref − mref\| at equal code, largest, mV | 0.001 | 0.013 | 0.001 | 0.022 | 0.001 | (R2) |
-| slicer offset after offcal's trim, largest, mV | 3.63 | 4.87 | 4.75 | 3.05 | 3.68 | ≤ 10, 20 seeds |
-| delay line span / largest step, ps; reversals | 129.5 / 2.54; 0 | 212.0 / 3.88; 0 | 196.3 / 3.75; 0 | 87.0 / 1.73; 0 | 79.1 / 1.64; 0 | ≥ 75 / ≤ 4; 0 |
-| data line against monitor line / even-odd skew, ps | 1.63 / 3.26 | 2.67 / 4.57 | 2.37 / 3.11 | 1.13 / 4.00 | 1.09 / 3.51 | ≤ 3 / ≤ 3 |
-| lost line pulses; narrowest half period, ps; monitor divider slips | 0; 59.8; 0 | 0; 58.9; 0 | 0; 59.3; 0 | 0; 59.0; 0 | 0; 59.5; 0 | 0; —; 0 |
-| scan disturbance: dck and dckb, ps / vref_d, mV | 0.027 / 1.66 | 0.039 / 1.31 | 0.032 / 1.18 | 0.042 / 2.38 | 0.028 / 3.03 | ≤ 0.5 / ≤ 0.5 |
-| CPU minutes: ladder / offset / clock / scan (benches sharing 8 cores) | 0.2 / 2.0 / 17.0 / 1.2 | 0.2 / 1.4 / 15.7 / 1.1 | 0.2 / 1.6 / 16.2 / 1.0 | 0.2 / 2.3 / 16.0 / 1.1 | 0.2 / 2.3 / 16.7 / 1.2 | |
+| slicer offset after offcal's trim, worst of 20 seeds, mV: even / odd / monitor at 10, 100, 200 mV | 4.01 / 3.43 / 6.88, 4.89, 4.22 | 5.48 / 4.63 / 7.21, 5.93, 4.50 | 3.16 / 2.39 / 8.02, 3.15, 3.42 | 5.36 / 6.03 / 8.62, 4.88, 4.57 | 4.27 / 5.62 / **10.98**, 4.32, 4.01 | ≤ 10, 20 seeds |
+| delay line span / largest step, ps; reversals (worst of 20 seeds) | 129.5 / 2.54; 0 | 212.0 / 3.89; 0 | 196.4 / 3.78; 0 | 87.1 / 1.73; 0 | 79.3 / 1.67; 0 | ≥ 75 / ≤ 4; 0 |
+| data line against monitor line / even-odd skew with the loop settled (open), ps | 1.56 / 1.17 (3.83) | 2.90 / 1.77 (5.40) | 2.34 / 1.53 (3.94) | 1.23 / 1.02 (4.46) | 1.14 / 1.71 (3.54) | ≤ 3 / ≤ 3 |
+| lost line pulses; narrowest half period, ps; monitor divider slips | 0; 58.7; 0 | 0; 56.8; 0 | 0; 57.4; 0 | 0; 58.6; 0 | 0; 58.4; 0 | 0; —; 0 |
+| scan disturbance: dck and dckb, ps / data slicers' input, mV | 0.022 / 0.353 | 0.028 / 0.328 | 0.020 / 0.316 | 0.028 / 0.363 | 0.023 / 0.455 | ≤ 0.5 / ≤ 0.5 |
+| CPU minutes: ladder / offset / clock / scan (benches sharing 8 cores) | 0.2 / 8.7 / 43.4 / 1.4 | 0.2 / 6.8 / 39.1 / 1.2 | 0.2 / 7.2 / 41.5 / 1.4 | 0.2 / 10.7 / 34.3 / 1.5 | 0.2 / 14.8 / 39.0 / 1.5 | budgets 15 / 20 a corner for offset / clock |
+
+The monitor's offset at 10 mV after trim misses at ff_cold (−10.98 mV at seed 18 of the
+twenty): signoff/pending slicer_offset, with its attempts in doc/notes/slicer-front-offset.md.
+The clock bench's cost is over its budget (signoff/pending, blocks_cost).
 
 Drivers, bumps and lines (sso deck, schematic: nine TX drivers, the TX bumps, the coupled
 lines and the RX pads, the rx clock path behind the CK pad at code 32; one PRBS-7 period,
-neighbours quiet against all seven in phase; ngspice's analysis time 345 s and 333 s):
+neighbours quiet against all seven in phase):
 
 | figure, ps | ss_hot | ss_cold | row |
 |---|---|---|---|
-| data-to-clock shift at the RX pads | 2.25 | 2.31 | ≤ 4 (dq_ck_bounce) |
-| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.20 / 1.40 | 1.15 / 1.50 | (R9) |
-| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 3.15 / 2.28 | 2.78 / 2.30 | (L4; pending sso_slicer_shift) |
+| data-to-clock shift at the RX pads | 2.28 | 2.31 | ≤ 4 (dq_ck_bounce) |
+| the same with ideal TX bumps (crosstalk) / uncoupled lines (bounce) | 1.19 / 1.42 | 1.10 / 1.50 | (R9) |
+| the shift the slicers see (dck, dckb) / the CK pad record delayed by the insertion | 3.28 / 2.29 | 2.89 / 2.31 | (L4; pending sso_slicer_shift) |
 
 Logic bench (Verilated logic around the model, the five corners' measured tables from the
 circuits of eea1a9e, the two-chain line, not yet remade (pending model_corners_stale), with
-synthetic pad waveforms, 24 cases): 0 failures, among them the
-lane trained at one ss corner and ramped to the other with a 35 mV droop at eight phases
-each way (no error; `retrain` first wherever the centre neared a code end or tracking fell
-behind), the 8- and 1,024-word scans and the first 413,000 cycles of a 65,535-word one,
-the dead-lane counters and traffic that starves the scan (doc/datasheet.md, Logic); Icarus
-reset test: 0 unknown output bits.
+synthetic pad waveforms, 28 cases): 0 failures, among them the lane trained at one ss
+corner and ramped to the other with a 35 mV droop at eight phases each way (no error;
+`retrain` first wherever the centre neared a code end or tracking fell behind), the 8- and
+1,024-word scans and the first 413,000 cycles of a 65,535-word one, the dead-lane counters,
+traffic that starves the scan, and the duty-cycle loop's walk, its range ends and a stuck
+comparator (doc/datasheet.md, Logic); Icarus reset test: 0 unknown output bits.
 
 The eye at tt (transistor lane) and the training trace, the scanned map and the bathtub at
 tt (model), all seed 1, drawn by `make doc-plots` from the lane and model benches of the
@@ -188,16 +196,17 @@ tools/requirements.txt, into build/venv). Only a sign-off whose last line is `SI
 is signed off; `SIGNOFF OPEN` means that every item that failed is listed, with its
 reason, in signoff/pending, and the project is not signed off.
 
-`bash .ci/run` on a clean clone of commit 751e266, with an empty HOME and a read-only copy
-of shared/ beside it and nothing else on the machine, took 40.6 minutes of wall time and
-288.6 CPU minutes on eight cores (.ci/run's ci_wall_min and ci_cpu_min; signoff's spec
-stage 34.3 minutes, planted faults 5.1) and ended SIGNOFF OPEN with every failing item on
-signoff/pending; all three planted faults were caught. CPU minutes as the benches printed
-them: lanes 116.6 (20.9 to 26.2 each), clock 81.7 (15.7 to 17.0 a corner at ten seeds),
-model bench 23.8 at the five corners, offset 9.7, scan 5.5, ladder 0.9, logic 4.3. The
-one-chain delay line cut the lane to 1.5 to 2.0 CPU s a bit. On a two-core machine expect
-about three times as long; the CPU minutes stay over the 240 that two cores give in 120
-minutes (signoff/pending, ci_time; attempts in doc/notes/ci-time.md).
+`bash .ci/run` on a clean clone of commit a4a25dc, with an empty HOME and a read-only copy
+of shared/ beside it, took 76.9 minutes of wall time and 484.6 CPU minutes on eight cores
+(.ci/run's ci_wall_min and ci_cpu_min; signoff's spec stage 68.6 minutes, planted faults
+7.2) and ended SIGNOFF OPEN with every failing item on signoff/pending; all three planted
+faults were caught. A run of the flow script (`make flow`'s, two threads) shared the machine
+for the middle 34 minutes. CPU minutes as the benches printed them: lanes 143.3 (25.1 to
+33.9 each), clock 197.2 (34.3 to 43.4 a corner at twenty seeds), offset 48.2, model bench
+30.6 at the five corners, scan 6.9, ladder 1.0, logic 4.8. That is within the plan's 80
+minutes and 560 CPU minutes, but over the 60 minutes on eight cores and the 240 CPU
+minutes that two cores give in 120 (signoff/pending, ci_time; attempts in
+doc/notes/ci-time.md).
 
 ## What is where
 

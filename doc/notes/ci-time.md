@@ -86,3 +86,10 @@ blocks bench; the clock bench at ten seeds is 15.7 to 17.0 CPU minutes a corner.
 of 7c53fb0 before it (38.8 minutes) failed on the lane's start window at ss_hot and the
 sso deck's old node names (doc/notes/lane-start-window-ckamp.md). What is left over two
 cores' 240 CPU minutes: the lanes (117) and the clock bench (82).
+
+**Twenty seeds in CI.** The clean-clone run of a4a25dc (`bash .ci/run`, empty HOME; a run of
+the flow script shared two cores for its middle 34 minutes) took 76.9 minutes and 484.6 CPU
+minutes, within the plan's 80 and 560: lanes 143.3, clock 197.2 at twenty seeds (34.3 to
+43.4 a corner, over its 20), offset 48.2 (within its 15 a corner), model 30.6, planted
+faults 7.2 minutes of wall time. It stays over the 60 minutes and 240 CPU minutes of the
+two-core aim.
